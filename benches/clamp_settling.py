@@ -1,0 +1,123 @@
+"""Clamp settling: ladder tap, clamp switches and loop filter after each clamp move."""
+
+import resource
+import sys
+
+from jonspan import pump, spur
+from jonspan.measure import MeasurementError
+from jonspan.spice import Session, SimulationError, read_table
+
+CELLS = ["bias", "tune_clamp", "loop_filter"]
+FIRST_STEP = 20e-9
+HOLD = 8e-6
+STEPS = (("vlo", 1), ("vhi", 3), ("vmid", 2))
+WAIT_CYCLES = 65
+COUNT_CYCLES = 256
+TOLERANCE = 1e-3
+FLAT = 20e-6
+EDGE = 18e-12
+HOLD_CYCLES_LIMIT = 1500
+FALLBACK_HEADER_FARADS = 2e-15
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def header_capacitance():
+    try:
+        from jonspan.ring import HEADER_GATE_CAPACITANCE
+    except ImportError:
+        print(f"clamp_settling: no HEADER_GATE_CAPACITANCE in jonspan.ring, using {FALLBACK_HEADER_FARADS:g} F",
+              file=sys.stderr)
+        return FALLBACK_HEADER_FARADS
+    return float(HEADER_GATE_CAPACITANCE)
+
+
+def code_sources(vdd):
+    """Clamp code 10 (vmid) at the start, then each step's code for HOLD seconds."""
+    levels = {0: [(0.0, 0.0)], 1: [(0.0, 1.0)]}
+    for index, (_, code) in enumerate(STEPS):
+        start = FIRST_STEP + index * HOLD
+        for bit, points in levels.items():
+            points += [(start, points[-1][1]), (start + EDGE, float((code >> bit) & 1))]
+    return [f"Vclamp{bit} clamp{bit} 0 {pump.pwl(points, vdd)}" for bit, points in levels.items()]
+
+
+def wait_needed(time_axis, value, step, final, period):
+    """Fewest whole reference cycles of wait after which the count window's mean lies within tolerance."""
+    for cycles in range(HOLD_CYCLES_LIMIT):
+        start = step + cycles * period
+        if abs(spur.window_mean(time_axis, value, start, start + COUNT_CYCLES * period) - final) <= TOLERANCE:
+            return cycles
+    raise MeasurementError("the count window never comes within tolerance")
+
+
+def main():
+    session = Session("clamp_settling", CELLS)
+    progress = open(session.path("figures.log"), "w")
+    vdd = session.corner.vdd
+    period = 1.0 / session.corner["fref"]
+    stop = FIRST_STEP + len(STEPS) * HOLD
+
+    # no .ic: the operating point with code 10 is the settled vmid state
+    body = [
+        pump.reference_sources(),
+        "Vdd vdd 0 {vdd}",
+        "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+        "Vibias ibias 0 0.35",
+        "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
+        "Xfilter vcp vtune 0 loop_filter",
+        f"Cheader vtune 0 {header_capacitance():g}",
+        *code_sources(vdd),
+        ".control",
+        "option method=trap",
+        f"tran 0.1n {stop:g} 0 1n",
+        "wrdata clamp_waves.txt v(vtune) v(xfilter.mid) v(vcp)",
+        "let stop_reached = time[length(time)-1]",
+        "print stop_reached",
+        ".endc",
+    ]
+    session.run("clamp_steps", "\n".join(body), stop_time=stop)
+    waves = dict(zip(("vtune", "mid", "vcp"), read_table(session.path("clamp_waves.txt"))))
+
+    # each step against its own final value
+    settle, at_wait, in_count, needed = [], [], [], []
+    for index, (name, _) in enumerate(STEPS):
+        step = FIRST_STEP + index * HOLD
+        end = step + HOLD
+        wait = step + WAIT_CYCLES * period
+        for node in ("vtune", "mid"):
+            time_axis, value = waves[node]
+            final = pump.value_at(time_axis, value, end - 1e-9)
+            drift = final - pump.value_at(time_axis, value, end - 0.25 * HOLD)
+            if abs(drift) > FLAT:
+                raise MeasurementError(f"{node} still moves {drift * 1e6:.1f} uV at the end of the {name} step")
+            settled = spur.settle_time(time_axis[time_axis < end], value[time_axis < end], step, final, TOLERANCE)
+            error = pump.value_at(time_axis, value, wait) - final
+            average = spur.window_mean(time_axis, value, wait, wait + COUNT_CYCLES * period) - final
+            progress.write(f"{name} step, {node}: final {final:.5f} V, within 1 mV after {settled * 1e9:.1f} ns, "
+                           f"{error * 1e3:+.3f} mV at the wait, {average * 1e3:+.3f} mV over the count\n")
+            settle.append(settled)
+            if node == "vtune":
+                figure(f"clamp_settle_{name}_ns", settled * 1e9)
+                at_wait.append(error)
+                in_count.append(average)
+                needed.append(wait_needed(time_axis, value, step, final, period))
+
+    figure("clamp_settle_ns", max(settle) * 1e9)
+    figure("clamp_error_at_wait_mv", max(abs(error) for error in at_wait) * 1e3)
+    figure("clamp_error_in_count_mv", max(abs(error) for error in in_count) * 1e3)
+    figure("clamp_wait_needed_cycles", max(needed))
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    progress.write(f"cpu {sum(use.ru_utime + use.ru_stime for use in usage):.1f} s, ngspice included\n")
+    progress.close()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"clamp settling bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,77 @@
+* Jonspan core: the PLL's blocks wired together
+.subckt jonspan_core ref iref vref en band0 band1 band2 band3 trim0 trim1 trim2 trim3 n0 n1 n2 n3 n4 clamp0 clamp1
++ lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane0_ph4 lane0_ph5 lane0_ph6 lane0_ph7 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane1_ph4 lane1_ph5 lane1_ph6 lane1_ph7 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane2_ph4 lane2_ph5 lane2_ph6 lane2_ph7 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3 lane3_ph4 lane3_ph5 lane3_ph6 lane3_ph7
++ fb div8 vdd vss
+
+* references and detector
+Xbias iref vref ibias vlo vmid vhi vdd vss bias
+Xpfd ref fb en up upb dn dnb vdd vss pfd
+Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd vss charge_pump
+Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd vss tune_clamp
+Xfilter vcp vtune vss loop_filter
+
+* oscillator
+Xring vtune band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
+
+* lane buffers, out4 of ph0 clocks the dividers
+Xbuffer0 ph0 lane0_ph0 lane1_ph0 lane2_ph0 lane3_ph0 divclk vdd vss lane_buffer
+Xbuffer1 ph1 lane0_ph1 lane1_ph1 lane2_ph1 lane3_ph1 dummy1 vdd vss lane_buffer
+Xbuffer2 ph2 lane0_ph2 lane1_ph2 lane2_ph2 lane3_ph2 dummy2 vdd vss lane_buffer
+Xbuffer3 ph3 lane0_ph3 lane1_ph3 lane2_ph3 lane3_ph3 dummy3 vdd vss lane_buffer
+Xbuffer4 ph4 lane0_ph4 lane1_ph4 lane2_ph4 lane3_ph4 dummy4 vdd vss lane_buffer
+Xbuffer5 ph5 lane0_ph5 lane1_ph5 lane2_ph5 lane3_ph5 dummy5 vdd vss lane_buffer
+Xbuffer6 ph6 lane0_ph6 lane1_ph6 lane2_ph6 lane3_ph6 dummy6 vdd vss lane_buffer
+Xbuffer7 ph7 lane0_ph7 lane1_ph7 lane2_ph7 lane3_ph7 dummy7 vdd vss lane_buffer
+
+* dummy divider loads keep the eight phases equally loaded
+Xdummy1 dummy1 vdd vss jonspan_core_divider_load
+Xdummy2 dummy2 vdd vss jonspan_core_divider_load
+Xdummy3 dummy3 vdd vss jonspan_core_divider_load
+Xdummy4 dummy4 vdd vss jonspan_core_divider_load
+Xdummy5 dummy5 vdd vss jonspan_core_divider_load
+Xdummy6 dummy6 vdd vss jonspan_core_divider_load
+Xdummy7 dummy7 vdd vss jonspan_core_divider_load
+
+* dividers
+Xprescaler divclk mc prescaled vdd vss prescaler
+Xcounter prescaled n0 n1 n2 n3 n4 mc fb vdd vss feedback_counter
+Xdiv8 divclk div8 vdd vss div8
+
+* wire loads
+Cw_ibias ibias vss {wire_cap*wire_scale}
+Cw_vlo vlo vss {wire_cap*wire_scale}
+Cw_vmid vmid vss {wire_cap*wire_scale}
+Cw_vhi vhi vss {wire_cap*wire_scale}
+Cw_up up vss {wire_cap*wire_scale}
+Cw_upb upb vss {wire_cap*wire_scale}
+Cw_dn dn vss {wire_cap*wire_scale}
+Cw_dnb dnb vss {wire_cap*wire_scale}
+Cw_vcp vcp vss {wire_cap*wire_scale}
+Cw_vtune vtune vss {wire_cap*wire_scale}
+Cw_ph0 ph0 vss {wire_cap*wire_scale}
+Cw_ph1 ph1 vss {wire_cap*wire_scale}
+Cw_ph2 ph2 vss {wire_cap*wire_scale}
+Cw_ph3 ph3 vss {wire_cap*wire_scale}
+Cw_ph4 ph4 vss {wire_cap*wire_scale}
+Cw_ph5 ph5 vss {wire_cap*wire_scale}
+Cw_ph6 ph6 vss {wire_cap*wire_scale}
+Cw_ph7 ph7 vss {wire_cap*wire_scale}
+Cw_divclk divclk vss {wire_cap*wire_scale}
+Cw_dummy1 dummy1 vss {wire_cap*wire_scale}
+Cw_dummy2 dummy2 vss {wire_cap*wire_scale}
+Cw_dummy3 dummy3 vss {wire_cap*wire_scale}
+Cw_dummy4 dummy4 vss {wire_cap*wire_scale}
+Cw_dummy5 dummy5 vss {wire_cap*wire_scale}
+Cw_dummy6 dummy6 vss {wire_cap*wire_scale}
+Cw_dummy7 dummy7 vss {wire_cap*wire_scale}
+Cw_mc mc vss {wire_cap*wire_scale}
+Cw_prescaled prescaled vss {wire_cap*wire_scale}
+Cw_fb fb vss {wire_cap*wire_scale}
+Cw_div8 div8 vss {wire_cap*wire_scale}
+.ends jonspan_core
+
+* Gate load equal to the prescaler's and div8's clock inputs
+.subckt jonspan_core_divider_load in vdd vss
+Nn vss in vss vss nmos_lvt nfin=16  $ prescaler 12 and div8 4 clock n-fins
+Np vdd in vdd vdd pmos_lvt nfin=13  $ prescaler 10 and div8 3 clock p-fins
+.ends jonspan_core_divider_load

@@ -1,0 +1,71 @@
+* Tri-state phase-frequency detector with a delayed reset
+.subckt pfd ref fb en up upb dn dnb vdd vss
+
+* edge cells, b is the active-low state
+Xref ref rst bu qu vdd vss pfd_cell
+Xfb fb rst bd qd vdd vss pfd_cell
+
+* reset when both are set, or while en is low
+Nand_p1 both qu vdd vdd pmos_lvt nfin=2 $ kit-style two-input nand
+Nand_p2 both qd vdd vdd pmos_lvt nfin=2 $ same
+Nand_n1 both qu sboth vss nmos_lvt nfin=2 $ same
+Nand_n2 sboth qd vss vss nmos_lvt nfin=2 $ same
+Nrst_p1 rst both vdd vdd pmos_lvt nfin=2 $ nand of both and en, the loop through it sets the reset delay
+Nrst_p2 rst en vdd vdd pmos_lvt nfin=2 $ same
+Nrst_n1 rst both srst vss nmos_lvt nfin=2 $ same
+Nrst_n2 srst en vss vss nmos_lvt nfin=2 $ same
+
+* complementary outputs, the pass gate matches the inverter delay
+Xup_drive qu up upb vdd vss pfd_driver
+Xdn_drive qd dn dnb vdd vss pfd_driver
+
+Cbu bu vss {wire_cap*wire_scale}
+Cbd bd vss {wire_cap*wire_scale}
+Cqu qu vss {wire_cap*wire_scale}
+Cqd qd vss {wire_cap*wire_scale}
+Crst rst vss {wire_cap*wire_scale}
+Cboth both vss {wire_cap*wire_scale}
+Csboth sboth vss {wire_cap*wire_scale}
+Csrst srst vss {wire_cap*wire_scale}
+Cup up vss {wire_cap*wire_scale}
+Cupb upb vss {wire_cap*wire_scale}
+Cdn dn vss {wire_cap*wire_scale}
+Cdnb dnb vss {wire_cap*wire_scale}
+.ends pfd
+
+* dynamic set cell: b falls on the rising edge of ck after a has been armed, rst clears it
+.subckt pfd_cell ck rst b q vdd vss
+
+* arm while ck is low and rst is low, clear on rst
+Narm_p1 sarm rst vdd vdd pmos_lvt nfin=2 $ series pull-up, charges a within the low half cycle
+Narm_p2 a ck sarm vdd pmos_lvt nfin=2 $ same
+Nclr a rst vss vss nmos_lvt nfin=2 $ clears a fast, part of the reset delay
+
+* state, set by ck and a, cleared when a falls
+Nset_p b a vdd vdd pmos_lvt nfin=3 $ restores b quickly to end the pulse
+Nset_n1 b ck sset vss nmos_lvt nfin=3 $ two in series, fast set after the edge
+Nset_n2 sset a vss vss nmos_lvt nfin=3 $ same
+Nkeep b q vdd vdd pmos_rvt nfin=1 $ weak keeper holds b high over the idle cycle
+
+* buffered state
+Nq_p q b vdd vdd pmos_lvt nfin=2 $ drives the reset nand, keeper and output driver
+Nq_n q b vss vss nmos_lvt nfin=2 $ same
+
+Ca a vss {wire_cap*wire_scale}
+Csarm sarm vss {wire_cap*wire_scale}
+Csset sset vss {wire_cap*wire_scale}
+.ends pfd_cell
+
+* out follows q through two inverters, outb through a pass gate and one inverter
+.subckt pfd_driver q out outb vdd vss
+Ni1_p m q vdd vdd pmos_lvt nfin=2 $ first stage of the true path
+Ni1_n m q vss vss nmos_lvt nfin=2 $ same
+Ni2_p out m vdd vdd pmos_lvt nfin=6 $ drives 16-fin steering gates
+Ni2_n out m vss vss nmos_lvt nfin=6 $ same
+Ntg_n p vdd q vss nmos_lvt nfin=2 $ always-on pass gate, delay of one inverter
+Ntg_p p vss q vdd pmos_lvt nfin=2 $ same
+Ni3_p outb p vdd vdd pmos_lvt nfin=6 $ drives 16-fin steering gates
+Ni3_n outb p vss vss nmos_lvt nfin=6 $ same
+Cm m vss {wire_cap*wire_scale}
+Cp p vss {wire_cap*wire_scale}
+.ends pfd_driver

@@ -1,0 +1,151 @@
+"""Passive loop filters by Banerjee's equations (PLL Performance, Simulation, and Design, 5th edition, chapters 38 and 39)."""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.optimize import brentq
+
+E24 = (1.0, 1.1, 1.2, 1.3, 1.5, 1.6, 1.8, 2.0, 2.2, 2.4, 2.7, 3.0,
+       3.3, 3.6, 3.9, 4.3, 4.7, 5.1, 5.6, 6.2, 6.8, 7.5, 8.2, 9.1)
+E12 = (1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3, 3.9, 4.7, 5.6, 6.8, 8.2)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Targets of a charge-pump loop. Icp in A, kvco in Hz/V (its magnitude), fc in Hz, phase margin in degrees."""
+    icp: float
+    kvco: float
+    n: float
+    fc: float
+    phase_margin: float
+    gamma: float = 1.0
+    t31: float = 0.0
+
+    def __post_init__(self):
+        for name in ("icp", "kvco", "n", "fc", "gamma"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be a positive number, not {value!r}")
+        if not 0 < self.phase_margin < 90:
+            raise ValueError(f"phase margin must lie between 0 and 90 degrees, not {self.phase_margin}")
+        if not 0 <= self.t31 <= 1:
+            raise ValueError(f"T31 must lie from 0 to 1, not {self.t31}")
+
+
+@dataclass(frozen=True)
+class Filter:
+    """C1 at the pump, R2 in series with C2, and R3 into C3 at the oscillator (R3 = 0, C3 = 0 for second order)."""
+    c1: float
+    c2: float
+    r2: float
+    c3: float = 0.0
+    r3: float = 0.0
+
+    @property
+    def third_order(self):
+        return self.r3 > 0 and self.c3 > 0
+
+    def impedance(self, s):
+        """Vtune over the pump current."""
+        s = np.asarray(s, dtype=complex)
+        branch = self.r2 + 1 / (s * self.c2)
+        admittance = s * self.c1 + 1 / branch
+        if not self.third_order:
+            return 1 / admittance
+        tail = self.r3 + 1 / (s * self.c3)
+        at_pump = 1 / (admittance + 1 / tail)
+        return at_pump / (1 + s * self.r3 * self.c3)
+
+    def capacitance(self):
+        return self.c1 + self.c2 + self.c3
+
+    def scaled(self, res_scale=1.0, cap_scale=1.0):
+        return replace(self, c1=self.c1 * cap_scale, c2=self.c2 * cap_scale, c3=self.c3 * cap_scale,
+                       r2=self.r2 * res_scale, r3=self.r3 * res_scale)
+
+
+def _time_constants_second(loop):
+    wc = 2 * math.pi * loop.fc
+    tan_phi = math.tan(math.radians(loop.phase_margin))
+    g = loop.gamma
+    t1 = (math.sqrt(((1 + g) * tan_phi) ** 2 + 4 * g) - (1 + g) * tan_phi) / (2 * wc)
+    t2 = g / (wc ** 2 * t1)
+    return t1, t2, 0.0
+
+
+def _time_constants_third(loop):
+    wc = 2 * math.pi * loop.fc
+    target = math.radians(loop.phase_margin)
+
+    def margin(t1):
+        t3 = loop.t31 * t1
+        t2 = loop.gamma / (wc ** 2 * (t1 + t3))
+        return math.atan(wc * t2) - math.atan(wc * t1) - math.atan(wc * t3) - target
+
+    upper = 1 / wc
+    while margin(upper) > 0:
+        upper *= 2
+    t1 = brentq(margin, 1e-9 / wc, upper, xtol=1e-16, rtol=1e-13)
+    t3 = loop.t31 * t1
+    return t1, loop.gamma / (wc ** 2 * (t1 + t3)), t3
+
+
+def time_constants(loop):
+    """T1, T2 and T3 of the filter (Eqs. 38.6, 38.7, 39.6, 39.8)."""
+    return _time_constants_third(loop) if loop.t31 > 0 else _time_constants_second(loop)
+
+
+def design(loop):
+    """Parts for the loop's targets (Eqs. 38.8 to 38.11 and 39.13 to 39.24)."""
+    wc = 2 * math.pi * loop.fc
+    t1, t2, t3 = time_constants(loop)
+    a0 = (loop.icp * loop.kvco / (wc ** 2 * loop.n)
+          * math.sqrt((1 + (wc * t2) ** 2) / ((1 + (wc * t1) ** 2) * (1 + (wc * t3) ** 2))))
+    if t3 == 0:
+        c1 = a0 * t1 / t2
+        c2 = a0 - c1
+        return Filter(c1=c1, c2=c2, r2=t2 / c2)
+    a1 = a0 * (t1 + t3)
+    a2 = a0 * t1 * t3
+    c1 = a2 / t2 ** 2 * (1 + math.sqrt(1 + t2 / a2 * (t2 * a0 - a1)))
+    c3 = (-t2 ** 2 * c1 ** 2 + t2 * a1 * c1 - a2 * a0) / (t2 ** 2 * c1 - a2)
+    c2 = a0 - c1 - c3
+    return Filter(c1=c1, c2=c2, r2=t2 / c2, c3=c3, r3=a2 / (c1 * c3 * t2))
+
+
+def nearest(value, series=E24):
+    """The series value nearest to value in ratio."""
+    if not value > 0:
+        raise ValueError(f"only a positive value can be rounded, not {value}")
+    decade = 10 ** math.floor(math.log10(value))
+    candidates = [m * decade * scale for m in series for scale in (0.1, 1, 10)]
+    return min(candidates, key=lambda c: abs(math.log(c / value)))
+
+
+def rounded(parts, series=E24):
+    fields = {name: (nearest(getattr(parts, name), series) if getattr(parts, name) > 0 else 0.0)
+              for name in ("c1", "c2", "r2", "c3", "r3")}
+    return Filter(**fields)
+
+
+def open_loop(parts, icp, kvco, n, frequency, delay=0.0):
+    """G(j2pi f) = Icp Kvco Z / (N s), with an optional sampling delay (Kvco in Hz/V, so no 2pi appears)."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return icp * kvco * parts.impedance(s) / (n * s) * np.exp(-s * delay)
+
+
+def crossover(parts, icp, kvco, n, delay=0.0, low=1.0, high=1e12):
+    """Crossover frequency (Hz) and phase margin (degrees) of the actual parts."""
+    if icp <= 0 or kvco <= 0 or n <= 0:
+        raise ValueError("icp, kvco and n must be positive")
+
+    def log_gain(log_f):
+        return math.log(abs(open_loop(parts, icp, kvco, n, math.exp(log_f), delay)))
+
+    if log_gain(math.log(low)) < 0 or log_gain(math.log(high)) > 0:
+        raise ValueError("the open-loop gain does not cross 1 between the search limits")
+    fc = math.exp(brentq(log_gain, math.log(low), math.log(high), xtol=1e-12))
+    s = 2j * math.pi * fc
+    phase = math.degrees(np.angle(parts.impedance(s))) - 90 - math.degrees(2 * math.pi * fc * delay)
+    return fc, 180 + phase

@@ -1,0 +1,70 @@
+"""Plots for the README from the tt runs of make: tuning curves and the lock transient."""
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from jonspan.measure import crossings, phase_errors  # noqa: E402
+from jonspan.spice import ROOT, read_table  # noqa: E402
+
+OUT = ROOT / "doc" / "plots"
+
+
+def tuning_curves(corner="tt"):
+    source = ROOT / "build" / "ring" / corner / "curves.csv"
+    if not source.exists():
+        raise FileNotFoundError(f"{source} is missing; run make ring first")
+    with open(source) as handle:
+        rows = [(int(row["band"]), float(row["vtune_v"]), float(row["frequency_hz"])) for row in csv.DictReader(handle)]
+    figure, axes = plt.subplots(figsize=(5.5, 4.0), dpi=100)
+    for band in sorted({row[0] for row in rows}):
+        points = sorted((v, f) for b, v, f in rows if b == band)
+        axes.plot([p[0] for p in points], [p[1] / 1e9 for p in points], marker=".", label=f"{band}")
+    axes.axhspan(2.5, 4.0, color="0.9", zorder=0)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title(f"Ring tuning curves, ring bench at {corner} (transistors)", fontsize=9)
+    axes.legend(title="band", fontsize=6, ncol=2, loc="upper right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning_curves.png")
+    plt.close(figure)
+
+
+def lock_transient(corner="tt"):
+    source = ROOT / "build" / "loop" / corner / "settling.txt"
+    if not source.exists():
+        raise FileNotFoundError(f"{source} is missing; run make loop first")
+    (time, ref), (_, fb), (_, vtune), _, _ = read_table(source)
+    level = 0.5 * float(np.max(ref))
+    edges, errors = phase_errors(crossings(time, ref, level), crossings(time, fb, level))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=100, sharex=True)
+    top.plot(edges * 1e9, errors * 1e12, marker=".", linewidth=0.8)
+    top.set_ylabel("fb - ref (ps)")
+    top.grid(alpha=0.3)
+    top.set_title(f"Settling run at {corner}: transistor PFD, pump, bias, clamp, filter;\n"
+                  "behavioural ring and dividers fitted to their benches", fontsize=9)
+    step = max(1, time.size // 4000)
+    bottom.plot(time[::step] * 1e9, vtune[::step] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("vtune (mV)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "lock_transient.png")
+    plt.close(figure)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning_curves()
+    lock_transient()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

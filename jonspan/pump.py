@@ -1,0 +1,324 @@
+"""Pump currents, clamp voltages and detector pulses from the bias, pump, clamp and PFD decks."""
+
+import numpy as np
+
+from .measure import MeasurementError, crossings
+from .spice import SimulationError, read_table, values
+
+TRIM_BITS = 4
+IREF_SOURCE_OHMS = 1e6
+VREF_SOURCE_OHMS = 1e3
+FILTER_LOAD_FARADS = 5e-12
+EDGE_SECONDS = 18e-12
+
+
+def trim_levels(code, vdd):
+    """Full-swing levels of trim0..trim3 for one code."""
+    if not 0 <= int(code) < 2 ** TRIM_BITS or int(code) != code:
+        raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
+    return [vdd if (int(code) >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
+
+
+def reference_sources():
+    """iref through its 1 MOhm source and vref through 1 kOhm; external parts, so not scaled by res_scale."""
+    return "\n".join([
+        "Iiref 0 iref {iref}",
+        f"Riref iref 0 {IREF_SOURCE_OHMS:g}",
+        "Vvref vref_source 0 {vref}",
+        f"Rvref vref_source vref {VREF_SOURCE_OHMS:g}",
+    ])
+
+
+def _label(value):
+    return f"{value * 1e4:.0f}" if value >= 0 else f"m{-value * 1e4:.0f}"
+
+
+def _sweeps(points):
+    """DC sweeps that cover the points: one sweep when they are evenly spaced, else one per point."""
+    points = sorted(set(points))
+    if len(points) > 2:
+        steps = np.diff(points)
+        if np.allclose(steps, steps[0], rtol=1e-6, atol=1e-12):
+            return [(points[0], points[-1], float(steps[0]), points)]
+    # a one-point sweep leaves scalars that cannot be indexed, so each lone point gets a second one
+    return [(point, point + 0.01, 0.01, [point]) for point in points]
+
+
+def pump_currents(session, codes, vcp_points):
+    """Up (sink) and dn (source) currents in A at each trim code and vcp, from operating points.
+
+    Returns {(code, vcp): (up, dn)}. Both are positive for a pump of the right sign.
+    """
+    codes = [int(code) for code in codes]
+    vcp_points = [float(vcp) for vcp in vcp_points]
+    if not codes or not vcp_points:
+        raise ValueError("no trim code or no vcp point to run")
+    vdd = session.corner.vdd
+    body = [
+        reference_sources(),
+        "Vdd vdd 0 {vdd}",
+        "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+        "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
+        "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+        *[f"Vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS)],
+        "Vcp vcp 0 0.25",
+        ".control",
+    ]
+    states = {"up": (vdd, 0.0, 0.0, vdd), "dn": (0.0, vdd, vdd, 0.0)}
+    sweeps = _sweeps(vcp_points)
+    names = {}
+    for code in codes:
+        for bit, level in enumerate(trim_levels(code, vdd)):
+            body.append(f"alter vtrim{bit} dc = {level}")
+        for state, (up, upb, dn, dnb) in states.items():
+            body += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}", f"alter vdnb dc = {dnb}"]
+            sign = "-" if state == "up" else ""
+            for start, stop, step, points in sweeps:
+                body.append(f"dc vcp {start:.6g} {stop:.6g} {step:.6g}")
+                for index, vcp in enumerate(points):
+                    name = f"i_{state}_{code}_{_label(vcp)}"
+                    names[(state, code, vcp)] = name
+                    body += [f"let {name} = {sign}i(vcp)[{index}]", f"let {name}_at = v(vcp)[{index}]",
+                             f"print {name} {name}_at"]
+    body.append(".endc")
+    log = session.run("pump_currents", "\n".join(body))
+    found = values(log)
+    result = {}
+    for code in codes:
+        for vcp in vcp_points:
+            try:
+                up = found[names[("up", code, vcp)]]
+                dn = found[names[("dn", code, vcp)]]
+                swept = [found[names[(state, code, vcp)] + "_at"] for state in states]
+            except KeyError as error:
+                raise SimulationError(f"pump_currents: no value for {error.args[0]}") from error
+            if any(abs(at - vcp) > 1e-6 for at in swept):
+                raise SimulationError(f"pump_currents: sweep point {swept} is not vcp = {vcp}")
+            result[(code, vcp)] = (up, dn)
+    return result
+
+
+def pump_supply_current(session, code=8, vcp=0.25):
+    """Supply current in A of the pump alone with up and dn low, bias and references external to vdd."""
+    vdd = session.corner.vdd
+    body = [
+        reference_sources(),
+        "Vdd vdd 0 {vdd}",
+        "Vbias_supply vdd_bias 0 {vdd}",
+        "Xbias iref vref ibias vlo vmid vhi vdd_bias 0 bias",
+        "Xpump 0 upb 0 dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
+        f"Vupb upb 0 {vdd}", f"Vdnb dnb 0 {vdd}",
+        *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim_levels(code, vdd))],
+        f"Vcp vcp 0 {vcp}",
+        ".control", "op", "let pump_supply = -i(vdd)", "print pump_supply", ".endc",
+    ]
+    log = session.run("pump_supply", "\n".join(body))
+    found = values(log)
+    if "pump_supply" not in found:
+        raise SimulationError("pump_supply: no supply current in the log")
+    return found["pump_supply"]
+
+
+def clamp_voltages(session, settle=3e-6, hold=1e-6):
+    """vcp held at (vlo, vmid, vhi) by clamp codes 01, 10, 11 through the ladder, into the filter's capacitance.
+
+    The codes follow each other from vcp = 0, each held for settle seconds, and vcp is read at the end
+    of each. Code 00 then leaves vcp free for hold seconds, and its drift gives the leakage of the
+    open switches in A (positive into vcp), returned as "leak".
+    """
+    vdd = session.corner.vdd
+    codes = [(1, "vlo"), (2, "vmid"), (3, "vhi"), (0, "free")]
+    stop = 3 * settle + hold
+    levels = {0: [(0.0, 0.0)], 1: [(0.0, 0.0)]}
+    for index, (code, _) in enumerate(codes):
+        start = index * settle + 1e-9
+        for bit, points in levels.items():
+            points += [(start, points[-1][1]), (start + EDGE_SECONDS, float((code >> bit) & 1))]
+    load = FILTER_LOAD_FARADS * session.corner["cap_scale"]
+    free_start, free_stop = 3 * settle + 20e-9, stop - 2e-9
+    body = [
+        reference_sources(),
+        "Vdd vdd 0 {vdd}",
+        "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+        "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
+        f"Cload vcp 0 {load:g}",
+        "Vibias ibias 0 0.35",
+        f"Vclamp0 clamp0 0 {pwl(levels[0], vdd)}",
+        f"Vclamp1 clamp1 0 {pwl(levels[1], vdd)}",
+        ".ic v(vcp)=0",
+        ".control",
+        f"tran 2n {stop:g}",
+    ]
+    for index, (_, name) in enumerate(codes[:3]):
+        body.append(f"meas tran clamp_{name} find v(vcp) at={(index + 1) * settle - 2e-9:.6e}")
+    body += [f"meas tran free_start find v(vcp) at={free_start:.6e}",
+             f"meas tran free_stop find v(vcp) at={free_stop:.6e}",
+             "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"]
+    log = session.run("clamp_voltages", "\n".join(body), stop_time=stop)
+    found = values(log)
+    try:
+        result = {name: found[f"clamp_{name}"] for _, name in codes[:3]}
+        result["leak"] = drift_current(load, found["free_start"], found["free_stop"], free_stop - free_start)
+    except KeyError as error:
+        raise SimulationError(f"clamp_voltages: no value for {error.args[0]}") from error
+    return result
+
+
+def clock_edges(rise_times, period, high, edge=EDGE_SECONDS):
+    """PWL points (time, level as 0 or 1) of a clock with the given rising edges."""
+    points = [(0.0, 0.0)]
+    for rise in rise_times:
+        if rise <= points[-1][0] + edge:
+            raise ValueError("clock edges overlap")
+        fall = rise + high
+        points += [(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)]
+        if high + edge >= period:
+            raise ValueError("high time leaves no low phase")
+    return points
+
+
+def pwl(points, vdd):
+    return "PWL(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")"
+
+
+def detector_run(session, cycles=2, offset=150e-12, code=8, start=2e-9):
+    """PFD driving the pump and a 5 pF load: cycles with coincident edges, then ref leading, then fb leading.
+
+    Returns the waveforms and the times that bound each phase.
+    """
+    vdd = session.corner.vdd
+    period = 1.0 / session.corner["fref"]
+    high = period / 2
+    ref_rises, fb_rises = [], []
+    for index in range(3 * cycles):
+        rise = start + index * period
+        ref_rises.append(rise)
+        phase = index // cycles
+        fb_rises.append(rise + (0.0, offset, -offset)[phase])
+    stop = start + 3 * cycles * period
+    body = [
+        reference_sources(),
+        "Vdd vdd 0 {vdd}",
+        "Vdrive vdrive 0 {vdd}",
+        "Ven en_source 0 PWL(0 0 1n 0 1.018n {vdd})",
+        f"Vref_source ref_source 0 {pwl(clock_edges(ref_rises, period, high), vdd)}",
+        f"Vfb_source fb_source 0 {pwl(clock_edges(fb_rises, period, high), vdd)}",
+        "Xref_drive ref_source ref vdrive pump_bench_driver",
+        "Xfb_drive fb_source fb vdrive pump_bench_driver",
+        "Xen_drive en_source en vdrive pump_bench_driver",
+        "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
+        "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+        "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
+        *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim_levels(code, vdd))],
+        f"Cload vcp 0 {{{FILTER_LOAD_FARADS:g}*cap_scale}}",
+        ".ic v(vcp)=0.25",
+        "",
+        ".subckt pump_bench_driver in out supply",
+        "Np1 mid in supply supply pmos_lvt nfin=2",
+        "Nn1 mid in 0 0 nmos_lvt nfin=2",
+        "Np2 out mid supply supply pmos_lvt nfin=4",
+        "Nn2 out mid 0 0 nmos_lvt nfin=4",
+        "Cmid mid 0 {wire_cap*wire_scale}",
+        "Cout out 0 {wire_cap*wire_scale}",
+        ".ends pump_bench_driver",
+        "",
+        ".control",
+        "option method=trap",
+        f"tran 1p {stop:g} 0 1p",
+        "wrdata detector.txt v(up) v(dn) v(vcp) i(vdd) v(upb) v(dnb)",
+        "let stop_reached = time[length(time)-1]",
+        "print stop_reached",
+        ".endc",
+    ]
+    session.run("detector", "\n".join(body), stop_time=stop)
+    table = read_table(session.path("detector.txt"))
+    names = ["up", "dn", "vcp", "supply", "upb", "dnb"]
+    waves = {name: table[index] for index, name in enumerate(names)}
+    bounds = [start + phase * cycles * period for phase in range(4)]
+    return {"waves": waves, "bounds": bounds, "period": period, "offset": offset, "vdd": vdd}
+
+
+# Measurements
+
+def pulse_widths(time, value, level):
+    """Widths of the high pulses of a waveform: each rising crossing to the next falling one."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasurementError("no complete high pulse")
+    return np.array(widths)
+
+
+def window_variation(current_by_vcp, center=0.25, low=0.15, high=0.35):
+    """Largest |I(vcp) / I(center) - 1| over low <= vcp <= high, as a fraction."""
+    if center not in current_by_vcp:
+        raise MeasurementError(f"no current at vcp = {center}")
+    reference = current_by_vcp[center]
+    if not np.isfinite(reference) or reference <= 0:
+        raise MeasurementError(f"current {reference} at vcp = {center} is not positive")
+    inside = [current for vcp, current in current_by_vcp.items() if low - 1e-9 <= vcp <= high + 1e-9]
+    if len(inside) < 2 or min(vcp for vcp in current_by_vcp) > low + 1e-9 or max(current_by_vcp) < high - 1e-9:
+        raise MeasurementError("the points do not span the window")
+    inside = np.asarray(inside, dtype=float)
+    if not np.all(np.isfinite(inside)):
+        raise MeasurementError("non-finite current in the window")
+    return float(np.max(np.abs(inside / reference - 1.0)))
+
+
+def mismatch(up, dn):
+    """|up - dn| over their mean, as a fraction."""
+    if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
+        raise MeasurementError(f"currents {up}, {dn} are not both positive")
+    return abs(up - dn) / (0.5 * (up + dn))
+
+
+def largest_trim_step(current_by_code):
+    """Largest ratio step I(k+1) / I(k) - 1 over consecutive codes; the current must rise with the code."""
+    codes = sorted(current_by_code)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasurementError("trim codes must be two or more consecutive codes")
+    currents = np.array([current_by_code[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise MeasurementError("trim currents must be positive")
+    steps = currents[1:] / currents[:-1] - 1.0
+    if np.any(steps <= 0):
+        raise MeasurementError(f"current does not rise with the code (step {steps.min():+.3%})")
+    return float(steps.max())
+
+
+def value_at(time, value, when):
+    """Linear interpolation of a waveform at one time inside it."""
+    time = np.asarray(time, dtype=float)
+    if not time.size or when < time[0] or when > time[-1]:
+        raise MeasurementError(f"time {when} is outside the waveform")
+    return float(np.interp(when, time, value))
+
+
+def sign_check(vcp_changes, expected):
+    """1 when ref leading lowers vcp and fb leading raises it, each by at least a quarter of expected."""
+    ref_leading, fb_leading = vcp_changes
+    if expected <= 0:
+        raise MeasurementError("expected change must be positive")
+    return int(ref_leading < -0.25 * expected and fb_leading > 0.25 * expected)
+
+
+def drift_current(capacitance, start_voltage, stop_voltage, duration):
+    """Current into a capacitor that moves it from start_voltage to stop_voltage over duration."""
+    if capacitance <= 0 or duration <= 0:
+        raise MeasurementError("capacitance and duration must be positive")
+    return capacitance * (stop_voltage - start_voltage) / duration
+
+
+def average_over(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError("averaging window lies outside the waveform")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.mean(np.interp(grid, time, value)))

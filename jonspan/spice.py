@@ -1,0 +1,186 @@
+"""ngspice runs at one corner, under signoff or from make."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "jonspan.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_table():
+    """The corners of the locked limits file, by name."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    def __getitem__(self, key):
+        return self.params[key]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def standalone_header(corner):
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner.process]
+    if not model.exists():
+        raise SimulationError(f"model file {model} is missing")
+    lines = [f"* {corner.name}", f".include {model}", ".option seed=1", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += [f".param {key}={value}" for key, value in corner.params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(cells):
+    text = []
+    for cell in cells:
+        path = ROOT / "circuits" / f"{cell}.sp"
+        if not path.exists():
+            raise SimulationError(f"no netlist for cell {cell}: {path}")
+        text.append(path.read_text())
+    return "\n".join(text)
+
+
+class Session:
+    """Where a bench runs: signoff's folder, header and netlist, or its own under build/."""
+
+    def __init__(self, bench, cells, corner=None, overrides=None):
+        self.bench = bench
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.env = dict(os.environ)
+            self.corner = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                                 float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                                 self._signoff_params())
+            self.under_signoff = True
+        else:
+            name = corner or os.environ.get("JONSPAN_CORNER", "tt")
+            table = corner_table()
+            if name not in table:
+                raise SimulationError(f"unknown corner {name}")
+            entry = table[name]
+            params = dict(entry["params"])
+            params.update(overrides or {})
+            self.corner = Corner(name, entry["process"], entry["vdd"], entry["temp"], params)
+            suffix = "".join(f"_{key}_{value}" for key, value in (overrides or {}).items())
+            self.folder = ROOT / "build" / bench / f"{name}{suffix}"
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header_text = standalone_header(self.corner)
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(cell_netlist(cells))
+            init = self.folder / "spiceinit"
+            init.mkdir(exist_ok=True)
+            osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+            (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+            self.under_signoff = False
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @staticmethod
+    def _signoff_params():
+        params = {}
+        for key, value in os.environ.items():
+            if key.startswith("SIGNOFF_") and key[8:] not in (
+                    "HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP", "SEED", "HBT", "CAP", "RES"):
+                try:
+                    params[key[8:].lower()] = float(value)
+                except ValueError:
+                    pass
+        return params
+
+    def deck(self, body, includes=()):
+        """A whole deck: title, corner header, cells, extra includes, body."""
+        lines = [f"* {self.bench} at {self.corner.name}", self.header_text, f".include {self.netlist}"]
+        lines += [f".include {ROOT / path}" for path in includes]
+        return "\n".join(lines) + "\n" + body + "\n.end\n"
+
+    def run(self, name, body, includes=(), stop_time=None, timeout=1800):
+        """Run one deck; raise SimulationError on any ngspice error or an early stop."""
+        deck_path = self.folder / f"{name}.sp"
+        log_path = self.folder / f"{name}.log"
+        deck_path.write_text(self.deck(body, includes))
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.folder, env=self.env,
+                                  capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+        log = done.stdout + done.stderr
+        log_path.write_text(log)
+        problems = log_errors(log)
+        if done.returncode != 0 or problems:
+            raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(problems[:3])}; see {log_path}")
+        if stop_time is not None:
+            reached = reached_time(log)
+            if reached is None or reached < 0.999 * stop_time:
+                raise SimulationError(f"{name}: the run stopped at {reached} s before {stop_time} s; see {log_path}")
+        return log
+
+    def path(self, name):
+        return self.folder / name
+
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|^Undefined parameter|Unable to open input file|"
+                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.I | re.M)
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
+_REACHED = re.compile(r"^\s*stop_reached\s*=\s*(\S+)", re.M)
+
+
+def reached_time(log):
+    """The time printed by the deck's own 'stop_reached' measure, the last sample of the run."""
+    found = _REACHED.findall(log)
+    return float(found[-1]) if found else None
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last of each name."""
+    found = {}
+    for name, number in _VALUE.findall(log):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found
+
+
+def read_table(path):
+    """Columns of a wrdata file: time, value pairs, as a list of (time array, value array)."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"waveform file {path} is missing or empty")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] % 2:
+        raise SimulationError(f"waveform file {path} has {data.shape} values, not time and value pairs")
+    return [(data[:, 2 * k], data[:, 2 * k + 1]) for k in range(data.shape[1] // 2)]

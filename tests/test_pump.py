@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from jonspan import pump
+from jonspan.measure import MeasurementError
+
+
+def square(time, rises, width, level=0.7, edge=1e-12):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += level * np.clip((time - rise) / edge, 0, 1) * np.clip((rise + width + edge - time) / edge, 0, 1)
+    return value
+
+
+# pulse widths
+
+def test_pulse_widths_of_known_pulses():
+    time = np.linspace(0, 10e-9, 100001)
+    value = square(time, [1e-9, 5e-9], 30e-12)
+    widths = pump.pulse_widths(time, value, 0.35)
+    assert widths == pytest.approx([30e-12, 30e-12], abs=0.2e-12)
+
+
+def test_pulse_widths_tell_width_from_gap():
+    time = np.linspace(0, 3e-9, 30001)
+    value = square(time, [0.5e-9, 1.5e-9], 60e-12)
+    assert pump.pulse_widths(time, value, 0.35) == pytest.approx([60e-12, 60e-12], abs=0.2e-12)
+    inverted = 0.7 - value
+    assert pump.pulse_widths(time, inverted, 0.35) == pytest.approx([940e-12], abs=0.2e-12)
+
+
+def test_pulse_widths_without_a_pulse_fail():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasurementError):
+        pump.pulse_widths(time, np.zeros_like(time), 0.35)
+    with pytest.raises(MeasurementError):
+        pump.pulse_widths(time, np.zeros(5), 0.35)
+
+
+# window variation
+
+def test_window_variation_picks_the_worst_side_in_both_orders():
+    low_worse = {0.15: 38e-6, 0.25: 40e-6, 0.35: 41e-6}
+    high_worse = {0.15: 39e-6, 0.25: 40e-6, 0.35: 42e-6}
+    assert pump.window_variation(low_worse) == pytest.approx(0.05)
+    assert pump.window_variation(high_worse) == pytest.approx(0.05)
+    assert pump.window_variation({0.15: 40e-6, 0.25: 40e-6, 0.35: 44e-6}) == pytest.approx(0.10)
+
+
+def test_window_variation_ignores_points_outside_the_window():
+    currents = {0.10: 20e-6, 0.15: 40e-6, 0.25: 40e-6, 0.35: 40.4e-6}
+    assert pump.window_variation(currents) == pytest.approx(0.01)
+
+
+def test_window_variation_needs_the_center_and_the_span():
+    with pytest.raises(MeasurementError):
+        pump.window_variation({0.15: 40e-6, 0.35: 40e-6})
+    with pytest.raises(MeasurementError):
+        pump.window_variation({0.20: 40e-6, 0.25: 40e-6, 0.35: 40e-6})
+    with pytest.raises(MeasurementError):
+        pump.window_variation({0.15: 40e-6, 0.25: -40e-6, 0.35: 40e-6})
+
+
+# mismatch and trim steps
+
+def test_mismatch_is_symmetric_and_relative_to_the_mean():
+    assert pump.mismatch(40e-6, 44e-6) == pytest.approx(4 / 42)
+    assert pump.mismatch(44e-6, 40e-6) == pytest.approx(4 / 42)
+    with pytest.raises(MeasurementError):
+        pump.mismatch(-40e-6, 40e-6)
+    with pytest.raises(MeasurementError):
+        pump.mismatch(float("nan"), 40e-6)
+
+
+def test_largest_trim_step_finds_the_largest_ratio_anywhere():
+    first = {0: 30.0, 1: 31.5, 2: 32.0, 3: 32.5}
+    last = {0: 30.0, 1: 30.5, 2: 31.0, 3: 32.55}
+    assert pump.largest_trim_step(first) == pytest.approx(0.05)
+    assert pump.largest_trim_step(last) == pytest.approx(0.05)
+
+
+def test_largest_trim_step_rejects_a_falling_or_broken_code_set():
+    with pytest.raises(MeasurementError):
+        pump.largest_trim_step({0: 30.0, 1: 29.0, 2: 31.0})
+    with pytest.raises(MeasurementError):
+        pump.largest_trim_step({0: 30.0, 2: 31.0})
+    with pytest.raises(MeasurementError):
+        pump.largest_trim_step({0: 30.0})
+
+
+# loop sign
+
+def test_sign_check_needs_both_directions():
+    assert pump.sign_check((-2.4e-3, 2.4e-3), 2.4e-3) == 1
+    assert pump.sign_check((2.4e-3, -2.4e-3), 2.4e-3) == 0
+    assert pump.sign_check((-2.4e-3, -2.4e-3), 2.4e-3) == 0
+    assert pump.sign_check((-0.1e-3, 0.1e-3), 2.4e-3) == 0
+    with pytest.raises(MeasurementError):
+        pump.sign_check((-1e-3, 1e-3), 0.0)
+
+
+# sampling and averaging
+
+def test_value_at_and_average_over_a_ramp():
+    time = np.linspace(0, 4e-9, 401)
+    ramp = 1e3 * time
+    assert pump.value_at(time, ramp, 1e-9) == pytest.approx(1e-6)
+    assert pump.average_over(time, ramp, 1e-9, 3e-9) == pytest.approx(2e-6, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        pump.value_at(time, ramp, 5e-9)
+    with pytest.raises(MeasurementError):
+        pump.average_over(time, ramp, 3e-9, 1e-9)
+
+
+def test_drift_current_has_the_sign_of_the_change():
+    assert pump.drift_current(5e-12, 0.35, 0.34, 1e-6) == pytest.approx(-50e-9)
+    assert pump.drift_current(5e-12, 0.34, 0.35, 1e-6) == pytest.approx(50e-9)
+    with pytest.raises(MeasurementError):
+        pump.drift_current(5e-12, 0.34, 0.35, 0.0)
+
+
+# deck helpers
+
+def test_pump_currents_refuse_an_empty_run():
+    with pytest.raises(ValueError):
+        pump.pump_currents(None, [], [0.25])
+    with pytest.raises(ValueError):
+        pump.pump_currents(None, [8], [])
+
+
+def test_trim_levels_are_lsb_first():
+    assert pump.trim_levels(8, 0.7) == [0.0, 0.0, 0.0, 0.7]
+    assert pump.trim_levels(1, 0.7) == [0.7, 0.0, 0.0, 0.0]
+    with pytest.raises(ValueError):
+        pump.trim_levels(16, 0.7)
+
+
+def test_sweeps_use_one_dc_run_for_even_points():
+    assert len(pump._sweeps([0.15, 0.25, 0.35])) == 1
+    assert len(pump._sweeps([0.15, 0.2, 0.35])) == 3
+
+
+def test_clock_edges_reject_overlap():
+    points = pump.clock_edges([1e-9, 5e-9], 4e-9, 2e-9)
+    assert points[1:3] == [(1e-9, 0.0), (1e-9 + pump.EDGE_SECONDS, 1.0)]
+    with pytest.raises(ValueError):
+        pump.clock_edges([1e-9, 1.01e-9], 4e-9, 2e-9)
