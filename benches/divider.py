@@ -3,18 +3,18 @@
 import resource
 import sys
 
-from jonspan import divider
+from jonspan import divider, ring
 from jonspan.measure import MeasurementError, crossings
 from jonspan.spice import Session, SimulationError, read_table
 
 NOMINAL_HZ = 4.2e9
-FASTEST_HZ = 7.0e9
 EDGE = 18e-12
 MODULI = range(10, 17)
-FB_PERIODS = 4
+FB_PERIODS = 3
 DIV8_PERIODS = 8
 START_CYCLES = 2
-STEP = 1e-12
+# 2 ps gave the same counts as 1 ps, pulse-driven at tt and ss and ring-clocked at tt
+STEP = 2e-12
 
 DRIVER = """
 * supplies, the dividers on their own so that their power can be read
@@ -56,8 +56,10 @@ def control(stop, table, vectors):
     return CONTROL % {"step": STEP, "stop": stop, "table": table, "vectors": vectors}
 
 
-def initial_state(start, vdd):
-    levels = [f"v({node})=0" for node in start["low"]] + [f"v({node})={vdd:g}" for node in start["high"]]
+def initial_state(start, vdd, rename=None):
+    rename = rename or (lambda node: node)
+    levels = [f"v({rename(node)})=0" for node in start["low"]]
+    levels += [f"v({rename(node)})={vdd:g}" for node in start["high"]]
     return ".ic " + " ".join(levels) + "\n"
 
 
@@ -104,6 +106,127 @@ Nout_p vdd_div out vdd_div vdd_div pmos_lvt nfin=2
     return body, stop
 
 
+# fastest: the ring in band 0 at vlo, one lane buffer's out4 for each divider
+FASTEST_BAND = 0
+FASTEST_VTUNE = 0.15
+FASTEST_FB_PERIODS = 3
+FASTEST_DIV8_PERIODS = 5
+FASTEST_STEP = 2e-12
+# The ring starts from its running state and settles within a cycle, so edges before the second out4
+# edge are dropped. From the all-zero start fb first rose within 3 cycles and div8 out within 5 (tt, ss
+# and ff), which sets the run length with the periods counted.
+SETTLE_CYCLES = 1
+FIRST_FB_CYCLES = 3
+FIRST_DIV8_CYCLES = 5
+# band 0 at vlo from the ring bench, used only for the run length, with 3% to spare. Doubling the wire
+# loads slowed the ring from 5.66 to 4.69 GHz (tt), so the estimate is scaled down with wire_scale.
+FASTEST_ESTIMATE_HZ = {"tt": 5.66e9, "ss": 4.08e9, "ff": 7.7e9}
+WIRE_SLOWDOWN = 0.21
+ESTIMATE_MARGIN = 0.97
+
+# out4 of ph0 clocks the prescaler and div8 as in the core. The out4 of ph1 to ph6 each clock one more
+# counter beside a div8 stand-in, so that all N share one ring run while every out4 still carries the
+# load of one prescaler and one div8; ph7 keeps the core's dummy load.
+COUNTER_PHASES = {16: 0, 10: 1, 11: 2, 12: 3, 13: 4, 14: 5, 15: 6}
+DUMMY_PHASE = 7
+
+
+def counter_name(node, phase):
+    """A node of the counter start state, moved to the copy on one phase."""
+    for prefix in ("xpre.", "xcnt."):
+        if node.startswith(prefix):
+            return f"{prefix[:-1]}{phase}.{node[len(prefix):]}"
+    return f"{node}{phase}"
+
+
+def fastest_estimate(process, wire_scale=1.0):
+    """Expected ring frequency in band 0 at vlo, for the run length only."""
+    if wire_scale <= 0:
+        raise MeasurementError(f"wire_scale {wire_scale} is not positive")
+    base = FASTEST_ESTIMATE_HZ.get(process, min(FASTEST_ESTIMATE_HZ.values()))
+    return base / (1 + WIRE_SLOWDOWN * max(wire_scale - 1, 0))
+
+
+def fastest_deck(table, vdd, process, step=FASTEST_STEP, wire_scale=1.0):
+    """The ring, its eight lane buffers and lane loads, and the dividers on the out4 outputs."""
+    cycles = max(FIRST_FB_CYCLES + FASTEST_FB_PERIODS * max(MODULI), FIRST_DIV8_CYCLES + FASTEST_DIV8_PERIODS * 8) + 1
+    estimate = fastest_estimate(process, wire_scale)
+    stop = cycles / (ESTIMATE_MARGIN * estimate)
+    lines = ["* ring supply apart from the dividers' own",
+             "Vsupply vdd 0 {vdd}", "Vdiv vdd_div 0 {vdd}", "Vcode code_high 0 {vdd}",
+             f"Vtune vtune 0 {FASTEST_VTUNE}", ring.band_sources(FASTEST_BAND), "",
+             "* ring and lane buffers, lane loads as in the ring bench",
+             "Xring vtune band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco"]
+    for phase in range(8):
+        outs = " ".join(f"lane{lane}_ph{phase}" for lane in range(4))
+        lines.append(f"Xbuffer{phase} ph{phase} {outs} clk{phase} vdd 0 lane_buffer")
+        lines += [f"Clane{lane}_ph{phase} lane{lane}_ph{phase} 0 {{lane_load+wire_cap*wire_scale}}" for lane in range(4)]
+
+    lines += ["", "* one counter on each out4"]
+    start = [ring.running_state()]
+    for modulus, phase in COUNTER_PHASES.items():
+        bits = " ".join("code_high" if (modulus >> k) & 1 else "0" for k in range(5))
+        lines += [f"Xpre{phase} clk{phase} mc{phase} prescaled{phase} vdd_div 0 prescaler",
+                  f"Xcnt{phase} prescaled{phase} {bits} mc{phase} fb{phase} vdd_div 0 feedback_counter",
+                  f"Nfb{phase}_n 0 fb{phase} 0 0 nmos_lvt nfin=3 $ pfd_cell ck n device",
+                  f"Nfb{phase}_p vdd_div fb{phase} vdd_div vdd_div pmos_lvt nfin=2 $ pfd_cell ck p device"]
+        if phase != 0:
+            lines.append(gate_load(f"div8_{phase}", f"clk{phase}", DIV8_CLK_FINS).strip())
+        start.append(initial_state(COUNTER_START, vdd, lambda node, phase=phase: counter_name(node, phase)).strip())
+
+    lines += ["", "* div8 on out4 of ph0, beside the counter",
+              "Xdiv clk0 div8out vdd_div 0 div8",
+              "Nout_n 0 div8out 0 0 nmos_lvt nfin=2",
+              "Nout_p vdd_div div8out vdd_div vdd_div pmos_lvt nfin=2",
+              "", "* the core's dummy divider load",
+              gate_load("dummy_pre", f"clk{DUMMY_PHASE}", PRESCALER_CLK_FINS).strip(),
+              gate_load("dummy_div8", f"clk{DUMMY_PHASE}", DIV8_CLK_FINS).strip(),
+              ""]
+    start.append(initial_state(DIV8_START, vdd, lambda node: "div8out" if node == "out" else node).strip())
+
+    vectors = " ".join([f"v(clk{phase}) v(fb{phase})" for phase in sorted(COUNTER_PHASES.values())] + ["v(div8out)"])
+    analysis = CONTROL % {"step": step, "stop": stop, "table": table, "vectors": vectors}
+    body = "\n".join(lines + start + [".options method=trap", analysis])
+    return body, stop
+
+
+def run_fastest(session, step=FASTEST_STEP, name="fastest"):
+    """Worst div8 count and largest N ratio error clocked by the ring, and the ring's frequency on out4 of ph0."""
+    body, stop = fastest_deck(f"{name}.dat", session.corner.vdd, session.corner.process, step,
+                              float(session.corner.params.get("wire_scale", 1.0)))
+    session.run(name, body, stop_time=stop)
+    return fastest_figures(read_table(session.path(f"{name}.dat")), 0.5 * session.corner.vdd, name)
+
+
+def fastest_figures(columns, level, name="fastest"):
+    if len(columns) != 2 * len(COUNTER_PHASES) + 1:
+        raise MeasurementError(f"{len(columns)} columns in the ring-clocked table, not {2 * len(COUNTER_PHASES) + 1}")
+    waves = {phase: (columns[2 * index], columns[2 * index + 1])
+             for index, phase in enumerate(sorted(COUNTER_PHASES.values()))}
+    time, out = columns[-1]
+
+    errors = {}
+    for modulus, phase in COUNTER_PHASES.items():
+        (clock_time, clock), (fb_time, fb) = waves[phase]
+        clock_edges = crossings(clock_time, clock, level)
+        fb_edges = divider.settled_edges(clock_edges, crossings(fb_time, fb, level), SETTLE_CYCLES)
+        counts = divider.cycle_counts(clock_edges, fb_edges)
+        if counts.size < FASTEST_FB_PERIODS:
+            raise MeasurementError(f"ring-clocked N = {modulus}: only {counts.size} fb periods")
+        errors[modulus] = divider.ratio_error(counts, modulus)
+        note(f"{name} N={modulus} on ph{phase}: counts {counts.tolist()}")
+
+    (clock_time, clock), _ = waves[0]
+    clock_edges = crossings(clock_time, clock, level)
+    out_edges = divider.settled_edges(clock_edges, crossings(time, out, level), SETTLE_CYCLES)
+    counts = divider.cycle_counts(clock_edges, out_edges)
+    if counts.size < FASTEST_DIV8_PERIODS:
+        raise MeasurementError(f"ring-clocked div8: only {counts.size} output periods")
+    frequency = divider.window_frequency(clock_edges, out_edges[0], out_edges[-1])
+    note(f"{name} div8 on ph0: counts {counts.tolist()}, ring at {frequency / 1e9:.3f} GHz on out4 of ph0")
+    return divider.worst_count(counts, 8), divider.worst_error(errors, MODULI), frequency
+
+
 def note(text):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"[{usage.ru_utime + usage.ru_stime:.0f} s] {text}", file=sys.stderr, flush=True)
@@ -144,9 +267,8 @@ def run_div8(session, frequency, tag):
 
 
 def main():
-    session = Session("divider", ["prescaler", "feedback_counter", "div8"])
+    session = Session("divider", ["prescaler", "feedback_counter", "div8", "ring_vco", "lane_buffer"])
     note(f"divider bench at {session.corner.name}")
-    note(f"fastest runs are driven at {FASTEST_HZ / 1e9:.1f} GHz from the pulse source, not by the ring")
     figures = {}
     try:
         ratio, div8_power = run_div8(session, NOMINAL_HZ, "nominal")
@@ -155,9 +277,10 @@ def main():
         for modulus in MODULI:
             errors[modulus], powers[modulus] = run_counter(session, modulus, NOMINAL_HZ, "nominal")
         figures["feedback_ratio_error"] = divider.worst_error(errors, MODULI)
-        figures["div8_ratio_fastest"], _ = run_div8(session, FASTEST_HZ, "fastest")
-        fastest = {modulus: run_counter(session, modulus, FASTEST_HZ, "fastest")[0] for modulus in MODULI}
-        figures["feedback_ratio_error_fastest"] = divider.worst_error(fastest, MODULI)
+        ratio, error, frequency = run_fastest(session)
+        figures["div8_ratio_fastest"] = ratio
+        figures["feedback_ratio_error_fastest"] = error
+        figures["ring_fastest_ghz"] = frequency / 1e9
         figures["divider_power_uw"] = 1e6 * (max(powers.values()) + div8_power)
     except (SimulationError, MeasurementError) as error:
         note(f"divider bench failed: {error}")

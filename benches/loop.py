@@ -18,8 +18,12 @@ SETTLING_CYCLES = 60
 SETTLING_STEP = 4e-12
 TRANSISTOR_OFFSET = 20e-12
 TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEP = 2e-12
+FREE_CYCLES = 3
+FREE_TOLERANCE = 1e-3
 FIT_POINTS = (0.15, 0.20, 0.25, 0.30, 0.35)
 EDGE = 20e-12
+POWER_UP = 1e-9
 
 
 def log(message):
@@ -93,7 +97,7 @@ def lock_point(session):
     band = choice.band
     counts = [calibration.count(curves(band, v), calibration.BRACKET_WINDOW, fref) for v in (vlo, vmid, vhi)]
     kvco, crossing = calibration.local_kvco([vlo, vmid, vhi], counts, N, fref)
-    product = sizing.RECORDED.icp * sizing.RECORDED.kvco / sizing.N
+    product = sizing.target_product()
     trim, trim_error = calibration.trim_code(icp, kvco, N, product)
     frequencies = curves.curve(band, FIT_POINTS)
     fit = np.polyfit(np.array(FIT_POINTS) - 0.25, frequencies, 2)
@@ -130,6 +134,8 @@ def settling_run(session, point, behavioural=(), name="settling"):
         return f"behavioural_{cell}" if cell in behavioural else cell
 
     pump_extra = f" icp={point['icp'][RESET_TRIM]:.6e}" if "charge_pump" in behavioural else ""
+    # the XSPICE detector stopped on "timestep too small" with a 4 ps step and ran with 1 ps
+    max_step = 1e-12 if "pfd" in behavioural else SETTLING_STEP
     fref = session.corner["fref"]
     period = 1 / fref
     k2, k1, f0 = point["fit"]
@@ -156,7 +162,7 @@ Xfilter vcp vtune 0 loop_filter
 Xring vtune fb_raw vdd 0 behavioural_ring_divider f0={f0:.8e} k1={k1:.8e} k2={k2:.8e} v0=0.25 n={N} ctune={point["header"]:.4e}
 X_fb_driver fb_raw fb vdd 0 bench_driver
 .ic v(vcp)={vlock:.6f} v(vtune)={vlock:.6f} v(xfilter.mid)={vlock:.6f} v(xring.phase)={phase0:.8f}
-.tran 1p {stop:.6e} 0 {SETTLING_STEP:.3e}
+.tran 1p {stop:.6e} 0 {max_step:.3e}
 .control
 run
 wrdata {name}.txt v(ref) v(fb) v(vtune) v(up) v(dn)
@@ -183,6 +189,11 @@ print stop_reached
 
 # Transistor run
 
+def tied_codes(codes):
+    """Static codes tied to the rails through 1 kOhm, so that they follow the supply's ramp."""
+    return "\n".join(f"R_{net} {'vdd' if level else 0} {net} 1k" for net, level in codes.items())
+
+
 def core_instance(point, en_line):
     lanes = " ".join(f"lane{l}_ph{p}" for l in range(4) for p in range(8))
     codes = {**bits("band", point["band"], 4), **bits("trim", RESET_TRIM, 4), **bits("n", N, 5),
@@ -194,8 +205,8 @@ def core_instance(point, en_line):
     return f"""
 .include {ROOT / 'circuits/jonspan_core.sp'}
 .include {ROOT / 'benches/models/bench_driver.sp'}
-V_vdd vdd 0 {{vdd}}
-{code_sources(codes)}
+V_vdd vdd 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})
+{tied_codes(codes)}
 {en_line}
 R_en en_source en 1k
 Xcore ref iref vref en {band} {trim} {ndiv} clamp0 clamp1 {lanes} fb div8 vdd 0 jonspan_core
@@ -206,20 +217,20 @@ C_div8 div8 0 {{wire_cap*wire_scale}}
 
 
 def transistor_deck(session, point, vtune0, stop, en_time, ref_first=None, period=None):
+    """The whole IP from a supply ramp with every node at 0 V but the filter's, which start at vtune0.
+    The dividers' dynamic nodes have no DC operating point, so the run starts from uic."""
     if en_time is None:
         en_line = "V_en en_source 0 0"
         ref_line = "V_ref ref 0 0"
     else:
         en_line = f"V_en en_source 0 pwl(0 0 {en_time:.6e} 0 {en_time + EDGE:.6e} {{vdd}})"
         ref_line = reference_clock(ref_first, period, stop)
-    vr = session.corner.vdd
     return f"""
 {core_instance(point, en_line)}
 {pump.reference_sources()}
 {ref_line}
 .ic v(xcore.vcp)={vtune0:.6f} v(xcore.vtune)={vtune0:.6f} v(xcore.xfilter.mid)={vtune0:.6f}
-.ic v(xcore.ph0)=0 v(xcore.ph4)={vr / 2:.3f}
-.tran 1p {stop:.6e} 0 1p
+.tran 1p {stop:.6e} 0 {TRANSISTOR_STEP:.3e} uic
 .control
 run
 wrdata transistor.txt v(ref) v(fb) v(xcore.vtune) v(xcore.ph0) v(xcore.up) v(xcore.dn) i(v_vdd)
@@ -238,21 +249,24 @@ def transistor_run(session, point, offset=TRANSISTOR_OFFSET, cycles=TRANSISTOR_C
     vtune0 = point["vlock"]
     start = cpu_seconds()
 
-    for attempt in range(3):
-        stop = 3.5 * period
+    for attempt in range(2):
+        stop = FREE_CYCLES * period
         session.run(f"{name}_free{attempt}", transistor_deck(session, point, vtune0, stop, None), stop_time=stop)
         columns = read_table(session.path("transistor.txt"))
         time, fb = columns[1]
         fb_edges = crossings(time, fb, vdd / 2, "rise")
         if fb_edges.size < 3:
-            raise SimulationError("the transistor ring and dividers gave fewer than three fb edges in 3.5 cycles")
+            raise SimulationError(f"the transistor ring and dividers gave fewer than three fb edges in {FREE_CYCLES} cycles")
         fb_period = fb_edges[-1] - fb_edges[-2]
         error = fb_period / period - 1
         log(f"{name} run, free {attempt}: fb period {fb_period * 1e9:.5f} ns at vtune {vtune0:.5f} V")
-        if abs(error) < 5e-4:
+        if abs(error) < FREE_TOLERANCE or attempt == 1:
             break
-        vtune0 -= error * N * fref / point["kvco"]
-    ref_first = fb_edges[-1] - offset
+        vtune0 += error * N * fref / point["kvco"]
+    # the first fb edges come from the counter's start-up, so ref is aligned to a later one
+    ref_first = fb_edges[-2] - offset
+    if ref_first - 0.5 * period < 2 * POWER_UP:
+        raise SimulationError(f"the fb edge at {fb_edges[-2] * 1e9:.2f} ns is too early to align ref to")
     en_time = ref_first - 0.5 * period
     stop = ref_first + cycles * period
     session.run(name, transistor_deck(session, point, vtune0, stop, en_time, ref_first, period), stop_time=stop)

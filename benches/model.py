@@ -16,7 +16,7 @@ VCP_POINTS = (0.15, 0.20, 0.25, 0.30, 0.35)
 
 # Filter capacitors taken as thin-oxide MOS capacitors: the kit has no capacitor device, so the area
 # uses a gate capacitance of about 10 fF/um2 at 0.7 V.
-CAPACITOR_DENSITY = 10e-15 / 1e-12
+CAPACITOR_DENSITY = 10e-15
 
 
 def log(message):
@@ -94,7 +94,7 @@ def main():
         log(f"model bench failed: {error}")
         return 1
     parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"], header)
-    product = sizing.RECORDED.icp * sizing.RECORDED.kvco / sizing.N
+    product = sizing.target_product()
 
     loops = []
     for n in DIVIDERS:

@@ -70,6 +70,12 @@ def main():
     figures["fine_range_min_pct"] = min(ring.fine_range_pct(curve) for curve in curves)
     figures["kvco_ratio"] = max(ring.kvco_ratio(ring.VTUNE_POINTS, curve) for curve in curves)
 
+    with open(session.path("curves.csv"), "w") as table:
+        table.write("band,vtune_v,frequency_hz\n")
+        for band, curve in enumerate(curves):
+            for vtune, frequency in zip(ring.VTUNE_POINTS, curve):
+                table.write(f"{band},{vtune},{frequency:.6e}\n")
+
     lock = lock_point(curves, currents)
     if lock is None:
         log("no band crosses 4.0 GHz")

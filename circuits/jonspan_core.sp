@@ -37,37 +37,7 @@ Xprescaler divclk mc prescaled vdd vss prescaler
 Xcounter prescaled n0 n1 n2 n3 n4 mc fb vdd vss feedback_counter
 Xdiv8 divclk div8 vdd vss div8
 
-* wire loads
-Cw_ibias ibias vss {wire_cap*wire_scale}
-Cw_vlo vlo vss {wire_cap*wire_scale}
-Cw_vmid vmid vss {wire_cap*wire_scale}
-Cw_vhi vhi vss {wire_cap*wire_scale}
-Cw_up up vss {wire_cap*wire_scale}
-Cw_upb upb vss {wire_cap*wire_scale}
-Cw_dn dn vss {wire_cap*wire_scale}
-Cw_dnb dnb vss {wire_cap*wire_scale}
-Cw_vcp vcp vss {wire_cap*wire_scale}
-Cw_vtune vtune vss {wire_cap*wire_scale}
-Cw_ph0 ph0 vss {wire_cap*wire_scale}
-Cw_ph1 ph1 vss {wire_cap*wire_scale}
-Cw_ph2 ph2 vss {wire_cap*wire_scale}
-Cw_ph3 ph3 vss {wire_cap*wire_scale}
-Cw_ph4 ph4 vss {wire_cap*wire_scale}
-Cw_ph5 ph5 vss {wire_cap*wire_scale}
-Cw_ph6 ph6 vss {wire_cap*wire_scale}
-Cw_ph7 ph7 vss {wire_cap*wire_scale}
-Cw_divclk divclk vss {wire_cap*wire_scale}
-Cw_dummy1 dummy1 vss {wire_cap*wire_scale}
-Cw_dummy2 dummy2 vss {wire_cap*wire_scale}
-Cw_dummy3 dummy3 vss {wire_cap*wire_scale}
-Cw_dummy4 dummy4 vss {wire_cap*wire_scale}
-Cw_dummy5 dummy5 vss {wire_cap*wire_scale}
-Cw_dummy6 dummy6 vss {wire_cap*wire_scale}
-Cw_dummy7 dummy7 vss {wire_cap*wire_scale}
-Cw_mc mc vss {wire_cap*wire_scale}
-Cw_prescaled prescaled vss {wire_cap*wire_scale}
-Cw_fb fb vss {wire_cap*wire_scale}
-Cw_div8 div8 vss {wire_cap*wire_scale}
+* Every net here is an output of one block, which carries the net's wire load.
 .ends jonspan_core
 
 * Gate load equal to the prescaler's and div8's clock inputs

@@ -84,3 +84,61 @@ First review
      - Each clamp move charges C2 through R2 (86 ns at ss), so a count 8 cycles later reads KVCO about 7% low.
      - The count waits three time constants at ss (the clamp reaches only vcp, so C2 is not precharged).
      - Clamp settling time in the model bench: pending (model bench not built).
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, raised five more cases. Each was run on the shortest
+bench that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - S1
+     - serious
+     - Eight inverters in the loop make the state with both nodes of each pair equal and the pairs
+       alternating self-consistent, and only the cross-coupled inverters oppose it. A ring that starts
+       there never oscillates, div8 stops and calibration fails. Held: with 4-fin cross-coupled pairs the
+       latched state stood for 5 ns at tt.
+     - Cross-coupled pairs of 5 fins against 9-fin main inverters. The ring bench starts the ring from rest
+       with a supply ramp and from both latched states at every corner, prints startup_ok and fails when a
+       start fails.
+     - Ring bench at every corner, and the project's goal on ring.startup_ok. The start over mismatch seeds
+       is in the phases bench (startup_mismatch_ok).
+   * - S2
+     - serious
+     - Writing N after calibration leaves the band chosen for the old N, so the ring cannot reach the new
+       target, vtune rails and lol stays set; a write during the search mixes band bits of two targets.
+     - Any write to N restarts the sequence from its Reset step, with the PFD held in reset and locked
+       cleared. The logic bench writes N during calibration and after lock.
+     - Not built yet: the rule stands in the pending entries pll_ctrl and logic_bench.
+   * - S3
+     - serious
+     - The trim measures KVCO but not Icp, so any mirror error goes straight into Icp·KVCO/N, and the budget
+       gives the mirror 0.5%. Held, and worse than estimated: the pump current at code 8 moves with 17.9%
+       sigma at tt and 12.4% at ss (pump mismatch run, 16 seeds, transistors), because every mirror from
+       iref to Icp runs in deep subthreshold.
+     - Still open. The mirrors must move to strong inversion with stacked, degenerated devices and the
+       model must take the extreme currents of the seeds, or the trim must measure Icp·KVCO itself.
+     - benches/pump_mismatch.py (run outside CI); pending entry pump_mismatch_budget.
+   * - S4
+     - moderate
+     - The parabola through the three counts weights count errors by up to 1.7 where the target lies near
+       the bracket's edge, and the chosen band may have no vmid count after the search.
+     - The model takes both integer values of every count for every band that the bracket can keep, so
+       the row loop_gain_trim carries the parabola's weighting. The fix in the logic (slope from vlo and
+       vhi with a fixed correction) waits for the RTL.
+     - Model bench row loop_gain_trim (9.6% at tt, near its 10%); pending entry trim_count_error.
+   * - S5
+     - serious
+     - The clamp charges C1 and C2 from an unbuffered ladder tap, so it settles far slower than the logic's
+       65-cycle wait. Held: the count mean is 13 to 18 mV off after 260 ns at ss, and 384 cycles are needed
+       (clamp settling run, ss, transistors).
+     - Still open: a longer wait in the logic, or a buffer on the taps with a precharge switch on C2.
+     - benches/clamp_settling.py (run outside CI); pending entry clamp_settling.

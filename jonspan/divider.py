@@ -29,6 +29,26 @@ def cycle_counts(clock_edges, output_edges):
     return stops - starts
 
 
+def settled_edges(clock_edges, output_edges, settle_cycles):
+    """Output edges after the first settle_cycles clock cycles and not after the last clock edge."""
+    clock = _edges(clock_edges, "clock")
+    output = _edges(output_edges, "output")
+    if settle_cycles < 0 or clock.size <= settle_cycles:
+        raise MeasurementError(f"{clock.size} clock edges cannot settle for {settle_cycles} cycles")
+    return output[(output > clock[settle_cycles]) & (output <= clock[-1])]
+
+
+def window_frequency(clock_edges, start, stop):
+    """Mean clock frequency over the whole periods between the first and last clock edge in [start, stop]."""
+    clock = _edges(clock_edges, "clock")
+    if not stop > start:
+        raise MeasurementError(f"window {start} to {stop} is empty")
+    inside = clock[(clock >= start) & (clock <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"only {inside.size} clock edges in the window")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def worst_count(counts, modulus):
     """The period count farthest from the modulus (the first of equals)."""
     counts = np.asarray(counts)

@@ -17,7 +17,8 @@ BAND0_ESTIMATE_HZ = 5.2e9
 BAND_RATIO = 1.094
 CORNER_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.35}
 
-DIVIDER_LOAD = "1e-15"
+# Gate fins of the prescaler's and div8's clock inputs (n, p), the load on out4 in the core
+DIVIDER_LOAD_FINS = (16, 13)
 STEPS_PER_CYCLE = 50
 # Steps of 21 ps (ss, band 15) failed with a time step too small on the ring supply, so the step is capped.
 MAX_STEP = 10e-12
@@ -107,8 +108,8 @@ def band_sources(band):
 def ring_with_buffers(supply="vdd"):
     """The ring, its eight lane buffers, each lane's load plus route and the divider load on out4.
 
-    out4 of every phase carries 1 fF, which stands for the gates of the prescaler and div8 clocks on ph0
-    and for the equal dummy load on the other phases.
+    out4 of every phase carries the gates of the prescaler's and div8's clocks as MOS capacitors, as the
+    dummy loads of jonspan_core do on the phases that do not clock the dividers.
     """
     lines = [f"Xring vtune band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {supply} 0 ring_vco"]
     for phase in range(8):
@@ -116,7 +117,9 @@ def ring_with_buffers(supply="vdd"):
         lines.append(f"Xbuffer{phase} ph{phase} {outs} div_ph{phase} {supply} 0 lane_buffer")
         for lane in range(4):
             lines.append(f"Clane{lane}_ph{phase} lane{lane}_ph{phase} 0 {{lane_load+wire_cap*wire_scale}}")
-        lines.append(f"Cdiv_ph{phase} div_ph{phase} 0 {DIVIDER_LOAD}")
+        lines.append(f"Ndivn_ph{phase} 0 div_ph{phase} 0 0 nmos_lvt nfin={DIVIDER_LOAD_FINS[0]}")
+        lines.append(f"Ndivp_ph{phase} {supply} div_ph{phase} {supply} {supply} pmos_lvt nfin={DIVIDER_LOAD_FINS[1]}")
+        lines.append(f"Cdiv_ph{phase} div_ph{phase} 0 {{wire_cap*wire_scale}}")
     return "\n".join(lines)
 
 

@@ -30,6 +30,11 @@ RECORDED = LockPoint(icp=40.028e-6, kvco=-5.6918e9, header_gate=0.163e-15,
                      source="tt ring bench band 2 and pump bench, transistors")
 
 
+def target_product(point=RECORDED):
+    """Icp |KVCO| / N of the sized loop (A Hz / V), which the trim holds."""
+    return point.icp * abs(point.kvco) / N
+
+
 def size(point):
     loop = Loop(icp=point.icp, kvco=abs(point.kvco), n=N, fc=BANDWIDTH, phase_margin=PHASE_MARGIN,
                 gamma=GAMMA, t31=T31)

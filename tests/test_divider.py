@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from jonspan.divider import (cycle_counts, edge_delays, ratio_error, supply_power, worst_count,
-                             worst_error)
+from benches.divider import (COUNTER_PHASES, COUNTER_START, DUMMY_PHASE, counter_name, fastest_estimate,
+                             fastest_figures)
+from jonspan.divider import (cycle_counts, edge_delays, ratio_error, settled_edges, supply_power,
+                             window_frequency, worst_count, worst_error)
 from jonspan.measure import MeasurementError
 
 PERIOD = 250e-12
@@ -116,3 +118,126 @@ def test_power_window_must_lie_in_the_run():
         supply_power(time, np.zeros(11), 0.7, 0.0, 2e-9)
     with pytest.raises(MeasurementError):
         supply_power(time, np.zeros(10), 0.7, 0.0, 1e-9)
+
+
+# start-up edges and the ring's frequency
+
+def test_settled_edges_drop_the_start_and_the_tail():
+    edges = clock(60)
+    output = np.array([0.5, 2.5, 13.5, 24.5, 35.5, 59.5]) * PERIOD
+    assert settled_edges(edges, output, 1) == pytest.approx(output[1:5])
+    assert settled_edges(edges, output, 3) == pytest.approx(output[2:5])
+    assert settled_edges(edges, output, 0) == pytest.approx(output[:5])
+
+
+def test_settled_edges_give_whole_counts():
+    edges = clock(60)
+    output = np.concatenate(([0.5 * PERIOD], divided(edges, [11])[1:]))
+    counts = cycle_counts(edges, settled_edges(edges, output, 2))
+    assert counts.tolist() == [11] * 4
+
+
+def test_settled_edges_need_enough_clock():
+    with pytest.raises(MeasurementError):
+        settled_edges(clock(2), [1e-10], 2)
+    with pytest.raises(MeasurementError):
+        settled_edges(clock(20), [1e-10], -1)
+    with pytest.raises(MeasurementError):
+        settled_edges(clock(20), [2e-9, 1e-9], 1)
+    with pytest.raises(MeasurementError):
+        settled_edges([0.0, np.inf, 1.0], [0.5], 1)
+
+
+def test_window_frequency_of_a_known_clock():
+    edges = clock(100, period=175e-12)
+    assert window_frequency(edges, 1e-9, 15e-9) == pytest.approx(1 / 175e-12)
+    assert window_frequency(edges, 0.0, 1e-9) == pytest.approx(1 / 175e-12)
+
+
+def test_window_frequency_leaves_out_a_slow_start():
+    slow = clock(5, period=400e-12)
+    fast = slow[-1] + clock(40, period=200e-12)[1:]
+    edges = np.concatenate((slow, fast))
+    assert window_frequency(edges, slow[-1], fast[-1]) == pytest.approx(5e9)
+    assert window_frequency(edges, 0.0, slow[-1]) == pytest.approx(2.5e9)
+
+
+def test_window_frequency_needs_edges_in_order():
+    edges = clock(20)
+    with pytest.raises(MeasurementError):
+        window_frequency(edges, 1e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        window_frequency(edges, 2e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        window_frequency(edges, 0.1e-9, 0.4e-9)
+    with pytest.raises(MeasurementError):
+        window_frequency(edges[::-1], 0.0, 5e-9)
+
+
+# ring-clocked deck
+
+def test_one_counter_on_each_phase_but_the_dummy():
+    assert sorted(COUNTER_PHASES) == list(range(10, 17))
+    assert sorted(COUNTER_PHASES.values()) == list(range(7))
+    assert COUNTER_PHASES[16] == 0
+    assert DUMMY_PHASE not in COUNTER_PHASES.values()
+
+
+def test_counter_nodes_move_to_their_phase():
+    assert counter_name("xpre.xa.y", 3) == "xpre3.xa.y"
+    assert counter_name("xcnt.j1", 0) == "xcnt0.j1"
+    assert counter_name("fb", 5) == "fb5"
+    assert len({counter_name(node, 2) for node in COUNTER_START["low"] + COUNTER_START["high"]}) == 19
+
+
+RING = 175e-12
+
+
+def square(time, period, delay):
+    """0 to 0.7 V, rising at delay + k * period, high for half a period."""
+    return np.where(((time - delay) % period) < 0.5 * period, 0.7, 0.0) * (time >= delay)
+
+
+def ring_table(moduli=None, div8=8, cycles=60):
+    """Columns as the ring-clocked deck writes them: clk and fb of ph0 to ph6, then div8 out."""
+    moduli = {**{phase: modulus for modulus, phase in COUNTER_PHASES.items()}, **(moduli or {})}
+    time = np.arange(0.0, cycles * RING, 1e-12)
+    columns = []
+    for phase in range(7):
+        offset = 10e-12 + phase * RING / 8
+        columns.append((time, square(time, RING, offset)))
+        columns.append((time, square(time, moduli[phase] * RING, offset + 2 * RING + 40e-12)))
+    columns.append((time, square(time, div8 * RING, 10e-12 + 4 * RING + 30e-12)))
+    return columns
+
+
+def test_fastest_figures_of_exact_dividers():
+    ratio, error, frequency = fastest_figures(ring_table(), 0.35)
+    assert ratio == 8
+    assert error == 0.0
+    assert frequency == pytest.approx(1 / RING, rel=1e-4)
+
+
+def test_fastest_figures_catch_a_wrong_count():
+    _, error, _ = fastest_figures(ring_table({COUNTER_PHASES[13]: 12}), 0.35)
+    assert error == pytest.approx(1 / 13)
+    _, error, _ = fastest_figures(ring_table({COUNTER_PHASES[10]: 11, COUNTER_PHASES[16]: 15}), 0.35)
+    assert error == pytest.approx(1 / 10)
+    ratio, _, _ = fastest_figures(ring_table(div8=7), 0.35)
+    assert ratio == 7
+
+
+def test_fastest_figures_need_the_whole_table():
+    with pytest.raises(MeasurementError):
+        fastest_figures(ring_table()[:-1], 0.35)
+    with pytest.raises(MeasurementError):
+        fastest_figures(ring_table(cycles=40), 0.35)
+
+
+def test_run_length_follows_corner_and_wires():
+    assert fastest_estimate("ff") > fastest_estimate("tt") > fastest_estimate("ss")
+    assert fastest_estimate("tt", 2.0) == pytest.approx(5.66e9 / 1.21)
+    assert fastest_estimate("tt", 1.0) == pytest.approx(5.66e9)
+    assert fastest_estimate("nokit") == fastest_estimate("ss")
+    with pytest.raises(MeasurementError):
+        fastest_estimate("tt", 0.0)

@@ -1,0 +1,173 @@
+"""Phases bench: eight-phase spacing at 4.0 GHz under threshold mismatch, and start-up from the latched state."""
+
+import resource
+import sys
+
+from jonspan import mismatch, phases, ring
+from jonspan.measure import MeasurementError, crossings
+from jonspan.spice import Session, SimulationError, read_table
+
+from benches.spur import lock_band
+
+CELLS = ["ring_vco", "lane_buffer"]
+LANE = 0
+LOCK_HZ = 4.0e9
+# The spacings are still settling by about 0.1 ps a cycle after the first cycle (the ring supply's
+# decoupling), which is small against the figure, so one cycle of settling is kept to stay in budget.
+SETTLE_CYCLES = 1.0
+MEASURE_CYCLES = 2
+STEP = 1e-12
+# Mismatch seeds the split of a latched state far more than rounding does (0.1 to 0.2 ns at tt against
+# 1.7 ns seed-free), so the start-up window opens at 1 ns instead of the ring bench's 5 ns. A later split
+# counts as a failed start.
+STARTUP_WINDOW = 1e-9
+# Ring draws are taken from their own stream, so that the lane buffers see the same draws with and
+# without ring mismatch.
+RING_SEED_OFFSET = 1000
+STARTUP_MODES = ("latched0", "latched1")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def ring_cells(netlist):
+    """The ring with one bank copy per node, and one lane buffer copy per phase, as separate texts.
+
+    A subcircuit placed eight times would take one mismatch draw for all eight places, which hides
+    exactly the node-to-node mismatch this bench is after, so each place gets its own copy.
+    """
+    ring_text = "\n".join(phases.subcircuit(netlist, "ring_vco") + [""] + phases.subcircuit(netlist, "ring_vco_bank"))
+    return (phases.split_instances(ring_text, "ring_vco", "ring_vco_bank"),
+            phases.copies(netlist, "lane_buffer", phases.PHASES))
+
+
+def with_buffer_copies(body):
+    names = [phases.copy_name("lane_buffer", phase) for phase in range(phases.PHASES)]
+    return phases.point_instances(body, "lane_buffer", names)
+
+
+def spacing_deck(band, vtune, stop, waves):
+    nodes = [f"v(ph{phase})" for phase in range(phases.PHASES)]
+    lanes = [f"v(lane{LANE}_ph{phase})" for phase in range(phases.PHASES)]
+    return "\n".join(["Vsupply vdd 0 {vdd}", f"Vtune vtune 0 {vtune:.5f}", ring.band_sources(band),
+                      with_buffer_copies(ring.ring_with_buffers()), ring.running_state(),
+                      ".options method=trap", ".control", f"tran {STEP:.3g} {stop:.4g}",
+                      f"wrdata {waves} {' '.join(nodes + lanes)}",
+                      "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
+
+
+def spacing_run(session, name, band, vtune, frequency):
+    """Spacing errors (s) at the ring nodes and at lane outputs, and the measured frequency (Hz)."""
+    # half a cycle more for the lane buffers' delay after the last ph0 edge of the ring
+    settle = SETTLE_CYCLES / frequency
+    stop = settle + (MEASURE_CYCLES + 1.5) / frequency
+    waves = f"{name}.txt"
+    session.run(name, spacing_deck(band, vtune, stop, waves), stop_time=stop)
+    table = read_table(session.path(waves))
+    if len(table) != 2 * phases.PHASES:
+        raise SimulationError(f"{name}: {len(table)} waveforms, {2 * phases.PHASES} expected")
+    time = table[0][0]
+    late = time >= settle
+    nodes = [value for _, value in table[:phases.PHASES]]
+    lanes = [value for _, value in table[phases.PHASES:]]
+
+    # ring nodes cross at the middle of the ring's own swing, lanes at half the supply
+    high = max(value[late].max() for value in nodes)
+    low = min(value[late].min() for value in nodes)
+    if high - low < 0.1:
+        raise MeasurementError(f"{name}: the ring swings {high - low:.3f} V, no oscillation")
+    node_edges = [crossings(time, value, 0.5 * (high + low), "rise") for value in nodes]
+    lane_edges = [crossings(time, value, 0.5 * session.corner.vdd, "rise") for value in lanes]
+
+    anchors = node_edges[0][node_edges[0] >= settle]
+    measured = (anchors.size - 1) / (anchors[-1] - anchors[0]) if anchors.size > 1 else float("nan")
+    return (phases.spacing_error(node_edges, settle, MEASURE_CYCLES),
+            phases.spacing_error(lane_edges, settle, MEASURE_CYCLES), measured)
+
+
+def startup_deck(mode, band, vtune, step, stop, waves):
+    return "\n".join(["Vsupply vdd 0 {vdd}", f"Vtune vtune 0 {vtune:.5f}", ring.band_sources(band),
+                      with_buffer_copies(ring.ring_with_buffers()), ring.latched_state(int(mode[-1])),
+                      ".options method=trap", ".control", f"tran {step:.4g} {stop:.4g}",
+                      f"wrdata {waves} v(ph0) v(ph4)",
+                      "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
+
+
+def starts(session, name, mode, band, vtune):
+    """True when the ring runs over about four cycles after STARTUP_WINDOW from a latched state."""
+    step, _, _ = ring.run_plan(band, session.corner.process)
+    stop = STARTUP_WINDOW + (ring.MEASURE_CYCLES + 1) / (0.9 * LOCK_HZ)
+    waves = f"{name}.txt"
+    session.run(name, startup_deck(mode, band, vtune, step, stop, waves), stop_time=stop)
+    (time, phase0), _ = read_table(session.path(waves))
+    try:
+        ring.cycle_figures(time, phase0, STARTUP_WINDOW)
+    except MeasurementError:
+        return False
+    return True
+
+
+def main():
+    session = Session("phases", CELLS)
+    progress = open(session.path("figures.log"), "w")
+    vth_sigma = session.corner["vth_sigma"]
+    seeds = range(1, int(session.corner["mismatch_seeds"]) + 1)
+    base = session.netlist.read_text()
+
+    # 4.0 GHz point of the seed-free ring
+    try:
+        band, slope, vtune = lock_band(session, progress)
+    except ring.RingError as error:
+        raise SimulationError(f"no 4.0 GHz point: {error}") from error
+    frequency = LOCK_HZ
+    progress.write(f"4.0 GHz in band {band} at vtune {vtune:.4f} V (KVCO {slope / 1e9:.3f} GHz/V)\n")
+    ring_text, buffer_text = ring_cells(base)
+
+    def write_netlist(name, *texts):
+        session.netlist = session.path(f"cells_{name}.spice")
+        session.netlist.write_text("\n".join(texts))
+
+    # seed-free
+    write_netlist("nominal", ring_text, buffer_text)
+    node_error, lane_error, measured = spacing_run(session, "nominal", band, vtune, frequency)
+    progress.write(f"seed-free: {measured / 1e9:.4f} GHz, ring {node_error * 1e12:.3f} ps, "
+                   f"lanes {lane_error * 1e12:.3f} ps\n")
+    nominal = lane_error
+
+    # one netlist a seed, mismatch everywhere and on the buffers alone
+    full, ring_only, buffer_only, started = {}, {}, {}, {}
+    for seed in seeds:
+        buffers = mismatch.apply(buffer_text, seed, vth_sigma)
+        write_netlist(f"seed{seed:02d}", mismatch.apply(ring_text, RING_SEED_OFFSET + seed, vth_sigma), buffers)
+        ring_only[seed], full[seed], measured = spacing_run(session, f"seed{seed:02d}", band, vtune, frequency)
+        started[seed] = all(starts(session, f"startup_seed{seed:02d}_{mode}", mode, band, vtune)
+                            for mode in STARTUP_MODES)
+
+        write_netlist(f"seed{seed:02d}_buffers", ring_text, buffers)
+        _, buffer_only[seed], _ = spacing_run(session, f"seed{seed:02d}_buffers", band, vtune, frequency)
+        progress.write(f"seed {seed:2d}: {measured / 1e9:.4f} GHz, lanes {full[seed] * 1e12:.3f} ps, "
+                       f"ring {ring_only[seed] * 1e12:.3f} ps, buffers alone {buffer_only[seed] * 1e12:.3f} ps, "
+                       f"{'starts' if started[seed] else 'does not start'}\n")
+        progress.flush()
+
+    for name, errors in (("lanes", full), ("ring", ring_only), ("buffers alone", buffer_only)):
+        seed, value = phases.worst(errors)
+        progress.write(f"worst {name}: seed {seed}, {value * 1e12:.3f} ps\n")
+    figure("spacing_error_ps", phases.worst(full)[1] * 1e12)
+    figure("spacing_error_ring_ps", phases.worst(ring_only)[1] * 1e12)
+    figure("spacing_error_buffer_ps", phases.worst(buffer_only)[1] * 1e12)
+    figure("spacing_error_nominal_ps", nominal * 1e12)
+    figure("startup_mismatch_ok", int(all(started.values())))
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    progress.write(f"cpu {sum(use.ru_utime + use.ru_stime for use in usage):.1f} s, ngspice included\n")
+    progress.close()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, mismatch.MismatchError, ValueError) as error:
+        print(f"phases bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

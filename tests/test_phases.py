@@ -1,0 +1,178 @@
+import re
+
+import numpy as np
+import pytest
+
+from jonspan import mismatch, phases
+from jonspan.phases import PhaseError
+
+PERIOD = 250e-12
+CYCLES = 4
+
+
+def ideal_edges(skews=None, period=PERIOD, cycles=CYCLES, start=0.0):
+    """Rising edges of eight phases T/8 apart, with skews[k] added to phase k."""
+    skews = skews or {}
+    return [np.array([start + (cycle + k / 8) * period + skews.get(k, 0.0) for cycle in range(cycles + 1)])
+            for k in range(8)]
+
+
+# spacing arithmetic
+
+def test_ideal_phases_have_no_error():
+    assert phases.spacing_error(ideal_edges()) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_known_skew_is_returned():
+    # ph3 late by 3 ps: ph3 - ph2 is 3 ps long and ph4 - ph3 3 ps short
+    assert phases.spacing_error(ideal_edges({3: 3e-12})) == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_skew_of_ph0_shows_against_ph1_and_ph7():
+    edges = ideal_edges({0: -2e-12}, start=10e-12)
+    rows = phases.cycle_spacings(edges)
+    assert rows[:, 0] == pytest.approx(np.full(CYCLES, PERIOD / 8 + 2e-12), rel=1e-6)
+    assert phases.spacing_error(edges) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_error_is_against_the_measured_period():
+    # a slower ring with ph5 late by 1 ps: the error stays 1 ps, not the period difference
+    assert phases.spacing_error(ideal_edges({5: 1e-12}, period=400e-12)) == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_spacings_fill_the_period():
+    rows = phases.cycle_spacings(ideal_edges({2: 4e-12, 6: -1e-12}))
+    assert rows.shape == (CYCLES, 8)
+    assert rows.sum(axis=1) == pytest.approx(np.full(CYCLES, PERIOD), rel=1e-9)
+
+
+def test_cycles_are_averaged_before_the_worst():
+    # ph3 late by 3 ps in odd cycles and 1 ps in even ones: 2 ps on average
+    edges = ideal_edges()
+    edges[3] = edges[3] + np.array([1e-12 if cycle % 2 == 0 else 3e-12 for cycle in range(CYCLES + 1)])
+    assert phases.spacing_error(edges) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_edges_before_start_are_left_out():
+    edges = ideal_edges({4: 5e-12}, cycles=6)
+    late = [times.copy() for times in edges]
+    for times in edges:
+        times[:2] += np.linspace(0, 1e-12, 2)
+    edges[4][:2] += 20e-12
+    assert phases.spacing_error(edges, start=2 * PERIOD - 1e-12) == pytest.approx(
+        phases.spacing_error(late, start=2 * PERIOD - 1e-12), rel=1e-9)
+    assert phases.spacing_error(edges, start=2 * PERIOD - 1e-12) == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_swapped_pair_is_caught():
+    edges = ideal_edges()
+    edges[3], edges[4] = edges[4], edges[3]
+    with pytest.raises(PhaseError):
+        phases.spacing_error(edges)
+
+
+def test_missing_edge_raises():
+    edges = ideal_edges()
+    edges[5] = np.delete(edges[5], 2)
+    with pytest.raises(PhaseError):
+        phases.spacing_error(edges)
+
+
+def test_doubled_edge_raises():
+    edges = ideal_edges()
+    edges[2] = np.sort(np.append(edges[2], edges[2][1] + 5e-12))
+    with pytest.raises(PhaseError):
+        phases.spacing_error(edges)
+
+
+@pytest.mark.parametrize("garble", ["seven", "nan", "decreasing", "one_cycle", "two_d"])
+def test_garbled_edges_raise(garble):
+    edges = ideal_edges()
+    if garble == "seven":
+        edges = edges[:7]
+    elif garble == "nan":
+        edges[6][1] = float("nan")
+    elif garble == "decreasing":
+        edges[1] = edges[1][::-1]
+    elif garble == "one_cycle":
+        edges = ideal_edges(cycles=0)
+    else:
+        edges[0] = np.vstack([edges[0], edges[0]])
+    with pytest.raises(PhaseError):
+        phases.spacing_error(edges)
+
+
+# worst over seeds
+
+def test_worst_in_both_orders():
+    assert phases.worst({1: 1e-12, 2: 4e-12}) == (2, 4e-12)
+    assert phases.worst({1: 4e-12, 2: 1e-12}) == (1, 4e-12)
+
+
+@pytest.mark.parametrize("errors", [{}, {1: float("nan")}, {1: -1e-12, 2: 1e-12}])
+def test_worst_rejects_bad_errors(errors):
+    with pytest.raises(PhaseError):
+        phases.worst(errors)
+
+
+# netlist copies
+
+PARENT = """* two places
+.subckt top a b vss
+Xone a b vss top_leaf $ first place
+Xtwo b a vss top_leaf
+Ca a vss {wire_cap*wire_scale}
+.ends
+
+.subckt top_leaf in out vss
+Nn out in vss vss nmos_lvt nfin=4  $ a leaf device
+.ends
+"""
+
+
+def test_each_place_gets_its_own_copy():
+    text = phases.split_instances(PARENT, "top", "top_leaf")
+    assert "Xone a b vss top_leaf_copy0 $ first place" in text
+    assert "Xtwo b a vss top_leaf_copy1" in text
+    assert phases.subcircuit_names(text) == ["top", "top_leaf", "top_leaf_copy0", "top_leaf_copy1"]
+
+
+def test_copies_draw_their_own_mismatch():
+    text = mismatch.apply(phases.split_instances(PARENT, "top", "top_leaf"), 3, 0.015)
+    draws = {}
+    for name in ("top_leaf_copy0", "top_leaf_copy1"):
+        block = "\n".join(phases.subcircuit(text, name))
+        draws[name] = float(re.search(r"delvtrand=(\S+)", block).group(1))
+    assert draws["top_leaf_copy0"] != draws["top_leaf_copy1"]
+
+
+def test_copies_keep_the_ports_and_devices():
+    text = phases.copies(PARENT, "top_leaf", 3)
+    assert phases.subcircuit_names(text) == [f"top_leaf_copy{k}" for k in range(3)]
+    assert phases.subcircuit(text, "top_leaf_copy2")[0] == ".subckt top_leaf_copy2 in out vss"
+    assert text.count("Nn out in vss vss nmos_lvt nfin=4") == 3
+
+
+def test_instances_are_pointed_in_order():
+    body = "Xa p q top_leaf\nCq q 0 1f\nXb q p top_leaf"
+    assert phases.point_instances(body, "top_leaf", ["leaf_a", "leaf_b"]) == "Xa p q leaf_a\nCq q 0 1f\nXb q p leaf_b"
+
+
+@pytest.mark.parametrize("names", [["leaf_a"], ["leaf_a", "leaf_b", "leaf_c"]])
+def test_instance_count_must_match(names):
+    with pytest.raises(PhaseError):
+        phases.point_instances("Xa p q top_leaf\nXb q p top_leaf", "top_leaf", names)
+
+
+def test_missing_subcircuit_raises():
+    with pytest.raises(PhaseError):
+        phases.subcircuit(PARENT, "nokit_leaf")
+    with pytest.raises(PhaseError):
+        phases.split_instances(PARENT, "top_leaf", "top")
+
+
+def test_too_few_cycles_raise():
+    edges = ideal_edges(cycles=2)
+    assert phases.cycle_spacings(edges, cycles=2).shape == (2, 8)
+    with pytest.raises(PhaseError):
+        phases.spacing_error(edges, cycles=3)
