@@ -86,20 +86,26 @@ def spacing_run(session, name, band, vtune, frequency):
             phases.spacing_error(lane_edges, settle, MEASURE_CYCLES), measured)
 
 
-def startup_deck(mode, band, vtune, step, stop, waves):
+def startup_deck(mode, band, vtune, step, stop, waves, from_zero=False):
     return "\n".join(["Vsupply vdd 0 {vdd}", f"Vtune vtune 0 {vtune:.5f}", ring.band_sources(band),
                       with_buffer_copies(ring.ring_with_buffers()), ring.latched_state(int(mode[-1])),
-                      ".options method=trap", ".control", f"tran {step:.4g} {stop:.4g}",
+                      ".options method=trap", ".control", f"tran {step:.4g} {stop:.4g}" + (" uic" if from_zero else ""),
                       f"wrdata {waves} v(ph0) v(ph4)",
                       "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
 
 
 def starts(session, name, mode, band, vtune):
     """True when the ring runs over about four cycles after STARTUP_WINDOW from a latched state."""
-    step, _, _ = ring.run_plan(band, session.corner.process)
+    step, _, _ = ring.run_plan(band, session.corner.process, session.corner.params.get("wire_scale", 1.0))
     stop = STARTUP_WINDOW + (ring.MEASURE_CYCLES + 1) / (0.9 * LOCK_HZ)
     waves = f"{name}.txt"
-    session.run(name, startup_deck(mode, band, vtune, step, stop, waves), stop_time=stop)
+    try:
+        session.run(name, startup_deck(mode, band, vtune, step, stop, waves), stop_time=stop)
+    except SimulationError as error:
+        # A mismatched ring held in its latched state can have no operating point (ff, seed 3), so that
+        # run starts from the latched nodes with every other node at 0 V instead.
+        print(f"phases: {name}: no operating point ({error}); started with uic", file=sys.stderr)
+        session.run(name, startup_deck(mode, band, vtune, step, stop, waves, from_zero=True), stop_time=stop)
     (time, phase0), _ = read_table(session.path(waves))
     try:
         ring.cycle_figures(time, phase0, STARTUP_WINDOW)

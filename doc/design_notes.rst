@@ -46,6 +46,14 @@ reset value 8, vtune preset at the lock point and fb starting 40 ps late (swaps 
      - not measured (ten cycles only)
      - 587 s
 
+Whole transistor loop (make loop-full)
+   The whole transistor IP at tt from the settling run's start (band 2, trim 8, vtune preset, fb 40 ps
+   late, 60 reference cycles, 2 ps step) was run once. The first attempt was stopped by a 1800 s limit in
+   the project's own ngspice runner after 1899 s of CPU, before the 240 ns run ended, so it gave no
+   outcome. That limit was removed, because runs are limited by their length and not by time.
+   A second attempt without that limit was started, and had not finished when this note was written, so
+   the whole loop's outcome stays open (pending entry loop_full).
+
 Swapping in the pump and bias moved the static phase error from 0.4 to 5.0 ps. Their up and down currents
 match within 0.11% at code 8 (pump bench, tt), which accounts for far less, so the offset must come from
 the pump's switching (charge injection, and the dummy node's settling after each pulse). We have not
@@ -167,3 +175,47 @@ Divider bench CPU time
    14 counter runs and 2 div8 runs at 1 ps steps took 470 s at tt and 516 s at ss, over the 5 minutes
    aimed at (about 8 us per device and Newton iteration, 2.6 iterations a step). 2 ps steps gave the same
    counts in 285 s.
+
+Ring-clocked divider runs
+   The rows div8_fastest and feedback_fastest were first run from a 7 GHz pulse source. They are now
+   clocked by the ring itself in band 0 at vtune = 0.15 V, through the lane buffers, with one counter on
+   each out4 (N = 16 with the prescaler and div8 on ph0, N = 10 to 15 on ph1 to ph6) so that all seven N
+   share one ring run. With a 2 ps step the counts matched those at 1 ps (5.663 against 5.660 GHz, divider
+   bench, tt) in 317 s of CPU against 561 s, so the bench uses 2 ps.
+
+Loop and benches across corners
+-------------------------------
+
+Settling run stopped at ff
+   The settling run at ff stopped with "timestep too small" at node iref 6.05 ns into the run, as the
+   first up pulse began (loop bench, ff, first sign-off run). With the maximum step at 2 ps instead of 4 ps
+   it runs to the end, and so does 1 ps; method=gear, rshunt and a 1 pF capacitor on iref did not help.
+
+Runs too short with doubled wire loads
+   Doubled wire loads slow the ring by about 20% (band 0 at vtune = 0.15 V: 5.66 to 4.67 GHz at tt,
+   divider bench), and the ring runs were sized from the wire_scale = 1 estimate, so they ended after three
+   edges (ring, model, spur, phases and loop benches at tt and ff with wire_scale = 2, first sign-off run).
+   The run length now follows wire_scale.
+
+No operating point in a latched start under mismatch
+   At ff, seed 3, the ring held in its latched state by .ic had no operating point (phases bench, ff). That
+   start-up run now starts from the latched nodes with every other node at 0 V (uic), and the bench says
+   so in its log. The spacing run of seed 4 at ff then also found no operating point (trouble at the
+   ring's own supply node), so the phases bench has no value at ff. This stands open.
+
+Trim range too small for ss
+   At ss the band that holds 4.0 GHz is band 0 at vtune = 0.174 V, where |KVCO| is 3.35 GHz/V against
+   5.69 GHz/V at tt, so Icp·KVCO/N needs 1.7 times the current and the trim's top code gives 1.21 (loop
+   bench and model bench, ss, transistors). The model bench's loop gain error is 28% at ss against 10%.
+   Not redesigned yet. The trim's range must grow (geometric steps of 4% over 16 codes give 1.8:1 at most,
+   so the reset code must move or the steps grow), or the ring's KVCO must spread less over corners.
+
+Model against the settling run at ss
+   At ss the event-driven model and the settling run differ by 48% of the settling run's peak (loop bench,
+   ss), against 11.8% at tt. The settling run at ss ends with 13.7 ps of static phase error, which builds
+   up during the step response, while the model has no pump offset or leakage. The model must take the
+   pump's net charge per cycle from a pump run at the same corner.
+
+Spur bench without the ring
+   The spur bench first fell back to a fixed KVCO and header capacitance when no band of the ring reached
+   4.0 GHz. That figure would not have been the ring's, so the bench now fails instead.

@@ -24,8 +24,9 @@ First review
        Icp·KVCO/N then lands 12% to 37% off target.
      - The bias block mirrors the receiver's iref, and the clamp ladder spans the receiver's vref. Both are
        IP inputs and corner parameters.
-     - circuits/bias.sp is built that way. Row loop_gain_trim and the model bench's Icp at codes 0, 8 and 15:
-       pending (model bench not built).
+     - circuits/bias.sp is built that way. The model bench prints Icp at codes 0, 8 and 15 at each corner.
+       Row loop_gain_trim is met at tt and ff and missed at ss (28%), because the ring's KVCO at ss
+       (3.35 GHz/V) lies outside the trim's range; see signoff/pending.
    * - R2
      - serious
      - The tuned header passes its threshold inside the vtune window, so the local KVCO at the lock point is
@@ -34,9 +35,9 @@ First review
      - The tuned device stays in strong inversion over vlo to vhi with fixed fingers beside it (local KVCO
        within 1.25:1), and the trim fits a parabola to the counts at vlo, vmid and vhi and takes its slope at
        the lock count.
-     - Ring bench figure kvco_ratio; the parabola and trim choice are jonspan/calibration.py with tests in
-       tests/test_calibration.py, used by the loop bench. Rows bandwidth_low, bandwidth_high, phase_margin
-       and loop_gain_trim: pending (model bench not built).
+     - Ring bench figure kvco_ratio (1.22, 1.08 and 1.45 at tt, ss and ff: ff misses 1.25). The parabola
+       and trim choice are jonspan/calibration.py with tests, used by the loop and model benches. Rows
+       bandwidth_low, bandwidth_high and phase_margin are met at every corner; loop_gain_trim as in R1.
    * - R3
      - serious
      - A band kept because its vmid count lies nearest the target can miss it when the tuning is skewed
@@ -45,13 +46,15 @@ First review
      - After the binary search the counts at vlo and vhi must bracket the target with 1% margin, or the band
        steps toward it and is counted again. cal_fail only when no band brackets it.
      - jonspan/calibration.py choose_band with tests (bracket, unreachable reference), used by the loop
-       bench on transistor counts. Logic bench and row calibration_fail: pending (RTL not built).
+       bench on transistor counts, and the model bench keeps every band that brackets each N. Logic bench
+       and row calibration_fail: pending (RTL not built).
    * - R4
      - serious
      - Counting at vlo and pull-in drive the ring past 4.2 GHz, and a swallowed pulse looks like a slow
        oscillator that latches the loop at the rail.
      - Every divider counts correctly up to the ring's highest frequency at its corner.
-     - Rows div8_fastest and feedback_fastest on the divider bench, clocked by the ring: see signoff/pending.
+     - Rows div8_fastest and feedback_fastest on the divider bench, clocked by the ring in band 0 at vtune =
+       0.15 V through the lane buffer (5.66, 4.08 and 7.71 GHz at tt, ss and ff): met.
    * - R5
      - serious
      - A whole transistor loop at 4 GHz costs about 60 minutes a corner, and the doubled-wire rows make six
@@ -66,24 +69,28 @@ First review
      - Sigma of one spacing at most 1 ps, first buffer stage of at least 16 fins a device, its load carried
        into the ring's range, power and KVCO.
      - circuits/lane_buffer.sp is built that way and the ring bench loads the ring with it. Row
-       phase_spacing: pending (phases bench not built).
+       phase_spacing is missed: 10.0 ps at tt and 18.8 ps at ss (phases bench), with ring-only and
+       buffer-only figures printed beside it; see signoff/pending.
    * - R7
      - serious
      - Ideal bank capacitors grow 20% at ss while the ring's device capacitance does not, so a 10% step at
        tt becomes 12%, and a 13% fine range leaves 0.9% of overlap.
      - Fine range at least 1.03 times the largest band step at ss (15.5% or more), or MOS bank capacitors.
-     - Rows band_overlap and band_overlap_wire2 on the ring bench.
+     - Rows band_overlap and band_overlap_wire2 on the ring bench (smallest 6.1% at ss): met. The fine
+       range is 17.6% at ss.
    * - R8
      - moderate
      - At N = 10 a 256-cycle count of single div8 edges is 320, so two counts of error are 4.8% of a 13% fine
        range, and a binary trim steps 11% at its bottom code.
      - Both div8 edges are counted, trim steps are geometric and at most 4%.
-     - Count arithmetic in jonspan/calibration.py (tests). Row trim_window: pending (RTL not built).
+     - Count arithmetic in jonspan/calibration.py (tests). The pump's trim steps are at most 3.8% (pump
+       bench). Row trim_window: pending (RTL not built).
    * - R9
      - moderate
      - Each clamp move charges C2 through R2 (86 ns at ss), so a count 8 cycles later reads KVCO about 7% low.
      - The count waits three time constants at ss (the clamp reaches only vcp, so C2 is not precharged).
-     - Clamp settling time in the model bench: pending (model bench not built).
+     - The clamp settling run (benches/clamp_settling.py, outside CI) shows the wait is far too short
+       (second review, S5); pending entry clamp_settling.
 
 Second review
 -------------
@@ -109,8 +116,8 @@ bench that shows it, where the part exists.
      - Cross-coupled pairs of 5 fins against 9-fin main inverters. The ring bench starts the ring from rest
        with a supply ramp and from both latched states at every corner, prints startup_ok and fails when a
        start fails.
-     - Ring bench at every corner, and the project's goal on ring.startup_ok. The start over mismatch seeds
-       is in the phases bench (startup_mismatch_ok).
+     - Ring bench at every corner: it exits non-zero when a start fails, so its rows fail. The start over
+       16 mismatch seeds is printed by the phases bench (startup_mismatch_ok = 1 at tt and ss).
    * - S2
      - serious
      - Writing N after calibration leaves the band chosen for the old N, so the ring cannot reach the new

@@ -129,14 +129,18 @@ def running_state(level="0.5"):
     return ".ic " + " ".join(f"v(ph{k})={level if k in high else 0}" for k in range(8))
 
 
-def estimate_hz(band, process="tt"):
-    return CORNER_SPEED.get(process, 1.0) * BAND0_ESTIMATE_HZ / BAND_RATIO ** band
+# Doubled wire loads slow the ring by about 20% (ring and divider benches, tt and ss)
+WIRE_SLOWDOWN = 0.25
 
 
-def run_plan(band, process="tt"):
+def estimate_hz(band, process="tt", wire_scale=1.0):
+    return CORNER_SPEED.get(process, 1.0) * BAND0_ESTIMATE_HZ / BAND_RATIO ** band / (1 + WIRE_SLOWDOWN * (wire_scale - 1))
+
+
+def run_plan(band, process="tt", wire_scale=1.0):
     """Step and stop time for a band: 50 steps a cycle at its fastest and 10 ps at most, enough cycles at
     its slowest."""
-    estimate = estimate_hz(band, process)
+    estimate = estimate_hz(band, process, wire_scale)
     step = min(MAX_STEP, 1.0 / (STEPS_PER_CYCLE * 1.15 * estimate))
     settle = SETTLE_CYCLES / (0.9 * estimate)
     stop = settle + (MEASURE_CYCLES + 1) / (0.9 * estimate)
@@ -166,7 +170,7 @@ def ring_frequency(session, band, vtune_points=VTUNE_POINTS, with_current=False)
     One ngspice run holds every vtune point. With with_current, the mean supply current (A, ring and
     buffers together) over the measured cycles is returned beside each frequency.
     """
-    step, settle, stop = run_plan(band, session.corner.process)
+    step, settle, stop = run_plan(band, session.corner.process, session.corner.params.get("wire_scale", 1.0))
     name = f"band{band:02d}"
     log = session.run(name, band_deck(band, vtune_points, step, stop, name))
     reached = [float(value) for value in _REACHED.findall(log)]

@@ -116,16 +116,13 @@ class Session:
         lines += [f".include {ROOT / path}" for path in includes]
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 
-    def run(self, name, body, includes=(), stop_time=None, timeout=1800):
+    def run(self, name, body, includes=(), stop_time=None):
         """Run one deck; raise SimulationError on any ngspice error or an early stop."""
         deck_path = self.folder / f"{name}.sp"
         log_path = self.folder / f"{name}.log"
         deck_path.write_text(self.deck(body, includes))
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.folder, env=self.env,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.folder, env=self.env,
+                              capture_output=True, text=True)
         log = done.stdout + done.stderr
         log_path.write_text(log)
         problems = log_errors(log)

@@ -23,7 +23,48 @@ tt by `python3 -m jonspan.sizing`.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/jonspan.toml` in this tree, with the corners of the
+specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
+wire loads at their nominal value. "Transistors" means the schematic netlists in ngspice; "model" means the
+Python phase-domain model fed by block simulations at the same corner. Rows not met are listed with their
+reason in `signoff/pending`.
+
+| Row (the specification's limit) | tt | ss | ff | Run, source |
+|---|---|---|---|---|
+| Lowest band frequency (at most 2.5 GHz) | 1.11 GHz | 0.685 GHz | 1.91 GHz | ring bench, transistors |
+| Highest band frequency (at least 4.0 GHz) | 5.66 GHz | 4.08 GHz | 7.71 GHz | ring bench, transistors |
+| Smallest band overlap (at least 3%) | 15.7% | 6.1% | 17.9% | ring bench, transistors |
+| Smallest fine range (at least 13%) | 24.8% | 17.6% | 25.1% | ring bench, transistors |
+| Local KVCO ratio over the window (design aim 1.25) | 1.22 | 1.08 | 1.45 | ring bench, transistors |
+| Reference spur (at most -32 dBc) | -90.9 dBc | -98.5 dBc | -81.9 dBc | spur bench, transistors |
+| Phase spacing, worst of 16 seeds (at most 3 ps) | 10.0 ps | 18.8 ps | no value | phases bench, transistors (missed) |
+| div8 and feedback counts at 4.2 GHz and at the ring's fastest | exact | exact | exact | divider bench, transistors |
+| Ring's fastest frequency driving the dividers | 5.66 GHz | 4.08 GHz | 7.71 GHz | divider bench, transistors |
+| Bandwidth after trim (6.5 to 15 MHz) | 9.13 to 10.24 MHz | 8.46 to 10.94 MHz | 8.13 to 8.91 MHz | model bench, model |
+| Phase margin after trim (at least 42°) | 52.6° | 49.1° | 49.2° | model bench, model |
+| Icp·KVCO/N after trim (within 10%) | 9.6% | 28.0% | 7.8% | model bench, model (missed at ss) |
+| Locked: settling run and transistor run (1 = locked) | 1 | 1 | 1 | loop bench, transistors with a fitted behavioural ring in the settling run |
+| Static phase error before trim (at most 25 ps) | 5.09 ps | 13.4 ps | 6.83 ps | loop bench settling run, transistors |
+| Model against the settling run (within 20%) | 12.5% | 47% (missed) | 17.8% | loop bench, model and transistors |
+| Power at 4.0 GHz with lanes (at most 15 mW) | 0.560 mW | | | loop bench transistor run, transistors |
+| Loop bench CPU time, settling run and transistor run | 359 s and 700 s | 361 s and 683 s | 355 s and 711 s | loop bench |
+| Loop filter capacitance as area (no limit) | 1374 um2 | | | model bench, at 10 fF/um2 |
+| Random jitter at ss (at most 5 ps) | | not built | | |
+
+The loop bench runs two runs at N = 16 (4.0 GHz) in place of the whole transistor loop. The settling run
+has the transistor PFD, pump, bias, clamp and filter with a behavioural ring and dividers fitted to the
+ring bench at the corner, starting from the band that the bracket rule picks from transistor counts, the
+trim at its reset value 8, vtune preset at the lock point and fb 40 ps late; it lasts 60 reference cycles,
+and lock is judged on the last 10. The transistor run is the whole IP, lanes included, for ten reference
+cycles started in lock with ref 20 ps ahead of fb, and must show 16 ring cycles in every fb period and a
+correction of the right sign. The rows with doubled wire loads, the logic's rows and the flow's rows are in
+`signoff/pending` with their state. The jitter row needs a noise estimate, which is not built yet. The
+power excludes the calibration logic, which is not written yet.
+
+![Ring tuning curves at tt](doc/plots/tuning_curves.png)
+
+![Settling run at tt](doc/plots/lock_transient.png)
+
 
 ## Use
 
