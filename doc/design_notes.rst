@@ -51,8 +51,9 @@ Whole transistor loop (make loop-full)
    late, 60 reference cycles, 2 ps step) was run once. The first attempt was stopped by a 1800 s limit in
    the project's own ngspice runner after 1899 s of CPU, before the 240 ns run ended, so it gave no
    outcome. That limit was removed, because runs are limited by their length and not by time.
-   A second attempt without that limit was started, and had not finished when this note was written, so
-   the whole loop's outcome stays open (pending entry loop_full).
+   The second attempt, without that limit, locked: 16 ring cycles in every fb period, 5.10 ps of static
+   phase error over the last ten reference cycles (5.09 ps in the settling run at tt) and 0.560 mW, in
+   2670 s of CPU (make loop-full, tt, transistors).
 
 Swapping in the pump and bias moved the static phase error from 0.4 to 5.0 ps. Their up and down currents
 match within 0.11% at code 8 (pump bench, tt), which accounts for far less, so the offset must come from
