@@ -25,8 +25,8 @@ First review
      - The bias block mirrors the receiver's iref, and the clamp ladder spans the receiver's vref. Both are
        IP inputs and corner parameters.
      - circuits/bias.sp is built that way. The model bench prints Icp at codes 0, 8 and 15 at each corner.
-       Row loop_gain_trim is met at tt and ff and missed at ss (28%), because the ring's KVCO at ss
-       (3.35 GHz/V) lies outside the trim's range; see signoff/pending.
+       Row loop_gain_trim is met at tt and ff and missed at ss (28%, model bench, model), because the ring's
+       KVCO at ss (3.35 GHz/V, loop bench, transistors) lies outside the trim's range; see signoff/pending.
    * - R2
      - serious
      - The tuned header passes its threshold inside the vtune window, so the local KVCO at the lock point is
@@ -35,7 +35,7 @@ First review
      - The tuned device stays in strong inversion over vlo to vhi with fixed fingers beside it (local KVCO
        within 1.25:1), and the trim fits a parabola to the counts at vlo, vmid and vhi and takes its slope at
        the lock count.
-     - Ring bench figure kvco_ratio (1.22, 1.08 and 1.45 at tt, ss and ff: ff misses 1.25). The parabola
+     - Ring bench figure kvco_ratio (1.22, 1.08 and 1.45 at tt, ss and ff, transistors: ff misses 1.25). The parabola
        and trim choice are jonspan/calibration.py with tests, used by the loop and model benches. Rows
        bandwidth_low, bandwidth_high and phase_margin are met at every corner; loop_gain_trim as in R1.
    * - R3
@@ -54,7 +54,7 @@ First review
        oscillator that latches the loop at the rail.
      - Every divider counts correctly up to the ring's highest frequency at its corner.
      - Rows div8_fastest and feedback_fastest on the divider bench, clocked by the ring in band 0 at vtune =
-       0.15 V through the lane buffer (5.66, 4.08 and 7.71 GHz at tt, ss and ff): met.
+       0.15 V through the lane buffer (5.66, 4.08 and 7.71 GHz at tt, ss and ff, divider bench, transistors): met.
    * - R5
      - serious
      - A whole transistor loop at 4 GHz costs about 60 minutes a corner, and the doubled-wire rows make six
@@ -69,22 +69,22 @@ First review
      - Sigma of one spacing at most 1 ps, first buffer stage of at least 16 fins a device, its load carried
        into the ring's range, power and KVCO.
      - circuits/lane_buffer.sp is built that way and the ring bench loads the ring with it. Row
-       phase_spacing is missed: 10.0 ps at tt and 18.8 ps at ss (phases bench), with ring-only and
+       phase_spacing is missed: 10.0 ps at tt and 18.8 ps at ss (phases bench, transistors), with ring-only and
        buffer-only figures printed beside it; see signoff/pending.
    * - R7
      - serious
      - Ideal bank capacitors grow 20% at ss while the ring's device capacitance does not, so a 10% step at
        tt becomes 12%, and a 13% fine range leaves 0.9% of overlap.
      - Fine range at least 1.03 times the largest band step at ss (15.5% or more), or MOS bank capacitors.
-     - Rows band_overlap and band_overlap_wire2 on the ring bench (smallest 6.1% at ss): met. The fine
-       range is 17.6% at ss.
+     - Rows band_overlap and band_overlap_wire2 on the ring bench (smallest 6.1% at ss, transistors): met.
+       The fine range is 17.6% at ss (ring bench, transistors).
    * - R8
      - moderate
      - At N = 10 a 256-cycle count of single div8 edges is 320, so two counts of error are 4.8% of a 13% fine
        range, and a binary trim steps 11% at its bottom code.
      - Both div8 edges are counted, trim steps are geometric and at most 4%.
      - Count arithmetic in jonspan/calibration.py (tests). The pump's trim steps are at most 3.8% (pump
-       bench). Row trim_window: pending (RTL not built).
+       bench, tt, transistors). Row trim_window: pending (RTL not built).
    * - R9
      - moderate
      - Each clamp move charges C2 through R2 (86 ns at ss), so a count 8 cycles later reads KVCO about 7% low.
@@ -141,7 +141,7 @@ bench that shows it, where the part exists.
      - The model takes both integer values of every count for every band that the bracket can keep, so
        the row loop_gain_trim carries the parabola's weighting. The fix in the logic (slope from vlo and
        vhi with a fixed correction) waits for the RTL.
-     - Model bench row loop_gain_trim (9.6% at tt, near its 10%); pending entry trim_count_error.
+     - Model bench row loop_gain_trim (9.6% at tt, model bench, model, near its 10%); pending entry trim_count_error.
    * - S5
      - serious
      - The clamp charges C1 and C2 from an unbuffered ladder tap, so it settles far slower than the logic's
