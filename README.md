@@ -61,8 +61,10 @@ arithmetic in Python, and the logic bench checks that the two agree bit for bit.
 
 ## Results
 
-The figures below come from one `signoff run signoff/jonspan.toml` in this tree with the corners of the
-specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
+The figures below come from the `signoff run signoff/jonspan.toml` inside `bash .ci/run` in clean clones
+of this tree (the last two such runs; the circuits and the benches of these rows did not change between
+them, and the divider bench's longer runs since then are taken only where a counter gives too few periods),
+with the corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
 nominal wire loads, except where a row names another run. "Transistors" means the schematic netlists in
 ngspice; "model" means the Python phase-domain model fed by block simulations at the same corner. Rows not
 met are listed with their reason in `signoff/pending`.
