@@ -2,11 +2,11 @@
 
 import argparse
 import sys
-import time
 
 import numpy as np
 
 from jonspan import design, jitter, plots, pump, ring, sizing
+from jonspan.cputime import total_seconds
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError
 
@@ -72,7 +72,6 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=jitter.CHECK_CYCLES)
     parser.add_argument("--wire-scale", type=float, help="run with this wire_scale instead of the corner's")
     args = parser.parse_args(argv)
-    started = time.process_time() + jitter.child_seconds()
     session = Session("jitter", CELLS, overrides={"wire_scale": args.wire_scale} if args.wire_scale else None)
     log(f"jitter bench at {session.corner.name}, wire_scale {session.corner.params.get('wire_scale', 1)} "
         f"(random jitter estimate from .noise and the ring's ISF, transistors)")
@@ -97,7 +96,7 @@ def main(argv=None):
         except (OSError, ValueError) as error:
             log(f"phase noise plot failed: {error}")
             return 1
-    log(f"bench CPU time {time.process_time() + jitter.child_seconds() - started:.0f} s")
+    log(f"bench CPU time {total_seconds():.0f} s, ngspice included")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0 if np.isfinite(figures["jitter_rms_ps"]) else 1

@@ -3,12 +3,12 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+from jonspan.cputime import total_seconds
 from jonspan.spice import ROOT
 
 RTL = ROOT / "rtl"
@@ -123,11 +123,8 @@ def main():
         name, close, locked = max(data["lock"], key=lambda item: item[2])
         log(f"longest lock from a write of N: Close after {close} and locked after {locked} reference cycles "
             f"at {name} (RTL cycles, model ring)")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
     log(f"logic bench: RTL in Icarus with cocotb, ring model from benches/logic/ring_curves.csv, "
-        f"{cpu:.1f} s CPU, {time.time() - started:.1f} s wall")
+        f"{total_seconds():.1f} s CPU, {time.time() - started:.1f} s wall")
     return 0
 
 

@@ -3,11 +3,12 @@
 import itertools
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, sizing
-from jonspan.cputime import cpu_seconds
+from jonspan.cputime import cpu_seconds, total_seconds
 from jonspan.filter import crossover
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError
@@ -19,6 +20,11 @@ START_PHASES = (0.0, 0.5)
 
 # The logic sets locked on a 128-cycle count within 1% once the loop is closed
 LOCK_WINDOW = 128
+
+# Block runs at a time. The sign-off reruns this bench at three corners for a planted pump fault after its
+# main run, when the machine's other cores are idle; in the main run the cores are shared among the benches
+# whatever this is.
+SIDE_BY_SIDE = 4
 
 # Filter capacitors taken as thin-oxide MOS capacitors: the kit has no capacitor device, so the area
 # uses a gate capacitance of about 10 fF/um2 at 0.7 V.
@@ -151,34 +157,82 @@ def lock_time(point, parts, curves, clamp, fref):
     return point["cycles"] + acquisition, acquisition
 
 
+def block_runs(session, points):
+    """Pump currents at every code, the clamp's taps, the ring's 16 bands and the header's gate capacitance,
+    SIDE_BY_SIDE runs at a time (each run has a name of its own)."""
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        currents = pool.submit(pump.pump_currents, session, CODES, points)
+        clamp = pool.submit(pump.clamp_voltages, session)
+        header = pool.submit(ring.header_gate_capacitance, session, design.RESET_BAND, design.VMID)
+        bands = {band: pool.submit(ring.ring_frequency, session, band, tuple(points)) for band in ring.BANDS}
+    found = clamp.result()
+    return (currents.result(), (found["vlo"], found["vmid"], found["vhi"]),
+            {band: job.result() for band, job in bands.items()}, header.result())
+
+
+def jitter_estimate(session, curves, currents, clamp, fref):
+    """Jitter estimate at the 4.0 GHz lock point, with the trim that calibration picks there."""
+    corner = session.corner
+    found = lockpoint.find(curves, design.LOCK_N, fref, clamp)
+    lock_header = ring.header_gate_capacitance(session, found.band, found.vlock, name="header_cap_lock")
+    lock_parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"],
+                                            lock_header)
+    lock = jitter.Lock(band=found.band, vtune=float(found.vlock), n=design.LOCK_N, parts=lock_parts,
+                       icp=current_at(currents, found.trim, found.vlock), kvco=float(found.kvco), trim=found.trim)
+    return jitter.estimate(session, lock, log)
+
+
 def main():
     session = Session("model", CELLS)
     corner = session.corner
     fref = corner["fref"]
     log(f"model bench at {corner.name}, wire_scale {corner['wire_scale']:g}")
-    try:
-        start = cpu_seconds()
-        points = sorted({round(v, 4) for v in design.VTUNE_POINTS})
-        currents = pump.pump_currents(session, CODES, points)
-        clamp_found = pump.clamp_voltages(session)
-        clamp = (clamp_found["vlo"], clamp_found["vmid"], clamp_found["vhi"])
-        frequencies = {band: ring.ring_frequency(session, band, tuple(points)) for band in ring.BANDS}
-        curves = lockpoint.RingCurves(frequencies=frequencies, points=points)
-        header = ring.header_gate_capacitance(session, design.RESET_BAND, design.VMID)
-        log(f"block runs: {cpu_seconds() - start:.0f} s CPU; clamp {clamp[0]:.4f} {clamp[1]:.4f} {clamp[2]:.4f} V")
+    # the jitter estimate needs only the block runs, so it goes beside the seeds and the model
+    with ThreadPoolExecutor(1) as beside:
+        noise = None
+        try:
+            start = cpu_seconds()
+            points = sorted({round(v, 4) for v in design.VTUNE_POINTS})
+            currents, clamp, frequencies, header = block_runs(session, points)
+            curves = lockpoint.RingCurves(frequencies=frequencies, points=points)
+            log(f"block runs: {cpu_seconds() - start:.0f} s CPU; clamp {clamp[0]:.4f} {clamp[1]:.4f} {clamp[2]:.4f} V")
+            noise = beside.submit(jitter_estimate, session, curves, currents, clamp, fref)
+        except FAILURES as error:
+            log(f"model bench failed: {error}")
+            return 1
+        status = model_rows(session, points, currents, clamp, curves, header)
+        try:
+            figures = noise.result()
+        except FAILURES + (jitter.JitterError,) as error:
+            log(f"model bench failed in the jitter estimate: {error}")
+            return 1
+    log(f"model bench CPU time {total_seconds():.0f} s, ngspice included")
+    if status:
+        return status
+    log("jitter_rms_ps is an estimate from .noise and the ring's impulse sensitivity function, not a measurement")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
 
+
+def model_rows(session, points, currents, clamp, curves, header):
+    """Calibration at every N and count rounding, the pump's seeds, and the loop after trim; prints the rows."""
+    corner = session.corner
+    fref = corner["fref"]
+    try:
         loops = lock_points(curves, currents, clamp, fref)
         codes = sorted({point["trim"] for point in loops})
 
         # Pump over the mismatch seeds at the chosen codes
         if not hasattr(pump, "currents_over_seeds"):
             raise SimulationError("the pump's seeded currents (pump.currents_over_seeds) are not available")
-        start = cpu_seconds()
         seeds = range(1, int(corner["mismatch_seeds"]) + 1)
         seeded = pump.currents_over_seeds(session, seeds, codes, points)
         if len(seeded) != len(seeds):
             raise SimulationError(f"{len(seeded)} of {len(seeds)} seeds gave pump currents")
-        log(f"pump over {len(seeds)} seeds at codes {codes}: {cpu_seconds() - start:.0f} s CPU")
+        # read by run, since the jitter estimate's runs go on beside these
+        seed_cpu = sum(seconds for name, seconds in list(session.cpu.items()) if name.startswith("pump_seed"))
+        log(f"pump over {len(seeds)} seeds at codes {codes}: {seed_cpu:.0f} s CPU")
         product = sizing.target_product()
         seed_errors(loops, seeded, product)
 
@@ -220,22 +274,6 @@ def main():
     print(f"filter_area_um2 = {drawn.capacitance() / CAPACITOR_DENSITY:.2f}")
     for code in (0, 8, 15):
         print(f"icp_code{code}_ua = {current_at(currents, code, design.VMID) * 1e6:.3f}")
-
-    # Jitter estimate at the 4.0 GHz lock point, with the trim that calibration picks there
-    try:
-        found = lockpoint.find(curves, design.LOCK_N, fref, clamp)
-        lock_header = ring.header_gate_capacitance(session, found.band, found.vlock)
-        lock_parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"],
-                                                lock_header)
-        lock = jitter.Lock(band=found.band, vtune=float(found.vlock), n=design.LOCK_N, parts=lock_parts,
-                           icp=current_at(currents, found.trim, found.vlock), kvco=float(found.kvco), trim=found.trim)
-        noise = jitter.estimate(session, lock, log)
-    except FAILURES + (jitter.JitterError,) as error:
-        log(f"model bench failed in the jitter estimate: {error}")
-        return 1
-    log("jitter_rms_ps is an estimate from .noise and the ring's impulse sensitivity function, not a measurement")
-    for name, value in noise.items():
-        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -77,9 +77,9 @@ def deck(session, offset, cycles, header_farads):
         "Ven en_source 0 PWL(0 0 1n 0 1.018n {vdd})",
         f"Vref_source ref_source 0 {pump.pwl(pump.clock_edges(ref_rises, period, period / 2), vdd)}",
         f"Vfb_source fb_source 0 {pump.pwl(pump.clock_edges(fb_rises, period, period / 2), vdd)}",
-        "Xref_drive ref_source ref vdrive spur_bench_driver",
-        "Xfb_drive fb_source fb vdrive spur_bench_driver",
-        "Xen_drive en_source en vdrive spur_bench_driver",
+        "Xref_drive ref_source ref vdrive 0 bench_driver",
+        "Xfb_drive fb_source fb vdrive 0 bench_driver",
+        "Xen_drive en_source en vdrive 0 bench_driver",
         "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
@@ -89,16 +89,6 @@ def deck(session, offset, cycles, header_farads):
         "Xfilter filter_in vtune 0 loop_filter",
         f"Cheader vtune 0 {header_farads:g}",
         f".ic v(vcp)={VTUNE} v(filter_in)={VTUNE} v(xfilter.mid)={VTUNE} v(vtune)={VTUNE}",
-        "",
-        "* clock source impedance, kit-sized inverter pair",
-        ".subckt spur_bench_driver in out supply",
-        "Np1 mid in supply supply pmos_lvt nfin=2",
-        "Nn1 mid in 0 0 nmos_lvt nfin=2",
-        "Np2 out mid supply supply pmos_lvt nfin=4",
-        "Nn2 out mid 0 0 nmos_lvt nfin=4",
-        "Cmid mid 0 {wire_cap*wire_scale}",
-        "Cout out 0 {wire_cap*wire_scale}",
-        ".ends spur_bench_driver",
         "",
         ".control",
         "option method=trap",
@@ -113,7 +103,7 @@ def deck(session, offset, cycles, header_farads):
 
 def run(session, name, offset, cycles, header_farads):
     body, stop, period = deck(session, offset, cycles, header_farads)
-    session.run(name, body, stop_time=stop)
+    session.run(name, body, includes=(pump.CLOCK_DRIVER,), stop_time=stop)
     table = read_table(session.path("spur_waves.txt"))
     names = ["vtune", "current", "vcp", "mid"]
     return {key: table[index] for index, key in enumerate(names)}, period

@@ -281,6 +281,21 @@ Counter fault ended the bench instead of moving its row
    was not caught (fault run of a sign-off run in a clean clone). A run that shows too few periods is now
    repeated at twice the length, at most twice, and the ratio it shows is reported.
 
+Model bench too slow for a planted fault
+   The circuit fault aimed at a model row (tests/faults/pump_trim_pins.patch, the pump's trim0 and trim1
+   pins swapped) raised the loop gain error after trim from 7.58% to 13.38% against the 10% limit (model
+   bench on a patched copy and on the tree, tt, model), but the sign-off reruns the model bench at three
+   corners for it after the main run, and the bench ran its blocks one at a time: 8 min 54 s at tt for 556 s
+   of CPU. The bench now runs its block runs four at a time and the jitter estimate beside the pump's seeds
+   and the model, which gave the same figures in 4 min 46 s at tt (model bench, tt), and the fault is in
+   the sign-off configuration.
+
+A run name lost to a loop variable
+   To let the pump's seeds run beside the jitter estimate, pump_currents took a run name, but its loop over
+   the printed values reused the name, so every run was named after the last value it printed and the
+   seeds' CPU time read 0 s (model bench, tt). The loop's variable has its own name now, and a unit test
+   checks the run's name and netlist.
+
 Loop and benches across corners
 -------------------------------
 

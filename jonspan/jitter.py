@@ -1,9 +1,9 @@
 """Random jitter estimate from the ring's impulse sensitivity function, .noise at frozen bias points and the loop."""
 
 import math
-import os
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -548,16 +548,6 @@ def pump_noise(session, lock):
     return white_and_flicker(data[:, 0], data[:, 1] ** 2)
 
 
-PULSE_DRIVER = """.subckt jitter_pulse_driver in out supply
-Np1 mid in supply supply pmos_lvt nfin=2
-Nn1 mid in 0 0 nmos_lvt nfin=2
-Np2 out mid supply supply pmos_lvt nfin=4
-Nn2 out mid 0 0 nmos_lvt nfin=4
-Cmid mid 0 {wire_cap*wire_scale}
-Cout out 0 {wire_cap*wire_scale}
-.ends jitter_pulse_driver"""
-
-
 def reset_pulse_deck(vdd, trim, vcp, enable=0.3e-9, edge=0.6e-9, stop=0.9e-9):
     """The PFD, held in reset and then enabled, sees one coincident ref and fb edge while it drives the pump."""
     rise = pump.EDGE_SECONDS
@@ -565,14 +555,14 @@ def reset_pulse_deck(vdd, trim, vcp, enable=0.3e-9, edge=0.6e-9, stop=0.9e-9):
         pump.reference_sources(), "Vdd vdd 0 {vdd}", "Vdrive vdrive 0 {vdd}",
         f"Ven en_source 0 PWL(0 0 {enable:.4e} 0 {enable + rise:.4e} {vdd})",
         f"Vclock clock_source 0 PWL(0 0 {edge:.4e} 0 {edge + rise:.4e} {vdd})",
-        "Xref_drive clock_source ref vdrive jitter_pulse_driver",
-        "Xfb_drive clock_source fb vdrive jitter_pulse_driver",
-        "Xen_drive en_source en vdrive jitter_pulse_driver",
+        "Xref_drive clock_source ref vdrive 0 bench_driver",
+        "Xfb_drive clock_source fb vdrive 0 bench_driver",
+        "Xen_drive en_source en vdrive 0 bench_driver",
         "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
         *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(pump.trim_levels(trim, vdd))],
-        f"Vcp vcp 0 {vcp:.5f}", PULSE_DRIVER,
+        f"Vcp vcp 0 {vcp:.5f}",
         ".options method=trap", ".control", f"tran 1p {stop:.4e} 0 1p", "wrdata reset_pulse.txt v(up) v(dn)",
         "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
 
@@ -581,7 +571,8 @@ def reset_pulse(session, lock):
     """Width (s) of the up and dn pulses at mid-supply for coincident ref and fb edges, the longer of them."""
     vdd = session.corner.vdd
     stop = 0.9e-9
-    session.run("jitter_reset_pulse", reset_pulse_deck(vdd, lock.trim, lock.vtune, stop=stop), stop_time=stop)
+    session.run("jitter_reset_pulse", reset_pulse_deck(vdd, lock.trim, lock.vtune, stop=stop),
+                includes=(pump.CLOCK_DRIVER,), stop_time=stop)
     (time, up), (_, down) = read_table(session.path("reset_pulse.txt"))
     widths = [pump.pulse_widths(time, wave, 0.5 * vdd) for wave in (up, down)]
     if any(width.size != 1 for width in widths):
@@ -729,11 +720,6 @@ def transient_check(session, lock, cycles=CHECK_CYCLES, log=None, target=CHECK_C
     return result
 
 
-def child_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
     """Random jitter estimate at the lock point: jitter_rms_ps from 10 kHz to 100 MHz and each source's share.
 
@@ -741,12 +727,18 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
     reference is taken as clean, so the pump share holds the pump alone. The spectra by source are written to
     spectrum_file in the session's folder for the phase noise plot.
     """
-    started = time.process_time() + child_seconds()
+    # CPU of this thread and of its own runs (each named jitter_...), read by run, so that runs of the bench
+    # beside the estimate are not counted in it
+    started, earlier_runs = time.thread_time(), set(session.cpu)
     corner = session.corner
     temperature = corner.temp + 273.15
-    free = ring_noise(session, lock, log)
-    pump_white, pump_flicker = pump_noise(session, lock)
-    pulse = lock.reset_pulse if lock.reset_pulse is not None else reset_pulse(session, lock)
+    # the pump's runs are independent of the ring's, so they go beside them
+    with ThreadPoolExecutor(2) as pool:
+        pump_job = pool.submit(pump_noise, session, lock)
+        pulse_job = pool.submit(reset_pulse, session, lock) if lock.reset_pulse is None else None
+        free = ring_noise(session, lock, log)
+        pump_white, pump_flicker = pump_job.result()
+        pulse = lock.reset_pulse if pulse_job is None else pulse_job.result()
     fref = lock.frequency / lock.n
     duty = pulse * fref
     if not 0 < duty < 0.5:
@@ -767,7 +759,8 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
             values = [spectra[name][index] for name in ("ring", "resistors", "pump")]
             table.write(f"{f:.6e},{free_density[index]:.6e}," + ",".join(f"{v:.6e}" for v in values)
                         + f",{sum(values):.6e}\n")
-    cpu = time.process_time() + child_seconds() - started
+    cpu = time.thread_time() - started + sum(seconds for name, seconds in list(session.cpu.items())
+                                             if name.startswith("jitter_") and name not in earlier_runs)
     if log:
         log(f"free-running ring (estimate): {10 * math.log10(free.density(1e6) / 2):.1f} dBc/Hz at 1 MHz, "
             f"1/f^3 corner {free.flicker / max(free.white, 1e-300) / 1e3:.0f} kHz")

@@ -12,6 +12,8 @@ TRIM_BITS = 4
 IREF_SOURCE_OHMS = 1e6
 VREF_SOURCE_OHMS = 1e3
 FILTER_LOAD_FARADS = 5e-12
+# The benches' one clock driver (an inverter pair with wire loads), included by the decks that clock the PFD
+CLOCK_DRIVER = "benches/models/bench_driver.sp"
 EDGE_SECONDS = 18e-12
 CLAMP_LOAD_FARADS = (0.5e-12, 5e-12)
 CLAMP_LOAD_OHMS = 5e3
@@ -49,8 +51,9 @@ def _sweeps(points):
     return [(point, point + 0.01, 0.01, [point]) for point in points]
 
 
-def pump_currents(session, codes, vcp_points):
-    """Up (sink) and dn (source) currents in A at each trim code and vcp, from operating points.
+def pump_currents(session, codes, vcp_points, name="pump_currents", netlist=None):
+    """Up (sink) and dn (source) currents in A at each trim code and vcp, from operating points, in the run
+    named name with the session's netlist or the one given.
 
     Returns {(code, vcp): (up, dn)}. Both are positive for a pump of the right sign.
     """
@@ -84,12 +87,12 @@ def pump_currents(session, codes, vcp_points):
             for start, stop, step, points in sweeps:
                 body.append(f"dc vcp {start:.6g} {stop:.6g} {step:.6g}")
                 for index, vcp in enumerate(points):
-                    name = f"i_{state}_{code}_{_label(vcp)}"
-                    names[(state, code, vcp)] = name
-                    body += [f"let {name} = {sign}i(vcp)[{index}]", f"let {name}_at = v(vcp)[{index}]",
-                             f"print {name} {name}_at"]
+                    value = f"i_{state}_{code}_{_label(vcp)}"
+                    names[(state, code, vcp)] = value
+                    body += [f"let {value} = {sign}i(vcp)[{index}]", f"let {value}_at = v(vcp)[{index}]",
+                             f"print {value} {value}_at"]
     body.append(".endc")
-    log = session.run("pump_currents", "\n".join(body))
+    log = session.run(name, "\n".join(body), netlist=netlist)
     found = values(log)
     result = {}
     for code in codes:
@@ -99,9 +102,9 @@ def pump_currents(session, codes, vcp_points):
                 dn = found[names[("dn", code, vcp)]]
                 swept = [found[names[(state, code, vcp)] + "_at"] for state in states]
             except KeyError as error:
-                raise SimulationError(f"pump_currents: no value for {error.args[0]}") from error
+                raise SimulationError(f"{name}: no value for {error.args[0]}") from error
             if any(abs(at - vcp) > 1e-6 for at in swept):
-                raise SimulationError(f"pump_currents: sweep point {swept} is not vcp = {vcp}")
+                raise SimulationError(f"{name}: sweep point {swept} is not vcp = {vcp}")
             result[(code, vcp)] = (up, dn)
     return result
 
@@ -117,15 +120,13 @@ def currents_over_seeds(session, seeds, codes, vcp_points):
         raise ValueError("no mismatch seed to run")
     vth_sigma = session.corner["vth_sigma"]
     text = threshold_mismatch.reachable(Path(session.netlist).read_text(), ["bias", "charge_pump"])
-    original = session.netlist
     result = {}
-    try:
-        for seed in seeds:
-            session.netlist = session.path(f"pump_seed{seed:02d}.spice")
-            session.netlist.write_text(threshold_mismatch.apply(text, seed, vth_sigma))
-            result[seed] = pump_currents(session, codes, vcp_points)
-    finally:
-        session.netlist = original
+    for seed in seeds:
+        # each seed has a netlist and a run name of its own and leaves the session's netlist alone, so
+        # that other runs of the bench may go on beside these
+        netlist = session.path(f"pump_seed{seed:02d}.spice")
+        netlist.write_text(threshold_mismatch.apply(text, seed, vth_sigma))
+        result[seed] = pump_currents(session, codes, vcp_points, name=f"pump_seed{seed:02d}", netlist=netlist)
     return result
 
 
@@ -281,24 +282,15 @@ def detector_run(session, cycles=2, offset=150e-12, code=8, start=2e-9):
         "Ven en_source 0 PWL(0 0 1n 0 1.018n {vdd})",
         f"Vref_source ref_source 0 {pwl(clock_edges(ref_rises, period, high), vdd)}",
         f"Vfb_source fb_source 0 {pwl(clock_edges(fb_rises, period, high), vdd)}",
-        "Xref_drive ref_source ref vdrive pump_bench_driver",
-        "Xfb_drive fb_source fb vdrive pump_bench_driver",
-        "Xen_drive en_source en vdrive pump_bench_driver",
+        "Xref_drive ref_source ref vdrive 0 bench_driver",
+        "Xfb_drive fb_source fb vdrive 0 bench_driver",
+        "Xen_drive en_source en vdrive 0 bench_driver",
         "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
         *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim_levels(code, vdd))],
         f"Cload vcp 0 {{{FILTER_LOAD_FARADS:g}*cap_scale}}",
         ".ic v(vcp)=0.25",
-        "",
-        ".subckt pump_bench_driver in out supply",
-        "Np1 mid in supply supply pmos_lvt nfin=2",
-        "Nn1 mid in 0 0 nmos_lvt nfin=2",
-        "Np2 out mid supply supply pmos_lvt nfin=4",
-        "Nn2 out mid 0 0 nmos_lvt nfin=4",
-        "Cmid mid 0 {wire_cap*wire_scale}",
-        "Cout out 0 {wire_cap*wire_scale}",
-        ".ends pump_bench_driver",
         "",
         ".control",
         "option method=trap",
@@ -308,7 +300,7 @@ def detector_run(session, cycles=2, offset=150e-12, code=8, start=2e-9):
         "print stop_reached",
         ".endc",
     ]
-    session.run("detector", "\n".join(body), stop_time=stop)
+    session.run("detector", "\n".join(body), includes=(CLOCK_DRIVER,), stop_time=stop)
     table = read_table(session.path("detector.txt"))
     names = ["up", "dn", "vcp", "supply", "upb", "dnb"]
     waves = {name: table[index] for index, name in enumerate(names)}

@@ -443,13 +443,14 @@ def startup_frequency(session, mode, period, band=START_BAND, vtune=VMID):
     return frequency
 
 
-def header_gate_capacitance(session, band=START_BAND, vtune=VMID, frequency=1e8):
-    """Small-signal capacitance into the vtune pin (F) at the ring's DC operating point."""
+def header_gate_capacitance(session, band=START_BAND, vtune=VMID, frequency=1e8, name="header_cap"):
+    """Small-signal capacitance into the vtune pin (F) at the ring's DC operating point, from the run named
+    name."""
     body = "\n".join(["Vsupply vdd 0 {vdd}", f"Vtune vtune 0 dc {vtune} ac 1", band_sources(band), ring_with_buffers(),
                       ".control", f"ac lin 1 {frequency:g} {frequency:g}",
                       f"print imag(i(vtune))/(2*3.141592653589793*{frequency:g})", ".endc"])
-    log = session.run("header_cap", body)
+    log = session.run(name, body)
     found = re.findall(r"^\s*imag\(i\(vtune\)\)\S*\s*=\s*(\S+)", log, re.M)
     if not found:
-        raise SimulationError("header_cap: no capacitance in the log")
+        raise SimulationError(f"{name}: no capacitance in the log")
     return abs(float(found[-1]))

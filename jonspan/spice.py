@@ -146,20 +146,23 @@ class Session:
                 params[key[8:].lower()] = number
         return params
 
-    def deck(self, body, includes=()):
-        """A whole deck: title, corner header, cells, extra includes, body."""
-        lines = [f"* {self.bench} at {self.corner.name}", self.header_text, f".include {self.netlist}"]
+    def deck(self, body, includes=(), netlist=None):
+        """A whole deck: title, corner header, cells (the session's netlist unless another is given), extra
+        includes, body."""
+        lines = [f"* {self.bench} at {self.corner.name}", self.header_text, f".include {netlist or self.netlist}"]
         lines += [f".include {ROOT / path}" for path in includes]
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 
-    def run(self, name, body, includes=(), stop_time=None, nice=0):
+    def run(self, name, body, includes=(), stop_time=None, nice=0, netlist=None):
         """Run one deck; raise SimulationError on any ngspice error or an early stop. A run with nice > 0 yields
-        the CPU to the other runs on the machine, for runs that are not on a bench's longest chain."""
+        the CPU to the other runs on the machine, for runs that are not on a bench's longest chain. A netlist
+        given here (a mismatch draw, say) stands in for the session's in this run only, so that runs side by
+        side can use different ones."""
         if stop_time is not None and not (isinstance(stop_time, numbers.Real) and 0 < stop_time < math.inf):
             raise SimulationError(f"{name}: stop time {stop_time!r} is not a positive number of seconds")
         deck_path = self.folder / f"{name}.sp"
         log_path = self.folder / f"{name}.log"
-        deck_path.write_text(self.deck(body, includes))
+        deck_path.write_text(self.deck(body, includes, netlist))
         # ngspice's two streams go to files of their own (one file would interleave them within a printed
         # line), and the run is reaped with its own resource usage, so that its CPU time is its own when a
         # bench runs several decks side by side. The log holds the output and then the messages.

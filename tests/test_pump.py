@@ -203,6 +203,53 @@ def test_trim_ratio_error_takes_the_worst_code_in_both_orders():
         pump.trim_ratio_error({7: 1.0, 2: 1.0}, drawn, reference=2)
 
 
+class RecordingSession:
+    """Stands in for ngspice: answers each printed current with a value from its code, and records the
+    name and netlist of every run."""
+
+    def __init__(self):
+        self.corner = type("Corner", (), {"vdd": 0.7})()
+        self.runs = []
+
+    def run(self, name, body, netlist=None):
+        import re
+
+        self.runs.append((name, netlist))
+        lines = []
+        for value in re.findall(r"^print (\S+) \S+_at$", body, re.M):
+            _, state, code, label = value.split("_")
+            lines += [f"{value} = {(1 if state == 'up' else 2) * int(code) * 1e-6}", f"{value}_at = {int(label) / 1e4}"]
+        return "\n".join(lines)
+
+
+def test_pump_currents_run_under_the_name_given_and_read_each_code():
+    session = RecordingSession()
+    found = pump.pump_currents(session, [3, 8], [0.26, 0.30], name="pump_seed07", netlist="draw.spice")
+    assert session.runs == [("pump_seed07", "draw.spice")]
+    # up answered 1 uA a code and dn 2 uA a code, so a swapped side or code shows
+    assert found[(8, 0.30)] == (pytest.approx(8e-6), pytest.approx(16e-6))
+    assert found[(3, 0.26)] == (pytest.approx(3e-6), pytest.approx(6e-6))
+    assert pump.pump_currents(session, [8], [0.30])[(8, 0.30)][0] == pytest.approx(8e-6)
+    assert session.runs[-1] == ("pump_currents", None)
+
+
+def test_currents_over_seeds_give_each_seed_its_own_run_and_netlist(tmp_path):
+    from jonspan.spice import ROOT
+
+    session = RecordingSession()
+    session.netlist = tmp_path / "cells.spice"
+    session.netlist.write_text((ROOT / "circuits" / "bias.sp").read_text()
+                               + (ROOT / "circuits" / "charge_pump.sp").read_text())
+    session.corner = type("Corner", (dict,), {"vdd": 0.7})(vth_sigma=0.02)
+    session.path = lambda name: tmp_path / name
+    found = pump.currents_over_seeds(session, [2, 5], [8], [0.30])
+    assert sorted(found) == [2, 5]
+    assert session.runs == [("pump_seed02", tmp_path / "pump_seed02.spice"), ("pump_seed05", tmp_path / "pump_seed05.spice")]
+    assert session.netlist == tmp_path / "cells.spice"
+    # the two draws differ from each other
+    assert (tmp_path / "pump_seed02.spice").read_text() != (tmp_path / "pump_seed05.spice").read_text()
+
+
 def test_currents_over_seeds_refuses_an_empty_seed_list():
     with pytest.raises(ValueError):
         pump.currents_over_seeds(None, [], [8], [0.30])

@@ -206,6 +206,22 @@ def test_run_with_an_error_raises(monkeypatch, tmp_path):
         session.run("rc_error", DECK.format(c="1p", stop="1n").replace("at=0.9n", "at=5n"))
 
 
+def test_a_run_with_its_own_netlist_leaves_the_sessions_alone(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    session = Session("probe", [])
+    other = tmp_path / "draw.sp"
+    # the other netlist sets the capacitor: 2 pF against the deck's 1 pF, and the session's holds none
+    other.write_text("* a draw\n.param cdraw=2p\n")
+    found = values(session.run("own", DECK.format(c="{cdraw}", stop="time[length(time)-1]"), stop_time=1e-9,
+                               netlist=other))
+    tau, slope, at = 2e-9, 0.7e9, 0.9e-9
+    assert found["vb"] == approx(slope * (at - tau * (1 - np.exp(-at / tau))), rel=1e-3)
+    assert session.netlist == tmp_path / "cells.sp"
+    assert f".include {other}" in session.path("own.sp").read_text()
+    with pytest.raises(SimulationError):
+        session.run("session", DECK.format(c="{cdraw}", stop="time[length(time)-1]"), stop_time=1e-9)
+
+
 @pytest.mark.parametrize("stop_time", [float("nan"), 0.0, -1e-9, "1n"])
 def test_run_with_a_bad_stop_time_raises(monkeypatch, tmp_path, stop_time):
     signoff_environment(monkeypatch, tmp_path)

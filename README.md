@@ -108,6 +108,12 @@ bench, model; the jitter an estimate), and the loop locks at every corner with 3
 static phase error and 7.5%, 6.0% and 10.8% between model and settling run (loop bench, transistors with a
 behavioural ring in the settling run), all from the same sign-off run.
 
+The sign-off plants three faults, each a slip that a designer could make, in a copy of the project (patches
+under tests/faults/): the feedback counter's n0 and n1 pins swapped, which must fail feedback_count (divider
+bench); the pump's trim0 and trim1 pins swapped, which must fail loop_gain_trim (model bench; on a patched
+copy at tt the loop gain error after trim rose from 7.58% to 13.38%, model); and the lock monitor's loss
+threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench).
+
 The loop bench's settling run has the transistor PFD, pump, bias, clamp and filter with a behavioural ring
 and dividers fitted to the ring bench at the corner. It starts from the band and trim that the logic's
 calibration picks from transistor counts, vtune preset at the lock point and fb 40 ps late, settles, and then
