@@ -350,7 +350,10 @@ Sign-off run over CI's time
    tolerance that allows 2 ps of drift against the 20 ps offset, and a trial of three cycles at tt gave
    16 ring cycles in each fb period and vtune moves of -0.530 and +0.694 mV (loop bench's main with short
    runs, tt, transistors). With both changes `bash .ci/run` took 81 minutes in a clean clone, and the loop
-   locked at tt, ss and ff with both wire scales (loop bench, transistors).
+   locked at tt, ss and ff with both wire scales (loop bench, transistors). With the model bench's runs side
+   by side and the pump fault added, it took 78 minutes (spec 4086 s, faults 572 s): the benches used about
+   32000 s of CPU, of which the six loop runs took about 22000 s (3348 to 3840 s each), so on 8 cores the
+   run cannot end within 30 minutes while the loop bench takes that much.
 
 Printed values cut by ngspice's messages
    To read each run's own CPU time, ngspice's output and messages were first sent into one log file. In

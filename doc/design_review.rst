@@ -25,8 +25,8 @@ First review
      - The bias block mirrors the receiver's iref, and the clamp ladder spans the receiver's vref. Both are
        IP inputs and corner parameters.
      - circuits/bias.sp is built that way. The model bench prints Icp at codes 0, 8 and 15 at each corner.
-       Row loop_gain_trim is met at tt and ff and missed at ss (28%, model bench, model), because the ring's
-       KVCO at ss (3.35 GHz/V, loop bench, transistors) lies outside the trim's range; see signoff/pending.
+       Row loop_gain_trim was missed at ss in the first build (28%, model bench, model) and is met at tt,
+       ss and ff since the trim was widened (R12).
    * - R2
      - serious
      - The tuned header passes its threshold inside the vtune window, so the local KVCO at the lock point is
@@ -35,9 +35,11 @@ First review
      - The tuned device stays in strong inversion over vlo to vhi with fixed fingers beside it (local KVCO
        within 1.25:1), and the trim fits a parabola to the counts at vlo, vmid and vhi and takes its slope at
        the lock count.
-     - Ring bench figure kvco_ratio (1.22, 1.08 and 1.45 at tt, ss and ff, transistors: ff misses 1.25). The parabola
-       and trim choice are jonspan/calibration.py with tests, used by the loop and model benches. Rows
-       bandwidth_low, bandwidth_high and phase_margin are met at every corner; loop_gain_trim as in R1.
+     - Ring bench figure kvco_ratio: 1.10, 1.09 and 1.17 at tt, ss and ff (transistors), within 1.25; the
+       first build's 1.45 at ff was over it. The parabola was replaced by two counts with a curvature
+       correction (R15), in jonspan/calibration.py with tests and in the RTL. Rows bandwidth_low,
+       bandwidth_high and phase_margin are met at every corner (model bench, model); loop_gain_trim as in
+       R12.
    * - R3
      - serious
      - A band kept because its vmid count lies nearest the target can miss it when the tuning is skewed
@@ -46,22 +48,27 @@ First review
      - After the binary search the counts at vlo and vhi must bracket the target with 1% margin, or the band
        steps toward it and is counted again. cal_fail only when no band brackets it.
      - jonspan/calibration.py choose_band with tests (bracket, unreachable reference), used by the loop
-       bench on transistor counts, and the model bench keeps every band that brackets each N. Logic bench
-       and row calibration_fail: pending (RTL not built).
+       bench on transistor counts, and the model bench keeps every band that brackets each N. The logic
+       bench sweeps the reference across band edges and both range ends with no failure, and reports
+       cal_fail for a reference that no band reaches (RTL in Icarus around the model): rows logic_bench and
+       calibration_fail met.
    * - R4
      - serious
      - Counting at vlo and pull-in drive the ring past 4.2 GHz, and a swallowed pulse looks like a slow
        oscillator that latches the loop at the rail.
      - Every divider counts correctly up to the ring's highest frequency at its corner.
-     - Rows div8_fastest and feedback_fastest on the divider bench, clocked by the ring in band 0 at vtune =
-       0.15 V through the lane buffer (5.66, 4.08 and 7.71 GHz at tt, ss and ff, divider bench, transistors): met.
+     - Rows div8_fastest and feedback_fastest on the divider bench, clocked by the ring in band 0 at the
+       bottom of the window through the lane buffer (7.01, 5.29 and 9.07 GHz at tt, ss and ff, divider
+       bench, transistors): met.
    * - R5
      - serious
      - A whole transistor loop at 4 GHz costs about 60 minutes a corner, and the doubled-wire rows make six
        of them.
-     - The loop bench uses a settling run with a behavioural ring and dividers fitted at the corner, and ten
-       reference cycles of the whole transistor IP started in lock. The whole loop is a make target.
-     - Loop bench CPU times in the CI log and README; make loop-full recorded in doc/design_notes.rst.
+     - The loop bench uses a settling run with a behavioural ring and dividers fitted at the corner, and
+       short runs of the whole transistor IP started in lock (five reference cycles after the detector's
+       release since R24). The whole loop is a make target.
+     - Loop bench CPU times in the CI log and README; make loop-full recorded in doc/design_notes.rst for
+       the first build only, and not yet run on the present blocks.
    * - R6
      - serious
      - A two-fin first buffer stage gives 1.9 ps sigma per spacing, so the worst of 16 seeds and 8 spacings
@@ -69,28 +76,29 @@ First review
      - Sigma of one spacing at most 1 ps, first buffer stage of at least 16 fins a device, its load carried
        into the ring's range, power and KVCO.
      - circuits/lane_buffer.sp is built that way and the ring bench loads the ring with it. Row
-       phase_spacing is missed: 10.0 ps at tt and 18.8 ps at ss (phases bench, transistors), with ring-only and
-       buffer-only figures printed beside it; see signoff/pending.
+       phase_spacing was missed in the first build (10.0 ps at tt, 18.8 ps at ss) and is met since R13:
+       1.33, 1.91 and 1.28 ps at tt, ss and ff (phases bench, transistors).
    * - R7
      - serious
      - Ideal bank capacitors grow 20% at ss while the ring's device capacitance does not, so a 10% step at
        tt becomes 12%, and a 13% fine range leaves 0.9% of overlap.
      - Fine range at least 1.03 times the largest band step at ss (15.5% or more), or MOS bank capacitors.
-     - Rows band_overlap and band_overlap_wire2 on the ring bench (smallest 6.1% at ss, transistors): met.
-       The fine range is 17.6% at ss (ring bench, transistors).
+     - Rows band_overlap and band_overlap_wire2 on the ring bench: smallest 9.3% at ss (transistors), met.
+       The fine range is 20.2% at ss (ring bench, transistors).
    * - R8
      - moderate
      - At N = 10 a 256-cycle count of single div8 edges is 320, so two counts of error are 4.8% of a 13% fine
        range, and a binary trim steps 11% at its bottom code.
      - Both div8 edges are counted, trim steps are geometric and at most 4%.
-     - Count arithmetic in jonspan/calibration.py (tests). The pump's trim steps are at most 3.8% (pump
-       bench, tt, transistors). Row trim_window: pending (RTL not built).
+     - Count arithmetic in jonspan/calibration.py (tests) and in the RTL, which counts both div8 edges. The
+       trim steps are geometric; R19 widened them to about 6.7% (pump bench, transistors). Row trim_window
+       of the logic bench is missed, as given under R15 (signoff/pending).
    * - R9
      - moderate
      - Each clamp move charges C2 through R2 (86 ns at ss), so a count 8 cycles later reads KVCO about 7% low.
      - The count waits three time constants at ss (the clamp reaches only vcp, so C2 is not precharged).
-     - The clamp settling run (benches/clamp_settling.py, outside CI) shows the wait is far too short
-       (R14); pending entry clamp_settling.
+     - The clamp settling run (benches/clamp_settling.py, outside CI) showed the wait far too short in the
+       first build; the taps are buffered since, and the run settles within the wait (R14).
 
 After the first loop
 --------------------

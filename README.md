@@ -61,10 +61,9 @@ arithmetic in Python, and the logic bench checks that the two agree bit for bit.
 
 ## Results
 
-The figures below come from the `signoff run signoff/jonspan.toml` inside `bash .ci/run` in clean clones
-of this tree (the last two such runs; the circuits and the benches of these rows did not change between
-them, and the divider bench's longer runs since then are taken only where a counter gives too few periods),
-with the corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
+The figures below come from the `signoff run signoff/jonspan.toml` inside one `bash .ci/run` in a clean
+clone of this tree (commit 982047c; later commits change only documents), with the corners of the
+specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
 nominal wire loads, except where a row names another run. "Transistors" means the schematic netlists in
 ngspice; "model" means the Python phase-domain model fed by block simulations at the same corner. Rows not
 met are listed with their reason in `signoff/pending`.
@@ -102,7 +101,7 @@ with a 13% fine range at N = 10, beyond the trim's span, which misses the 10% ro
 fitted curves of every corner (signoff/pending).
 
 With doubled wire loads the ring's top band reaches 6.85, 5.16 and 8.89 GHz at tt, ss and ff, the phase
-spacing is 1.36, 1.90 and 1.27 ps, the spur -81.7, -86.8 and -75.9 dBc (ring, phases and spur benches,
+spacing is 1.36, 1.90 and 1.27 ps, the spur -81.6, -86.8 and -75.9 dBc (ring, phases and spur benches,
 transistors), the loop gain after trim is 2.97%, 6.25% and 6.33% with the jitter at ss 2.67 ps (model
 bench, model; the jitter an estimate), and the loop locks at every corner with 3.16, 0.90 and 5.16 ps of
 static phase error and 7.5%, 6.0% and 10.8% between model and settling run (loop bench, transistors with a
@@ -112,7 +111,8 @@ The sign-off plants three faults, each a slip that a designer could make, in a c
 under tests/faults/): the feedback counter's n0 and n1 pins swapped, which must fail feedback_count (divider
 bench); the pump's trim0 and trim1 pins swapped, which must fail loop_gain_trim (model bench; on a patched
 copy at tt the loop gain error after trim rose from 7.58% to 13.38%, model); and the lock monitor's loss
-threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench).
+threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench). All three were caught in the
+sign-off run of the results table (faults, 3 of 3, 572 s).
 
 The loop bench's settling run has the transistor PFD, pump, bias, clamp and filter with a behavioural ring
 and dividers fitted to the ring bench at the corner. It starts from the band and trim that the logic's
@@ -124,8 +124,9 @@ behind it from the same start, each runs five reference cycles after the detecto
 16 ring cycles in every fb period, and the two moves of vtune against a run with the detector held must
 have opposite signs. `locked` is 1 where the settling run locks and both transistor runs pass.
 
-A loop bench run takes about an hour of CPU at a corner (loop bench logs), and `bash .ci/run` took 81
-minutes on 8 cores in a clean clone, over the 30 minutes aimed at (signoff/pending).
+A loop bench run takes 56 to 64 minutes of CPU at a corner (3348 to 3840 s, loop bench logs), and `bash
+.ci/run` took 78 minutes on 8 cores in the clean clone of the results table (spec 4086 s, faults 572 s),
+over the 30 minutes aimed at (signoff/pending).
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
