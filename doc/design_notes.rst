@@ -288,7 +288,8 @@ Model bench too slow for a planted fault
    corners for it after the main run, and the bench ran its blocks one at a time: 8 min 54 s at tt for 556 s
    of CPU. The bench now runs its block runs four at a time and the jitter estimate beside the pump's seeds
    and the model, which gave the same figures in 4 min 46 s at tt (model bench, tt), and the fault is in
-   the sign-off configuration.
+   the sign-off configuration. In the next clean-clone CI run the three faults took 572 s and all three
+   were caught.
 
 A run name lost to a loop variable
    To let the pump's seeds run beside the jitter estimate, pump_currents took a run name, but its loop over
