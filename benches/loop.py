@@ -118,7 +118,7 @@ def settling_run(session, point, segments, behavioural=(), name="settling"):
     phase0 = 1 - (FIRST_REF + EDGE / 2 + PHASE_STEP) * point.fref
     codes = code_sources({**bits("trim", RESET_TRIM, 4), "clamp0": 0, "clamp1": 0})
     body = f"""
-.include {ROOT / 'benches/models/bench_driver.sp'}
+.include {ROOT / pump.CLOCK_DRIVER}
 .include {ROOT / 'benches/models/behavioural_ring_divider.sp'}
 .include {ROOT / 'benches/models/behavioural_blocks.sp'}
 V_vdd vdd 0 {{vdd}}
@@ -220,7 +220,7 @@ def core_instance(point, en_line):
     ndiv = " ".join(f"n{k}" for k in range(5))
     return f"""
 .include {ROOT / 'circuits/jonspan_core.sp'}
-.include {ROOT / 'benches/models/bench_driver.sp'}
+.include {ROOT / pump.CLOCK_DRIVER}
 V_vdd vdd 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})
 {tied_codes(codes)}
 {en_line}

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, sizing
-from jonspan.cputime import cpu_seconds, total_seconds
+from jonspan.cputime import cpu_seconds, run_seconds, total_seconds
 from jonspan.filter import crossover
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError
@@ -189,7 +189,6 @@ def main():
     log(f"model bench at {corner.name}, wire_scale {corner['wire_scale']:g}")
     # the jitter estimate needs only the block runs, so it goes beside the seeds and the model
     with ThreadPoolExecutor(1) as beside:
-        noise = None
         try:
             start = cpu_seconds()
             points = sorted({round(v, 4) for v in design.VTUNE_POINTS})
@@ -231,8 +230,7 @@ def model_rows(session, points, currents, clamp, curves, header):
         if len(seeded) != len(seeds):
             raise SimulationError(f"{len(seeded)} of {len(seeds)} seeds gave pump currents")
         # read by run, since the jitter estimate's runs go on beside these
-        seed_cpu = sum(seconds for name, seconds in list(session.cpu.items()) if name.startswith("pump_seed"))
-        log(f"pump over {len(seeds)} seeds at codes {codes}: {seed_cpu:.0f} s CPU")
+        log(f"pump over {len(seeds)} seeds at codes {codes}: {run_seconds(session, 'pump_seed'):.0f} s CPU")
         product = sizing.target_product()
         seed_errors(loops, seeded, product)
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from jonspan import design, measure, pump, ring
+from jonspan.cputime import run_seconds
 from jonspan.filter import Filter, open_loop
 from jonspan.spice import SimulationError, read_table
 
@@ -727,9 +728,9 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
     reference is taken as clean, so the pump share holds the pump alone. The spectra by source are written to
     spectrum_file in the session's folder for the phase noise plot.
     """
-    # CPU of this thread and of its own runs (each named jitter_...), read by run, so that runs of the bench
-    # beside the estimate are not counted in it
-    started, earlier_runs = time.thread_time(), set(session.cpu)
+    # CPU of this thread and of its own runs (each named jitter_...), so that runs of the bench beside the
+    # estimate are not counted in it
+    started, earlier_runs = time.thread_time(), run_seconds(session, "jitter_")
     corner = session.corner
     temperature = corner.temp + 273.15
     # the pump's runs are independent of the ring's, so they go beside them
@@ -759,8 +760,7 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
             values = [spectra[name][index] for name in ("ring", "resistors", "pump")]
             table.write(f"{f:.6e},{free_density[index]:.6e}," + ",".join(f"{v:.6e}" for v in values)
                         + f",{sum(values):.6e}\n")
-    cpu = time.thread_time() - started + sum(seconds for name, seconds in list(session.cpu.items())
-                                             if name.startswith("jitter_") and name not in earlier_runs)
+    cpu = time.thread_time() - started + run_seconds(session, "jitter_") - earlier_runs
     if log:
         log(f"free-running ring (estimate): {10 * math.log10(free.density(1e6) / 2):.1f} dBc/Hz at 1 MHz, "
             f"1/f^3 corner {free.flicker / max(free.white, 1e-300) / 1e3:.0f} kHz")
