@@ -288,8 +288,8 @@ Model bench too slow for a planted fault
    corners for it after the main run, and the bench ran its blocks one at a time: 8 min 54 s at tt for 556 s
    of CPU. The bench now runs its block runs four at a time and the jitter estimate beside the pump's seeds
    and the model, which gave the same figures in 4 min 46 s at tt (model bench, tt), and the fault is in
-   the sign-off configuration. In the next clean-clone CI run the three faults took 572 s and all three
-   were caught.
+   the sign-off configuration. In the next two clean-clone CI runs the three faults took 572 s and 615 s,
+   and all three were caught each time.
 
 A run name lost to a loop variable
    To let the pump's seeds run beside the jitter estimate, pump_currents took a run name, but its loop over
@@ -354,7 +354,10 @@ Sign-off run over CI's time
    locked at tt, ss and ff with both wire scales (loop bench, transistors). With the model bench's runs side
    by side and the pump fault added, it took 78 minutes (spec 4086 s, faults 572 s): the benches used about
    32000 s of CPU, of which the six loop runs took about 22000 s (3348 to 3840 s each), so on 8 cores the
-   run cannot end within 30 minutes while the loop bench takes that much.
+   run cannot end within 30 minutes while the loop bench takes that much. The next clean-clone run, with
+   only a helper for the CPU by run added, gave the same figures in 91 minutes (spec 4849 s, faults 615 s):
+   the loop runs read 4046 to 4660 s of CPU each, about 26000 s of 38000, the same runs taking more CPU
+   while 24 of them shared the 8 cores.
 
 Printed values cut by ngspice's messages
    To read each run's own CPU time, ngspice's output and messages were first sent into one log file. In

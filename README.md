@@ -62,8 +62,8 @@ arithmetic in Python, and the logic bench checks that the two agree bit for bit.
 ## Results
 
 The figures below come from the `signoff run signoff/jonspan.toml` inside one `bash .ci/run` in a clean
-clone of this tree (commit 982047c; later commits change only documents), with the corners of the
-specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
+clone of this tree (commit f4048cd; later commits change only documents; the run before it, at 982047c,
+gave the same figures), with the corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%) and
 nominal wire loads, except where a row names another run. "Transistors" means the schematic netlists in
 ngspice; "model" means the Python phase-domain model fed by block simulations at the same corner. Rows not
 met are listed with their reason in `signoff/pending`.
@@ -112,7 +112,7 @@ under tests/faults/): the feedback counter's n0 and n1 pins swapped, which must 
 bench); the pump's trim0 and trim1 pins swapped, which must fail loop_gain_trim (model bench; on a patched
 copy at tt the loop gain error after trim rose from 7.58% to 13.38%, model); and the lock monitor's loss
 threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench). All three were caught in the
-sign-off run of the results table (faults, 3 of 3, 572 s).
+sign-off run of the results table (faults, 3 of 3, 615 s).
 
 The loop bench's settling run has the transistor PFD, pump, bias, clamp and filter with a behavioural ring
 and dividers fitted to the ring bench at the corner. It starts from the band and trim that the logic's
@@ -124,9 +124,10 @@ behind it from the same start, each runs five reference cycles after the detecto
 16 ring cycles in every fb period, and the two moves of vtune against a run with the detector held must
 have opposite signs. `locked` is 1 where the settling run locks and both transistor runs pass.
 
-A loop bench run takes 56 to 64 minutes of CPU at a corner (3348 to 3840 s, loop bench logs), and `bash
-.ci/run` took 78 minutes on 8 cores in the clean clone of the results table (spec 4086 s, faults 572 s),
-over the 30 minutes aimed at (signoff/pending).
+A loop bench run takes 67 to 78 minutes of CPU at a corner (4046 to 4660 s, loop bench logs), and `bash
+.ci/run` took 91 minutes on 8 cores in the clean clone of the results table (spec 4849 s, faults 615 s),
+over the 30 minutes aimed at (signoff/pending). The run before it, with the same figures, took 78 minutes,
+its loop runs 3348 to 3840 s of CPU each.
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
