@@ -356,8 +356,8 @@ Sign-off run over CI's time
    32000 s of CPU, of which the six loop runs took about 22000 s (3348 to 3840 s each), so on 8 cores the
    run cannot end within 30 minutes while the loop bench takes that much. The next clean-clone run, with
    only a helper for the CPU by run added, gave the same figures in 91 minutes (spec 4849 s, faults 615 s):
-   the loop runs read 4046 to 4660 s of CPU each, about 26000 s of 38000, the same runs taking more CPU
-   while 24 of them shared the 8 cores.
+   the loop runs read 4046 to 4660 s of CPU each, about 26000 s of 38000. The same runs took more CPU
+   than before; the cause was not looked into.
 
 Printed values cut by ngspice's messages
    To read each run's own CPU time, ngspice's output and messages were first sent into one log file. In
