@@ -8,9 +8,9 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases model jitter logic logic-package curves filter loop loop-full swaps crossings plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases model jitter logic logic-package curves filter loop loop-full swaps crossings datasheet plots test unit signoff clean
 
-all: install blocks filter loop plots
+all: install blocks filter loop loop-full-tt plots
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -86,8 +86,18 @@ filter:
 loop:
 	$(PYTHON) -m benches.loop | tee build/loop.$(CORNER).txt
 
-loop-full:
-	$(PYTHON) -m benches.loop_full | tee build/loop_full.$(CORNER).txt
+# The whole transistor loop, outside CI, one run a corner side by side (make -j3 loop-full)
+LOOP_FULL_CORNERS ?= tt ss ff
+loop-full: $(addprefix loop-full-,$(LOOP_FULL_CORNERS))
+
+loop-full-%:
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop_full > build/loop_full.$*.txt 2> build/loop_full.$*.log; \
+	  status=$$?; cat build/loop_full.$*.txt; exit $$status
+
+# Margins in README.md and the datasheet's tables, from a sign-off run's spec folder
+SIGNOFF_RUN ?= build/signoff/jonspan/spec
+datasheet:
+	$(PYTHON) -m jonspan.datasheet $(SIGNOFF_RUN)
 
 plots:
 	$(PYTHON) -m jonspan.plots

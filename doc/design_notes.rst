@@ -359,6 +359,58 @@ Sign-off run over CI's time
    the loop runs read 4046 to 4660 s of CPU each, about 26000 s of 38000. The same runs took more CPU
    than before; the cause was not looked into.
 
+Whole transistor loop at three corners
+   ``make -j3 loop-full`` ran the whole transistor IP, lanes loaded, at tt, ss and ff with nominal wire
+   loads, once each, side by side. Each run takes the loop bench's lock point (band and trim from the
+   logic's calibration on transistor counts), presets the pump, bias and clamp at their operating point as
+   the transistor runs do, finds the free-running vtune to 1e-4, and then enables the detector with fb
+   40 ps late for the length of the settling run's first segment. Cycles to lock count the reference
+   cycles until the phase error stays within 0.8 ps (2% of the step) of its last value.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Band, trim
+        - Reference cycles
+        - Outcome
+        - Static phase error
+        - Cycles to lock
+        - Power
+        - CPU
+      * - tt
+        - 4, 7
+        - 48
+        - locked, 16 ring cycles in every fb period
+        - 4.49 ps (spread 0.30 ps)
+        - 34
+        - 3.10 mW
+        - 2331 s
+      * - ss
+        - 1, 10
+        - 58
+        - locked, 16 ring cycles in every fb period
+        - 0.13 ps (spread 0.01 ps)
+        - 26
+        - 2.20 mW
+        - 2453 s
+      * - ff
+        - 9, 6
+        - 40
+        - locked, 16 ring cycles in every fb period
+        - 4.37 ps (spread 0.47 ps)
+        - 28
+        - 4.69 mW
+        - 2082 s
+
+   No run failed. The CPU includes the lock point and the free runs. Over the same first segment the
+   settling run of the sign-off run at f4048cd took 35, 40 and 31 cycles to lock and ended with 2.67,
+   -0.30 and 4.63 ps of mean phase error over its last ten cycles (loop bench, transistors with a
+   behavioural ring), so the whole loop settles a few cycles sooner and its static phase error is within
+   2 ps of the settling run's at every corner. doc/plots/lock_transient.png draws both at tt. A whole
+   loop run costs about as much CPU as a settling run, but it is still over the 30 minutes a corner for
+   which the specification lets it replace the two runs, so the loop bench keeps them.
+
 Printed values cut by ngspice's messages
    To read each run's own CPU time, ngspice's output and messages were first sent into one log file. In
    the next sign-off run the pump current run of the loop bench at tt then read "i_up_9_2200_at =

@@ -67,8 +67,9 @@ First review
      - The loop bench uses a settling run with a behavioural ring and dividers fitted at the corner, and
        short runs of the whole transistor IP started in lock (five reference cycles after the detector's
        release since R24). The whole loop is a make target.
-     - Loop bench CPU times in the CI log and README; make loop-full recorded in doc/design_notes.rst for
-       the first build only, and not yet run on the present blocks.
+     - Loop bench CPU times in the CI log and README. make loop-full on the present blocks locked at tt, ss
+       and ff in 2082 to 2453 s of CPU a corner, lock point and free runs included (doc/design_notes.rst,
+       Whole transistor loop at three corners), so a whole loop is still over 30 minutes a corner.
    * - R6
      - serious
      - A two-fin first buffer stage gives 1.9 ps sigma per spacing, so the worst of 16 seeds and 8 spacings

@@ -36,23 +36,42 @@ def tuning_curves(corner="tt"):
     plt.close(figure)
 
 
-def lock_transient(corner="tt"):
-    source = ROOT / "build" / "loop" / corner / "settling.txt"
-    if not source.exists():
-        raise FileNotFoundError(f"{source} is missing; run make loop first")
-    (time, ref), (_, fb), (_, vtune), _, _ = read_table(source)
+def _after_first_ref(time, ref, fb, vtune, cycles):
+    """Phase error at each ref edge, and vtune, against time from the first ref edge, over cycles periods."""
     level = 0.5 * float(np.max(ref))
-    edges, errors = phase_errors(crossings(time, ref, level), crossings(time, fb, level))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=100, sharex=True)
-    top.plot(edges * 1e9, errors * 1e12, marker=".", linewidth=0.8)
+    ref_edges = crossings(time, ref, level)
+    edges, errors = phase_errors(ref_edges, crossings(time, fb, level))
+    stop = ref_edges[0] + cycles * float(np.median(np.diff(ref_edges)))
+    keep = edges < stop
+    window = (time >= ref_edges[0]) & (time < stop)
+    return (edges[keep] - ref_edges[0], errors[keep]), (time[window] - ref_edges[0], vtune[window])
+
+
+def lock_transient(corner="tt"):
+    """The whole transistor loop (make loop-full) against the loop bench's settling run, from the same start."""
+    settling = ROOT / "build" / "loop" / corner / "settling.txt"
+    whole = ROOT / "build" / "loop_full" / corner / "full.txt"
+    for source, target in ((settling, "make loop"), (whole, "make loop-full")):
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing; run {target} first")
+    (time, ref), (_, fb), (_, vtune), _, _ = read_table(settling)
+    (w_time, w_ref), (_, w_fb), (_, w_vtune), *_ = read_table(whole)
+    # the whole loop runs the settling run's first segment, so both are drawn over its length
+    cycles = len(crossings(w_time, w_ref, 0.5 * float(np.max(w_ref))))
+    runs = [("settling run: transistor PFD, pump, bias, clamp, filter; behavioural ring and dividers",
+             _after_first_ref(time, ref, fb, vtune, cycles)),
+            ("whole transistor loop (make loop-full)", _after_first_ref(w_time, w_ref, w_fb, w_vtune, cycles))]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.8), dpi=100, sharex=True)
+    for label, ((edges, errors), (t, v)) in runs:
+        top.plot(edges * 1e9, errors * 1e12, marker=".", linewidth=0.8, label=label)
+        step = max(1, t.size // 4000)
+        bottom.plot(t[::step] * 1e9, v[::step] * 1e3, linewidth=0.8, label=label)
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.3)
-    top.set_title(f"Settling run at {corner}: transistor PFD, pump, bias, clamp, filter;\n"
-                  "behavioural ring and dividers fitted to their benches", fontsize=9)
-    step = max(1, time.size // 4000)
-    bottom.plot(time[::step] * 1e9, vtune[::step] * 1e3, linewidth=0.8)
+    top.legend(fontsize=6)
+    top.set_title(f"Lock from a 40 ps phase error at {corner}, N = 16 (transistors)", fontsize=9)
     bottom.set_ylabel("vtune (mV)")
-    bottom.set_xlabel("time (ns)")
+    bottom.set_xlabel("time from the first reference edge (ns)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png")

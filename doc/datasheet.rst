@@ -1,0 +1,674 @@
+==================
+Jonspan datasheet
+==================
+
+Jonspan is an integer-N receive clock PLL for a four-lane serial receiver on the ASAP7 predictive FinFET
+kit. It multiplies a 250 MHz reference by N = 10 to 16 and gives each of the four lanes eight phases at
+2.5 to 4.0 GHz, 45° apart. It runs from 0.7 V over -40 to 125 °C and calibrates itself after reset: it
+picks the ring's band, measures the ring's gain and trims the pump current so that Icp·KVCO/N, and with it
+the loop bandwidth and phase margin, stays where the filter was sized.
+
+The IP is two parts. jonspan_core is the analog core (PFD, charge pump with its bias and trim, tuning
+clamp, loop filter, ring VCO, lane buffers and dividers), delivered as transistor netlists. pll_ctrl is
+the calibration and control logic in synthesisable SystemVerilog, clocked by the reference.
+
+Every figure in this datasheet is pre-layout. Figures marked transistors come from ngspice on the
+schematic netlists, figures marked model from the Python phase-domain model fed by block simulations at
+the same corner, and the jitter is an estimate. Each table names the run that made it.
+
+Block diagram
+=============
+
+.. code-block:: text
+
+    ref ─► PFD ─up/dn─► charge pump ─vcp─► loop filter ──vtune──► ring VCO ─ph0..ph7─► lane buffers ─► 4 lanes x 8 phases
+            ▲           (trim[3:0])    ▲   (R2 C1 C2 R3 C3)       (band[3:0])                │
+            │                          │                                                      ├─► prescaler 2/3 ─► counter (N) ─┐
+            │                  tune clamp (vlo, vmid, vhi)                                    └─► div8 ─► pll_ctrl's counter    │
+            └──────────────────────────────────────────── fb ───────────────────────────────────────────────────────────────────┘
+    bias: iref (10 uA) into the pump's mirror, and a resistor ladder across vref (0.40 V) for the clamp taps
+    pll_ctrl (reference domain): sequencer, band search, pump trim, lock monitor, registers ─► band, trim, clamp, en, N
+
+Features
+========
+
+- Integer N from 10 to 16 at a 250 MHz reference, 2.5 to 4.0 GHz out.
+- Eight phases to each of four lanes, each lane buffer deciding between a phase and its complement.
+- Four-stage pseudo-differential ring with 16 switched-capacitor bands and a PMOS header for fine tuning.
+- Current-steering charge pump with a dummy branch held at vcp, and a 4-bit geometric trim in steps of
+  about 6.6%.
+- Third-order passive loop filter, sized once at tt.
+- Self-calibration after reset and after every write to N: band search, gain measurement between two
+  clamp voltages with a correction for the tuning curve's curvature, and the pump trim.
+- Lock and loss-of-lock flags from a sliding 128-cycle frequency count.
+- Register port for N, manual overrides of every analog control, and status.
+
+Pins
+====
+
+jonspan_core
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ref
+     - input
+     - reference
+     - 250 MHz reference clock, full swing
+   * - iref
+     - input
+     - analog
+     - 10 µA reference current from the receiver, into the pump's mirror
+   * - vref
+     - input
+     - analog
+     - 0.40 V reference voltage from the receiver, across the clamp ladder
+   * - en
+     - input
+     - reference
+     - PFD enable (pfd_en_o of pll_ctrl); low holds the detector in reset
+   * - band0 to band3
+     - input
+     - static
+     - ring band code, band 0 the fastest
+   * - trim0 to trim3
+     - input
+     - static
+     - pump current trim code, 40 µA at code 8
+   * - n0 to n4
+     - input
+     - static
+     - feedback divider ratio N, 10 to 16
+   * - clamp0, clamp1
+     - input
+     - static
+     - tuning clamp: 00 free, 01 vlo, 10 vmid, 11 vhi
+   * - lane0_ph0 to lane3_ph7
+     - output
+     - VCO
+     - eight phases to each of the four lanes, 3 fF each
+   * - fb
+     - output
+     - reference
+     - feedback divider output, to the PFD
+   * - div8
+     - output
+     - VCO / 8
+     - ring divided by 8, to clk_div8_i of pll_ctrl
+   * - vdd, vss
+     - supply
+     -
+     - 0.7 V supply and ground
+
+Lane buffer k drives phase k of every lane from ph(k) and its complement ph(k+4 mod 8). The sequencer in
+pll_ctrl changes band and trim only while the detector is held in reset; a register override can change
+them at any time.
+
+pll_ctrl
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - clk_ref_i
+     - input
+     - reference
+     - the 250 MHz reference, which clocks every flop
+   * - rst_ni
+     - input
+     - reference
+     - active-low asynchronous reset
+   * - clk_div8_i
+     - input
+     - VCO / 8
+     - div8 of jonspan_core; a Gray counter on each of its edges, each sampled through two flops in the
+       reference domain
+   * - band_o[3:0]
+     - output
+     - reference
+     - band code to band0 to band3
+   * - trim_o[3:0]
+     - output
+     - reference
+     - trim code to trim0 to trim3
+   * - clamp_o[1:0]
+     - output
+     - reference
+     - clamp code to clamp0 and clamp1
+   * - pfd_en_o
+     - output
+     - reference
+     - detector enable to en
+   * - ndiv_o[4:0]
+     - output
+     - reference
+     - N to n0 to n4
+   * - locked_o
+     - output
+     - reference
+     - a 128-cycle count lies within 1% of 32N
+   * - lol_o
+     - output
+     - reference
+     - loss of lock: after locked, a count beyond 2% of 32N; held until calibration restarts
+   * - cal_done_o
+     - output
+     - reference
+     - calibration has ended and the loop is closed
+   * - cal_fail_o
+     - output
+     - reference
+     - no band brackets the target; the loop is closed on the last band tried
+   * - addr_i[3:0], wdata_i[7:0], we_i
+     - input
+     - reference
+     - register write port, written on the rising edge of clk_ref_i
+   * - rdata_o[7:0]
+     - output
+     - reference
+     - register read data, combinational from addr_i
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 10 10 44
+
+   * - Address
+     - Register
+     - Field
+     - Reset
+     - Access
+     - Function
+   * - 0x0
+     - NDIV
+     - [4:0]
+     - 16
+     - RW
+     - feedback ratio N, 10 to 16; a write restarts calibration from reset
+   * - 0x1
+     - OVERRIDE
+     - [0]
+     - 0
+     - RW
+     - drive band, trim, clamp and the PFD enable from the fields below instead of the sequencer
+   * -
+     -
+     - [1]
+     - 0
+     - RW
+     - PFD enable while overridden
+   * -
+     -
+     - [3:2]
+     - 0
+     - RW
+     - clamp code while overridden
+   * - 0x2
+     - CODES
+     - [3:0]
+     - 8
+     - RW
+     - band code while overridden
+   * -
+     -
+     - [7:4]
+     - 8
+     - RW
+     - trim code while overridden
+   * - 0x3
+     - STATUS
+     - [0]
+     - 0
+     - RO
+     - locked
+   * -
+     -
+     - [1]
+     - 0
+     - RO
+     - loss of lock
+   * -
+     -
+     - [2]
+     - 0
+     - RO
+     - calibration done
+   * -
+     -
+     - [3]
+     - 0
+     - RO
+     - calibration failed
+   * - 0x4
+     - RESULT
+     - [3:0]
+     - 8
+     - RO
+     - band that calibration chose
+   * -
+     -
+     - [7:4]
+     - 8
+     - RO
+     - trim code that calibration chose
+
+Unused addresses read as zero and ignore writes.
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 10 18
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corner
+   * - Supply vdd
+     - 0.665
+     - 0.70
+     - 0.735
+     - V
+     - ss, tt, ff
+   * - Junction temperature
+     - -40
+     - 25
+     - 125
+     - °C
+     - ff, tt, ss
+   * - Reference frequency
+     -
+     - 250
+     -
+     - MHz
+     -
+   * - iref, into the pump's mirror
+     -
+     - 10
+     -
+     - µA
+     -
+   * - vref, across the clamp ladder
+     -
+     - 0.40
+     -
+     - V
+     -
+   * - Load on each lane phase
+     -
+     - 3
+     -
+     - fF
+     -
+
+The slow corner (ss) is 0.665 V and 125 °C with resistors and capacitors 20% high, and the fast corner
+(ff) is 0.735 V and -40 °C with them 20% low. The pump's currents are mirrored from iref, and the clamp's
+voltages are taps of vref, so an error in either passes into Icp·KVCO/N after trim one for one: 1% of
+iref moves the pump current by 1%, and 1% of vref moves the span over which the gain is measured by 1%.
+This follows from the circuit's structure and was not run as a sweep. The reference must reach the
+detector with a real edge (about 20 ps), as the benches drive it through the same inverter.
+
+Electrical characteristics
+==========================
+
+The table gives the least, typical (tt) and greatest value over tt, ss and ff, first with the estimated
+wire loads and then with every wire load doubled, which stands in for a layout on this kit. The Run
+column names the bench; the corner of each value is in that bench's log of the same run.
+
+.. begin characteristics table
+.. Generated by ``python3 -m jonspan.datasheet`` from the sign-off run in bash .ci/run in a clean clone at f4048cd; do not edit by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Min, wire x2
+     - Typ, wire x2
+     - Max, wire x2
+     - Unit
+     - Run, source
+   * - Lowest frequency, band 15
+     - vtune at the clamp's vhi
+     - 0.791
+     - 1.28
+     - 2.18
+     - 0.791
+     - 1.28
+     - 2.17
+     - GHz
+     - ring bench, transistors
+   * - Highest frequency, band 0
+     - vtune at the clamp's vlo
+     - 5.29
+     - 7
+     - 9.06
+     - 5.16
+     - 6.85
+     - 8.89
+     - GHz
+     - ring bench, transistors
+   * - Band overlap, smallest
+     - adjacent bands
+     - 9.29
+     - 14.1
+     - 15.9
+     - 9.62
+     - 14.4
+     - 16.3
+     - %
+     - ring bench, transistors
+   * - Fine range, smallest
+     - one band, vlo to vhi
+     - 20.1
+     - 23
+     - 23.1
+     - 20.3
+     - 23.1
+     - 23.2
+     - %
+     - ring bench, transistors
+   * - KVCO at the 4.0 GHz lock point
+     - lock band
+     - -6.53
+     - -6.42
+     - -5.29
+     - -7.17
+     - -6.36
+     - -5.68
+     - GHz/V
+     - ring bench, transistors
+   * - Duty cycle of the ring, least
+     - every band
+     - 48.4
+     - 48.7
+     - 48.7
+     - 48.4
+     - 48.7
+     - 48.7
+     - %
+     - ring bench, transistors
+   * - Duty cycle of the ring, most
+     - every band
+     - 49.8
+     - 50
+     - 50.6
+     - 49.9
+     - 49.9
+     - 50.6
+     - %
+     - ring bench, transistors
+   * - Lane duty cycle, least
+     - 4.0 GHz, 3 fF lane load
+     - 48.1
+     - 48.8
+     - 48.9
+     - 48.1
+     - 48.8
+     - 48.9
+     - %
+     - phases bench, transistors
+   * - Lane duty cycle, most
+     - 4.0 GHz, 3 fF lane load
+     - 50.1
+     - 50.1
+     - 50.3
+     - 50.1
+     - 50.1
+     - 50.3
+     - %
+     - phases bench, transistors
+   * - Supply pushing
+     - 4.0 GHz lock point
+     - 9.21
+     - 10.6
+     - 10.6
+     - 10.1
+     - 10.5
+     - 11.4
+     - GHz/V
+     - ring bench, transistors
+   * - Phase spacing error, worst seed
+     - 4.0 GHz, 16 mismatch seeds
+     - 1.28
+     - 1.33
+     - 1.91
+     - 1.27
+     - 1.36
+     - 1.9
+     - ps
+     - phases bench, transistors
+   * - Loop bandwidth, smallest
+     - after trim, every band and N
+     - 8.27
+     - 9.35
+     - 10.7
+     - 8.27
+     - 9.77
+     - 10.8
+     - MHz
+     - model bench, model
+   * - Loop bandwidth, largest
+     - after trim, every band and N
+     - 8.72
+     - 10.1
+     - 12
+     - 8.84
+     - 9.99
+     - 11.6
+     - MHz
+     - model bench, model
+   * - Phase margin, smallest
+     - after trim, every band and N
+     - 47.5
+     - 52.8
+     - 52.8
+     - 48.2
+     - 52.8
+     - 52.8
+     - deg
+     - model bench, model
+   * - Icp·KVCO/N after trim, largest deviation
+     - every band and N
+     - 6.28
+     - 7.58
+     - 7.67
+     - 2.97
+     - 2.97
+     - 6.33
+     - %
+     - model bench, model
+   * - Static phase error
+     - 4.0 GHz, trim at reset
+     - 0.278
+     - 2.61
+     - 4.56
+     - 0.897
+     - 3.16
+     - 5.16
+     - ps
+     - loop bench settling run, transistors with a behavioural ring
+   * - Reference spur
+     - 250 MHz offset, 4.0 GHz
+     - -88
+     - -82.7
+     - -76.9
+     - -86.8
+     - -81.6
+     - -75.9
+     - dBc
+     - spur bench, transistors
+   * - Random jitter, 10 kHz to 100 MHz
+     - 4.0 GHz
+     - 2.25
+     - 2.52
+     - 2.71
+     - 2.23
+     - 2.5
+     - 2.67
+     - ps
+     - model bench, estimate from .noise and the ring's ISF
+   * - Pump current at trim code 8
+     - vcp at the lock point
+     - 39.8
+     - 40
+     - 40
+     - 39.8
+     - 40
+     - 40
+     - µA
+     - model bench, model
+   * - Lock time from reset
+     - N = 16, calibration included
+     - 7.65
+     - 7.65
+     - 7.65
+     - 7.65
+     - 7.65
+     - 7.65
+     - µs
+     - model bench, model
+   * - Loop filter capacitance as area
+     - at 10 fF/µm²
+     - 1506
+     - 1506
+     - 1506
+     - 1506
+     - 1506
+     - 1506
+     - µm²
+     - model bench, model
+.. end characteristics table
+
+Power
+-----
+
+Power at 4.0 GHz (N = 16) at tt. The dividers' row is the largest over N at a 4.2 GHz input, and the row
+of the remaining blocks is what is left of the whole IP's power.
+
+.. begin power table
+.. Generated by ``python3 -m jonspan.datasheet`` from the sign-off run in bash .ci/run in a clean clone at f4048cd; do not edit by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - tt, wire x2
+     - Unit
+     - Run, source
+   * - Ring at 4.0 GHz
+     - 1.33
+     - 1.36
+     - mW
+     - ring bench, transistors
+   * - Prescaler, feedback counter and div8 at 4.2 GHz, largest over N
+     - 0.0129
+     - 0.0174
+     - mW
+     - divider bench, transistors
+   * - Lane buffers, pump, bias, clamp and PFD, by difference
+     - 1.79
+     - 1.8
+     - mW
+     - difference of the rows above and below
+   * - Whole IP in lock, lanes loaded
+     - 3.14
+     - 3.18
+     - mW
+     - loop bench, transistors
+.. end power table
+
+Calibration
+===========
+
+pll_ctrl holds the detector in reset and the clamp at vmid from reset, with band 8 and trim 8. Every step
+lasts a fixed number of reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Step
+     - Reference cycles
+     - What happens
+   * - band search
+     - 4 x (8 + 128)
+     - binary search over the 16 bands on 128-cycle counts of div8 (both edges, so 32N at lock) at vmid,
+       then one band more where the count shows that the fine range cannot reach the target
+   * - count at vlo
+     - 68 + 2 x 256
+     - clamp settling, then two 256-cycle counts
+   * - count at vhi
+     - 68 + 2 x 256
+     - the same at vhi; if the two sums do not bracket 128N with 1% of margin, the band moves and the
+       bracket is counted again, and cal_fail is set when no band brackets it
+   * - trim
+     - about 80
+     - two sequential divisions and a scan of the 16 codes, one a cycle: the gain from the two sums, corrected for the tuning curve's curvature, sets the trim code whose
+       drawn current brings Icp·KVCO/N nearest its target
+   * - close
+     - about 160
+     - clamp released, detector enabled; locked is set once the monitor's sliding count (four samples 32
+       cycles apart) lies within 1% of 32N
+
+Lock from reset, calibration included, takes 7.65 µs at N = 16 at every corner (model bench, model). That
+misses the 6 µs stretch aim, because the four 256-cycle counts alone take 1024 of the 1912 reference
+cycles.
+
+After lock the monitor renews its 128-cycle count every 32 cycles. A count more than 2% from 32N clears
+locked_o and sets lol_o, which stays set until calibration restarts (a reset or a write to NDIV). The
+logic bench flags a frequency error of 3% within 120 reference cycles and never flags one within 1%
+(logic bench, RTL). The loop itself is not disturbed by a flag; the receiver decides whether to restart.
+
+Plots
+=====
+
+.. figure:: plots/tuning_curves.png
+
+   Ring tuning curves over the 16 bands at tt (ring bench, transistors).
+
+.. figure:: plots/lock_transient.png
+
+   Phase error and vtune after a 40 ps step at tt: the whole transistor loop (make loop-full) against the
+   loop bench's settling run, which has a behavioural ring and dividers.
+
+.. figure:: plots/phase_noise.png
+
+   Output phase noise by source at ss, an estimate from .noise and the ring's impulse sensitivity function
+   (model bench).
+
+Limitations
+===========
+
+- Every figure is pre-layout, on the kit's predictive models. Nothing analog is drawn, so wire loads are
+  estimated, and every row is run again with them doubled.
+- Random jitter and phase noise are estimates from ngspice .noise and the ring's impulse sensitivity
+  function. ngspice has no periodic noise analysis, and its devices are silent in a transient run.
+- The loop bench's lock, static phase error and model agreement come from a settling run with a
+  behavioural ring and dividers fitted at each corner, and five-cycle runs of the whole transistor IP.
+  The whole transistor loop was run once a corner outside CI (make loop-full).
+- Not met: the logic's trim on the bench's synthetic ring with a 13% fine range at N = 10 (18.6% against
+  10%), and lock from reset (7.65 µs against the 6 µs stretch aim).
+- Not yet built: pll_ctrl's place and route and its timing at the slow and fast corners, so its area,
+  cell count and power are not given here.
+- Every open item, with its reason, is listed in signoff/pending.
