@@ -35,8 +35,8 @@ Features
 - Integer N from 10 to 16 at a 250 MHz reference, 2.5 to 4.0 GHz out.
 - Eight phases to each of four lanes, each lane buffer deciding between a phase and its complement.
 - Four-stage pseudo-differential ring with 16 switched-capacitor bands and a PMOS header for fine tuning.
-- Current-steering charge pump with a dummy branch held at vcp, and a 4-bit geometric trim in steps of
-  about 6.6%.
+- Current-steering charge pump with a dummy branch held at vcp, and a 4-bit geometric trim from 24.4 to
+  61.7 µA at tt, 40.0 µA at code 8 (model bench, transistor currents).
 - Third-order passive loop filter, sized once at tt.
 - Self-calibration after reset and after every write to N: band search, gain measurement between two
   clamp voltages with a correction for the tuning curve's curvature, and the pump trim.
@@ -321,8 +321,8 @@ The slow corner (ss) is 0.665 V and 125 °C with resistors and capacitors 20% hi
 (ff) is 0.735 V and -40 °C with them 20% low. The pump's currents are mirrored from iref, and the clamp's
 voltages are taps of vref, so an error in either passes into Icp·KVCO/N after trim one for one: 1% of
 iref moves the pump current by 1%, and 1% of vref moves the span over which the gain is measured by 1%.
-This follows from the circuit's structure and was not run as a sweep. The reference must reach the
-detector with a real edge (about 20 ps), as the benches drive it through the same inverter.
+This follows from the circuit's structure and was not run as a sweep. The benches drive ref from a source
+with 20 ps edges through a pair of 4-fin inverters.
 
 Electrical characteristics
 ==========================
@@ -348,7 +348,7 @@ column names the bench; the corner of each value is in that bench's log of the s
      - Unit
      - Run, source
    * - Lowest frequency, band 15
-     - vtune at the clamp's vhi
+     - vtune 0.38 V (vhi)
      - 0.791
      - 1.28
      - 2.18
@@ -358,7 +358,7 @@ column names the bench; the corner of each value is in that bench's log of the s
      - GHz
      - ring bench, transistors
    * - Highest frequency, band 0
-     - vtune at the clamp's vlo
+     - vtune 0.22 V (vlo)
      - 5.29
      - 7
      - 9.06
@@ -378,7 +378,7 @@ column names the bench; the corner of each value is in that bench's log of the s
      - %
      - ring bench, transistors
    * - Fine range, smallest
-     - one band, vlo to vhi
+     - one band, vtune 0.22 to 0.38 V
      - 20.1
      - 23
      - 23.1

@@ -225,10 +225,10 @@ def narrow(table, least=10.0):
 
 # name, conditions, bench, figure, unit, scale, digits, source
 CHARACTERISTICS = [
-    ("Lowest frequency, band 15", "vtune at the clamp's vhi", "ring", "fmin_ghz", "GHz", 1, 3, None),
-    ("Highest frequency, band 0", "vtune at the clamp's vlo", "ring", "fmax_ghz", "GHz", 1, 3, None),
+    ("Lowest frequency, band 15", "vtune 0.38 V (vhi)", "ring", "fmin_ghz", "GHz", 1, 3, None),
+    ("Highest frequency, band 0", "vtune 0.22 V (vlo)", "ring", "fmax_ghz", "GHz", 1, 3, None),
     ("Band overlap, smallest", "adjacent bands", "ring", "overlap_min_pct", "%", 1, 3, None),
-    ("Fine range, smallest", "one band, vlo to vhi", "ring", "fine_range_min_pct", "%", 1, 3, None),
+    ("Fine range, smallest", "one band, vtune 0.22 to 0.38 V", "ring", "fine_range_min_pct", "%", 1, 3, None),
     ("KVCO at the 4.0 GHz lock point", "lock band", "ring", "lock_kvco_ghz_per_v", "GHz/V", 1, 3, None),
     ("Duty cycle of the ring, least", "every band", "ring", "duty_min_pct", "%", 1, 3, None),
     ("Duty cycle of the ring, most", "every band", "ring", "duty_max_pct", "%", 1, 3, None),
