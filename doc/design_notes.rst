@@ -357,7 +357,12 @@ Sign-off run over CI's time
    run cannot end within 30 minutes while the loop bench takes that much. The next clean-clone run, with
    only a helper for the CPU by run added, gave the same figures in 91 minutes (spec 4849 s, faults 615 s):
    the loop runs read 4046 to 4660 s of CPU each, about 26000 s of 38000. The same runs took more CPU
-   than before; the cause was not looked into.
+   than before; the cause was not looked into. The run after it (clean clone at e4e7e5a, which adds make
+   loop-full and the datasheet's script) gave the same figures again in 76 minutes (spec 3972 s, faults
+   574 s), its loop runs 3227 to 3673 s of CPU each, so the CPU of the same runs moves by about a quarter
+   from one run to the next. ngspice's KLU solver (``.options klu``) was tried on the first 8 ns of a
+   whole-IP free run at tt: 63 s of CPU against 70 s with the default solver and 66 s with Sparse, run side
+   by side, which is within that spread, so the benches keep the default.
 
 Whole transistor loop at three corners
    ``make -j3 loop-full`` ran the whole transistor IP, lanes loaded, at tt, ss and ff with nominal wire
