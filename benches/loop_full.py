@@ -1,28 +1,15 @@
 """Whole transistor loop at one corner from the settling run's start: preset codes, vtune and a 40 ps phase error."""
 
-import csv
 import sys
 
 import numpy as np
 
-from benches.loop import (CELLS, FAILURES, N, PHASE_STEP, SETTLED_FRACTION, TRANSISTOR_STEP, bias_preset, free_run,
-                          log, mean_power, phase_loop, settling_plan, transistor_run)
+from benches.loop import (CELLS, FAILURES, N, PHASE_STEP, SETTLED_FRACTION, TRANSISTOR_STEP, bias_preset,
+                          errors_by_cycle, free_run, log, mean_power, phase_loop, settling_plan, transistor_run)
 from jonspan import lock, lockpoint, model
 from jonspan.cputime import cpu_seconds
-from jonspan.measure import MeasurementError, crossings, phase_errors
+from jonspan.measure import crossings
 from jonspan.spice import Session
-
-
-def cycle_table(time, ref, fb, vtune, level, period):
-    """Reference cycle, fb minus ref and vtune at each ref rising edge; every ref edge needs an fb edge."""
-    ref_edges = crossings(time, ref, level, "rise")
-    edges, errors = phase_errors(ref_edges, crossings(time, fb, level, "rise"))
-    if edges.size != ref_edges.size:
-        raise MeasurementError(f"{ref_edges.size - edges.size} of {ref_edges.size} ref edges have no fb edge")
-    cycles = np.rint((edges - edges[0]) / period).astype(int)
-    if np.any(np.diff(cycles) != 1):
-        raise MeasurementError("the ref edges are not one period apart")
-    return cycles, errors, np.interp(edges, time, vtune)
 
 
 def cycles_to_lock(errors, tolerance):
@@ -44,22 +31,17 @@ def main():
         run = transistor_run(session, point, free, offset=PHASE_STEP, cycles=cycles, name="full", preset=preset)
         vdd = session.corner.vdd
         period = 1 / point.fref
+        ref_edges = crossings(run["time"], run["ref"], vdd / 2, "rise")
         fb_edges = crossings(run["time"], run["fb"], vdd / 2, "rise")
         ring_edges = crossings(run["time"], run["ph0"], float(np.median(run["ph0"])), "rise")
         counts = lock.ring_cycles_per_fb(ring_edges, fb_edges[fb_edges > run["en_time"]])
-        verdict = lock.settling_verdict(crossings(run["time"], run["ref"], vdd / 2, "rise"), fb_edges,
-                                        float(run["vtune"][-1]), point.clamp[::2], period)
-        index, errors, vtune = cycle_table(run["time"], run["ref"], run["fb"], run["vtune"], vdd / 2, period)
+        verdict = lock.settling_verdict(ref_edges, fb_edges, float(run["vtune"][-1]), point.clamp[::2], period)
+        errors = errors_by_cycle(ref_edges, fb_edges, ref_edges, period)
         power = mean_power(run["time"], run["supply"], vdd, run["time"][-1] - 4 * period, run["time"][-1])
     except FAILURES as error:
         log(f"whole loop failed: {error}; {cpu_seconds() - start:.0f} s CPU")
         return 1
 
-    with open(session.path("cycles.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "phase_error_ps", "vtune_v"])
-        for row in zip(index, errors, vtune):
-            writer.writerow([row[0], f"{row[1] * 1e12:.4f}", f"{row[2]:.6f}"])
     for reason in verdict.reasons:
         log(f"whole loop: {reason}")
     settled = cycles_to_lock(errors, SETTLED_FRACTION * PHASE_STEP)
@@ -73,6 +55,7 @@ def main():
     print(f"cycles_to_lock = {settled if settled is not None else -1}")
     print(f"reference_cycles = {cycles}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"full_run_cpu_s = {run['cpu']:.0f}")
     print(f"cpu_s = {cpu_seconds() - start:.0f}")
     return 0
 

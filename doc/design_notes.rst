@@ -372,6 +372,11 @@ Whole transistor loop at three corners
    40 ps late for the length of the settling run's first segment. Cycles to lock count the reference
    cycles until the phase error stays within 0.8 ps (2% of the step) of its last value.
 
+   The bench as it stood still started the pump, bias and clamp from rest, which the transistor runs had
+   stopped doing because iref charges the pump's stacks over tens of nanoseconds (Transistor runs judged
+   before the pump had settled). It was changed to the same preset before these runs, so no run was made
+   without it.
+
    .. list-table::
       :header-rows: 1
 
