@@ -447,10 +447,10 @@ No operating point in a latched start under mismatch
    has an operating point and none needs the uic start (phases bench, ff, 16 seeds).
 
 Trim range too small for ss
-   At ss the band that holds 4.0 GHz is band 0 at vtune = 0.174 V, where |KVCO| is 3.35 GHz/V against
+   At ss the band that holds 4.0 GHz is band 0 at vtune = 0.174 V, where \|KVCO\| is 3.35 GHz/V against
    5.69 GHz/V at tt, so Icp·KVCO/N needs 1.7 times the current and the trim's top code gives 1.21 (loop
    bench and model bench, ss, transistors). The model bench's loop gain error is 28% at ss against 10%.
-   The redesigned ring's |KVCO| at the lock point spreads 1.21:1 between tt and ss (ring bench), and the
+   The redesigned ring's \|KVCO\| at the lock point spreads 1.21:1 between tt and ss (ring bench), and the
    trim now spans 2.5:1 in geometric steps (see Geometric trim).
 
 Model against the settling run at ss
@@ -580,7 +580,7 @@ Reset pulse
 R2 and R3 over their budget
    R2 and R3 give 2.48 ps at ss (jitter bench, estimate on an intermediate netlist) against the 1.5 ps of
    the plan's budget. Beyond the loop bandwidth R3's thermal noise reaches vtune nearly whole and is
-   multiplied by |KVCO|. A smaller R3 with a larger C3, or a lower KVCO, would reduce it. The total stays
+   multiplied by \|KVCO\|. A smaller R3 with a larger C3, or a lower KVCO, would reduce it. The total stays
    within 5 ps.
 
 Input checks
