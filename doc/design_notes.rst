@@ -362,7 +362,9 @@ Sign-off run over CI's time
    574 s), its loop runs 3227 to 3673 s of CPU each, so the CPU of the same runs moves by about a quarter
    from one run to the next. ngspice's KLU solver (``.options klu``) was tried on the first 8 ns of a
    whole-IP free run at tt: 63 s of CPU against 70 s with the default solver and 66 s with Sparse, run side
-   by side, which is within that spread, so the benches keep the default.
+   by side, which is within that spread, so the benches keep the default. The run at 708a5e1 (make loop-full and
+   the datasheet's script tidied) gave the same figures in 75 minutes (spec 3883 s, faults 615 s), its
+   loop runs 3157 to 3561 s of CPU each.
 
 Whole transistor loop at three corners
    ``make -j3 loop-full`` ran the whole transistor IP, lanes loaded, at tt, ss and ff with nominal wire
