@@ -84,7 +84,7 @@ def current_at(currents, code, vtune, side=None):
 
 def lock_points(curves, currents, clamp, fref):
     """Every lock point that calibration can reach over N and the count roundings, with the trim's terms."""
-    product = sizing.target_product()
+    product = design.target_product()
     logic_clamp = lockpoint.design_clamp()
     found = {}
     for n in DIVIDERS:
@@ -112,14 +112,14 @@ def lock_points(curves, currents, clamp, fref):
                 icp=icp, up=current_at(currents, result.trim, vlock, 0), down=current_at(currents, result.trim, vlock, 1),
                 error=icp * kvco / n / product - 1,
                 terms=dict(
-                    trim_step_half=design.TRIM_RATIOS[result.trim] * estimate * sizing.N
+                    trim_step_half=design.TRIM_RATIOS[result.trim] * estimate * design.LOCK_N
                     / (n * calibration.reference_kvco()) - 1,
                     count_quantisation=quantisation,
                     curvature_residual=measured_clamp / (1 + quantisation) / kvco - 1,
                     clamp_span=(clamp[2] - clamp[0]) / (logic_clamp[2] - logic_clamp[0]) - 1,
                     icp_window=icp / current_at(currents, result.trim, clamp[1]) - 1,
                     icp_ratio=current_at(currents, result.trim, clamp[1])
-                    / (design.TRIM_RATIOS[result.trim] * sizing.RECORDED.icp) - 1))
+                    / (design.TRIM_RATIOS[result.trim] * design.SIZED.icp) - 1))
     return list(found.values())
 
 
@@ -231,7 +231,7 @@ def model_rows(session, points, currents, clamp, curves, header):
             raise SimulationError(f"{len(seeded)} of {len(seeds)} seeds gave pump currents")
         # read by run, since the jitter estimate's runs go on beside these
         log(f"pump over {len(seeds)} seeds at codes {codes}: {run_seconds(session, 'pump_seed'):.0f} s CPU")
-        product = sizing.target_product()
+        product = design.target_product()
         seed_errors(loops, seeded, product)
 
         parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"], header)

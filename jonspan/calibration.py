@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from jonspan import design, sizing
+from jonspan import design
 from jonspan.curvature_fit import CURVATURE_FX, HALF_DOWN_FX, HALF_UP_FX
 
 BANDS = 16
@@ -54,14 +54,14 @@ def trim_ratios_fx():
 
 def reference_kvco():
     """|KVCO| that the sized loop assumes with Icp at the reset trim code (Hz/V)."""
-    return sizing.target_product() * sizing.N / sizing.RECORDED.icp
+    return design.target_product() * design.LOCK_N / design.SIZED.icp
 
 
 def clamp_span():
     return design.VTUNE_WINDOW[1] - design.VTUNE_WINDOW[0]
 
 
-def slope_target_fx(fref=sizing.FREF):
+def slope_target_fx(fref=design.FREF):
     """ratio * D * k at 2^(2 FRACTION_BITS) that meets the target product, per unit of N.
 
     A summed pair of 256-cycle counts is 128 f / fref, so D k counts stand for D k fref / (128 span) Hz/V

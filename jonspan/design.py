@@ -1,5 +1,7 @@
 """Design constants shared by the circuits' benches, the model and the logic."""
 
+from dataclasses import dataclass
+
 # Tuning window, set at ss by the pump's compliance and the header's overdrive
 VTUNE_WINDOW = (0.22, 0.38)
 VTUNE_POINTS = (0.22, 0.26, 0.30, 0.34, 0.38)
@@ -36,3 +38,28 @@ TRIM_RATIOS = (
     1.460636,
     1.546150,
 )
+
+
+# Loop filter sizing point
+
+FREF = 250e6
+
+
+@dataclass(frozen=True)
+class SizingPoint:
+    """Measured at tt at the 4.0 GHz lock point (transistors)."""
+    icp: float
+    kvco: float
+    header_gate: float
+    source: str
+
+
+# The lock point of the committed filter, typed in from `python3 -m jonspan.sizing --measure`. The logic's
+# trim target follows from it, so calibration reads it here rather than from the sizing script.
+SIZED = SizingPoint(icp=39.98531e-6, kvco=-6.250283e9, header_gate=14.41858e-15,
+                    source="tt ring bench band 5 and pump bench, transistors")
+
+
+def target_product(point=SIZED):
+    """Icp |KVCO| / N of the sized loop (A Hz / V), which the trim holds."""
+    return point.icp * abs(point.kvco) / LOCK_N

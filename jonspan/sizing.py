@@ -4,36 +4,17 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
 
+from jonspan import lockpoint
+from jonspan.design import FREF, LOCK_N, RESET_TRIM, SIZED, SizingPoint
 from jonspan.filter import Filter, Loop, crossover, design
-from jonspan.spice import ROOT
+from jonspan.spice import ROOT, Session
 
-N = 16
-FREF = 250e6
+N = LOCK_N
 BANDWIDTH = 10e6
 PHASE_MARGIN = 60.0
 GAMMA = 1.0
 T31 = 0.4
-
-
-@dataclass(frozen=True)
-class LockPoint:
-    """Measured at tt at the 4.0 GHz lock point (transistors)."""
-    icp: float
-    kvco: float
-    header_gate: float
-    source: str
-
-
-# Lock point used for the committed filter; renewed by --measure --write.
-RECORDED = LockPoint(icp=39.98531e-6, kvco=-6.250283e9, header_gate=14.41858e-15,
-                     source="tt ring bench band 5 and pump bench, transistors")
-
-
-def target_product(point=RECORDED):
-    """Icp |KVCO| / N of the sized loop (A Hz / V), which the trim holds."""
-    return point.icp * abs(point.kvco) / N
 
 
 def size(point):
@@ -71,12 +52,9 @@ LOCK_POINT_CELLS = ["charge_pump", "bias", "tune_clamp", "loop_filter", "ring_vc
 
 def measure():
     """Icp at the reset trim and KVCO at the 4.0 GHz lock point at tt, for the filter sizing."""
-    from jonspan import design, lockpoint
-    from jonspan.spice import Session
-
     session = Session("sizing", LOCK_POINT_CELLS, corner="tt")
     point = lockpoint.measure(session)
-    return LockPoint(icp=float(point.icp[design.RESET_TRIM]), kvco=float(point.kvco), header_gate=point.header,
+    return SizingPoint(icp=float(point.icp[RESET_TRIM]), kvco=float(point.kvco), header_gate=point.header,
                      source=f"tt ring bench band {point.band} and pump bench, transistors")
 
 
@@ -86,7 +64,7 @@ def main(argv=None):
     parser.add_argument("--write", action="store_true", help="write circuits/loop_filter.sp")
     args = parser.parse_args(argv)
 
-    point = measure() if args.measure else RECORDED
+    point = measure() if args.measure else SIZED
     loop, parts = size(point)
     fc, margin = crossover(parts, loop.icp, loop.kvco, loop.n, delay=0.5 / FREF)
     print(f"icp_ua = {point.icp * 1e6:.3f}", file=sys.stderr)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.model import LOCK_WINDOW, bracket_counts, current_at, lock_points, lock_time, roundings, seed_errors
-from jonspan import calibration, design, sizing
+from jonspan import calibration, design
 from jonspan.filter import Loop as Targets, design as filter_design
 from jonspan.lockpoint import RingCurves
 from jonspan.measure import MeasurementError
@@ -22,7 +22,7 @@ def ladder(top=7.0e9, step=0.09, kvco=-4.0e9, curvature=0.0):
 def flat_currents(scale=1.0, tilt=0.0):
     """Design ratios times the sized current, with a tilt in A/V across vcp, the same up and dn."""
     return {(code, v): (value, value) for code in range(16) for v in POINTS
-            for value in [scale * sizing.RECORDED.icp * design.TRIM_RATIOS[code] * (1 + tilt * (v - 0.30))]}
+            for value in [scale * design.SIZED.icp * design.TRIM_RATIOS[code] * (1 + tilt * (v - 0.30))]}
 
 
 def test_roundings_cover_floor_and_ceiling_of_the_final_counts():
@@ -67,8 +67,8 @@ def test_lock_points_and_their_terms_on_a_straight_ladder():
         if 0 < point["trim"] < 15:
             assert abs(point["terms"]["trim_step_half"]) <= 0.5 * max(steps) + 1e-3
         # a straight ladder has no curvature to correct, so the residual is the correction's own error
-        assert point["error"] == pytest.approx(design.TRIM_RATIOS[point["trim"]] * sizing.RECORDED.icp * 4.0e9
-                                               / point["n"] / sizing.target_product() - 1)
+        assert point["error"] == pytest.approx(design.TRIM_RATIOS[point["trim"]] * design.SIZED.icp * 4.0e9
+                                               / point["n"] / design.target_product() - 1)
 
 
 def test_pump_current_off_by_ten_percent_moves_the_error_by_ten_percent():
@@ -96,7 +96,7 @@ def test_seed_errors_take_the_worst_seed_of_each_side_in_either_order():
     high_up = {key: (up * 1.02, dn) for key, (up, dn) in base.items()}
     low_down = {key: (up, dn * 0.97) for key, (up, dn) in base.items()}
     for order in ((high_up, low_down), (low_down, high_up)):
-        seed_errors(found, dict(enumerate(order)), sizing.target_product())
+        seed_errors(found, dict(enumerate(order)), design.target_product())
         assert point["terms"]["seed_up"] == pytest.approx(0.02)
         assert point["terms"]["seed_down"] == pytest.approx(-0.03)
         worst = max(((1 + point["error"]) * 1.02 - 1, (1 + point["error"]) * 0.97 - 1), key=abs)

@@ -1,6 +1,7 @@
 import pytest
 
-from jonspan.sizing import RECORDED, filter_from_netlist, netlist, size
+from jonspan.design import SIZED
+from jonspan.sizing import filter_from_netlist, netlist, size
 
 TEXT = """* other cells
 .subckt pfd a b
@@ -37,9 +38,9 @@ def test_missing_parts_fail():
 
 
 def test_generated_netlist_reads_back():
-    _, parts = size(RECORDED)
-    text = netlist(RECORDED, parts, "python3 -m jonspan.sizing --write")
-    back = filter_from_netlist(text, header_gate=RECORDED.header_gate)
+    _, parts = size(SIZED)
+    text = netlist(SIZED, parts, "python3 -m jonspan.sizing --write")
+    back = filter_from_netlist(text, header_gate=SIZED.header_gate)
     assert back.c1 == pytest.approx(parts.c1, rel=1e-3)
     assert back.c3 == pytest.approx(parts.c3, rel=1e-3)
     assert back.r3 == pytest.approx(parts.r3, rel=1e-3)

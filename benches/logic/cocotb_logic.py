@@ -8,9 +8,9 @@ import cocotb
 from cocotb.triggers import Event, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from jonspan import calibration, curvature, design, sizing
+from jonspan import calibration, curvature, design
 
-FREF = sizing.FREF
+FREF = design.FREF
 CLAMP = curvature.design_clamp()
 TAPS = dict(zip((1, 2, 3), CLAMP))
 SETTLE_TAU_NS = 30.0
@@ -201,8 +201,8 @@ def bracketing(ring, target, margin):
 def loop_gain_error(ring, band, trim, n, fref):
     vlock = ring.lock_voltage(band, n * fref)
     kvco = abs(ring.slope(band, vlock))
-    product = sizing.RECORDED.icp * design.TRIM_RATIOS[trim] * kvco / n
-    return product / sizing.target_product() - 1
+    product = design.SIZED.icp * design.TRIM_RATIOS[trim] * kvco / n
+    return product / design.target_product() - 1
 
 
 async def check_calibration(bench, ring, n, fref=FREF, label="", expect=None):
