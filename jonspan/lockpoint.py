@@ -96,7 +96,8 @@ class LockPoint:
 
     @property
     def icp(self):
-        return np.array([0.5 * sum(self.currents[code]) for code in TRIM_CODES])
+        """Mean of up and dn at each measured code (A)."""
+        return {code: 0.5 * sum(pair) for code, pair in self.currents.items()}
 
     def ring_at(self, vtune):
         k2, k1, f0 = self.fit
@@ -127,12 +128,13 @@ def find(curves, n, fref, clamp):
                      curves.coefficients(result.band, vlock), result)
 
 
-def measure(session, n=design.LOCK_N, frequency=design.LOCK_HZ, curves=None):
+def measure(session, n=design.LOCK_N, frequency=design.LOCK_HZ, curves=None, codes=TRIM_CODES):
     """Pump, clamp, calibration and the lock point at the session's corner.
 
     The calibration runs on the corner's measured clamp voltages and ring curves, and the lock voltage is
     where the chosen band's fitted curve reaches the target. The session needs the pump, bias, clamp and
-    ring cells; a bench of the ring alone calls find() with the design clamp instead.
+    ring cells; a bench of the ring alone calls find() with the design clamp instead. The pump is measured at
+    codes, and at the code that calibration picks.
     """
     fref = session.corner["fref"]
     if not np.isclose(n * fref, frequency, rtol=1e-9):
@@ -151,12 +153,13 @@ def measure(session, n=design.LOCK_N, frequency=design.LOCK_HZ, curves=None):
 
     start = cpu_seconds()
     points = sorted({round(v, 4) for v in design.VTUNE_POINTS})
-    measured = pump.pump_currents(session, TRIM_CODES, points)
+    codes = sorted(set(codes) | {found.trim})
+    measured = pump.pump_currents(session, codes, points)
     currents = {code: tuple(float(np.interp(found.vlock, points, [measured[(code, v)][side] for v in points]))
                             for side in (0, 1))
-                for code in TRIM_CODES}
-    log(f"pump at {found.vlock:.4f} V: up {currents[design.RESET_TRIM][0] * 1e6:.3f} uA, "
-        f"dn {currents[design.RESET_TRIM][1] * 1e6:.3f} uA at code {design.RESET_TRIM}, "
-        f"{cpu_seconds() - start:.0f} s CPU")
+                for code in codes}
+    log(f"pump at {found.vlock:.4f} V, codes {codes}: " + ", ".join(
+        f"up {currents[code][0] * 1e6:.3f} uA dn {currents[code][1] * 1e6:.3f} uA at {code}" for code in codes)
+        + f", {cpu_seconds() - start:.0f} s CPU")
     return LockPoint(n=n, fref=fref, band=found.band, trim=found.trim, clamp=clamp, vlock=found.vlock,
                      kvco=found.kvco, fit=found.fit, header=header, currents=currents, calibration=found.calibration)
