@@ -125,6 +125,7 @@ def main():
             f"at {name} (RTL cycles, model ring)")
     log(f"logic bench: RTL in Icarus with cocotb, ring model from benches/logic/ring_curves.csv, "
         f"{total_seconds():.1f} s CPU, {time.time() - started:.1f} s wall")
+    print(f"cpu_s = {total_seconds():.0f}")
     return 0
 
 

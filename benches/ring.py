@@ -109,6 +109,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {total_seconds() - start:.0f}")
     if not figures["startup_ok"]:
         log("the ring does not start from every state")
         return 1
