@@ -27,15 +27,12 @@ SOURCES = {
     "divider": "divider bench, transistors",
     "spur": "spur bench, transistors",
     "model": "model bench, model",
-    "loop": "loop bench, transistors",
+    "loop": "loop bench, whole transistor loop",
     "logic": "logic bench, RTL",
 }
 FIGURE_SOURCES = {
     "model.jitter_rms_ps": "model bench, estimate from .noise and the ring's ISF",
-    "loop.static_phase_error_ps": "loop bench settling run, transistors with a behavioural ring",
-    "loop.model_error_pct": "loop bench settling run against the model",
-    "loop.locked": "loop bench, settling run and transistor runs",
-    "loop.power_mw": "loop bench transistor run, transistors",
+    "loop.model_error_pct": "loop bench, whole transistor loop against the model",
 }
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -241,7 +238,7 @@ CHARACTERISTICS = [
     ("Phase margin, smallest", "after trim, every band and N", "model", "phase_margin_min_deg", "deg", 1, 3, None),
     ("Icp·KVCO/N after trim, largest deviation", "every band and N", "model", "loop_gain_error_pct", "%", 1, 3, None),
     ("Static phase error", "4.0 GHz, trim at reset", "loop", "static_phase_error_ps", "ps", 1, 3,
-     FIGURE_SOURCES["loop.static_phase_error_ps"]),
+     SOURCES["loop"]),
     ("Reference spur", "250 MHz offset, 4.0 GHz", "spur", "reference_spur_dbc", "dBc", 1, 3, None),
     ("Random jitter, 10 kHz to 100 MHz", "4.0 GHz", "model", "jitter_rms_ps", "ps", 1, 3,
      FIGURE_SOURCES["model.jitter_rms_ps"]),
