@@ -238,7 +238,7 @@ CHARACTERISTICS = [
     ("Phase margin, smallest", "after trim, every band and N", "model", "phase_margin_min_deg", "deg", 1, 3, None),
     ("Icp·KVCO/N after trim, largest deviation", "every band and N", "model", "loop_gain_error_pct", "%", 1, 3, None),
     ("Static phase error", "4.0 GHz, trim at reset", "loop", "static_phase_error_ps", "ps", 1, 3,
-     SOURCES["loop"]),
+     None),
     ("Reference spur", "250 MHz offset, 4.0 GHz", "spur", "reference_spur_dbc", "dBc", 1, 3, None),
     ("Random jitter, 10 kHz to 100 MHz", "4.0 GHz", "model", "jitter_rms_ps", "ps", 1, 3,
      FIGURE_SOURCES["model.jitter_rms_ps"]),
