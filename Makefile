@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases model jitter logic logic-package curves filter loop loop-full swaps crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package curves filter loop loop-full swaps crossings datasheet plots test unit signoff clean
 
 all: install blocks filter loop loop-full-tt plots
 
@@ -31,6 +31,10 @@ spur:
 
 phases:
 	$(PYTHON) -m benches.phases | tee build/phases.$(CORNER).txt
+
+# The phases bench with buffer-alone seed runs as well, outside the sign-off
+phases-split:
+	$(PYTHON) -m benches.phases --split | tee build/phases_split.$(CORNER).txt
 
 model:
 	$(PYTHON) -m benches.model | tee build/model.$(CORNER).txt

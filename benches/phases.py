@@ -1,5 +1,6 @@
 """Phases bench: eight-phase spacing at 4.0 GHz under threshold mismatch, and start-up from the latched state."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -11,7 +12,6 @@ from jonspan.spice import Session, SimulationError, read_table
 from jonspan.cputime import total_seconds
 
 CELLS = ["ring_vco", "lane_buffer"]
-LANE = 0
 # The spacings are still settling by about 0.1 ps a cycle after the first cycle (the ring supply's
 # decoupling), which is small against the figure, so one cycle of settling is kept to stay in budget.
 SETTLE_CYCLES = 1.0
@@ -49,7 +49,7 @@ def with_buffer_copies(body):
 
 def spacing_deck(band, vtune, stop, waves):
     nodes = [f"v(ph{phase})" for phase in range(phases.PHASES)]
-    lanes = [f"v(lane{LANE}_ph{phase})" for phase in range(phases.PHASES)]
+    lanes = [f"v(lane{lane}_ph{phase})" for lane in range(phases.LANES) for phase in range(phases.PHASES)]
     return "\n".join(["Vsupply vdd 0 {vdd}", f"Vtune vtune 0 {vtune:.5f}", ring.band_sources(band),
                       with_buffer_copies(ring.ring_with_buffers()), ring.running_state(),
                       ".options method=trap", ".control", f"tran {STEP:.3g} {stop:.4g}",
@@ -58,20 +58,22 @@ def spacing_deck(band, vtune, stop, waves):
 
 
 def spacing_run(session, name, band, vtune, frequency):
-    """Spacing deviations (s) at the ring nodes and at the lane outputs, the lanes' duty cycles (%) and
-    the measured frequency (Hz)."""
+    """Spacing deviations (s) at the ring nodes (eight) and at every lane output (eight a lane), the
+    duty cycles (%) of every lane output and the measured frequency (Hz)."""
     # half a cycle more for the lane buffers' delay after the last ph0 edge of the ring
     settle = SETTLE_CYCLES / frequency
     stop = settle + (MEASURE_CYCLES + 1.5) / frequency
     waves = f"{name}.txt"
     session.run(name, spacing_deck(band, vtune, stop, waves), stop_time=stop)
     table = read_table(session.path(waves))
-    if len(table) != 2 * phases.PHASES:
-        raise SimulationError(f"{name}: {len(table)} waveforms, {2 * phases.PHASES} expected")
+    expected = (1 + phases.LANES) * phases.PHASES
+    if len(table) != expected:
+        raise SimulationError(f"{name}: {len(table)} waveforms, {expected} expected")
     time = table[0][0]
     late = time >= settle
     nodes = [value for _, value in table[:phases.PHASES]]
-    lanes = [value for _, value in table[phases.PHASES:]]
+    lanes = [[value for _, value in table[phases.PHASES * (lane + 1):phases.PHASES * (lane + 2)]]
+             for lane in range(phases.LANES)]
 
     # ring nodes cross at the middle of the ring's own swing, lanes at half the supply
     high = max(value[late].max() for value in nodes)
@@ -80,13 +82,13 @@ def spacing_run(session, name, band, vtune, frequency):
         raise MeasurementError(f"{name}: the ring swings {high - low:.3f} V, no oscillation")
     level = 0.5 * session.corner.vdd
     node_edges = [crossings(time, value, 0.5 * (high + low), "rise") for value in nodes]
-    lane_edges = [crossings(time, value, level, "rise") for value in lanes]
-    duties = [ring.duty_cycle_pct(time, value, level, settle) for value in lanes]
+    lane_edges = [[crossings(time, value, level, "rise") for value in lane] for lane in lanes]
+    duties = [ring.duty_cycle_pct(time, value, level, settle) for lane in lanes for value in lane]
 
     anchors = node_edges[0][node_edges[0] >= settle]
     measured = (anchors.size - 1) / (anchors[-1] - anchors[0]) if anchors.size > 1 else float("nan")
     return (phases.spacing_deviations(node_edges, settle, MEASURE_CYCLES),
-            phases.spacing_deviations(lane_edges, settle, MEASURE_CYCLES), duties, measured)
+            phases.lane_deviations(lane_edges, settle, MEASURE_CYCLES), duties, measured)
 
 
 def startup_deck(mode, band, vtune, step, stop, waves, from_zero=False):
@@ -122,12 +124,48 @@ def starts(session, name, mode, band, vtune, frequency):
     return True
 
 
-def main():
+def lane_text(deviations):
+    lane, value = phases.worst_lane(deviations)
+    return f"{value * 1e12:.3f} ps (lane {lane})"
+
+
+def write_deviations(path, full, ring_only, buffer_only):
+    with open(path, "w") as table:
+        table.write("seed,mismatch,output," + ",".join(f"spacing{k}_s" for k in range(phases.PHASES)) + "\n")
+        for name, deviations in (("all", full), ("ring", ring_only), ("buffers", buffer_only)):
+            for seed, rows in deviations.items():
+                rows = np.atleast_2d(rows)
+                outputs = ["ring"] if name == "ring" else [f"lane{lane}" for lane in range(len(rows))]
+                for output, row in zip(outputs, rows):
+                    table.write(f"{seed},{name},{output}," + ",".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def cpu_shares(cpu):
+    """CPU seconds of the runs by kind, from each run's own seconds by name."""
+    shares = {"lock point": 0.0, "spacing": 0.0, "start-up": 0.0, "buffers alone": 0.0}
+    for name, seconds in cpu.items():
+        if name.startswith("startup_"):
+            kind = "start-up"
+        elif name.endswith("_buffers"):
+            kind = "buffers alone"
+        elif name == "nominal" or name.startswith("seed"):
+            kind = "spacing"
+        else:
+            kind = "lock point"
+        shares[kind] += seconds
+    return shares
+
+
+def main(split):
     session = Session("phases", CELLS)
     progress = open(session.path("figures.log"), "w")
     vth_sigma = session.corner["vth_sigma"]
     seeds = range(1, int(session.corner["mismatch_seeds"]) + 1)
     base = session.netlist.read_text()
+    if not split:
+        left_out = "buffer-alone seed runs left out, make phases-split runs them"
+        progress.write(left_out + "\n")
+        print(f"phases: {left_out}", file=sys.stderr)
 
     # 4.0 GHz point of the seed-free ring
     try:
@@ -146,10 +184,10 @@ def main():
     write_netlist("nominal", ring_text, buffer_text)
     node_deviations, lane_deviations, duties, measured = spacing_run(session, "nominal", band, vtune, frequency)
     progress.write(f"seed-free: {measured / 1e9:.4f} GHz, ring {np.abs(node_deviations).max() * 1e12:.3f} ps, "
-                   f"lanes {np.abs(lane_deviations).max() * 1e12:.3f} ps, duty {min(duties):.1f} to {max(duties):.1f}%\n")
-    nominal = float(np.abs(lane_deviations).max())
+                   f"lanes {lane_text(lane_deviations)}, duty {min(duties):.1f} to {max(duties):.1f}%\n")
+    nominal = phases.worst_lane(lane_deviations)[1]
 
-    # one netlist a seed, mismatch everywhere and on the buffers alone
+    # one netlist a seed with mismatch everywhere, and with it on the buffers alone when split
     full, ring_only, buffer_only, started, lane_duties = {}, {}, {}, {}, []
     for seed in seeds:
         buffers = mismatch.apply(buffer_text, seed, vth_sigma)
@@ -158,29 +196,25 @@ def main():
         lane_duties += duties
         started[seed] = all(starts(session, f"startup_seed{seed:02d}_{mode}", mode, band, vtune, measured)
                             for mode in STARTUP_MODES)
+        line = (f"seed {seed:2d}: {measured / 1e9:.4f} GHz, lanes {lane_text(full[seed])}, "
+                f"ring {np.abs(ring_only[seed]).max() * 1e12:.3f} ps, ")
 
-        write_netlist(f"seed{seed:02d}_buffers", ring_text, buffers)
-        _, buffer_only[seed], _, _ = spacing_run(session, f"seed{seed:02d}_buffers", band, vtune, frequency)
-        progress.write(f"seed {seed:2d}: {measured / 1e9:.4f} GHz, lanes {np.abs(full[seed]).max() * 1e12:.3f} ps, "
-                       f"ring {np.abs(ring_only[seed]).max() * 1e12:.3f} ps, "
-                       f"buffers alone {np.abs(buffer_only[seed]).max() * 1e12:.3f} ps, "
-                       f"duty {min(duties):.1f} to {max(duties):.1f}%, "
+        if split:
+            write_netlist(f"seed{seed:02d}_buffers", ring_text, buffers)
+            _, buffer_only[seed], _, _ = spacing_run(session, f"seed{seed:02d}_buffers", band, vtune, frequency)
+            line += f"buffers alone {lane_text(buffer_only[seed])}, "
+        progress.write(line + f"duty {min(duties):.1f} to {max(duties):.1f}%, "
                        f"{'starts' if started[seed] else 'does not start'}\n")
         progress.flush()
 
-    with open(session.path("deviations.csv"), "w") as table:
-        table.write("seed,mismatch," + ",".join(f"spacing{k}_s" for k in range(phases.PHASES)) + "\n")
-        for name, deviations in (("all", full), ("ring", ring_only), ("buffers", buffer_only)):
-            for seed, row in deviations.items():
-                table.write(f"{seed},{name}," + ",".join(f"{value:.6e}" for value in row) + "\n")
+    write_deviations(session.path("deviations.csv"), full, ring_only, buffer_only)
 
-    errors = {}
-    for key, deviations in (("", full), ("_ring", ring_only), ("_buffer", buffer_only)):
-        errors[key] = {seed: float(np.abs(row).max()) for seed, row in deviations.items()}
-        seed, value = phases.worst(errors[key])
-        progress.write(f"worst{key or ' lanes'}: seed {seed}, {value * 1e12:.3f} ps\n")
-    for key, deviations in (("", full), ("_ring", ring_only), ("_buffer", buffer_only)):
-        figure(f"spacing_error{key}_ps", phases.worst(errors[key])[1] * 1e12)
+    groups = [("", full), ("_ring", ring_only)] + ([("_buffer", buffer_only)] if split else [])
+    for key, deviations in groups:
+        seed, value = phases.worst({seed: phases.worst_lane(rows)[1] for seed, rows in deviations.items()})
+        where = f", lane {phases.worst_lane(deviations[seed])[0]}" if key != "_ring" else ""
+        progress.write(f"worst{key or ' lanes'}: seed {seed}{where}, {value * 1e12:.3f} ps\n")
+        figure(f"spacing_error{key}_ps", value * 1e12)
         figure(f"spacing_sigma{key}_ps", phases.spacing_sigma(list(deviations.values())) * 1e12)
         figure(f"spacing_rms{key}_ps", phases.spacing_rms(list(deviations.values())) * 1e12)
     figure("spacing_error_nominal_ps", nominal * 1e12)
@@ -189,7 +223,8 @@ def main():
     figure("startup_mismatch_ok", int(all(started.values())))
 
     cpu = total_seconds()
-    progress.write(f"cpu {cpu:.1f} s, ngspice included\n")
+    shares = ", ".join(f"{kind} {seconds:.1f} s" for kind, seconds in cpu_shares(session.cpu).items())
+    progress.write(f"cpu {cpu:.1f} s, ngspice included; ngspice by run: {shares}\n")
     progress.close()
     print(f"phases bench CPU time {cpu:.0f} s", file=sys.stderr)
     if not all(started.values()):
@@ -197,8 +232,12 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="eight-phase spacing under mismatch at one corner")
+    parser.add_argument("--split", action="store_true",
+                        help="also run each seed with mismatch on the lane buffers alone")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.split)
     except (SimulationError, MeasurementError, mismatch.MismatchError, ValueError) as error:
         print(f"phases bench failed: {error}", file=sys.stderr)
         sys.exit(1)

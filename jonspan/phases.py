@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 PHASES = 8
+LANES = 4
 
 
 class PhaseError(ValueError):
@@ -68,32 +69,66 @@ def spacing_error(edges, start=0.0, cycles=1):
     return float(np.max(np.abs(spacing_deviations(edges, start, cycles))))
 
 
-def spacing_sigma(deviations):
-    """Sigma (s) of one spacing over seeds; deviations[seed] holds that seed's eight deviations.
+def lane_deviations(lanes, start=0.0, cycles=1):
+    """Spacing deviations (s) of each lane, one row of eight a lane; lanes[lane][k] holds the rising
+    edges of that lane's phase k."""
+    if len(lanes) < 1:
+        raise PhaseError("no lanes given")
+    return np.array([spacing_deviations(edges, start, cycles) for edges in lanes])
 
-    Each spacing's mean over the seeds (the seed-free error plus sampling) is removed first. The eight
-    deviations of a seed sum to zero, so the pool has seven degrees of freedom a seed, less seven for
-    the means.
+
+def _seed_table(deviations):
+    """Deviations as an array of seeds by lanes by eight spacings; a seed may give one row of eight
+    or one row a lane."""
+    rows = []
+    for row in deviations:
+        try:
+            row = np.asarray(row, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise PhaseError(f"a seed's spacing deviations are not a table: {error}") from error
+        row = row[np.newaxis] if row.ndim == 1 else row
+        if row.ndim != 2 or row.shape[0] < 1 or row.shape[1] != PHASES or not np.all(np.isfinite(row)):
+            raise PhaseError(f"a seed needs {PHASES} finite spacing deviations for each lane")
+        rows.append(row)
+    if not rows:
+        raise PhaseError("no seeds given")
+    if len({row.shape for row in rows}) != 1:
+        raise PhaseError("the seeds give different numbers of lanes")
+    return np.array(rows)
+
+
+def worst_lane(deviations):
+    """Lane and value (s) of the largest |spacing - T/8| of one seed; deviations holds one row of eight
+    a lane."""
+    table = _seed_table([deviations])[0]
+    errors = np.abs(table).max(axis=1)
+    lane = int(np.argmax(errors))
+    return lane, float(errors[lane])
+
+
+def spacing_sigma(deviations):
+    """Sigma (s) of one spacing over seeds and lanes; deviations[seed] holds that seed's eight
+    deviations, or eight for each lane.
+
+    Each spacing's mean over the seeds (the seed-free error plus sampling) is removed first, lane by
+    lane. The eight deviations of a lane sum to zero, so the pool has seven degrees of freedom a lane
+    and seed, less seven a lane for the means.
     """
-    rows = [np.asarray(row, dtype=float) for row in deviations]
-    if len(rows) < 2:
+    table = _seed_table(deviations)
+    seeds, lanes, _ = table.shape
+    if seeds < 2:
         raise PhaseError("two or more seeds are needed for a sigma")
-    for row in rows:
-        if row.shape != (PHASES,) or not np.all(np.isfinite(row)):
-            raise PhaseError(f"a seed needs {PHASES} finite spacing deviations")
-        if abs(row.sum()) > 1e-6 * max(np.abs(row).max(), 1e-15):
-            raise PhaseError("a seed's spacing deviations do not sum to zero")
-    table = np.array(rows)
+    scale = np.abs(table).max(axis=2)
+    if np.any(np.abs(table.sum(axis=2)) > 1e-6 * np.maximum(scale, 1e-15)):
+        raise PhaseError("a lane's spacing deviations do not sum to zero")
     spread = table - table.mean(axis=0)
-    return float(np.sqrt(np.sum(spread ** 2) / ((PHASES - 1) * (len(rows) - 1))))
+    return float(np.sqrt(np.sum(spread ** 2) / ((PHASES - 1) * lanes * (seeds - 1))))
 
 
 def spacing_rms(deviations):
-    """Root mean square (s) of every spacing deviation of every seed, the seed-free error included."""
-    table = np.asarray(deviations, dtype=float)
-    if table.ndim != 2 or table.shape[1] != PHASES or table.shape[0] < 1 or not np.all(np.isfinite(table)):
-        raise PhaseError(f"each seed needs {PHASES} finite spacing deviations")
-    return float(np.sqrt(np.mean(table ** 2)))
+    """Root mean square (s) of every spacing deviation of every seed and lane, the seed-free error
+    included."""
+    return float(np.sqrt(np.mean(_seed_table(deviations) ** 2)))
 
 
 def worst(errors):

@@ -225,3 +225,76 @@ def test_sigma_rejects_bad_deviations(rows):
 def test_rms_rejects_bad_deviations(rows):
     with pytest.raises(PhaseError):
         phases.spacing_rms(rows)
+
+
+# worst over the lanes
+
+def lane_edges(skews_by_lane):
+    return [ideal_edges(skews) for skews in skews_by_lane]
+
+
+def test_lane_deviations_keep_each_lane():
+    table = phases.lane_deviations(lane_edges([{3: 1e-12}, {}, {5: -2e-12}, {}]))
+    assert table.shape == (4, 8)
+    assert table[0] == pytest.approx([0, 0, 1e-12, -1e-12, 0, 0, 0, 0], abs=1e-18)
+    assert table[2] == pytest.approx([0, 0, 0, 0, -2e-12, 2e-12, 0, 0], abs=1e-18)
+    assert np.abs(table[[1, 3]]).max() == pytest.approx(0.0, abs=1e-18)
+
+
+def test_worst_lane_is_found_in_both_orders():
+    # 1 ps in lane 0 and 2.5 ps in lane 2, then the same two lanes swapped
+    skews = [{3: 1e-12}, {}, {6: 2.5e-12}, {1: -0.5e-12}]
+    lane, value = phases.worst_lane(phases.lane_deviations(lane_edges(skews)))
+    assert (lane, value) == (2, pytest.approx(2.5e-12, rel=1e-6))
+    skews[0], skews[2] = skews[2], skews[0]
+    lane, value = phases.worst_lane(phases.lane_deviations(lane_edges(skews)))
+    assert (lane, value) == (0, pytest.approx(2.5e-12, rel=1e-6))
+    skews = [{}, {}, {3: 1e-12}, {6: 2.5e-12}]
+    assert phases.worst_lane(phases.lane_deviations(lane_edges(skews)))[0] == 3
+
+
+def test_one_lane_is_its_own_worst():
+    assert phases.worst_lane([0, 0, 3e-12, -3e-12, 0, 0, 0, 0]) == (0, pytest.approx(3e-12))
+
+
+@pytest.mark.parametrize("garble", ["no_lanes", "seven_phases", "ragged", "nan"])
+def test_garbled_lanes_raise(garble):
+    if garble == "no_lanes":
+        with pytest.raises(PhaseError):
+            phases.lane_deviations([])
+    elif garble == "seven_phases":
+        lanes = lane_edges([{}, {}])
+        lanes[1] = lanes[1][:7]
+        with pytest.raises(PhaseError):
+            phases.lane_deviations(lanes)
+    elif garble == "ragged":
+        with pytest.raises(PhaseError):
+            phases.worst_lane([[0] * 8, [0] * 7])
+    else:
+        with pytest.raises(PhaseError):
+            phases.worst_lane([[0] * 8, [0] * 7 + [float("nan")]])
+
+
+def test_sigma_pools_the_lanes():
+    # two seeds, two lanes: lane 0 as in the one-lane case, lane 1 with twice the pair
+    one = [1e-12, -1e-12, 0, 0, 0, 0, 0, 0]
+    two = [-1e-12, 1e-12, 0, 0, 0, 0, 0, 0]
+    seeds = [[one, [2 * value for value in one]], [two, [2 * value for value in two]]]
+    expected = np.sqrt((4 + 16) / (7 * 2)) * 1e-12
+    assert phases.spacing_sigma(seeds) == pytest.approx(expected)
+    assert phases.spacing_sigma(seeds[::-1]) == pytest.approx(expected)
+    assert phases.spacing_rms(seeds) == pytest.approx(np.sqrt((4 + 16) / 32) * 1e-12)
+
+
+def test_sigma_removes_each_lane_own_mean():
+    # each lane carries its own fixed error and no spread over the seeds
+    lanes = [[1e-12, -1e-12, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 3e-12, -3e-12]]
+    assert phases.spacing_sigma([lanes, lanes]) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_sigma_refuses_seeds_with_different_lanes():
+    one = [1e-12, -1e-12, 0, 0, 0, 0, 0, 0]
+    with pytest.raises(PhaseError):
+        phases.spacing_sigma([[one, one], [one]])
+    with pytest.raises(PhaseError):
+        phases.spacing_sigma([[one, one], [one, [1e-12, 0, 0, 0, 0, 0, 0, 0]]])

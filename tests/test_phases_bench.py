@@ -1,0 +1,98 @@
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches.phases import ring_cells, spacing_deck, spacing_run, with_buffer_copies
+from jonspan import mismatch, phases, ring
+from jonspan.spice import SimulationError, cell_netlist
+
+FREQUENCY = 4e9
+VDD = 0.7
+
+
+# the deck's lane outputs
+
+def test_deck_writes_every_lane_output():
+    deck = spacing_deck(3, 0.3, 1.2e-9, "waves.txt")
+    vectors = re.search(r"^wrdata waves.txt (.*)$", deck, re.M).group(1).split()
+    lanes = [f"v(lane{lane}_ph{phase})" for lane in range(4) for phase in range(8)]
+    assert vectors == [f"v(ph{phase})" for phase in range(8)] + lanes
+
+
+def test_each_lane_output_is_its_own_net_and_load():
+    deck = spacing_deck(3, 0.3, 1.2e-9, "waves.txt").splitlines()
+    loads = [line.split() for line in deck if line.startswith("Clane")]
+    assert len(loads) == 32
+    assert len({words[1] for words in loads}) == 32
+    assert all(words[2] == "0" and words[3] == "{lane_load+wire_cap*wire_scale}" for words in loads)
+    buffers = [line.split() for line in deck if line.startswith("Xbuffer")]
+    assert [words[-1] for words in buffers] == [f"lane_buffer_copy{phase}" for phase in range(8)]
+    assert [words[3:7] for words in buffers] == [[f"lane{lane}_ph{phase}" for lane in range(4)] for phase in range(8)]
+
+
+def test_every_lane_driver_draws_its_own_mismatch():
+    _, buffers = ring_cells(cell_netlist(["ring_vco", "lane_buffer"]))
+    text = mismatch.apply(buffers, 1, 0.015)
+    draws = []
+    for phase in range(8):
+        block = "\n".join(phases.subcircuit(text, f"lane_buffer_copy{phase}"))
+        for lane in range(4):
+            for device in (f"Non{lane}", f"Nop{lane}"):
+                line = re.search(rf"^{device} out{lane} .*$", block, re.M).group(0)
+                draws.append(float(re.search(r"delvtrand=(\S+)", line).group(1)))
+    assert len(draws) == 64 and len(set(draws)) == 64
+
+
+def test_buffer_copies_need_eight_instances():
+    assert with_buffer_copies(ring.ring_with_buffers()).count("lane_buffer_copy") == 8
+    with pytest.raises(phases.PhaseError):
+        with_buffer_copies("Xbuffer0 ph0 ph4 a b c d e vdd 0 lane_buffer")
+
+
+# spacing run on a stand-in session
+
+class WaveSession:
+    """Stands in for a Session: each run writes the ring nodes and the 32 lane outputs as sine waves at
+    4 GHz, with skews[(lane, phase)] added to that lane output's edges."""
+
+    def __init__(self, folder, skews, columns=40):
+        self.folder, self.skews, self.columns = folder, skews, columns
+        self.corner = SimpleNamespace(vdd=VDD)
+
+    def path(self, name):
+        return self.folder / name
+
+    def run(self, name, body, stop_time=None):
+        time = np.arange(0.0, stop_time, 0.1e-12)
+        period = 1 / FREQUENCY
+        columns = []
+        for output in range(self.columns):
+            phase = output % 8
+            lane = output // 8 - 1
+            delay = phase * period / 8 + 20e-12 * (lane >= 0) + self.skews.get((lane, phase), 0.0)
+            wave = 0.5 * VDD + 0.3 * np.sin(2 * np.pi * FREQUENCY * (time - delay))
+            columns += [time, wave]
+        np.savetxt(self.path(f"{name}.txt"), np.column_stack(columns))
+
+
+@pytest.mark.parametrize("worst", [(2, 5), (0, 3)])
+def test_spacing_run_reads_every_lane(tmp_path, worst):
+    # 2 ps late in the worst lane, 1 ps in one other
+    other = (1, 2) if worst[0] != 1 else (3, 2)
+    session = WaveSession(tmp_path, {worst: 2e-12, other: 1e-12})
+    nodes, lanes, duties, measured = spacing_run(session, "run", 3, 0.3, FREQUENCY)
+    assert np.abs(nodes).max() == pytest.approx(0.0, abs=0.01e-12)
+    assert lanes.shape == (4, 8)
+    lane, value = phases.worst_lane(lanes)
+    assert lane == worst[0] and value == pytest.approx(2e-12, abs=0.01e-12)
+    assert lanes[worst[0], worst[1] - 1] == pytest.approx(2e-12, abs=0.01e-12)
+    assert np.abs(lanes[other[0]]).max() == pytest.approx(1e-12, abs=0.01e-12)
+    assert len(duties) == 32 and duties == pytest.approx([50.0] * 32, abs=0.1)
+    assert measured == pytest.approx(FREQUENCY, rel=1e-3)
+
+
+def test_spacing_run_refuses_a_table_of_one_lane(tmp_path):
+    with pytest.raises(SimulationError):
+        spacing_run(WaveSession(tmp_path, {}, columns=16), "run", 3, 0.3, FREQUENCY)
