@@ -8,7 +8,7 @@ from jonspan import divider, ring
 from jonspan.design import VTUNE_WINDOW
 from jonspan.measure import MeasurementError, crossings
 from jonspan.spice import Session, SimulationError, read_table
-from jonspan.cputime import cpu_seconds
+from jonspan.cputime import cpu_seconds, total_seconds
 
 NOMINAL_HZ = 4.2e9
 EDGE = 18e-12
@@ -16,8 +16,11 @@ MODULI = range(10, 17)
 FB_PERIODS = 3
 DIV8_PERIODS = 8
 START_CYCLES = 2
-# 2 ps gave the same counts as 1 ps, pulse-driven at tt and ss and ring-clocked at tt
-STEP = 2e-12
+# Every deck's maximum step is a fraction of a cycle of its fastest clock, 50 a cycle for the ring. At 50
+# a cycle (4.76 ps) the driven decks stopped with a timestep too small on the driver's inverter at tt, so
+# they take the next halving.
+STEPS_PER_CYCLE = 50
+DRIVEN_STEPS_PER_CYCLE = 100
 # Runs are sized for the N asked for. A counter that divides by more shows too few periods, so its run is
 # repeated at twice the length, at most LONGER_RUNS times, and the ratio that it shows is reported.
 LONGER_RUNS = 2
@@ -54,7 +57,7 @@ DIV8_START = {"low": ["xdiv.q1", "xdiv.q2", "xdiv.q3", "out"],
 
 CONTROL = """
 .control
-tran %(step)g %(stop)g 0 %(step)g uic
+tran %(step).4g %(stop)g 0 %(step).4g uic
 wrdata %(table)s %(vectors)s
 let stop_reached = time[length(time)-1]
 print stop_reached
@@ -62,8 +65,12 @@ print stop_reached
 """
 
 
-def control(stop, table, vectors):
-    return CONTROL % {"step": STEP, "stop": stop, "table": table, "vectors": vectors}
+def cycle_step(frequency):
+    return 1.0 / (DRIVEN_STEPS_PER_CYCLE * frequency)
+
+
+def control(frequency, stop, table, vectors):
+    return CONTROL % {"step": cycle_step(frequency), "stop": stop, "table": table, "vectors": vectors}
 
 
 def initial_state(start, vdd, rename=None):
@@ -100,7 +107,7 @@ Xcnt prescaled n0 n1 n2 n3 n4 mc fb vdd_div 0 feedback_counter
 * fb into the PFD's clock gates
 Nfb_n 0 fb 0 0 nmos_lvt nfin=3 $ pfd_cell ck n device
 Nfb_p vdd_div fb vdd_div vdd_div pmos_lvt nfin=2 $ pfd_cell ck p device
-""" + initial_state(COUNTER_START, vdd) + control(stop, table, "v(clk) v(fb) v(prescaled) i(vdiv)")
+""" + initial_state(COUNTER_START, vdd) + control(frequency, stop, table, "v(clk) v(fb) v(prescaled) i(vdiv)")
     return body, stop
 
 
@@ -113,7 +120,7 @@ Xdiv clk out vdd_div 0 div8
 * out into a counter flop's clock gates
 Nout_n 0 out 0 0 nmos_lvt nfin=2
 Nout_p vdd_div out vdd_div vdd_div pmos_lvt nfin=2
-""" + initial_state(DIV8_START, vdd) + control(stop, table, "v(clk) v(out) i(vdiv)")
+""" + initial_state(DIV8_START, vdd) + control(frequency, stop, table, "v(clk) v(out) i(vdiv)")
     return body, stop
 
 
@@ -132,13 +139,14 @@ FIRST_DIV8_CYCLES = 5
 # Three spare cycles cover the difference between the loaded ring and the probe, which stayed within 0.1%
 # (divider bench at tt, ss and ff).
 SPARE_CYCLES = 3
-STEPS_PER_CYCLE = 50
-MAX_STEP = 2e-12
 
 # The probe runs the ring and buffers alone until out4 of ph0 shows PROBE_PERIODS whole periods after
-# settling. Its first try would just do so at the nominal input rate, and each retry doubles it.
+# settling. Its first try would just do so at the nominal input rate, and each retry doubles it. Its step
+# is 50 a cycle at 10 GHz, above the ring's fastest at any corner (9.07 GHz at ff), because the ring's
+# frequency is what the probe is for.
 PROBE_PERIODS = 8
 PROBE_TRIES = 4
+PROBE_STEP = 2e-12
 
 # out4 of ph0 clocks the prescaler and div8 as in the core. The out4 of ph1 to ph6 each clock one more
 # counter beside a div8 stand-in, so that all N share one ring run while every out4 still carries the
@@ -166,7 +174,7 @@ def fastest_plan(frequency):
     if not (np.isfinite(frequency) and frequency > 0):
         raise MeasurementError(f"ring frequency {frequency} is not a positive number")
     period = 1.0 / frequency
-    return min(MAX_STEP, period / STEPS_PER_CYCLE), fastest_cycles() * period
+    return period / STEPS_PER_CYCLE, fastest_cycles() * period
 
 
 def ring_lines(loaded_phases):
@@ -190,7 +198,7 @@ def ring_lines(loaded_phases):
 def probe_deck(table, stop):
     """The ring and buffers with every out4 under divider stand-ins, for the ring's frequency."""
     lines = ring_lines(range(8)) + [ring.running_state(), ".options method=trap"]
-    analysis = CONTROL % {"step": MAX_STEP, "stop": stop, "table": table, "vectors": "v(clk0)"}
+    analysis = CONTROL % {"step": PROBE_STEP, "stop": stop, "table": table, "vectors": "v(clk0)"}
     return "\n".join(lines + [analysis])
 
 
@@ -224,7 +232,7 @@ def run_probe(session, name="probe"):
     stop = (SETTLE_CYCLES + PROBE_PERIODS + 1) / NOMINAL_HZ
     level = 0.5 * session.corner.vdd
     for _ in range(PROBE_TRIES):
-        session.run(name, probe_deck(f"{name}.dat", stop), stop_time=stop)
+        simulate(session, name, probe_deck(f"{name}.dat", stop), stop, PROBE_STEP)
         ((time, clock),) = read_table(session.path(f"{name}.dat"))
         edges = crossings(time, clock, level)
         if edges.size > SETTLE_CYCLES + PROBE_PERIODS:
@@ -239,7 +247,7 @@ def run_fastest(session, name="fastest"):
     """Worst div8 count and largest N ratio error clocked by the ring, and the ring's frequency on out4 of ph0."""
     step, stop = fastest_plan(run_probe(session))
     for _ in range(LONGER_RUNS + 1):
-        session.run(name, fastest_deck(f"{name}.dat", session.corner.vdd, step, stop), stop_time=stop)
+        simulate(session, name, fastest_deck(f"{name}.dat", session.corner.vdd, step, stop), stop, step)
         try:
             return fastest_figures(read_table(session.path(f"{name}.dat")), 0.5 * session.corner.vdd, name)
         except ShortRun as error:
@@ -281,13 +289,18 @@ def note(text):
     print(f"[{cpu_seconds():.0f} s] {text}", file=sys.stderr, flush=True)
 
 
+def simulate(session, name, body, stop, step):
+    session.run(name, body, stop_time=stop)
+    note(f"{name}: {1e9 * stop:.3f} ns at {1e12 * step:.3g} ps, CPU {session.cpu[name]:.1f} s")
+
+
 def run_counter(session, modulus, frequency, tag):
     name = f"counter_{tag}_n{modulus}"
     level = 0.5 * session.corner.vdd
     span = modulus
     for _ in range(LONGER_RUNS + 1):
         body, stop = counter_deck(modulus, frequency, f"{name}.dat", session.corner.vdd, span)
-        session.run(name, body, stop_time=stop)
+        simulate(session, name, body, stop, cycle_step(frequency))
         (time, clock), (_, fb), (_, prescaled), (_, current) = read_table(session.path(f"{name}.dat"))
         clock_edges = crossings(time, clock, level)
         fb_edges = crossings(time, fb, level)
@@ -307,7 +320,7 @@ def run_counter(session, modulus, frequency, tag):
 def run_div8(session, frequency, tag):
     name = f"div8_{tag}"
     body, stop = div8_deck(frequency, f"{name}.dat", session.corner.vdd)
-    session.run(name, body, stop_time=stop)
+    simulate(session, name, body, stop, cycle_step(frequency))
     (time, clock), (_, out), (_, current) = read_table(session.path(f"{name}.dat"))
     level = 0.5 * session.corner.vdd
     clock_edges = crossings(time, clock, level)
@@ -341,7 +354,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    note(f"ngspice CPU time {cpu_seconds():.0f} s")
+    note(f"divider bench CPU time {total_seconds():.0f} s, ngspice {cpu_seconds():.0f} s of it")
     return 0
 
 

@@ -3,9 +3,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.divider import (COUNTER_PHASES, COUNTER_START, DUMMY_PHASE, LONGER_RUNS, MAX_STEP, PROBE_TRIES,
-                             counter_name, fastest_cycles, fastest_deck, fastest_figures, fastest_plan, probe_deck,
-                             run_counter, run_probe)
+from benches.divider import (COUNTER_PHASES, COUNTER_START, DUMMY_PHASE, LONGER_RUNS, PROBE_STEP, PROBE_TRIES,
+                             counter_deck, counter_name, div8_deck, fastest_cycles, fastest_deck, fastest_figures,
+                             fastest_plan, probe_deck, run_counter, run_probe)
 from jonspan.divider import (cycle_counts, edge_delays, ratio_error, settled_edges, settled_frequency, supply_power,
                              window_frequency, worst_count, worst_error)
 from jonspan.measure import MeasurementError
@@ -281,12 +281,30 @@ def test_run_length_follows_the_measured_ring():
     assert step == pytest.approx(2e-12)
     step, stop = fastest_plan(5e9)
     assert stop == pytest.approx(fastest_cycles() * 200e-12)
-    assert step == MAX_STEP
+    assert step == pytest.approx(4e-12)
     step, _ = fastest_plan(40e9)
     assert step == pytest.approx(25e-12 / 50)
     for bad in (0.0, -5e9, np.nan, np.inf):
         with pytest.raises(MeasurementError):
             fastest_plan(bad)
+
+
+def tran_step(deck):
+    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    assert words[4] == words[1] and words[5] == "uic"
+    return float(words[1])
+
+
+def test_driven_decks_take_a_hundred_steps_a_cycle():
+    # 4.2 GHz: 238 ps a cycle, 2.38 ps a step
+    assert tran_step(div8_deck(4.2e9, "div8.dat", 0.7)[0]) == pytest.approx(2.381e-12, rel=1e-3)
+    assert tran_step(counter_deck(13, 4.2e9, "counter.dat", 0.7)[0]) == pytest.approx(2.381e-12, rel=1e-3)
+    assert tran_step(counter_deck(13, 2.1e9, "counter.dat", 0.7)[0]) == pytest.approx(4.762e-12, rel=1e-3)
+
+
+def test_ring_decks_take_their_planned_step():
+    assert tran_step(probe_deck("probe.dat", 2e-9)) == PROBE_STEP
+    assert tran_step(fastest_deck("fastest.dat", 0.7, 2.2e-12, 10e-9)) == pytest.approx(2.2e-12)
 
 
 def test_run_covers_every_counted_period():
@@ -323,12 +341,14 @@ class ProbeSession:
     def __init__(self, folder, period):
         self.folder, self.period, self.stops = folder, period, []
         self.corner = SimpleNamespace(vdd=0.7)
+        self.cpu = {}
 
     def path(self, name):
         return self.folder / name
 
     def run(self, name, body, stop_time=None):
         self.stops.append(stop_time)
+        self.cpu[name] = 0.0
         time = np.arange(0.0, stop_time, 1e-12)
         value = square(time, self.period, 10e-12) if self.period else np.zeros_like(time)
         np.savetxt(self.path(f"{name}.dat"), np.column_stack((time, value)))
@@ -363,6 +383,7 @@ class CounterSession(ProbeSession):
 
     def run(self, name, body, stop_time=None):
         self.stops.append(stop_time)
+        self.cpu[name] = 0.0
         time = np.arange(0.0, stop_time, 1e-12)
         clk = square(time, self.period, 20e-12)
         # fb rises 30 ps after every count-th clock edge, from the second one on
