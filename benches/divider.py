@@ -355,6 +355,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     note(f"divider bench CPU time {total_seconds():.0f} s, ngspice {cpu_seconds():.0f} s of it")
+    print(f"cpu_s = {total_seconds():.0f}")
     return 0
 
 

@@ -227,6 +227,7 @@ def main(split):
     progress.write(f"cpu {cpu:.1f} s, ngspice included; ngspice by run: {shares}\n")
     progress.close()
     print(f"phases bench CPU time {cpu:.0f} s", file=sys.stderr)
+    figure("cpu_s", round(cpu))
     if not all(started.values()):
         sys.exit(1)
 
