@@ -79,6 +79,8 @@ def main(argv=None):
         lock = lock_point(session)
         if args.check:
             result = jitter.transient_check(session, lock, args.cycles, log)
+            log("CPU by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in session.cpu.items()))
+            log(f"bench CPU time {total_seconds():.0f} s, ngspice included")
             for name, value in result.items():
                 print(f"{name} = {value:.4g}")
             return 0 if CHECK_RATIO[0] <= result["check_ratio"] <= CHECK_RATIO[1] else 1
