@@ -17,6 +17,8 @@ CLOCK_DRIVER = "benches/models/bench_driver.sp"
 EDGE_SECONDS = 18e-12
 CLAMP_LOAD_FARADS = (0.5e-12, 5e-12)
 CLAMP_LOAD_OHMS = 5e3
+# Taps and leakage came out the same to six digits at 1, 2 and 4 ns, at every corner and wire scale
+CLAMP_MAX_STEP = 4e-9
 
 
 def trim_levels(code, vdd):
@@ -226,7 +228,7 @@ def clamp_voltages(session, settle=3e-6, hold=1e-6):
         ".control",
         # With doubled wire loads gear alone stopped on a too-small step at vref on the vhi edge (tt, ss)
         "option method=gear gmin=1e-15 reltol=1e-4",
-        f"tran 0.1n {stop:g} 0 1n",
+        f"tran 0.1n {stop:g} 0 {CLAMP_MAX_STEP:g}",
     ]
     for index, (_, name) in enumerate(codes[:3]):
         body.append(f"meas tran clamp_{name} find v(vcp) at={(index + 1) * settle - 2e-9:.6e}")
