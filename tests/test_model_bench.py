@@ -1,13 +1,18 @@
 import math
+import tomllib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from benches.model import LOCK_WINDOW, bracket_counts, current_at, lock_points, lock_time, roundings, seed_errors
+import benches.model as bench
+from benches.model import (LOCK_WINDOW, bracket_counts, cpu_by_group, current_at, figure_corners, lock_points,
+                           lock_time, roundings, seed_errors)
 from jonspan import calibration, design
 from jonspan.filter import Loop as Targets, design as filter_design
 from jonspan.lockpoint import RingCurves
 from jonspan.measure import MeasurementError
+from jonspan.spice import Corner
 
 POINTS = design.VTUNE_POINTS
 FREF = 250e6
@@ -117,3 +122,85 @@ def test_unreachable_target_fails():
     curves = RingCurves(frequencies=ladder(top=3.0e9))
     with pytest.raises(calibration.CalibrationError):
         lock_points(curves, flat_currents(), CLAMP, FREF)
+
+
+# Rows by corner and CPU by run
+
+LIMITS_TEXT = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss"
+[[corner]]
+name = "ff"
+
+[[spec]]
+name = "jitter"
+figure = "model.jitter_rms_ps"
+corners = ["ss"]
+
+[[spec]]
+name = "jitter_wire2"
+figure = "model.jitter_rms_ps"
+corners = ["ff"]
+at = {wire_scale = 2}
+
+[[spec]]
+name = "bandwidth_low"
+figure = "model.bandwidth_min_mhz"
+"""
+
+
+def test_figure_corners_of_the_locked_rows():
+    assert figure_corners("model.jitter_rms_ps") == {"ss"}
+    assert figure_corners("model.loop_gain_error_pct") == {"tt", "ss", "ff"}
+
+
+def test_figure_corners_join_rows_and_take_every_corner_without_a_list(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    assert figure_corners("model.jitter_rms_ps", limits) == {"ss", "ff"}
+    assert figure_corners("model.bandwidth_min_mhz", limits) == {"tt", "ss", "ff"}
+    assert figure_corners("model.lock_time_us", limits) == set()
+
+
+def test_figure_corners_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(OSError):
+        figure_corners("model.jitter_rms_ps", tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(LIMITS_TEXT.replace('corners = ["ss"]', 'corners = ["ss"'))
+    with pytest.raises(tomllib.TOMLDecodeError):
+        figure_corners("model.jitter_rms_ps", garbled)
+
+
+def test_cpu_by_group_sums_each_group_and_keeps_strays():
+    cpu = {"pump_currents": 4.0, "pump_seed01": 7.0, "pump_seed02": 9.0, "band00": 20.0, "band15": 30.0,
+           "probe00": 1.5, "header_cap": 0.5, "header_cap_lock": 0.25, "jitter_clean": 60.0, "odd_run": 2.0}
+    groups = cpu_by_group(cpu)
+    assert groups["pump seeds"] == (2, 16.0)
+    assert groups["ring bands"] == (2, 50.0)
+    assert groups["header capacitance"] == (1, 0.5)
+    assert groups["jitter estimate"] == (2, 60.25)
+    assert groups["odd_run"] == (1, 2.0)
+    assert sum(seconds for _, seconds in groups.values()) == sum(cpu.values())
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, float("inf"), None, "3"])
+def test_cpu_by_group_refuses_a_garbled_time(bad):
+    with pytest.raises(ValueError):
+        cpu_by_group({"band00": 3.0, "band01": bad})
+
+
+@pytest.mark.parametrize("corner, estimated", [("tt", False), ("ss", True), ("ff", False)])
+def test_jitter_estimate_runs_only_where_its_rows_are(monkeypatch, capsys, corner, estimated):
+    calls = []
+    session = SimpleNamespace(corner=Corner(corner, corner, 0.7, 25, {"fref": FREF, "wire_scale": 1}), cpu={})
+    monkeypatch.setattr(bench, "Session", lambda *args: session)
+    monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
+    monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
+    monkeypatch.setattr(bench, "jitter_estimate", lambda *args: calls.append(args) or {"jitter_rms_ps": 3.25})
+    assert bench.main() == 0
+    output = capsys.readouterr()
+    assert len(calls) == int(estimated)
+    assert ("jitter_rms_ps = 3.25" in output.out) == estimated
+    assert ("jitter estimate not run at " + corner in output.err) != estimated
