@@ -185,21 +185,25 @@ def figure_corners(figure, limits=LIMITS):
 
 
 def cpu_by_group(cpu, groups=RUN_GROUPS):
-    """Runs and CPU seconds of each group of runs, {group: (runs, seconds)}; a run of no group is its own."""
+    """CPU seconds of each run by group, {group: {run: seconds}}; a run of no group is a group of its own."""
     found = {}
     for run, seconds in cpu.items():
         if isinstance(seconds, bool) or not isinstance(seconds, numbers.Real) or not 0 <= seconds < math.inf:
             raise ValueError(f"run {run} has a CPU time of {seconds!r}")
         group = next((name for name, prefixes in groups if run.startswith(prefixes)), run)
-        runs, total = found.get(group, (0, 0.0))
-        found[group] = (runs + 1, total + seconds)
+        found.setdefault(group, {})[run] = seconds
     return found
 
 
 def log_cpu(session):
-    """Each group's CPU, the simulator's and the bench's own in Python, and the total."""
-    for group, (runs, seconds) in sorted(cpu_by_group(session.cpu).items(), key=lambda item: -item[1][1]):
-        log(f"CPU {group}: {seconds:.1f} s in {runs} run{'s' if runs > 1 else ''}")
+    """Each group's CPU and its runs', the simulator's and the bench's own in Python, and the total."""
+    groups = cpu_by_group(session.cpu)
+    for group in sorted(groups, key=lambda name: -sum(groups[name].values())):
+        runs = groups[group]
+        line = f"CPU {group}: {sum(runs.values()):.1f} s"
+        if len(runs) > 1:
+            line += f" in {len(runs)} runs: " + ", ".join(f"{run} {runs[run]:.1f}" for run in sorted(runs))
+        log(line)
     total, simulator = total_seconds(), cpu_seconds()
     log(f"model bench CPU time {total:.0f} s, {simulator:.0f} s of it in ngspice and {total - simulator:.0f} s "
         f"in Python")

@@ -177,12 +177,12 @@ def test_cpu_by_group_sums_each_group_and_keeps_strays():
     cpu = {"pump_currents": 4.0, "pump_seed01": 7.0, "pump_seed02": 9.0, "band00": 20.0, "band15": 30.0,
            "probe00": 1.5, "header_cap": 0.5, "header_cap_lock": 0.25, "jitter_clean": 60.0, "odd_run": 2.0}
     groups = cpu_by_group(cpu)
-    assert groups["pump seeds"] == (2, 16.0)
-    assert groups["ring bands"] == (2, 50.0)
-    assert groups["header capacitance"] == (1, 0.5)
-    assert groups["jitter estimate"] == (2, 60.25)
-    assert groups["odd_run"] == (1, 2.0)
-    assert sum(seconds for _, seconds in groups.values()) == sum(cpu.values())
+    assert groups["pump seeds"] == {"pump_seed01": 7.0, "pump_seed02": 9.0}
+    assert groups["ring bands"] == {"band00": 20.0, "band15": 30.0}
+    assert groups["header capacitance"] == {"header_cap": 0.5}
+    assert groups["jitter estimate"] == {"jitter_clean": 60.0, "header_cap_lock": 0.25}
+    assert groups["odd_run"] == {"odd_run": 2.0}
+    assert sorted(run for runs in groups.values() for run in runs) == sorted(cpu)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), -1.0, float("inf"), None, "3"])
@@ -204,3 +204,11 @@ def test_jitter_estimate_runs_only_where_its_rows_are(monkeypatch, capsys, corne
     assert len(calls) == int(estimated)
     assert ("jitter_rms_ps = 3.25" in output.out) == estimated
     assert ("jitter estimate not run at " + corner in output.err) != estimated
+
+
+def test_cpu_log_puts_the_dearest_group_first_with_its_runs(capsys):
+    bench.log_cpu(SimpleNamespace(cpu={"clamp_voltages": 1.5, "band01": 30.0, "band00": 20.0}))
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "CPU ring bands: 50.0 s in 2 runs: band00 20.0, band01 30.0"
+    assert lines[1] == "CPU clamp voltages: 1.5 s"
+    assert lines[2].startswith("model bench CPU time")
