@@ -1,20 +1,17 @@
-"""Reference spur bench: detector, pump, clamp and loop filter at the zero-charge phase offset."""
+"""Reference spur bench: detector, pump, clamp and loop filter at the 4.0 GHz lock point and the calibrated trim."""
 
-import math
+import argparse
+import copy
 import sys
 
 import numpy as np
 
-from jonspan import pump, ring, spur
+from jonspan import lockpoint, pump, spur
+from jonspan.cputime import cpu_seconds, total_seconds
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError, read_table
-from jonspan.cputime import total_seconds
 
 CELLS = ["pfd", "charge_pump", "bias", "tune_clamp", "loop_filter", "ring_vco", "lane_buffer"]
-LOCK_HZ = 4.0e9
-BAND_TRIES = 4
-VTUNE = 0.25
-TRIM_CODE = 8
 START = 2e-9
 SEARCH_OFFSETS = (0.0, 10e-12)
 SEARCH_CYCLES = 6
@@ -22,46 +19,32 @@ SEARCH_SKIP = 2
 SETTLE_CYCLES = 8
 DFT_CYCLES = 8
 MAX_STEP = 2e-12
+FAILURES = (SimulationError, MeasurementError, ValueError)
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def lock_band(session, progress):
-    """Band, KVCO (Hz/V) and vtune where the ring crosses 4.0 GHz, found from the band estimate by jumps."""
-    band = ring.START_BAND
-    tried = set()
-    for _ in range(BAND_TRIES):
-        tried.add(band)
-        frequencies = ring.ring_frequency(session, band)
-        progress.write(f"band {band}: " + " ".join(f"{value / 1e9:.4f}" for value in frequencies) + " GHz\n")
-        if min(frequencies) <= LOCK_HZ <= max(frequencies):
-            slope, vtune = ring.kvco_at(ring.VTUNE_POINTS, frequencies, LOCK_HZ)
-            return band, slope, vtune
-        centre = math.sqrt(min(frequencies) * max(frequencies))
-        jump = max(1, round(abs(math.log(LOCK_HZ / centre)) / math.log(ring.BAND_RATIO)))
-        band = min(15, max(0, band - jump if centre < LOCK_HZ else band + jump))
-        if band in tried:
-            break
-    raise ring.RingError(f"no band of {sorted(tried)} reaches {LOCK_HZ / 1e9:g} GHz")
+def step_label(step):
+    return f"{step * 1e12:g}ps"
 
 
-def ring_figures(session, progress):
-    """The ring's KVCO and vtune pin capacitance at the 4.0 GHz lock point. Without them the spur
-    cannot be given, so the bench fails."""
-    try:
-        band, slope, vtune = lock_band(session, progress)
-        farads = ring.header_gate_capacitance(session, band, vtune)
-    except (MeasurementError, ValueError) as error:
-        raise SimulationError(f"spur: no KVCO from the ring at 4.0 GHz ({error})") from error
-    progress.write(f"4.0 GHz in band {band} at vtune {vtune:.4f} V, KVCO {slope / 1e9:.3f} GHz/V, "
-                   f"{farads * 1e15:.3f} fF into vtune\n")
-    return slope, farads
+def step_session(session, step):
+    """The session with its runs at step in a folder of their own; the CPU record stays shared."""
+    child = copy.copy(session)
+    child.folder = session.folder / f"step_{step_label(step)}"
+    child.folder.mkdir(parents=True, exist_ok=True)
+    return child
 
 
-def deck(session, offset, cycles, header_farads):
-    """PFD, pump, bias, clamp (code 00) and filter, fb rising offset seconds after ref.
+def deck(session, point, offset, cycles, step, waves):
+    """PFD, pump at the calibrated trim, bias, clamp (code 00) and filter from the lock voltage, fb rising
+    offset seconds after ref.
 
     A 0 V source between the pump and the filter reads the charge that the filter receives.
     """
@@ -70,6 +53,7 @@ def deck(session, offset, cycles, header_farads):
     ref_rises = [START + index * period for index in range(cycles)]
     fb_rises = [rise + offset for rise in ref_rises]
     stop = START + cycles * period
+    vlock = point.vlock
     body = [
         pump.reference_sources(),
         "Vdd vdd 0 {vdd}",
@@ -83,17 +67,17 @@ def deck(session, offset, cycles, header_farads):
         "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
-        *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(pump.trim_levels(TRIM_CODE, vdd))],
+        *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(pump.trim_levels(point.trim, vdd))],
         "Xclamp 0 0 vlo vmid vhi vcp vdd 0 tune_clamp",
         "Vsense vcp filter_in 0",
         "Xfilter filter_in vtune 0 loop_filter",
-        f"Cheader vtune 0 {header_farads:g}",
-        f".ic v(vcp)={VTUNE} v(filter_in)={VTUNE} v(xfilter.mid)={VTUNE} v(vtune)={VTUNE}",
+        f"Cheader vtune 0 {point.header:g}",
+        f".ic v(vcp)={vlock:.6f} v(filter_in)={vlock:.6f} v(xfilter.mid)={vlock:.6f} v(vtune)={vlock:.6f}",
         "",
         ".control",
         "option method=trap",
-        f"tran 1p {stop:g} 0 {MAX_STEP:g}",
-        "wrdata spur_waves.txt v(vtune) i(vsense) v(vcp) v(xfilter.mid)",
+        f"tran 1p {stop:g} 0 {step:g}",
+        f"wrdata {waves} v(vtune) i(vsense) v(vcp) v(xfilter.mid)",
         "let stop_reached = time[length(time)-1]",
         "print stop_reached",
         ".endc",
@@ -101,60 +85,126 @@ def deck(session, offset, cycles, header_farads):
     return "\n".join(body), stop, period
 
 
-def run(session, name, offset, cycles, header_farads):
-    body, stop, period = deck(session, offset, cycles, header_farads)
-    session.run(name, body, includes=(pump.CLOCK_DRIVER,), stop_time=stop)
-    table = read_table(session.path("spur_waves.txt"))
+def run(session, point, name, offset, cycles, step):
+    waves = f"{name}.txt"
+    body, stop, period = deck(session, point, offset, cycles, step, waves)
+    try:
+        session.run(name, body, includes=(pump.CLOCK_DRIVER,), stop_time=stop)
+    finally:
+        if name in session.cpu:
+            log(f"{name}: {session.cpu[name]:.1f} s CPU")
+    table = read_table(session.path(waves))
     names = ["vtune", "current", "vcp", "mid"]
     return {key: table[index] for index, key in enumerate(names)}, period
 
 
-def main():
-    session = Session("spur", CELLS)
-    progress = open(session.path("figures.log"), "w")
+def ripple(session, point, step):
+    """Zero-charge offset, then the 250 MHz ripple on vtune there; runs at step in the step's own folder."""
+    session = step_session(session, step)
+    label = step_label(step)
     fref = session.corner["fref"]
-
-    # ring at the lock point
-    kvco, header_farads = ring_figures(session, progress)
 
     # zero-charge offset
     charges = []
     for index, offset in enumerate(SEARCH_OFFSETS):
-        waves, period = run(session, f"search{index}", offset, SEARCH_CYCLES, header_farads)
+        waves, period = run(session, point, f"search{index}_{label}", offset, SEARCH_CYCLES, step)
         start = START + SEARCH_SKIP * period
         charge = spur.charge_per_cycle(*waves["current"], fref, start, SEARCH_CYCLES - SEARCH_SKIP - 1)
         charges.append(charge)
-        progress.write(f"offset {offset * 1e12:+.1f} ps: {charge * 1e18:+.2f} aC a cycle into the filter\n")
+        log(f"offset {offset * 1e12:+.1f} ps: {charge * 1e18:+.2f} aC a cycle into the filter")
     offset = spur.zero_charge_offset(SEARCH_OFFSETS, charges)
-    progress.write(f"zero-charge offset {offset * 1e12:+.3f} ps\n")
+    log(f"zero-charge offset {offset * 1e12:+.3f} ps")
 
     # ripple at that offset
     cycles = SETTLE_CYCLES + DFT_CYCLES + 1
-    waves, period = run(session, "steady", offset, cycles, header_farads)
+    waves, period = run(session, point, f"steady_{label}", offset, cycles, step)
     start = START + SETTLE_CYCLES * period
     amplitude = spur.tone_amplitude(*waves["vtune"], fref, start, DFT_CYCLES)
     early = spur.tone_amplitude(*waves["vtune"], fref, start - DFT_CYCLES * period / 2, DFT_CYCLES)
     residual = spur.charge_per_cycle(*waves["current"], fref, start, DFT_CYCLES)
     time_axis, vtune = waves["vtune"]
     window = (time_axis >= start) & (time_axis <= start + DFT_CYCLES * period)
-    progress.write(f"250 MHz amplitude {amplitude * 1e6:.3f} uV, half a window earlier {early * 1e6:.3f} uV\n")
-    progress.write(f"residual charge {residual * 1e18:+.3f} aC a cycle, vtune {np.mean(vtune[window]):.5f} V mean, "
-                   f"{np.ptp(vtune[window]) * 1e6:.2f} uV peak to peak\n")
+    log(f"250 MHz amplitude {amplitude * 1e6:.3f} uV, half a window earlier {early * 1e6:.3f} uV")
+    log(f"residual charge {residual * 1e18:+.3f} aC a cycle, vtune {np.mean(vtune[window]):.5f} V mean, "
+        f"{np.ptp(vtune[window]) * 1e6:.2f} uV peak to peak")
+    return {"dbc": spur.spur_dbc(point.kvco, amplitude, fref), "amplitude": amplitude, "offset": offset,
+            "cpu": spur_cpu(session, label)}
 
-    figure("reference_spur_dbc", spur.spur_dbc(kvco, amplitude, fref))
-    figure("vtune_ripple_uv", amplitude * 1e6)
-    figure("spur_offset_ps", offset * 1e12)
-    figure("spur_kvco_ghz_per_v", kvco / 1e9)
-    figure("spur_vtune_load_ff", header_farads * 1e15)
 
-    progress.write(f"cpu {total_seconds():.1f} s, ngspice included\n")
-    print(f"spur bench CPU time {total_seconds():.0f} s", file=sys.stderr)
-    progress.close()
+def spur_cpu(session, label):
+    return sum(seconds for name, seconds in session.cpu.items() if name.endswith(f"_{label}"))
+
+
+def lock_point(session):
+    start = cpu_seconds()
+    point = lockpoint.measure(session, codes=())
+    log(f"lock point at {session.corner.name}: band {point.band}, trim {point.trim}, vtune {point.vlock:.4f} V, "
+        f"KVCO {point.kvco / 1e9:.3f} GHz/V, {point.header * 1e15:.3f} fF into vtune, "
+        f"{cpu_seconds() - start:.1f} s CPU")
+    return point
+
+
+def cpu_report(session):
+    for name, seconds in session.cpu.items():
+        log(f"run {name}: {seconds:.1f} s CPU")
+    log(f"spur bench CPU time {total_seconds():.1f} s, ngspice included")
+
+
+def study(session, steps):
+    """The spur at each step, smallest first, and its shift from the spur at half the step. A step whose
+    runs fail ends the study, since larger ones fare no better."""
+    point = lock_point(session)
+    found = {}
+    failed = None
+    for step in sorted(steps):
+        try:
+            found[step] = ripple(session, point, step)["dbc"]
+        except FAILURES as error:
+            failed = f"step {step_label(step)}: {error}"
+            log(f"halving study stopped at {failed}")
+            break
+        log(f"step {step_label(step)}: reference spur {found[step]:.3f} dBc")
+    for step, shift in spur.halving_shifts(found).items():
+        log(f"step {step_label(step)} against {step_label(step / 2)}: {shift:.3f} dB")
+        figure(f"halving_shift_db_{step_label(step)}", shift)
+    cpu_report(session)
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.spur")
+    parser.add_argument("--step", type=float, default=MAX_STEP, help="maximum time step of the 250 MHz decks (s)")
+    parser.add_argument("--study", type=float, nargs="+", metavar="STEP",
+                        help="run only the spur at each STEP (s) from one lock point, for a halving study")
+    args = parser.parse_args(argv)
+    if not args.step > 0 or (args.study and min(args.study) <= 0):
+        parser.error("steps must be positive")
+
+    session = Session("spur", CELLS)
+    log(f"spur bench at {session.corner.name}, wire_scale {session.corner['wire_scale']:g}")
+    try:
+        if args.study:
+            return study(session, args.study)
+        point = lock_point(session)
+        found = ripple(session, point, args.step)
+    except FAILURES as error:
+        log(f"spur bench failed: {error}")
+        cpu_report(session)
+        return 1
+
+    figure("reference_spur_dbc", found["dbc"])
+    figure("spur_band", point.band)
+    figure("spur_trim", point.trim)
+    figure("spur_vtune_v", point.vlock)
+    figure("spur_kvco_ghz_per_v", point.kvco / 1e9)
+    figure("vtune_ripple_uv", found["amplitude"] * 1e6)
+    figure("spur_offset_ps", found["offset"] * 1e12)
+    figure("spur_vtune_load_ff", point.header * 1e15)
+    figure("spur_step_ps", args.step * 1e12)
+    figure("spur_cpu_s", total_seconds())
+    cpu_report(session)
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, ValueError) as error:
-        print(f"spur bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

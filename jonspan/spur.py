@@ -94,6 +94,21 @@ def zero_charge_offset(offsets, charges):
     return float(root)
 
 
+def halving_shifts(figures):
+    """|figure(step) - figure(step / 2)| in dB for each step of {step: dBc} whose half was run too."""
+    steps = {}
+    for step, value in figures.items():
+        if not (np.isfinite(step) and step > 0 and np.isfinite(value)):
+            raise MeasurementError(f"step {step} with spur {value} is not a positive step with a finite figure")
+        steps[float(step)] = float(value)
+    shifts = {}
+    for step, value in steps.items():
+        half = [other for other in steps if np.isclose(other, step / 2, rtol=1e-6, atol=0)]
+        if half:
+            shifts[step] = abs(value - steps[half[0]])
+    return dict(sorted(shifts.items()))
+
+
 # Settling of a clamped node
 
 def settle_time(time, value, step_time, final, tolerance):

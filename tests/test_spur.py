@@ -134,3 +134,28 @@ def test_window_mean_of_a_ramp():
         spur.window_mean(time, value, 0.5e-6, 1.5e-6)
     with pytest.raises(MeasurementError):
         spur.window_mean(time, value, 0.5e-6, 0.5e-6)
+
+
+# step halving
+
+def test_halving_shifts_pair_each_step_with_its_half():
+    shifts = spur.halving_shifts({2e-12: -70.0, 4e-12: -70.4, 8e-12: -68.9})
+    assert list(shifts) == [4e-12, 8e-12]
+    assert shifts[4e-12] == pytest.approx(0.4)
+    assert shifts[8e-12] == pytest.approx(1.5)
+    assert spur.halving_shifts({8e-12: -70.4, 4e-12: -70.0}) == {8e-12: pytest.approx(0.4)}
+    assert spur.halving_shifts({4e-12: -70.0, 8e-12: -70.4}) == {8e-12: pytest.approx(0.4)}
+
+
+def test_halving_shifts_skip_steps_without_a_half():
+    assert spur.halving_shifts({2e-12: -70.0, 6e-12: -71.0}) == {}
+    assert spur.halving_shifts({4e-12: -70.0}) == {}
+
+
+def test_halving_shifts_reject_garbled_input():
+    with pytest.raises(MeasurementError):
+        spur.halving_shifts({2e-12: -70.0, 4e-12: np.nan})
+    with pytest.raises(MeasurementError):
+        spur.halving_shifts({0.0: -70.0, 4e-12: -70.0})
+    with pytest.raises(MeasurementError):
+        spur.halving_shifts({-2e-12: -70.0, 4e-12: -70.0})
