@@ -18,6 +18,8 @@ SEARCH_CYCLES = 6
 SEARCH_SKIP = 2
 SETTLE_CYCLES = 8
 DFT_CYCLES = 8
+# Halving held the spur within 0.7 dB from 2 ps to 1 ps at tt, ss and ff. At 4 ps the tt spur moved by 1.4 dB,
+# and ff (4 ps), tt (8 ps) and ss (16 ps) stopped on a too-small step at iref, so the step stays 2 ps.
 MAX_STEP = 2e-12
 FAILURES = (SimulationError, MeasurementError, ValueError)
 
