@@ -8,9 +8,9 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases model jitter logic logic-package curves filter loop loop-full swaps crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases model jitter logic logic-package curves filter loop loop-corners loop-halving loop-calibrated swaps crossings datasheet plots test unit signoff clean
 
-all: install blocks filter loop loop-full-tt plots
+all: install blocks filter loop-tt plots
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -86,13 +86,27 @@ filter:
 loop:
 	$(PYTHON) -m benches.loop | tee build/loop.$(CORNER).txt
 
-# The whole transistor loop, outside CI, one run a corner side by side (make -j3 loop-full)
-LOOP_FULL_CORNERS ?= tt ss ff
-loop-full: $(addprefix loop-full-,$(LOOP_FULL_CORNERS))
+# The whole transistor loop at each corner, one run a corner side by side (make -j3 loop-corners)
+LOOP_CORNERS ?= tt ss ff
+loop-corners: $(addprefix loop-,$(LOOP_CORNERS))
 
-loop-full-%:
-	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop_full > build/loop_full.$*.txt 2> build/loop_full.$*.log; \
-	  status=$$?; cat build/loop_full.$*.txt; exit $$status
+loop-%:
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop > build/loop.$*.txt 2> build/loop.$*.log; \
+	  status=$$?; cat build/loop.$*.txt; exit $$status
+
+# The loop bench's step against half of it at each corner, outside CI (make -j6 loop-halving)
+loop-halving: $(addprefix loop-halving-,$(LOOP_CORNERS))
+
+loop-halving-%:
+	half=$$($(PYTHON) -c 'from benches.loop import MAX_STEP; print(f"{MAX_STEP * 0.5e12:g}")'); \
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop --max-step $$half > build/loop_half.$*.txt 2> build/loop_half.$*.log & \
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop > build/loop.$*.txt 2> build/loop.$*.log; first=$$?; \
+	wait $$!; second=$$?; cat build/loop.$*.txt build/loop_half.$*.txt; exit $$((first || second))
+
+# The whole loop at the trim that calibration picks, outside CI
+loop-calibrated:
+	$(PYTHON) -m benches.loop --calibrated-trim > build/loop_calibrated.$(CORNER).txt \
+	  2> build/loop_calibrated.$(CORNER).log; status=$$?; cat build/loop_calibrated.$(CORNER).txt; exit $$status
 
 # Margins in README.md and the datasheet's tables, from a sign-off run's spec folder
 SIGNOFF_RUN ?= build/signoff/jonspan/spec

@@ -68,6 +68,14 @@ def ring_cycles_per_fb(ring_edges, fb_edges):
     return np.array(counts)
 
 
+def every_count(counts, n):
+    """True when every fb period holds exactly n ring cycles."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasurementError("no fb period to count ring cycles in")
+    return bool(np.all(counts == n))
+
+
 def correction_sign_ok(vtune_start, vtune_end, up_width, down_width, fb_lags, kvco_sign=-1, least=1e-4):
     """True when the pump moved vtune in the direction that removes the phase error.
 

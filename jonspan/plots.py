@@ -9,7 +9,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from jonspan.measure import crossings, phase_errors  # noqa: E402
 from jonspan.spice import ROOT, read_table  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
@@ -36,40 +35,32 @@ def tuning_curves(corner="tt"):
     plt.close(figure)
 
 
-def _after_first_ref(time, ref, fb, vtune, cycles):
-    """Phase error at each ref edge, and vtune, against time from the first ref edge, over cycles periods."""
-    level = 0.5 * float(np.max(ref))
-    ref_edges = crossings(time, ref, level)
-    edges, errors = phase_errors(ref_edges, crossings(time, fb, level))
-    stop = ref_edges[0] + cycles * float(np.median(np.diff(ref_edges)))
-    keep = edges < stop
-    window = (time >= ref_edges[0]) & (time < stop)
-    return (edges[keep] - ref_edges[0], errors[keep]), (time[window] - ref_edges[0], vtune[window])
-
-
 def lock_transient(corner="tt"):
-    """The whole transistor loop (make loop-full) against the loop bench's settling run, from the same start."""
-    settling = ROOT / "build" / "loop" / corner / "settling.txt"
-    whole = ROOT / "build" / "loop_full" / corner / "full.txt"
-    for source, target in ((settling, "make loop"), (whole, "make loop-full")):
+    """The loop bench's whole transistor loop from fb 40 ps late, with the event model from the same start."""
+    folder = ROOT / "build" / "loop" / corner
+    run, errors = folder / "loop.txt", folder / "phase_errors.csv"
+    for source in (run, errors):
         if not source.exists():
-            raise FileNotFoundError(f"{source} is missing; run {target} first")
-    (time, ref), (_, fb), (_, vtune), _, _ = read_table(settling)
-    (w_time, w_ref), (_, w_fb), (_, w_vtune), *_ = read_table(whole)
-    # the whole loop runs the settling run's first segment, so both are drawn over its length
-    cycles = len(crossings(w_time, w_ref, 0.5 * float(np.max(w_ref))))
-    runs = [("settling run: transistor PFD, pump, bias, clamp, filter; behavioural ring and dividers",
-             _after_first_ref(time, ref, fb, vtune, cycles)),
-            ("whole transistor loop (make loop-full)", _after_first_ref(w_time, w_ref, w_fb, w_vtune, cycles))]
+            raise FileNotFoundError(f"{source} is missing; run make loop-{corner} first")
+    with open(errors) as handle:
+        rows = [(float(row["ref_edge_s"]), float(row["run_ps"]), float(row["model_ps"])) for row in csv.DictReader(handle)]
+    if not rows:
+        raise ValueError(f"{errors} holds no phase errors")
+    edges, measured, predicted = (np.array(column) for column in zip(*rows))
+    (time, _), _, (_, vtune), *_ = read_table(run)
+    window = time >= edges[0]
+    since = (time[window] - edges[0]) * 1e9
+    step = max(1, since.size // 4000)
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.8), dpi=100, sharex=True)
-    for label, ((edges, errors), (t, v)) in runs:
-        top.plot(edges * 1e9, errors * 1e12, marker=".", linewidth=0.8, label=label)
-        step = max(1, t.size // 4000)
-        bottom.plot(t[::step] * 1e9, v[::step] * 1e3, linewidth=0.8, label=label)
+    top.plot((edges - edges[0]) * 1e9, measured, marker=".", linewidth=0.8, label="whole loop (transistors)")
+    top.plot((edges - edges[0]) * 1e9, predicted, linestyle="--", linewidth=0.8, label="event model")
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.3)
-    top.legend(fontsize=6)
-    top.set_title(f"Lock from a 40 ps phase error at {corner}, N = 16 (transistors)", fontsize=9)
+    top.legend(fontsize=7)
+    top.set_title(f"Whole transistor loop at {corner} from a 40 ps phase error, N = 16 (loop bench, transistors)",
+                  fontsize=8)
+    bottom.plot(since[::step], vtune[window][::step] * 1e3, linewidth=0.8)
     bottom.set_ylabel("vtune (mV)")
     bottom.set_xlabel("time from the first reference edge (ns)")
     bottom.grid(alpha=0.3)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jonspan.lock import correction_sign_ok, ring_cycles_per_fb, settling_verdict
+from jonspan.lock import correction_sign_ok, every_count, ring_cycles_per_fb, settling_verdict
 from jonspan.measure import MeasurementError
 
 PERIOD = 4e-9
@@ -99,3 +99,12 @@ def test_ring_cycles_per_fb_rejects_garbled_edges():
         ring_cycles_per_fb(ring, np.array([0.0, np.nan, 8e-9]))
     with pytest.raises(MeasurementError):
         ring_cycles_per_fb(ring, fb[::-1])
+
+
+def test_every_count():
+    assert every_count([16, 16, 16], 16)
+    assert not every_count([16, 15, 16], 16)
+    assert not every_count([16, 16, 17], 16)
+    assert not every_count([8, 8], 16)
+    with pytest.raises(MeasurementError):
+        every_count([], 16)

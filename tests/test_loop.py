@@ -3,8 +3,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.loop import (SETTLED_MEAN_CYCLES, correction, errors_by_cycle, high_time, mean_power, reference_pwl,
-                          step_agreement, transistor_checks)
+from benches.loop import (MAX_STEP, bench_name, correction, cycles_to_lock, errors_by_cycle, high_time, loop_figures,
+                          mean_power, model_error_pct, reference_pwl, transistor_checks, write_phase_errors)
 from jonspan.measure import MeasurementError
 from jonspan.model import ModelError
 
@@ -61,21 +61,123 @@ def test_errors_by_cycle_pairs_each_expected_edge():
         errors_by_cycle(ref, np.r_[fb[:4], fb[5:]], ref, PERIOD)
 
 
-def test_step_agreement_takes_the_worse_step_and_ignores_static_error():
-    settle = 0.5 ** np.arange(20)
-    run = np.concatenate([5e-12 + 40e-12 * settle, 5e-12 - 40e-12 * settle, 5e-12 + 40e-12 * settle])
-    segments = [(20, 0.0), (20, 40e-12), (20, 0.0)]
-    # the model has no static error and follows the first step; on the second it is 10% short
-    model = np.concatenate([40e-12 * settle, -40e-12 * settle, 36e-12 * settle])
-    worst, steps = step_agreement(run, model, segments)
-    assert steps[0] == pytest.approx(0.0, abs=1e-3)
-    assert steps[1] == pytest.approx(10.0, abs=1e-2)
-    assert worst == max(steps)
-    _, swapped = step_agreement(run, np.concatenate([model[:20], model[40:] * -1, model[20:40] * -1]), segments)
-    assert swapped[0] > swapped[1]
+def decay(cycles, start=40e-12, settled=3e-12, ratio=0.5):
+    return settled + (start - settled) * ratio ** np.arange(cycles)
+
+
+def test_model_error_of_a_known_difference():
+    run = decay(40)
+    assert model_error_pct(run, run) == pytest.approx(0.0, abs=1e-9)
+    # the model with no static error agrees once each is taken about its own settled value
+    assert model_error_pct(run, run - 3e-12) == pytest.approx(0.0, abs=1e-6)
+    # half the run's deviation leaves half of its peak
+    assert model_error_pct(run, 3e-12 + (run - 3e-12) / 2) == pytest.approx(50.0, rel=1e-3)
+    assert model_error_pct(3e-12 + (run - 3e-12) / 2, run) == pytest.approx(100.0, rel=1e-3)
+    # a model that moves the wrong way is off by twice the peak
+    assert model_error_pct(run, 3e-12 - (run - 3e-12)) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_model_error_takes_the_largest_difference_wherever_it_lies():
+    run = decay(30)
+    early = run.copy()
+    early[1] += 5e-12
+    late = run.copy()
+    late[12] += 2e-12
+    peak = 37e-12
+    assert model_error_pct(run, early) == pytest.approx(5e-12 / peak * 100, rel=1e-3)
+    assert model_error_pct(run, late) == pytest.approx(2e-12 / peak * 100, rel=1e-3)
+    both = early.copy()
+    both[12] += 2e-12
+    assert model_error_pct(run, both) == pytest.approx(5e-12 / peak * 100, rel=1e-3)
+    both = late.copy()
+    both[1] += 7e-12
+    assert model_error_pct(run, both) == pytest.approx(7e-12 / peak * 100, rel=1e-3)
+
+
+def test_model_error_rejects_garbled_responses():
+    run = decay(30)
     with pytest.raises(ModelError):
-        step_agreement(run[:-1], model, segments)
-    assert SETTLED_MEAN_CYCLES < 20
+        model_error_pct(run, run[:-1])
+    with pytest.raises(ModelError):
+        model_error_pct(run, np.r_[run[:-1], np.nan])
+    with pytest.raises(ModelError):
+        model_error_pct(run[:8], run[:8])
+    with pytest.raises(ModelError):
+        model_error_pct(np.full(30, 3e-12), run)
+
+
+def test_cycles_to_lock_counts_until_the_error_stays_near_its_end():
+    # within 0.8 ps of the last value (2.0 ps) from cycle 3 on
+    errors = np.array([40, 20, 5, 2.5, 2.1, 1.9, 2.0, 2.0]) * 1e-12
+    assert cycles_to_lock(errors, 0.8e-12) == 3
+    # an undershoot that comes back counts until it is back
+    errors = np.array([40, 10, -3, -1, 1.5, 2.0, 2.0, 2.0]) * 1e-12
+    assert cycles_to_lock(errors, 0.8e-12) == 4
+
+
+def test_cycles_to_lock_is_none_for_a_run_that_never_settles():
+    assert cycles_to_lock(np.array([40, 20, 10, 5]) * 1e-12, 0.8e-12) is None
+
+
+def clock(time, rises, period, edge=20e-12):
+    points_t, points_v = [0.0], [0.0]
+    for rise in rises:
+        points_t += [rise, rise + edge, rise + period / 2, rise + period / 2 + edge]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def whole_run(errors, ring_cycles=16, free_cycles=3):
+    """A run whose fb runs free for a few periods and then follows errors at each ref edge."""
+    start = 4e-9
+    ref_rises = start + free_cycles * PERIOD + PERIOD * np.arange(errors.size)
+    fb_rises = np.r_[start + PERIOD * np.arange(free_cycles) + errors[0], ref_rises + errors]
+    time = np.arange(0, ref_rises[-1] + 0.6 * PERIOD, 1e-12)
+    fb_phase = np.interp(time, fb_rises, np.arange(fb_rises.size), left=-1.0)
+    ph0 = 0.2 + 0.15 * np.sin(2 * np.pi * (ring_cycles * fb_phase - 0.3))
+    return dict(time=time, ref=clock(time, ref_rises, PERIOD), fb=clock(time, fb_rises, PERIOD),
+                vtune=np.full(time.size, 0.30), ph0=ph0, supply=np.full(time.size, -2e-3),
+                en_time=ref_rises[0] - PERIOD / 2)
+
+
+POINT = SimpleNamespace(fref=250e6, kvco=-5e9, clamp=(0.22, 0.30, 0.38))
+
+
+def test_loop_figures_of_a_settling_run():
+    errors = decay(24)
+    figures = loop_figures(whole_run(errors), POINT, VDD, 24)
+    assert figures["verdict"].locked and figures["counts_ok"]
+    assert figures["verdict"].static_phase_error == pytest.approx(3e-12, abs=0.05e-12)
+    assert figures["errors"] == pytest.approx(errors, abs=0.05e-12)
+    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-3)
+    assert figures["counts"].size == 23
+
+
+def test_loop_figures_catch_a_lead_a_wrong_count_and_a_missing_edge():
+    leading = loop_figures(whole_run(-decay(24)), POINT, VDD, 24)
+    assert leading["verdict"].static_phase_error == pytest.approx(3e-12, abs=0.05e-12)
+    assert leading["errors"][0] == pytest.approx(-40e-12, abs=0.05e-12)
+    assert not loop_figures(whole_run(decay(24), ring_cycles=15), POINT, VDD, 24)["counts_ok"]
+    with pytest.raises(MeasurementError):
+        loop_figures(whole_run(decay(24)), POINT, VDD, 25)
+    ringing = decay(24)
+    ringing[-10:] += 8e-12 * (-1) ** np.arange(10)
+    assert not loop_figures(whole_run(ringing), POINT, VDD, 24)["verdict"].locked
+
+
+def test_runs_at_other_steps_and_trims_keep_their_own_folders():
+    names = {bench_name(MAX_STEP, False), bench_name(MAX_STEP / 2, False), bench_name(MAX_STEP, True),
+             bench_name(MAX_STEP / 2, True)}
+    assert len(names) == 4
+    assert bench_name(MAX_STEP, False) == "loop"
+
+
+def test_phase_errors_file(tmp_path):
+    path = tmp_path / "phase_errors.csv"
+    write_phase_errors(path, [1e-9, 5e-9], [40e-12, 30e-12], [40e-12, 28e-12])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "cycle,ref_edge_s,run_ps,model_ps"
+    assert lines[2].split(",")[2:] == ["30.0000", "28.0000"]
 
 
 def test_reference_pwl_edges():
@@ -106,7 +208,6 @@ def synthetic_run(offset, vtune_move, ring_cycles=16, up_wide=True):
 
 
 SESSION = SimpleNamespace(corner=SimpleNamespace(vdd=VDD))
-POINT = SimpleNamespace(fref=250e6, kvco=-5e9)
 
 
 def test_transistor_checks_on_a_right_correction():
