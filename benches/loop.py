@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,7 +23,10 @@ POWER_UP = 1e-9
 
 # Whole loop
 PHASE_STEP = 40e-12
-MAX_STEP = 3e-12
+# Halving at tt, ss and ff: against 1.5 ps, 3 ps moved the static phase error by 0.65 ps and the model error
+# by 1.3 points at ff, and 4 ps stopped at ff on a time step too small as the ring started, so the step
+# stays at 2 ps.
+MAX_STEP = 2e-12
 SETTLED_FRACTION = 0.02
 # The run lasts the model's settling count times this, then the lock window. The model's count was at or
 # above the whole loop's at tt, ss and ff (38, 48 and 30 cycles against 34, 26 and 28 at 2 ps), so the
@@ -332,13 +334,13 @@ def whole_loop(session, step, calibrated):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
-    parser.add_argument("--max-step", type=float, default=float(os.environ.get("JONSPAN_LOOP_STEP_PS", MAX_STEP * 1e12)),
-                        metavar="PS", help="maximum time step in ps (default %(default)g)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, metavar="PS",
+                        help="maximum time step in ps (default %(default)g)")
     parser.add_argument("--calibrated-trim", action="store_true",
                         help="run at the trim that calibration picks instead of the reset code")
     args = parser.parse_args(argv)
-    if not 0 < args.max_step <= 20:
-        parser.error("the maximum step lies between 0 and 20 ps")
+    if not args.max_step > 0:
+        parser.error("the maximum step must be positive")
     step = args.max_step * 1e-12
 
     session = Session(bench_name(step, args.calibrated_trim), CELLS)
