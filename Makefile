@@ -94,7 +94,7 @@ loop-%:
 	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop > build/loop.$*.txt 2> build/loop.$*.log; \
 	  status=$$?; cat build/loop.$*.txt; exit $$status
 
-# The loop bench's step against half of it at each corner, outside CI (make -j6 loop-halving)
+# The loop bench at its step and at half of it, side by side, at each corner, outside CI (make -j3 loop-halving)
 loop-halving: $(addprefix loop-halving-,$(LOOP_CORNERS))
 
 loop-halving-%:
