@@ -68,15 +68,11 @@ def ring_cycles_per_fb(ring_edges, fb_edges):
     return np.array(counts)
 
 
-def correction_sign_ok(vtune_start, vtune_end, up_width, down_width, fb_lags, kvco_sign=-1, least=1e-4):
-    """True when the pump moved vtune in the direction that removes the phase error.
+def every_count(counts, n):
+    """True when every fb period holds exactly n ring cycles."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasurementError("no fb period to count ring cycles in")
+    return bool(np.all(counts == n))
 
-    With fb lagging ref the ring must speed up, so vtune must move with the sign of KVCO
-    (down, for the header's negative KVCO), and the up pulses must outweigh the down pulses.
-    """
-    if kvco_sign not in (-1, 1):
-        raise ValueError("kvco_sign is -1 or 1")
-    change = vtune_end - vtune_start
-    wanted = kvco_sign if fb_lags else -kvco_sign
-    pulses = (up_width > down_width) if fb_lags else (down_width > up_width)
-    return bool(change * wanted > least and pulses)
+

@@ -195,18 +195,6 @@ def phase_step(loop, vlock, step, cycles):
     return errors
 
 
-def stepped_reference(period, segments, first):
-    """Ref rising edges for (cycles, shift) segments, each segment's edges shifted by its shift (s)."""
-    edges = []
-    k = 0
-    for cycles, shift in segments:
-        if cycles < 1:
-            raise ModelError("a segment needs at least one cycle")
-        edges += [first + (k + j) * period + shift for j in range(cycles)]
-        k += cycles
-    return np.array(edges)
-
-
 def settling_cycles(errors, tolerance):
     """Cycles until the phase error stays within tolerance of its last value."""
     errors = np.asarray(errors, dtype=float)

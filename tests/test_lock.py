@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jonspan.lock import correction_sign_ok, ring_cycles_per_fb, settling_verdict
+from jonspan.lock import every_count, ring_cycles_per_fb, settling_verdict
 from jonspan.measure import MeasurementError
 
 PERIOD = 4e-9
@@ -73,23 +73,6 @@ def test_ring_cycles_per_fb():
         ring_cycles_per_fb(ring, fb[:1])
 
 
-def test_correction_sign_for_negative_kvco():
-    # fb lags: vtune must fall and up must dominate
-    assert correction_sign_ok(0.25, 0.24, 50e-12, 20e-12, fb_lags=True)
-    assert not correction_sign_ok(0.25, 0.26, 50e-12, 20e-12, fb_lags=True)
-    assert not correction_sign_ok(0.25, 0.24, 20e-12, 50e-12, fb_lags=True)
-    # fb leads: vtune must rise and down must dominate
-    assert correction_sign_ok(0.24, 0.25, 20e-12, 50e-12, fb_lags=False)
-    assert not correction_sign_ok(0.25, 0.24, 20e-12, 50e-12, fb_lags=False)
-
-
-def test_correction_sign_for_positive_kvco_and_no_move():
-    assert correction_sign_ok(0.25, 0.26, 50e-12, 20e-12, fb_lags=True, kvco_sign=1)
-    assert not correction_sign_ok(0.25, 0.25, 50e-12, 20e-12, fb_lags=True)
-    with pytest.raises(ValueError):
-        correction_sign_ok(0.25, 0.24, 1, 0, True, kvco_sign=0)
-
-
 def test_ring_cycles_per_fb_rejects_garbled_edges():
     ring = np.arange(0, 100) * 0.25e-9
     fb = np.array([0.0, 16 * 0.25e-9, 32 * 0.25e-9])
@@ -99,3 +82,12 @@ def test_ring_cycles_per_fb_rejects_garbled_edges():
         ring_cycles_per_fb(ring, np.array([0.0, np.nan, 8e-9]))
     with pytest.raises(MeasurementError):
         ring_cycles_per_fb(ring, fb[::-1])
+
+
+def test_every_count():
+    assert every_count([16, 16, 16], 16)
+    assert not every_count([16, 15, 16], 16)
+    assert not every_count([16, 16, 17], 16)
+    assert not every_count([8, 8], 16)
+    with pytest.raises(MeasurementError):
+        every_count([], 16)

@@ -3,8 +3,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.loop import (SETTLED_MEAN_CYCLES, correction, errors_by_cycle, high_time, mean_power, reference_pwl,
-                          step_agreement, transistor_checks)
+from benches.loop import (MAX_STEP, bench_name, cycles_to_lock, errors_by_cycle, loop_figures, mean_power, model_error_pct,
+                          reference_pwl, write_phase_errors)
 from jonspan.measure import MeasurementError
 from jonspan.model import ModelError
 
@@ -14,17 +14,6 @@ VDD = 0.7
 
 def square(time, period, delay=0.0, duty=0.5):
     return np.where(((time - delay) / period) % 1 < duty, VDD, 0.0)
-
-
-def test_high_time_of_known_pulses():
-    time = np.linspace(0, 40e-9, 40001)
-    pulses = np.where((time % PERIOD) < 50e-12, VDD, 0.0)
-    assert high_time(time, pulses, VDD / 2, 0.0) == pytest.approx(10 * 50e-12, rel=0.03)
-    assert high_time(time, pulses, VDD / 2, 20e-9 - 1e-12) == pytest.approx(5 * 50e-12, rel=0.03)
-    with pytest.raises(MeasurementError):
-        high_time(time, np.r_[pulses[:-1], np.nan], VDD / 2, 0.0)
-    with pytest.raises(MeasurementError):
-        high_time(time, pulses[:-1], VDD / 2, 0.0)
 
 
 def test_mean_power_of_a_known_current():
@@ -40,18 +29,6 @@ def test_mean_power_of_a_known_current():
         mean_power(time, np.r_[current[:-1], np.nan], VDD, 8e-9, 16e-9)
 
 
-def test_correction_against_the_baseline():
-    time = np.linspace(0, 40e-9, 4001)
-    drift = 0.30 - 1e-5 * time / 1e-9
-    run = drift - np.where(time > 10e-9, 2e-4, 0.0)
-    assert correction(time, run, time, drift, 10e-9) == pytest.approx(-2e-4, rel=1e-2)
-    assert correction(time, drift + 3e-4, time, drift, 10e-9) == pytest.approx(3e-4)
-    with pytest.raises(MeasurementError):
-        correction(time, run, time[:10], drift[:10], 10e-9)
-    with pytest.raises(MeasurementError):
-        correction(time, np.r_[run[:-1], np.nan], time, drift, 10e-9)
-
-
 def test_errors_by_cycle_pairs_each_expected_edge():
     ref = 2e-9 + PERIOD * np.arange(10)
     fb = ref + np.linspace(40e-12, -10e-12, 10)
@@ -61,21 +38,123 @@ def test_errors_by_cycle_pairs_each_expected_edge():
         errors_by_cycle(ref, np.r_[fb[:4], fb[5:]], ref, PERIOD)
 
 
-def test_step_agreement_takes_the_worse_step_and_ignores_static_error():
-    settle = 0.5 ** np.arange(20)
-    run = np.concatenate([5e-12 + 40e-12 * settle, 5e-12 - 40e-12 * settle, 5e-12 + 40e-12 * settle])
-    segments = [(20, 0.0), (20, 40e-12), (20, 0.0)]
-    # the model has no static error and follows the first step; on the second it is 10% short
-    model = np.concatenate([40e-12 * settle, -40e-12 * settle, 36e-12 * settle])
-    worst, steps = step_agreement(run, model, segments)
-    assert steps[0] == pytest.approx(0.0, abs=1e-3)
-    assert steps[1] == pytest.approx(10.0, abs=1e-2)
-    assert worst == max(steps)
-    _, swapped = step_agreement(run, np.concatenate([model[:20], model[40:] * -1, model[20:40] * -1]), segments)
-    assert swapped[0] > swapped[1]
+def decay(cycles, start=40e-12, settled=3e-12, ratio=0.5):
+    return settled + (start - settled) * ratio ** np.arange(cycles)
+
+
+def test_model_error_of_a_known_difference():
+    run = decay(40)
+    assert model_error_pct(run, run) == pytest.approx(0.0, abs=1e-9)
+    # the model with no static error agrees once each is taken about its own settled value
+    assert model_error_pct(run, run - 3e-12) == pytest.approx(0.0, abs=1e-6)
+    # half the run's deviation leaves half of its peak
+    assert model_error_pct(run, 3e-12 + (run - 3e-12) / 2) == pytest.approx(50.0, rel=1e-3)
+    assert model_error_pct(3e-12 + (run - 3e-12) / 2, run) == pytest.approx(100.0, rel=1e-3)
+    # a model that moves the wrong way is off by twice the peak
+    assert model_error_pct(run, 3e-12 - (run - 3e-12)) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_model_error_takes_the_largest_difference_wherever_it_lies():
+    run = decay(30)
+    early = run.copy()
+    early[1] += 5e-12
+    late = run.copy()
+    late[12] += 2e-12
+    peak = 37e-12
+    assert model_error_pct(run, early) == pytest.approx(5e-12 / peak * 100, rel=1e-3)
+    assert model_error_pct(run, late) == pytest.approx(2e-12 / peak * 100, rel=1e-3)
+    both = early.copy()
+    both[12] += 2e-12
+    assert model_error_pct(run, both) == pytest.approx(5e-12 / peak * 100, rel=1e-3)
+    both = late.copy()
+    both[1] += 7e-12
+    assert model_error_pct(run, both) == pytest.approx(7e-12 / peak * 100, rel=1e-3)
+
+
+def test_model_error_rejects_garbled_responses():
+    run = decay(30)
     with pytest.raises(ModelError):
-        step_agreement(run[:-1], model, segments)
-    assert SETTLED_MEAN_CYCLES < 20
+        model_error_pct(run, run[:-1])
+    with pytest.raises(ModelError):
+        model_error_pct(run, np.r_[run[:-1], np.nan])
+    with pytest.raises(ModelError):
+        model_error_pct(run[:8], run[:8])
+    with pytest.raises(ModelError):
+        model_error_pct(np.full(30, 3e-12), run)
+
+
+def test_cycles_to_lock_counts_until_the_error_stays_near_its_end():
+    # within 0.8 ps of the last value (2.0 ps) from cycle 3 on
+    errors = np.array([40, 20, 5, 2.5, 2.1, 1.9, 2.0, 2.0]) * 1e-12
+    assert cycles_to_lock(errors, 0.8e-12) == 3
+    # an undershoot that comes back counts until it is back
+    errors = np.array([40, 10, -3, -1, 1.5, 2.0, 2.0, 2.0]) * 1e-12
+    assert cycles_to_lock(errors, 0.8e-12) == 4
+
+
+def test_cycles_to_lock_is_none_for_a_run_that_never_settles():
+    assert cycles_to_lock(np.array([40, 20, 10, 5]) * 1e-12, 0.8e-12) is None
+
+
+def clock(time, rises, period, edge=20e-12):
+    points_t, points_v = [0.0], [0.0]
+    for rise in rises:
+        points_t += [rise, rise + edge, rise + period / 2, rise + period / 2 + edge]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def whole_run(errors, ring_cycles=16, free_cycles=3):
+    """A run whose fb runs free for a few periods and then follows errors at each ref edge."""
+    start = 4e-9
+    ref_rises = start + free_cycles * PERIOD + PERIOD * np.arange(errors.size)
+    fb_rises = np.r_[start + PERIOD * np.arange(free_cycles) + errors[0], ref_rises + errors]
+    time = np.arange(0, ref_rises[-1] + 0.6 * PERIOD, 1e-12)
+    fb_phase = np.interp(time, fb_rises, np.arange(fb_rises.size), left=-1.0)
+    ph0 = 0.2 + 0.15 * np.sin(2 * np.pi * (ring_cycles * fb_phase - 0.3))
+    return dict(time=time, ref=clock(time, ref_rises, PERIOD), fb=clock(time, fb_rises, PERIOD),
+                vtune=np.full(time.size, 0.30), ph0=ph0, supply=np.full(time.size, -2e-3),
+                en_time=ref_rises[0] - PERIOD / 2)
+
+
+POINT = SimpleNamespace(fref=250e6, kvco=-5e9, clamp=(0.22, 0.30, 0.38))
+
+
+def test_loop_figures_of_a_settling_run():
+    errors = decay(24)
+    figures = loop_figures(whole_run(errors), POINT, VDD, 24)
+    assert figures["verdict"].locked and figures["counts_ok"]
+    assert figures["verdict"].static_phase_error == pytest.approx(3e-12, abs=0.05e-12)
+    assert figures["errors"] == pytest.approx(errors, abs=0.05e-12)
+    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-3)
+    assert figures["counts"].size == 23
+
+
+def test_loop_figures_catch_a_lead_a_wrong_count_and_a_missing_edge():
+    leading = loop_figures(whole_run(-decay(24)), POINT, VDD, 24)
+    assert leading["verdict"].static_phase_error == pytest.approx(3e-12, abs=0.05e-12)
+    assert leading["errors"][0] == pytest.approx(-40e-12, abs=0.05e-12)
+    assert not loop_figures(whole_run(decay(24), ring_cycles=15), POINT, VDD, 24)["counts_ok"]
+    with pytest.raises(MeasurementError):
+        loop_figures(whole_run(decay(24)), POINT, VDD, 25)
+    ringing = decay(24)
+    ringing[-10:] += 8e-12 * (-1) ** np.arange(10)
+    assert not loop_figures(whole_run(ringing), POINT, VDD, 24)["verdict"].locked
+
+
+def test_runs_at_other_steps_and_trims_keep_their_own_folders():
+    names = {bench_name(MAX_STEP, False), bench_name(MAX_STEP / 2, False), bench_name(MAX_STEP, True),
+             bench_name(MAX_STEP / 2, True)}
+    assert len(names) == 4
+    assert bench_name(MAX_STEP, False) == "loop"
+
+
+def test_phase_errors_file(tmp_path):
+    path = tmp_path / "phase_errors.csv"
+    write_phase_errors(path, [1e-9, 5e-9], [40e-12, 30e-12], [40e-12, 28e-12])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "cycle,ref_edge_s,run_ps,model_ps"
+    assert lines[2].split(",")[2:] == ["30.0000", "28.0000"]
 
 
 def test_reference_pwl_edges():
@@ -88,41 +167,3 @@ def test_reference_pwl_edges():
     assert times == sorted(times)
 
 
-def synthetic_run(offset, vtune_move, ring_cycles=16, up_wide=True):
-    time = np.arange(0, 44e-9, 1e-12)
-    en_time = 4e-9
-    fb = square(time, PERIOD, delay=2e-9)
-    # the ring swings about its own lowered supply
-    ph0 = 0.2 + 0.15 * np.sin(2 * np.pi * (time - 2e-9 - 30e-12) * ring_cycles / PERIOD)
-    wide, narrow = 60e-12, 30e-12
-    up = np.where(((time - 6e-9) % PERIOD < (wide if up_wide else narrow)) & (time > en_time), VDD, 0.0)
-    down = np.where(((time - 6e-9) % PERIOD < (narrow if up_wide else wide)) & (time > en_time), VDD, 0.0)
-    vtune = 0.30 + np.where(time > en_time, vtune_move, 0.0)
-    supply = np.full(time.size, -1e-3)
-    run = dict(time=time, ref=fb, fb=fb, vtune=vtune, ph0=ph0, up=up, down=down, supply=supply, en_time=en_time,
-               stop=time[-1], offset=offset, cpu=0.0)
-    baseline = dict(run, vtune=np.full(time.size, 0.30))
-    return run, baseline
-
-
-SESSION = SimpleNamespace(corner=SimpleNamespace(vdd=VDD))
-POINT = SimpleNamespace(fref=250e6, kvco=-5e9)
-
-
-def test_transistor_checks_on_a_right_correction():
-    run, baseline = synthetic_run(20e-12, -2e-4)
-    checks = transistor_checks(SESSION, POINT, run, baseline)
-    assert checks["count_ok"] and checks["sign_ok"]
-    assert checks["power"] == pytest.approx(0.7e-3, rel=1e-3)
-    assert checks["change"] == pytest.approx(-2e-4, rel=1e-2)
-
-
-def test_transistor_checks_catch_a_wrong_sign_and_a_wrong_count():
-    run, baseline = synthetic_run(20e-12, +2e-4)
-    assert not transistor_checks(SESSION, POINT, run, baseline)["sign_ok"]
-    run, baseline = synthetic_run(-20e-12, -2e-4, up_wide=False)
-    assert not transistor_checks(SESSION, POINT, run, baseline)["sign_ok"]
-    run, baseline = synthetic_run(-20e-12, +2e-4, up_wide=False)
-    assert transistor_checks(SESSION, POINT, run, baseline)["sign_ok"]
-    run, baseline = synthetic_run(20e-12, -2e-4, ring_cycles=15)
-    assert not transistor_checks(SESSION, POINT, run, baseline)["count_ok"]

@@ -5,7 +5,7 @@ from scipy.integrate import solve_ivp
 from jonspan.filter import Filter, Loop as Targets, design
 from jonspan.model import (ModelError, PhaseLoop, acquisition_cycles, advance, first_edge,
                            locked_start, phase_step, settling_cycles, simulate, start_state, step_error_pct,
-                           stepped_reference, window_count)
+                           window_count)
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -98,16 +98,6 @@ def test_more_current_settles_faster():
 def test_wrong_sign_does_not_settle():
     with pytest.raises(ModelError):
         phase_step(loop(kvco=+2.1e9), 0.25, 40e-12, 200)
-
-
-def test_reference_step_moves_the_error_by_the_step():
-    model = loop()
-    edges = stepped_reference(PERIOD, [(60, 0.0), (60, 40e-12)], first_edge(model))
-    assert edges[59] == pytest.approx(first_edge(model) + 59 * PERIOD)
-    assert edges[60] - edges[59] == pytest.approx(PERIOD + 40e-12)
-    errors = simulate(model, locked_start(model, 0.25, 0.0), edges).phase_errors()
-    assert errors[60] == pytest.approx(errors[59] - 40e-12, abs=0.5e-12)
-    assert abs(errors[-1]) < 0.5e-12
 
 
 def test_settling_cycles_of_a_known_decay():
