@@ -489,6 +489,251 @@ Numpy threads in the tests
    numpy's BLAS threads made the model tests about 100 times slower on a loaded machine (68 s against
    0.75 s for one test). The Makefile and CI set OMP_NUM_THREADS=1.
 
+Whole loop in the sign-off and the benches' cost
+------------------------------------------------
+
+The loop bench is now one run of the whole transistor IP a configuration, lanes loaded, N = 16, the band
+that calibration picks from transistor counts and the trim at its reset code 8. The pump, bias and clamp
+start from their operating point, the free runs find vtune to 1e-4, and the detector is enabled with fb
+40 ps late. The run lasts the model's settling count to 2% of the step times 1.1, plus the 10-cycle lock
+window: 52, 63 and 43 reference cycles at tt, ss and ff. The settling run with its behavioural ring and
+dividers, the held and ±20 ps transistor runs and the swaps bench that used them were removed.
+
+Halving study of the whole loop
+   Each corner ran at 3 ps and at 1.5 ps, and ff also at 2 ps (loop bench standalone, reset trim 8,
+   wire scale 1, transistors, every run locked with 16 ring cycles in every fb period). The CPU includes
+   the lock point and the free runs, on a machine shared with three other workers.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Step
+        - Static phase error
+        - Model error
+        - Power
+        - Cycles to lock
+        - CPU
+      * - tt, 4
+        - 3 ps
+        - 4.500 ps
+        - 17.87%
+        - 3.1057 mW
+        - 34
+        - 2329 s
+      * - tt, 4
+        - 1.5 ps
+        - 4.534 ps
+        - 19.09%
+        - 3.1028 mW
+        - 33
+        - 3797 s
+      * - ss, 1
+        - 3 ps
+        - 0.115 ps
+        - 16.77%
+        - 2.2042 mW
+        - 27
+        - 2594 s
+      * - ss, 1
+        - 1.5 ps
+        - 0.153 ps
+        - 16.42%
+        - 2.2026 mW
+        - 26
+        - 4188 s
+      * - ff, 9
+        - 3 ps
+        - 3.793 ps
+        - 12.24%
+        - 4.6895 mW
+        - 27
+        - 2121 s
+      * - ff, 9
+        - 2 ps
+        - 4.467 ps
+        - 13.29%
+        - 4.6862 mW
+        - 28
+        - 2721 s
+      * - ff, 9
+        - 1.5 ps
+        - 4.445 ps
+        - 13.50%
+        - 4.6847 mW
+        - 29
+        - 3465 s
+
+   Against 1.5 ps, 3 ps moved the static phase error by 0.65 ps at ff (0.5 ps allowed) and the model
+   error by 1.26 points at ff and 1.22 points at tt (1 point allowed), while ss and the power (at most
+   0.1%) stayed within their tolerances. The step therefore stays at 2 ps, which agreed with 1.5 ps at ff
+   to 0.02 ps, 0.21 points and 0.03%. The proper halving of 2 ps against 1 ps was not run, and 2 ps was
+   not run at tt or ss in the study (signoff/pending, loop_step_halving). Note that the model error at tt
+   rises as the step falls and reached 19.09% at 1.5 ps, close to its 20% limit. The transistor loop
+   settles faster and undershoots less than the model.
+
+The ring's frequency follows the step
+   At the same vtune the free-running fb period was 1.29e-3 fast at 3 ps against 7.45e-4 at 1.5 ps at ff,
+   and 3.40e-3 against 2.81e-3 at ss (free runs of the loop bench). The free runs take vtune to the
+   free-running point at the bench's own step, so the loop starts at lock either way, but the ring's
+   edges are under-resolved at 3 ps. Of the 3 ps long run's steps 98.6% sit at the maximum step, and
+   a 12 ns piece of the ss free run took 78 s at default tolerances, 80 s with trtol = 14 and 74 s with
+   reltol = 2e-3, so the run's CPU follows the count of steps and not the truncation-error control.
+
+4 and 8 ps stopped at ff
+   Start-up probes at ff (the first 15 ns of a free run) stopped with "timestep too small" 1.70 ns into the
+   run at 4 ps and 1.16 ns at 8 ps, as the ring started, and at 6 ps the free run stopped at 1.29 ns at ff
+   and 1.27 ns at tt (loop bench free runs, transistors). The node named was band0, the code tied to a
+   rail through 1 kΩ, but bench drivers on the codes moved the trouble to the driver's inner node, ideal
+   code sources moved it to en and then iref, and a 10 fF capacitor on the codes, a 2 ns supply ramp, the
+   full supply from the start, a running-state .ic on the ring, no bias preset, gear, itl4, xmu, rshunt,
+   vntol, abstol, chgtol, trtol and gmin each failed too. A state at 1.697 ns showed the divider's clock
+   swinging 0.34 V in one 4 ps step and counter nodes 0.2 V below ground, so the whole solution failed
+   rather than that node. gmin 1e-15 and reltol 1e-4 with gear or trtol = 1 ran through 15 ns, in 180 to
+   246 s against 85 s at 3 ps. tt and ss ran through 15 ns at 4 ps, and ff at 27 °C stopped at 7.8 ns in
+   band 8. No mend was found, and the step was kept at 2 ps for the halving study's reason above.
+
+Whole loop over its CPU
+   At 2 ps a configuration takes 2720 s of CPU at ff and, by the study's 3 and 1.5 ps runs, about 3100 s at
+   tt and 3400 s at ss (an estimate), against the 1800 s (30 minutes) that the specification allows a whole loop, and six
+   configurations run in the sign-off. Two savings were measured and not yet taken: the second free run
+   can go, since predicting the corrected run's fb edges from the first was within 1.6 ps at every corner
+   and the second run always landed within 1e-4 (largest 6.6e-5), which saves 200 to 350 s; and a settling
+   margin of 1.0 saves 5 cycles at ss. With both, ss at 2 ps would still take over 2500 s. Meeting 30
+   minutes needs a larger stable step at ff or cheaper steps, such as a pump with fewer devices
+   (signoff/pending, loop_cpu). ngspice's KLU solver was slower than its default (111 s against 85 s on a
+   15 ns probe).
+
+Whole loop at the calibrated trim
+   ``make loop-calibrated`` runs the same loop at the trim that calibration picks (2 ps, wire scale 1,
+   transistors). At ss, trim 10, it locked with a static phase error of 0.589 ps, a model error of 19.04%
+   and 2.2194 mW in 60 reference cycles (24 to lock) and 3122 s of CPU. At ff, trim 6, it locked with
+   4.741 ps, 12.58% and 4.6704 mW in 46 cycles (30 to lock) and 2790 s. An earlier run at ss at 3 ps was
+   stopped once 3 ps had been ruled out.
+
+Divider decks at 50 steps a cycle
+   At 50 steps a cycle of the 4.2 GHz driver (4.76 ps) the div8 deck stopped with "timestep too small" on
+   the driver inverter's middle node 1.22 ns into the run, and the N = 10 and 16 counter decks stopped on
+   the first clock edge (divider bench, tt). 5 ps and Gear failed too, while 4.5, 4.2, 3.97 and 2.38 ps
+   ran. The driven decks take the next halving, 100 steps a cycle (2.38 ps), with the same counts period
+   by period at tt and ff. The ring-clocked run takes 50 steps a cycle of the probed ring (2.85 ps at tt,
+   2.21 ps at ff) with the same counts. It took 125.0 s of CPU against 126.3 s at 2 ps, back to back at
+   tt, since 30% fewer time points each cost more, so the bench saves no CPU by the change.
+
+Phase spacing over every lane
+   The phases bench read lane 0 alone, so three quarters of the lane drivers' offsets were never seen.
+   Over all 32 lane outputs the worst spacing rose by 0.05 to 0.09 ps at every corner, always in lane 1
+   of seed 6 (phases bench, 16 seeds, transistors), and lane 0 alone gives the earlier figures exactly.
+   The buffer-alone seed runs, which no row holds, moved to ``make phases-split``, which took the bench
+   at tt from 368 s to 300 s of CPU.
+
+Jitter estimate at every corner
+   The model bench ran the jitter estimate at tt, ss and ff, although its rows are at ss alone. It now
+   runs only at the corners of the limits file's rows on that figure and says so in its log. At tt the
+   bench went from 817 s to 467 s of CPU and at ff from 743 s to 399 s, with every figure unchanged
+   (model bench standalone, one core, wire scale 1). The clamp voltage run's maximum step went from 1 ns
+   to 4 ns, which gave vlo, vmid and vhi equal to seven digits at every corner and both wire scales
+   (clamp deck alone at 1, 2 and 4 ns).
+
+Transient check of the jitter estimate
+   ``python3 -m benches.jitter --check`` at ss (300 cycles, one seeded draw, transistors) gave a variance
+   growing by 225.2 fs² a cycle against the estimate's 225.0 fs², a check_ratio of 1.001 within its
+   window of 0.7 to 1.4, in 961 s of CPU. With one draw a ratio this close to 1 is within the slope's
+   scatter and shows no closer agreement than the window. The check chose band 2 at 0.2651 V and trim 8
+   by its own search.
+
+Spur bench at the locked IP's point
+   The spur bench held vcp at 0.25 V and trim 8 at every corner and found the 4.0 GHz band by its own
+   search. It now takes the lock point that the loop and model benches use (band and trim from the logic's
+   calibration on transistor counts, the lock voltage, KVCO and header capacitance there), which moved the
+   spur from -82.69, -87.95 and -76.85 dBc to -83.83, -87.76 and -78.96 dBc at tt, ss and ff, at band 4,
+   trim 7 (tt), band 1, trim 10 (ss) and band 9, trim 6 (ff) (spur bench standalone, 2 ps, transistors).
+
+Spur decks' step
+   Halving the spur decks' step from 2 ps to 1 ps moved the spur by 0.066, 0.041 and 0.640 dB at tt, ss
+   and ff, and from 4 ps to 2 ps by 1.384 dB at tt, beyond the 1 dB allowed, because the zero-charge
+   offset moved from 2.918 to 2.219 ps. Larger steps stopped with "timestep too small" at iref, the bias
+   node behind the 1 MΩ source (4 ps at ff on the enable edge, 8 ps at tt, 16 ps at ss). The step stays
+   2 ps (spur bench --study, standalone, transistors, wire scale 1).
+
+Sign-off CPU by bench
+   Each bench's own CPU (ngspice included, as the bench prints it) in the sign-off run of the clean-clone
+   CI at b62058a, in seconds. The run at 708a5e1 recorded the loop bench's CPU alone (3157 to 3561 s a
+   configuration, with the settling run and the transistor runs) and about 31000 s for every bench.
+   Fault reruns are not in the table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss
+        - ff
+        - tt, wire 2
+        - ss, wire 2
+        - ff, wire 2
+        - At 708a5e1
+      * - ring
+        - 337
+        - 360
+        - 358
+        - 320
+        - 325
+        - 333
+        - not recorded
+      * - spur
+        - 654
+        - 649
+        - 668
+        - 565
+        - 557
+        - 543
+        - not recorded
+      * - phases
+        - 404
+        - 404
+        - 382
+        - 322
+        - 325
+        - 333
+        - not recorded
+      * - divider
+        - 178
+        - 173
+        - 172
+        - 142
+        - 141
+        - 152
+        - not recorded
+      * - model
+        - 509
+        - 849
+        - 452
+        - 447
+        - 769
+        - 425
+        - not recorded
+      * - loop
+        - 3354
+        - 3540
+        - 2980
+        - 3199
+        - 3302
+        - 2906
+        - 3157 to 3561
+      * - logic
+        - 50
+        - 
+        - 
+        - 
+        - 
+        - 
+        - not recorded
+
+   The main run's benches took 31577 s in all, 19280 s of it in the six loop runs. The main run took
+   5187 s and the three fault reruns 385 s of wall time, and `bash .ci/run` took 93 minutes, because the
+   six loop runs, the longest, start after the block benches and run about 50 minutes each.
+
 Crossings
 ---------
 

@@ -278,3 +278,118 @@ finding and its result on the rebuilt parts.
      - The flow constrains clk_div8 at the ring's highest frequency at ff divided by 8.
      - Pending: the flow that constrains clk_div8 is not written. The ring's highest frequency at ff is
        9.06 GHz (divider bench), 1.13 GHz after div8.
+
+After the corners and doubled wire loads
+----------------------------------------
+
+The design as it stood after the corners and the doubled wire loads had been measured in a clean-clone CI
+run was read again as a design review, on the circuits and the benches behind each row, on the logic and
+its trim, and on where the sign-off's CPU goes. Each finding below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R26
+     - serious
+     - The bias block holds only a route resistor and iref lands on the pump's own diode, whose coarse trim
+       switches units in that diode. The outputs are drawn 3% high for the current that the bench's 1 MΩ iref
+       source loses, and that loss moves with the code, so a 300 kΩ source gives about 8% less Icp.
+     - The bias block becomes a plain mirror whose diode takes iref at one voltage whatever the code, and
+       nothing in the pump leans on the source's resistance. The datasheet gives the smallest iref source
+       resistance.
+     - Pending (signoff/pending, bias_mirror): the pump bench with iref from 1 MΩ and from 100 MΩ, Icp within
+       1% at codes 0, reset and 15 at every corner.
+   * - R27
+     - serious
+     - The trim spans 0.61 to 1.55 of its reset current, while the measured rings need 0.815 to 1.29 and a
+       ring at the specification's 13% fine range needs 1.77 to 2.27, so the logic bench's 13% ring ends 18.6%
+       off.
+     - About 2.8:1 in 16 geometric codes, with the reset current low in the span, and the pump sized for the
+       top code.
+     - Pending (signoff/pending, trim_window): row trim_window with the 13% ring in the tt and the ff band-0
+       shapes, and row loop_gain_trim at every corner and wire scale.
+   * - R28
+     - serious
+     - The loop bench's two-run substitute cost 3157 to 3561 s of CPU a configuration, more than the whole
+       transistor loop that it stood in for (2082 to 2453 s). Its settling run took about 2000 steps a
+       reference cycle with a behavioural ring and still moved 1.2 ps between 2 and 4 ps steps, and its
+       transistor runs held five released cycles judged on three fb periods.
+     - The loop bench is the whole transistor loop, with its step from a halving study at each corner and
+       at most 30 minutes of CPU a corner.
+     - Closed for its rows, open for its cost. The loop bench is the whole transistor loop, and it locked at
+       tt, ss and ff with both wire scales. The static phase error is at most 5.01 ps (ff, doubled wire loads), the model
+       error at most 19.30% (tt), and the power 3.10 mW at tt (3.14 mW with doubled wire loads)
+       (loop bench, sign-off run at b62058a, transistors, trim 8). Each configuration took 2906 to 3540 s of
+       CPU against 1800 s. 3 ps failed the halving study and 2 ps was not halved against 1 ps
+       (signoff/pending, loop_cpu and loop_step_halving).
+   * - R29
+     - moderate
+     - The phase-spacing row read lane 0 only, so three quarters of the lane drivers' offsets were never
+       seen.
+     - The worst spacing over all 32 lane outputs of each seed.
+     - Closed. Rows phase_spacing and phase_spacing_wire2 take the worst over all 32 lane outputs of the
+       16 seeds: 1.42, 1.97 and 1.36 ps at tt, ss and ff, and 1.42, 1.94 and 1.36 ps with doubled wire
+       loads (phases bench, sign-off run at b62058a, transistors). The standalone runs found the worst
+       in lane 1 every time, and lane 0 alone gives the earlier figures exactly.
+   * - R30
+     - moderate
+     - The spur bench held vcp at 0.25 V and trim 8 at every corner, not the lock point and trim of the
+       locked IP, where the pump's headroom and mismatch are worst at ss.
+     - The bench runs at the 4.0 GHz lock point with the trim that calibration picks.
+     - Closed. The spur bench takes the lock point that the loop and model benches use: band 4, trim 7
+       at 0.344 V (tt), band 1, trim 10 at 0.353 V (ss) and band 9, trim 6 at 0.329 V (ff). The spur is
+       -83.8, -87.8 and -79.0 dBc, and -82.2, -86.1 and -77.3 dBc with doubled wire loads (spur bench,
+       sign-off run at b62058a, transistors). Its 2 ps step comes from a halving study (design notes, Spur
+       decks' step).
+   * - R31
+     - serious
+     - lol is set only after a lock, so an error beyond 3% present at Close, or a stopped div8, leaves locked
+       and lol both low for ever.
+     - An acquisition time after Close without lock also raises lol.
+     - Pending (signoff/pending, logic_acquisition_lol): logic bench cases with ±5% from Close and with div8
+       stopped.
+   * - R32
+     - serious
+     - The clamp and detector-enable outputs decode the state combinationally, so Bracket to LowSettle can pass
+       through Run (clamp off, detector on) and Trim to Run through a high clamp, and the override mux glitches
+       too.
+     - Every analog control leaves the logic from a flop, after the override mux.
+     - Pending (signoff/pending, logic_registered_controls): a test on the synthesised netlist that each
+       control output is driven by a flop.
+   * - R33
+     - serious
+     - pump_trim holds a 48×29 multiply, a 48-bit add with saturation and a 15×14 multiply in one 4 ns cycle,
+       and its parallel multipliers, used once a calibration, are 11,697 of pll_ctrl's 14,559 generic cells.
+     - Serial arithmetic over as many reference cycles as its words need, with narrower words, and pll_ctrl
+       within 4,000 generic cells.
+     - Pending (signoff/pending, logic_serial_trim, and the flow rows): the netlist test's cell count and the
+       flow rows setup_slow and setup_fast.
+   * - R34
+     - moderate
+     - Reset release is not synchronised in either domain.
+     - A two-flop synchroniser on clk_ref, and the div8 domain's reset written down for the flow.
+     - Pending (signoff/pending, reset_synchroniser): the reset test in Icarus and the flow's recovery and
+       removal checks.
+   * - R35
+     - moderate
+     - The logic bench moves the clamp and the band at once, so its settle waits cannot fail, and its trim
+       check multiplies the logic's own ratios by a recorded current, which checks the logic against itself.
+     - The bench models clamp and band settling fitted at ss, and the trim check uses the pump bench's
+       currents at the corner.
+     - Pending (signoff/pending, logic_bench_settling): row trim_window and a bench case with the clamp wait
+       cut short that must fail.
+   * - R36
+     - moderate
+     - The README said that the loop runs start from the trim that calibration picks, while every loop run
+       held the reset trim.
+     - The documents say which trim each run used. The static phase error row stays at the reset trim, and a
+       whole loop at the calibrated trim is recorded at ss and ff.
+     - Closed. The README and the design notes name the trim of every loop run. The sign-off's loop runs
+       hold trim 8, and ``make loop-calibrated`` locked at ss with trim 10 and at ff with trim 6 (loop bench
+       standalone, 2 ps, wire scale 1, transistors; design notes, Whole loop at the calibrated trim).
