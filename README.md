@@ -150,7 +150,8 @@ each less its own settled value, over the run's peak deviation.
 At the trim that calibration picks (`make loop-calibrated`, outside CI, 2 ps, wire scale 1, transistors)
 the whole loop locked at ss with trim 10 (static phase error 0.589 ps, model error 19.04%, 2.219 mW, 60
 reference cycles, 3122 s of CPU) and at ff with trim 6 (4.741 ps, 12.58%, 4.670 mW, 46 cycles, 2790 s).
-Every loop run in the results table holds trim 8.
+Every loop run in the results table holds trim 8, in band 4 at tt, band 1 at ss and band 9 at ff with
+either wire scale, the bands that calibration picks there.
 
 A loop bench run took 2906 to 3540 s of CPU a configuration in the sign-off run of the results table (loop
 bench logs), over the 30 minutes that the specification allows a whole loop, and the benches of the main run
