@@ -205,10 +205,6 @@ def log_cpu(session):
             line += f" in {len(runs)} runs: " + ", ".join(f"{run} {runs[run]:.1f}" for run in sorted(runs))
         log(line)
     total, simulator = total_seconds(), cpu_seconds()
-    # a run repeated under its own name (a probe at twice the length, say) keeps only its last CPU by name
-    repeated = simulator - sum(session.cpu.values())
-    if repeated > 0.5:
-        log(f"CPU earlier attempts of repeated runs: {repeated:.1f} s")
     log(f"model bench CPU time {total:.0f} s, {simulator:.0f} s of it in ngspice and {total - simulator:.0f} s "
         f"in Python")
     return total

@@ -173,7 +173,8 @@ class Session:
                                        stdin=subprocess.DEVNULL, stdout=output, stderr=messages)
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        # a run repeated under its name (a probe at twice the length, say) adds its attempts' CPU
+        self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = log_path.read_text(errors="replace") + messages_path.read_text(errors="replace")
         log_path.write_text(log)
         messages_path.unlink()

@@ -206,14 +206,12 @@ def test_jitter_estimate_runs_only_where_its_rows_are(monkeypatch, capsys, corne
     assert ("jitter estimate not run at " + corner in output.err) != estimated
 
 
-def test_cpu_log_puts_the_dearest_group_first_and_counts_repeated_runs(monkeypatch, capsys):
-    # 60 s of ngspice against 51.5 s by run name: 8.5 s went to earlier attempts of a repeated run
+def test_cpu_log_puts_the_dearest_group_first(monkeypatch, capsys):
     monkeypatch.setattr(bench, "cpu_seconds", lambda: 60.0)
     monkeypatch.setattr(bench, "total_seconds", lambda: 70.0)
-    total = bench.log_cpu(SimpleNamespace(cpu={"clamp_voltages": 1.5, "band01": 30.0, "band00": 20.0}))
+    total = bench.log_cpu(SimpleNamespace(cpu={"clamp_voltages": 1.5, "band01": 30.0, "band00": 28.5}))
     assert total == 70.0
     assert capsys.readouterr().err.splitlines() == [
-        "CPU ring bands: 50.0 s in 2 runs: band00 20.0, band01 30.0",
+        "CPU ring bands: 58.5 s in 2 runs: band00 28.5, band01 30.0",
         "CPU clamp voltages: 1.5 s",
-        "CPU earlier attempts of repeated runs: 8.5 s",
         "model bench CPU time 70 s, 60 s of it in ngspice and 10 s in Python"]

@@ -192,6 +192,16 @@ def test_run_and_read_values(monkeypatch, tmp_path):
     assert found["vb"] == approx(slope * (at - tau * (1 - np.exp(-at / tau))), rel=1e-3)
 
 
+def test_a_repeated_run_adds_its_cpu(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    session = Session("probe", [])
+    deck = DECK.format(c="1p", stop="time[length(time)-1]")
+    session.run("rc", deck, stop_time=1e-9)
+    first = session.cpu["rc"]
+    session.run("rc", deck, stop_time=1e-9)
+    assert session.cpu["rc"] > first > 0
+
+
 def test_run_that_stops_early_raises(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path)
     session = Session("probe", [])
