@@ -15,7 +15,8 @@ RTL = ROOT / "rtl"
 HERE = ROOT / "benches" / "logic"
 SOURCES = ["pll_ctrl_pkg.sv", "freq_counter.sv", "lock_monitor.sv", "band_search.sv", "pump_trim.sv",
            "sequencer.sv", "regs.sv", "pll_ctrl.sv"]
-EXPECTED = ["corners", "reference_sweep", "unreachable", "restart", "monitor", "kvco_sweep", "registers"]
+EXPECTED = ["corners", "reference_sweep", "unreachable", "restart", "monitor", "kvco_sweep", "registers",
+            "acquisition_fast", "acquisition_slow", "acquisition_stopped"]
 
 
 class BenchError(RuntimeError):
@@ -119,6 +120,8 @@ def main():
         log(f"loop gain error with the trim inside its span {abs(error) * 100:.2f}% at {name}")
     for name, value in values.items():
         print(f"{name} = {value}")
+    for name, cycles in data.get("acquisition", []):
+        log(f"{name}: lol after {cycles} reference cycles from Close (RTL cycles, model ring)")
     if data.get("lock"):
         name, close, locked = max(data["lock"], key=lambda item: item[2])
         log(f"longest lock from a write of N: Close after {close} and locked after {locked} reference cycles "

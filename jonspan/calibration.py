@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from jonspan import design
-from jonspan.curvature_fit import CURVATURE_FX, HALF_DOWN_FX, HALF_UP_FX
+from jonspan.curvature_fit import CURVATURE_FX, HALF_DOWN_FX
 
 BANDS = 16
 SEARCH_WINDOW = 128
@@ -26,17 +26,21 @@ SYNC_LATENCY = 3
 FRACTION_BITS = 12
 ONE = 1 << FRACTION_BITS
 
-# Largest correction the RTL holds (14 bits, about 4)
-CORRECTION_MAX = (1 << 14) - 1
+# Quotient bits of the position and fraction divisions (values below 2), and the correction's bits (below 4)
+PART_BITS = FRACTION_BITS + 1
+CORRECTION_BITS = FRACTION_BITS + 2
+CORRECTION_MAX = (1 << CORRECTION_BITS) - 1
 
-# Sequential divider length in pump_trim (one quotient bit a cycle)
-DIVIDER_BITS = 28
+# Reference cycles after Close within which the monitor must see lock, or it raises lol
+ACQUISITION_CYCLES = 1024
+
+# Cycles by which the synchronised reset is released after rst_ni rises
+RESET_SYNC_CYCLES = 2
 
 # Cycles of the sequencer's fixed steps, as the RTL spends them
 RESET_CYCLES = 1
 STEP_CYCLES = 1
 DECIDE_CYCLES = 1
-TRIM_CYCLES = 2 * (DIVIDER_BITS + 1) + 2 + BANDS + 1
 
 CLAMP_NAMES = ("vlo", "vmid", "vhi")
 
@@ -46,10 +50,39 @@ class CalibrationError(ValueError):
 
 
 def trim_ratios_fx():
-    """Design ratio of each trim code at FRACTION_BITS, as pll_ctrl holds them."""
+    """Design ratio of each trim code at FRACTION_BITS, rising with the code as pll_ctrl needs them."""
     if len(design.TRIM_RATIOS) != BANDS:
         raise CalibrationError(f"the trim needs {BANDS} ratios, not {len(design.TRIM_RATIOS)}")
-    return tuple(int(round(ratio * ONE)) for ratio in design.TRIM_RATIOS)
+    ratios = tuple(int(round(ratio * ONE)) for ratio in design.TRIM_RATIOS)
+    if not all(0 < low < high for low, high in zip(ratios, ratios[1:])):
+        raise CalibrationError(f"the trim ratios {ratios} do not rise with the code")
+    return ratios
+
+
+def trim_boundaries_fx():
+    """Sums of neighbouring ratios: the code moves from k to k + 1 where ratio * slope crosses half of one."""
+    ratios = trim_ratios_fx()
+    return tuple(low + high for low, high in zip(ratios, ratios[1:]))
+
+
+def ratio_width():
+    """Bits of the largest trim ratio at FRACTION_BITS."""
+    return max(trim_ratios_fx()).bit_length()
+
+
+def goal_quotient_bits():
+    """Quotient bits of the goal division, which must hold every boundary."""
+    return ratio_width() + 1
+
+
+def trim_cycles():
+    """Reference cycles of pump_trim from its first division to its result, as the RTL spends them."""
+    low = max(goal_quotient_bits(), CORRECTION_BITS)
+    divisions = 2 * (PART_BITS + 1)
+    polynomial = 3 * PART_BITS
+    slope_and_goal = 2 * low + low + 1
+    search = 4
+    return divisions + polynomial + slope_and_goal + search + 1
 
 
 def reference_kvco():
@@ -80,13 +113,29 @@ def exact_count(frequency, window, fref):
     return frequency * window / fref / 4
 
 
-def divide(numerator, denominator):
-    """Restoring division as pump_trim does it: DIVIDER_BITS quotient bits, all ones for a zero divisor."""
+def step_threshold(n):
+    """vmid count above which the target lies beyond the band's guaranteed reach down, less 1%.
+
+    This is T 2^12 < count (2^12 - HALF_DOWN_FX), with T the search target 32 N, in integers.
+    """
+    return SEARCH_WINDOW // 4 * n * ONE // (ONE - HALF_DOWN_FX)
+
+
+def bracket_limits(n):
+    """c_lo below the first limit needs a faster band and c_hi above the second a slower one.
+
+    These are 100 T > 99 c_lo and 100 T < 101 c_hi, with T = 128 N, in integers: a 1% margin either side.
+    """
+    target = BRACKET_WINDOW // 2 * n
+    return -(-100 * target // 99), 100 * target // 101
+
+
+def divide(numerator, denominator, bits=PART_BITS):
+    """Restoring division as pump_trim does it: bits quotient bits, all ones on overflow or a zero divisor."""
     if numerator < 0 or denominator < 0:
         raise CalibrationError("the divider takes unsigned operands")
-    numerator &= (1 << DIVIDER_BITS) - 1
-    if denominator == 0:
-        return (1 << DIVIDER_BITS) - 1
+    if denominator == 0 or numerator >= denominator << bits:
+        return (1 << bits) - 1
     return numerator // denominator
 
 
@@ -120,12 +169,21 @@ def corrected_slope(c_lo, c_hi, n):
     return Slope(position, fraction, correction, chord * correction)
 
 
-def trim_from_counts(c_lo, c_hi, n):
-    """Trim code from the summed 256-cycle counts at vlo and vhi; the lowest code wins a tie."""
-    slope = corrected_slope(c_lo, c_hi, n).slope
+def trim_from_slope(slope, n):
+    """Code whose design ratio brings ratio * slope nearest SLOPE_TARGET_FX * N; the lower code wins a tie.
+
+    The ratios rise with the code, so this is the number of boundaries (sums of neighbouring ratios) with
+    boundary * slope below twice the goal. A zero slope saturates the RTL's division and takes code 15.
+    """
+    if slope == 0:
+        return BANDS - 1
     goal = SLOPE_TARGET_FX * n
-    errors = [abs(ratio * slope - goal) for ratio in trim_ratios_fx()]
-    return errors.index(min(errors))
+    return sum(boundary * slope < 2 * goal for boundary in trim_boundaries_fx())
+
+
+def trim_from_counts(c_lo, c_hi, n):
+    """Trim code from the summed 256-cycle counts at vlo and vhi."""
+    return trim_from_slope(corrected_slope(c_lo, c_hi, n).slope, n)
 
 
 def kvco_estimate(c_lo, c_hi, n, fref, clamp):
@@ -148,7 +206,7 @@ def calibrate(frequency, n, fref, clamp, rounding=None):
     """The whole sequence from Reset to Close on frequency(band, vtune) in Hz.
 
     counts holds (step, band, clamp_name, window, value) in the order taken, and cycles the reference
-    cycles from the release of reset to the edge that enables the PFD.
+    cycles from the write of N, or the synchronised release of reset, to the edge that enables the PFD.
     """
     taps = dict(zip(CLAMP_NAMES, clamp))
     counts = []
@@ -173,16 +231,13 @@ def calibrate(frequency, n, fref, clamp, rounding=None):
             band = trial
             band_count = value
 
-    # Step on the vmid count
-    if band_count is not None:
-        if search_target * ONE > band_count * (ONE + HALF_UP_FX) and band > 0:
-            band -= 1
-        elif search_target * ONE < band_count * (ONE - HALF_DOWN_FX) and band < BANDS - 1:
-            band += 1
+    # Step on the vmid count, which lies above the target, so only ever to a slower band
+    if band_count is not None and band_count > step_threshold(n) and band < BANDS - 1:
+        band += 1
     cycles += STEP_CYCLES
 
     # Bracket at vlo and vhi
-    target = BRACKET_WINDOW // 2 * n
+    low_limit, high_limit = bracket_limits(n)
     visited = set()
     failed = False
     while True:
@@ -190,9 +245,9 @@ def calibrate(frequency, n, fref, clamp, rounding=None):
         c_lo = measure("bracket", band, "vlo", BRACKET_WINDOW) + measure("bracket", band, "vlo", BRACKET_WINDOW)
         c_hi = measure("bracket", band, "vhi", BRACKET_WINDOW) + measure("bracket", band, "vhi", BRACKET_WINDOW)
         cycles += 2 * (CLAMP_SETTLE_CYCLES + SYNC_LATENCY + 2 * BRACKET_WINDOW) + DECIDE_CYCLES
-        if 100 * target > 99 * c_lo:
+        if c_lo < low_limit:
             step = -1
-        elif 100 * target < 101 * c_hi:
+        elif c_hi > high_limit:
             step = 1
         else:
             break
@@ -205,7 +260,7 @@ def calibrate(frequency, n, fref, clamp, rounding=None):
         trim = design.RESET_TRIM
     else:
         trim = trim_from_counts(c_lo, c_hi, n)
-        cycles += TRIM_CYCLES
+        cycles += trim_cycles()
     return Calibration(band, trim, failed, counts, cycles)
 
 

@@ -1,10 +1,11 @@
 // Band search at vmid, the step on the vmid count, and the bracket moves.
 //
 // The search sets one band bit a count, MSB first, and keeps the bit when the ring counts above 32N
-// (too fast, so a slower band is kept). The last count that kept a bit belongs to the final band, and
-// step_i moves the band when that count puts the target beyond the guaranteed half fine range. Each
-// bracket either accepts the band, moves it one step toward the target, or fails when the next band
-// is off the end or was visited before.
+// (too fast, so a slower band is kept). The last count that kept a bit belongs to the final band and
+// lies above the target, so step_i moves the band one slower when that count puts the target beyond
+// the guaranteed half fine range down. Each bracket either accepts the band, moves it one step toward
+// the target, or fails when the next band is off the end or was visited before. Every comparison is
+// against a limit of N from the package, which holds the same integer inequality as the Python twin.
 module band_search
   import pll_ctrl_pkg::*;
 (
@@ -19,6 +20,7 @@ module band_search
   input  logic [CountWidth:0]   c_hi_i,
   input  logic [4:0]            ndiv_i,
   output logic [3:0]            band_o,
+  output logic [3:0]            band_next_o,
   output logic                  search_done_o,
   output logic                  bracket_ok_o,
   output logic                  bracket_fail_o
@@ -30,31 +32,20 @@ module band_search
   logic                  band_count_valid_q, band_count_valid_d;
   logic [15:0]           visited_q, visited_d;
 
-  logic [9:0]  search_target;
-  logic [11:0] bracket_target;
-  logic        above;
-  logic [26:0] step_target, step_up, step_down;
-  logic        step_faster, step_slower;
-  logic [23:0] scaled_target, scaled_lo, scaled_hi;
-  logic        need_faster, need_slower;
+  logic [9:0]            search_target;
+  logic                  above, step_slower, need_faster, need_slower;
+  logic [StepWidth-1:0]  step_threshold;
+  logic [LimitWidth-1:0] low_limit, high_limit;
 
   assign search_target  = {ndiv_i, 5'b0};
-  assign bracket_target = {ndiv_i, 7'b0};
   assign above          = count_i > CountWidth'(search_target);
+  assign step_threshold = StepThreshold[StepWidth*ndiv_i +: StepWidth];
+  assign low_limit      = BracketLow[LimitWidth*ndiv_i +: LimitWidth];
+  assign high_limit     = BracketHigh[LimitWidth*ndiv_i +: LimitWidth];
 
-  // Step on the vmid count, 4096 T > c (4096 + up) or 4096 T < c (4096 - down)
-  assign step_target = {5'b0, search_target, 12'b0};
-  assign step_up     = 27'(band_count_q) * (27'd4096 + 27'(HalfUp));
-  assign step_down   = 27'(band_count_q) * (27'd4096 - 27'(HalfDown));
-  assign step_faster = band_count_valid_q && step_target > step_up && band_q != 4'd0;
-  assign step_slower = band_count_valid_q && step_target < step_down && band_q != 4'd15;
-
-  // Bracket with 1% margin, 100 T <= 99 c_lo and 100 T >= 101 c_hi
-  assign scaled_target = 24'(bracket_target) * 24'd100;
-  assign scaled_lo     = 24'(c_lo_i) * 24'd99;
-  assign scaled_hi     = 24'(c_hi_i) * 24'd101;
-  assign need_faster   = scaled_target > scaled_lo;
-  assign need_slower   = !need_faster && scaled_target < scaled_hi;
+  assign step_slower = band_count_valid_q && band_count_q > CountWidth'(step_threshold) && band_q != 4'd15;
+  assign need_faster = c_lo_i < (CountWidth+1)'(low_limit);
+  assign need_slower = !need_faster && c_hi_i > (CountWidth+1)'(high_limit);
 
   assign bracket_ok_o   = !need_faster && !need_slower;
   assign bracket_fail_o = (need_faster && (band_q == 4'd0 || visited_q[band_q - 4'd1])) ||
@@ -83,9 +74,7 @@ module band_search
       end
       bit_d = bit_q >> 1;
     end else if (step_i) begin
-      if (step_faster) begin
-        band_d = band_q - 4'd1;
-      end else if (step_slower) begin
+      if (step_slower) begin
         band_d = band_q + 4'd1;
       end
     end else if (bracket_i) begin
@@ -112,6 +101,7 @@ module band_search
     end
   end
 
-  assign band_o = band_q;
+  assign band_o      = band_q;
+  assign band_next_o = band_d;
 
 endmodule

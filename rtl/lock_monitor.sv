@@ -2,8 +2,9 @@
 //
 // While enabled, the free-running edge count is sampled every 32 reference cycles, and each sample
 // less the one taken four samples earlier is a 128-cycle count renewed every 32 cycles. locked is set
-// by a count near 1% of 32N. Once locked, a count far 2% clears locked and sets lol, which holds
-// until the monitor is disabled by a restart of the sequence.
+// by a count near 1% of 32N. Once locked, a count far 2% clears locked and sets lol. lol is also set
+// when no lock has come AcquisitionCycles after the monitor was enabled, which catches an error present
+// at Close and a stopped div8. lol holds until the monitor is disabled by a restart of the sequence.
 module lock_monitor
   import pll_ctrl_pkg::*;
 (
@@ -16,8 +17,11 @@ module lock_monitor
   output logic                  lol_o
 );
 
+  localparam int unsigned AcquisitionSamples = AcquisitionCycles / 32;
+
   logic [4:0]            tick_q;
   logic [2:0]            filled_q;
+  logic [$clog2(AcquisitionSamples)-1:0] waited_q;
   logic [3:0][CountWidth-1:0] history_q;
   logic                  locked_q, lol_q;
 
@@ -25,9 +29,10 @@ module lock_monitor
   logic [CountWidth-1:0] target;
   logic [CountWidth-1:0] deviation;
   logic [23:0]           scaled_lock, scaled_loss, scaled_target;
-  logic                  sample, near, far;
+  logic                  sample, near, far, expired;
 
   assign sample    = tick_q == 5'd31;
+  assign expired   = waited_q == ($clog2(AcquisitionSamples))'(AcquisitionSamples - 1);
   assign window    = edges_i - history_q[3];
   assign target    = CountWidth'({ndiv_i, 5'b0});
   assign deviation = (window > target) ? window - target : target - window;
@@ -43,18 +48,23 @@ module lock_monitor
     if (!rst_ni) begin
       tick_q    <= '0;
       filled_q  <= '0;
+      waited_q  <= '0;
       history_q <= '0;
       locked_q  <= 1'b0;
       lol_q     <= 1'b0;
     end else if (!enable_i) begin
       tick_q   <= '0;
       filled_q <= '0;
+      waited_q <= '0;
       locked_q <= 1'b0;
       lol_q    <= 1'b0;
     end else begin
       tick_q <= tick_q + 1'b1;
       if (sample) begin
         history_q <= {history_q[2:0], edges_i};
+        if (!expired) begin
+          waited_q <= waited_q + 1'b1;
+        end
         if (filled_q != 3'd4) begin
           filled_q <= filled_q + 1'b1;
         end else if (!lol_q) begin
@@ -63,6 +73,9 @@ module lock_monitor
             lol_q    <= 1'b1;
           end else if (near) begin
             locked_q <= 1'b1;
+          end else if (!locked_q && expired) begin
+            // No lock within the acquisition time
+            lol_q <= 1'b1;
           end
         end
       end

@@ -2,8 +2,17 @@
 //
 // After reset, and after every write to N, the sequencer searches the band at vmid, brackets the
 // target between counts at vlo and vhi, sets the pump trim from those counts and closes the loop.
-// The lock monitor then flags lock and loss of lock from a sliding count of div8 edges. The register
-// port can override the codes, the clamp and the PFD enable.
+// The lock monitor then flags lock, loss of lock and a lock that never came from a sliding count of
+// div8 edges. The register port can override the codes, the clamp and the PFD enable, and every analog
+// control leaves from a flop after that override, so that no state change can glitch a switch.
+//
+// rst_ni is asserted asynchronously and released through two flops on clk_ref. The same synchronised
+// reset clears the div8 domain's counters asynchronously, and its release there is asynchronous to
+// clk_div8: the first div8 edge after it moves bit 0 of each counter alone, so a release near that
+// edge leaves a count of 0 or 1, and every count the logic uses is a difference taken at least
+// SearchSettleCycles reference cycles later. The flow must therefore time rst_sync_q[1] to the
+// reference-domain flops for recovery and removal on clk_ref, and declare its paths to the reset pins of
+// the div8-domain flops false.
 module pll_ctrl
   import pll_ctrl_pkg::*;
 (
@@ -25,27 +34,45 @@ module pll_ctrl
   output logic [7:0] rdata_o
 );
 
+  localparam logic [1:0] ClampMid = 2'd2;
+
+  logic [1:0]            rst_sync_q;
+  logic                  rst_n;
   logic [CountWidth-1:0] edges, count;
   logic [CountWidth:0]   c_lo, c_hi;
   logic                  init, search, step, bracket, trim_start;
   logic                  search_done, bracket_ok, bracket_fail, trim_done;
-  logic [3:0]            band, trim;
-  logic [1:0]            clamp;
-  logic                  pfd_en, monitor_en, locked, lol, cal_done, cal_fail;
+  logic [3:0]            band, band_next, trim, trim_next;
+  logic [1:0]            clamp_next;
+  logic                  pfd_en_next, monitor_en, locked, lol, cal_done, cal_fail;
+  logic [3:0]            band_q, trim_q;
+  logic [1:0]            clamp_q;
+  logic                  pfd_en_q;
   logic                  ndiv_written, override, override_pfd_en;
   logic [1:0]            override_clamp;
   logic [3:0]            override_band, override_trim;
 
+  // Reset release on clk_ref
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rst_sync_q <= 2'b00;
+    end else begin
+      rst_sync_q <= {rst_sync_q[0], 1'b1};
+    end
+  end
+
+  assign rst_n = rst_sync_q[1];
+
   freq_counter u_freq_counter (
     .clk_ref_i,
-    .rst_ni,
+    .rst_ni         (rst_n),
     .clk_div8_i,
     .edges_o (edges)
   );
 
   sequencer u_sequencer (
     .clk_ref_i,
-    .rst_ni,
+    .rst_ni         (rst_n),
     .restart_i      (ndiv_written),
     .edges_i        (edges),
     .search_done_i  (search_done),
@@ -60,8 +87,8 @@ module pll_ctrl
     .count_o        (count),
     .c_lo_o         (c_lo),
     .c_hi_o         (c_hi),
-    .clamp_o        (clamp),
-    .pfd_en_o       (pfd_en),
+    .clamp_next_o   (clamp_next),
+    .pfd_en_next_o  (pfd_en_next),
     .monitor_en_o   (monitor_en),
     .cal_done_o     (cal_done),
     .cal_fail_o     (cal_fail)
@@ -69,7 +96,7 @@ module pll_ctrl
 
   band_search u_band_search (
     .clk_ref_i,
-    .rst_ni,
+    .rst_ni         (rst_n),
     .init_i         (init),
     .search_i       (search),
     .step_i         (step),
@@ -79,6 +106,7 @@ module pll_ctrl
     .c_hi_i         (c_hi),
     .ndiv_i         (ndiv_o),
     .band_o         (band),
+    .band_next_o    (band_next),
     .search_done_o  (search_done),
     .bracket_ok_o   (bracket_ok),
     .bracket_fail_o (bracket_fail)
@@ -86,19 +114,20 @@ module pll_ctrl
 
   pump_trim u_pump_trim (
     .clk_ref_i,
-    .rst_ni,
+    .rst_ni         (rst_n),
     .init_i  (init),
     .start_i (trim_start),
     .c_lo_i  (c_lo),
     .c_hi_i  (c_hi),
     .ndiv_i  (ndiv_o),
-    .done_o  (trim_done),
-    .trim_o  (trim)
+    .done_o      (trim_done),
+    .trim_o      (trim),
+    .trim_next_o (trim_next)
   );
 
   lock_monitor u_lock_monitor (
     .clk_ref_i,
-    .rst_ni,
+    .rst_ni         (rst_n),
     .enable_i (monitor_en),
     .edges_i  (edges),
     .ndiv_i   (ndiv_o),
@@ -108,7 +137,7 @@ module pll_ctrl
 
   regs u_regs (
     .clk_ref_i,
-    .rst_ni,
+    .rst_ni         (rst_n),
     .addr_i,
     .wdata_i,
     .we_i,
@@ -125,11 +154,25 @@ module pll_ctrl
     .override_trim_o   (override_trim)
   );
 
-  // Manual override of the analog controls
-  assign band_o     = override ? override_band : band;
-  assign trim_o     = override ? override_trim : trim;
-  assign clamp_o    = override ? override_clamp : clamp;
-  assign pfd_en_o   = override ? override_pfd_en : pfd_en;
+  // Analog controls from flops, after the manual override
+  always_ff @(posedge clk_ref_i or negedge rst_n) begin
+    if (!rst_n) begin
+      band_q   <= ResetBand;
+      trim_q   <= ResetTrim;
+      clamp_q  <= ClampMid;
+      pfd_en_q <= 1'b0;
+    end else begin
+      band_q   <= override ? override_band : band_next;
+      trim_q   <= override ? override_trim : trim_next;
+      clamp_q  <= override ? override_clamp : clamp_next;
+      pfd_en_q <= override ? override_pfd_en : pfd_en_next;
+    end
+  end
+
+  assign band_o     = band_q;
+  assign trim_o     = trim_q;
+  assign clamp_o    = clamp_q;
+  assign pfd_en_o   = pfd_en_q;
   assign locked_o   = locked;
   assign lol_o      = lol;
   assign cal_done_o = cal_done;

@@ -3,7 +3,6 @@ package pll_ctrl_pkg;
 
   localparam int unsigned CountWidth = 14;
   localparam int unsigned FractionBits = 12;
-  localparam int unsigned DividerBits = 28;
 
   localparam logic [3:0] ResetBand = 4'd8;
   localparam logic [3:0] ResetTrim = 4'd8;
@@ -14,21 +13,46 @@ package pll_ctrl_pkg;
   localparam int unsigned BracketWindow = 256;
   localparam int unsigned ClampSettleCycles = 65;
   localparam int unsigned SyncLatency = 3;
+  localparam int unsigned AcquisitionCycles = 1024;
 
-  // Guaranteed half fine ranges less 1%, at 2^-12
-  localparam logic [12:0] HalfUp = 13'd371;
-  localparam logic [12:0] HalfDown = 13'd371;
+  // For each N, N = 31 first: the vmid count above which the band steps slower, and the bracket's
+  // limits, below which c_lo needs a faster band and above which c_hi needs a slower one
+  localparam int unsigned StepWidth = 11;
+  localparam logic [32*StepWidth-1:0] StepThreshold = {
+    11'd1090, 11'd1055, 11'd1020, 11'd985, 11'd950, 11'd914, 11'd879, 11'd844,
+    11'd809, 11'd774, 11'd738, 11'd703, 11'd668, 11'd633, 11'd598, 11'd562,
+    11'd527, 11'd492, 11'd457, 11'd422, 11'd387, 11'd351, 11'd316, 11'd281,
+    11'd246, 11'd211, 11'd175, 11'd140, 11'd105, 11'd70, 11'd35, 11'd0
+  };
+  localparam int unsigned LimitWidth = 12;
+  localparam logic [32*LimitWidth-1:0] BracketLow = {
+    12'd4009, 12'd3879, 12'd3750, 12'd3621, 12'd3491, 12'd3362, 12'd3233, 12'd3104,
+    12'd2974, 12'd2845, 12'd2716, 12'd2586, 12'd2457, 12'd2328, 12'd2198, 12'd2069,
+    12'd1940, 12'd1811, 12'd1681, 12'd1552, 12'd1423, 12'd1293, 12'd1164, 12'd1035,
+    12'd906, 12'd776, 12'd647, 12'd518, 12'd388, 12'd259, 12'd130, 12'd0
+  };
+  localparam logic [32*LimitWidth-1:0] BracketHigh = {
+    12'd3928, 12'd3801, 12'd3675, 12'd3548, 12'd3421, 12'd3295, 12'd3168, 12'd3041,
+    12'd2914, 12'd2788, 12'd2661, 12'd2534, 12'd2407, 12'd2281, 12'd2154, 12'd2027,
+    12'd1900, 12'd1774, 12'd1647, 12'd1520, 12'd1394, 12'd1267, 12'd1140, 12'd1013,
+    12'd887, 12'd760, 12'd633, 12'd506, 12'd380, 12'd253, 12'd126, 12'd0
+  };
 
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
-  localparam logic [119:0] Curvature = {-20'sd5635, 20'sd7936, -20'sd2086, -20'sd823, 20'sd307, 20'sd4212};
+  localparam int unsigned CoefficientWidth = 14;
+  localparam logic [6*CoefficientWidth-1:0] Curvature = {
+    -14'sd5635, 14'sd7936, -14'sd2086, -14'sd823, 14'sd307, 14'sd4212
+  };
 
-  // Trim ratios at 2^-12, code 15 first
-  localparam logic [207:0] TrimRatio = {
-    13'd6333, 13'd5983, 13'd5610, 13'd5260, 13'd4932, 13'd4659, 13'd4369, 13'd4096,
-    13'd3843, 13'd3631, 13'd3405, 13'd3192, 13'd2996, 13'd2831, 13'd2654, 13'd2488
+  // Sums of neighbouring trim ratios at 2^-12 (codes 14 and 15 first), where the trim moves up a code
+  localparam int unsigned RatioWidth = 13;
+  localparam logic [15*(RatioWidth+1)-1:0] TrimBoundary = {
+    14'd12316, 14'd11593, 14'd10870, 14'd10192, 14'd9591, 14'd9028, 14'd8465, 14'd7939,
+    14'd7474, 14'd7036, 14'd6597, 14'd6188, 14'd5827, 14'd5485, 14'd5142
   };
 
   // ratio * D * k per unit of N at the target product, at 2^-24
-  localparam logic [35:0] SlopeTarget = 36'd536895222;
+  localparam int unsigned SlopeTargetWidth = 30;
+  localparam logic [SlopeTargetWidth-1:0] SlopeTarget = 30'd536895222;
 
 endpackage

@@ -24,8 +24,8 @@ module sequencer
   output logic [CountWidth-1:0] count_o,
   output logic [CountWidth:0]   c_lo_o,
   output logic [CountWidth:0]   c_hi_o,
-  output logic [1:0]            clamp_o,
-  output logic                  pfd_en_o,
+  output logic [1:0]            clamp_next_o,
+  output logic                  pfd_en_next_o,
   output logic                  monitor_en_o,
   output logic                  cal_done_o,
   output logic                  cal_fail_o
@@ -211,12 +211,13 @@ module sequencer
     end
   end
 
+  // Clamp and PFD enable of the next state, for the output flops in pll_ctrl
   always_comb begin
-    unique case (state_q)
-      LowSettle, LowCountA, LowCountB:              clamp_o = ClampLow;
-      HighSettle, HighCountA, HighCountB, Bracket:  clamp_o = ClampHigh;
-      Run:                                          clamp_o = ClampOff;
-      default:                                      clamp_o = ClampMid;
+    unique case (state_d)
+      LowSettle, LowCountA, LowCountB:              clamp_next_o = ClampLow;
+      HighSettle, HighCountA, HighCountB, Bracket:  clamp_next_o = ClampHigh;
+      Run:                                          clamp_next_o = ClampOff;
+      default:                                      clamp_next_o = ClampMid;
     endcase
   end
 
@@ -224,7 +225,7 @@ module sequencer
   assign count_o        = window;
   assign c_lo_o         = c_lo_q;
   assign c_hi_o         = c_hi_q;
-  assign pfd_en_o       = state_q == Run;
+  assign pfd_en_next_o  = state_d == Run;
   assign monitor_en_o   = state_q == Run && !restart_i;
   assign cal_done_o     = state_q == Run;
   assign cal_fail_o     = fail_q;

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from jonspan import calibration, design
@@ -53,8 +54,8 @@ def test_sequence_of_counts_and_cycles():
     assert steps[:4] == [("search", "vmid", 128)] * 4
     assert [band for _, band, _, _, _ in result.counts[:1]] == [8]
     assert steps[4:] == [("bracket", "vlo", 256)] * 2 + [("bracket", "vhi", 256)] * 2
-    assert result.cycles == one_bracket_cycles() + calibration.TRIM_CYCLES
-    assert result.cycles == 1784
+    assert result.cycles == one_bracket_cycles() + calibration.trim_cycles()
+    assert result.cycles == 1822
 
 
 def test_search_is_msb_first_and_keeps_fast_bits():
@@ -83,7 +84,6 @@ def test_vmid_step_saves_a_bracket(monkeypatch):
     # Narrow fine range: the search's band often reaches the target only after one step. The logic is
     # told this ring's own half range, 6.5% less the 1% margin, in place of the fitted one.
     frequency = ladder(fine=0.13)
-    monkeypatch.setattr(calibration, "HALF_UP_FX", int((0.065 - 0.01) * 2 ** 12))
     monkeypatch.setattr(calibration, "HALF_DOWN_FX", int((0.065 - 0.01) * 2 ** 12))
 
     def brackets():
@@ -91,8 +91,8 @@ def test_vmid_step_saves_a_bracket(monkeypatch):
         assert not any(result.failed for result in results)
         return [(len(result.counts) - 4) // 4 for result in results]
     assert brackets() == [1] * 7
-    monkeypatch.setattr(calibration, "HALF_UP_FX", calibration.ONE)
-    monkeypatch.setattr(calibration, "HALF_DOWN_FX", calibration.ONE)
+    # A reach down that no band has, so the band never steps before the bracket
+    monkeypatch.setattr(calibration, "HALF_DOWN_FX", calibration.ONE - 1)
     assert max(brackets()) == 2
 
 
@@ -105,7 +105,7 @@ def test_band_moves_when_the_vmid_step_is_not_enough():
     for length, cycles_taken in cycles.items():
         brackets = (length - 4) // 4
         assert cycles_taken == one_bracket_cycles() + (brackets - 1) * (
-            2 * (calibration.CLAMP_SETTLE_CYCLES + calibration.SYNC_LATENCY + 512) + 1) + calibration.TRIM_CYCLES
+            2 * (calibration.CLAMP_SETTLE_CYCLES + calibration.SYNC_LATENCY + 512) + 1) + calibration.trim_cycles()
 
 
 def test_rounding_is_called_for_every_count():
@@ -123,9 +123,26 @@ def test_rounding_is_called_for_every_count():
 def test_divider_as_the_rtl():
     assert divide(10, 3) == 3
     assert divide(4096 * 100, 200) == 2048
-    assert divide(5, 0) == (1 << calibration.DIVIDER_BITS) - 1
+    assert divide(3 * 8192 - 1, 3) == 8191
+    assert divide(3 * 8192, 3) == 8191
+    assert divide(3 * 8192, 3, bits=14) == 8192
+    assert divide(5, 0) == (1 << calibration.PART_BITS) - 1
     with pytest.raises(CalibrationError):
         divide(-1, 3)
+
+
+def test_limits_hold_the_plain_inequalities():
+    counts = np.arange(1 << 15)
+    for n in range(32):
+        target = 128 * n
+        low, high = calibration.bracket_limits(n)
+        assert np.array_equal(counts < low, 100 * target > 99 * counts)
+        assert np.array_equal(counts > high, 100 * target < 101 * counts)
+        search = 32 * n
+        one = calibration.ONE
+        assert np.array_equal(counts[:1 << 14] > calibration.step_threshold(n),
+                              search * one < counts[:1 << 14] * (one - calibration.HALF_DOWN_FX))
+    assert calibration.bracket_limits(16) == (2069, 2027)
 
 
 def test_curvature_fixed_point(monkeypatch):
@@ -166,8 +183,47 @@ def test_trim_follows_the_design_ratios(monkeypatch):
 
 
 def test_trim_tie_goes_to_the_lower_code(monkeypatch):
+    # k = 1, so the slope is 4096 D; the goal is set exactly halfway between the ratios of codes 5 and 6
+    one = calibration.ONE
+    monkeypatch.setattr(calibration, "CURVATURE_FX", (one, 0, 0, 0, 0, 0))
+    ratios = calibration.trim_ratios_fx()
+    slope = 400 * one
+    halfway = (ratios[5] + ratios[6]) * slope // 32
+    monkeypatch.setattr(calibration, "SLOPE_TARGET_FX", halfway)
+    assert calibration.trim_from_slope(slope, 16) == 5
+    monkeypatch.setattr(calibration, "SLOPE_TARGET_FX", halfway + 1)
+    assert calibration.trim_from_slope(slope, 16) == 6
+    assert trim_from_counts(2048 + 200, 2048 - 200, 16) == 6
+
+
+def test_trim_is_the_nearest_ratio():
+    # Against |ratio * slope - goal| over every code, the first minimum winning, in both orders of size
+    generator = np.random.default_rng(3)
+    ratios = calibration.trim_ratios_fx()
+    for slope in generator.integers(1, 1 << 29, 2000):
+        for n in (10, 13, 16):
+            goal = calibration.SLOPE_TARGET_FX * n
+            errors = [abs(ratio * int(slope) - goal) for ratio in ratios]
+            assert calibration.trim_from_slope(int(slope), n) == errors.index(min(errors))
+    assert calibration.trim_from_slope(0, 16) == 15
+
+
+def test_rising_ratios_are_required(monkeypatch):
     monkeypatch.setattr(design, "TRIM_RATIOS", (1.0,) * 16)
-    assert trim_from_counts(2048 + 200, 2048 - 200, 16) == 0
+    with pytest.raises(CalibrationError):
+        calibration.trim_ratios_fx()
+    monkeypatch.setattr(design, "TRIM_RATIOS", tuple(1.075 ** (code - 3) for code in range(16))[::-1])
+    with pytest.raises(CalibrationError):
+        calibration.trim_boundaries_fx()
+
+
+def test_trim_cycles_follow_the_ratio_width(monkeypatch):
+    # Two 14-step divisions, three 13-bit passes, slope and goal over the low word, its division, 4 probes
+    assert calibration.ratio_width() == 13
+    assert calibration.trim_cycles() == 28 + 39 + 14 + 14 + 15 + 4 + 1
+    monkeypatch.setattr(design, "TRIM_RATIOS", tuple(1.075 ** (code - 3) for code in range(16)))
+    assert calibration.ratio_width() == 14
+    assert calibration.trim_cycles() == 28 + 39 + 15 + 15 + 16 + 4 + 1
 
 
 def test_kvco_estimate_of_a_line(monkeypatch):

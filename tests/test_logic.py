@@ -21,15 +21,14 @@ def test_reset_test_finds_no_unknown_output(tmp_path):
 
 
 def test_reset_test_counts_an_unknown_output(tmp_path):
-    # A copy of the RTL whose pfd_en comes from a flop with no reset
+    # A copy of the RTL whose pfd_en output flop has lost its reset value
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     top = rtl / "pll_ctrl.sv"
     text = top.read_text()
-    text = text.replace("  assign pfd_en_o   = override ? override_pfd_en : pfd_en;",
-                        "  logic pfd_en_q;\n  always_ff @(posedge clk_div8_i) pfd_en_q <= pfd_en;\n"
-                        "  assign pfd_en_o   = override ? override_pfd_en : pfd_en_q;")
-    top.write_text(text)
+    planted = text.replace("      pfd_en_q <= 1'b0;\n", "", 1)
+    assert planted != text
+    top.write_text(planted)
     assert logic.run_reset(tmp_path, rtl) == 1
 
 
@@ -160,10 +159,11 @@ module pump_trim_tb;
   logic clk = 0, rst_n = 0, start = 0, done;
   logic [14:0] c_lo, c_hi;
   logic [4:0] ndiv;
-  logic [3:0] trim;
+  logic [3:0] trim, trim_next;
   logic [34:0] vectors [COUNT];
+  int cycles;
   pump_trim u_trim (.clk_ref_i(clk), .rst_ni(rst_n), .init_i(1'b0), .start_i(start), .c_lo_i(c_lo),
-                    .c_hi_i(c_hi), .ndiv_i(ndiv), .done_o(done), .trim_o(trim));
+                    .c_hi_i(c_hi), .ndiv_i(ndiv), .done_o(done), .trim_o(trim), .trim_next_o(trim_next));
   always #2 clk = ~clk;
   initial begin
     $readmemh("vectors.hex", vectors);
@@ -172,8 +172,12 @@ module pump_trim_tb;
       {ndiv, c_lo, c_hi} = vectors[i];
       @(negedge clk) start = 1;
       @(negedge clk) start = 0;
-      @(negedge done);
-      $display("trim %0d", trim);
+      cycles = 1;
+      while (!done) begin
+        @(negedge clk) cycles++;
+      end
+      @(negedge clk);
+      $display("trim %0d cycles %0d", trim, cycles);
     end
     $finish;
   end
@@ -181,26 +185,71 @@ endmodule
 """
 
 
+def trim_vectors(count, seed):
+    """Counts that bracket the target, from narrow and wide fine ranges to the words' extremes."""
+    generator = np.random.default_rng(seed)
+    cases = [(16, 2048 + 300, 2048 - 300), (10, 32767, 0), (31, 32767, 3967), (0, 5, 0),
+             (1, 129, 127), (16, 2049, 2047), (10, 1281, 0), (16, 32767, 2048)]
+    while len(cases) < count:
+        n = int(generator.integers(10, 17)) if len(cases) % 4 else int(generator.integers(0, 32))
+        target = 128 * n
+        spread = generator.choice([0.03, 0.15, 0.40, 2.5, 8.0])
+        chord = max(1, int(target * generator.uniform(0.5, 1.0) * spread))
+        c_lo = min(target + int(generator.integers(0, chord + 1)), (1 << 15) - 1)
+        c_hi = max(c_lo - chord, 0)
+        if c_hi > target or c_hi == c_lo:
+            continue
+        cases.append((n, c_lo, c_hi))
+    return cases
+
+
+def run_pump_trim(folder, package, cases):
+    (folder / "vectors.hex").write_text("".join(f"{n << 30 | c_lo << 15 | c_hi:09x}\n" for n, c_lo, c_hi in cases))
+    (folder / "pump_trim_tb.sv").write_text(PUMP_TRIM_TB.replace("COUNT", str(len(cases))))
+    (folder / "pll_ctrl_pkg.sv").write_text(package)
+    build = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "pll_ctrl_pkg.sv", str(ROOT / "rtl" / "pump_trim.sv"),
+                            "pump_trim_tb.sv"], cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    lines = [line.split() for line in run.stdout.splitlines() if line.startswith("trim ")]
+    assert len(lines) == len(cases), run.stdout[-2000:] + run.stderr
+    return [int(line[1]) for line in lines], [int(line[3]) for line in lines]
+
+
 def test_pump_trim_matches_the_twin_bit_for_bit(tmp_path):
     from jonspan import calibration
 
-    generator = np.random.default_rng(7)
-    cases = []
-    while len(cases) < 300:
-        n = int(generator.integers(10, 17))
-        target = 128 * n
-        chord = int(target * generator.uniform(0.10, 0.40))
-        c_lo = target + int(generator.integers(1, chord))
-        cases.append((n, c_lo, c_lo - chord))
-    (tmp_path / "vectors.hex").write_text("".join(f"{n << 30 | c_lo << 15 | c_hi:09x}\n" for n, c_lo, c_hi in cases))
-    (tmp_path / "pump_trim_tb.sv").write_text(PUMP_TRIM_TB.replace("COUNT", str(len(cases))))
-    build = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", str(ROOT / "rtl" / "pll_ctrl_pkg.sv"),
-                            str(ROOT / "rtl" / "pump_trim.sv"), "pump_trim_tb.sv"],
-                           cwd=tmp_path, capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    codes = [int(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("trim ")]
-    assert len(codes) == len(cases)
+    cases = trim_vectors(400, 7)
+    codes, cycles = run_pump_trim(tmp_path, curvature.package_text(), cases)
     expected = [calibration.trim_from_counts(c_lo, c_hi, n) for n, c_lo, c_hi in cases]
     assert codes == expected
     assert len(set(codes)) > 8
+    assert set(cycles) == {calibration.trim_cycles()}
+
+
+# Trim law of 7.5% steps about code 3, and coefficients at the ends of wider words
+WIDE_LAW = tuple(1.075 ** (code - 3) for code in range(16))
+
+
+@pytest.mark.parametrize("coefficients", [None, (8191, -8192, 8191, 8191, -8192, 8191),
+                                          (8191, -8192, 8191, -8192, 8191, -8192),
+                                          (-30000, 2047, 99999, -77777, 12, 65535)])
+def test_pump_trim_takes_its_widths_from_the_package(tmp_path, monkeypatch, coefficients):
+    from jonspan import calibration
+
+    monkeypatch.setattr(design, "TRIM_RATIOS", WIDE_LAW)
+    monkeypatch.setattr(design, "RESET_TRIM", 3)
+    if coefficients:
+        monkeypatch.setattr(calibration, "CURVATURE_FX", coefficients)
+    package = curvature.package_text()
+    assert "localparam int unsigned RatioWidth = 14;" in package
+    cases = trim_vectors(300, 11)
+    codes, cycles = run_pump_trim(tmp_path, package, cases)
+    expected = [calibration.trim_from_counts(c_lo, c_hi, n) for n, c_lo, c_hi in cases]
+    assert codes == expected
+    assert set(cycles) == {calibration.trim_cycles()}
+    if coefficients is None:
+        assert len(set(codes)) > 8
+    corrections = [calibration.corrected_slope(c_lo, c_hi, n).correction for n, c_lo, c_hi in cases]
+    if coefficients:
+        assert calibration.CORRECTION_MAX in corrections or 0 in corrections

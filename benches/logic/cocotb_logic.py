@@ -18,7 +18,7 @@ LOCK_WAIT_CYCLES = 600
 DETECT_WAIT_CYCLES = 1024
 QUIET_CYCLES = 1024
 RESULTS = {"failures": 0, "messages": [], "loop_gain": [], "detect": [], "false_flags": 0,
-           "unreachable": [], "lock": [], "done": []}
+           "unreachable": [], "lock": [], "acquisition": [], "done": []}
 
 
 def fail(message):
@@ -141,6 +141,7 @@ class Bench:
         await RisingEdge(self.dut.clk_ref)
         await Timer(self.period_ns() / 2, unit="ns", round_mode="round")
         self.dut.rst_n.value = 1
+        await self.cycles(calibration.RESET_SYNC_CYCLES)
 
     async def write(self, address, value):
         """One register write; returns the time of the clock edge that takes it."""
@@ -429,6 +430,73 @@ async def registers(dut):
         fail("registers: the override does not reach band, trim, clamp and pfd_en")
     await bench.write(1, 0)
     RESULTS["done"].append("registers")
+
+
+async def check_acquisition(bench, ring, n, label, error=0.0, stop=False):
+    """From Close, a frequency error or a stopped div8 must raise lol within the acquisition time, never locked."""
+    dut = bench.dut
+    await bench.reset(ring)
+    result = await bench.calibrate(n)
+    if result is None or result["failed"]:
+        fail(f"{label}: no calibration to start from")
+        return
+    close = get_sim_time(unit="ns") - bench.period_ns() / 4
+    if stop:
+        bench.ring = None
+    bench.error = error
+    bench.poke()
+    seen = []
+
+    async def watch():
+        await RisingEdge(dut.locked)
+        seen.append(round((get_sim_time(unit="ns") - close) / bench.period_ns()))
+    watcher = cocotb.start_soon(watch())
+    limit = calibration.ACQUISITION_CYCLES
+    await First(RisingEdge(dut.lol), Timer(2 * limit * bench.period_ns(), unit="ns", round_mode="round"))
+    cycles = round((get_sim_time(unit="ns") - close) / bench.period_ns())
+    flagged = bool(int(dut.lol.value))
+    await bench.cycles(64)
+    watcher.cancel()
+    RESULTS["acquisition"].append((label, cycles if flagged else None))
+    if not flagged:
+        fail(f"{label}: lol not raised within {2 * limit} cycles of Close")
+    elif cycles > limit:
+        fail(f"{label}: lol raised {cycles} cycles after Close, beyond {limit}")
+    if seen or int(dut.locked.value):
+        fail(f"{label}: locked set {seen[0] if seen else 'at the end'} cycles after Close")
+    bench.error = 0.0
+    bench.ring = ring
+    bench.poke()
+
+
+@cocotb.test()
+async def acquisition_fast(dut):
+    """The ring 5% fast from Close, at both ends of N."""
+    bench = Bench(dut)
+    ring = Scaled(next(c for s, c in curvature.load().items() if s.name == "tt"))
+    for n in (10, 16):
+        await check_acquisition(bench, ring, n, f"acquisition N={n} error +5%", error=0.05)
+    RESULTS["done"].append("acquisition_fast")
+
+
+@cocotb.test()
+async def acquisition_slow(dut):
+    """The ring 5% slow from Close, at both ends of N."""
+    bench = Bench(dut)
+    ring = Scaled(next(c for s, c in curvature.load().items() if s.name == "tt"))
+    for n in (10, 16):
+        await check_acquisition(bench, ring, n, f"acquisition N={n} error -5%", error=-0.05)
+    RESULTS["done"].append("acquisition_slow")
+
+
+@cocotb.test()
+async def acquisition_stopped(dut):
+    """div8 stopped at Close, at both ends of N."""
+    bench = Bench(dut)
+    ring = Scaled(next(c for s, c in curvature.load().items() if s.name == "tt"))
+    for n in (10, 16):
+        await check_acquisition(bench, ring, n, f"acquisition N={n} div8 stopped", stop=True)
+    RESULTS["done"].append("acquisition_stopped")
 
 
 @cocotb.test()
