@@ -128,7 +128,8 @@ pll_ctrl
    * - rst_ni
      - input
      - reference
-     - active-low asynchronous reset
+     - active-low reset, asserted asynchronously and released through two flops on clk_ref_i; register
+       writes in the two cycles after release are ignored
    * - clk_div8_i
      - input
      - VCO / 8
@@ -137,7 +138,7 @@ pll_ctrl
    * - band_o[3:0]
      - output
      - reference
-     - band code to band0 to band3
+     - band code to band0 to band3; this and the next three outputs come from flops after the override
    * - trim_o[3:0]
      - output
      - reference
@@ -161,7 +162,8 @@ pll_ctrl
    * - lol_o
      - output
      - reference
-     - loss of lock: after locked, a count beyond 2% of 32N; held until calibration restarts
+     - loss of lock: after locked, a count beyond 2% of 32N, or no lock within 1024 cycles of Close;
+       held until calibration restarts
    * - cal_done_o
      - output
      - reference
@@ -623,9 +625,11 @@ lasts a fixed number of reference cycles.
      - the same at vhi; if the two sums do not bracket 128N with 1% of margin, the band moves and the
        bracket is counted again, and cal_fail is set when no band brackets it
    * - trim
-     - about 80
-     - two sequential divisions and a scan of the 16 codes, one a cycle: the gain from the two sums, corrected for the tuning curve's curvature, sets the trim code whose
-       drawn current brings Icp·KVCO/N nearest its target
+     - 115
+     - one shift and add a cycle: two divisions, three passes for the curvature correction, the slope and
+       goal products, their division and a four-step search. The gain from the two sums, corrected for the
+       tuning curve's curvature, sets the trim code whose drawn current brings Icp·KVCO/N nearest its
+       target
    * - close
      - about 160
      - clamp released, detector enabled; locked is set once the monitor's sliding count (four samples 32
@@ -633,10 +637,13 @@ lasts a fixed number of reference cycles.
 
 Lock from reset, calibration included, takes 7.65 µs at N = 16 at every corner (model bench, model). That
 misses the 6 µs stretch aim, because the four 256-cycle counts alone take 1024 of the 1912 reference
-cycles.
+cycles. That run predates the serial trim, which adds 38 reference cycles. The reset synchroniser adds 2 more
+after rst_ni rises, which the model bench does not count.
 
 After lock the monitor renews its 128-cycle count every 32 cycles. A count more than 2% from 32N clears
-locked_o and sets lol_o, which stays set until calibration restarts (a reset or a write to NDIV). The
+locked_o and sets lol_o, which stays set until calibration restarts (a reset or a write to NDIV). If no
+lock comes within 1024 reference cycles of Close, lol_o is set too, which flags an error present at Close
+and a stopped div8. The
 logic bench flags a frequency error of 3% within 120 reference cycles and never flags one within 1%
 (logic bench, RTL). The loop itself is not disturbed by a flag; the receiver decides whether to restart.
 

@@ -795,6 +795,97 @@ Trim span of the first build
    left 26.4% (ss, N = 15) and 29.3% of loop gain error (logic bench, model ring). The trim's span was
    widened with the pump's redesign.
 
+Registered analog controls
+   band, trim, clamp and pfd_en left pll_ctrl through the override multiplexer after decoding, so a state
+   change could glitch a switch on vtune or the detector. On the netlist of the first build all 11 bits
+   of these ports were driven by $_MUX_ cells (``python3 -m benches.netlist`` on that RTL). Each now
+   leaves from a flop in pll_ctrl placed after the override, and the flop takes the next-state value of
+   its module (band_next, trim_next, clamp_next, pfd_en_next). The outputs therefore change on the same
+   edge as before, and no cycle count of the sequence moved. A manual override reaches the pins one cycle
+   after its register is written. tests/test_netlist.py synthesises pll_ctrl and fails if any bit of these
+   ports is driven by anything but a flop's Q, and it reports the four trim bits of a planted copy whose
+   override sits after the flop.
+
+Reset synchroniser and the div8 domain's reset
+   rst_ni was taken straight to every flop, so its release could come at any point of a clk_ref cycle.
+   It now clears two flops on clk_ref asynchronously, and rst_sync_q[1], released two edges after rst_ni
+   rises, resets the rest of the logic. Register writes in those two cycles are ignored, so the logic
+   bench waits two cycles after releasing rst_n before it writes N.
+
+   The div8 domain (the binary and Gray counters of freq_counter on both edges of clk_div8, 56 flops) is
+   cleared asynchronously by the same rst_sync_q[1], and its release is asynchronous to clk_div8 because
+   div8 runs at an unrelated frequency and may be stopped. This is safe because the first div8 edge
+   after the release moves bit 0 of each counter alone, every other flop keeping its reset value of 0
+   whichever side of the edge the release falls. A late or metastable bit 0 leaves a count of 0 or 1,
+   which resolves within a div8 period, and every count the logic uses is a difference of two samples
+   taken at least 8 reference cycles after the release. The flow must time rst_sync_q[1] to the reset
+   pins of the clk_ref flops for recovery and removal, as a single-cycle path on clk_ref, and must
+   declare its paths to the reset pins of the div8-domain flops false. The Gray words into the
+   reference domain keep their own crossing, two flops on clk_ref with no handshake. The reset test in
+   Icarus (reset_unknown_outputs, logic bench) gives no unknown output with div8 never toggling.
+
+Serial trim
+   pump_trim did its arithmetic in single reference cycles: Correct held a 48 by 29 multiply, a 48-bit
+   add with saturation and a 15 by 14 multiply, and Scan a 13 by 29 multiply and a 48-bit compare. It was
+   11,697 of pll_ctrl's 14,559 generic cells. It now runs one shift and add a cycle. A shift register of
+   a 30-bit and a 14-bit word with one 31-bit adder divides for p and r (13 quotient bits each, all ones
+   on overflow or a zero divisor). An 18-bit accumulator then takes p², the linear term and k a bit a
+   cycle, flooring at every shift exactly as the Python twin does, and the wide unit multiplies out
+   S = D k and 2 G = 2 SlopeTarget N and divides 2 G by S. Rather than scan the 16 codes for the smallest error, a four-step
+   binary search counts the boundaries m (sums of neighbouring design ratios) with m S < 2 G. Because the
+   ratios rise with the code, that count is the nearest code, and the lower code wins a tie as before.
+   The generator now refuses ratios that do not rise. The fraction r now saturates at 2 where it had 28
+   quotient bits. On 84,477 random bracketing count pairs with r between 0.05 and 1.99, and on the whole
+   calibration at every N on all six fitted curve sets, the new twin gives the old twin's band and trim
+   (Python, one run). The trim takes 115 reference cycles where it took 77, which lock from reset does not
+   yet include (the model bench's 7.65 µs is from the earlier logic).
+
+   The word widths come from the generated package. RatioWidth is the largest trim ratio's bit length
+   (13 now, 14 for ratios up to 2.38), CoefficientWidth the curvature's, and SlopeTargetWidth the
+   target's, so new values need only ``make logic-package``. With ratios of 1.075^(k-3) and the reset code
+   at 3, the trim takes 118 cycles, and the pump_trim testbench of tests/test_logic.py agrees with the
+   twin bit for bit on 300 count pairs, also with curvature coefficients at the ends of their words. On a
+   scratch copy with those ratios in jonspan/design.py and the package regenerated, the logic bench gave
+   no failed check and 4.46% of loop gain error (RTL in Icarus, model ring, the bench's own trim check).
+
+   band_search's constant multiplies (27-bit products by 4096 + HalfUp and 4096 - HalfDown, and the
+   bracket's 99, 100 and 101 times its counts) were 1,664 cells. Every one of these compares a count with
+   a value that depends on N alone, so the package now holds the exact integer limits for each N
+   (StepThreshold, BracketLow, BracketHigh) and the twin takes the same limits. tests/test_calibration.py
+   checks them against the plain inequalities for every N and count. The step toward a faster band was
+   dropped from both, because the count kept by the search always lies above the target.
+
+   Generic cells after ``yosys -p "read_slang --keep-hierarchy rtl/*.sv --top pll_ctrl; synth -top
+   pll_ctrl; stat"`` (Yosys 0.69), the last column with the package of that scratch copy:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Module
+        - First build
+        - Serial trim
+        - Serial trim, ratios to 2.38
+      * - pump_trim
+        - 11,697
+        - 1,791
+        - 1,776
+      * - band_search
+        - 1,664
+        - 602
+        - 602
+      * - pll_ctrl in all
+        - 14,559
+        - 3,636
+        - 3,615
+
+Acquisition time
+   lol was set only after a lock, so an error beyond 3% present at Close, or a stopped div8, left locked
+   and lol low for ever. The lock monitor now counts its 32-cycle samples from Close, and lol is raised
+   when 32 samples (AcquisitionCycles, 1024 reference cycles) pass with no lock. A normal lock comes
+   within 160 reference cycles of Close (logic bench, model ring). In the logic bench lol came exactly
+   1024 cycles after Close for +5%, -5% and a stopped div8, at N = 10 and 16, and locked was never set
+   (cases acquisition_fast, acquisition_slow and acquisition_stopped, RTL in Icarus).
+
 Random jitter estimate
 ----------------------
 

@@ -352,30 +352,30 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
      - lol is set only after a lock, so an error beyond 3% present at Close, or a stopped div8, leaves locked
        and lol both low for ever.
      - An acquisition time after Close without lock also raises lol.
-     - Pending (signoff/pending, logic_acquisition_lol): logic bench cases with ±5% from Close and with div8
-       stopped.
+     - Logic bench cases acquisition_fast, acquisition_slow and acquisition_stopped (±5% from Close, div8
+       stopped at Close), row logic_bench.
    * - R32
      - serious
      - The clamp and detector-enable outputs decode the state combinationally, so Bracket to LowSettle can pass
        through Run (clamp off, detector on) and Trim to Run through a high clamp, and the override mux glitches
        too.
      - Every analog control leaves the logic from a flop, after the override mux.
-     - Pending (signoff/pending, logic_registered_controls): a test on the synthesised netlist that each
-       control output is driven by a flop.
+     - tests/test_netlist.py: every bit of band, trim, clamp and pfd_en on the synthesised netlist is driven
+       by a flop.
    * - R33
      - serious
      - pump_trim holds a 48×29 multiply, a 48-bit add with saturation and a 15×14 multiply in one 4 ns cycle,
        and its parallel multipliers, used once a calibration, are 11,697 of pll_ctrl's 14,559 generic cells.
      - Serial arithmetic over as many reference cycles as its words need, with narrower words, and pll_ctrl
        within 4,000 generic cells.
-     - Pending (signoff/pending, logic_serial_trim, and the flow rows): the netlist test's cell count and the
-       flow rows setup_slow and setup_fast.
+     - tests/test_netlist.py's cell count (3636), and the flow rows setup_slow and setup_fast, pending with
+       the flow script (signoff/pending, flow).
    * - R34
      - moderate
      - Reset release is not synchronised in either domain.
      - A two-flop synchroniser on clk_ref, and the div8 domain's reset written down for the flow.
-     - Pending (signoff/pending, reset_synchroniser): the reset test in Icarus and the flow's recovery and
-       removal checks.
+     - The reset test in Icarus (row reset_known); the flow's recovery and removal checks are pending with
+       the flow script (signoff/pending, flow).
    * - R35
      - moderate
      - The logic bench moves the clamp and the band at once, so its settle waits cannot fail, and its trim

@@ -46,18 +46,23 @@ Lane buffer k takes ph(k) and its complement ph(k+4 mod 8). The codes are static
 
 ## Calibration
 
-After reset the logic holds the detector in reset, clamps vtune at vmid and sets band 8 and trim 8. It
-finds the band by a binary search on 128-cycle counts of div8 (both edges, so 32N at lock), steps the band
-once more when the final vmid count shows that the fine range cannot reach the target, and then brackets the
-target with two 256-cycle counts at vlo and two at vhi (128N between them, with 1% of margin). If no band
-brackets the target, cal_fail is set. The difference of the two sums gives the ring's gain, corrected for
-the curvature of the tuning curve by a fixed function of where the target lies between the counts and of
-the measured fine range (jonspan/curvature_fit.py, fitted by `make curves` to the ring bench at every corner
-and both wire scales). The logic then picks the trim code whose drawn pump current brings Icp·KVCO/N
-nearest the value the filter was sized for, releases the clamp, enables the detector, and sets locked when
-a 128-cycle count lies within 1% of 32N. A sliding 128-cycle count, renewed every 32 cycles, flags loss of
-lock beyond 2%. Any write to N starts the sequence again from reset. jonspan/calibration.py does the same
-arithmetic in Python, and the logic bench checks that the two agree bit for bit.
+After reset the logic holds the detector in reset, clamps vtune at vmid and sets band 8 and trim 8. Reset
+is asserted asynchronously and released through two flops on the reference, so a register write in the two
+cycles after rst_ni rises is ignored. The logic finds the band by a binary search on 128-cycle counts of div8
+(both edges, so 32N at lock), steps the band once more when the final vmid count shows that the fine range
+cannot reach the target, and then brackets the target with two 256-cycle counts at vlo and two at vhi (128N
+between them, with 1% of margin). If no band brackets the target, cal_fail is set. The difference of the
+two sums gives the ring's gain, corrected for the curvature of the tuning curve by a fixed function of where
+the target lies between the counts and of the measured fine range (jonspan/curvature_fit.py, fitted by
+`make curves` to the ring bench at every corner and both wire scales). The logic then picks the trim code
+whose drawn pump current brings Icp·KVCO/N nearest the value the filter was sized for. It does this
+arithmetic serially, one shift and add a reference cycle, in 115 cycles. It then releases the clamp, enables
+the detector, and sets locked when a 128-cycle count lies within 1% of 32N. A sliding 128-cycle count,
+renewed every 32 cycles, flags loss of lock beyond 2%, and lol is also raised when no lock has come 1024
+cycles after Close. Band, trim, clamp and the detector enable leave the logic from flops placed after the
+register override. Any write to N starts the sequence again from reset. jonspan/calibration.py does the
+same arithmetic in Python, and the logic bench checks that the two agree bit for bit.
+`python3 -m benches.netlist` synthesises pll_ctrl with Yosys and prints its generic cell count (3636).
 
 ## Results
 
@@ -125,7 +130,9 @@ Design figures that no row of the specification holds, from the same run:
 
 The logic bench (RTL in Icarus under cocotb around the event model, one run) reports no failed check,
 cal_fail raised for an unreachable reference, loss of lock flagged within 120 reference cycles for ±3% and
-never for ±1%, and no unknown output after reset. Its loop gain after the trim is 18.6% on a synthetic ring
+never for ±1%, and no unknown output after reset. Run again on the serial trim, the registered controls
+and the reset synchroniser, it flagged ±3% within 124 cycles and raised lol 1024 cycles after Close for
+an error of ±5% present from Close and for a stopped div8, with locked never set. Its loop gain after the trim is 18.6% on a synthetic ring
 with a 13% fine range at N = 10, beyond the trim's span, which misses the 10% row, and at most 3.98% on the
 fitted curves of every corner (signoff/pending).
 
