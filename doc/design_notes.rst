@@ -831,9 +831,10 @@ Serial trim
    a 30-bit and a 14-bit word with one 31-bit adder divides for p and r (13 quotient bits each, all ones
    on overflow or a zero divisor). An 18-bit accumulator then takes p², the linear term and k a bit a
    cycle, flooring at every shift exactly as the Python twin does, and the wide unit multiplies out
-   S = D k and 2 G = 2 SlopeTarget N and divides 2 G by S. Rather than scan the 16 codes for the smallest error, a four-step
-   binary search counts the boundaries m (sums of neighbouring design ratios) with m S < 2 G. Because the
-   ratios rise with the code, that count is the nearest code, and the lower code wins a tie as before.
+   S = D k and 2 G = 2 SlopeTarget N and divides 2 G by S. Rather than scan the 16 codes for the smallest
+   error, a four-step binary search counts the boundaries m (sums of neighbouring design ratios) with
+   m S < 2 G. Because the ratios rise with the code, that count is the nearest code, and the lower code
+   wins a tie as before.
    The generator now refuses ratios that do not rise. The fraction r now saturates at 2 where it had 28
    quotient bits. On 84,477 random bracketing count pairs with r between 0.05 and 1.99, and on the whole
    calibration at every N on all six fitted curve sets, the new twin gives the old twin's band and trim
