@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package curves filter loop loop-corners loop-halving loop-calibrated crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package netlist curves filter loop loop-corners loop-halving loop-calibrated crossings datasheet plots test unit signoff clean
 
 all: install blocks filter loop-tt plots
 
@@ -54,6 +54,9 @@ logic:
 # After a change of TRIM_RATIOS, the sized loop or a sequencer constant
 logic-package:
 	$(PYTHON) -m jonspan.curvature --package
+
+netlist:
+	$(PYTHON) -m benches.netlist | tee build/netlist.txt
 
 # The ring bench at every corner and both wire scales, then the curvature fit, the half ranges and the
 # logic bench's ring data from its six curves.csv files

@@ -5,14 +5,6 @@
 // The lock monitor then flags lock, loss of lock and a lock that never came from a sliding count of
 // div8 edges. The register port can override the codes, the clamp and the PFD enable, and every analog
 // control leaves from a flop after that override, so that no state change can glitch a switch.
-//
-// rst_ni is asserted asynchronously and released through two flops on clk_ref. The same synchronised
-// reset clears the div8 domain's counters asynchronously, and its release there is asynchronous to
-// clk_div8: the first div8 edge after it moves bit 0 of each counter alone, so a release near that
-// edge leaves a count of 0 or 1, and every count the logic uses is a difference taken at least
-// SearchSettleCycles reference cycles later. The flow must therefore time rst_sync_q[1] to the
-// reference-domain flops for recovery and removal on clk_ref, and declare its paths to the reset pins of
-// the div8-domain flops false.
 module pll_ctrl
   import pll_ctrl_pkg::*;
 (
@@ -52,7 +44,12 @@ module pll_ctrl
   logic [1:0]            override_clamp;
   logic [3:0]            override_band, override_trim;
 
-  // Reset release on clk_ref
+  // Reset release on clk_ref. rst_n also clears the div8 domain in freq_counter, where its release is
+  // asynchronous to clk_div8. That is safe because the first div8 edge after it moves bit 0 of each
+  // counter alone, so a release near that edge leaves a count of 0 or 1, and every count the logic uses
+  // is a difference taken at least SearchSettleCycles reference cycles later. The flow must time
+  // rst_sync_q[1] to the clk_ref flops for recovery and removal, and declare its paths to the reset pins
+  // of the div8-domain flops false.
   always_ff @(posedge clk_ref_i or negedge rst_ni) begin
     if (!rst_ni) begin
       rst_sync_q <= 2'b00;
