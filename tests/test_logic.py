@@ -253,3 +253,26 @@ def test_pump_trim_takes_its_widths_from_the_package(tmp_path, monkeypatch, coef
     corrections = [calibration.corrected_slope(c_lo, c_hi, n).correction for n, c_lo, c_hi in cases]
     if coefficients:
         assert calibration.CORRECTION_MAX in corrections or 0 in corrections
+
+
+def test_pump_trim_ties_on_a_boundary(tmp_path, monkeypatch):
+    # k = 1 makes S = 4096 D, and the slope target puts 2 G exactly on the boundary of codes 5 and 6,
+    # then one count of N above it, where only the division's remainder tells the two apart
+    from jonspan import calibration
+
+    one = calibration.ONE
+    monkeypatch.setattr(calibration, "CURVATURE_FX", (one, 0, 0, 0, 0, 0))
+    n, c_lo, c_hi = 16, 2048 + 200, 2048 - 200
+    slope = calibration.corrected_slope(c_lo, c_hi, n).slope
+    assert slope == 400 * one
+    tie = calibration.trim_boundaries_fx()[5] * slope // (2 * n)
+    codes = []
+    for target, code in ((tie, 5), (tie + 1, 6)):
+        monkeypatch.setattr(calibration, "SLOPE_TARGET_FX", target)
+        folder = tmp_path / str(code)
+        folder.mkdir()
+        cases = [(n, c_lo, c_hi), (10, 1280 + 150, 1280 - 150)]
+        found, _ = run_pump_trim(folder, curvature.package_text(), cases)
+        assert found == [calibration.trim_from_counts(lo, hi, m) for m, lo, hi in cases]
+        codes.append(found[0])
+    assert codes == [5, 6]

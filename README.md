@@ -204,7 +204,7 @@ blocks and faults of the specification not yet built, each with its reason. CI p
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and `jonspan_core.sp` above them |
 | rtl/ | pll_ctrl and its modules in SystemVerilog, and the constants package generated from the model |
-| benches/ | the command benches (ring, pump, divider, spur, phases, model, loop, logic, jitter), the clamp settling and pump mismatch runs, and the bench's clock driver |
+| benches/ | the command benches (ring, pump, divider, spur, phases, model, loop, logic, jitter), the clamp settling and pump mismatch runs, the bench's clock driver, and the Yosys netlist check of pll_ctrl |
 | jonspan/ | the model package: filter sizing, calibration as the logic does it, the curvature fit, measurements, the jitter estimate, the event-driven loop model, and the script that writes the margins and datasheet tables |
 | signoff/ | the sign-off configuration, the locked limits (a copy) and the pending list |
 | tests/ | unit tests of the model and the measurements, and their cases |
