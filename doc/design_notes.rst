@@ -150,6 +150,20 @@ MOS bank capacitors
    widens the fine range, so the fine range is 1.46 times the largest band step at ss and band 15 reaches
    2.18 GHz at ff.
 
+Ring runs stopped at ff with C 20% high
+   At ff with R and C 20% high, band 15 stopped with a time step too small at the ring supply
+   (xring.vring) at three of its five vtune points, so the ring bench gave no figures at that crossing.
+   The bench took 50 steps in the fastest cycle and 10 ps at most, which gave band 15 a step of 9.42 ps.
+   The step fell to 1.2e-23 s within one swing, and the same deck alone also stopped with gear
+   integration, with 100 Newton iterations a time point and with the divider loads taken out. It ran
+   through with reltol = 1e-4, or at 9 ps and every shorter step we tried (8, 7, 6, 5 and 2.5 ps), and the
+   frequencies converge with the step (2.1206, 2.1229 and 2.1237 GHz at 9, 5 and 2.5 ps, vtune = 0.22 V).
+   We take this as a solver artefact of coarse steps in ASAP7 and not a fault of the ring, which has
+   stopped the same way at 21 ps (ss, band 15) before. The maximum step is now 5 ps. That also brings
+   the step error at band 15 from 0.15% to 0.04% of frequency against 2.5 ps, and it cost 15.9 s of CPU
+   against 12.9 s at 9 ps for the five points of band 15 (band 15 deck alone, transistors). A tighter
+   reltol would have cost 4.6 s against 3.3 s at 5 ps for one point.
+
 Buffer mismatch
    With a 16-fin pair, a 6-fin mirror and restoring inverter and 4-fin lane drivers, the spacing sigma was
    1.08 ps at tt (phases bench, tt, 16 seeds, transistors). A 10 mV shift on each device showed that the
@@ -762,14 +776,19 @@ dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% 
      - Icp 39.9 uA, window within 0.86%, steps up to 6.6%, sign right
      - exact counts, ring's fastest 5.30 GHz
    * - ff, R and C 20% high
-     - failed: band 15 stopped with a time step too small at the ring supply
+     - 1.59 to 9.05 GHz, overlap 13.7%, fine range 23.1%, KVCO ratio 1.17, duty 48.7 to 49.9% (5 ps
+       maximum step)
      - Icp 40.0 uA, window within 0.30%, steps up to 6.7%, sign right
      - exact counts, ring's fastest 9.05 GHz
 
-Every specification row that these benches feed holds where the bench ran. Two runs failed and are listed in
-signoff/pending, not mended: the pump bench's operating point at ss and -40 °C, and the ring bench's band 15
-at ff with high R and C. The local KVCO ratio at ss and -40 °C (1.40) is over the plan's 1.25, which the
-trim's curvature correction was not fitted to.
+Every specification row that these benches feed holds where the bench ran. The pump bench's operating point
+at ss and -40 °C failed and is listed in signoff/pending, not mended. The ring bench at ff with high R and C
+first stopped in band 15 with a time step too small (see Ring runs stopped at ff with C 20% high) and was run
+again with the ring's 5 ps maximum step. There it locks 4.0 GHz in band 7 at vtune = 0.3077 V with a KVCO of
+-7.11 GHz/V, the ring draws 2.07 mW and the supply pushing is 11.2 GHz/V, in 249 s of CPU (ring bench,
+transistors). The other three crossings' ring runs are from the 10 ps step and were not repeated. The local
+KVCO ratio at ss and -40 °C (1.40) is over the plan's 1.25, which the trim's curvature correction was not
+fitted to.
 
 Logic
 -----

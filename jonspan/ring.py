@@ -19,8 +19,9 @@ DIVIDER_LOAD_FINS = (16, 13)
 
 # Run sizing, all by count
 STEPS_PER_CYCLE = 50
-# Steps of 21 ps (ss, band 15) failed with a time step too small on the ring supply, so the step is capped.
-MAX_STEP = 10e-12
+# Steps of 21 ps (ss, band 15) and 9.4 ps (ff with C 20% high, band 15) stopped with a time step too small
+# on the ring supply, so the step is capped at about half the smaller.
+MAX_STEP = 5e-12
 SETTLE_CYCLES = 1.0
 MEASURE_CYCLES = 3
 PROBE_STEP = 3e-12
