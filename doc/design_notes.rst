@@ -164,6 +164,66 @@ Ring runs stopped at ff with C 20% high
    against 12.9 s at 9 ps for the five points of band 15 (band 15 deck alone, transistors). A tighter
    reltol would have cost 4.6 s against 3.3 s at 5 ps for one point.
 
+Probe step sized by the band
+   Every band run is sized by a short probe of the band at both ends of the window, and the probes ran
+   at 3 ps in every band. The probe's step now starts at 3 ps in band 0 and grows by the bank's design
+   ratio from band to band, up to the ring's 5 ps maximum, which band 6 reaches. A probe only sizes the
+   band run (its step while the fastest cycle is under 250 ps, its settling time and its length), so
+   the probe's own error reaches the figures only through the band run's plan.
+
+   The step was chosen by halving it. All 16 bands were measured at the five vtune points as the model
+   bench and the lock point search measure them, with the probe at 3 ps in every band, at the sized
+   step, and at half the sized step (one run each at tt and ff, transistors, run one at a time from a
+   study script outside the benches). We allowed 1e-4 of each band's frequencies, which is the loop
+   bench's tolerance on the free-running fb period, and 0.1% of the KVCO, which moves Icp*KVCO/N by a
+   hundredth of the loop gain row's 10%. The lock voltage had to move by less than 0.1 mV, and the band
+   and trim that calibration picks at every N from 10 to 16 (design clamp taps) had to stay the same.
+   The duty cycle feeds no row, and we allowed 1 point.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sized step against
+        - Frequencies
+        - KVCO
+        - Lock voltage
+        - Bands and trims
+        - Duty cycle
+      * - half the sized step, tt
+        - 2.9e-5
+        - 0.023%
+        - 0.006 mV
+        - equal
+        - 0.18 points
+      * - half the sized step, ff
+        - 5.9e-5
+        - 0.027%
+        - 0.003 mV
+        - equal
+        - 0.53 points
+      * - 3 ps, tt
+        - 1.5e-5
+        - 0.024%
+        - 0.006 mV
+        - equal
+        - 0.20 points
+      * - 3 ps, ff
+        - 3.7e-5
+        - 0.028%
+        - 0.005 mV
+        - equal
+        - 0.54 points
+
+   The KVCO and lock voltage are the largest moves of the ring bench's lock point and of the lock
+   points at N = 10 to 16. The ring bench's other figures, taken on the same curves, moved by at most
+   0.002 points of overlap and fine range and 0.0001 of the KVCO ratio. The duty cycle moves only in the
+   bands whose run step follows their fastest cycle (bands 1 to 6 at tt, 1 to 11 at ff), where that step
+   changed by 0.4% or less, so the move is the band run's own resolution of the lane edges. The probes of the 16 bands took 85 s of CPU
+   against 124 s at 3 ps at tt (285 s against 334 s with the band runs) and 69 s against 86 s at ff
+   (239 s against 254 s). The probes of bands 12 to 15 at tt still run twice, at 1.5 ns and again at
+   3 ns from the start, and take 38 s of the 85 s. The saving at ss, where the slowest bands double
+   twice, was not measured.
+
 Buffer mismatch
    With a 16-fin pair, a 6-fin mirror and restoring inverter and 4-fin lane drivers, the spacing sigma was
    1.08 ps at tt (phases bench, tt, 16 seeds, transistors). A 10 mV shift on each device showed that the
