@@ -152,17 +152,18 @@ MOS bank capacitors
 
 Ring runs stopped at ff with C 20% high
    At ff with R and C 20% high, band 15 stopped with a time step too small at the ring supply
-   (xring.vring) at three of its five vtune points, so the ring bench gave no figures at that crossing.
-   The bench took 50 steps in the fastest cycle and 10 ps at most, which gave band 15 a step of 9.42 ps.
-   The step fell to 1.2e-23 s within one swing, and the same deck alone also stopped with gear
-   integration, with 100 Newton iterations a time point and with the divider loads taken out. It ran
-   through with reltol = 1e-4, or at 9 ps and every shorter step we tried (8, 7, 6, 5 and 2.5 ps), and the
-   frequencies converge with the step (2.1206, 2.1229 and 2.1237 GHz at 9, 5 and 2.5 ps, vtune = 0.22 V).
-   We take this as a solver artefact of coarse steps in ASAP7 and not a fault of the ring, which has
-   stopped the same way at 21 ps (ss, band 15) before. The maximum step is now 5 ps. That also brings
-   the step error at band 15 from 0.15% to 0.04% of frequency against 2.5 ps, and it cost 15.9 s of CPU
-   against 12.9 s at 9 ps for the five points of band 15 (band 15 deck alone, transistors). A tighter
-   reltol would have cost 4.6 s against 3.3 s at 5 ps for one point.
+   (xring.vring), so the ring bench gave no figures at that crossing. The bench took 50 steps in the
+   fastest cycle and 10 ps at most. Band 15 alone, sized from its own probe, ran at 9.42 ps and stopped
+   the same way at three of its five vtune points. The step fell to 1.2e-23 s before each run stopped,
+   and the same deck also stopped with gear integration, with 100 Newton iterations a time point and
+   with the divider loads taken out. It ran through at two of the failing points with reltol = 1e-4, and
+   at all five at 9 ps and every shorter step we tried (8, 7, 6, 5 and 2.5 ps), where the frequencies
+   converge with the step (2.1206, 2.1229 and 2.1237 GHz at 9, 5 and 2.5 ps, vtune = 0.22 V). We take
+   this as a solver artefact of coarse steps in ASAP7 and not a fault of the ring, which has stopped the
+   same way at 21 ps (ss, band 15) before. The maximum step is now 5 ps. That also brings the step error
+   at band 15 from 0.15% to 0.04% of frequency against 2.5 ps, and it cost 15.9 s of CPU against 12.9 s
+   at 9 ps for the five points of band 15 (band 15 deck alone, transistors). A tighter reltol would have
+   cost 4.6 s against 3.3 s at 5 ps for one point.
 
 Probe step sized by the band
    Every band run is sized by a short probe of the band at both ends of the window, and the probes ran
@@ -814,7 +815,8 @@ Crossings
 Each block's shortest bench was run once at the crossings (``make crossings``, outside CI): the ring bench
 for the ring and lane buffers, the pump bench for the PFD, pump, bias and clamp, and the divider bench for the
 dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% low, and at ff with R and C
-20% high (transistors).
+20% high (transistors). The ring bench's runs are from the 5 ps maximum step and the band-sized probes
+(make crossings with the ring bench alone, at 2ba6271); the pump and divider runs are older.
 
 .. list-table::
    :header-rows: 1
@@ -828,7 +830,7 @@ dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% 
      - failed: no operating point at vcp = 0.22 V (trouble at iref)
      - exact counts, ring's fastest 6.01 GHz
    * - ff, 125 °C, 0.665 V
-     - 1.73 to 7.00 GHz, overlap 11.7%, fine range 18.8%, KVCO ratio 1.09, duty 48.6 to 50.3%
+     - 1.73 to 7.00 GHz, overlap 11.7%, fine range 18.8%, KVCO ratio 1.09, duty 48.6 to 50.4%
      - Icp 39.9 uA, window within 0.59%, steps up to 6.5%, sign right
      - exact counts, ring's fastest 7.01 GHz
    * - ss, R and C 20% low
@@ -836,19 +838,58 @@ dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% 
      - Icp 39.9 uA, window within 0.86%, steps up to 6.6%, sign right
      - exact counts, ring's fastest 5.30 GHz
    * - ff, R and C 20% high
-     - 1.59 to 9.05 GHz, overlap 13.7%, fine range 23.1%, KVCO ratio 1.17, duty 48.7 to 49.9% (5 ps
-       maximum step)
+     - 1.59 to 9.05 GHz, overlap 13.7%, fine range 23.1%, KVCO ratio 1.17, duty 48.7 to 49.9%
      - Icp 40.0 uA, window within 0.30%, steps up to 6.7%, sign right
      - exact counts, ring's fastest 9.05 GHz
 
 Every specification row that these benches feed holds where the bench ran. The pump bench's operating point
 at ss and -40 °C failed and is listed in signoff/pending, not mended. The ring bench at ff with high R and C
-first stopped in band 15 with a time step too small (see Ring runs stopped at ff with C 20% high) and was run
-again with the ring's 5 ps maximum step. There it locks 4.0 GHz in band 7 at vtune = 0.3077 V with a KVCO of
--7.11 GHz/V, the ring draws 2.07 mW and the supply pushing is 11.2 GHz/V, in 249 s of CPU (ring bench,
-transistors). The other three crossings' ring runs are from the 10 ps step and were not repeated. The local
-KVCO ratio at ss and -40 °C (1.40) is over the plan's 1.25, which the trim's curvature correction was not
-fitted to.
+first stopped in band 15 with a time step too small (see Ring runs stopped at ff with C 20% high), and
+runs through with the 5 ps step. The ring bench's lock point and power at each crossing are below (same
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lock band
+     - vtune
+     - KVCO
+     - Ring power
+     - Supply pushing
+     - CPU
+   * - ss, -40 °C
+     - 2
+     - 0.3058 V
+     - -8.11 GHz/V
+     - 0.808 mW
+     - 14.5 GHz/V
+     - 430 s
+   * - ff, 125 °C, 0.665 V
+     - 6
+     - 0.3103 V
+     - -5.52 GHz/V
+     - 1.294 mW
+     - 9.80 GHz/V
+     - 291 s
+   * - ss, R and C 20% low
+     - 2
+     - 0.3107 V
+     - -5.54 GHz/V
+     - 0.778 mW
+     - 9.79 GHz/V
+     - 324 s
+   * - ff, R and C 20% high
+     - 7
+     - 0.3077 V
+     - -7.11 GHz/V
+     - 2.073 mW
+     - 11.2 GHz/V
+     - 283 s
+
+The first three crossings gave the same ring figures as with the 10 ps step at the precision of the first
+table, except the largest duty cycle at ff and 125 °C (50.4% against 50.3%). The local KVCO ratio at ss and
+-40 °C (1.40) is over the plan's 1.25, which the trim's curvature correction was not fitted to.
 
 Logic
 -----
