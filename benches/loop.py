@@ -22,9 +22,9 @@ POWER_UP = 1e-9
 
 # Whole loop
 PHASE_STEP = 40e-12
-# Halving at tt, ss and ff: against 1.5 ps, 3 ps moved the static phase error by 0.65 ps at ff and the model
-# error by 1.2 to 1.3 points at tt and ff, and 4 ps stopped at ff on a time step too small as the ring
-# started, so the step stays at 2 ps.
+# Halving at tt, ss and ff: 3 ps moved the static phase error by 0.65 ps at ff and the model error by 1.2
+# to 1.3 points at tt and ff against 1.5 ps, and 4 ps stopped at ff on a time step too small as the ring
+# started, while 2 ps stayed within 0.1 ps and 0.3 points of 1 ps at every corner.
 MAX_STEP = 2e-12
 SETTLED_FRACTION = 0.02
 # The run lasts the model's settling count times this, then the lock window. The model's count was at or

@@ -642,10 +642,42 @@ Halving study of the whole loop
    Against 1.5 ps, 3 ps moved the static phase error by 0.65 ps at ff (0.5 ps allowed) and the model
    error by 1.26 points at ff and 1.22 points at tt (1 point allowed), while ss and the power (at most
    0.1%) stayed within their tolerances. The step therefore stays at 2 ps, which agreed with 1.5 ps at ff
-   to 0.02 ps, 0.21 points and 0.03%. The proper halving of 2 ps against 1 ps was not run, and 2 ps was
-   not run at tt or ss in the study (signoff/pending, loop_step_halving). Note that the model error at tt
-   rises as the step falls and reached 19.09% at 1.5 ps, close to its 20% limit. The transistor loop
-   settles faster and undershoots less than the model.
+   to 0.02 ps, 0.21 points and 0.03%. Note that the model error at tt rises as the step falls and
+   reached 19.09% at 1.5 ps, close to its 20% limit. The transistor loop settles faster and undershoots
+   less than the model.
+
+   2 ps was then halved properly, with 1 ps runs at tt, ss and ff (``python3 -m benches.loop --max-step 1``,
+   standalone at 2cd35e3, wire scale 1, trim 8, transistors) against the 2 ps runs of the sign-off run at
+   b62058a, whose loop bench is the same. Every run locked with 16 ring cycles in every fb period.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Static phase error, 2 ps and 1 ps
+        - Model error, 2 ps and 1 ps
+        - Power, 2 ps and 1 ps
+        - CPU at 1 ps
+      * - tt
+        - 4.608 and 4.513 ps
+        - 19.30 and 19.02%
+        - 3.1036 and 3.1023 mW
+        - 4452 s
+      * - ss
+        - 0.130 and 0.126 ps
+        - 16.51 and 16.48%
+        - 2.2030 and 2.2023 mW
+        - 5046 s
+      * - ff
+        - 4.467 and 4.453 ps
+        - 13.29 and 13.46%
+        - 4.6862 and 4.6836 mW
+        - 3966 s
+
+   The largest moves are 0.10 ps of static phase error (tt), 0.28 points of model error (tt) and 0.06%
+   of power (ff), within the 0.5 ps, 1 point and 1% allowed, so 2 ps passes its halving study at every
+   corner. The 1 ps runs cost only 1.3 to 1.5 times the CPU of the 2 ps runs for twice the time points,
+   because each point needs fewer Newton iterations.
 
 The ring's frequency follows the step
    At the same vtune the free-running fb period was 1.29e-3 fast at 3 ps against 7.45e-4 at 1.5 ps at ff,

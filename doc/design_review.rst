@@ -326,8 +326,8 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        tt, ss and ff with both wire scales. The static phase error is at most 5.01 ps (ff, doubled wire loads), the model
        error at most 19.30% (tt), and the power 3.10 mW at tt (3.14 mW with doubled wire loads)
        (loop bench, sign-off run at b62058a, transistors, trim 8). Each configuration took 2906 to 3540 s of
-       CPU against 1800 s. 3 ps failed the halving study and 2 ps was not halved against 1 ps
-       (signoff/pending, loop_cpu and loop_step_halving).
+       CPU against 1800 s (signoff/pending, loop_cpu). 3 ps failed the halving study, and 2 ps passed it
+       against 1 ps at tt, ss and ff (standalone loop bench runs at 2cd35e3, design notes).
    * - R29
      - moderate
      - The phase-spacing row read lane 0 only, so three quarters of the lane drivers' offsets were never
