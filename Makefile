@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package curves filter loop loop-corners loop-halving loop-calibrated crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package pump-currents trim-law curves filter loop loop-corners loop-halving loop-calibrated crossings datasheet plots test unit signoff clean
 
 all: install blocks filter loop-tt plots
 
@@ -54,6 +54,22 @@ logic:
 # After a change of TRIM_RATIOS, the sized loop or a sequencer constant
 logic-package:
 	$(PYTHON) -m jonspan.curvature --package
+
+# The pump bench at every corner and both wire scales, one run at a time, then the logic bench's pump
+# currents from their figures.log files
+PUMP_SETTINGS ?= tt tt:wire_scale=2 ss ss:wire_scale=2 ff ff:wire_scale=2
+pump-currents:
+	for setting in $(PUMP_SETTINGS); do \
+	  corner=$${setting%%:*}; at=$$( [ "$$setting" = "$$corner" ] || echo $${setting#*:} ); \
+	  JONSPAN_CORNER=$$corner JONSPAN_AT=$$at $(PYTHON) -m benches.pump > build/pump.$$corner$${at:+.$$at}.txt || exit 1; \
+	done
+	$(PYTHON) -m jonspan.pump_table $$(for setting in $(PUMP_SETTINGS); do \
+	  corner=$${setting%%:*}; [ "$$setting" = "$$corner" ] && echo build/pump/$$corner/figures.log \
+	  || echo build/pump/$${corner}_wire_scale_$${setting##*=}.0/figures.log; done)
+
+# The calibration twin over trim steps and reset codes, and one count at each clamp against two
+trim-law:
+	$(PYTHON) -m jonspan.trim_law --trade | tee build/trim_law.txt
 
 # The ring bench at every corner and both wire scales, then the curvature fit, the half ranges and the
 # logic bench's ring data from its six curves.csv files

@@ -89,6 +89,8 @@ def figures(data, unknown):
     loop_gain = data["loop_gain"]
     if not detect or not loop_gain:
         raise BenchError("the monitor or the trim gave no figure")
+    if not data.get("settle"):
+        raise BenchError("no bracket count was checked for the clamp's settling")
     worst_name, worst = max(loop_gain, key=lambda item: abs(item[1]))
     return {
         "failures": data["failures"],
@@ -112,13 +114,17 @@ def main():
         return 1
     for message in data["messages"]:
         log(f"failed: {message}")
-    log(f"loop gain error worst at {worst_name} (model curves, RTL trim)")
+    log(f"loop gain error worst at {worst_name} (model curves, RTL trim, pump currents from "
+        f"benches/logic/pump_currents.csv)")
     inside = [(name, error) for name, error in data["loop_gain"] if not re.search(r"trim (0|15)$", name)]
     if inside:
         name, error = max(inside, key=lambda item: abs(item[1]))
         log(f"loop gain error with the trim inside its span {abs(error) * 100:.2f}% at {name}")
     for name, value in values.items():
         print(f"{name} = {value}")
+    name, index, offset = max(data["settle"], key=lambda item: item[2])
+    log(f"largest vtune offset at the start of a bracket count {offset * 1e3:.3f} mV, count {index} at {name} "
+        f"(model ring, settling fitted to the clamp settling runs at its corner)")
     if data.get("lock"):
         name, close, locked = max(data["lock"], key=lambda item: item[2])
         log(f"longest lock from a write of N: Close after {close} and locked after {locked} reference cycles "

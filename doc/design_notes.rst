@@ -795,6 +795,167 @@ Trim span of the first build
    left 26.4% (ss, N = 15) and 29.3% of loop gain error (logic bench, model ring). The trim's span was
    widened with the pump's redesign.
 
+Clamp and band settling in the logic bench
+   The logic bench moved vtune to the clamp tap and the ring to a new band at once, so no settle wait of
+   the sequence could be too short. The bench now carries vtune as a first-order state that heads for the
+   tap while the clamp holds and for the lock point once the loop is closed. Each tap's time constant
+   reproduces the time in which the clamp settling run brought vtune within 1 mV of that tap at the
+   ring's corner (clamp settling runs, transistors, wire scale 1):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vlo after vmid
+        - vhi after vlo
+        - vmid after vhi
+        - Largest time constant
+      * - ss
+        - 109.4 ns
+        - 185.0 ns
+        - 51.1 ns
+        - 36.5 ns
+      * - tt
+        - 28.6 ns
+        - 93.5 ns
+        - 27.5 ns
+        - 18.4 ns
+      * - ff
+        - 14.4 ns
+        - 38.1 ns
+        - 14.7 ns
+        - 7.5 ns
+
+   A band switch keeps the ring's frequency for the moment and then settles with the time constant of the
+   tap held, which is pessimistic because no run has switched a band under the clamp. Every count the RTL
+   reads must lie within one edge of what the modelled ring gave over its window, every bracket count must
+   start with the ring within 1 mV of its tap (in vtune), and no search decision may be turned by the
+   band's settling. The vhi step needs 47 reference cycles at ss and the sequence waits 65, so the largest
+   offset at the start of a bracket count is 0.128 mV (ss, N = 16, logic bench, model ring). With the wait
+   cut to 40 cycles in the twin and the package alike (tests/cases/clamp_wait_short.patch), the RTL and the
+   twin still agree count for count, and the bench fails on counts at vhi that start up to 1.99 mV from the
+   tap (logic bench on a patched copy, model ring).
+
+   With the ss constants at every corner, the reference sweep failed at its highest references (up to
+   451 MHz) and the unreachable case at 481 MHz, whose 65 cycles last less than the 185 ns that ss needs, up to
+   3.97 mV at the count's start. Those references are far beyond the specification's 250 MHz and the ring
+   there is the tt ring, so each ring now takes its own corner's clamp. Wire scale 2 takes the constants
+   of wire scale 1, because the clamp settling run stops at ss with doubled wire loads (time step too small
+   at vref on the edge to vhi).
+
+Search counts taken before the band settles
+   With the band model above, one search count at ss (N = 12, band 4) read 384 against a target of 384,
+   where the settled ring gives 385.3, so the search went the wrong way there (logic bench, model ring).
+   The bracket's wait is stretched by the synchroniser's three cycles, while the search's 8 cycles are not,
+   so the first counted edge comes only five cycles after the band switch. With the search wait at 11
+   cycles (8 and the three of SYNC_LATENCY, in the twin and the package of a copy of the tree) the bench has
+   no failure and lock from a write of N takes 12 cycles more (1956 reference cycles, ff, N = 10, logic
+   bench, model ring, with the 7.5% law below). The sequence is not changed here. A transistor run of a
+   band switch under the clamp at ss would show whether the band settles as slowly as modelled.
+
+Trim checked against the logic's own ratios
+   The bench's loop gain error multiplied the sized Icp by the logic's design ratio of the chosen code, so
+   it checked the logic against itself. It now takes the mean of the up and dn currents at the chosen code
+   and the lock point from benches/logic/pump_currents.csv, which ``make pump-currents`` writes from pump
+   bench runs at tt, ss and ff, each at wire scale 1 and 2, one run at a time. A stretched ring takes the
+   currents of the corner whose curves it stretches. The committed file holds the pump with 6.45% steps
+   and the reset current at code 8, and the same command rewrites it for a new pump.
+
+Trim law for the 13% ring
+   ``make trim-law`` (``python3 -m jonspan.trim_law``) runs the calibration twin on every corner and wire
+   scale at N = 10 to 16, and on rings stretched to fine ranges of 13 to 26% at N = 10 and 16, in the tt
+   shape and in the ff band 0 shape, each with 64N at three places across the band (model ring from
+   benches/logic/ring_curves.csv, design ratios times the sized Icp). It tries trim steps of 1.065 to 1.08
+   and reset codes 2 to 4. These rings need 0.822 to 2.183 of the reset current. Steps of 7.5% with the
+   reset current at code 3 span 0.805 to 2.382, about one step beyond the need at the top, while 1.065
+   spans only 0.828 to 2.129. With the first curvature fit, the worst error at 1.075 and code 3 was 4.46%
+   on the measured rings and 4.18% on the tt shape, but 10.44% on the ff band 0 shape at 18%, where the
+   correction's KVCO estimate over the truth ran from 0.935 to 1.090 (see the next entry). With the refit
+   it is 5.28%, 3.25% and 8.36% (twin, model ring).
+
+   The logic bench with that law needs a 14-bit TrimRatio, because code 15's ratio is 9751 at 2^-12. In
+   a copy of the tree with the pump netlist at trim_step 1.075 and trim_center 3, the package and
+   pump_trim widened to 14 bits, and the pump currents regenerated by six pump bench runs of that netlist,
+   loop_gain_error_pct is 8.56% at the ff band 0 shape at 13%, N = 10 (code 12), with one failed search
+   count as above, and 6.69% with no failure once the search wait is 11 cycles (logic bench, model ring,
+   pump transistors). The committed tree, with the 6.45% law, gives 29.16% at the same shape, where the
+   trim stops at code 15 (logic bench, model ring).
+
+Curvature correction on stretched rings
+   The correction is a function of p (where 64N lies between the counts) and r (the measured fractional
+   fine range). On the measured rings r goes with the curvature, and the first fit leaned on that
+   (coefficient -0.51 on r). A ring stretched to a narrow fine range keeps its shape while r falls, so on
+   the ff band 0 shape at 13 to 18% the correction misjudged KVCO by 6 to 9%. Each attempt below keeps the
+   RTL's terms 1, p, p², r, p r and p² r and changes only the coefficients. The figures are the largest
+   relative residual over the fit's samples and the worst loop gain error of the twin at 1.075 and code 3
+   (``make trim-law``, model ring).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fit
+        - Residual, measured rings
+        - Residual, stretched rings
+        - Measured rings
+        - tt shape
+        - ff band 0 shape
+      * - Least squares on k, measured rings (first fit)
+        - 8.87%
+        - 10.88%
+        - 4.46%
+        - 4.18%
+        - 10.44%
+      * - Least squares on k/k_true, measured rings
+        - 8.60%
+        - 10.68%
+        - 4.46%
+        - 4.18%
+        - 9.00%
+      * - Minimax on k/k_true, measured rings
+        - 5.68%
+        - 12.53%
+        - 6.59%
+        - 12.00%
+        - 12.27%
+      * - Minimax on k/k_true, measured and stretched rings
+        - 6.36%
+        - 6.36%
+        - 7.86%
+        - 8.06%
+        - 7.82%
+      * - Least squares on k/k_true, measured and stretched rings (committed)
+        - 7.65%
+        - 7.85%
+        - 5.28%
+        - 3.25%
+        - 8.36%
+
+   The second row meets 10% only by where the codes happen to fall, with the same spread of the estimate
+   (0.935 to 1.088). The minimax fits trade the measured rings' lock points for the window's ends and
+   leave the estimate high on the measured rings (1.007 to 1.060). The committed fit samples every band as measured and
+   stretched to fine ranges of 13 to 26% in steps of 1%, which takes most of the weight off r (the
+   coefficients on r, p r and p² r are -0.028, 0.096 and -0.068). Its estimate runs from 0.979 to 1.015 on
+   the measured rings and from 0.953 to 1.058 on the ff band 0 shape. ``python3 -m jonspan.curvature
+   --refit`` repeats the fit on the committed curves, and ``make curves`` on new ring runs. With this fit
+   and the 7.5% law in the copy of the tree, the model bench's loop gain error at ss is 6.34%, with a
+   curvature residual of -1.86% at its worst lock point (N = 11, band 4, trim 4), against 7.67% and 3.83%
+   before (model bench, ss, wire scale 1, model on transistor block runs). The other corners and wire
+   scale 2 were not run with it.
+
+One count at each clamp
+   The bracket takes two 256-cycle counts at each clamp, back to back, so their sum is one count over 512
+   cycles and sits within one edge of the exact sum. One count at each clamp, doubled, would sit within two
+   edges. It would save 512 reference cycles a bracket pass (1161 to 649 cycles), so lock from reset would
+   fall from 1912 to 1400 cycles, 7.65 to 5.60 µs, within the 6 µs of the stretch row lock_time (model
+   bench, model). ``make trim-law`` compares the two at 1.075 and code 3 over the low and the high value
+   of each clamp's sum (twin, model ring, design ratios). The largest chord quantisation grows from 0.44
+   to 0.99% on the measured rings, from 0.96 to 2.16% on the tt shape and from 0.84 to 1.79% on the ff
+   band 0 shape. The worst loop gain error stays at 5.28% on the measured rings and at 6.10% on the tt
+   shape, and grows from 8.36 to 9.00% on the ff band 0 shape, which leaves 1% for everything the twin
+   does not hold (pump currents against their design ratios, mismatch seeds). For loop_gain_trim the
+   model bench treats the four counts as independent, so its count quantisation term (-0.05% at the worst
+   lock point at ss) already assumes the looser sum. The count is unchanged.
+
 Random jitter estimate
 ----------------------
 

@@ -312,8 +312,10 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        off.
      - About 2.8:1 in 16 geometric codes, with the reset current low in the span, and the pump sized for the
        top code.
-     - Pending (signoff/pending, trim_window): row trim_window with the 13% ring in the tt and the ff band-0
-       shapes, and row loop_gain_trim at every corner and wire scale.
+     - Pending (signoff/pending, trim_window): the logic bench runs the 13% ring in the tt and the ff band-0
+       shapes at N = 10 and 16. ``make trim-law`` chose 7.5% steps with the reset current at code 3, and
+       with the refitted curvature correction a copy of the tree with that pump gave 8.56% (logic bench)
+       and 6.34% for loop_gain_trim at ss (model bench); the other corners and wire scales were not run.
    * - R28
      - serious
      - The loop bench's two-run substitute cost 3157 to 3561 s of CPU a configuration, more than the whole
@@ -382,8 +384,10 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        check multiplies the logic's own ratios by a recorded current, which checks the logic against itself.
      - The bench models clamp and band settling fitted at ss, and the trim check uses the pump bench's
        currents at the corner.
-     - Pending (signoff/pending, logic_bench_settling): row trim_window and a bench case with the clamp wait
-       cut short that must fail.
+     - The bench models clamp and band settling fitted to the clamp settling runs, and its trim check reads
+       benches/logic/pump_currents.csv from pump bench runs. With the clamp wait cut to 40 cycles
+       (tests/cases/clamp_wait_short.patch, unit test) the bench fails. Row trim_window is still missed, and
+       the band settling model turns one search count (signoff/pending, trim_window and logic_bench).
    * - R36
      - moderate
      - The README said that the loop runs start from the trim that calibration picks, while every loop run

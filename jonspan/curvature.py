@@ -21,6 +21,9 @@ FIT_POINTS = 161
 # Terms of the correction in p (target position between the counts) and r (fractional fine range)
 TERMS = ("1", "p", "p^2", "r", "p r", "p^2 r")
 
+# Fine ranges that each band is also fitted at, from the specification's 13% floor to past the measured rings
+STRETCHED_FINE_RANGES = tuple(round(0.13 + 0.01 * step, 2) for step in range(14))
+
 
 class CurveError(ValueError):
     pass
@@ -82,6 +85,42 @@ class RingCurves:
         return (low + high) / 2
 
 
+class Scaled:
+    """A ring curve set with its frequency multiplied by a factor, or its fine range stretched about vmid."""
+
+    def __init__(self, curves, factor=1.0, stretch=1.0, name=None):
+        self.curves, self.factor, self.stretch = curves, factor, stretch
+        self.setting = curves.setting
+        self.name = name or curves.setting.name
+
+    def __call__(self, band, vtune):
+        middle = self.curves(band, design.VMID)
+        return self.factor * middle * (1 + self.stretch * (self.curves(band, vtune) / middle - 1))
+
+    def slope(self, band, vtune):
+        return self.factor * self.stretch * self.curves.slope(band, vtune)
+
+    def lock_voltage(self, band, frequency, window=design.VTUNE_WINDOW):
+        return RingCurves.lock_voltage(self, band, frequency, window)
+
+    def fine_range(self, band):
+        vlo, vmid, vhi = design_clamp()
+        return (self(band, vlo) - self(band, vhi)) / self(band, vmid)
+
+
+def stretched(curves, band, fine, n, place, fref=design.FREF, name=None):
+    """curves with band's fine range stretched to fine, moved so that n fref sits at place across it.
+
+    place runs from -0.5 (at vhi) to +0.5 (at vlo) about the band's vmid frequency.
+    """
+    vlo, vmid, vhi = design_clamp()
+    ring = Scaled(curves, stretch=fine / Scaled(curves).fine_range(band), name=name)
+    centre = ring(band, vmid)
+    span = ring(band, vlo) - ring(band, vhi)
+    ring.factor = n * fref / (centre + place * span)
+    return ring
+
+
 def setting_of(path):
     """Corner and wire scale from the ring bench's folder name (tt, ss_wire_scale_2)."""
     name = Path(path).parent.name
@@ -135,21 +174,41 @@ def design_clamp():
     return (design.VTUNE_WINDOW[0], design.VMID, design.VTUNE_WINDOW[1])
 
 
+def band_samples(ring, band, stretch=1.0, margin=0.01):
+    """(p, r, k) at lock points between the bracket margins of one band, its fine range stretched about vmid."""
+    vlo, vmid, vhi = design_clamp()
+    middle = ring(band, vmid)
+
+    def frequency(vtune):
+        return middle * (1 + stretch * (ring(band, vtune) / middle - 1))
+
+    f_lo, f_hi = frequency(vlo), frequency(vhi)
+    chord = f_lo - f_hi
+    if chord <= 0:
+        raise CurveError(f"{ring.setting.name} band {band} does not fall across the window")
+    rows = []
+    for vtune in np.linspace(vlo, vhi, FIT_POINTS):
+        target = frequency(vtune)
+        if f_hi * (1 + margin) <= target <= f_lo * (1 - margin):
+            rows.append(((f_lo - target) / chord, chord / target,
+                         abs(stretch * ring.slope(band, vtune)) / (chord / (vhi - vlo))))
+    return rows
+
+
 def samples(curves, margin=0.01):
-    """(p, r, k) at lock points between the bracket margins, k being the true slope over the chord."""
-    vlo, _, vhi = design_clamp()
+    """(p, r, k) of every band as measured and stretched to each of STRETCHED_FINE_RANGES.
+
+    k is the true slope over the chord. A stretched band keeps its curvature while r moves, so the fit
+    cannot take r for curvature, which only the measured rings tie together.
+    """
+    vlo, vmid, vhi = design_clamp()
     rows = []
     for c in curves:
         for band in c.fits:
-            f_lo, f_hi = c(band, vlo), c(band, vhi)
-            chord = f_lo - f_hi
-            if chord <= 0:
-                raise CurveError(f"{c.setting.name} band {band} does not fall across the window")
-            for vtune in np.linspace(vlo, vhi, FIT_POINTS):
-                target = c(band, vtune)
-                if f_hi * (1 + margin) <= target <= f_lo * (1 - margin):
-                    rows.append(((f_lo - target) / chord, chord / target,
-                                 abs(c.slope(band, vtune)) / (chord / (vhi - vlo))))
+            rows += band_samples(c, band, margin=margin)
+            fine = (c(band, vlo) - c(band, vhi)) / c(band, vmid)
+            for target in STRETCHED_FINE_RANGES:
+                rows += band_samples(c, band, target / fine, margin)
     if len(rows) < len(TERMS):
         raise CurveError("too few lock points to fit the correction")
     return np.array(rows)
@@ -162,10 +221,11 @@ def terms(position, fraction):
 
 
 def fit(curves):
-    """Least-squares coefficients of k over TERMS and the largest relative residual."""
+    """Coefficients of k over TERMS, least squares on the relative error, and the largest relative residual."""
     data = samples(curves)
     matrix = terms(data[:, 0], data[:, 1])
-    coefficients, *_ = np.linalg.lstsq(matrix, data[:, 2], rcond=None)
+    weights = 1 / data[:, 2]
+    coefficients, *_ = np.linalg.lstsq(matrix * weights[:, None], data[:, 2] * weights, rcond=None)
     residual = np.max(np.abs(matrix @ coefficients / data[:, 2] - 1))
     return coefficients, residual
 
@@ -195,6 +255,7 @@ def write_constants(curves, command):
 
 # Generated by `{command}` (jonspan/curvature.py); do not edit by hand.
 # Curves: {names} (transistors, ring bench).
+# Each band is also fitted stretched to fine ranges of {STRETCHED_FINE_RANGES[0]:.0%} to {STRETCHED_FINE_RANGES[-1]:.0%}.
 
 # k = sum of coefficient * term over {", ".join(TERMS)}, largest residual {residual * 100:.2f}%
 CURVATURE = ({", ".join(f"{value:.6f}" for value in coefficients)})
@@ -261,15 +322,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("curves", nargs="*", help="the ring bench's curves.csv at every corner and wire scale")
     parser.add_argument("--package", action="store_true", help="only rewrite the RTL package")
+    parser.add_argument("--refit", action="store_true",
+                        help=f"refit the correction to {DATA.relative_to(ROOT)} as committed, then rewrite the package")
     args = parser.parse_args(argv)
-    command = "python3 -m jonspan.curvature " + " ".join(args.curves)
+    if args.package and args.refit:
+        parser.error("give --package or --refit, not both")
+    if args.curves and (args.package or args.refit):
+        parser.error("--package and --refit take no curves.csv files")
+    if args.refit:
+        command = "python3 -m jonspan.curvature --refit"
+    else:
+        command = "python3 -m jonspan.curvature " + " ".join(args.curves)
     if not args.package:
-        if not args.curves:
-            parser.error("give the six curves.csv files, or --package")
-        settings = [setting_of(path) for path in args.curves]
-        if len(set(settings)) != len(settings):
-            parser.error("two files give the same corner and wire scale")
-        write_data(args.curves, command)
+        if not args.curves and not args.refit:
+            parser.error("give the six curves.csv files, --refit or --package")
+        if args.curves:
+            settings = [setting_of(path) for path in args.curves]
+            if len(set(settings)) != len(settings):
+                parser.error("two files give the same corner and wire scale")
+            write_data(args.curves, command)
         write_constants(list(load().values()), command)
         import importlib
 

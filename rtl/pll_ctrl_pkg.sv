@@ -20,7 +20,7 @@ package pll_ctrl_pkg;
   localparam logic [12:0] HalfDown = 13'd371;
 
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
-  localparam logic [119:0] Curvature = {-20'sd5635, 20'sd7936, -20'sd2086, -20'sd823, 20'sd307, 20'sd4212};
+  localparam logic [119:0] Curvature = {-20'sd277, 20'sd395, -20'sd116, -20'sd2073, 20'sd2097, 20'sd3745};
 
   // Trim ratios at 2^-12, code 15 first
   localparam logic [207:0] TrimRatio = {

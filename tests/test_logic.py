@@ -1,5 +1,8 @@
+import os
+import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -55,7 +58,8 @@ def test_parse_reset():
 
 def results(**changes):
     data = {"failures": 0, "messages": [], "false_flags": 0, "unreachable": [True, True],
-            "detect": [96, 120, 101], "loop_gain": [("a", 0.02), ("b", -0.07), ("c", 0.05)], "done": []}
+            "detect": [96, 120, 101], "loop_gain": [("a", 0.02), ("b", -0.07), ("c", 0.05)],
+            "settle": [("a", 5, 2e-4), ("b", 7, 4e-4)], "done": []}
     data.update(changes)
     return data
 
@@ -78,6 +82,8 @@ def test_figures_of_a_missed_case():
         logic.figures(results(detect=[]), 0)
     with pytest.raises(logic.BenchError):
         logic.figures(results(loop_gain=[]), 0)
+    with pytest.raises(logic.BenchError):
+        logic.figures(results(settle=[]), 0)
 
 
 def test_package_matches_the_python_twin():
@@ -124,9 +130,31 @@ def test_fit_of_curved_curves(tmp_path):
     assert (setting.corner, setting.wire_scale) == ("ss", 2.0)
     ring = curvature.RingCurves(setting, curvature.read_bench_curves(path))
     coefficients, residual = curvature.fit([ring])
-    assert residual < 0.01
+    assert residual < 0.03
     low, high = (curvature.terms(p, 0.16) @ coefficients for p in (0.05, 0.95))
     assert low < 1 < high
+    # Stretched copies keep the shape while r moves, so r must not stand in for the curvature
+    for position in (0.2, 0.5, 0.8):
+        narrow, wide = (curvature.terms(position, r) @ coefficients for r in (0.13, 0.26))
+        assert narrow == pytest.approx(wide, rel=0.02)
+
+
+def test_stretched_ring_keeps_its_shape():
+    curves = curvature.RingCurves(curvature.Setting("ff", 1.0),
+                                  {band: [(v, 4e9 / 1.1 ** band * (1 - 1.2 * (v - 0.30) - 4 * (v - 0.30) ** 2))
+                                          for v in design.VTUNE_POINTS] for band in range(16)})
+    ring = curvature.stretched(curves, 3, 0.13, 16, 0.35, name="narrow")
+    assert (ring.name, ring.setting.name) == ("narrow", "ff")
+    assert ring.fine_range(3) == pytest.approx(0.13, rel=1e-9)
+    vlo, vmid, vhi = curvature.design_clamp()
+    span = ring(3, vlo) - ring(3, vhi)
+    assert 16 * design.FREF == pytest.approx(ring(3, vmid) + 0.35 * span, rel=1e-12)
+    # A place toward vlo is a faster target, so the lock point lies below vmid
+    assert ring.lock_voltage(3, 16 * design.FREF) < vmid
+    # Slope over chord at any vtune is the curve's own
+    for vtune in (0.23, 0.30, 0.37):
+        own = curves.slope(3, vtune) / (curves(3, vlo) - curves(3, vhi))
+        assert ring.slope(3, vtune) / span == pytest.approx(own, rel=1e-9)
 
 
 def test_bad_curve_files(tmp_path):
@@ -204,3 +232,58 @@ def test_pump_trim_matches_the_twin_bit_for_bit(tmp_path):
     expected = [calibration.trim_from_counts(c_lo, c_hi, n) for n, c_lo, c_hi in cases]
     assert codes == expected
     assert len(set(codes)) > 8
+
+
+def bench_module():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    try:
+        import cocotb_logic
+    finally:
+        sys.path.pop(0)
+    return cocotb_logic
+
+
+def test_clamp_time_constants_give_the_settling_run_times():
+    bench = bench_module()
+    vlo, vmid, vhi = curvature.design_clamp()
+    for corner, times in (("ss", (109.4, 185.0, 51.1)), ("tt", (28.6, 93.5, 27.5)), ("ff", (14.4, 38.1, 14.7))):
+        for tap, start, settled in zip((1, 3, 2), (vmid, vlo, vhi), times):
+            remaining = abs(bench.TAPS[tap] - start) * np.exp(-settled / bench.CLAMP_TAU_NS[corner][tap])
+            assert remaining == pytest.approx(1e-3, rel=1e-9)
+    # vhi after the step from vlo at ss is the slowest, about 36 ns
+    assert bench.CLAMP_TAU_NS["ss"][3] == pytest.approx(185.0 / np.log(160), rel=1e-9)
+    assert bench.CLAMP_TAU_NS["ss"][3] == max(tau for taus in bench.CLAMP_TAU_NS.values() for tau in taus.values())
+
+
+def test_ring_state_decays_toward_its_heading():
+    bench = bench_module().Bench
+    entry = (100.0, 0.30, 0.1, 5, 0.22, 10.0)
+    vtune, residual, band = bench.decayed(entry, 110.0)
+    assert vtune == pytest.approx(0.22 + 0.08 / np.e)
+    assert residual == pytest.approx(0.1 / np.e)
+    assert band == 5
+    assert bench.decayed((100.0, 0.27, 0.0, 2, None, None), 500.0) == (0.27, 0.0, 2)
+
+
+CLAMP_WAIT_BUG = ROOT / "tests" / "cases" / "clamp_wait_short.patch"
+
+
+def test_short_clamp_wait_fails_the_logic_bench(tmp_path):
+    assert CLAMP_WAIT_BUG.read_text().startswith("Deliberate test bug")
+    tree = tmp_path / "tree"
+    for part in ("rtl", "jonspan", "benches"):
+        shutil.copytree(ROOT / part, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["git", "apply", str(CLAMP_WAIT_BUG)], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert "CLAMP_SETTLE_CYCLES = 40" in (tree / "jonspan" / "calibration.py").read_text()
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["PYTHONPATH"] = str(tree)
+    run = subprocess.run([sys.executable, "-m", "benches.logic"], cwd=tree, env=env, capture_output=True,
+                         text=True, timeout=1800)
+    assert run.returncode == 0, run.stderr[-2000:]
+    failures = re.search(r"^failures = (\d+)$", run.stdout, re.M)
+    assert failures and int(failures.group(1)) > 0
+    assert re.search(r"count \d+ at vhi started \d+\.\d+ mV from the tap", run.stderr)
+    # The twin still agrees with the RTL, so only the settling finds the fault
+    assert "in the RTL and" not in run.stderr and "the ring gave" not in run.stderr

@@ -1,5 +1,6 @@
 """cocotb testbench of pll_ctrl around the ring's event model; results go to $LOGIC_RESULTS as JSON."""
 
+import bisect
 import json
 import math
 import os
@@ -8,17 +9,31 @@ import cocotb
 from cocotb.triggers import Event, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from jonspan import calibration, curvature, design
+from jonspan import calibration, curvature, design, pump_table, trim_law
 
 FREF = design.FREF
 CLAMP = curvature.design_clamp()
 TAPS = dict(zip((1, 2, 3), CLAMP))
 SETTLE_TAU_NS = 30.0
+
+# Clamp settling runs (transistors, wire scale 1): ns for vtune to come within 1 mV of vlo after the step
+# from vmid, of vhi after the step from vlo and of vmid after the step from vhi. Each tap's first-order time
+# constant reproduces its 1 mV time at the ring's corner, and a band switch settles with the time constant
+# of the tap held. Wire scale 2 takes the same constants, because the settling run stops there.
+CLAMP_SETTLE_NS = {"ss": {1: 109.4, 3: 185.0, 2: 51.1},
+                   "tt": {1: 28.6, 3: 93.5, 2: 27.5},
+                   "ff": {1: 14.4, 3: 38.1, 2: 14.7}}
+CLAMP_STEP_FROM = {1: 2, 3: 1, 2: 3}
+SETTLE_TOLERANCE_V = 1e-3
+CLAMP_TAU_NS = {corner: {tap: settled / math.log(abs(TAPS[tap] - TAPS[CLAMP_STEP_FROM[tap]]) / SETTLE_TOLERANCE_V)
+                         for tap, settled in times.items()}
+                for corner, times in CLAMP_SETTLE_NS.items()}
 LOCK_WAIT_CYCLES = 600
 DETECT_WAIT_CYCLES = 1024
 QUIET_CYCLES = 1024
 RESULTS = {"failures": 0, "messages": [], "loop_gain": [], "detect": [], "false_flags": 0,
-           "unreachable": [], "lock": [], "done": []}
+           "unreachable": [], "lock": [], "settle": [], "done": []}
+PUMP = pump_table.load()
 
 
 def fail(message):
@@ -27,45 +42,23 @@ def fail(message):
     cocotb.log.error(message)
 
 
-class Scaled:
-    """A ring curve set with its frequency multiplied by a factor, or its fine range stretched about vmid."""
-
-    def __init__(self, curves, factor=1.0, stretch=1.0, name=None):
-        self.curves, self.factor, self.stretch = curves, factor, stretch
-        self.name = name or curves.setting.name
-
-    def __call__(self, band, vtune):
-        middle = self.curves(band, design.VMID)
-        return self.factor * middle * (1 + self.stretch * (self.curves(band, vtune) / middle - 1))
-
-    def slope(self, band, vtune):
-        return self.factor * self.stretch * self.curves.slope(band, vtune)
-
-    def lock_voltage(self, band, frequency):
-        low, high = design.VTUNE_WINDOW
-        if frequency >= self(band, low):
-            return low
-        if frequency <= self(band, high):
-            return high
-        for _ in range(60):
-            middle = (low + high) / 2
-            low, high = (middle, high) if self(band, middle) > frequency else (low, middle)
-        return (low + high) / 2
-
-    def fine_range(self, band):
-        return (self(band, CLAMP[0]) - self(band, CLAMP[2])) / self(band, design.VMID)
+Scaled = curvature.Scaled
 
 
 class Bench:
-    """Drives clk_div8 from f(band, vtune): the clamp tap while clamped, a first-order loop once closed."""
+    """Drives clk_div8 from f(band, vtune), vtune settling to the clamp tap while clamped and to the lock point
+    once closed, first order in each."""
 
     def __init__(self, dut):
         self.dut = dut
         self.ring = None
         self.fref = FREF
         self.error = 0.0
-        self.frequency = None
+        self.state = None
+        self.heading = (None, None)
+        self.history = []
         self.windows = []
+        self.window_ends = []
         self.last_update = 0.0
         self.event = Event()
         cocotb.start_soon(self.drive())
@@ -78,16 +71,57 @@ class Bench:
         n = int(self.dut.ndiv.value)
         return n * self.fref
 
-    def aim(self):
-        """Frequency that the ring heads for now, and whether it follows the loop."""
+    def controls(self):
+        """Band, and the vtune that the ring heads for with its time constant (None while nothing holds it)."""
         band = int(self.dut.band.value)
         clamp = int(self.dut.clamp.value)
         if clamp:
-            return self.ring(band, TAPS[clamp]), False
+            return band, TAPS[clamp], CLAMP_TAU_NS[self.ring.setting.corner][clamp]
         if int(self.dut.pfd_en.value):
-            vlock = self.ring.lock_voltage(band, self.target())
-            return self.ring(band, vlock), True
-        return self.frequency, False
+            return band, self.ring.lock_voltage(band, self.target()), SETTLE_TAU_NS
+        return band, None, None
+
+    def frequency(self, vtune, residual, band):
+        return self.ring(band, vtune) * (1 + residual)
+
+    @staticmethod
+    def decayed(entry, when):
+        """(vtune, band residual, band) at when from a history entry (time, vtune, residual, band, target, tau)."""
+        time, vtune, residual, band, target, tau = entry
+        if target is None:
+            return vtune, residual, band
+        decay = math.exp(-(when - time) / tau)
+        return target + (vtune - target) * decay, residual * decay, band
+
+    def entry_at(self, when):
+        index = bisect.bisect_right(self.history, when, key=lambda entry: entry[0]) - 1
+        if index < 0:
+            raise calibration.CalibrationError(f"the bench holds no ring state at {when:.1f} ns")
+        return index
+
+    def at(self, when):
+        """The ring's state at a past time of this calibration."""
+        return self.decayed(self.history[self.entry_at(when)], when)
+
+    def edges(self, start, end):
+        """Edges of both polarities of div8 that the modelled ring gave between two times (ns)."""
+        total = 0.0
+        for index in range(self.entry_at(start), len(self.history)):
+            entry = self.history[index]
+            low = max(entry[0], start)
+            high = min(self.history[index + 1][0] if index + 1 < len(self.history) else end, end)
+            if high <= low:
+                break
+            # Simpson's rule: an entry that still settles lasts one reference cycle at most
+            middle = (low + high) / 2
+            total += (high - low) / 6 * sum(weight * self.frequency(*self.decayed(entry, when))
+                                            for weight, when in ((1, low), (4, middle), (1, high)))
+        return total * 1e-9 / 4
+
+    def mark(self):
+        """Forget the counts and states before now, keeping the state that holds now."""
+        self.windows, self.window_ends = [], []
+        self.history = self.history[-1:]
 
     async def drive(self):
         while True:
@@ -97,23 +131,33 @@ class Bench:
                 continue
             now = get_sim_time(unit="ns")
             try:
-                aim, closed = self.aim()
+                band, target, tau = self.controls()
             except ValueError:
                 # Outputs still unknown before the first reset
                 await Timer(self.period_ns(), unit="ns", round_mode="round")
                 continue
-            if self.frequency is None or not closed:
-                self.frequency = aim
+            if self.state is None:
+                # A reset starts from the tap settled
+                self.state = (design.VMID if target is None else target, 0.0, band)
             else:
-                decay = math.exp(-(now - self.last_update) / SETTLE_TAU_NS)
-                self.frequency = aim + (self.frequency - aim) * decay
+                vtune, residual, held = self.decayed((self.last_update, *self.state, *self.heading), now)
+                if band != held:
+                    # The band's switch keeps the frequency for the moment and then settles like vtune
+                    residual = self.frequency(vtune, residual, held) / self.ring(band, vtune) - 1
+                self.state = (vtune, residual, band)
+            self.heading = (target, tau)
             self.last_update = now
-            output = self.frequency * (1 + self.error)
+            self.history.append((now, *self.state, target, tau))
+
+            # Hold the frequency of the middle of the next reference cycle until the next update
+            ahead = self.decayed(self.history[-1], now + self.period_ns() / 2)
+            output = self.frequency(*ahead) * (1 + self.error)
             self.dut.div_half_ns.value = 4e9 / output
             self.dut.div_run.value = 1
             triggers = [ValueChange(self.dut.band), ValueChange(self.dut.clamp), ValueChange(self.dut.pfd_en),
                         ValueChange(self.dut.ndiv), self.event.wait()]
-            if closed and abs(self.frequency / aim - 1) > 1e-7:
+            vtune, residual, _ = self.state
+            if target is not None and (abs(vtune - target) > 1e-7 or abs(residual) > 1e-9):
                 triggers.append(Timer(self.period_ns(), unit="ns", round_mode="round"))
             await First(*triggers)
 
@@ -122,6 +166,7 @@ class Bench:
         while True:
             await RisingEdge(sequencer.window_done_q)
             self.windows.append(int(sequencer.count_q.value))
+            self.window_ends.append(get_sim_time(unit="ns"))
 
     def poke(self):
         """Wake the driver after a change that no signal shows (ring, error)."""
@@ -132,7 +177,8 @@ class Bench:
         await Timer(count * self.period_ns(), unit="ns", round_mode="round")
 
     async def reset(self, ring, fref=FREF):
-        self.ring, self.fref, self.error, self.frequency = ring, fref, 0.0, None
+        self.ring, self.fref, self.error, self.state = ring, fref, 0.0, None
+        self.history, self.windows, self.window_ends = [], [], []
         self.dut.ref_half_ns.value = self.period_ns() / 2
         self.dut.we.value = 0
         self.dut.rst_n.value = 0
@@ -162,9 +208,9 @@ class Bench:
 
     async def calibrate(self, n):
         """Write N, which restarts the sequence, and wait for Close; returns the RTL's result."""
-        self.windows = []
+        self.mark()
         start = await self.write(0, n)
-        self.windows = []
+        self.mark()
         close = First(RisingEdge(self.dut.pfd_en), Timer(20000 * self.period_ns(), unit="ns", round_mode="round"))
         await close
         if not int(self.dut.pfd_en.value):
@@ -183,12 +229,10 @@ class Bench:
 
 
 def twin(ring, n, fref, counts):
-    """The Python twin on the RTL's own counts, after checking that each is the exact count to within one."""
+    """The Python twin on the RTL's own counts."""
     def rounding(index, exact):
         if index >= len(counts):
             raise calibration.CalibrationError(f"the RTL took {len(counts)} counts, the twin more")
-        if abs(counts[index] - exact) >= 1 + 1e-6:
-            raise calibration.CalibrationError(f"count {index} is {counts[index]}, exactly {exact:.3f}")
         return counts[index]
     return calibration.calibrate(ring, n, fref, CLAMP, rounding=rounding)
 
@@ -199,10 +243,47 @@ def bracketing(ring, target, margin):
 
 
 def loop_gain_error(ring, band, trim, n, fref):
+    """Icp |KVCO| / N against its target, Icp being the pump bench's current at the code and the lock point
+    at the ring's corner."""
     vlock = ring.lock_voltage(band, n * fref)
     kvco = abs(ring.slope(band, vlock))
-    product = design.SIZED.icp * design.TRIM_RATIOS[trim] * kvco / n
-    return product / design.target_product() - 1
+    icp = PUMP[ring.setting.name].current(trim, vlock)
+    return icp * kvco / n / design.target_product() - 1
+
+
+def check_counts(bench, model, n, label):
+    """Every count within one edge of what the modelled ring gave over its window, no search decision
+    turned by the band's settling, and every bracket count started within 1 mV of its tap, in vtune."""
+    period = bench.period_ns()
+    search_target = calibration.SEARCH_WINDOW // 4 * n
+    for index, (step, band, clamp_name, window, value) in enumerate(model.counts):
+        if index >= len(bench.window_ends):
+            fail(f"{label}: count {index} has no end time")
+            return
+        # The edges counted reached the reference domain SYNC_LATENCY cycles after they came
+        end = bench.window_ends[index] - calibration.SYNC_LATENCY * period
+        start = end - window * period
+        tap = CLAMP[calibration.CLAMP_NAMES.index(clamp_name)]
+        try:
+            given = bench.edges(start, end)
+            vtune, residual, held = bench.at(start)
+        except calibration.CalibrationError as error:
+            fail(f"{label}: {error}")
+            return
+        if abs(value - given) >= 1 + 1e-6:
+            fail(f"{label}: count {index} is {value}, the ring gave {given:.3f}")
+        if held != band:
+            fail(f"{label}: count {index} started in band {held}, not {band}")
+        if step == "search":
+            settled = calibration.exact_count(bench.ring(band, tap), window, bench.fref)
+            if abs(settled - search_target) >= 1 and (value > search_target) != (settled > search_target):
+                fail(f"{label}: search count {index} in band {band} is {value} against {search_target}, and "
+                     f"{settled:.3f} once settled")
+            continue
+        offset = abs(bench.frequency(vtune, residual, held) - bench.ring(band, tap)) / abs(bench.ring.slope(band, tap))
+        RESULTS["settle"].append((label.strip(), index, offset))
+        if offset > SETTLE_TOLERANCE_V:
+            fail(f"{label}: count {index} at {clamp_name} started {offset * 1e3:.2f} mV from the tap")
 
 
 async def check_calibration(bench, ring, n, fref=FREF, label="", expect=None):
@@ -219,6 +300,7 @@ async def check_calibration(bench, ring, n, fref=FREF, label="", expect=None):
         return result
     if len(model.counts) != len(result["counts"]):
         fail(f"{label}: the RTL took {len(result['counts'])} counts, the twin {len(model.counts)}")
+    check_counts(bench, model, n, label)
     for key in ("band", "trim", "failed", "cycles"):
         if getattr(model, key) != result[key]:
             fail(f"{label}: {key} is {result[key]} in the RTL and {getattr(model, key)} in the twin")
@@ -301,7 +383,7 @@ async def restart(dut):
     await bench.reset(ring)
     for first, second, delay in ((16, 10, 300), (10, 16, 900), (12, 15, 1500), (16, 10, None)):
         label = f"restart {first}->{second} after {delay if delay is not None else 'lock'}"
-        bench.windows = []
+        bench.mark()
         await bench.write(0, first)
         if delay is None:
             await First(RisingEdge(dut.locked), Timer(20000 * bench.period_ns(), unit="ns", round_mode="round"))
@@ -320,7 +402,7 @@ async def check_calibration_after_write(bench, ring, n, label):
     dut.addr.value, dut.wdata.value, dut.we.value = 0, n, 1
     await RisingEdge(dut.clk_ref)
     start = get_sim_time(unit="ns")
-    bench.windows = []
+    bench.mark()
     await Timer(bench.period_ns() / 4, unit="ns", round_mode="round")
     dut.we.value = 0
     if int(dut.pfd_en.value) or int(dut.locked.value) or int(dut.cal_done.value) or int(dut.clamp.value) != 2:
@@ -336,6 +418,7 @@ async def check_calibration_after_write(bench, ring, n, label):
     except calibration.CalibrationError as error:
         fail(f"{label}: {error}")
         return
+    check_counts(bench, model, n, label)
     if (model.band, model.trim, model.failed, model.cycles) != (int(dut.band.value), int(dut.trim.value),
                                                                bool(int(dut.cal_fail.value)), cycles):
         fail(f"{label}: the RTL ends at band {int(dut.band.value)} trim {int(dut.trim.value)} after {cycles}"
@@ -386,24 +469,17 @@ async def monitor(dut):
 
 @cocotb.test()
 async def kvco_sweep(dut):
-    """N = 10 on tt curves with the fine range stretched down to 13%, across the bracket."""
+    """N = 10 and 16 on the tt shape and the ff band 0 shape, the fine range stretched down to 13%, across the
+    bracket."""
     bench = Bench(dut)
-    curves = next(c for s, c in curvature.load().items() if s.name == "tt")
-    base = Scaled(curves)
-    band = min(range(16), key=lambda b: abs(base(b, design.VMID) - 10 * FREF))
-    for fine in (0.13, 0.15, 0.18, 0.22, 0.26):
-        ring = Scaled(curves, stretch=fine / base.fine_range(band), name=f"tt fine range {fine:.0%}")
-        for position in (-0.35, 0.0, 0.35):
-            # Move the ring so that 10 fref sits at this place across the band's own range
-            centre = ring(band, design.VMID)
-            span = ring(band, CLAMP[0]) - ring(band, CLAMP[2])
-            ring.factor = 10 * FREF / (centre + position * span)
-            await bench.reset(ring)
-            result = await check_calibration(bench, ring, 10, label="kvco")
-            if result and not result["failed"]:
-                error = loop_gain_error(ring, result["band"], result["trim"], 10, FREF)
-                RESULTS["loop_gain"].append((f"{ring.name} place {position:+.2f} band {result['band']}"
-                                             f" trim {result['trim']}", error))
+    for case in trim_law.cases():
+        if case.group == "corners":
+            continue
+        await bench.reset(case.ring)
+        result = await check_calibration(bench, case.ring, case.n, label="kvco")
+        if result and not result["failed"]:
+            error = loop_gain_error(case.ring, result["band"], result["trim"], case.n, FREF)
+            RESULTS["loop_gain"].append((f"{case.name} band {result['band']} trim {result['trim']}", error))
     RESULTS["done"].append("kvco_sweep")
 
 
