@@ -39,9 +39,9 @@ package pll_ctrl_pkg;
   };
 
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
-  localparam int unsigned CoefficientWidth = 14;
+  localparam int unsigned CoefficientWidth = 13;
   localparam logic [6*CoefficientWidth-1:0] Curvature = {
-    -14'sd5635, 14'sd7936, -14'sd2086, -14'sd823, 14'sd307, 14'sd4212
+    -13'sd277, 13'sd395, -13'sd116, -13'sd2073, 13'sd2097, 13'sd3745
   };
 
   // Sums of neighbouring trim ratios at 2^-12 (codes 14 and 15 first), where the trim moves up a code
