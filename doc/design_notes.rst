@@ -1089,8 +1089,9 @@ Search counts taken before the band settles
    so the first counted edge comes only five cycles after the band switch. With the search wait at 11
    cycles (8 and the three of SYNC_LATENCY, in the twin and the package of a copy of the tree) the bench has
    no failure and lock from a write of N takes 12 cycles more (1956 reference cycles, ff, N = 10, logic
-   bench, model ring, with the 7.5% law below). The sequence is not changed here. A transistor run of a
-   band switch under the clamp at ss would show whether the band settles as slowly as modelled.
+   bench, model ring, with the 7.5% law below). The search wait is now 11 cycles in the twin and the
+   package, and the logic bench gave no failed check (RTL in Icarus, model ring, 6.45% pump). A transistor
+   run of a band switch under the clamp at ss would show whether the band settles as slowly as modelled.
 
 Trim checked against the logic's own ratios
    The bench's loop gain error multiplied the sized Icp by the logic's design ratio of the chosen code, so

@@ -10,7 +10,9 @@ from jonspan.curvature_fit import CURVATURE_FX, HALF_DOWN_FX
 
 BANDS = 16
 SEARCH_WINDOW = 128
-SEARCH_SETTLE_CYCLES = 8
+# Wait before each search count: 8 cycles for the band switch to settle and 3 for the synchroniser's
+# latency, as the clamp wait is stretched, so that no edge counted comes from the band before
+SEARCH_SETTLE_CYCLES = 11
 BRACKET_WINDOW = 256
 BRACKET_MARGIN = 0.01
 

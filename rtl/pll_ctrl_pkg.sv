@@ -8,7 +8,7 @@ package pll_ctrl_pkg;
   localparam logic [3:0] ResetTrim = 4'd8;
   localparam logic [4:0] ResetNdiv = 5'd16;
 
-  localparam int unsigned SearchSettleCycles = 8;
+  localparam int unsigned SearchSettleCycles = 11;
   localparam int unsigned SearchWindow = 128;
   localparam int unsigned BracketWindow = 256;
   localparam int unsigned ClampSettleCycles = 65;
