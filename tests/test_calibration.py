@@ -55,7 +55,7 @@ def test_sequence_of_counts_and_cycles():
     assert [band for _, band, _, _, _ in result.counts[:1]] == [8]
     assert steps[4:] == [("bracket", "vlo", 256)] * 2 + [("bracket", "vhi", 256)] * 2
     assert result.cycles == one_bracket_cycles() + calibration.trim_cycles()
-    assert result.cycles == 1822
+    assert result.cycles == 1834  # four search waits of 11 cycles
 
 
 def test_search_is_msb_first_and_keeps_fast_bits():
