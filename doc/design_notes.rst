@@ -982,3 +982,12 @@ pytest.approx hid errors in pF and ps
    pytest.approx keeps an absolute tolerance of 1e-12 even when rel is given, so a planted swap of
    res_scale and cap_scale on C1 (1.2 pF against 0.8 pF) passed. The filter, measure and spice tests now
    compare with no absolute tolerance.
+
+Ring step of 5 ps and the spur search at ff
+   The ring bench's maximum step went from 10 ps to 5 ps, so that band 15 runs at ff with R and C 20%
+   high, and its probes took a step sized by the band (3 to 5 ps). In the sign-off run of the clean-clone
+   CI at f87f627 the spur bench's band search at ff then stopped with a time step too small at iref, the
+   node behind the 1 MΩ source, and gave no spur figure. The change was taken back out of the sign-off,
+   so the crossing at ff with R and C 20% high still has no ring figures (signoff/pending,
+   crossing_ring_ff_high_rc). It returns once the spur search starts at its operating point as the loop
+   bench does.
