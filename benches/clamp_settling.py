@@ -68,7 +68,6 @@ def main():
         pump.reference_sources(),
         "Vdd vdd 0 {vdd}",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
-        "Vibias ibias 0 0.35",
         "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
         "Xfilter vcp vtune 0 loop_filter",
         f"Cheader vtune 0 {header_capacitance():g}",

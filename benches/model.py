@@ -335,7 +335,7 @@ def model_rows(session, points, currents, clamp, curves, header):
     print(f"lock_time_worst_n = {worst_n}")
     drawn = sizing.filter_from_netlist(session.netlist.read_text())
     print(f"filter_area_um2 = {drawn.capacitance() / CAPACITOR_DENSITY:.2f}")
-    for code in (0, 8, 15):
+    for code in (0, design.RESET_TRIM, 15):
         print(f"icp_code{code}_ua = {current_at(currents, code, design.VMID) * 1e6:.3f}")
     return 0
 

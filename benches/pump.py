@@ -50,6 +50,20 @@ def main():
         progress.write(f"code {code:2d} drawn {design.TRIM_RATIOS[code]:.5f} measured up {up[code] / up[NOMINAL_CODE]:.5f} "
                        f"dn {dn[code] / dn[NOMINAL_CODE]:.5f}\n")
 
+    # iref from a near-ideal source
+    codes = sorted({0, NOMINAL_CODE, 15})
+    ideal = pump.pump_currents(session, codes, WINDOW, name="pump_currents_high_ohms", iref_ohms=pump.IREF_HIGH_OHMS)
+    changes = {}
+    for code in codes:
+        points = [(code, vcp) for vcp in WINDOW]
+        changes[code] = pump.largest_change({point: currents[point] for point in points},
+                                            {point: ideal[point] for point in points})
+        progress.write(f"code {code:2d} Icp change from {pump.IREF_SOURCE_OHMS / 1e6:g} to "
+                       f"{pump.IREF_HIGH_OHMS / 1e6:g} MOhm up to {changes[code] * 100:.3f} %\n")
+    figure("iref_source_change_pct", max(changes.values()) * 100)
+    figure("iref_source_change_code", max(changes, key=changes.get))
+    figure("iref_source_min_mohm", pump.smallest_source_resistance(max(changes.values())) / 1e6)
+
     # clamp voltages
     clamp = pump.clamp_voltages(session)
     figure("vlo_v", clamp["vlo"])

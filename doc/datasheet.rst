@@ -26,7 +26,7 @@ Block diagram
             │                          │                                                      ├─► prescaler 2/3 ─► counter (N) ─┐
             │                  tune clamp (vlo, vmid, vhi)                                    └─► div8 ─► pll_ctrl's counter    │
             └──────────────────────────────────────────── fb ───────────────────────────────────────────────────────────────────┘
-    bias: iref (10 uA) into the pump's mirror, and a resistor ladder across vref (0.40 V) for the clamp taps
+    bias: iref (10 uA) into a diode whose gate drives the pump, and a resistor ladder across vref (0.40 V) for the clamp taps
     pll_ctrl (reference domain): sequencer, band search, pump trim, lock monitor, registers ─► band, trim, clamp, en, N
 
 Features
@@ -35,8 +35,8 @@ Features
 - Integer N from 10 to 16 at a 250 MHz reference, 2.5 to 4.0 GHz out.
 - Eight phases to each of four lanes, each lane buffer deciding between a phase and its complement.
 - Four-stage pseudo-differential ring with 16 switched-capacitor bands and a PMOS header for fine tuning.
-- Current-steering charge pump with a dummy branch held at vcp, and a 4-bit geometric trim from 24.4 to
-  61.7 µA at tt, 40.0 µA at code 8 (model bench, transistor currents).
+- Current-steering charge pump with a dummy branch held at vcp, and a 4-bit geometric trim in 7.5% steps
+  from 31.7 to 93.3 µA at tt, 39.4 µA at the reset code 3 (pump bench, tt, transistors).
 - Third-order passive loop filter, sized once at tt.
 - Self-calibration after reset and after every write to N: band search, gain measurement between two
   clamp voltages with a correction for the tuning curve's curvature, and the pump trim.
@@ -64,7 +64,7 @@ jonspan_core
    * - iref
      - input
      - analog
-     - 10 µA reference current from the receiver, into the pump's mirror
+     - 10 µA reference current from the receiver, into the bias diode
    * - vref
      - input
      - analog
@@ -80,7 +80,7 @@ jonspan_core
    * - trim0 to trim3
      - input
      - static
-     - pump current trim code, 40 µA at code 8
+     - pump current trim code, 40 µA at code 3
    * - n0 to n4
      - input
      - static
@@ -225,7 +225,7 @@ Register map
    * -
      -
      - [7:4]
-     - 8
+     - 3
      - RW
      - trim code while overridden
    * - 0x3
@@ -261,7 +261,7 @@ Register map
    * -
      -
      - [7:4]
-     - 8
+     - 3
      - RO
      - trim code that calibration chose
 
@@ -298,12 +298,18 @@ Operating conditions
      -
      - MHz
      -
-   * - iref, into the pump's mirror
+   * - iref, into the bias diode
      -
      - 10
      -
      - µA
      -
+   * - Output resistance of the iref source
+     - 3
+     -
+     -
+     - MΩ
+     - tt, ss, ff, ss at -40 °C
    * - vref, across the clamp ladder
      -
      - 0.40
@@ -321,8 +327,13 @@ The slow corner (ss) is 0.665 V and 125 °C with resistors and capacitors 20% hi
 (ff) is 0.735 V and -40 °C with them 20% low. The pump's currents are mirrored from iref, and the clamp's
 voltages are taps of vref, so an error in either passes into Icp·KVCO/N after trim one for one: 1% of
 iref moves the pump current by 1%, and 1% of vref moves the span over which the gain is measured by 1%.
-This follows from the circuit's structure and was not run as a sweep. The benches drive ref from a source
-with 20 ps edges through a pair of 4-fin inverters.
+This follows from the circuit's structure and was not run as a sweep. The bias diode holds iref at 0.24
+to 0.30 V, so the iref source's own resistance takes part of iref: between a 1 MΩ and a 100 MΩ source Icp
+moves by 2.45% at ss, 2.66% at tt, 2.76% at ff and 3.05% at ss and -40 °C (pump bench, transistors). Icp
+stays within 1% of its value from an ideal source when the source has at least 2.4, 2.6, 2.7 and 3.0 MΩ
+there, hence the 3 MΩ above. The benches feed iref through 1 MΩ, so their pump currents are about 2.5%
+below those of an ideal source. The benches drive ref from a source with 20 ps edges through a pair of
+4-fin inverters.
 
 Electrical characteristics
 ==========================
@@ -601,7 +612,7 @@ of the remaining blocks is what is left of the whole IP's power.
 Calibration
 ===========
 
-pll_ctrl holds the detector in reset and the clamp at vmid from reset, with band 8 and trim 8. Every step
+pll_ctrl holds the detector in reset and the clamp at vmid from reset, with band 8 and trim 3. Every step
 lasts a fixed number of reference cycles.
 
 .. list-table::

@@ -26,6 +26,11 @@ SYNC_LATENCY = 3
 FRACTION_BITS = 12
 ONE = 1 << FRACTION_BITS
 
+# The trim ratios are held one bit coarser, at 2^-11, so that the top code's 2.38 fits the package's 13-bit
+# fields; the slope target carries the same scale, so the code chosen is unchanged.
+RATIO_BITS = FRACTION_BITS - 1
+RATIO_ONE = 1 << RATIO_BITS
+
 # Largest correction the RTL holds (14 bits, about 4)
 CORRECTION_MAX = (1 << 14) - 1
 
@@ -46,10 +51,10 @@ class CalibrationError(ValueError):
 
 
 def trim_ratios_fx():
-    """Design ratio of each trim code at FRACTION_BITS, as pll_ctrl holds them."""
+    """Design ratio of each trim code at RATIO_BITS, as pll_ctrl holds them."""
     if len(design.TRIM_RATIOS) != BANDS:
         raise CalibrationError(f"the trim needs {BANDS} ratios, not {len(design.TRIM_RATIOS)}")
-    return tuple(int(round(ratio * ONE)) for ratio in design.TRIM_RATIOS)
+    return tuple(int(round(ratio * RATIO_ONE)) for ratio in design.TRIM_RATIOS)
 
 
 def reference_kvco():
@@ -62,12 +67,12 @@ def clamp_span():
 
 
 def slope_target_fx(fref=design.FREF):
-    """ratio * D * k at 2^(2 FRACTION_BITS) that meets the target product, per unit of N.
+    """ratio * D * k at 2^(FRACTION_BITS + RATIO_BITS) that meets the target product, per unit of N.
 
     A summed pair of 256-cycle counts is 128 f / fref, so D k counts stand for D k fref / (128 span) Hz/V
     and the target is ratio * D * k = 8 |KVCO_ref| span / fref * N.
     """
-    return int(round(8 * reference_kvco() * clamp_span() / fref * ONE * ONE))
+    return int(round(8 * reference_kvco() * clamp_span() / fref * ONE * RATIO_ONE))
 
 
 SLOPE_TARGET_FX = slope_target_fx()

@@ -245,12 +245,12 @@ package pll_ctrl_pkg;
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
   localparam logic [119:0] Curvature = {{{curvature}}};
 
-  // Trim ratios at 2^-12, code 15 first
+  // Trim ratios at 2^-{cal.RATIO_BITS}, code 15 first
   localparam logic [207:0] TrimRatio = {{
     {ratio_list}
   }};
 
-  // ratio * D * k per unit of N at the target product, at 2^-24
+  // ratio * D * k per unit of N at the target product, at 2^-{cal.FRACTION_BITS + cal.RATIO_BITS}
   localparam logic [35:0] SlopeTarget = 36'd{cal.SLOPE_TARGET_FX};
 
 endpackage

@@ -13,6 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from jonspan.design import RESET_TRIM
 from jonspan.spice import ROOT
 
 LIMITS = ROOT / "signoff" / "jonspan.limits.toml"
@@ -242,7 +243,8 @@ CHARACTERISTICS = [
     ("Reference spur", "250 MHz offset, 4.0 GHz", "spur", "reference_spur_dbc", "dBc", 1, 3, None),
     ("Random jitter, 10 kHz to 100 MHz", "4.0 GHz", "model", "jitter_rms_ps", "ps", 1, 3,
      FIGURE_SOURCES["model.jitter_rms_ps"]),
-    ("Pump current at trim code 8", "vcp at the lock point", "model", "icp_code8_ua", "µA", 1, 3, None),
+    (f"Pump current at the reset trim code {RESET_TRIM}", "vcp at the lock point", "model",
+     f"icp_code{RESET_TRIM}_ua", "µA", 1, 3, None),
     ("Lock time from reset", "N = 16, calibration included", "model", "lock_time_n16_us", "µs", 1, 3, None),
     ("Loop filter capacitance as area", "at 10 fF/µm²", "model", "filter_area_um2", "µm²", 1, 4, None),
 ]

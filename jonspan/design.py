@@ -16,27 +16,27 @@ LOCK_N = 16
 
 # Reset codes of the logic
 RESET_BAND = 8
-RESET_TRIM = 8
+RESET_TRIM = 3
 
-# Pump trim: Icp at each code over Icp at the reset code, as drawn (trim_step 1.0645 in the pump
+# Pump trim: Icp at each code over Icp at the reset code, as drawn (trim_step 1.075 in the pump
 # netlist, and pump.drawn_trim_ratios recomputes them from it)
 TRIM_RATIOS = (
-    0.607527,
-    0.647985,
-    0.691054,
-    0.731512,
-    0.779310,
-    0.831209,
-    0.886455,
-    0.938353,
+    0.804939,
+    0.865290,
+    0.930233,
     1.000000,
-    1.066595,
-    1.137487,
-    1.204082,
-    1.284091,
-    1.369605,
-    1.460636,
-    1.546150,
+    1.074929,
+    1.155523,
+    1.242248,
+    1.335417,
+    1.435475,
+    1.543101,
+    1.658915,
+    1.783333,
+    1.916972,
+    2.060697,
+    2.215359,
+    2.381510,
 )
 
 

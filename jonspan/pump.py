@@ -1,5 +1,6 @@
 """Pump currents, clamp voltages and detector pulses from the bias, pump, clamp and PFD decks."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,9 @@ from .spice import ROOT, SimulationError, read_table, values
 
 TRIM_BITS = 4
 IREF_SOURCE_OHMS = 1e6
+# The pump bench's second iref source, near ideal, for the study of the source's resistance
+IREF_HIGH_OHMS = 100e6
+ICP_SOURCE_LIMIT = 0.01
 VREF_SOURCE_OHMS = 1e3
 FILTER_LOAD_FARADS = 5e-12
 # The benches' one clock driver (an inverter pair with wire loads), included by the decks that clock the PFD
@@ -28,11 +32,12 @@ def trim_levels(code, vdd):
     return [vdd if (int(code) >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
 
 
-def reference_sources():
-    """iref through its 1 MOhm source and vref through 1 kOhm; external parts, so not scaled by res_scale."""
+def reference_sources(iref_ohms=IREF_SOURCE_OHMS):
+    """iref through its source resistance (1 MOhm unless given) and vref through 1 kOhm; external parts, so
+    not scaled by res_scale."""
     return "\n".join([
         "Iiref 0 iref {iref}",
-        f"Riref iref 0 {IREF_SOURCE_OHMS:g}",
+        f"Riref iref 0 {iref_ohms:g}",
         "Vvref vref_source 0 {vref}",
         f"Rvref vref_source vref {VREF_SOURCE_OHMS:g}",
     ])
@@ -53,9 +58,9 @@ def _sweeps(points):
     return [(point, point + 0.01, 0.01, [point]) for point in points]
 
 
-def pump_currents(session, codes, vcp_points, name="pump_currents", netlist=None):
+def pump_currents(session, codes, vcp_points, name="pump_currents", netlist=None, iref_ohms=IREF_SOURCE_OHMS):
     """Up (sink) and dn (source) currents in A at each trim code and vcp, from operating points, in the run
-    named name with the session's netlist or the one given.
+    named name with the session's netlist or the one given, and iref from a source of iref_ohms.
 
     Returns {(code, vcp): (up, dn)}. Both are positive for a pump of the right sign.
     """
@@ -65,7 +70,7 @@ def pump_currents(session, codes, vcp_points, name="pump_currents", netlist=None
         raise ValueError("no trim code or no vcp point to run")
     vdd = session.corner.vdd
     body = [
-        reference_sources(),
+        reference_sources(iref_ohms),
         "Vdd vdd 0 {vdd}",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
@@ -135,8 +140,8 @@ def currents_over_seeds(session, seeds, codes, vcp_points):
 def drawn_trim_ratios(netlist=None):
     """Icp at each trim code over Icp at the reset code, from the fins and stack lengths as drawn.
 
-    The sink is the sum of its output stacks over the sum of the diode stacks that the code switches
-    in, each stack counted as nfin over its length in devices.
+    Both currents follow the coarse mirror's stacks that the two high bits switch in, over the p diode's
+    stacks that the two low bits leave in, each stack counted as nfin over its length in devices.
     """
     text = netlist if netlist is not None else (ROOT / "circuits" / "charge_pump.sp").read_text()
     lines = text.splitlines()
@@ -160,21 +165,22 @@ def drawn_trim_ratios(netlist=None):
             continue
         value = scope.evaluate(fins, lines[index]) if fins.startswith("{") else float(fins)
         strength[words[0].lower()] = value / length
-    needed = ["xdiode", "xsink"] + [f"xcoarse{unit}" for unit in (1, 2, 3)] + [f"xsink_fine{bit}" for bit in (0, 1)]
+    units = (1, 2, 3)
+    needed = ["xcoarse", "xpdiode"] + [f"xcoarse{unit}" for unit in units] + [f"xfine{unit}" for unit in units]
     missing = [name for name in needed if name not in strength]
     if missing:
         raise ValueError(f"charge_pump lacks {', '.join(missing)}")
     ratios = []
     for code in range(2 ** TRIM_BITS):
-        group = code >> 2
-        diode = strength["xdiode"] + sum(strength[f"xcoarse{unit}"] for unit in (1, 2, 3) if group < 4 - unit)
-        sink = strength["xsink"] + sum(strength[f"xsink_fine{bit}"] for bit in (0, 1) if (code >> bit) & 1)
-        ratios.append(sink / diode)
+        group, fine = code >> 2, code & 3
+        coarse = strength["xcoarse"] + sum(strength[f"xcoarse{unit}"] for unit in units if group >= unit)
+        diode = strength["xpdiode"] + sum(strength[f"xfine{unit}"] for unit in units if fine < 4 - unit)
+        ratios.append(coarse / diode)
     reference = ratios[design.RESET_TRIM]
     return tuple(ratio / reference for ratio in ratios)
 
 
-def pump_supply_current(session, code=8, vcp=0.25):
+def pump_supply_current(session, code=design.RESET_TRIM, vcp=0.25):
     """Supply current in A of the pump alone with up and dn low, bias and references external to vdd."""
     vdd = session.corner.vdd
     body = [
@@ -222,7 +228,6 @@ def clamp_voltages(session, settle=3e-6, hold=1e-6):
         f"Cload vcp 0 {{{CLAMP_LOAD_FARADS[0]:g}*cap_scale}}",
         f"Rload vcp load_mid {{{CLAMP_LOAD_OHMS:g}*res_scale}}",
         f"Cload_mid load_mid 0 {{{CLAMP_LOAD_FARADS[1]:g}*cap_scale}}",
-        "Vibias ibias 0 0.35",
         f"Vclamp0 clamp0 0 {pwl(levels[0], vdd)}",
         f"Vclamp1 clamp1 0 {pwl(levels[1], vdd)}",
         ".control",
@@ -262,12 +267,40 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")"
 
 
-def detector_run(session, cycles=2, offset=150e-12, code=8, start=2e-9):
-    """PFD driving the pump and a 5 pF load: cycles with coincident edges, then ref leading, then fb leading.
+_PRESET = re.compile(r"^\s*((?:iref|ibias)|(?:xpump|xbias)\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def idle_preset(session, code, vcp, name="detector_preset"):
+    """.ic lines that start the bias's and pump's nodes at their operating point with both currents steered
+    to the dummy node and vcp at the given voltage. At ss and -40 C the PFD's deck found no operating point
+    of its own, while this one, without the PFD and with source stepping alone, does."""
+    vdd = session.corner.vdd
+    body = [
+        reference_sources(),
+        "Vdd vdd 0 {vdd}",
+        "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+        "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
+        "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+        *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim_levels(code, vdd))],
+        f"Vcp vcp 0 {vcp}",
+        ".option gminsteps=0",
+        ".control", "op", "print all", ".endc",
+    ]
+    found = _PRESET.findall(session.run(name, "\n".join(body)))
+    if not any(node == "xpump.pgate" for node, _ in found):
+        raise SimulationError(f"{name}: the operating point holds no pump node")
+    terms = [f"v({node})={float(value):.6f}" for node, value in found]
+    return [".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
+
+
+def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, start=2e-9):
+    """PFD driving the pump and a 5 pF load: cycles with coincident edges, then ref leading, then fb leading,
+    from the bias's and pump's operating point.
 
     Returns the waveforms and the times that bound each phase.
     """
     vdd = session.corner.vdd
+    preset = idle_preset(session, code, 0.25)
     period = 1.0 / session.corner["fref"]
     high = period / 2
     ref_rises, fb_rises = [], []
@@ -293,6 +326,7 @@ def detector_run(session, cycles=2, offset=150e-12, code=8, start=2e-9):
         *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim_levels(code, vdd))],
         f"Cload vcp 0 {{{FILTER_LOAD_FARADS:g}*cap_scale}}",
         ".ic v(vcp)=0.25",
+        *preset,
         "",
         ".control",
         "option method=trap",
@@ -385,6 +419,36 @@ def trim_ratio_error(current_by_code, drawn, reference=design.RESET_TRIM):
     return max(abs(value / currents[reference] / drawn[code] - 1.0) for code, value in currents.items())
 
 
+def largest_change(first, second):
+    """Largest |second / first - 1| over the points of two current tables, as a fraction. A point may hold
+    one current or several (up and dn), each compared with its own."""
+    if not first or set(first) != set(second):
+        raise MeasurementError("the two current tables must hold the same points")
+    worst = 0.0
+    for key in first:
+        before = np.atleast_1d(np.asarray(first[key], dtype=float))
+        after = np.atleast_1d(np.asarray(second[key], dtype=float))
+        if before.shape != after.shape:
+            raise MeasurementError(f"the tables hold different currents at {key}")
+        if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))) or np.any(before <= 0) or np.any(after <= 0):
+            raise MeasurementError(f"currents at {key} are not positive")
+        worst = max(worst, float(np.max(np.abs(after / before - 1.0))))
+    return worst
+
+
+def smallest_source_resistance(change, low=IREF_SOURCE_OHMS, high=IREF_HIGH_OHMS, limit=ICP_SOURCE_LIMIT):
+    """Smallest iref source resistance (Ohm) that keeps Icp within limit of its value at high, from the change
+    measured between sources of low and high Ohm.
+
+    The source's resistance takes V(iref)/R from iref, and the bias diode holds V(iref) whatever the code,
+    so the change goes with the conductance 1/R - 1/high.
+    """
+    values = np.array([change, low, high, limit], dtype=float)
+    if not np.all(np.isfinite(values)) or change <= 0 or limit <= 0 or not 0 < low < high:
+        raise MeasurementError(f"change {change}, resistances {low} and {high} and limit {limit} do not make a study")
+    return 1.0 / (1.0 / high + limit / change * (1.0 / low - 1.0 / high))
+
+
 def clamp_supply_current(session, code=3):
     """Supply current in A of the clamp alone (decode and tap buffer) holding vcp on a 5 pF load."""
     vdd = session.corner.vdd
@@ -392,7 +456,6 @@ def clamp_supply_current(session, code=3):
         reference_sources(),
         "Vbias_supply vdd_bias 0 {vdd}",
         "Xbias iref vref ibias vlo vmid vhi vdd_bias 0 bias",
-        "Vibias ibias 0 0.35",
         "Vdd vdd 0 {vdd}",
         "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
         f"Vclamp0 clamp0 0 {vdd * (code & 1)}",

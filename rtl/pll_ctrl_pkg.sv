@@ -6,7 +6,7 @@ package pll_ctrl_pkg;
   localparam int unsigned DividerBits = 28;
 
   localparam logic [3:0] ResetBand = 4'd8;
-  localparam logic [3:0] ResetTrim = 4'd8;
+  localparam logic [3:0] ResetTrim = 4'd3;
   localparam logic [4:0] ResetNdiv = 5'd16;
 
   localparam int unsigned SearchSettleCycles = 8;
@@ -22,13 +22,13 @@ package pll_ctrl_pkg;
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
   localparam logic [119:0] Curvature = {-20'sd5635, 20'sd7936, -20'sd2086, -20'sd823, 20'sd307, 20'sd4212};
 
-  // Trim ratios at 2^-12, code 15 first
+  // Trim ratios at 2^-11, code 15 first
   localparam logic [207:0] TrimRatio = {
-    13'd6333, 13'd5983, 13'd5610, 13'd5260, 13'd4932, 13'd4659, 13'd4369, 13'd4096,
-    13'd3843, 13'd3631, 13'd3405, 13'd3192, 13'd2996, 13'd2831, 13'd2654, 13'd2488
+    13'd4877, 13'd4537, 13'd4220, 13'd3926, 13'd3652, 13'd3397, 13'd3160, 13'd2940,
+    13'd2735, 13'd2544, 13'd2367, 13'd2201, 13'd2048, 13'd1905, 13'd1772, 13'd1649
   };
 
-  // ratio * D * k per unit of N at the target product, at 2^-24
-  localparam logic [35:0] SlopeTarget = 36'd536895222;
+  // ratio * D * k per unit of N at the target product, at 2^-23
+  localparam logic [35:0] SlopeTarget = 36'd268447611;
 
 endpackage

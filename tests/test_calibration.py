@@ -150,7 +150,7 @@ def test_trim_follows_the_design_ratios(monkeypatch):
     n = 16
     target = 128 * n
     # The chord that needs exactly code 8's ratio, then ones needing codes 0 and 15
-    chord = calibration.SLOPE_TARGET_FX * n / (one * one)
+    chord = calibration.SLOPE_TARGET_FX * n / (one * calibration.RATIO_ONE)
     ratios = design.TRIM_RATIOS
     for code in (8, 0, 15, 3):
         wanted = chord / ratios[code]
@@ -184,7 +184,7 @@ def test_kvco_estimate_of_a_line(monkeypatch):
 
 def test_slope_target_matches_the_sized_loop():
     # ratio 1 and k = 1: D counts over the clamp span give |KVCO| = D fref / (128 span)
-    chord = calibration.SLOPE_TARGET_FX / calibration.ONE ** 2 * 16
+    chord = calibration.SLOPE_TARGET_FX / (calibration.ONE * calibration.RATIO_ONE) * 16
     kvco = chord * FREF / (128 * calibration.clamp_span())
     assert kvco == pytest.approx(calibration.reference_kvco(), rel=1e-6)
     assert calibration.reference_kvco() > 1e9

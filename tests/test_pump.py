@@ -121,6 +121,54 @@ def test_drift_current_has_the_sign_of_the_change():
 
 # deck helpers
 
+# iref source study
+
+def test_largest_change_finds_the_worst_point_and_side_in_both_orders():
+    low = {(0, 0.22): (32e-6, 32e-6), (3, 0.30): (40e-6, 40e-6)}
+    up_worse = {(0, 0.22): (32.8e-6, 32.4e-6), (3, 0.30): (40.4e-6, 40.4e-6)}
+    dn_worse = {(0, 0.22): (32.4e-6, 32.8e-6), (3, 0.30): (40.4e-6, 40.4e-6)}
+    assert pump.largest_change(low, up_worse) == pytest.approx(0.025)
+    assert pump.largest_change(low, dn_worse) == pytest.approx(0.025)
+    assert pump.largest_change({1: 40e-6, 2: 40e-6}, {1: 40.4e-6, 2: 39e-6}) == pytest.approx(0.025)
+    assert pump.largest_change({1: 40e-6, 2: 40e-6}, {1: 39e-6, 2: 40.4e-6}) == pytest.approx(0.025)
+
+
+def test_largest_change_refuses_unequal_or_broken_tables():
+    with pytest.raises(MeasurementError):
+        pump.largest_change({1: 40e-6}, {2: 40e-6})
+    with pytest.raises(MeasurementError):
+        pump.largest_change({}, {})
+    with pytest.raises(MeasurementError):
+        pump.largest_change({1: (40e-6, 40e-6)}, {1: 40e-6})
+    with pytest.raises(MeasurementError):
+        pump.largest_change({1: 40e-6}, {1: float("nan")})
+    with pytest.raises(MeasurementError):
+        pump.largest_change({1: -40e-6}, {1: 40e-6})
+
+
+def test_smallest_source_resistance_of_a_known_diode():
+    # 0.25 V on the diode and 10 uA: 1 MOhm takes 2.5% and 100 MOhm 0.025%, so the change is 2.475%,
+    # and 1% of the near-ideal current goes at 1 / (0.01 * 10 uA / 0.25 V + 1 / 100 MOhm) = 2.439 MOhm
+    change = 0.25 / 1e6 / 10e-6 - 0.25 / 100e6 / 10e-6
+    assert pump.smallest_source_resistance(change) == pytest.approx(2.439e6, rel=1e-3)
+    # twice the change needs about twice the resistance, and a change under the limit needs less than 1 MOhm
+    assert pump.smallest_source_resistance(2 * change) == pytest.approx(4.762e6, rel=1e-3)
+    assert pump.smallest_source_resistance(0.005) < 1e6
+    assert pump.smallest_source_resistance(change, limit=0.02) == pytest.approx(1.0 / (1e-8 + 0.02 / change * 0.99e-6))
+
+
+def test_smallest_source_resistance_refuses_a_broken_study():
+    for change, low, high in ((0.0, 1e6, 100e6), (-0.01, 1e6, 100e6), (float("nan"), 1e6, 100e6),
+                              (0.02, 100e6, 1e6), (0.02, 0.0, 100e6), (0.02, 1e6, float("inf"))):
+        with pytest.raises(MeasurementError):
+            pump.smallest_source_resistance(change, low, high)
+
+
+def test_reference_sources_take_the_source_resistance():
+    assert "Riref iref 0 1e+06" in pump.reference_sources()
+    assert "Riref iref 0 1e+08" in pump.reference_sources(pump.IREF_HIGH_OHMS)
+
+
 def test_pump_currents_refuse_an_empty_run():
     with pytest.raises(ValueError):
         pump.pump_currents(None, [], [0.25])
@@ -130,6 +178,7 @@ def test_pump_currents_refuse_an_empty_run():
 
 def test_trim_levels_are_lsb_first():
     assert pump.trim_levels(8, 0.7) == [0.0, 0.0, 0.0, 0.7]
+    assert pump.trim_levels(3, 0.7) == [0.7, 0.7, 0.0, 0.0]
     assert pump.trim_levels(1, 0.7) == [0.7, 0.0, 0.0, 0.0]
     with pytest.raises(ValueError):
         pump.trim_levels(16, 0.7)
@@ -176,16 +225,33 @@ def test_design_ratios_are_the_drawn_ratios():
 def test_drawn_ratios_are_near_geometric_and_span_the_spread():
     ratios = np.array(pump.drawn_trim_ratios())
     steps = ratios[1:] / ratios[:-1] - 1
-    assert steps.min() > 0.05 and steps.max() < 0.068
-    assert ratios[-1] / ratios[0] >= 2.3 * 1.05 * 1.05
+    assert steps.min() > 0.074 and steps.max() < 0.076
+    assert ratios[0] == pytest.approx(0.805, abs=0.002) and ratios[-1] == pytest.approx(2.382, abs=0.003)
 
 
 def test_drawn_ratios_follow_the_step_parameter():
     text = (pump.ROOT / "circuits" / "charge_pump.sp").read_text()
-    wider = pump.drawn_trim_ratios(text.replace("trim_step=1.0645", "trim_step=1.08"))
+    assert "trim_step=1.075 " in text
+    wider = pump.drawn_trim_ratios(text.replace("trim_step=1.075 ", "trim_step=1.09 "))
     assert wider[-1] / wider[0] > pump.drawn_trim_ratios(text)[-1] / pump.drawn_trim_ratios(text)[0] * 1.2
     with pytest.raises(ValueError):
-        pump.drawn_trim_ratios(text.replace("Xsink_fine1", "Xother"))
+        pump.drawn_trim_ratios(text.replace("Xfine3", "Xother"))
+    with pytest.raises(ValueError):
+        pump.drawn_trim_ratios(text.replace("Xcoarse1", "Xother"))
+
+
+def test_drawn_ratios_take_coarse_units_in_and_fine_units_out():
+    # Doubling the first coarse unit moves only codes 4 and up, and doubling the first fine unit moves
+    # only the codes where it is on (4k to 4k+2), both relative to code 3.
+    text = (pump.ROOT / "circuits" / "charge_pump.sp").read_text()
+    base = np.array(pump.drawn_trim_ratios(text))
+    coarse = np.array(pump.drawn_trim_ratios(text.replace("nfin={floor(coarse_fins*(trim_group-1)+0.5)}",
+                                                          "nfin={2*floor(coarse_fins*(trim_group-1)+0.5)}")))
+    assert coarse[:4] == pytest.approx(base[:4]) and np.all(coarse[4:] > base[4:] * 1.1)
+    fine = np.array(pump.drawn_trim_ratios(text.replace("nfin={floor(pdiode_fins*(trim_step-1)+0.5)}",
+                                                        "nfin={2*floor(pdiode_fins*(trim_step-1)+0.5)}")))
+    on = np.array([code % 4 != 3 for code in range(16)])
+    assert np.all(fine[on] < base[on] * 0.96) and fine[~on] == pytest.approx(base[~on])
 
 
 def test_trim_ratio_error_takes_the_worst_code_in_both_orders():
@@ -266,3 +332,32 @@ def test_mismatch_spread_names_the_worst_seed_in_both_orders():
         pump_mismatch.spread({1: 0.01})
     with pytest.raises(MeasurementError):
         pump_mismatch.spread({1: 0.01, 2: float("nan")})
+
+
+class PresetSession:
+    """Answers the preset's operating point with a printed log, and records the deck."""
+
+    def __init__(self, log):
+        self.corner = type("Corner", (), {"vdd": 0.7})()
+        self.log = log
+        self.bodies = []
+
+    def run(self, name, body):
+        self.bodies.append(body)
+        return self.log
+
+
+def test_idle_preset_sets_every_bias_and_pump_node_and_nothing_else():
+    log = "iref = 2.63e-01\nxpump.pgate = 4.239e-01\nxbias.xdiode.m1 = 1.0e-02\nvcp#branch = 1e-9\nvup = 0.0\n"
+    session = PresetSession(log)
+    lines = pump.idle_preset(session, 3, 0.25)
+    assert lines == [".ic v(iref)=0.263000 v(xpump.pgate)=0.423900 v(xbias.xdiode.m1)=0.010000"]
+    assert "Vtrim0 trim0 0 0.7" in session.bodies[0] and "Vtrim2 trim2 0 0.0" in session.bodies[0]
+    assert "Vcp vcp 0 0.25" in session.bodies[0]
+
+
+def test_idle_preset_without_a_pump_node_fails():
+    from jonspan.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        pump.idle_preset(PresetSession("iref = 0.26\n"), 3, 0.25)

@@ -12,7 +12,7 @@ hand-written transistor netlist in `circuits/`, the calibration logic is synthes
          │                          │                                                      ├─► prescaler 2/3 ─► counter (N) ─┐
          │                  tune clamp (vlo, vmid, vhi)                                    └─► div8 ─► logic's counter       │
          └────────────────────────────────────────── fb ─────────────────────────────────────────────────────────────────────┘
- bias: iref (10 uA) into the pump's own mirror; resistor ladder across vref (0.40 V) ─► buffered clamp taps
+ bias: iref (10 uA) into a diode whose gate drives the pump; resistor ladder across vref (0.40 V) ─► buffered clamp taps
  logic (pll_ctrl, reference domain): sequencer, band search, trim, lock monitor, registers ─► band, trim, clamp, en, N
 ```
 
@@ -20,20 +20,24 @@ The ring is four pseudo-differential stages with cross-coupled inverters on abou
 a 4-bit switched-capacitor band and finely by a stacked PMOS header whose gate is vtune, so KVCO is negative
 and the pump's up output sinks current. Each lane buffer decides between a phase and its complement, so it
 switches at mid-swing whatever the ring's lowered supply. The pump steers each current between vcp and a
-dummy node held at vcp by a unity-gain buffer. Its mirrors are long stacks in strong inversion, fed straight
-from iref, and a 4-bit geometric trim scales both currents in steps of about 6.6%. The filter is Banerjee's
-third-order network, sized once at tt by `python3 -m jonspan.sizing --measure --write`.
+dummy node held at vcp by a unity-gain buffer. The bias block is a plain mirror: iref flows into a long
+diode stack that sits at one voltage whatever the trim code, and its gate drives the pump's coarse mirror.
+A 4-bit geometric trim scales both pump currents in steps of 7.5%, from 32 µA at code 0 through 40 µA at the
+reset code 3 to 95 µA at code 15. The two high bits add units to the coarse mirror and the two low bits take
+units out of the pump's p diode, so the two factors multiply. Every mirror is a single long stack, and the
+up sink is three mirror stages from iref and the dn source two. The filter is Banerjee's third-order
+network, sized once at tt by `python3 -m jonspan.sizing --measure --write`.
 
 ## Ports of jonspan_core
 
 | Port | Direction | Function |
 |---|---|---|
 | ref | input | 250 MHz reference clock, full swing |
-| iref | input | 10 µA reference current from the receiver, into the pump's mirror |
+| iref | input | 10 µA reference current from the receiver, into the bias diode |
 | vref | input | 0.40 V reference voltage from the receiver, across the clamp ladder |
 | en | input | PFD enable (pfd_en_o of the logic); low holds the detector in reset |
 | band0 to band3 | input | ring band code, band 0 the fastest |
-| trim0 to trim3 | input | pump current trim code, reset value 8 |
+| trim0 to trim3 | input | pump current trim code, reset value 3 (40 µA) |
 | n0 to n4 | input | feedback divider ratio N, 10 to 16 |
 | clamp0, clamp1 | input | tuning clamp: 00 free, 01 vlo, 10 vmid, 11 vhi |
 | lane0_ph0 to lane3_ph7 | output | eight phases to each of the four lanes, 3 fF each |
@@ -46,7 +50,7 @@ Lane buffer k takes ph(k) and its complement ph(k+4 mod 8). The codes are static
 
 ## Calibration
 
-After reset the logic holds the detector in reset, clamps vtune at vmid and sets band 8 and trim 8. It
+After reset the logic holds the detector in reset, clamps vtune at vmid and sets band 8 and trim 3. It
 finds the band by a binary search on 128-cycle counts of div8 (both edges, so 32N at lock), steps the band
 once more when the final vmid count shows that the fine range cannot reach the target, and then brackets the
 target with two 256-cycle counts at vlo and two at vhi (128N between them, with 1% of margin). If no band
@@ -62,14 +66,16 @@ arithmetic in Python, and the logic bench checks that the two agree bit for bit.
 ## Results
 
 The figures below come from the `signoff run signoff/jonspan.toml` inside one `bash .ci/run` in a clean
-clone of this tree (commit b62058a; later commits change only documents), with the corners of the
+clone of this tree (commit b62058a), with the corners of the
 specification
 (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%). Each row was run
 with the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale 2), which
 stands in for a layout on this kit. "Transistors" means the schematic netlists in ngspice; "model" means the
 Python phase-domain model fed by block simulations at the same corner. Rows not met are listed with their
 reason in `signoff/pending`, and doc/datasheet.rst gives the least, typical and greatest value of each
-figure.
+figure. The pump, the bias block and the trim law were redesigned after that run (doc/design_notes.rst, Second
+pump and bias), so every row of the spur, model, loop and logic benches, which hold the pump or its trim law,
+predates them. The model bench was run on the new pump at ss alone, and its figures are given there.
 
 The margin is the distance from the worse of the two worst values to the limit, in percent of the limit
 (of the half width for a window). A pass or fail row and a count held to zero have none. The row with the
@@ -137,7 +143,7 @@ threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench). All 
 sign-off run of the results table (faults, 3 of 3, 385 s).
 
 The loop bench runs the whole transistor IP, lanes loaded, at N = 16 (4.0 GHz). It starts from the band
-that the logic's calibration picks from transistor counts, the trim at its reset code 8 (the static phase
+that the logic's calibration picks from transistor counts, the trim at its reset code (the static phase
 error row is before trim), the pump, bias and clamp at their operating point, vtune at the free-running
 value found to 1e-4, and fb 40 ps late. It runs for the model's settling count (to 2% of the step) times
 1.1 plus the 10-cycle lock window, at a 2 ps maximum step. `locked` is 1 when every fb period after the
@@ -150,8 +156,9 @@ each less its own settled value, over the run's peak deviation.
 At the trim that calibration picks (`make loop-calibrated`, outside CI, 2 ps, wire scale 1, transistors)
 the whole loop locked at ss with trim 10 (static phase error 0.589 ps, model error 19.04%, 2.219 mW, 60
 reference cycles, 3122 s of CPU) and at ff with trim 6 (4.741 ps, 12.58%, 4.670 mW, 46 cycles, 2790 s).
-Every loop run in the results table holds trim 8, in band 4 at tt, band 1 at ss and band 9 at ff with
-either wire scale, the bands that calibration picks there.
+Every loop run in the results table holds trim 8, the reset code of the earlier trim law, in band 4 at tt,
+band 1 at ss and band 9 at ff with either wire scale, the bands that calibration picks there. Trims 10 and 6
+above are codes of that law too.
 
 A loop bench run took 2906 to 3540 s of CPU a configuration in the sign-off run of the results table (loop
 bench logs), over the 30 minutes that the specification allows a whole loop, and the benches of the main run
