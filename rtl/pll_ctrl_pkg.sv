@@ -5,7 +5,7 @@ package pll_ctrl_pkg;
   localparam int unsigned FractionBits = 12;
 
   localparam logic [3:0] ResetBand = 4'd8;
-  localparam logic [3:0] ResetTrim = 4'd8;
+  localparam logic [3:0] ResetTrim = 4'd3;
   localparam logic [4:0] ResetNdiv = 5'd16;
 
   localparam int unsigned SearchSettleCycles = 11;
@@ -45,10 +45,10 @@ package pll_ctrl_pkg;
   };
 
   // Sums of neighbouring trim ratios at 2^-12 (codes 14 and 15 first), where the trim moves up a code
-  localparam int unsigned RatioWidth = 13;
+  localparam int unsigned RatioWidth = 14;
   localparam logic [15*(RatioWidth+1)-1:0] TrimBoundary = {
-    14'd12316, 14'd11593, 14'd10870, 14'd10192, 14'd9591, 14'd9028, 14'd8465, 14'd7939,
-    14'd7474, 14'd7036, 14'd6597, 14'd6188, 14'd5827, 14'd5485, 14'd5142
+    15'd18829, 15'd17515, 15'd16293, 15'd15157, 15'd14100, 15'd13116, 15'd12201, 15'd11350,
+    15'd10558, 15'd9821, 15'd9136, 15'd8499, 15'd7906, 15'd7354, 15'd6841
   };
 
   // ratio * D * k per unit of N at the target product, at 2^-24
