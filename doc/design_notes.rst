@@ -150,6 +150,81 @@ MOS bank capacitors
    widens the fine range, so the fine range is 1.46 times the largest band step at ss and band 15 reaches
    2.18 GHz at ff.
 
+Ring runs stopped at ff with C 20% high
+   At ff with R and C 20% high, band 15 stopped with a time step too small at the ring supply
+   (xring.vring), so the ring bench gave no figures at that crossing. The bench took 50 steps in the
+   fastest cycle and 10 ps at most. Band 15 alone, sized from its own probe, ran at 9.42 ps and stopped
+   the same way at three of its five vtune points. The step fell to 1.2e-23 s before each run stopped,
+   and the same deck also stopped with gear integration, with 100 Newton iterations a time point and
+   with the divider loads taken out. It ran through at two of the failing points with reltol = 1e-4, and
+   at all five at 9 ps and every shorter step we tried (8, 7, 6, 5 and 2.5 ps), where the frequencies
+   converge with the step (2.1206, 2.1229 and 2.1237 GHz at 9, 5 and 2.5 ps, vtune = 0.22 V). We take
+   this as a solver artefact of coarse steps in ASAP7 and not a fault of the ring, which has stopped the
+   same way at 21 ps (ss, band 15) before. The maximum step is now 5 ps. That also brings the step error
+   at band 15 from 0.15% to 0.04% of frequency against 2.5 ps, and it cost 15.9 s of CPU against 12.9 s
+   at 9 ps for the five points of band 15 (band 15 deck alone, transistors). A tighter reltol would have
+   cost 4.6 s against 3.3 s at 5 ps for one point.
+
+Probe step sized by the band
+   Every band run is sized by a short probe of the band at both ends of the window, and the probes ran
+   at 3 ps in every band. The probe's step now starts at 3 ps in band 0 and grows by the bank's design
+   ratio from band to band, up to the ring's 5 ps maximum, which band 6 reaches. A probe only sizes the
+   band run (its step while the fastest cycle is under 250 ps, its settling time and its length), so
+   the probe's own error reaches the figures only through the band run's plan.
+
+   The step was chosen by halving it. All 16 bands were measured at the five vtune points as the model
+   bench and the lock point search measure them, with the probe at 3 ps in every band, at the sized
+   step, and at half the sized step (one run each at tt and ff, transistors, run one at a time from a
+   study script outside the benches). We allowed 1e-4 of each band's frequencies, which is the loop
+   bench's tolerance on the free-running fb period, and 0.1% of the KVCO, which moves Icp*KVCO/N by a
+   hundredth of the loop gain row's 10%. The lock voltage had to move by less than 0.1 mV, and the band
+   and trim that calibration picks at every N from 10 to 16 (design clamp taps) had to stay the same.
+   The duty cycle feeds no row, and we allowed 1 point.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sized step against
+        - Frequencies
+        - KVCO
+        - Lock voltage
+        - Bands and trims
+        - Duty cycle
+      * - half the sized step, tt
+        - 2.9e-5
+        - 0.023%
+        - 0.006 mV
+        - equal
+        - 0.18 points
+      * - half the sized step, ff
+        - 5.9e-5
+        - 0.027%
+        - 0.003 mV
+        - equal
+        - 0.53 points
+      * - 3 ps, tt
+        - 1.5e-5
+        - 0.024%
+        - 0.006 mV
+        - equal
+        - 0.20 points
+      * - 3 ps, ff
+        - 3.7e-5
+        - 0.028%
+        - 0.005 mV
+        - equal
+        - 0.54 points
+
+   The KVCO and lock voltage are the largest moves of the ring bench's lock point and of the lock
+   points at N = 10 to 16. The ring bench's other figures, taken on the same curves, moved by at most
+   0.002 points of overlap and fine range and 0.0001 of the KVCO ratio. The duty cycle moves only in the
+   bands whose run step follows their fastest cycle (bands 1 to 6 at tt, 1 to 11 at ff), where that step
+   changed by 0.4% or less, so the move is the band run's own resolution of the lane edges. The probes of the 16 bands took 85 s of CPU
+   against 124 s at 3 ps at tt (285 s against 334 s with the band runs) and 69 s against 86 s at ff
+   (239 s against 254 s). The probes of bands 12 to 15 at tt still run twice, at 1.5 ns and again at
+   3 ns from the start, and take 38 s of the 85 s. The saving at ss, where the slowest bands double
+   twice, was not measured.
+
 Buffer mismatch
    With a 16-fin pair, a 6-fin mirror and restoring inverter and 4-fin lane drivers, the spacing sigma was
    1.08 ps at tt (phases bench, tt, 16 seeds, transistors). A 10 mV shift on each device showed that the
@@ -921,7 +996,8 @@ Crossings
 Each block's shortest bench was run once at the crossings (``make crossings``, outside CI): the ring bench
 for the ring and lane buffers, the pump bench for the PFD, pump, bias and clamp, and the divider bench for the
 dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% low, and at ff with R and C
-20% high (transistors).
+20% high (transistors). The ring bench's runs are from the 5 ps maximum step and the band-sized probes
+(make crossings with the ring bench alone, at 2ba6271); the pump and divider runs are older.
 
 .. list-table::
    :header-rows: 1
@@ -936,7 +1012,7 @@ dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% 
        pump and bias)
      - exact counts, ring's fastest 6.01 GHz
    * - ff, 125 °C, 0.665 V
-     - 1.73 to 7.00 GHz, overlap 11.7%, fine range 18.8%, KVCO ratio 1.09, duty 48.6 to 50.3%
+     - 1.73 to 7.00 GHz, overlap 11.7%, fine range 18.8%, KVCO ratio 1.09, duty 48.6 to 50.4%
      - Icp 39.9 uA, window within 0.59%, steps up to 6.5%, sign right
      - exact counts, ring's fastest 7.01 GHz
    * - ss, R and C 20% low
@@ -944,14 +1020,58 @@ dividers, at ss and -40 °C, at ff, 125 °C and 0.665 V, at ss with R and C 20% 
      - Icp 39.9 uA, window within 0.86%, steps up to 6.6%, sign right
      - exact counts, ring's fastest 5.30 GHz
    * - ff, R and C 20% high
-     - failed: band 15 stopped with a time step too small at the ring supply
+     - 1.59 to 9.05 GHz, overlap 13.7%, fine range 23.1%, KVCO ratio 1.17, duty 48.7 to 49.9%
      - Icp 40.0 uA, window within 0.30%, steps up to 6.7%, sign right
      - exact counts, ring's fastest 9.05 GHz
 
-Every specification row that these benches feed holds where the bench ran. Two runs failed: the pump bench's
-operating point at ss and -40 °C, which the second pump and bias mended, and the ring bench's band 15 at ff
-with high R and C, which is listed in signoff/pending. The local KVCO ratio at ss and -40 °C (1.40) is over the plan's 1.25, which the
-trim's curvature correction was not fitted to.
+Every specification row that these benches feed holds where the bench ran. The pump bench's operating point
+at ss and -40 °C failed with the first pump, and the second pump and bias mended it (Second pump and bias). The ring bench at ff with high R and C
+first stopped in band 15 with a time step too small (see Ring runs stopped at ff with C 20% high), and
+runs through with the 5 ps step. The ring bench's lock point and power at each crossing are below (same
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lock band
+     - vtune
+     - KVCO
+     - Ring power
+     - Supply pushing
+     - CPU
+   * - ss, -40 °C
+     - 2
+     - 0.3058 V
+     - -8.11 GHz/V
+     - 0.808 mW
+     - 14.5 GHz/V
+     - 430 s
+   * - ff, 125 °C, 0.665 V
+     - 6
+     - 0.3103 V
+     - -5.52 GHz/V
+     - 1.294 mW
+     - 9.80 GHz/V
+     - 291 s
+   * - ss, R and C 20% low
+     - 2
+     - 0.3107 V
+     - -5.54 GHz/V
+     - 0.778 mW
+     - 9.79 GHz/V
+     - 324 s
+   * - ff, R and C 20% high
+     - 7
+     - 0.3077 V
+     - -7.11 GHz/V
+     - 2.073 mW
+     - 11.2 GHz/V
+     - 283 s
+
+The first three crossings gave the same ring figures as with the 10 ps step at the precision of the first
+table, except the largest duty cycle at ff and 125 °C (50.4% against 50.3%). The local KVCO ratio at ss and
+-40 °C (1.40) is over the plan's 1.25, which the trim's curvature correction was not fitted to.
 
 Logic
 -----

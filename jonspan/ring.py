@@ -19,8 +19,9 @@ DIVIDER_LOAD_FINS = (16, 13)
 
 # Run sizing, all by count
 STEPS_PER_CYCLE = 50
-# Steps of 21 ps (ss, band 15) failed with a time step too small on the ring supply, so the step is capped.
-MAX_STEP = 10e-12
+# Steps of 21 ps (ss, band 15) and 9.4 ps (ff with C 20% high, band 15) stopped with a time step too small
+# on the ring supply, so the step is capped at about half the smaller.
+MAX_STEP = 5e-12
 SETTLE_CYCLES = 1.0
 MEASURE_CYCLES = 3
 PROBE_STEP = 3e-12
@@ -239,11 +240,19 @@ def run_plan(fast_period, slow_period):
     return step, settle, stop
 
 
+def probe_step(band):
+    """Step of one band's probe: PROBE_STEP in band 0, longer by the bank's design ratio in each slower band,
+    MAX_STEP at most."""
+    if band not in BANDS:
+        raise RingError(f"band {band} is outside 0 to 15")
+    return min(MAX_STEP, PROBE_STEP * BAND_RATIO ** band)
+
+
 def probe_deck(band, vtune_points, length, prefix):
     lines = [SUPPLIES, f"Vtune vtune 0 {VMID}", band_sources(band), ring_with_buffers(ring_supply="vdd_ring"),
              running_state(), ".options method=trap", ".control"]
     for index, value in enumerate(vtune_points):
-        lines += [f"alter vtune dc={value:.4f}", f"tran {PROBE_STEP:.4g} {length:.4g}",
+        lines += [f"alter vtune dc={value:.4f}", f"tran {probe_step(band):.4g} {length:.4g}",
                   f"wrdata {prefix}_{index}.txt v(ph0)",
                   "let stop_reached = time[length(time)-1]", "print stop_reached", "destroy all"]
     lines.append(".endc")

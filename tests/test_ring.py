@@ -213,6 +213,16 @@ def test_probe_doubles_its_run_for_a_slow_ring(tmp_path):
     assert session.stops == [ring.PROBE_LENGTH] * 2 + [2 * ring.PROBE_LENGTH] * 2
 
 
+def test_probe_step_follows_the_band_up_to_the_cap():
+    assert ring.probe_step(0) == pytest.approx(ring.PROBE_STEP)
+    assert ring.probe_step(1) == pytest.approx(ring.PROBE_STEP * ring.BAND_RATIO)
+    assert ring.probe_step(2) > ring.probe_step(1)
+    assert ring.probe_step(15) == ring.MAX_STEP
+    assert "tran 3.3" in ring.probe_deck(1, (0.22, 0.38), 1.5e-9, "probe01")
+    with pytest.raises(ring.RingError):
+        ring.probe_step(16)
+
+
 def test_probe_of_a_stopped_ring_fails(tmp_path):
     session = WaveSession(tmp_path, [0.0] * 2 * (ring.PROBE_DOUBLINGS + 1))
     with pytest.raises(MeasurementError):
