@@ -1414,7 +1414,7 @@ Ring step of 5 ps and the spur search at ff
    The ring bench's maximum step went from 10 ps to 5 ps, so that band 15 runs at ff with R and C 20%
    high, and its probes took a step sized by the band (3 to 5 ps). In the sign-off run of the clean-clone
    CI at f87f627 the spur bench's band search at ff then stopped with a time step too small at iref, the
-   node behind the 1 MΩ source, and gave no spur figure. The change was taken back out of the sign-off,
-   so the crossing at ff with R and C 20% high still has no ring figures (signoff/pending,
-   crossing_ring_ff_high_rc). It returns once the spur search starts at its operating point as the loop
-   bench does.
+   node behind the 1 MΩ source, where the first pump's coarse trim switched units in the iref diode. The
+   change was taken back out of the sign-off until the second pump and bias came in. With the plain bias
+   mirror, whose diode holds iref at one voltage, the same lock point search and spur decks ran through at
+   ff: band 9, trim 1, -76.07 dBc in 750 s of CPU (spur bench standalone, ff, 2 ps, transistors).
