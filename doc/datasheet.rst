@@ -636,7 +636,7 @@ lasts a fixed number of reference cycles.
      - the same at vhi; if the two sums do not bracket 128N with 1% of margin, the band moves and the
        bracket is counted again, and cal_fail is set when no band brackets it
    * - trim
-     - 115
+     - 118
      - one shift and add a cycle: two divisions, three passes for the curvature correction, the slope and
        goal products, their division and a four-step search. The gain from the two sums, corrected for the
        tuning curve's curvature, sets the trim code whose drawn current brings Icp·KVCO/N nearest its

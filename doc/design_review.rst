@@ -312,10 +312,13 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        off.
      - About 2.8:1 in 16 geometric codes, with the reset current low in the span, and the pump sized for the
        top code.
-     - Pending (signoff/pending, trim_window): the logic bench runs the 13% ring in the tt and the ff band-0
-       shapes at N = 10 and 16. ``make trim-law`` chose 7.5% steps with the reset current at code 3, and
-       with the refitted curvature correction a copy of the tree with that pump gave 8.56% (logic bench)
-       and 6.34% for loop_gain_trim at ss (model bench); the other corners and wire scales were not run.
+     - Closed for trim_window, pending a sign-off run. ``make trim-law`` chose 7.5% steps with the reset
+       current at code 3 (0.80 to 2.38 of it), and the pump is sized for code 15. The logic bench runs the
+       13% ring in the tt and the ff band-0 shapes at N = 10 and 16, with the refitted curvature correction
+       and the second pump's currents (benches/logic/pump_currents.csv): 7.99% against 10%, no failed check
+       (logic bench standalone, RTL on the model ring). loop_gain_trim is 7.22% at ss (model bench
+       standalone, model on transistor block runs); the other corners and wire scale 2 come from the
+       sign-off run.
    * - R28
      - serious
      - The loop bench's two-run substitute cost 3157 to 3561 s of CPU a configuration, more than the whole
@@ -386,8 +389,8 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        currents at the corner.
      - The bench models clamp and band settling fitted to the clamp settling runs, and its trim check reads
        benches/logic/pump_currents.csv from pump bench runs. With the clamp wait cut to 40 cycles
-       (tests/cases/clamp_wait_short.patch, unit test) the bench fails. Row trim_window is still missed, and
-       the band settling model turns one search count (signoff/pending, trim_window and logic_bench).
+       (tests/cases/clamp_wait_short.patch, unit test) the bench fails. At wire scale 2 the settling takes the
+       constants of wire scale 1 (signoff/pending, clamp_settling_wire2).
    * - R36
      - moderate
      - The README said that the loop runs start from the trim that calibration picks, while every loop run

@@ -55,7 +55,7 @@ def test_sequence_of_counts_and_cycles():
     assert [band for _, band, _, _, _ in result.counts[:1]] == [8]
     assert steps[4:] == [("bracket", "vlo", 256)] * 2 + [("bracket", "vhi", 256)] * 2
     assert result.cycles == one_bracket_cycles() + calibration.trim_cycles()
-    assert result.cycles == 1834  # four search waits of 11 cycles
+    assert result.cycles == 1837  # four search waits of 11 cycles, 118 trim cycles with 14-bit ratios
 
 
 def test_search_is_msb_first_and_keeps_fast_bits():
@@ -219,11 +219,11 @@ def test_rising_ratios_are_required(monkeypatch):
 
 def test_trim_cycles_follow_the_ratio_width(monkeypatch):
     # Two 14-step divisions, three 13-bit passes, slope and goal over the low word, its division, 4 probes
-    assert calibration.ratio_width() == 13
-    assert calibration.trim_cycles() == 28 + 39 + 14 + 14 + 15 + 4 + 1
-    monkeypatch.setattr(design, "TRIM_RATIOS", tuple(1.075 ** (code - 3) for code in range(16)))
-    assert calibration.ratio_width() == 14
+    assert calibration.ratio_width() == 14  # 2.38 at 2^-12
     assert calibration.trim_cycles() == 28 + 39 + 15 + 15 + 16 + 4 + 1
+    monkeypatch.setattr(design, "TRIM_RATIOS", tuple(1.0645 ** (code - 8) for code in range(16)))
+    assert calibration.ratio_width() == 13  # 1.60 at 2^-12
+    assert calibration.trim_cycles() == 28 + 39 + 14 + 14 + 15 + 4 + 1
 
 
 def test_kvco_estimate_of_a_line(monkeypatch):

@@ -60,7 +60,7 @@ two sums gives the ring's gain, corrected for the curvature of the tuning curve 
 the target lies between the counts and of the measured fine range (jonspan/curvature_fit.py, fitted by
 `make curves` to the ring bench at every corner and both wire scales). The logic then picks the trim code
 whose drawn pump current brings Icp·KVCO/N nearest the value the filter was sized for. It does this
-arithmetic serially, one shift and add a reference cycle, in 115 cycles. It then releases the clamp, enables
+arithmetic serially, one shift and add a reference cycle, in 118 cycles. It then releases the clamp, enables
 the detector, and sets locked when a 128-cycle count lies within 1% of 32N. A sliding 128-cycle count,
 renewed every 32 cycles, flags loss of lock beyond 2%, and lol is also raised when no lock has come 1024
 cycles after Close. Band, trim, clamp and the detector enable leave the logic from flops placed after the
