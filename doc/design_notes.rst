@@ -367,9 +367,61 @@ iref source resistance
    and the row cannot be met by a diode that the sink and source mirror. Three diodes were tried (pump
    currents at codes 0, 3 and 15, ss, transistors, the last two on the pump with 120 uA inside): lvt at
    1 uA a fin of unit length gave 2.45%, lvt at 0.25 uA a fin (weak inversion) 1.84%, and slvt at 1 uA a
-   fin 1.91%. Only a diode well below 0.1 V would do, which would leave the diode in triode against
-   outputs in saturation. The datasheet therefore asks for a source of at least 3 MOhm, the largest of the
-   smallest resistances above, and the row is listed in signoff/pending.
+   fin 1.91%. Only a node well below 0.1 V would do, and a diode-connected device cannot sit there.
+
+   The fourth attempt kept the 64-high stack and put an amplifier on its input, because the 1% at 1 MOhm
+   needs iref below about 0.1 V whatever the code. The stack's gate was no longer tied to its drain. A
+   p-input five-transistor amplifier (rvt pair of 4 fins, lvt mirror load of 4 fins, a 2-fin lvt tail
+   with its gate at vss, so that its current owes nothing to iref) compared iref with a new ladder tap at
+   70 mV (vlo's 110 kOhm split into 75 and 35 kOhm) and drove ibias. iref sat at 53 mV (ss), 55 mV (tt),
+   56 mV (ff) and 63 mV (ss, -40 °C), below the tap by the amplifier's systematic offset. The source's
+   share fell within the 1%, but the stack left saturation and Icp rose with it:
+
+   .. list-table:: Regulated input against the diode, iref from 1 MOhm (transistors)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - ss, -40 °C
+      * - Icp at codes 0, 3 and 15, regulated input (uA)
+        - 40.21, 49.90, 118.25
+        - 48.23, 59.79, 140.95
+        - 36.42, 45.21, 107.24
+        - 35.70, 44.32, 105.10
+      * - Icp at code 3 against the diode, both from 100 MOhm
+        - +24.2%
+        - +48.0%
+        - +12.3%
+        - +11.1%
+      * - Icp change from 1 MOhm to 100 MOhm, codes 0, 3 and 15
+        - 0.58%
+        - 0.50%
+        - 0.58%
+        - 0.65%
+
+   The ss and ff columns come from the pump bench on this input (294 s and 307 s of CPU), which at ss also
+   gave a dn window variation of 2.43% at code 15, where the source runs out of compliance at 141 uA. The
+   tt and -40 °C columns, and the code 3 comparison, come from pump currents at vcp = 0.30 V alone.
+
+   A DC sweep of the stack with the coarse mirror's 24-high stack of 3840 fins beside it (its drain held at
+   0.28 V, near pgate, transistors) shows why. With the stack's drain held at 70 mV instead of at its gate,
+   the coarse current for the same 10 uA rises by 26% at ss, 13% at tt, 6.2% at ff and 7.8% at ss and
+   -40 °C. At 150 mV it is still 2.1% at ss and 0.65% at tt. At gm/Id of 20 to 34 per volt the stack sits near
+   weak inversion, where the drain current carries a factor 1 - exp(-Vds/Ut) that stays 1% or more below one
+   up to about 4.6 Ut (160 mV at 125 °C), so no drain voltage both saturates the stack within a few tenths
+   of a percent and keeps the source's share within 1%. The attempt was not kept, and its stability was not
+   checked.
+
+   An input that meets both would sink iref in a device in its linear region, copy it with a replica whose
+   drain a second amplifier holds at iref's voltage, and turn the copy through a p mirror into the stack.
+   The same sweep gives the copy's sensitivity to the drain difference between 70 and 80 mV as 0.64% per mV
+   at ss, 0.40% at tt, 0.23% at ff and 0.29% at ss and -40 °C. The second amplifier's offset would then have
+   to stay near 0.2 mV sigma to add about 0.1% at ss (estimate), and the replica and the p mirror would add
+   their own spread to the 0.67% (ff) that the pump has against 0.75%. That input was not built. The
+   datasheet therefore asks for a source of at least 3 MOhm, the largest of the smallest resistances of the
+   second pump's table, and the row is listed in signoff/pending.
 
 Clamp decks held the old diode's node
    The clamp runs held ibias at 0.35 V with a source that stood for the first pump's diode. With the diode in
