@@ -421,11 +421,11 @@ iref source resistance
    to stay near 0.2 mV sigma to add about 0.1% at ss (estimate), and the replica and the p mirror would add
    their own spread to the 0.67% (ff) that the pump has against 0.75%. One study deck of that input was run
    at ss (transistors, pump currents at vcp = 0.30 V): with a plain five-transistor second amplifier, its
-   systematic offset held the replica's drain 13 mV above iref and Icp at code 3 came out at 46.1 uA from 1 MOhm, 16%
-   above the diode's 39.6 uA, with a source change of 0.47%. With 4-high devices in that amplifier ngspice found no
-   operating point in 10 minutes, and the study was stopped there. No mismatch or transient run was made on
-   it. The datasheet therefore asks for a source of at least 3 MOhm, the largest of the smallest resistances
-   of the second pump's table, and the row is listed in signoff/pending.
+   systematic offset held the replica's drain 13 mV above iref and Icp at code 3 came out at 46.1 uA from 1
+   MOhm, 16% above the diode's 39.6 uA, with a source change of 0.47%. With 4-high devices in that amplifier
+   ngspice found no operating point in 10 minutes, and the study was stopped there. No mismatch or transient
+   run was made on it. The datasheet therefore asks for a source of at least 3 MOhm, the largest of the
+   smallest resistances of the second pump's table, and the row is listed in signoff/pending.
 
 Clamp decks held the old diode's node
    The clamp runs held ibias at 0.35 V with a source that stood for the first pump's diode. With the diode in
