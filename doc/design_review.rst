@@ -303,8 +303,13 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
      - The bias block becomes a plain mirror whose diode takes iref at one voltage whatever the code, and
        nothing in the pump leans on the source's resistance. The datasheet gives the smallest iref source
        resistance.
-     - Pending (signoff/pending, bias_mirror): the pump bench with iref from 1 MΩ and from 100 MΩ, Icp within
-       1% at codes 0, reset and 15 at every corner.
+     - The bias block is a plain mirror: iref flows into a 64-high lvt diode at 0.244 to 0.272 V whatever
+       the code, and its gate drives the pump's coarse mirror. The pump bench runs iref from 1 MΩ and from
+       100 MΩ. Icp moves by 2.45% (ss) to 2.76% (ff) between them, and by 3.05% at ss and -40 °C, against
+       1%, because 1 MΩ takes V(iref)/R from 10 µA (pump bench standalone, transistors). Three diodes and
+       an amplifier-regulated input are recorded in the design notes. The regulated input met the 1% but
+       left the stack out of saturation, which raised Icp by 11% to 48%. The datasheet asks for a source
+       of at least 3 MΩ. Pending (signoff/pending, iref_source).
    * - R27
      - serious
      - The trim spans 0.61 to 1.55 of its reset current, while the measured rings need 0.815 to 1.29 and a
