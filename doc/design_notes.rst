@@ -922,6 +922,69 @@ Whole loop at the calibrated trim
    and 2.2194 mW in 60 reference cycles (24 to lock) and 3122 s of CPU. At ff, trim 6, it locked with
    4.741 ps, 12.58% and 4.6704 mW in 46 cycles (30 to lock) and 2790 s. An earlier run at ss at 3 ps was
    stopped once 3 ps had been ruled out.
+   On the second pump and the 7.5% law (standalone at b108006), it locked at ss with trim 5: 2.749 ps,
+   9.89% and 2.4250 mW in 60 cycles (23 to lock) and 4646 s of CPU, and at ff with trim 1: 2.035 ps,
+   18.45% and 4.8340 mW in 46 cycles (36 to lock) and 4240 s. Both ran beside the sign-off's loop runs
+   for their first 40 minutes.
+
+Whole loop on the second pump
+   With the second pump and bias, every configuration locked at the reset trim (code 3 of the 7.5% law)
+   in the sign-off run at b108006 (loop bench, 2 ps, transistors):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Band, calibrated trim
+        - Static phase error
+        - Model error
+        - Power
+        - Cycles, to lock
+      * - tt
+        - 4, 2
+        - 2.298 ps
+        - 6.95%
+        - 3.270 mW
+        - 52, 32
+      * - ss
+        - 1, 5
+        - 3.270 ps
+        - 8.22%
+        - 2.363 mW
+        - 63, 28
+      * - ff
+        - 9, 1
+        - 1.750 ps
+        - 17.53%
+        - 4.861 mW
+        - 43, 33
+      * - tt, wire 2
+        - 4, 2
+        - 3.100 ps
+        - 9.40%
+        - 3.309 mW
+        - 52, 35
+      * - ss, wire 2
+        - 1, 5
+        - 2.188 ps
+        - 5.55%
+        - 2.399 mW
+        - 63, 30
+      * - ff, wire 2
+        - 9, 1
+        - 2.617 ps
+        - 23.16%
+        - 4.901 mW
+        - 43, 34
+
+   The model error fell from 19.30% to 6.95% at tt and rose from 13.29% to 17.53% at ff against the
+   first pump's runs at b62058a, and at ff with doubled wire loads it misses the 20% row. The run and the
+   model part in the first reference cycle after the detector's release: the run takes 13.1 ps off the
+   40 ps step where the model takes 7.2 ps, and from the eighth cycle on the two stay within about 1 ps,
+   until the run's static offset of 2.6 ps sets in. The excess in the first cycle points at the first
+   pump pulse after the pump has sat idle through the free run, but no run has separated it yet
+   (signoff/pending, model_agreement_wire2). The tt configuration gave the same figures in a standalone run
+   at 86b8f7f, before the ring's 5 ps step came back (3671 s of CPU on a loaded machine).
 
 Divider decks at 50 steps a cycle
    At 50 steps a cycle of the 4.2 GHz driver (4.76 ps) the div8 deck stopped with "timestep too small" on
@@ -1045,6 +1108,76 @@ Sign-off CPU by bench
    The main run's benches took 31577 s in all, 19280 s of it in the six loop runs. The main run took
    5187 s and the three fault reruns 385 s of wall time, and `bash .ci/run` took 93 minutes, because the
    six loop runs, the longest, start after the block benches and run about 50 minutes each.
+
+   The same figures in the sign-off run of the clean-clone CI at b108006, with the second pump and bias,
+   the 7.5% trim law and the ring's 5 ps step, in seconds:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss
+        - ff
+        - tt, wire 2
+        - ss, wire 2
+        - ff, wire 2
+      * - ring
+        - 378
+        - 448
+        - 353
+        - 369
+        - 464
+        - 341
+      * - spur
+        - 509
+        - 526
+        - 518
+        - 552
+        - 560
+        - 549
+      * - phases
+        - 375
+        - 388
+        - 359
+        - 378
+        - 392
+        - 356
+      * - divider
+        - 146
+        - 138
+        - 149
+        - 153
+        - 152
+        - 155
+      * - model
+        - 448
+        - 883
+        - 435
+        - 452
+        - 845
+        - 420
+      * - loop
+        - 3700
+        - 3916
+        - 3183
+        - 3952
+        - 4157
+        - 3433
+      * - logic
+        - 90
+        - 
+        - 
+        - 
+        - 
+        - 
+
+   The main run's benches took 34622 s in all, 22341 s of it in the six loop runs. The main run took
+   6176 s and the three fault reruns 741 s of wall time, and `bash .ci/run` took 117 minutes. The ring
+   bench moved by -5 to +139 s with its smaller step, and the spur bench by -150 to -5 s. The loop
+   runs took 7 to 26% more than at b62058a, although the second pump has 87 devices fewer. The run at
+   f87f627, whose analog netlists were those of b62058a, gave 2208 to 2675 s a loop run, so the load on
+   the machine moves these figures by about a quarter, and no run has separated the pump's share.
 
 Crossings
 ---------

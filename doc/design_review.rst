@@ -317,13 +317,13 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        off.
      - About 2.8:1 in 16 geometric codes, with the reset current low in the span, and the pump sized for the
        top code.
-     - Closed for trim_window, pending a sign-off run. ``make trim-law`` chose 7.5% steps with the reset
-       current at code 3 (0.80 to 2.38 of it), and the pump is sized for code 15. The logic bench runs the
-       13% ring in the tt and the ff band-0 shapes at N = 10 and 16, with the refitted curvature correction
-       and the second pump's currents (benches/logic/pump_currents.csv): 7.99% against 10%, no failed check
-       (logic bench standalone, RTL on the model ring). loop_gain_trim is 7.22% at ss (model bench
-       standalone, model on transistor block runs); the other corners and wire scale 2 come from the
-       sign-off run.
+     - Closed. ``make trim-law`` chose 7.5% steps with the reset current at code 3 (0.80 to 2.38 of it),
+       and the pump is sized for code 15. The logic bench runs the 13% ring in the tt and the ff band-0
+       shapes at N = 10 and 16, with the refitted curvature correction and the second pump's currents
+       (benches/logic/pump_currents.csv): trim_window is 7.99% against 10% with no failed check (logic
+       bench, RTL on the model ring), and loop_gain_trim is at most 7.22% with the estimated wire loads
+       and 8.55% with doubled ones, both at ss (model bench, model on transistor block runs), in the
+       sign-off run at b108006.
    * - R28
      - serious
      - The loop bench's two-run substitute cost 3157 to 3561 s of CPU a configuration, more than the whole
@@ -332,12 +332,14 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        transistor runs held five released cycles judged on three fb periods.
      - The loop bench is the whole transistor loop, with its step from a halving study at each corner and
        at most 30 minutes of CPU a corner.
-     - Closed for its rows, open for its cost. The loop bench is the whole transistor loop, and it locked at
-       tt, ss and ff with both wire scales. The static phase error is at most 5.01 ps (ff, doubled wire loads), the model
-       error at most 19.30% (tt), and the power 3.10 mW at tt (3.14 mW with doubled wire loads)
-       (loop bench, sign-off run at b62058a, transistors, trim 8). Each configuration took 2906 to 3540 s of
-       CPU against 1800 s (signoff/pending, loop_cpu). 3 ps failed the halving study, and 2 ps passed it
-       against 1 ps at tt, ss and ff (standalone loop bench runs at 2cd35e3, design notes).
+     - Closed for its rows but one, open for its cost. The loop bench is the whole transistor loop, and it
+       locked at tt, ss and ff with both wire scales. The static phase error is at most 3.27 ps (ss) and the
+       power 3.27 mW at tt (3.31 mW with doubled wire loads). The model error is at most 17.53% with the
+       estimated wire loads and 23.16% at ff with doubled ones, which misses its row (signoff/pending,
+       model_agreement_wire2) (loop bench, sign-off run at b108006, transistors, reset trim 3). Each
+       configuration took 3183 to 4157 s of CPU against 1800 s (signoff/pending, loop_cpu). 3 ps failed
+       the halving study, and 2 ps passed it against 1 ps at tt, ss and ff (standalone loop bench runs at
+       2cd35e3, first pump, design notes).
    * - R29
      - moderate
      - The phase-spacing row read lane 0 only, so three quarters of the lane drivers' offsets were never
@@ -352,11 +354,11 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
      - The spur bench held vcp at 0.25 V and trim 8 at every corner, not the lock point and trim of the
        locked IP, where the pump's headroom and mismatch are worst at ss.
      - The bench runs at the 4.0 GHz lock point with the trim that calibration picks.
-     - Closed. The spur bench takes the lock point that the loop and model benches use: band 4, trim 7
-       at 0.344 V (tt), band 1, trim 10 at 0.353 V (ss) and band 9, trim 6 at 0.329 V (ff). The spur is
-       -83.8, -87.8 and -79.0 dBc, and -82.2, -86.1 and -77.3 dBc with doubled wire loads (spur bench,
-       sign-off run at b62058a, transistors). Its 2 ps step comes from a halving study (design notes, Spur
-       decks' step).
+     - Closed. The spur bench takes the lock point that the loop and model benches use: band 4, trim 2
+       at 0.344 V (tt), band 1, trim 5 at 0.354 V (ss) and band 9, trim 1 at 0.329 V (ff). The spur is
+       -79.96, -83.64 and -76.07 dBc, and -78.27, -82.05 and -74.26 dBc with doubled wire loads (spur
+       bench, sign-off run at b108006, transistors). Its 2 ps step comes from a halving study (design
+       notes, Spur decks' step).
    * - R31
      - serious
      - lol is set only after a lock, so an error beyond 3% present at Close, or a stopped div8, leaves locked
@@ -403,5 +405,6 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
      - The documents say which trim each run used. The static phase error row stays at the reset trim, and a
        whole loop at the calibrated trim is recorded at ss and ff.
      - Closed. The README and the design notes name the trim of every loop run. The sign-off's loop runs
-       hold trim 8, and ``make loop-calibrated`` locked at ss with trim 10 and at ff with trim 6 (loop bench
-       standalone, 2 ps, wire scale 1, transistors; design notes, Whole loop at the calibrated trim).
+       hold the reset trim 3, and ``make loop-calibrated`` locked at ss with trim 5 and at ff with trim 1
+       (loop bench standalone at b108006, 2 ps, wire scale 1, transistors; design notes, Whole loop at the
+       calibrated trim).
