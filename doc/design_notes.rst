@@ -983,7 +983,12 @@ Whole loop on the second pump
    40 ps step where the model takes 7.2 ps, and from the eighth cycle on the two stay within about 1 ps,
    until the run's static offset of 2.6 ps sets in. The excess in the first cycle points at the first
    pump pulse after the pump has sat idle through the free run, but no run has separated it yet
-   (signoff/pending, model_agreement_wire2). The tt configuration gave the same figures in a standalone run
+   (signoff/pending, model_agreement_wire2). The run's waveforms at ff with doubled wire loads show it:
+   vtune fell by 1.50 mV over the first reference cycle (up 72 ps, dn 30 ps) and rose by 0.76 mV over the
+   second, although up was still 26 ps longer than dn there, and from the third cycle on no cycle moved
+   vtune by more than 0.13 mV (vtune 0.5 ns before each ref edge against 3.5 ns after it, read from the
+   run's loop.txt). A next attempt would look at the pump's dummy node against vcp when the detector is
+   first enabled, and at a detector released a few cycles before the step. The tt configuration gave the same figures in a standalone run
    at 86b8f7f, before the ring's 5 ps step came back (3671 s of CPU on a loaded machine).
 
 Divider decks at 50 steps a cycle
