@@ -987,8 +987,14 @@ Whole loop on the second pump
    vtune fell by 1.50 mV over the first reference cycle (up 72 ps, dn 30 ps) and rose by 0.76 mV over the
    second, although up was still 26 ps longer than dn there, and from the third cycle on no cycle moved
    vtune by more than 0.13 mV (vtune 0.5 ns before each ref edge against 3.5 ns after it, read from the
-   run's loop.txt). A next attempt would look at the pump's dummy node against vcp when the detector is
-   first enabled, and at a detector released a few cycles before the step. The tt configuration gave the same figures in a standalone run
+   run's loop.txt). A copy of that deck that saves the pump's nodes, run to 35 ns (ngspice alone, ff, wire scale 2,
+   about 450 s of CPU), shows where the charge comes from. The dummy node rises from 0 V after the supply ramp
+   and is still 4.7 mV below vcp at 19 ns. Once the detector's enable rises (20.38 ns) it falls by 26 mV
+   in 2 ns, and at the first reference edge it sits 30.5 mV below vcp (293.6 mV against 324.1 mV). The
+   first pulse then pulls vcp down by 6.7 mV. After that pulse the dummy stays within 3 mV of vcp. The
+   enable happens once a calibration, at Close, so the locked IP would see the same kick. The next
+   attempt is in the pump: why the enable edge pulls the dummy node down, and a dummy buffer that
+   recovers within the 2 ns before the first edge. The tt configuration gave the same figures in a standalone run
    at 86b8f7f, before the ring's 5 ps step came back (3671 s of CPU on a loaded machine).
 
 Divider decks at 50 steps a cycle
