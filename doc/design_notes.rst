@@ -922,8 +922,8 @@ Whole loop at the calibrated trim
    and 2.2194 mW in 60 reference cycles (24 to lock) and 3122 s of CPU. At ff, trim 6, it locked with
    4.741 ps, 12.58% and 4.6704 mW in 46 cycles (30 to lock) and 2790 s. An earlier run at ss at 3 ps was
    stopped once 3 ps had been ruled out.
-   On the second pump and the 7.5% law (standalone at b108006), it locked at ss with trim 5: 2.749 ps,
-   9.89% and 2.4250 mW in 60 cycles (23 to lock) and 4646 s of CPU, and at ff with trim 1: 2.035 ps,
+   On the second pump and the 7.5% law (standalone at b108006), it locked at ss in band 1 with trim 5: 2.749 ps,
+   9.89% and 2.4250 mW in 60 cycles (23 to lock) and 4646 s of CPU, and at ff in band 9 with trim 1: 2.035 ps,
    18.45% and 4.8340 mW in 46 cycles (36 to lock) and 4240 s. Both ran beside the sign-off's loop runs
    for their first 40 minutes.
 

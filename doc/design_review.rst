@@ -405,6 +405,6 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
      - The documents say which trim each run used. The static phase error row stays at the reset trim, and a
        whole loop at the calibrated trim is recorded at ss and ff.
      - Closed. The README and the design notes name the trim of every loop run. The sign-off's loop runs
-       hold the reset trim 3, and ``make loop-calibrated`` locked at ss with trim 5 and at ff with trim 1
+       hold the reset trim 3, and ``make loop-calibrated`` locked at ss in band 1 with trim 5 and at ff in band 9 with trim 1
        (loop bench standalone at b108006, 2 ps, wire scale 1, transistors; design notes, Whole loop at the
        calibrated trim).

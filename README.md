@@ -161,8 +161,8 @@ model error is the largest difference between the run's phase error and the even
 each less its own settled value, over the run's peak deviation.
 
 At the trim that calibration picks (`make loop-calibrated`, outside CI, standalone at b108006, 2 ps, wire
-scale 1, transistors) the whole loop locked at ss with trim 5 (static phase error 2.749 ps, model error
-9.89%, 2.425 mW, 60 reference cycles, 4646 s of CPU) and at ff with trim 1 (2.035 ps, 18.45%, 4.834 mW,
+scale 1, transistors) the whole loop locked at ss in band 1 with trim 5 (static phase error 2.749 ps, model error
+9.89%, 2.425 mW, 60 reference cycles, 4646 s of CPU) and at ff in band 9 with trim 1 (2.035 ps, 18.45%, 4.834 mW,
 46 cycles, 4240 s). Every loop run in the results table holds trim 3, the reset code, in band 4 at tt,
 band 1 at ss and band 9 at ff with either wire scale, the bands that calibration picks there.
 
