@@ -14,12 +14,19 @@ from jonspan.spice import Session, SimulationError, read_table
 CELLS = ["pfd", "charge_pump", "bias", "tune_clamp", "loop_filter", "ring_vco", "lane_buffer"]
 START = 2e-9
 SEARCH_OFFSETS = (0.0, 10e-12)
-SEARCH_CYCLES = 6
-SEARCH_SKIP = 2
-SETTLE_CYCLES = 8
+# The charge a cycle holds within 0.1% from the second cycle on, and the offset from that cycle alone came
+# within 0.001 ps of the offset from three, so one cycle is skipped and one is measured.
+SEARCH_SKIP = 1
+SEARCH_CYCLES = 1
+# Two settling cycles leave the ripple within 0.01 dB of eight at tt, ss and ff
+SETTLE_CYCLES = 2
 DFT_CYCLES = 8
-# Halving held the spur within 0.7 dB from 2 ps to 1 ps at tt, ss and ff. At 4 ps the tt spur moved by 1.4 dB,
-# and ff (4 ps), tt (8 ps) and ss (16 ps) stopped on a too-small step at iref, so the step stays 2 ps.
+# Each deck runs a little past its last window so that the window ends inside the waveform
+RUN_ON = 0.5e-9
+# The window a cycle earlier must give the same ripple, within this, or the run has not settled
+SETTLED_DB = 0.1
+# Halving moved the spur by at most 0.15 dB from 2 ps to 1 ps at tt, ss and ff, and the search decks stopped
+# on a too-small step at 4 ps, so the step stays 2 ps
 MAX_STEP = 2e-12
 FAILURES = (SimulationError, MeasurementError, ValueError)
 
@@ -54,7 +61,7 @@ def deck(session, point, offset, cycles, step, waves):
     period = 1.0 / session.corner["fref"]
     ref_rises = [START + index * period for index in range(cycles)]
     fb_rises = [rise + offset for rise in ref_rises]
-    stop = START + cycles * period
+    stop = START + cycles * period + RUN_ON
     vlock = point.vlock
     body = [
         pump.reference_sources(),
@@ -109,24 +116,27 @@ def ripple(session, point, step):
     # zero-charge offset
     charges = []
     for index, offset in enumerate(SEARCH_OFFSETS):
-        waves, period = run(session, point, f"search{index}_{label}", offset, SEARCH_CYCLES, step)
+        waves, period = run(session, point, f"search{index}_{label}", offset, SEARCH_SKIP + SEARCH_CYCLES, step)
         start = START + SEARCH_SKIP * period
-        charge = spur.charge_per_cycle(*waves["current"], fref, start, SEARCH_CYCLES - SEARCH_SKIP - 1)
+        charge = spur.charge_per_cycle(*waves["current"], fref, start, SEARCH_CYCLES)
         charges.append(charge)
         log(f"offset {offset * 1e12:+.1f} ps: {charge * 1e18:+.2f} aC a cycle into the filter")
     offset = spur.zero_charge_offset(SEARCH_OFFSETS, charges)
     log(f"zero-charge offset {offset * 1e12:+.3f} ps")
 
     # ripple at that offset
-    cycles = SETTLE_CYCLES + DFT_CYCLES + 1
-    waves, period = run(session, point, f"steady_{label}", offset, cycles, step)
+    waves, period = run(session, point, f"steady_{label}", offset, SETTLE_CYCLES + DFT_CYCLES, step)
     start = START + SETTLE_CYCLES * period
     amplitude = spur.tone_amplitude(*waves["vtune"], fref, start, DFT_CYCLES)
-    early = spur.tone_amplitude(*waves["vtune"], fref, start - DFT_CYCLES * period / 2, DFT_CYCLES)
+    early = spur.tone_amplitude(*waves["vtune"], fref, start - period, DFT_CYCLES)
     residual = spur.charge_per_cycle(*waves["current"], fref, start, DFT_CYCLES)
     time_axis, vtune = waves["vtune"]
     window = (time_axis >= start) & (time_axis <= start + DFT_CYCLES * period)
-    log(f"250 MHz amplitude {amplitude * 1e6:.3f} uV, half a window earlier {early * 1e6:.3f} uV")
+    drift = spur.level_shift_db(early, amplitude)
+    log(f"250 MHz amplitude {amplitude * 1e6:.3f} uV, a cycle earlier {early * 1e6:.3f} uV ({drift:.4f} dB)")
+    if drift > SETTLED_DB:
+        raise MeasurementError(f"the ripple moved {drift:.3f} dB in the last settling cycle, more than "
+                               f"{SETTLED_DB} dB: not settled")
     log(f"residual charge {residual * 1e18:+.3f} aC a cycle, vtune {np.mean(vtune[window]):.5f} V mean, "
         f"{np.ptp(vtune[window]) * 1e6:.2f} uV peak to peak")
     return {"dbc": spur.spur_dbc(point.kvco, amplitude, fref), "amplitude": amplitude, "offset": offset,

@@ -60,6 +60,14 @@ def spur_dbc(kvco, amplitude, fref):
     return float(20.0 * np.log10(abs(kvco) * amplitude / (2.0 * fref)))
 
 
+def level_shift_db(first, second):
+    """|20 log10(second / first)|, the change in dB between two positive amplitudes."""
+    for name, number in (("first", first), ("second", second)):
+        if not (np.isfinite(number) and number > 0):
+            raise MeasurementError(f"{name} amplitude {number} is not a positive finite number")
+    return float(abs(20.0 * np.log10(second / first)))
+
+
 def charge_per_cycle(time, current, frequency, start, cycles):
     """Mean charge per cycle of a current over whole cycles from start (C, the current's sign)."""
     time, current = _waveform(time, current)

@@ -70,6 +70,19 @@ def test_spur_dbc_rejects_bad_input():
             spur.spur_dbc(*arguments)
 
 
+def test_level_shift_db_of_known_ratios():
+    assert spur.level_shift_db(1e-6, 2e-6) == pytest.approx(6.0206, abs=1e-4)
+    assert spur.level_shift_db(2e-6, 1e-6) == pytest.approx(6.0206, abs=1e-4)
+    assert spur.level_shift_db(10e-6, 10.1e-6) == pytest.approx(0.0864, abs=1e-4)
+    assert spur.level_shift_db(7e-6, 7e-6) == 0.0
+
+
+def test_level_shift_db_rejects_bad_input():
+    for arguments in ((0.0, 1e-6), (1e-6, 0.0), (-1e-6, 1e-6), (1e-6, np.nan), (np.inf, 1e-6)):
+        with pytest.raises(MeasurementError):
+            spur.level_shift_db(*arguments)
+
+
 # charge and zero-charge offset
 
 def test_charge_per_cycle_of_pulses():
