@@ -8,9 +8,9 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package netlist pump-currents trim-law curves filter loop loop-corners loop-halving loop-calibrated crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package netlist pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots test unit signoff clean
 
-all: install blocks filter loop-tt plots
+all: install blocks filter loop plots
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -105,27 +105,29 @@ filter:
 loop:
 	$(PYTHON) -m benches.loop | tee build/loop.$(CORNER).txt
 
-# The whole transistor loop at each corner, one run a corner side by side (make -j3 loop-corners)
+# The loop bench's two runs at their steps and at half of them, one corner a job, outside CI
+# (make -j3 loop-halving)
 LOOP_CORNERS ?= tt ss ff
-loop-corners: $(addprefix loop-,$(LOOP_CORNERS))
-
-loop-%:
-	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop > build/loop.$*.txt 2> build/loop.$*.log; \
-	  status=$$?; cat build/loop.$*.txt; exit $$status
-
-# The loop bench at its step and at half of it, side by side, at each corner, outside CI (make -j3 loop-halving)
 loop-halving: $(addprefix loop-halving-,$(LOOP_CORNERS))
 
 loop-halving-%:
-	half=$$($(PYTHON) -c 'from benches.loop import MAX_STEP; print(f"{MAX_STEP * 0.5e12:g}")'); \
-	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop --max-step $$half > build/loop_half.$*.txt 2> build/loop_half.$*.log & \
-	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop > build/loop.$*.txt 2> build/loop.$*.log; first=$$?; \
-	wait $$!; second=$$?; cat build/loop.$*.txt build/loop_half.$*.txt; exit $$((first || second))
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop --halve > build/loop_halving.$*.txt 2> build/loop_halving.$*.log; \
+	  status=$$?; cat build/loop_halving.$*.txt; exit $$status
+
+# The whole transistor loop at each corner, one run a corner side by side, outside CI (make -j3 loop-corners).
+# WHOLE_AT=wire_scale=2 runs them with every wire load doubled.
+WHOLE_AT ?=
+loop-corners: $(addprefix whole-loop-,$(LOOP_CORNERS))
+
+whole-loop-%:
+	JONSPAN_CORNER=$* JONSPAN_AT=$(WHOLE_AT) $(PYTHON) -m benches.whole_loop \
+	  > build/whole_loop.$*$(WHOLE_AT:%=.%).txt 2> build/whole_loop.$*$(WHOLE_AT:%=.%).log; \
+	  status=$$?; cat build/whole_loop.$*$(WHOLE_AT:%=.%).txt; exit $$status
 
 # The whole loop at the trim that calibration picks, outside CI
 loop-calibrated:
-	$(PYTHON) -m benches.loop --calibrated-trim > build/loop_calibrated.$(CORNER).txt \
-	  2> build/loop_calibrated.$(CORNER).log; status=$$?; cat build/loop_calibrated.$(CORNER).txt; exit $$status
+	$(PYTHON) -m benches.whole_loop --calibrated-trim > build/whole_loop_calibrated.$(CORNER).txt \
+	  2> build/whole_loop_calibrated.$(CORNER).log; status=$$?; cat build/whole_loop_calibrated.$(CORNER).txt; exit $$status
 
 # Margins in README.md and the datasheet's tables, from a sign-off run's spec folder
 SIGNOFF_RUN ?= build/signoff/jonspan/spec

@@ -1,9 +1,10 @@
-"""Loop bench: the whole transistor IP at N = 16 (4.0 GHz), locking from fb 40 ps late."""
+"""Loop bench at N = 16 (4.0 GHz): the settling run and the transistor run."""
 
 import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,7 +12,7 @@ from jonspan import design, lock, lockpoint, model, pump, sizing
 from jonspan.calibration import CalibrationError
 from jonspan.cputime import cpu_seconds, total_seconds
 from jonspan.measure import MeasurementError, crossings, phase_errors
-from jonspan.spice import ROOT, Session, SimulationError, read_table
+from jonspan.spice import ROOT, Interactive, Session, SimulationError, read_table
 
 CELLS = ["pfd", "charge_pump", "loop_filter", "tune_clamp", "ring_vco", "lane_buffer",
          "prescaler", "feedback_counter", "div8", "bias"]
@@ -19,27 +20,39 @@ N = design.LOCK_N
 RESET_TRIM = design.RESET_TRIM
 EDGE = 20e-12
 POWER_UP = 1e-9
-
-# Whole loop
 PHASE_STEP = 40e-12
-# Halving at tt, ss and ff: 3 ps moved the static phase error by 0.65 ps at ff and the model error by 1.2
-# to 1.3 points at tt and ff against 1.5 ps, and 4 ps stopped at ff on a time step too small as the ring
-# started, while 2 ps stayed within 0.1 ps and 0.3 points of 1 ps at every corner.
-MAX_STEP = 2e-12
 SETTLED_FRACTION = 0.02
-# The run lasts the model's settling count times this, then the lock window. The model's count was at or
-# above the whole loop's at tt, ss and ff (38, 48 and 30 cycles against 34, 26 and 28 at 2 ps), so the
-# margin is for a loop that settles slower than its model, as with doubled wire loads or another trim.
-SETTLING_MARGIN = 1.1
 POWER_CYCLES = 4
 
-# Free runs
-# The supply ramp couples into vtune through the header's gate, and the filter settles that kick over about
-# 20 ns (tt), so the free-running period is read in the seventh cycle and ref is aligned after it.
-FREE_CYCLES = 7
-FIRST_REF = 2e-9
+# Settling run
+# The run lasts the model's settling count times this, then the lock window, for a loop that settles slower
+# than its model, as with doubled wire loads.
+SETTLING_MARGIN = 1.1
+# Halving at tt, ss and ff: 10 ps against 5 ps moved the static phase error by at most 0.07 ps and the model
+# error by at most 0.7 points (ff). At 20 and 40 ps the step jumped fb's behavioural edge where it fell just before
+# a ref breakpoint (a 29 ps error in one cycle at ff). The default charge tolerance (1e-14 C) lies above a
+# wire load's charge, so the step never shrank across the detector's and drivers' edges, and 10 ps then
+# stopped there on a time step too small at iref.
+SETTLING_STEP = 10e-12
+SETTLING_OPTIONS = "chgtol=1e-17"
+FIRST_REF = 3e-9
+
+# Transistor run
+# Halving at tt, ss and ff: 2 ps against 1 ps gave the same counts and signs and moved the power by at most
+# 0.05%, for 55% of the CPU.
+TRANSISTOR_STEP = 2e-12
+TRANSISTOR_OFFSET = 20e-12
+TRANSISTOR_CYCLES = 10
+SHIFT_AFTER = 5
+REF_START = 2e-9
+# The ring's period is read over this long a window, once the hold has moved vtune
+RING_WINDOW = 2.5e-9
+HOLD_SETTLE = 1e-9
 FREE_TOLERANCE = 1e-4
 FREE_ATTEMPTS = 4
+HOLD_OHMS = 10
+OPEN_OHMS = 1e12
+HELD_NODES = ("xcore.vcp", "xcore.vtune", "xcore.xfilter.mid")
 
 FAILURES = (SimulationError, MeasurementError, CalibrationError, model.ModelError, lockpoint.LockPointError)
 
@@ -50,6 +63,20 @@ def log(message):
 
 def bits(name, value, width):
     return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
+
+
+def code_sources(codes):
+    """Static codes from full-swing sources through 1 kOhm."""
+    lines = []
+    for net, level in codes.items():
+        lines.append(f"V_{net} {net}_source 0 {{{'vdd' if level else 0}}}")
+        lines.append(f"R_{net} {net}_source {net} 1k")
+    return "\n".join(lines)
+
+
+def tied_codes(codes):
+    """Static codes tied to the rails through 1 kOhm, so that they follow the supply's ramp."""
+    return "\n".join(f"R_{net} {'vdd' if level else 0} {net} 1k" for net, level in codes.items())
 
 
 def reference_pwl(rises, period):
@@ -82,145 +109,12 @@ def model_settling(loop, point):
     return model.settling_cycles(probe, SETTLED_FRACTION * PHASE_STEP)
 
 
-def loop_cycles(loop, point):
+def loop_cycles(loop, point, margin=SETTLING_MARGIN):
     settled = model_settling(loop, point)
-    cycles = math.ceil(SETTLING_MARGIN * settled) + lock.WINDOW_CYCLES
+    cycles = math.ceil(margin * settled) + lock.WINDOW_CYCLES
     log(f"the model settles to {SETTLED_FRACTION * PHASE_STEP * 1e12:.1f} ps in {settled} cycles, "
         f"so the loop runs {cycles} reference cycles")
     return cycles
-
-
-# Whole transistor IP
-
-def tied_codes(codes):
-    """Static codes tied to the rails through 1 kOhm, so that they follow the supply's ramp."""
-    return "\n".join(f"R_{net} {'vdd' if level else 0} {net} 1k" for net, level in codes.items())
-
-
-def core_instance(point, en_line, trim):
-    lanes = " ".join(f"lane{l}_ph{p}" for l in range(4) for p in range(8))
-    codes = {**bits("band", point.band, 4), **bits("trim", trim, 4), **bits("n", N, 5), "clamp0": 0, "clamp1": 0}
-    loads = "\n".join(f"C_{name} {name} 0 {{lane_load}}" for name in lanes.split())
-    band = " ".join(f"band{k}" for k in range(4))
-    trims = " ".join(f"trim{k}" for k in range(4))
-    ndiv = " ".join(f"n{k}" for k in range(5))
-    return f"""
-.include {ROOT / 'circuits/jonspan_core.sp'}
-.include {ROOT / pump.CLOCK_DRIVER}
-V_vdd vdd 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})
-{tied_codes(codes)}
-{en_line}
-R_en en_source en 1k
-Xcore ref iref vref en {band} {trims} {ndiv} clamp0 clamp1 {lanes} fb div8 vdd 0 jonspan_core
-{loads}
-C_fb fb 0 {{wire_cap*wire_scale}}
-C_div8 div8 0 {{wire_cap*wire_scale}}
-"""
-
-
-BIAS_PRESET = re.compile(r"^\s*((?:iref|ibias|vlo|vmid|vhi)|(?:xpump|xbias|xclamp)\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-def bias_preset(session, point, trim=RESET_TRIM):
-    """.ic lines that start the pump's, bias's and clamp's nodes at their operating point with the detector idle.
-
-    The pump's long stacks load iref and the p mirror's gate with picofarads, which iref charges over tens of
-    nanoseconds after a supply ramp, so a run from rest would enable the detector before the pump's currents
-    and its dummy node had settled.
-    """
-    vdd = session.corner.vdd
-    trims = [f"V_trim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(4)]
-    body = "\n".join([pump.reference_sources(), "V_vdd vdd 0 {vdd}", "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
-                      "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
-                      "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
-                      "V_up up 0 0", f"V_upb upb 0 {vdd}", "V_dn dn 0 0", f"V_dnb dnb 0 {vdd}", *trims,
-                      "V_clamp0 clamp0 0 0", "V_clamp1 clamp1 0 0", f"V_vcp vcp 0 {point.vlock:.6f}",
-                      ".control", "option gminsteps=0", "op", "print all", ".endc"])
-    log = session.run("bias_preset", body)
-    found = BIAS_PRESET.findall(log)
-    if not any(name == "xpump.pgate" for name, _ in found):
-        raise SimulationError("bias_preset: the operating point holds no pump node")
-    terms = [f"v({name if name == 'iref' else 'xcore.' + name})={float(value):.6f}" for name, value in found]
-    return "\n".join(".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8))
-
-
-def transistor_deck(point, vtune0, stop, name, step, ref_rises, en_time=None, preset="", trim=RESET_TRIM):
-    """The whole IP from a supply ramp with every node at 0 V but the filter's, which start at vtune0, and the
-    preset's. The dividers' dynamic nodes have no DC operating point, so the run starts from uic. Without
-    en_time the detector is held in reset for the whole run."""
-    period = 1 / point.fref
-    if en_time is None:
-        en_line = "V_en en_source 0 0"
-    else:
-        en_line = f"V_en en_source 0 pwl(0 0 {en_time:.6e} 0 {en_time + EDGE:.6e} {{vdd}})"
-    return f"""
-{core_instance(point, en_line, trim)}
-{pump.reference_sources()}
-{reference_clock(ref_rises, period)}
-.ic v(xcore.vcp)={vtune0:.6f} v(xcore.vtune)={vtune0:.6f} v(xcore.xfilter.mid)={vtune0:.6f}
-{preset}
-.save v(ref) v(fb) v(xcore.vtune) v(xcore.ph0) v(xcore.up) v(xcore.dn) i(v_vdd)
-.tran 1p {stop:.6e} 0 {step:.3e} uic
-.control
-run
-wrdata {name}.txt v(ref) v(fb) v(xcore.vtune) v(xcore.ph0) v(xcore.up) v(xcore.dn) i(v_vdd)
-let stop_reached = time[length(time)-1]
-print stop_reached
-.endc
-"""
-
-
-def read_run(session, name):
-    (time, ref), (_, fb), (_, vtune), (_, ph0), (_, up), (_, down), (_, supply) = read_table(
-        session.path(f"{name}.txt"))
-    return dict(time=time, ref=ref, fb=fb, vtune=vtune, ph0=ph0, up=up, down=down, supply=supply)
-
-
-def free_run(session, point, vtune0, step, name="free", preset="", trim=RESET_TRIM, nice=0):
-    """Preset vtune, iterated on the free-running fb period with the detector held in reset, to 1e-4.
-    The reference runs too, so that its driver's delay is known when ref is aligned to fb."""
-    period = 1 / point.fref
-    vdd = session.corner.vdd
-    rises = FIRST_REF + period * np.arange(FREE_CYCLES)
-    cpu = 0.0
-    for attempt in range(FREE_ATTEMPTS):
-        stop = (FREE_CYCLES + 0.5) * period
-        run_name = f"{name}{attempt}"
-        session.run(run_name, transistor_deck(point, vtune0, stop, run_name, step, rises, preset=preset, trim=trim),
-                    stop_time=stop, nice=nice)
-        cpu += session.cpu[run_name]
-        run = read_run(session, run_name)
-        fb_edges = crossings(run["time"], run["fb"], vdd / 2, "rise")
-        ref_edges = crossings(run["time"], run["ref"], vdd / 2, "rise")
-        if fb_edges.size < 3 or ref_edges.size != rises.size:
-            raise SimulationError(f"the free run gave {fb_edges.size} fb and {ref_edges.size} ref edges "
-                                  f"in {FREE_CYCLES} cycles")
-        fb_period = fb_edges[-1] - fb_edges[-2]
-        error = fb_period / period - 1
-        log(f"free run {attempt}: fb period {fb_period * 1e9:.6f} ns ({error:+.2e}) at vtune {vtune0:.6f} V")
-        if abs(error) < FREE_TOLERANCE:
-            delay = float(np.mean(ref_edges - rises))
-            return dict(vtune=vtune0, fb_edges=fb_edges, error=error, ref_delay=delay, cpu=cpu)
-        vtune0 += error * N * point.fref / point.kvco
-    raise SimulationError(f"the free-running fb period is still {error:+.2e} off after {FREE_ATTEMPTS} runs")
-
-
-def transistor_run(session, point, free, offset, cycles, step=MAX_STEP, name="transistor", enable=True,
-                   preset="", trim=RESET_TRIM, nice=0):
-    """Whole transistor IP from the free run's start, the detector enabled with ref offset ahead of fb's
-    second-to-last free-run edge at the detector's input, for cycles reference periods. Without enable the
-    detector stays in reset."""
-    period = 1 / point.fref
-    # the first fb edges come from the counter's start-up, so ref is aligned to a later one
-    ref_first = free["fb_edges"][-2] - offset - free["ref_delay"]
-    if ref_first - 0.5 * period < 2 * POWER_UP:
-        raise SimulationError(f"the fb edge at {free['fb_edges'][-2] * 1e9:.2f} ns is too early to align ref to")
-    en_time = ref_first - 0.5 * period
-    stop = ref_first + cycles * period
-    rises = ref_first + period * np.arange(cycles)
-    session.run(name, transistor_deck(point, free["vtune"], stop, name, step, rises, en_time if enable else None,
-                                      preset, trim), stop_time=stop, nice=nice)
-    return dict(read_run(session, name), en_time=en_time, stop=stop, cpu=session.cpu[name], offset=offset)
 
 
 # Measurements
@@ -275,29 +169,47 @@ def cycles_to_lock(errors, tolerance):
         return None
 
 
-def loop_figures(run, point, vdd, cycles):
-    """Lock verdict, phase errors by cycle and power of the whole loop's run."""
-    period = 1 / point.fref
-    time = run["time"]
-    ref_edges = crossings(time, run["ref"], vdd / 2, "rise")
-    fb_edges = crossings(time, run["fb"], vdd / 2, "rise")
-    if ref_edges.size != cycles:
-        raise MeasurementError(f"the run holds {ref_edges.size} ref edges, not {cycles}")
-    ring_edges = crossings(time, run["ph0"], float(np.median(run["ph0"])), "rise")
-    counts = lock.ring_cycles_per_fb(ring_edges, fb_edges[fb_edges > run["en_time"]])
-    verdict = lock.settling_verdict(ref_edges, fb_edges, float(run["vtune"][-1]), point.clamp[::2], period)
-    errors = errors_by_cycle(ref_edges, fb_edges, ref_edges, period)
-    power = mean_power(time, run["supply"], vdd, time[-1] - POWER_CYCLES * period, time[-1])
-    return dict(verdict=verdict, counts=counts, counts_ok=lock.every_count(counts, N), ref_edges=ref_edges,
-                errors=errors, power=power)
+def high_time(time, value, level, start, stop):
+    """Time that value spends above level between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
+        raise MeasurementError("a waveform holds a non-finite sample or time runs back")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the window lies outside the waveform")
+    inside = (time[:-1] >= start) & (time[1:] <= stop)
+    return float(np.sum(np.diff(time)[inside] * (value[:-1][inside] > level)))
 
 
-# Whole loop
+def correction_signs(time, up, down, vtune, vdd, halves, kvco_sign):
+    """For each half (start, stop, fb_lags): the pump's net pulse time (up less dn) and vtune's change over it,
+    and whether both move the ring the way that corrects the error.
 
-def bench_name(step, calibrated):
-    """Session name, so that runs at other steps or at the calibrated trim keep folders of their own."""
-    name = "loop_calibrated" if calibrated else "loop"
-    return name if math.isclose(step, MAX_STEP) else f"{name}_{step * 1e12:g}ps"
+    fb late wants a faster ring. The up pulse sinks current from vcp and lowers vtune, so with the header's
+    negative KVCO a late fb must give more up than dn and a falling vtune.
+    """
+    results = []
+    for start, stop, fb_lags in halves:
+        net = high_time(time, up, vdd / 2, start, stop) - high_time(time, down, vdd / 2, start, stop)
+        change = float(np.interp(stop, time, vtune) - np.interp(start, time, vtune))
+        faster = 1 if fb_lags else -1
+        # more up lowers vtune; a lower vtune runs faster when KVCO is negative
+        wanted_net = faster * -kvco_sign
+        ok = bool(np.sign(net) == wanted_net and np.sign(change) == -wanted_net)
+        results.append(dict(net_up=net, vtune_change=change, ok=ok))
+    return results
+
+
+def offsets_at(edges, time, first, second):
+    """first less second at each edge time."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasurementError("no edge to read the offset at")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("an edge lies outside the run")
+    return np.interp(edges, time, first) - np.interp(edges, time, second)
 
 
 def write_phase_errors(path, ref_edges, measured, predicted):
@@ -307,73 +219,455 @@ def write_phase_errors(path, ref_edges, measured, predicted):
             handle.write(f"{cycle},{edge:.9e},{run_error * 1e12:.4f},{model_error * 1e12:.4f}\n")
 
 
-def whole_loop(session, step, calibrated):
-    start = cpu_seconds()
-    point = lockpoint.measure(session, codes=(RESET_TRIM,))
-    trim = point.trim if calibrated else RESET_TRIM
-    loop = phase_loop(session, point, trim)
-    cycles = loop_cycles(loop, point)
-    preset = bias_preset(session, point, trim)
-    cpu = {"lock_point": cpu_seconds() - start}
-    log(f"lock point: band {point.band}, calibration picks trim {point.trim}, the run holds trim {trim}, "
-        f"{cpu['lock_point']:.0f} s CPU")
+# Settling run
 
-    free = free_run(session, point, point.vlock, step, preset=preset, trim=trim)
-    cpu["free_runs"] = free["cpu"]
-    log(f"free runs: {free['cpu']:.0f} s CPU, ref driver delay {free['ref_delay'] * 1e12:.1f} ps")
+def settling_deck(point, cycles, step, name, preset, trim=RESET_TRIM):
+    """PFD, pump, bias, clamp and filter as transistors with the fitted behavioural ring and dividers.
 
-    run = transistor_run(session, point, free, PHASE_STEP, cycles, step, name="loop", preset=preset, trim=trim)
-    cpu["loop_run"] = run["cpu"]
-    figures = loop_figures(run, point, session.corner.vdd, cycles)
+    The run starts from the DC operating point with the detector held in reset and the pump's, bias's and
+    clamp's nodes held at their own operating point, so the pump, its dummy node and iref have settled, and
+    the enable rises half a period before the first reference edge, as at Close.
+    fb's first edge comes PHASE_STEP after ref's at the clock drivers' inputs.
+    """
+    period = 1 / point.fref
+    rises = FIRST_REF + period * np.arange(cycles)
+    stop = rises[-1] + 0.75 * period
+    en_time = FIRST_REF - 0.5 * period
+    phase0 = 1 - (FIRST_REF + EDGE / 2 + PHASE_STEP) * point.fref
+    k2, k1, f0 = point.fit
+    codes = code_sources({**bits("trim", trim, 4), "clamp0": 0, "clamp1": 0})
+    body = f"""
+.include {ROOT / pump.CLOCK_DRIVER}
+.include {ROOT / 'benches/models/behavioural_ring_divider.sp'}
+V_vdd vdd 0 {{vdd}}
+{pump.reference_sources()}
+{codes}
+V_en en_source 0 pwl(0 0 {en_time:.6e} 0 {en_time + EDGE:.6e} {{vdd}})
+R_en en_source en 1k
+{reference_clock(rises, period)}
+Xbias iref vref ibias vlo vmid vhi vdd 0 bias
+Xpfd ref fb en up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump
+Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp
+Xfilter vcp vtune 0 loop_filter
+Xring vtune fb_raw vdd 0 behavioural_ring_divider fref={point.fref:.8e} n={N} f0={f0:.8e} k1={k1:.8e} k2={k2:.8e}
++ v0={point.vlock:.6f} ctune={point.header:.4e} phase0={phase0:.8f}
+X_fb_driver fb_raw fb vdd 0 bench_driver
+C_fb fb 0 {{wire_cap*wire_scale}}
+.ic v(vcp)={point.vlock:.6f} v(vtune)={point.vlock:.6f} v(xfilter.mid)={point.vlock:.6f} v(xring.deviation)=0
+{preset}
+.save v(ref) v(fb) v(vtune) v(vcp) v(xpump.dummy)
+.option {SETTLING_OPTIONS}
+.tran 1p {stop:.6e} 0 {step:.3e}
+.control
+run
+wrdata {name}.txt v(ref) v(fb) v(vtune) v(vcp) v(xpump.dummy)
+let stop_reached = time[length(time)-1]
+print stop_reached
+.endc
+"""
+    return body, stop, rises
+
+
+def settling_run(session, point, loop, cycles, operating_point, step=SETTLING_STEP, name="settling",
+                 trim=RESET_TRIM):
+    body, stop, rises = settling_deck(point, cycles, step, name, preset_lines(operating_point, ""), trim)
+    session.run(name, body, stop_time=stop)
+    (time, ref), (_, fb), (_, vtune), (_, vcp), (_, dummy) = read_table(session.path(f"{name}.txt"))
+    vdd = session.corner.vdd
+    period = 1 / point.fref
+    ref_edges = crossings(time, ref, vdd / 2, "rise")
+    fb_edges = crossings(time, fb, vdd / 2, "rise")
+    if ref_edges.size != cycles:
+        raise MeasurementError(f"the settling run holds {ref_edges.size} ref edges, not {cycles}")
+    verdict = lock.settling_verdict(ref_edges, fb_edges, float(vtune[-1]), point.clamp[::2], period)
+    errors = errors_by_cycle(ref_edges, fb_edges, ref_edges, period)
     predicted = model.phase_step(loop, point.vlock, PHASE_STEP, cycles)
-    figures["model_error"] = model_error_pct(figures["errors"], predicted)
-    write_phase_errors(session.path("phase_errors.csv"), figures["ref_edges"], figures["errors"], predicted)
-    return point, trim, cycles, figures, cpu
+    error_pct = model_error_pct(errors, predicted)
+    dummy_offsets = offsets_at(ref_edges, time, dummy, vcp)
+    write_phase_errors(session.path(f"{name}_phase_errors.csv"), ref_edges, errors, predicted)
+    return dict(verdict=verdict, errors=errors, predicted=predicted, model_error=error_pct,
+                dummy_offsets=dummy_offsets, cpu=session.cpu[name], step=step)
+
+
+# Transistor run
+
+def core_instance(point, en_line, trim=RESET_TRIM):
+    lanes = " ".join(f"lane{l}_ph{p}" for l in range(4) for p in range(8))
+    codes = {**bits("band", point.band, 4), **bits("trim", trim, 4), **bits("n", N, 5), "clamp0": 0, "clamp1": 0}
+    loads = "\n".join(f"C_{name} {name} 0 {{lane_load}}" for name in lanes.split())
+    band = " ".join(f"band{k}" for k in range(4))
+    trims = " ".join(f"trim{k}" for k in range(4))
+    ndiv = " ".join(f"n{k}" for k in range(5))
+    return f"""
+.include {ROOT / 'circuits/jonspan_core.sp'}
+.include {ROOT / pump.CLOCK_DRIVER}
+V_vdd vdd 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})
+{tied_codes(codes)}
+{en_line}
+R_en en_source en 1k
+Xcore ref iref vref en {band} {trims} {ndiv} clamp0 clamp1 {lanes} fb div8 vdd 0 jonspan_core
+{loads}
+C_fb fb 0 {{wire_cap*wire_scale}}
+C_div8 div8 0 {{wire_cap*wire_scale}}
+"""
+
+
+BIAS_PRESET = re.compile(r"^\s*((?:iref|ibias|vlo|vmid|vhi)|(?:xpump|xbias|xclamp)\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def bias_operating_point(session, point, trim=RESET_TRIM):
+    """Node voltages of the pump, bias and clamp at their operating point with the detector idle and vcp at the
+    lock voltage.
+
+    The pump's long stacks load iref and the p mirror's gate with picofarads, which iref charges over tens of
+    nanoseconds after a supply ramp, so a run from rest would enable the detector before the pump's currents
+    and its dummy node had settled. This operating point of the three blocks alone converges where the
+    settling deck's own failed at ff with doubled wire loads.
+    """
+    vdd = session.corner.vdd
+    trims = [f"V_trim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(4)]
+    body = "\n".join([pump.reference_sources(), "V_vdd vdd 0 {vdd}", "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+                      "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
+                      "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
+                      "V_up up 0 0", f"V_upb upb 0 {vdd}", "V_dn dn 0 0", f"V_dnb dnb 0 {vdd}", *trims,
+                      "V_clamp0 clamp0 0 0", "V_clamp1 clamp1 0 0", f"V_vcp vcp 0 {point.vlock:.6f}",
+                      ".control", "option gminsteps=0", "op", "print all", ".endc"])
+    log = session.run("bias_preset", body)
+    found = {name: float(value) for name, value in BIAS_PRESET.findall(log)}
+    if "xpump.pgate" not in found:
+        raise SimulationError("bias_preset: the operating point holds no pump node")
+    return found
+
+
+def preset_lines(found, prefix):
+    """.ic lines for the operating point's nodes, inside the instance prefix (iref is a port)."""
+    terms = [f"v({name if name == 'iref' else prefix + name})={value:.6f}" for name, value in found.items()]
+    return "\n".join(".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8))
+
+
+TRANSISTOR_VECTORS = ("v(ref)", "v(fb)", "v(lane0_ph0)", "v(xcore.vtune)", "v(xcore.vcp)", "v(xcore.xpump.dummy)",
+                      "v(xcore.up)", "v(xcore.dn)", "i(v_vdd)")
+TRANSISTOR_NAMES = ("ref", "fb", "ring", "vtune", "vcp", "dummy", "up", "down", "supply")
+
+
+def transistor_deck(point, vtune0, step, preset, stop, trim=RESET_TRIM):
+    """The whole IP from a supply ramp, with the filter's three nodes held at vtune0 through 10 Ohm from a
+    bench source until the free-running point is found. The dividers' dynamic nodes have no DC operating point,
+    so the run starts from uic. ref runs from REF_START, and the detector is held in reset until its enable
+    source is altered."""
+    period = 1 / point.fref
+    return f"""
+{core_instance(point, "V_en en_source 0 dc 0", trim)}
+{pump.reference_sources()}
+V_ref ref_source 0 pulse(0 {{vdd}} {REF_START:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+X_ref_driver ref_source ref vdd 0 bench_driver
+V_hold hold 0 dc {vtune0:.6f}
+{chr(10).join(f"R_hold{k} hold {node} {HOLD_OHMS}" for k, node in enumerate(HELD_NODES))}
+.ic {" ".join(f"v({node})={vtune0:.6f}" for node in HELD_NODES)}
+{preset}
+.save {" ".join(TRANSISTOR_VECTORS)}
+.tran 1p {stop:.6e} 0 {step:.3e} uic
+"""
+
+
+def read_transistor(session, name):
+    table = read_table(session.path(f"{name}.txt"))
+    run = {key: table[k][1] for k, key in enumerate(TRANSISTOR_NAMES)}
+    run["time"] = table[0][0]
+    return run
+
+
+def ring_period(run, vdd, start, stop):
+    """Mean period of the lane output of ph0 between start and stop."""
+    edges = crossings(run["time"], run["ring"], vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4:
+        raise MeasurementError(f"only {edges.size} ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def next_fb_edge(run, vdd, last_fb, ring_period_now, after):
+    """The first fb edge after a time, predicted from the ring's edges: fb follows every N-th ring edge with a
+    fixed delay, and the ring's later edges come at its present period, whatever vtune was before."""
+    ring_edges = crossings(run["time"], run["ring"], vdd / 2, "rise")
+    before = np.nonzero(ring_edges <= last_fb)[0]
+    if before.size == 0 or ring_edges.size < 2:
+        raise MeasurementError("no ring edge precedes the last fb edge")
+    anchor = int(before[-1])
+    delay = last_fb - ring_edges[anchor]
+    last = ring_edges.size - 1
+    index = anchor + N * max(1, math.ceil((last - anchor) / N))
+    while ring_edges[-1] + (index - last) * ring_period_now + delay < after:
+        index += N
+    return float(ring_edges[-1] + (index - last) * ring_period_now + delay)
+
+
+def ref_timing(period, vdd):
+    """The PULSE line's values with the first rising edge (its middle) at rise. ngspice's alter takes numbers
+    only: a parameter in braces leaves the source as it was, without a message."""
+    def values(rise):
+        return f"[ 0 {vdd:g} {rise - EDGE / 2:.9e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e} ]"
+    return values
+
+
+def transistor_run(session, point, preset, step=TRANSISTOR_STEP, name="transistor", trim=RESET_TRIM):
+    """The whole transistor IP in one transient: free-running with the filter held, stopped while the hold
+    source moves vtune to the free-running lock point within FREE_TOLERANCE, then released, ref aligned 20 ps
+    ahead of fb, the detector enabled half a period before ref's first edge, and ref moved 40 ps later after
+    SHIFT_AFTER cycles. Every stop falls in a low half of ref, so that the re-timed ref never jumps."""
+    period = 1 / point.fref
+    vdd = session.corner.vdd
+    limit = REF_START + (FREE_ATTEMPTS + 6 + TRANSISTOR_CYCLES) * 2 * period
+    run = Interactive(session, name, transistor_deck(point, point.vlock, step, preset, limit, trim))
+    vectors = " ".join(TRANSISTOR_VECTORS)
+    try:
+        # free run, the hold moving vtune
+        vtune = point.vlock
+        now = REF_START + 0.75 * period
+        changed = POWER_UP
+        for attempt in range(FREE_ATTEMPTS + 1):
+            now = run.advance(now)
+            run.command(f"wrdata {name}.txt {vectors}")
+            free = read_transistor(session, name)
+            window_start = max(changed + HOLD_SETTLE, now - RING_WINDOW - HOLD_SETTLE)
+            measured = N * ring_period(free, vdd, window_start, now)
+            error = measured / period - 1
+            log(f"{name}: fb period {measured * 1e9:.6f} ns ({error:+.2e}) at vtune {vtune:.6f} V, "
+                f"{now * 1e9:.2f} ns")
+            if abs(error) < FREE_TOLERANCE:
+                break
+            if attempt == FREE_ATTEMPTS:
+                raise SimulationError(f"the free-running fb period is still {error:+.2e} off after "
+                                      f"{FREE_ATTEMPTS} moves of vtune")
+            vtune += error * N * point.fref / point.kvco
+            run.command(f"alter V_hold dc = {vtune:.7f}")
+            changed = now
+            now += period
+
+        # release, then ref 20 ps ahead of an fb edge at least half a period and a margin away
+        fb_edges = crossings(free["time"], free["fb"], vdd / 2, "rise")
+        ref_edges = crossings(free["time"], free["ref"], vdd / 2, "rise")
+        if fb_edges.size < 2 or ref_edges.size < 2:
+            raise MeasurementError(f"the free run gave {fb_edges.size} fb and {ref_edges.size} ref edges")
+        driver_delay = float(np.mean(ref_edges - (REF_START + EDGE / 2 + period * np.arange(ref_edges.size))))
+        earliest = now + 0.5 * period + TRANSISTOR_OFFSET + 4 * EDGE
+        first_fb = next_fb_edge(free, vdd, fb_edges[-1], measured / N, earliest)
+        first_ref = first_fb - TRANSISTOR_OFFSET
+        timing = ref_timing(period, vdd)
+        for k in range(len(HELD_NODES)):
+            run.command(f"alter R_hold{k} = {OPEN_OHMS:g}")
+        run.command(f"alter @V_ref[pulse] = {timing(first_ref - driver_delay)}")
+        en_time = run.advance(first_ref - 0.5 * period)
+        run.command(f"alter V_en dc = {vdd}")
+
+        # ten cycles, ref 40 ps later after the fifth
+        shift_time = run.advance(first_ref + (SHIFT_AFTER - 0.25) * period)
+        run.command(f"alter @V_ref[pulse] = {timing(first_ref - driver_delay + 2 * TRANSISTOR_OFFSET)}")
+        end = run.advance(first_ref + 2 * TRANSISTOR_OFFSET + (TRANSISTOR_CYCLES - 0.25) * period)
+        run.command(f"wrdata {name}.txt {vectors}")
+    finally:
+        run.close(check=False)
+    if run.process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {run.process.returncode}")
+    result = dict(read_transistor(session, name), en_time=en_time, shift_time=shift_time, end=end, hold_vtune=vtune,
+                  free_error=error, driver_delay=driver_delay, cpu=session.cpu[name], step=step)
+    planned = first_ref + period * np.arange(TRANSISTOR_CYCLES) + 2 * TRANSISTOR_OFFSET * (
+        np.arange(TRANSISTOR_CYCLES) >= SHIFT_AFTER)
+    check_ref_edges(result, vdd, planned)
+    return result
+
+
+def check_ref_edges(run, vdd, planned, tolerance=2e-12):
+    """ref's edges after the enable where the alters put them, so that a source left unchanged fails."""
+    edges = crossings(run["time"], run["ref"], vdd / 2, "rise")
+    edges = edges[edges > run["en_time"]]
+    if edges.size != len(planned) or np.max(np.abs(edges - planned)) > tolerance:
+        raise MeasurementError(f"ref's edges after the enable ({' '.join(f'{e * 1e9:.4f}' for e in edges)} ns) are "
+                               f"not the planned ones ({' '.join(f'{e * 1e9:.4f}' for e in planned)} ns)")
+
+
+def transistor_figures(run, point, vdd):
+    """Counts, correction signs in each half, power over the last four cycles and the dummy node's offset from
+    vcp at every ref edge after the enable."""
+    period = 1 / point.fref
+    time = run["time"]
+    ref_edges = crossings(time, run["ref"], vdd / 2, "rise")
+    fb_edges = crossings(time, run["fb"], vdd / 2, "rise")
+    ring_edges = crossings(time, run["ring"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > run["en_time"]]
+    if ref_edges.size != TRANSISTOR_CYCLES:
+        raise MeasurementError(f"the transistor run holds {ref_edges.size} ref edges after the enable, "
+                               f"not {TRANSISTOR_CYCLES}")
+    counts = lock.ring_cycles_per_fb(ring_edges, fb_edges[fb_edges > run["en_time"]])
+    halves = [(ref_edges[0] - 0.25 * period, run["shift_time"], True), (run["shift_time"], run["end"], False)]
+    signs = correction_signs(time, run["up"], run["down"], run["vtune"], vdd, halves, int(np.sign(point.kvco)))
+    power = mean_power(time, run["supply"], vdd, time[-1] - POWER_CYCLES * period, time[-1])
+    offsets = offsets_at(ref_edges, time, run["dummy"], run["vcp"])
+    _, errors = phase_errors(ref_edges, fb_edges[fb_edges > run["en_time"]])
+    return dict(counts=counts, counts_ok=lock.every_count(counts, N) and counts.size >= TRANSISTOR_CYCLES - 1,
+                signs=signs, power=power, dummy_offsets=offsets, errors=errors)
+
+
+# Bench
+
+def bench_name(settling_step, transistor_step, only=None):
+    """Session name, so that runs at other steps, or one run alone, keep folders of their own."""
+    name = "loop" if only is None else f"loop_{only}"
+    if not math.isclose(settling_step, SETTLING_STEP):
+        name += f"_settling{settling_step * 1e12:g}ps"
+    if not math.isclose(transistor_step, TRANSISTOR_STEP):
+        name += f"_transistor{transistor_step * 1e12:g}ps"
+    return name
+
+
+HALVING_TOLERANCE = {"static_phase_error_ps": 0.5, "model_error_pct": 1.0}
+POWER_TOLERANCE = 0.01
+
+
+def halving(settling_step, transistor_step):
+    """Each run at its step and at half of it, from one lock point: the settling run's lock verdict, static
+    phase error and model error, and the transistor run's counts, signs and power."""
+    session = Session("loop_halving", CELLS)
+    vdd = session.corner.vdd
+    try:
+        point = lockpoint.measure(session, codes=(RESET_TRIM,))
+        loop = phase_loop(session, point)
+        cycles = loop_cycles(loop, point)
+        operating_point = bias_operating_point(session, point)
+        preset = preset_lines(operating_point, "xcore.")
+        settling, transistor = {}, {}
+        with ThreadPoolExecutor(2) as pool:
+            for step in (settling_step, settling_step / 2):
+                settling[step] = pool.submit(settling_run, session, point, loop, cycles, operating_point, step,
+                                             f"settling_{step * 1e12:g}ps")
+            settling = {step: future.result() for step, future in settling.items()}
+            for step in (transistor_step, transistor_step / 2):
+                transistor[step] = pool.submit(transistor_run, session, point, preset, step,
+                                               f"transistor_{step * 1e12:g}ps")
+            transistor = {step: transistor_figures(future.result(), point, vdd) | {"cpu": future.result()["cpu"]}
+                          for step, future in transistor.items()}
+    except FAILURES as error:
+        log(f"loop halving failed: {error}")
+        return 1
+
+    same = True
+    for step, result in settling.items():
+        verdict = result["verdict"]
+        print(f"settling_{step * 1e12:g}ps_locked = {int(verdict.locked)}")
+        print(f"settling_{step * 1e12:g}ps_static_phase_error_ps = {verdict.static_phase_error * 1e12:.3f}")
+        print(f"settling_{step * 1e12:g}ps_model_error_pct = {result['model_error']:.2f}")
+        print(f"settling_{step * 1e12:g}ps_cpu_s = {result['cpu']:.1f}")
+    full, half = (settling[step] for step in (settling_step, settling_step / 2))
+    moves = {"static_phase_error_ps": abs(full["verdict"].static_phase_error - half["verdict"].static_phase_error) * 1e12,
+             "model_error_pct": abs(full["model_error"] - half["model_error"])}
+    same &= full["verdict"].locked == half["verdict"].locked
+    for key, move in moves.items():
+        print(f"settling_move_{key} = {move:.3f}")
+        same &= move <= HALVING_TOLERANCE[key]
+    for step, result in transistor.items():
+        print(f"transistor_{step * 1e12:g}ps_counts_ok = {int(result['counts_ok'])}")
+        print(f"transistor_{step * 1e12:g}ps_signs = {' '.join(str(int(entry['ok'])) for entry in result['signs'])}")
+        print(f"transistor_{step * 1e12:g}ps_power_mw = {result['power'] * 1e3:.4f}")
+        print(f"transistor_{step * 1e12:g}ps_dummy_offset_first_mv = {result['dummy_offsets'][0] * 1e3:.3f}")
+        print(f"transistor_{step * 1e12:g}ps_cpu_s = {result['cpu']:.1f}")
+    full, half = (transistor[step] for step in (transistor_step, transistor_step / 2))
+    power_move = abs(full["power"] / half["power"] - 1)
+    print(f"transistor_move_power_pct = {power_move * 100:.3f}")
+    same &= (full["counts_ok"] == half["counts_ok"] and power_move <= POWER_TOLERANCE
+             and [entry["ok"] for entry in full["signs"]] == [entry["ok"] for entry in half["signs"]])
+    print(f"halving_within_tolerance = {int(same)}")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, metavar="PS",
-                        help="maximum time step in ps (default %(default)g)")
-    parser.add_argument("--calibrated-trim", action="store_true",
-                        help="run at the trim that calibration picks instead of the reset code")
+    parser.add_argument("--settling-step", type=float, default=SETTLING_STEP * 1e12, metavar="PS",
+                        help="maximum time step of the settling run in ps (default %(default)g)")
+    parser.add_argument("--transistor-step", type=float, default=TRANSISTOR_STEP * 1e12, metavar="PS",
+                        help="maximum time step of the transistor run in ps (default %(default)g)")
+    parser.add_argument("--only", choices=("settling", "transistor"), help="run one of the two runs alone")
+    parser.add_argument("--halve", action="store_true",
+                        help="run each of the two runs at its step and at half of it, side by side, and compare")
     args = parser.parse_args(argv)
-    if not args.max_step > 0:
-        parser.error("the maximum step must be positive")
-    step = args.max_step * 1e-12
+    if not (args.settling_step > 0 and args.transistor_step > 0):
+        parser.error("the maximum steps must be positive")
+    settling_step, transistor_step = args.settling_step * 1e-12, args.transistor_step * 1e-12
 
-    session = Session(bench_name(step, args.calibrated_trim), CELLS)
+    if args.halve:
+        return halving(settling_step, transistor_step)
+    session = Session(bench_name(settling_step, transistor_step, args.only), CELLS)
     corner = session.corner
-    log(f"whole transistor loop at {corner.name}, wire_scale {corner['wire_scale']:g}, "
-        f"{'calibrated' if args.calibrated_trim else 'reset'} trim, {args.max_step:g} ps maximum step")
+    vdd = corner.vdd
+    log(f"loop bench at {corner.name}, wire_scale {corner['wire_scale']:g}: settling run at "
+        f"{args.settling_step:g} ps, transistor run at {args.transistor_step:g} ps")
+    cpu = {}
     try:
-        point, trim, cycles, figures, cpu = whole_loop(session, step, args.calibrated_trim)
+        start = cpu_seconds()
+        point = lockpoint.measure(session, codes=(RESET_TRIM,))
+        cpu["lock_point"] = cpu_seconds() - start
+        log(f"lock point: band {point.band}, calibration picks trim {point.trim}, both runs hold trim "
+            f"{RESET_TRIM}, vtune {point.vlock:.4f} V, {cpu['lock_point']:.0f} s CPU")
+        settling = transistor = None
+        operating_point = bias_operating_point(session, point)
+        cpu["bias_preset"] = session.cpu["bias_preset"]
+        if args.only != "transistor":
+            loop = phase_loop(session, point)
+            cycles = loop_cycles(loop, point)
+            settling = settling_run(session, point, loop, cycles, operating_point, settling_step)
+            cpu["settling_run"] = settling["cpu"]
+        if args.only != "settling":
+            run = transistor_run(session, point, preset_lines(operating_point, "xcore."), transistor_step)
+            transistor = transistor_figures(run, point, vdd)
+            cpu["transistor_run"] = run["cpu"]
     except FAILURES as error:
         log(f"loop bench failed: {error}; {total_seconds():.0f} s CPU")
         return 1
 
-    verdict = figures["verdict"]
-    for reason in verdict.reasons:
-        log(f"whole loop: {reason}")
-    counts = figures["counts"]
-    settled = cycles_to_lock(figures["errors"], SETTLED_FRACTION * PHASE_STEP)
-    log(f"whole loop: ring cycles per fb {sorted(set(int(c) for c in counts))} over {counts.size} fb periods, "
-        f"first phase error {figures['errors'][0] * 1e12:.2f} ps, fb period {verdict.fb_period * 1e9:.5f} ns, "
-        f"spread {verdict.phase_spread * 1e12:.2f} ps, vtune {verdict.vtune:.4f} V at the end")
-    log("every figure is from the whole loop run (transistors); model_error_pct compares it with the event model")
-    print(f"locked = {int(verdict.locked and figures['counts_ok'])}")
-    print(f"static_phase_error_ps = {verdict.static_phase_error * 1e12:.3f}")
-    print(f"power_mw = {figures['power'] * 1e3:.4f}")
-    print(f"model_error_pct = {figures['model_error']:.2f}")
-    print(f"phase_spread_ps = {verdict.phase_spread * 1e12:.3f}")
+    locked = True
+    if settling is not None:
+        verdict = settling["verdict"]
+        for reason in verdict.reasons:
+            log(f"settling run: {reason}")
+        settled = cycles_to_lock(settling["errors"], SETTLED_FRACTION * PHASE_STEP)
+        log(f"settling run: first phase error {settling['errors'][0] * 1e12:.2f} ps, fb period "
+            f"{verdict.fb_period * 1e9:.5f} ns, spread {verdict.phase_spread * 1e12:.2f} ps, vtune "
+            f"{verdict.vtune:.4f} V at the end, dummy less vcp at the first ref edge "
+            f"{settling['dummy_offsets'][0] * 1e3:+.2f} mV, {settling['cpu']:.0f} s CPU")
+        locked = locked and verdict.locked
+        print(f"static_phase_error_ps = {verdict.static_phase_error * 1e12:.3f}")
+        print(f"model_error_pct = {settling['model_error']:.2f}")
+        print(f"settling_locked = {int(verdict.locked)}")
+        print(f"settling_cycles = {settling['errors'].size}")
+        print(f"settling_cycles_to_lock = {settled if settled is not None else -1}")
+        print(f"settling_dummy_offset_first_mv = {settling['dummy_offsets'][0] * 1e3:.3f}")
+        print(f"settling_step_ps = {args.settling_step:g}")
+    if transistor is not None:
+        signs = transistor["signs"]
+        offsets = transistor["dummy_offsets"] * 1e3
+        log(f"transistor run: ring cycles per fb {[int(c) for c in transistor['counts']]}, phase errors "
+            f"{' '.join(f'{e * 1e12:+.1f}' for e in transistor['errors'])} ps")
+        for label, entry in zip(("fb 20 ps late", "fb 20 ps early"), signs):
+            log(f"transistor run, {label}: up less dn {entry['net_up'] * 1e12:+.1f} ps, vtune "
+                f"{entry['vtune_change'] * 1e3:+.3f} mV, {'right' if entry['ok'] else 'wrong'} sign")
+        log(f"transistor run: dummy less vcp at each ref edge after the enable "
+            f"{' '.join(f'{value:+.2f}' for value in offsets)} mV")
+        transistor_ok = transistor["counts_ok"] and all(entry["ok"] for entry in signs)
+        locked = locked and transistor_ok
+        print(f"power_mw = {transistor['power'] * 1e3:.4f}")
+        print(f"transistor_ok = {int(transistor_ok)}")
+        print(f"dummy_offset_first_mv = {offsets[0]:.3f}")
+        print(f"dummy_offset_max_mv = {offsets[np.argmax(np.abs(offsets))]:.3f}")
+        print(f"transistor_step_ps = {args.transistor_step:g}")
+    if args.only is None:
+        print(f"locked = {int(locked)}")
+    log("static_phase_error_ps, model_error_pct and settling_* come from the settling run (transistor PFD, pump, "
+        "bias, clamp and filter, behavioural ring and dividers); power_mw, transistor_ok and dummy_offset_* from "
+        "the transistor run (the whole IP); locked needs both")
     print(f"band = {point.band}")
-    print(f"trim = {trim}")
-    print(f"max_step_ps = {args.max_step:g}")
-    print(f"reference_cycles = {cycles}")
-    print(f"cycles_to_lock = {settled if settled is not None else -1}")
-    print(f"lock_point_cpu_s = {cpu['lock_point']:.1f}")
-    print(f"free_runs_cpu_s = {cpu['free_runs']:.1f}")
-    print(f"loop_run_cpu_s = {cpu['loop_run']:.1f}")
+    print(f"trim = {RESET_TRIM}")
+    for key, seconds in cpu.items():
+        print(f"{key}_cpu_s = {seconds:.1f}")
     print(f"cpu_s = {total_seconds():.1f}")
     return 0
 

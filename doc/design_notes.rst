@@ -772,8 +772,10 @@ Numpy threads in the tests
 Whole loop in the sign-off and the benches' cost
 ------------------------------------------------
 
-The loop bench is now one run of the whole transistor IP a configuration, lanes loaded, N = 16, the band
-that calibration picks from transistor counts and the trim at its reset code 8. The pump, bias and clamp
+The loop bench was then one run of the whole transistor IP a configuration, lanes loaded, N = 16, the band
+that calibration picks from transistor counts and the trim at its reset code 8. It is now the make target
+``loop-corners`` (benches/whole_loop.py), and the loop bench holds the two runs (The loop bench's two
+runs, below). The pump, bias and clamp
 start from their operating point, the free runs find vtune to 1e-4, and the detector is enabled with fb
 40 ps late. The run lasts the model's settling count to 2% of the step times 1.1, plus the 10-cycle lock
 window: 52, 63 and 43 reference cycles at tt, ss and ff. The settling run with its behavioural ring and
@@ -1036,11 +1038,75 @@ Spur bench at the locked IP's point
    trim 7 (tt), band 1, trim 10 (ss) and band 9, trim 6 (ff) (spur bench standalone, 2 ps, transistors).
 
 Spur decks' step
-   Halving the spur decks' step from 2 ps to 1 ps moved the spur by 0.066, 0.041 and 0.640 dB at tt, ss
-   and ff, and from 4 ps to 2 ps by 1.384 dB at tt, beyond the 1 dB allowed, because the zero-charge
-   offset moved from 2.918 to 2.219 ps. Larger steps stopped with "timestep too small" at iref, the bias
-   node behind the 1 MΩ source (4 ps at ff on the enable edge, 8 ps at tt, 16 ps at ss). The step stays
-   2 ps (spur bench --study, standalone, transistors, wire scale 1).
+   The spur decks run at a 2 ps maximum step. A halving study with 1, 2 and 4 ps (spur bench --study,
+   standalone at tt, ss and ff, transistors, wire scale 1, with the cycle counts given below) gave the spur
+   in the table. The 2 ps figure moved by 0.145, 0.069 and 0.071 dB from the 1 ps one, within the 1 dB
+   allowed. At 4 ps the first search deck stopped with "timestep too small", at 10.5 ns on vtrim3's
+   branch at tt and ss, and at 8.01 ns on iref at ff.
+
+   .. list-table:: Reference spur by step (spur bench --study, transistors)
+      :header-rows: 1
+
+      * - Step
+        - tt (dBc)
+        - ss (dBc)
+        - ff (dBc)
+      * - 1 ps
+        - -80.105
+        - -83.694
+        - -76.141
+      * - 2 ps
+        - -79.961
+        - -83.625
+        - -76.071
+      * - 4 ps
+        - stopped
+        - stopped
+        - stopped
+
+   An earlier study at the previous lock point gave moves of 0.066, 0.041 and 0.640 dB from 1 to 2 ps,
+   and 1.384 dB at tt from 2 to 4 ps, where the zero-charge offset moved from 2.918 to 2.219 ps. Larger
+   steps then stopped at iref, the bias node behind the 1 MΩ source (4 ps at ff on the enable edge, 8 ps
+   at tt, 16 ps at ss). We tried a source capacitance on iref as a cure. The steady deck at ff and 4 ps
+   stopped at 12.01 ns on iref, and with 100 fF added from iref to ground it stopped earlier, on the enable
+   edge at 1.01 ns, so a capacitance there does not mend the stop (spur bench steady deck, ff, transistors).
+
+   The decks first ran two searches of six cycles (two skipped, three measured) and a steady run of
+   eight settling and eight DFT cycles, each with a spare cycle at the end. Those runs showed that both
+   settle within a cycle or two (spur bench standalone, 2 ps, transistors, wire scale 1). The charge a
+   cycle held within 0.1% from the second cycle on, and the zero-charge offset from the second cycle alone
+   came within 0.001 ps of the offset from three cycles at every corner. In the same runs, a DFT window
+   after two settling cycles instead of eight moved the ripple by 0.0005, 0.0062 and 0.0003 dB at tt, ss
+   and ff. The searches now skip one cycle and measure one, the steady run settles two cycles, and every
+   deck stops 0.5 ns after its last window. The bench fails when the window a cycle earlier gives a
+   ripple more than 0.1 dB away, which was 0.0014, 0.0091 and 0.0012 dB in the runs below.
+
+   .. list-table:: Spur bench before and after the shorter decks (standalone, 2 ps, transistors, wire scale 1)
+      :header-rows: 1
+
+      * - Corner
+        - Spur before (dBc)
+        - Spur after (dBc)
+        - CPU before (s)
+        - CPU after (s)
+      * - tt
+        - -79.961
+        - -79.961
+        - 367.4
+        - 238.5
+      * - ss
+        - -83.637
+        - -83.625
+        - 378.3
+        - 232.5
+      * - ff
+        - -76.071
+        - -76.071
+        - 377.7
+        - 240.5
+
+   In these runs the lock point search took 63 to 71 s. Each search deck went from 62 to 69 s down to 29 to
+   35 s, and the steady deck from 168 to 179 s down to 108 to 112 s.
 
 Sign-off CPU by bench
    Each bench's own CPU (ngspice included, as the bench prints it) in the sign-off run of the clean-clone
@@ -1189,6 +1255,137 @@ Sign-off CPU by bench
    runs took 7 to 26% more than at b62058a, although the second pump has 87 devices fewer. The run at
    f87f627, whose analog netlists were those of b62058a, gave 2208 to 2675 s a loop run, so the load on
    the machine moves these figures by about a quarter, and no run has separated the pump's share.
+
+The loop bench's two runs
+-------------------------
+
+The whole transistor loop took 3183 to 4157 s of CPU a configuration in the sign-off run at b108006, so the
+loop bench now holds the two runs that the specification allows where a whole loop takes over 30 minutes a
+corner, and the whole loop is a make target (``make -j3 loop-corners``, ``make loop-calibrated``). Both runs
+hold band and lock point from the logic's calibration on transistor counts and the reset trim 3.
+
+The settling run has the detector, pump, bias, clamp and filter as transistors. The ring and dividers are one
+behavioural block (benches/models/behavioural_ring_divider.sp) fitted by the same bench at the corner: the
+band's tuning curve through the ring runs across the vtune window, the header's gate capacitance on vtune,
+and an integrator of the ring's offset from 4.0 GHz on a 1 F capacitor, whose node stays a fraction of a
+cycle, from which fb rises when the phase passes a whole cycle. The dividers' delay from the ring's edge to
+fb is a fixed shift of fb's phase, which the start places 40 ps late directly. At 4.0 GHz it would move by
+its own length times the frequency step, well under 0.1 ps here, so the block leaves it out. The run starts
+from the DC operating point with the detector in reset, so the pump and its dummy node have settled, and
+the enable rises half a reference period before the first ref edge, as the logic's Close does.
+
+The transistor run holds the whole IP with the lanes loaded in one ngspice transient in pipe mode
+(jonspan.spice.Interactive), stopped and resumed from Python. A bench source holds vcp, vtune and C2's node
+through 10 Ω while the IP runs free from its supply ramp, and is moved until the fb period, read from 16
+ring periods, is 4 ns within 1e-4. At tt one move took the error from -1.24e-3 to +2.1e-5 (transistor run at
+2 ps). The hold is then opened, ref's PULSE source is altered so that ref reaches the detector 20 ps ahead of
+the next fb edge, the enable rises half a period before that edge, and after five reference cycles ref is
+moved 40 ps later. Every stop falls in a low half of ref, so the altered source never jumps. The run then
+shows 16 ring cycles in every fb period and, in each half, the pump's net pulse time and vtune moving the
+way that corrects the error. ngspice's stop and resume serve in batch pipe mode once the stop is deleted
+before the resume; with the stop left in place, the run stopped again at the next time point.
+
+Settling run stopped at iref
+   The first settling run, at a 10 ps maximum step from the DC operating point, stopped with a time step
+   too small at iref 55 ps into the first reference edge at tt (settling deck alone, transistors, to 8 ns).
+   gmin = 1e-15, itl4 = 100, vntol = 1e-7 and 1 pF on the iref source each stopped at the same time point,
+   xmu = 0.1 and gear on the enable edge 55 ps into it, and 5 ps ran through. The default chgtol of 1e-14 C
+   is a hundred times the charge on a wire load, so the truncation error of the detector's and drivers'
+   nodes never shortened the step across their edges. With chgtol at 1e-17 C the first 16 ns ran through
+   at 40 ps, and at 1e-18 C at 100 ps. A softer fb edge (sharpness 10) still stopped on the enable edge at
+   40 ps with 1e-17 C, so the step is held by fb's edge as well (below). At ff with doubled wire loads the
+   deck's own operating point then failed on iref, so the pump's, bias's and clamp's nodes are now held at
+   the operating point of those three blocks alone, the one that the transistor run starts from.
+
+fb's behavioural edge jumped at 20 and 40 ps
+   At 40 ps the run at ff gave phase errors of -11.7, -10.9, -29.2 and -4.2 ps in cycles 13 to 16, where
+   its neighbours moved by 1 to 2 ps a cycle. One step went from 62.968 to 63.000 ns, the breakpoint of a
+   ref edge, across fb's rising edge, which a behavioural source does not mark, so the detector saw fb
+   early. 20 ps left a kink of 3.3 ps in the same cycles, and 10 ps moved no cycle by more than 1.1 ps
+   from the straight line of its neighbours (settling run at ff, transistors, wire scale 1). The step is
+   10 ps.
+
+Halving study of the settling run
+   The final deck at 10 ps and at 5 ps (loop bench --only settling, standalone, wire scale 1, transistors,
+   band 4, 1 and 9 at tt, ss and ff, reset trim 3):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Static phase error, 10 and 5 ps
+        - Model error, 10 and 5 ps
+        - CPU, 10 and 5 ps
+      * - tt
+        - 0.401 and 0.381 ps
+        - 10.29 and 10.11%
+        - 145 and 226 s
+      * - ss
+        - 3.835 and 3.841 ps
+        - 12.11 and 11.91%
+        - 169 and 268 s
+      * - ff
+        - 1.475 and 1.536 ps
+        - 14.96 and 14.35%
+        - 134 and 197 s
+
+   Every run locked. The largest moves, 0.061 ps and 0.61 points at ff, are within the 0.5 ps and 1 point
+   allowed, so the step is 10 ps. The same study on the deck before its operating point was held (the deck's
+   own operating point) moved by at most 0.022 ps and 0.16 points, and 20 and 40 ps agreed with it at tt and
+   ss (0.46 and 0.37 ps, 10.39 and 10.12% at tt) but not at ff, for the reason above. With doubled wire loads
+   the settling run at 10 ps locked with 1.013, 2.828 and 2.073 ps and 11.60, 12.77 and 15.55% at tt, ss and
+   ff (standalone, the tt and ss runs on the deck's own operating point).
+
+Halving study of the transistor run
+   The transistor run at 2 ps and at 1 ps (loop bench --only transistor, standalone, wire scale 1,
+   transistors, reset trim 3) gave 16 ring cycles in every fb period and corrections of the right sign in
+   both halves at every corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Power, 2 and 1 ps
+        - Up less dn, fb late, 2 and 1 ps
+        - Up less dn, fb early, 2 and 1 ps
+        - CPU, 2 and 1 ps
+      * - tt
+        - 3.3048 and 3.3035 mW
+        - +86.0 and +81.0 ps
+        - -121.6 and -127.0 ps
+        - 421 and 756 s
+      * - ss
+        - 2.4020 and 2.4013 mW
+        - +82.0 and +78.0 ps
+        - -155.6 and -147.0 ps
+        - 395 and 721 s
+      * - ff
+        - 4.8934 and 4.8909 mW
+        - +78.0 and +78.0 ps
+        - -135.0 and -144.5 ps
+        - 440 and 753 s
+
+   The power moved by at most 0.05% against the 1% allowed, and the counts and signs agree, so the step
+   is 2 ps. The free-running error after one move of the hold was +2.1e-5, +6.0e-5 and -1.9e-5 at tt,
+   ss and ff. These runs held the ring bench's lock voltage to start, whose error was -1.24e-3, +2.74e-3
+   and +3.57e-4 at the whole IP's own step.
+
+Alters that did not take
+   The first transistor run at tt gave phase errors of +385 ps falling to -51 ps where +20 ps was set.
+   ref's PULSE had been altered with the vector ``[ 0 {vdd} ... ]``, and ngspice's alter, which takes
+   numbers only, left the source as it was without a message. The alter now writes the supply's value,
+   and the bench fails unless ref's edges after the enable lie within 2 ps of the planned ones.
+
+The dummy node at the enable
+   Both runs print the pump's dummy node less vcp at the ref edges after the enable, a design figure
+   beside the 3 mV that the plan asks. At the first edge after the enable the
+   settling run gave -4.16, -7.98 and -2.81 mV at tt, ss and ff (-3.73, -7.04 and -2.59 mV with doubled wire
+   loads), and the transistor run -10.04, -15.63 and -7.85 mV. The transistor run's later edges read -1 to
+   -44 mV, the largest at ss on the second edge (-44.03 mV), and each pulse of the fb-early half is followed
+   by an offset of -15 to -25 mV at the next edge (standalone runs above, transistors). The settling run
+   starts from the operating point, where the dummy node equals vcp, so its first offset is the enable's
+   own kick, while the transistor run's pump has settled for only 12 ns since the supply's ramp. Both stay
+   open beside the plan's 3 mV (signoff/pending, dummy_offset).
 
 Crossings
 ---------
@@ -1360,12 +1557,6 @@ Serial trim
 
    Generic cells after ``yosys -p "read_slang --keep-hierarchy rtl/*.sv --top pll_ctrl; synth -top
    pll_ctrl; stat"`` (Yosys 0.69), the last column with the package of that scratch copy:
-Clamp and band settling in the logic bench
-   The logic bench moved vtune to the clamp tap and the ring to a new band at once, so no settle wait of
-   the sequence could be too short. The bench now carries vtune as a first-order state that heads for the
-   tap while the clamp holds and for the lock point once the loop is closed. Each tap's time constant
-   reproduces the time in which the clamp settling run brought vtune within 1 mV of that tap at the
-   ring's corner (clamp settling runs, transistors, wire scale 1):
 
    .. list-table::
       :header-rows: 1
@@ -1387,13 +1578,16 @@ Clamp and band settling in the logic bench
         - 3,636
         - 3,615
 
-Acquisition time
-   lol was set only after a lock, so an error beyond 3% present at Close, or a stopped div8, left locked
-   and lol low for ever. The lock monitor now counts its 32-cycle samples from Close, and lol is raised
-   when 32 samples (AcquisitionCycles, 1024 reference cycles) pass with no lock. A normal lock comes
-   within 160 reference cycles of Close (logic bench, model ring). In the logic bench lol came exactly
-   1024 cycles after Close for +5%, -5% and a stopped div8, at N = 10 and 16, and locked was never set
-   (cases acquisition_fast, acquisition_slow and acquisition_stopped, RTL in Icarus).
+Clamp and band settling in the logic bench
+   The logic bench moved vtune to the clamp tap and the ring to a new band at once, so no settle wait of
+   the sequence could be too short. The bench now carries vtune as a first-order state that heads for the
+   tap while the clamp holds and for the lock point once the loop is closed. Each tap's time constant
+   reproduces the time in which the clamp settling run brought vtune within 1 mV of that tap at the
+   ring's corner (clamp settling runs, transistors, wire scale 1):
+
+   .. list-table::
+      :header-rows: 1
+
       * - Corner
         - vlo after vmid
         - vhi after vlo
@@ -1431,6 +1625,14 @@ Acquisition time
    there is the tt ring, so each ring now takes its own corner's clamp. Wire scale 2 takes the constants
    of wire scale 1, because the clamp settling run stops at ss with doubled wire loads (time step too small
    at vref on the edge to vhi).
+
+Acquisition time
+   lol was set only after a lock, so an error beyond 3% present at Close, or a stopped div8, left locked
+   and lol low for ever. The lock monitor now counts its 32-cycle samples from Close, and lol is raised
+   when 32 samples (AcquisitionCycles, 1024 reference cycles) pass with no lock. A normal lock comes
+   within 160 reference cycles of Close (logic bench, model ring). In the logic bench lol came exactly
+   1024 cycles after Close for +5%, -5% and a stopped div8, at N = 10 and 16, and locked was never set
+   (cases acquisition_fast, acquisition_slow and acquisition_stopped, RTL in Icarus).
 
 Search counts taken before the band settles
    With the band model above, one search count at ss (N = 12, band 4) read 384 against a target of 384,

@@ -408,3 +408,106 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        hold the reset trim 3, and ``make loop-calibrated`` locked at ss in band 1 with trim 5 and at ff in band 9 with trim 1
        (loop bench standalone at b108006, 2 ps, wire scale 1, transistors; design notes, Whole loop at the
        calibrated trim).
+
+After the whole loop in the sign-off
+------------------------------------
+
+The design was read again once the whole transistor loop had run in the sign-off at every corner and both
+wire scales, on its cost, on where the loop and its model part, and on the phase-spacing row's seed sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R37
+     - serious
+     - The pump's dummy node falls by 26 mV when the detector's enable rises and sits 30.5 mV below vcp at the
+       first reference edge, so the first pulse pulls vcp down by 6.7 mV and the whole loop takes 13.1 ps
+       off the 40 ps step where the model takes 7.2 ps (23.16% against 20% at ff with doubled wire loads).
+     - The dummy node sits within 3 mV of vcp at every reference edge, the first after the enable included,
+       mended in the pump or the detector.
+     - Open. Both loop runs print the offset (design notes, The dummy node at the enable), and it exceeds
+       3 mV at the first edge after the enable at every corner (signoff/pending, dummy_offset).
+   * - R38
+     - moderate
+     - The plan asked for Icp within 1% between 1 MΩ and 100 MΩ iref sources, which the plain mirror's
+       0.25 V diode cannot give, gm/Id of 10 to 12, which the sources' compliance at code 15 excludes, and a
+       diode that the built bias does not hold.
+     - The datasheet states Icp's dependence on the source resistance, and the plan gives the built chain.
+     - Open (signoff/pending, iref_source and pump_inversion), with the pump bench's and pump mismatch
+       run's figures recorded there.
+   * - R39
+     - serious
+     - The whole transistor loop took 3183 to 4157 s of CPU a configuration at its 2 ps step, 22341 s of the
+       sign-off's 34622 s, and CI took 117 of its 120 minutes on 8 cores.
+     - The loop bench holds the specification's two runs, and the whole loop is a recorded make target.
+     - R39_STATUS
+   * - R40
+     - serious
+     - The earlier settling run cost as much as the whole loop because it kept a 2 ps step with a behavioural
+       fb edge that sets no breakpoint, and it stopped at iref behind the 1 MΩ source at 4 ps at ff.
+     - fb from an integral of the phase deviation, the iref artefact mended, and the step from the run's
+       own halving study.
+     - R40_STATUS
+   * - R41
+     - moderate
+     - With the two runs in CI, no CI run holds the ring and dividers as transistors inside the settling
+       loop.
+     - The whole loop is run as a make target at every corner and both wire scales after a change to a
+       circuit, and its figures stand beside the two runs' in the design notes.
+     - Open. The design notes set the whole loop's record at b108006 beside the two runs (The loop bench's
+       two runs). The whole loop has not been run on this loop bench's circuits, which are those of
+       b108006, since (signoff/pending, whole_loop_record).
+   * - R42
+     - moderate
+     - R2 and R3 give 2.43 ps of the 2.71 ps jitter estimate at ss, against the plan's 1.5 ps.
+     - The plan's jitter budget holds the measured shares.
+     - Open (signoff/pending, jitter_resistor_share). The model bench prints the shares at ss.
+   * - R43
+     - moderate
+     - The sign-off starts its runs in the order of the limits file's rows, and the loop rows came after
+       every block bench, so the six longest runs started last.
+     - The rows come longest bench first, each beside its wire2 twin.
+     - R43_STATUS
+   * - R44
+     - moderate
+     - The loop-gain budget no longer bounds its row: the curvature residual is +3.83% at ss against 1%, and
+       Icp against its drawn ratio (-1.02%) has no term.
+     - The budget holds the measured terms, and the row's margin is the model bench's worst.
+     - Open for the budget's terms. Rows loop_gain_trim and loop_gain_trim_wire2 are met (model bench,
+       model).
+   * - R45
+     - serious
+     - A settling run that starts its pump from a DC operating point never shows the dummy node's kick at the
+       enable, and the transistor run judged only counts and signs.
+     - The settling run starts the pump as at Close, and the transistor run prints the dummy offset at every
+       reference edge. A pending line stays while it exceeds 3 mV or the whole loop misses 20% anywhere.
+     - The settling run holds the detector in reset from its operating point and enables it half a period
+       before the first ref edge, and both runs print the dummy offset. Open while the offset exceeds 3 mV
+       and the whole loop's record misses 20% at ff with doubled wire loads (signoff/pending, dummy_offset
+       and whole_loop_record).
+   * - R46
+     - serious
+     - The two runs at 900 s a configuration are out of reach from the measured rates, since the transistor
+       run needs a free run before its ten cycles.
+     - At most 1200 s for the two runs, with one transient for the free run and the ten cycles where
+       ngspice's stop and resume serve, and the transistor run's step from its own halving study.
+     - R46_STATUS
+   * - R47
+     - serious
+     - 16000 s and 40 minutes are out of reach even at 900 s a loop configuration, with the fault reruns
+       after the main batch.
+     - A bench-by-bench budget of about 22000 s with the flow and the faults, CI within 60 minutes on 8 cores,
+       then 40 minutes and 16000 s.
+     - R47_STATUS
+   * - R48
+     - serious
+     - The phase-spacing row is met on the sign-off's seeds with 34% of margin, but another seed set gave
+       2.96 ps at ss with doubled wire loads, 1.5% from the limit.
+     - σ of one spacing at most 0.6 ps at every corner and wire scale, mostly by the lane buffers' matching.
+     - Open (signoff/pending, phase_spacing_sigma).

@@ -28,13 +28,18 @@ SOURCES = {
     "divider": "divider bench, transistors",
     "spur": "spur bench, transistors",
     "model": "model bench, model",
-    "loop": "loop bench, whole transistor loop",
+    "loop": "loop bench, transistor run (the whole IP)",
     "logic": "logic bench, RTL",
 }
 FIGURE_SOURCES = {
     "model.jitter_rms_ps": "model bench, estimate from .noise and the ring's ISF",
-    "loop.model_error_pct": "loop bench, whole transistor loop against the model",
+    "loop.model_error_pct": "loop bench, settling run against the model",
+    "loop.static_phase_error_ps": "loop bench, settling run",
+    "loop.locked": "loop bench, settling run and transistor run",
 }
+
+# The results table keeps the specification's order of benches, while the limits file lists the longest first
+SPECIFICATION_ORDER = ("ring", "spur", "phases", "divider", "model", "loop", "logic", "flow")
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -159,7 +164,7 @@ def margins(limits, values):
         by_row.setdefault(row, []).append((where, value))
     twins = {spec["name"][:-len("_wire2")] for spec in limits if spec["name"].endswith("_wire2")}
     table = []
-    for spec in limits:
+    for spec in sorted(limits, key=lambda spec: specification_rank(spec["figure"])):
         if spec.get("stretch") or spec["name"].endswith("_wire2") or ("min" not in spec and "max" not in spec):
             continue
         if spec["figure"].startswith("flow."):
@@ -185,6 +190,13 @@ def margins(limits, values):
                           unit=spec.get("unit", ""), wire1=first, wire2=second, twin=spec["name"] in twins,
                           margin=margin, flag=is_flag(spec), source=source(spec["figure"])))
     return table
+
+
+def specification_rank(figure):
+    bench = figure.split(".")[0]
+    if bench not in SPECIFICATION_ORDER:
+        raise DatasheetError(f"figure {figure} comes from a bench that the results table does not place")
+    return SPECIFICATION_ORDER.index(bench)
 
 
 def _value_text(entry, unit):
@@ -239,7 +251,7 @@ CHARACTERISTICS = [
     ("Phase margin, smallest", "after trim, every band and N", "model", "phase_margin_min_deg", "deg", 1, 3, None),
     ("Icp·KVCO/N after trim, largest deviation", "every band and N", "model", "loop_gain_error_pct", "%", 1, 3, None),
     ("Static phase error", "4.0 GHz, trim at reset", "loop", "static_phase_error_ps", "ps", 1, 3,
-     None),
+     FIGURE_SOURCES["loop.static_phase_error_ps"]),
     ("Reference spur", "250 MHz offset, 4.0 GHz", "spur", "reference_spur_dbc", "dBc", 1, 3, None),
     ("Random jitter, 10 kHz to 100 MHz", "4.0 GHz", "model", "jitter_rms_ps", "ps", 1, 3,
      FIGURE_SOURCES["model.jitter_rms_ps"]),

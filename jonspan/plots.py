@@ -36,12 +36,12 @@ def tuning_curves(corner="tt"):
 
 
 def lock_transient(corner="tt"):
-    """The loop bench's whole transistor loop from fb 40 ps late, with the event model from the same start."""
+    """The loop bench's settling run from fb 40 ps late, with the event model from the same start."""
     folder = ROOT / "build" / "loop" / corner
-    run, errors = folder / "loop.txt", folder / "phase_errors.csv"
+    run, errors = folder / "settling.txt", folder / "settling_phase_errors.csv"
     for source in (run, errors):
         if not source.exists():
-            raise FileNotFoundError(f"{source} is missing; run make loop-{corner} first")
+            raise FileNotFoundError(f"{source} is missing; run make loop CORNER={corner} first")
     with open(errors) as handle:
         rows = [(float(row["ref_edge_s"]), float(row["run_ps"]), float(row["model_ps"])) for row in csv.DictReader(handle)]
     if not rows:
@@ -53,13 +53,14 @@ def lock_transient(corner="tt"):
     step = max(1, since.size // 4000)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.8), dpi=100, sharex=True)
-    top.plot((edges - edges[0]) * 1e9, measured, marker=".", linewidth=0.8, label="whole loop (transistors)")
+    top.plot((edges - edges[0]) * 1e9, measured, marker=".", linewidth=0.8, label="settling run")
     top.plot((edges - edges[0]) * 1e9, predicted, linestyle="--", linewidth=0.8, label="event model")
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.3)
     top.legend(fontsize=7)
-    top.set_title(f"Whole transistor loop at {corner} from a 40 ps phase error, N = 16 (loop bench, transistors)",
-                  fontsize=8)
+    top.set_title(f"Settling run at {corner} from a 40 ps phase error, N = 16 (loop bench: transistor\n"
+                  "detector, pump, bias, clamp and filter, ring and dividers fitted to their transistor benches)",
+                  fontsize=7)
     bottom.plot(since[::step], vtune[window][::step] * 1e3, linewidth=0.8)
     bottom.set_ylabel("vtune (mV)")
     bottom.set_xlabel("time from the first reference edge (ns)")

@@ -271,3 +271,86 @@ def read_table(path):
     if data is None or data.shape != (text.count("\n"), columns) or not np.all(np.isfinite(data)):
         raise _table_fault(path, text.splitlines(), columns)
     return [(data[:, 2 * k], data[:, 2 * k + 1]) for k in range(columns // 2)]
+
+
+class Interactive:
+    """One ngspice process in pipe mode, for a transient that stops, has sources altered and resumes.
+
+    Every command is followed by an echo of a marker, and its output is read up to that line. A command whose
+    output holds an ngspice error, or a process that ends before the marker, raises SimulationError.
+    """
+
+    MARKER = "jonspan_command_done"
+
+    def __init__(self, session, name, body, includes=(), nice=0):
+        self.session = session
+        self.name = name
+        self.log_path = session.folder / f"{name}.log"
+        deck_path = session.folder / f"{name}.sp"
+        deck_path.write_text(session.deck(body, includes))
+        command = (["nice", "-n", str(int(nice))] if nice else []) + ["ngspice", "-p", str(deck_path)]
+        self.process = subprocess.Popen(command, cwd=session.folder, env=session.env, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.transcript = []
+        self.started = False
+
+    def command(self, text):
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            self.close(check=False)
+            raise SimulationError(f"{self.name}: ngspice ended before '{text}'; see {self.log_path}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.transcript += lines
+                self.close(check=False)
+                raise SimulationError(f"{self.name}: ngspice ended during '{text}'; see {self.log_path}")
+            if line.strip() == self.MARKER:
+                break
+            lines.append(line)
+        self.transcript += lines
+        output = "".join(lines)
+        problems = log_errors(output)
+        if problems:
+            self.close(check=False)
+            raise SimulationError(f"{self.name}: '{text}' failed: {'; '.join(problems[:3])}; see {self.log_path}")
+        return output
+
+    def last_time(self):
+        found = re.findall(r"^\s*stop_reached\s*=\s*(\S+)", self.command("let stop_reached = time[length(time)-1]\n"
+                                                                          "print stop_reached"), re.M)
+        if not found:
+            raise SimulationError(f"{self.name}: no time reached is printed; see {self.log_path}")
+        return _number(found[-1], "stop_reached")
+
+    def advance(self, stop):
+        """Run (the first time) or resume until the first time point past stop, and check that it got there."""
+        self.command(f"stop when time > {stop:.9e}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+        self.command("delete all")
+        reached = self.last_time()
+        if reached < stop:
+            raise SimulationError(f"{self.name}: the run stopped at {reached} s before {stop} s; see {self.log_path}")
+        return reached
+
+    def close(self, check=True):
+        """Quit ngspice, keep its transcript as the run's log and its CPU in the session's record."""
+        if self.process.returncode is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            self.transcript.append(self.process.stdout.read())
+            self.process.stdout.close()
+            # reaped here rather than by Popen, so that the run's own CPU time is read
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.session.cpu[self.name] = self.session.cpu.get(self.name, 0.0) + usage.ru_utime + usage.ru_stime
+            self.log_path.write_text("".join(self.transcript))
+        if check and self.process.returncode != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {self.process.returncode}; see {self.log_path}")

@@ -172,3 +172,14 @@ def test_tables_go_between_their_markers_only():
         "head\n<!-- margins -->\nnew\n<!-- end margins -->\ntail\n"
     with pytest.raises(DatasheetError):
         datasheet.replace_between("head\n", "<!-- margins -->", "<!-- end margins -->", "new")
+
+
+def test_margins_follow_the_specification_order_whatever_the_limits_file_order():
+    rows = [dict(name="power", figure="loop.power_mw", max=15, unit="mW", about="Power"),
+            dict(name="range_low", figure="ring.fmin_ghz", max=2.5, unit="GHz", about="Range"),
+            dict(name="spur", figure="spur.reference_spur_dbc", max=-32, unit="dBc", about="Spur")]
+    values = [("power", "tt", 3.0, "mW"), ("range_low", "ff", 2.2, "GHz"), ("spur", "ff", -70.0, "dBc")]
+    for order in (rows, rows[::-1]):
+        assert [entry["name"] for entry in datasheet.margins(order, values)] == ["range_low", "spur", "power"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.margins([dict(name="odd", figure="nobench.x", max=1, about="Odd")], [("odd", "tt", 0.5, "")])

@@ -1,10 +1,9 @@
-from types import SimpleNamespace
-
 import numpy as np
 import pytest
 
-from benches.loop import (MAX_STEP, bench_name, cycles_to_lock, errors_by_cycle, loop_figures, mean_power, model_error_pct,
-                          reference_pwl, write_phase_errors)
+from benches.loop import (SETTLING_STEP, TRANSISTOR_STEP, bench_name, check_ref_edges, correction_signs, cycles_to_lock, errors_by_cycle,
+                          high_time, mean_power, model_error_pct, next_fb_edge, offsets_at, reference_pwl, ring_period,
+                          write_phase_errors)
 from jonspan.measure import MeasurementError
 from jonspan.model import ModelError
 
@@ -96,59 +95,6 @@ def test_cycles_to_lock_is_none_for_a_run_that_never_settles():
     assert cycles_to_lock(np.array([40, 20, 10, 5]) * 1e-12, 0.8e-12) is None
 
 
-def clock(time, rises, period, edge=20e-12):
-    points_t, points_v = [0.0], [0.0]
-    for rise in rises:
-        points_t += [rise, rise + edge, rise + period / 2, rise + period / 2 + edge]
-        points_v += [0.0, VDD, VDD, 0.0]
-    return np.interp(time, points_t, points_v)
-
-
-def whole_run(errors, ring_cycles=16, free_cycles=3):
-    """A run whose fb runs free for a few periods and then follows errors at each ref edge."""
-    start = 4e-9
-    ref_rises = start + free_cycles * PERIOD + PERIOD * np.arange(errors.size)
-    fb_rises = np.r_[start + PERIOD * np.arange(free_cycles) + errors[0], ref_rises + errors]
-    time = np.arange(0, ref_rises[-1] + 0.6 * PERIOD, 1e-12)
-    fb_phase = np.interp(time, fb_rises, np.arange(fb_rises.size), left=-1.0)
-    ph0 = 0.2 + 0.15 * np.sin(2 * np.pi * (ring_cycles * fb_phase - 0.3))
-    return dict(time=time, ref=clock(time, ref_rises, PERIOD), fb=clock(time, fb_rises, PERIOD),
-                vtune=np.full(time.size, 0.30), ph0=ph0, supply=np.full(time.size, -2e-3),
-                en_time=ref_rises[0] - PERIOD / 2)
-
-
-POINT = SimpleNamespace(fref=250e6, kvco=-5e9, clamp=(0.22, 0.30, 0.38))
-
-
-def test_loop_figures_of_a_settling_run():
-    errors = decay(24)
-    figures = loop_figures(whole_run(errors), POINT, VDD, 24)
-    assert figures["verdict"].locked and figures["counts_ok"]
-    assert figures["verdict"].static_phase_error == pytest.approx(3e-12, abs=0.05e-12)
-    assert figures["errors"] == pytest.approx(errors, abs=0.05e-12)
-    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-3)
-    assert figures["counts"].size == 23
-
-
-def test_loop_figures_catch_a_lead_a_wrong_count_and_a_missing_edge():
-    leading = loop_figures(whole_run(-decay(24)), POINT, VDD, 24)
-    assert leading["verdict"].static_phase_error == pytest.approx(3e-12, abs=0.05e-12)
-    assert leading["errors"][0] == pytest.approx(-40e-12, abs=0.05e-12)
-    assert not loop_figures(whole_run(decay(24), ring_cycles=15), POINT, VDD, 24)["counts_ok"]
-    with pytest.raises(MeasurementError):
-        loop_figures(whole_run(decay(24)), POINT, VDD, 25)
-    ringing = decay(24)
-    ringing[-10:] += 8e-12 * (-1) ** np.arange(10)
-    assert not loop_figures(whole_run(ringing), POINT, VDD, 24)["verdict"].locked
-
-
-def test_runs_at_other_steps_and_trims_keep_their_own_folders():
-    names = {bench_name(MAX_STEP, False), bench_name(MAX_STEP / 2, False), bench_name(MAX_STEP, True),
-             bench_name(MAX_STEP / 2, True)}
-    assert len(names) == 4
-    assert bench_name(MAX_STEP, False) == "loop"
-
-
 def test_phase_errors_file(tmp_path):
     path = tmp_path / "phase_errors.csv"
     write_phase_errors(path, [1e-9, 5e-9], [40e-12, 30e-12], [40e-12, 28e-12])
@@ -167,3 +113,119 @@ def test_reference_pwl_edges():
     assert times == sorted(times)
 
 
+
+
+def test_runs_at_other_steps_or_alone_keep_their_own_folders():
+    names = {bench_name(SETTLING_STEP, TRANSISTOR_STEP), bench_name(SETTLING_STEP / 2, TRANSISTOR_STEP),
+             bench_name(SETTLING_STEP, TRANSISTOR_STEP / 2), bench_name(SETTLING_STEP, TRANSISTOR_STEP, "settling"),
+             bench_name(SETTLING_STEP, TRANSISTOR_STEP, "transistor")}
+    assert len(names) == 5
+    assert bench_name(SETTLING_STEP, TRANSISTOR_STEP) == "loop"
+
+
+def pulses(time, starts, width):
+    return np.where(np.any([(time >= s) & (time < s + width) for s in starts], axis=0), VDD, 0.0)
+
+
+def test_high_time_of_known_pulses():
+    time = np.arange(0, 20e-9, 1e-12)
+    # three 60 ps pulses, two of them inside the window
+    up = pulses(time, [2e-9, 6e-9, 14e-9], 60e-12)
+    assert high_time(time, up, VDD / 2, 1e-9, 10e-9) == pytest.approx(120e-12, abs=2e-12)
+    assert high_time(time, up, VDD / 2, 1e-9, 19e-9) == pytest.approx(180e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        high_time(time, up, VDD / 2, 1e-9, 30e-9)
+    with pytest.raises(MeasurementError):
+        high_time(time, np.r_[up[:-1], np.nan], VDD / 2, 1e-9, 10e-9)
+
+
+def correction_run(up_width, down_width, slope):
+    """Pulses each reference cycle and a vtune ramp of slope V/s."""
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = 2e-9 + PERIOD * np.arange(9)
+    return time, pulses(time, edges, up_width), pulses(time, edges, down_width), 0.3 + slope * time
+
+
+def test_correction_signs_of_a_late_and_an_early_fb():
+    # fb late: more up than dn, vtune falling, which speeds the ring when KVCO is negative
+    time, up, down, vtune = correction_run(60e-12, 20e-12, -1e4)
+    late = correction_signs(time, up, down, vtune, VDD, [(1e-9, 39e-9, True)], -1)[0]
+    assert late["ok"]
+    assert late["net_up"] == pytest.approx(9 * 40e-12, abs=5e-12)
+    assert late["vtune_change"] == pytest.approx(-1e4 * 38e-9, rel=1e-6)
+    # the same run read as fb early, or with the pulses swapped, is wrong
+    assert not correction_signs(time, up, down, vtune, VDD, [(1e-9, 39e-9, False)], -1)[0]["ok"]
+    assert not correction_signs(time, down, up, vtune, VDD, [(1e-9, 39e-9, True)], -1)[0]["ok"]
+    # fb early: more dn, vtune rising
+    time, up, down, vtune = correction_run(20e-12, 60e-12, 1e4)
+    assert correction_signs(time, up, down, vtune, VDD, [(1e-9, 39e-9, False)], -1)[0]["ok"]
+    # pulses right but vtune moving the wrong way
+    time, up, down, vtune = correction_run(60e-12, 20e-12, 1e4)
+    assert not correction_signs(time, up, down, vtune, VDD, [(1e-9, 39e-9, True)], -1)[0]["ok"]
+    # a positive KVCO wants the opposite pulses
+    time, up, down, vtune = correction_run(20e-12, 60e-12, 1e4)
+    assert correction_signs(time, up, down, vtune, VDD, [(1e-9, 39e-9, True)], 1)[0]["ok"]
+
+
+def test_offsets_at_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    first = 0.3 + 1e6 * time
+    second = np.full(time.size, 0.3)
+    assert offsets_at([2e-9, 5e-9], time, first, second) == pytest.approx([2e-3, 5e-3])
+    assert offsets_at([2e-9], time, second, first) == pytest.approx([-2e-3])
+    with pytest.raises(MeasurementError):
+        offsets_at([], time, first, second)
+    with pytest.raises(MeasurementError):
+        offsets_at([12e-9], time, first, second)
+
+
+def ring_run(period_before, period_after, change, stop, fb_delay=35e-12):
+    """Ring rising edges at one period until change and another after, fb on every 16th from the third."""
+    edges = [0.5e-9]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + (period_before if edges[-1] < change else period_after))
+    edges = np.array(edges[:-1])
+    time = np.arange(0, stop, 0.5e-12)
+    ring = clock_at(time, edges, 0.5 * period_before)
+    fb = clock_at(time, edges[2::16] + fb_delay, 2e-9)
+    return dict(time=time, ring=ring, fb=fb), edges
+
+
+def clock_at(time, rises, high, edge=2e-12):
+    points_t, points_v = [0.0], [0.0]
+    for rise in rises:
+        points_t += [rise - edge / 2, rise + edge / 2, rise + high, rise + high + edge]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def test_ring_period_and_the_next_fb_edge_after_a_change_of_period():
+    run, edges = ring_run(250e-12, 251e-12, 9e-9, 13e-9)
+    assert ring_period(run, VDD, 10e-9, 13e-9) == pytest.approx(251e-12, rel=1e-4)
+    assert ring_period(run, VDD, 2e-9, 8e-9) == pytest.approx(250e-12, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        ring_period(run, VDD, 12.9e-9, 13e-9)
+    fb_edges = edges[2::16] + 35e-12
+    last_fb = fb_edges[fb_edges < 13e-9][-1]
+    # the next fb edges come every 16 ring edges at the new period, counted from the last known ring edge
+    known = edges[-1]
+    index_last = edges.size - 1
+    anchor = 2 + 16 * ((index_last - 2) // 16)
+    expected = known + (anchor + 16 - index_last) * 251e-12 + 35e-12
+    assert next_fb_edge(run, VDD, last_fb, 251e-12, 13e-9) == pytest.approx(expected, abs=0.2e-12)
+    assert next_fb_edge(run, VDD, last_fb, 251e-12, expected + 1e-12) == pytest.approx(expected + 16 * 251e-12,
+                                                                                        abs=0.2e-12)
+    with pytest.raises(MeasurementError):
+        next_fb_edge(run, VDD, 0.1e-9, 251e-12, 13e-9)
+
+
+def test_ref_edges_after_the_enable_must_be_where_the_alters_put_them():
+    time = np.arange(0, 48e-9, 1e-12)
+    planned = 6e-9 + PERIOD * np.arange(10) + 40e-12 * (np.arange(10) >= 5)
+    run = dict(time=time, ref=clock_at(time, np.r_[2e-9, planned], 2e-9), en_time=4e-9)
+    check_ref_edges(run, VDD, planned)
+    # a shift that did not take, or an edge missing
+    with pytest.raises(MeasurementError):
+        check_ref_edges(run, VDD, 6e-9 + PERIOD * np.arange(10))
+    with pytest.raises(MeasurementError):
+        check_ref_edges(dict(run, ref=clock_at(time, np.r_[2e-9, planned[:-1]], 2e-9)), VDD, planned)

@@ -1,8 +1,11 @@
+import os
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from jonspan import spice
-from jonspan.spice import (Corner, Session, SimulationError, log_errors, read_table, reached_time,
+from jonspan.spice import (Corner, Interactive, Session, SimulationError, log_errors, read_table, reached_time,
                            standalone_header, values)
 
 
@@ -264,3 +267,46 @@ def test_session_moves_the_corner_to_the_crossing(monkeypatch, tmp_path):
     assert (session.corner.process, session.corner.vdd, session.corner.temp) == ("ff", 0.665, 125.0)
     assert session.corner["res_scale"] == 0.8
     assert ".temp 125" in session.header_text and ".param vdd=0.665" in session.header_text
+
+
+def pipe_session(tmp_path):
+    return SimpleNamespace(folder=tmp_path, env=dict(os.environ), cpu={},
+                           deck=lambda body, includes=(): "* pipe test\n" + body + "\n.end\n")
+
+
+RC_DECK = """V1 in 0 dc 1
+R1 in out 1k
+C1 out 0 1p
+.tran 1p 20n 0 20p uic
+"""
+
+
+def test_interactive_run_stops_alters_and_resumes(tmp_path):
+    session = pipe_session(tmp_path)
+    run = Interactive(session, "rc", RC_DECK)
+    try:
+        first = run.advance(5e-9)
+        assert 5e-9 < first < 5.05e-9
+        run.command("alter V1 dc = 0")
+        second = run.advance(15e-9)
+        run.command("wrdata rc.txt v(out)")
+    finally:
+        run.close()
+    assert second > 15e-9
+    (time, out), = read_table(tmp_path / "rc.txt")
+    # charged towards 1 V with 1 ns, then discharged from the alter on
+    assert np.interp(4.9e-9, time, out) == pytest.approx(1 - np.exp(-4.9), abs=2e-3)
+    assert np.interp(14e-9, time, out) == pytest.approx(np.exp(-(14e-9 - first) / 1e-9), abs=2e-3)
+    assert session.cpu["rc"] > 0
+    assert "stop_reached" in (tmp_path / "rc.log").read_text()
+
+
+def test_interactive_run_fails_on_an_error_and_on_a_short_run(tmp_path):
+    session = pipe_session(tmp_path)
+    run = Interactive(session, "bad", RC_DECK)
+    with pytest.raises(SimulationError):
+        run.command("alter Rnone = 5")
+    run = Interactive(session, "short", RC_DECK.replace("20n 0 20p", "3n 0 20p"))
+    with pytest.raises(SimulationError):
+        run.advance(5e-9)
+    run.close(check=False)

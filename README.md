@@ -149,32 +149,45 @@ loop gain error after trim is 6.20% in the run above and 11.52% on a patched cop
 threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench). All three were caught in the
 sign-off run of the results table (faults, 3 of 3, 741 s).
 
-The loop bench runs the whole transistor IP, lanes loaded, at N = 16 (4.0 GHz). It starts from the band
-that the logic's calibration picks from transistor counts, the trim at its reset code (the static phase
-error row is before trim), the pump, bias and clamp at their operating point, vtune at the free-running
-value found to 1e-4, and fb 40 ps late. It runs for the model's settling count (to 2% of the step) times
-1.1 plus the 10-cycle lock window, at a 2 ps maximum step. `locked` is 1 when every fb period after the
-detector's release holds 16 ring cycles and, over the last 10 reference cycles, the fb period is 4 ns within
-0.1%, the phase error lies within 5 ps of its mean and vtune is inside its window. The static phase error is
-the magnitude of that mean, the power is the supply's mean over the last four reference cycles, and the
-model error is the largest difference between the run's phase error and the event model's after the step,
-each less its own settled value, over the run's peak deviation.
+The loop bench holds the specification's two runs at N = 16 (4.0 GHz), because the whole transistor loop
+takes over 30 minutes of CPU a corner (3183 to 4157 s a configuration in the sign-off run at b108006). Both
+runs take the band that the logic's calibration picks from transistor counts and the trim at its reset code 3
+(the static phase error row is before trim): band 4 at tt, band 1 at ss and band 9 at ff with either wire
+scale.
 
-At the trim that calibration picks (`make loop-calibrated`, outside CI, standalone at b108006, 2 ps, wire
-scale 1, transistors) the whole loop locked at ss in band 1 with trim 5 (static phase error 2.749 ps, model error
-9.89%, 2.425 mW, 60 reference cycles, 4646 s of CPU) and at ff in band 9 with trim 1 (2.035 ps, 18.45%, 4.834 mW,
-46 cycles, 4240 s). Every loop run in the results table holds trim 3, the reset code, in band 4 at tt,
-band 1 at ss and band 9 at ff with either wire scale, the bands that calibration picks there.
+The settling run holds the detector, pump, bias, clamp and filter as transistors, and the ring and dividers as
+one behavioural block fitted at the corner by the same bench (the band's tuning curve from transistor ring
+runs, the header's gate capacitance on vtune, fb from the integral of the ring's offset from 4.0 GHz). It
+starts from the operating point with the detector in reset, and the enable rises half a reference period
+before the first ref edge, as the logic's Close does, with fb 40 ps late. It runs for the model's settling
+count (to 2% of the step) times 1.1 plus the 10-cycle lock window, at a 10 ps maximum step. Over its last 10
+reference cycles the fb period must be 4 ns within 0.1%, the phase error within 5 ps of its mean and vtune
+inside its window. The static phase error is the magnitude of that mean, and the model error is the largest
+difference between the run's phase error and the event model's after the step, each less its own settled
+value, over the run's peak deviation.
 
-A loop bench run took 3183 to 4157 s of CPU a configuration in the sign-off run of the results table (loop
-bench logs), over the 30 minutes that the specification allows a whole loop, and the benches of the main run
-took 34622 s in all, over the 16000 s planned. `bash .ci/run` took 117 minutes on 8 cores in that clean
-clone, over the 40 minutes planned (signoff/pending, loop_cpu, signoff_cpu and ci_time).
-doc/design_notes.rst gives each bench's CPU.
+The transistor run holds the whole IP with the lanes loaded, in one ngspice transient that stops and
+resumes. It runs free with the filter held by a bench source until the fb period is 4 ns within 1e-4, then
+releases the filter, aligns ref 20 ps ahead of fb, enables the detector half a period before ref's first
+edge, and moves ref 40 ps later after five reference cycles, at a 2 ps maximum step. It must show 16 ring
+cycles in every fb period and, in each half, up and dn pulses and vtune moving the way that corrects the
+error. The power is the supply's mean over its last four reference cycles. `locked` is 1 only when both
+runs hold, the static phase error and the model error come from the settling run, and the power from the
+transistor run.
+
+The whole transistor loop, from fb 40 ps late until the lock window has held, is a longer sweep outside CI
+(`make -j3 loop-corners`, and `make loop-calibrated CORNER=ss` at the trim that calibration picks). Its
+latest record is the sign-off run at b108006, with the first loop bench: every configuration locked at the
+reset trim, static phase error at most 3.27 ps, power 3.27 mW at tt and model error 5.55 to 17.53%, and
+23.16% at ff with doubled wire loads (whole loop, transistors). At the calibrated trim it locked at ss in
+band 1 with trim 5 (2.749 ps, 9.89%, 2.425 mW, 4646 s of CPU) and at ff in band 9 with trim 1 (2.035 ps,
+18.45%, 4.834 mW, 4240 s), standalone at b108006. doc/design_notes.rst sets these beside the two runs.
+
+LOOP_CPU_PARAGRAPH
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
-![Lock from a 40 ps phase error at tt, whole transistor loop against the model](doc/plots/lock_transient.png)
+![Lock from a 40 ps phase error at tt, the loop bench's settling run against the model](doc/plots/lock_transient.png)
 
 ![Phase noise by source at ss, an estimate](doc/plots/phase_noise.png)
 
@@ -185,16 +198,18 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench (the whole transistor loop) at tt, and writes the plots into doc/plots/ |
+| `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench's two runs at tt, and writes the plots into doc/plots/ |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run signoff/jonspan.toml` |
 
-`make CORNER=ss loop` runs one bench at another corner. `make logic` runs the logic bench, `make jitter` the
-jitter estimate alone, `make curves` the ring bench at every corner and both wire scales followed by the
-curvature fit and the logic's constants that it generates, and `make crossings` each block's shortest bench at
-the crossings of the specification's ranges (outside CI, recorded in doc/design_notes.rst). `make -j3 loop-corners`
-runs the loop bench at tt, ss and ff side by side, `make -j3 loop-halving` runs it at its step and at half of
-it at each corner, and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks (outside
-CI, recorded in doc/design_notes.rst, Whole loop in the sign-off and the benches' cost). `make phases-split` adds the buffer-alone
+`make CORNER=ss loop` runs one bench at another corner, and `make -j6 ring pump divider spur phases model`
+runs the block benches side by side, each in its own folder under build/. `make logic` runs the logic bench,
+`make jitter` the jitter estimate alone, `make curves` the ring bench at every corner and both wire scales
+followed by the curvature fit and the logic's constants that it generates, and `make crossings` each block's
+shortest bench at the crossings of the specification's ranges (outside CI, recorded in doc/design_notes.rst).
+`make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
+`make -j3 loop-corners` runs the whole transistor loop at tt, ss and ff side by side (`WHOLE_AT=wire_scale=2`
+doubles the wire loads), and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks
+(outside CI, recorded in doc/design_notes.rst). MAKE_TIMES `make phases-split` adds the buffer-alone
 seed runs to the phases bench. `make datasheet
 SIGNOFF_RUN=folder` writes the margins table above and the datasheet's tables from a sign-off run's spec
 folder. `bash .ci/run` is what CI runs: it installs what the project uses and calls `make test`.
