@@ -1256,6 +1256,86 @@ Sign-off CPU by bench
    f87f627, whose analog netlists were those of b62058a, gave 2208 to 2675 s a loop run, so the load on
    the machine moves these figures by about a quarter, and no run has separated the pump's share.
 
+   The same figures in the sign-off run of the clean-clone CI at be5c052, with the loop bench's two runs and
+   the shorter spur decks, in seconds, with the range at b108006 beside them:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss
+        - ff
+        - tt, wire 2
+        - ss, wire 2
+        - ff, wire 2
+        - At b108006
+      * - loop (two runs)
+        - 671
+        - 657
+        - 658
+        - 677
+        - 655
+        - 648
+        - 3183 to 4157 (whole loop)
+      * - model
+        - 383
+        - 676
+        - 298
+        - 386
+        - 658
+        - 307
+        - 420 to 883
+      * - spur
+        - 229
+        - 239
+        - 234
+        - 226
+        - 234
+        - 233
+        - 509 to 560
+      * - ring
+        - 270
+        - 324
+        - 248
+        - 276
+        - 332
+        - 250
+        - 341 to 464
+      * - phases
+        - 275
+        - 280
+        - 275
+        - 272
+        - 282
+        - 269
+        - 356 to 392
+      * - divider
+        - 123
+        - 120
+        - 123
+        - 117
+        - 113
+        - 117
+        - 138 to 155
+      * - logic
+        - 66
+        - 
+        - 
+        - 
+        - 
+        - 
+        - 90
+
+   The main run's benches took 12202 s in all, 3966 s of it in the six loop runs, and its wall time was
+   1583 s. The fault reruns took 1749 s of CPU (divider 146, 145 and 130 s at tt, ss and ff for
+   counter_n_pins, model 364, 630 and 269 s for pump_trim_pins, logic 65 s for logic_loss_threshold) and
+   309 s of wall time, and `bash .ci/run` took 1982 s (33 minutes) on 8 cores. Every bench is within the
+   plan's budget a configuration (loop 1200 s, model 600 s and 800 s at ss, spur 400 s, ring and phases
+   350 s, divider 150 s, logic 100 s). The loop runs, longest first, ended about 20 minutes into the main
+   run, the block benches filled the cores beside them, and the main run kept 7.7 of 8 cores busy on
+   average.
+
 The loop bench's two runs
 -------------------------
 
@@ -1284,6 +1364,92 @@ moved 40 ps later. Every stop falls in a low half of ref, so the altered source 
 shows 16 ring cycles in every fb period and, in each half, the pump's net pulse time and vtune moving the
 way that corrects the error. ngspice's stop and resume serve in batch pipe mode once the stop is deleted
 before the resume; with the stop left in place, the run stopped again at the next time point.
+
+In the sign-off run of the clean-clone CI at be5c052 both runs held at every configuration, with band 4, 1
+and 9 at tt, ss and ff and the reset trim 3. The table sets them beside the whole transistor loop's
+record, the sign-off run at b108006 on the same circuits, at the same bands and trim. The static phase
+error, the model error and the cycles to lock (to 0.8 ps of the settled error) come from the settling run
+and the power from the transistor run, and the CPU is the loop bench's in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Static phase error
+     - Model error
+     - Power
+     - Cycles to lock
+     - CPU
+     - Whole loop: static phase error
+     - Model error
+     - Power
+     - Cycles to lock
+   * - tt
+     - 0.401 ps
+     - 10.29%
+     - 3.305 mW
+     - 36
+     - 671 s
+     - 2.298 ps
+     - 6.95%
+     - 3.270 mW
+     - 32
+   * - ss
+     - 3.835 ps
+     - 12.11%
+     - 2.402 mW
+     - 46
+     - 657 s
+     - 3.270 ps
+     - 8.22%
+     - 2.363 mW
+     - 28
+   * - ff
+     - 1.475 ps
+     - 14.96%
+     - 4.893 mW
+     - 36
+     - 658 s
+     - 1.750 ps
+     - 17.53%
+     - 4.861 mW
+     - 33
+   * - tt, wire 2
+     - 1.009 ps
+     - 11.69%
+     - 3.344 mW
+     - 36
+     - 677 s
+     - 3.100 ps
+     - 9.40%
+     - 3.309 mW
+     - 35
+   * - ss, wire 2
+     - 2.808 ps
+     - 12.74%
+     - 2.438 mW
+     - 44
+     - 655 s
+     - 2.188 ps
+     - 5.55%
+     - 2.399 mW
+     - 30
+   * - ff, wire 2
+     - 2.073 ps
+     - 15.55%
+     - 4.933 mW
+     - 36
+     - 648 s
+     - 2.617 ps
+     - 23.16%
+     - 4.901 mW
+     - 34
+
+The settling run's static phase error is 0.3 to 2.1 ps below the whole loop's at tt and ff and 0.6 ps
+above it at ss, with either wire scale. The ring and dividers are transistors in the whole loop only. The model error stays within 15.55% in every configuration,
+while the whole loop's reached 23.16% at ff with doubled wire loads, which the pump's first pulse after
+the enable explains (signoff/pending, whole_loop_record and dummy_offset). The settling run takes 36 to
+46 cycles to lock where the whole loop took 28 to 35.
 
 Settling run stopped at iref
    The first settling run, at a 10 ps maximum step from the DC operating point, stopped with a time step

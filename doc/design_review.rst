@@ -446,14 +446,22 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
      - The whole transistor loop took 3183 to 4157 s of CPU a configuration at its 2 ps step, 22341 s of the
        sign-off's 34622 s, and CI took 117 of its 120 minutes on 8 cores.
      - The loop bench holds the specification's two runs, and the whole loop is a recorded make target.
-     - R39_STATUS
+     - Closed. The loop bench holds the settling run and the transistor run, and took 648 to 677 s of CPU
+       a configuration in the sign-off run of the clean-clone CI at be5c052, where every configuration
+       locked (design notes, The loop bench's two runs). The whole loop is ``make loop-corners`` and
+       ``make loop-calibrated``, with its record at b108006 in the design notes.
    * - R40
      - serious
      - The earlier settling run cost as much as the whole loop because it kept a 2 ps step with a behavioural
        fb edge that sets no breakpoint, and it stopped at iref behind the 1 MΩ source at 4 ps at ff.
      - fb from an integral of the phase deviation, the iref artefact mended, and the step from the run's
        own halving study.
-     - R40_STATUS
+     - Closed. The behavioural block integrates the ring's offset from 4.0 GHz and draws only fb. The iref
+       stop came from the default charge tolerance, which never shortened the step across the detector's
+       edges, and from the deck's own operating point at ff with doubled wire loads: the settling deck runs
+       with chgtol = 1e-17 C from the pump's, bias's and clamp's own operating point. Its 10 ps step comes
+       from a halving study against 5 ps at tt, ss and ff (0.061 ps and 0.61 points at most, ff), recorded
+       with each run's CPU in the design notes; 20 and 40 ps jumped fb's edge at ff.
    * - R41
      - moderate
      - With the two runs in CI, no CI run holds the ring and dividers as transistors inside the settling
@@ -473,7 +481,10 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
      - The sign-off starts its runs in the order of the limits file's rows, and the loop rows came after
        every block bench, so the six longest runs started last.
      - The rows come longest bench first, each beside its wire2 twin.
-     - R43_STATUS
+     - Closed. The limits file lists the flow, loop, model, spur, ring, phases, divider and logic rows in
+       that order, each beside its wire2 twin. In the sign-off at be5c052 the six loop runs started first
+       and ended about 20 minutes into the 1583 s main run, which kept 7.7 of 8 cores busy on average
+       (12202 s of CPU), against 6176 s of wall time for 34622 s at b108006.
    * - R44
      - moderate
      - The loop-gain budget no longer bounds its row: the curvature residual is +3.83% at ss against 1%, and
@@ -497,14 +508,22 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        run needs a free run before its ten cycles.
      - At most 1200 s for the two runs, with one transient for the free run and the ten cycles where
        ngspice's stop and resume serve, and the transistor run's step from its own halving study.
-     - R46_STATUS
+     - Closed. One transient in ngspice's pipe mode holds the free run, the hold source's moves to the
+       free-running point within 1e-4, the release, ref's alignment, the enable and the 40 ps move, with
+       the stop deleted before each resume. The two runs took 573 to 602 s together a configuration (settling
+       run 131 to 179 s, transistor run 394 to 452 s), and the loop bench 648 to 677 s with the lock point
+       (sign-off run at be5c052). The transistor run's 2 ps step passed its halving study against 1 ps at
+       tt, ss and ff on counts, signs and power (0.05% at most).
    * - R47
      - serious
      - 16000 s and 40 minutes are out of reach even at 900 s a loop configuration, with the fault reruns
        after the main batch.
      - A bench-by-bench budget of about 22000 s with the flow and the faults, CI within 60 minutes on 8 cores,
        then 40 minutes and 16000 s.
-     - R47_STATUS
+     - Closed for 60 minutes and 22000 s, and for the plan's next step of 40 minutes and 16000 s. At
+       be5c052 the main run's benches took 12202 s and the fault reruns 1749 s of CPU, 13951 s in all,
+       and ``bash .ci/run`` took 33 minutes on 8 cores, every bench within its budget (design notes,
+       Sign-off CPU by bench). The specification's 30 minutes is not reached (signoff/pending, ci_time).
    * - R48
      - serious
      - The phase-spacing row is met on the sign-off's seeds with 34% of margin, but another seed set gave
