@@ -1362,8 +1362,10 @@ ring periods, is 4 ns within 1e-4. At tt one move took the error from -1.24e-3 t
 the next fb edge, the enable rises half a period before that edge, and after five reference cycles ref is
 moved 40 ps later. Every stop falls in a low half of ref, so the altered source never jumps. The run then
 shows 16 ring cycles in every fb period and, in each half, the pump's net pulse time and vtune moving the
-way that corrects the error. ngspice's stop and resume serve in batch pipe mode once the stop is deleted
-before the resume; with the stop left in place, the run stopped again at the next time point.
+way that corrects the error. ngspice's stop and resume served, in a batch control block and in pipe
+mode alike, once the stop was deleted (``delete all``) before each resume (an RC deck and a PULSE source
+altered at two stops, ngspice alone). We did not try again the earlier batch run that advanced one time
+point after its resume, so its cause is not known.
 
 In the sign-off run of the clean-clone CI at be5c052 both runs held at every configuration, with band 4, 1
 and 9 at tt, ss and ff and the reset trim 3. The table sets them beside the whole transistor loop's
