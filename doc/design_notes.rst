@@ -1460,7 +1460,7 @@ Settling run stopped at iref
    xmu = 0.1 and gear on the enable edge 55 ps into it, and 5 ps ran through. The default chgtol of 1e-14 C
    is a hundred times the charge on a wire load, so the truncation error of the detector's and drivers'
    nodes never shortened the step across their edges. With chgtol at 1e-17 C the first 16 ns ran through
-   at 40 ps, and at 1e-18 C at 100 ps. A softer fb edge (sharpness 10) still stopped on the enable edge at
+   at 40 ps, and at 1e-18 C at 100 ps. A softer fb edge (sharpness 10) still stopped on the enable edge at ff at
    40 ps with 1e-17 C, so the step is held by fb's edge as well (below). At ff with doubled wire loads the
    deck's own operating point then failed on iref, so the pump's, bias's and clamp's nodes are now held at
    the operating point of those three blocks alone, the one that the transistor run starts from.
