@@ -56,6 +56,23 @@ def wait_needed(time_axis, value, step, final, period):
     raise MeasurementError("the count window never comes within tolerance")
 
 
+def step_figures(time_axis, value, step, tap, period, label):
+    """Final value, 1 mV settling time, error at the wait and mean error over the count of one step."""
+    end = step + HOLD
+    final = pump.value_at(time_axis, value, end - 1e-9)
+    if abs(final - tap) > TAP_TOLERANCE:
+        raise MeasurementError(f"{label} settles at {final:.4f} V, not at the tap {tap:.4f} V")
+    drift = final - pump.value_at(time_axis, value, end - 0.25 * HOLD)
+    if abs(drift) > FLAT:
+        raise MeasurementError(f"{label} still moves {drift * 1e6:.1f} uV at the end")
+    held = time_axis < end
+    settled = spur.settle_time(time_axis[held], value[held], step, final, TOLERANCE)
+    wait = step + WAIT_CYCLES * period
+    error = pump.value_at(time_axis, value, wait) - final
+    average = spur.window_mean(time_axis, value, wait, wait + COUNT_CYCLES * period) - final
+    return final, settled, error, average
+
+
 def main():
     session = Session("clamp_settling", CELLS)
     progress = open(session.path("figures.log"), "w")
@@ -73,8 +90,11 @@ def main():
         f"Cheader vtune 0 {header_capacitance():g}",
         *code_sources(vdd),
         ".control",
-        # trap stops with a too-small step on the code edges at ff (node vref); gear runs through
-        "option method=gear",
+        # Gear, because trap stops with a too-small step on the code edges at ff (node vref). chgtol well
+        # below a wire load's charge, because with the default 1e-14 C the step grew to 12 ps while the tap
+        # switch turned on after the edge to vhi, and at ss with doubled wire loads the next step never
+        # converged.
+        "option method=gear chgtol=1e-17",
         f"tran 0.1n {stop:g} 0 1n",
         "wrdata clamp_waves.txt v(vtune) v(xfilter.mid) v(vcp)",
         "let stop_reached = time[length(time)-1]",
@@ -88,20 +108,11 @@ def main():
     settle, vtune_settle, at_wait, in_count, needed = [], [], [], [], []
     for index, (name, _) in enumerate(STEPS):
         step = FIRST_STEP + index * HOLD
-        end = step + HOLD
-        wait = step + WAIT_CYCLES * period
+        tap = TAP_FRACTIONS[name] * session.corner["vref"]
         for node in ("vtune", "mid"):
             time_axis, value = waves[node]
-            final = pump.value_at(time_axis, value, end - 1e-9)
-            tap = TAP_FRACTIONS[name] * session.corner["vref"]
-            if abs(final - tap) > TAP_TOLERANCE:
-                raise MeasurementError(f"{node} settles at {final:.4f} V in the {name} step, not at the tap {tap:.4f} V")
-            drift = final - pump.value_at(time_axis, value, end - 0.25 * HOLD)
-            if abs(drift) > FLAT:
-                raise MeasurementError(f"{node} still moves {drift * 1e6:.1f} uV at the end of the {name} step")
-            settled = spur.settle_time(time_axis[time_axis < end], value[time_axis < end], step, final, TOLERANCE)
-            error = pump.value_at(time_axis, value, wait) - final
-            average = spur.window_mean(time_axis, value, wait, wait + COUNT_CYCLES * period) - final
+            label = f"{node} in the {name} step"
+            final, settled, error, average = step_figures(time_axis, value, step, tap, period, label)
             progress.write(f"{name} step, {node}: final {final:.5f} V, within 1 mV after {settled * 1e9:.1f} ns, "
                            f"{error * 1e3:+.3f} mV at the wait, {average * 1e3:+.3f} mV over the count\n")
             settle.append(settled)

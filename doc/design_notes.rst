@@ -1790,9 +1790,87 @@ Clamp and band settling in the logic bench
    With the ss constants at every corner, the reference sweep failed at its highest references (up to
    451 MHz) and the unreachable case at 481 MHz, whose 65 cycles last less than the 185 ns that ss needs, up to
    3.97 mV at the count's start. Those references are far beyond the specification's 250 MHz and the ring
-   there is the tt ring, so each ring now takes its own corner's clamp. Wire scale 2 takes the constants
-   of wire scale 1, because the clamp settling run stops at ss with doubled wire loads (time step too small
-   at vref on the edge to vhi).
+   there is the tt ring, so each ring now takes its own corner's clamp, and each wire scale its own
+   constants (below).
+
+Clamp settling at doubled wire loads
+   The clamp settling run stopped at ss with wire_scale = 2 with a time step too small at vref, 20 ps after
+   the edge to vhi (8.02 us into the run), so the logic bench gave the rings of wire scale 2 the constants
+   of wire scale 1. The run's wave file shows the cause. With the default chgtol of 1e-14 C, far above the
+   charge on a wire load (0.3 fF at 0.67 V holds 2e-16 C), the truncation error of the decoder's and tap
+   switches' nodes never shortened the step, which grew to 12 ps while the tap switch was still turning
+   on, and the next step failed to converge down to 1e-21 s. vref holds no capacitance of its own and only
+   shows where Newton gave up. With ``chgtol=1e-17`` beside gear the step stays between 1.5 and 4.5 ps
+   across that edge, and the run completes at every corner and both wire scales in about 25 s of CPU. The
+   circuit, the 18 ps code edges, the 1 ns largest step and the start from the operating point at code 10
+   are unchanged. At wire scale 1 the tighter chgtol moved no settling time by more than 0.02 ns (ss vlo
+   109.38 to 109.36 ns, ff vlo 14.42 to 14.43 ns).
+
+   Doubling the wire loads moves the settling by at most 0.04 ns, because the time is set by the buffer
+   charging C1 and C2 (0.48 and 14.5 pF) through R2, next to which the wire loads are a few femtofarads.
+   The times below are vtune's 1 mV times, and the slowest node is always the filter's mid node
+   (``python3 -m benches.clamp_settling`` with JONSPAN_CORNER at the corner and JONSPAN_AT=wire_scale=2 for
+   wire scale 2, on fa20e5b with the chgtol change, transistors).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire scale
+        - vlo after vmid
+        - vhi after vlo
+        - vmid after vhi
+        - Slowest node
+        - Wait needed
+        - Error at the 65-cycle wait
+      * - tt, 1
+        - 28.60 ns
+        - 93.47 ns
+        - 27.47 ns
+        - 306.6 ns
+        - 1 cycle
+        - 0.048 mV
+      * - tt, 2
+        - 28.60 ns
+        - 93.50 ns
+        - 27.48 ns
+        - 306.6 ns
+        - 1 cycle
+        - 0.048 mV
+      * - ss, 1
+        - 109.36 ns
+        - 184.97 ns
+        - 51.14 ns
+        - 437.8 ns
+        - 4 cycles
+        - 0.368 mV
+      * - ss, 2
+        - 109.35 ns
+        - 185.01 ns
+        - 51.14 ns
+        - 437.8 ns
+        - 4 cycles
+        - 0.368 mV
+      * - ff, 1
+        - 14.43 ns
+        - 38.12 ns
+        - 14.71 ns
+        - 197.0 ns
+        - 0 cycles
+        - 0.002 mV
+      * - ff, 2
+        - 14.45 ns
+        - 38.15 ns
+        - 14.71 ns
+        - 197.0 ns
+        - 0 cycles
+        - 0.002 mV
+
+   The wait needed is the fewest reference cycles after which vtune's mean over the 256-cycle count lies
+   within 1 mV of its final value. The logic bench now keys its clamp constants by corner and wire scale,
+   and the rings of wire scale 2 take their own, which round to those of wire scale 1 but for vhi at ff
+   (38.2 against 38.1 ns). With them the bench gave 0 failures, and the largest vtune offset at the start
+   of a bracket count was 0.128 mV at ss, N = 16, with either wire scale (``python3 -m benches.logic`` on
+   fa20e5b with this change, model ring, 77 s).
 
 Acquisition time
    lol was set only after a lock, so an error beyond 3% present at Close, or a stopped div8, left locked

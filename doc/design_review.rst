@@ -396,8 +396,8 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        currents at the corner.
      - The bench models clamp and band settling fitted to the clamp settling runs, and its trim check reads
        benches/logic/pump_currents.csv from pump bench runs. With the clamp wait cut to 40 cycles
-       (tests/cases/clamp_wait_short.patch, unit test) the bench fails. At wire scale 2 the settling takes the
-       constants of wire scale 1 (signoff/pending, clamp_settling_wire2).
+       (tests/cases/clamp_wait_short.patch, unit test) the bench fails. Each corner and wire scale takes its
+       own settling constants (Design notes, Logic, Clamp settling at doubled wire loads).
    * - R36
      - moderate
      - The README said that the loop runs start from the trim that calibration picks, while every loop run

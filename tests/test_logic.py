@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -316,16 +317,38 @@ def bench_module():
     return cocotb_logic
 
 
+CLAMP_RUN_NS = {"ss": (109.4, 185.0, 51.1), "ss_wire_scale_2": (109.4, 185.0, 51.1),
+                "tt": (28.6, 93.5, 27.5), "tt_wire_scale_2": (28.6, 93.5, 27.5),
+                "ff": (14.4, 38.1, 14.7), "ff_wire_scale_2": (14.4, 38.2, 14.7)}
+
+
 def test_clamp_time_constants_give_the_settling_run_times():
     bench = bench_module()
     vlo, vmid, vhi = curvature.design_clamp()
-    for corner, times in (("ss", (109.4, 185.0, 51.1)), ("tt", (28.6, 93.5, 27.5)), ("ff", (14.4, 38.1, 14.7))):
+    assert sorted(bench.CLAMP_TAU_NS) == sorted(CLAMP_RUN_NS)
+    for setting, times in CLAMP_RUN_NS.items():
         for tap, start, settled in zip((1, 3, 2), (vmid, vlo, vhi), times):
-            remaining = abs(bench.TAPS[tap] - start) * np.exp(-settled / bench.CLAMP_TAU_NS[corner][tap])
+            remaining = abs(bench.TAPS[tap] - start) * np.exp(-settled / bench.CLAMP_TAU_NS[setting][tap])
             assert remaining == pytest.approx(1e-3, rel=1e-9)
     # vhi after the step from vlo at ss is the slowest, about 36 ns
     assert bench.CLAMP_TAU_NS["ss"][3] == pytest.approx(185.0 / np.log(160), rel=1e-9)
     assert bench.CLAMP_TAU_NS["ss"][3] == max(tau for taus in bench.CLAMP_TAU_NS.values() for tau in taus.values())
+
+
+def test_every_ring_takes_the_clamp_settling_of_its_own_setting():
+    bench = bench_module()
+    assert sorted(bench.CLAMP_TAU_NS) == sorted(setting.name for setting in curvature.load())
+    model = object.__new__(bench.Bench)
+    model.dut = types.SimpleNamespace(band=types.SimpleNamespace(value=4), clamp=types.SimpleNamespace(value=3))
+    model.ring = types.SimpleNamespace(setting=curvature.Setting("ff", 2.0))
+    band, target, tau = model.controls()
+    assert (band, target) == (4, curvature.design_clamp()[2])
+    assert tau == bench.CLAMP_TAU_NS["ff_wire_scale_2"][3] != bench.CLAMP_TAU_NS["ff"][3]
+    model.ring = types.SimpleNamespace(setting=curvature.Setting("ss", 1.0))
+    assert model.controls()[2] == bench.CLAMP_TAU_NS["ss"][3]
+    model.ring = types.SimpleNamespace(setting=curvature.Setting("sf", 2.0))
+    with pytest.raises(KeyError):
+        model.controls()
 
 
 def test_ring_state_decays_toward_its_heading():

@@ -16,18 +16,21 @@ CLAMP = curvature.design_clamp()
 TAPS = dict(zip((1, 2, 3), CLAMP))
 SETTLE_TAU_NS = 30.0
 
-# Clamp settling runs (transistors, wire scale 1): ns for vtune to come within 1 mV of vlo after the step
-# from vmid, of vhi after the step from vlo and of vmid after the step from vhi. Each tap's first-order time
-# constant reproduces its 1 mV time at the ring's corner, and a band switch settles with the time constant
-# of the tap held. Wire scale 2 takes the same constants, because the settling run stops there.
+# Clamp settling runs (transistors, make clamp-settling at each corner and wire scale): ns for vtune to come
+# within 1 mV of vlo after the step from vmid, of vhi after the step from vlo and of vmid after the step from
+# vhi. Each tap's first-order time constant reproduces its 1 mV time at the ring's corner and wire scale, and
+# a band switch settles with the time constant of the tap held.
 CLAMP_SETTLE_NS = {"ss": {1: 109.4, 3: 185.0, 2: 51.1},
+                   "ss_wire_scale_2": {1: 109.4, 3: 185.0, 2: 51.1},
                    "tt": {1: 28.6, 3: 93.5, 2: 27.5},
-                   "ff": {1: 14.4, 3: 38.1, 2: 14.7}}
+                   "tt_wire_scale_2": {1: 28.6, 3: 93.5, 2: 27.5},
+                   "ff": {1: 14.4, 3: 38.1, 2: 14.7},
+                   "ff_wire_scale_2": {1: 14.4, 3: 38.2, 2: 14.7}}
 CLAMP_STEP_FROM = {1: 2, 3: 1, 2: 3}
 SETTLE_TOLERANCE_V = 1e-3
-CLAMP_TAU_NS = {corner: {tap: settled / math.log(abs(TAPS[tap] - TAPS[CLAMP_STEP_FROM[tap]]) / SETTLE_TOLERANCE_V)
-                         for tap, settled in times.items()}
-                for corner, times in CLAMP_SETTLE_NS.items()}
+CLAMP_TAU_NS = {setting: {tap: settled / math.log(abs(TAPS[tap] - TAPS[CLAMP_STEP_FROM[tap]]) / SETTLE_TOLERANCE_V)
+                          for tap, settled in times.items()}
+                for setting, times in CLAMP_SETTLE_NS.items()}
 LOCK_WAIT_CYCLES = 600
 DETECT_WAIT_CYCLES = 1024
 QUIET_CYCLES = 1024
@@ -76,7 +79,7 @@ class Bench:
         band = int(self.dut.band.value)
         clamp = int(self.dut.clamp.value)
         if clamp:
-            return band, TAPS[clamp], CLAMP_TAU_NS[self.ring.setting.corner][clamp]
+            return band, TAPS[clamp], CLAMP_TAU_NS[self.ring.setting.name][clamp]
         if int(self.dut.pfd_en.value):
             return band, self.ring.lock_voltage(band, self.target()), SETTLE_TAU_NS
         return band, None, None
