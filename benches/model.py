@@ -4,7 +4,6 @@ import itertools
 import math
 import numbers
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -13,7 +12,7 @@ from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, s
 from jonspan.cputime import cpu_seconds, run_seconds, total_seconds
 from jonspan.filter import crossover
 from jonspan.measure import MeasurementError
-from jonspan.spice import LIMITS, Session, SimulationError
+from jonspan.spice import Session, SimulationError
 
 CELLS = ["charge_pump", "bias", "tune_clamp", "ring_vco", "lane_buffer", "loop_filter", "pfd"]
 DIVIDERS = range(10, 17)
@@ -31,8 +30,6 @@ SIDE_BY_SIDE = 4
 # Filter capacitors taken as thin-oxide MOS capacitors: the kit has no capacitor device, so the area
 # uses a gate capacitance of about 10 fF/um2 at 0.7 V.
 CAPACITOR_DENSITY = 10e-15
-
-JITTER_FIGURE = "model.jitter_rms_ps"
 
 # Groups of runs for the CPU report, by the start of a run's name; the first group that matches takes the run
 RUN_GROUPS = (
@@ -122,6 +119,8 @@ def lock_points(curves, currents, clamp, fref):
             measured_clamp = lockpoint_estimate(c_lo, c_hi, n, fref, clamp)
             quantisation = (c_lo - c_hi) / (exact_lo - exact_hi) - 1
             icp = current_at(currents, result.trim, vlock)
+            icp_mid = current_at(currents, result.trim, clamp[1])
+            reset_mid = current_at(currents, design.RESET_TRIM, clamp[1])
             found[key] = dict(
                 n=n, band=result.band, trim=result.trim, vlock=vlock, kvco=kvco, cycles=result.cycles,
                 icp=icp, up=current_at(currents, result.trim, vlock, 0), down=current_at(currents, result.trim, vlock, 1),
@@ -132,14 +131,24 @@ def lock_points(curves, currents, clamp, fref):
                     count_quantisation=quantisation,
                     curvature_residual=measured_clamp / (1 + quantisation) / kvco - 1,
                     clamp_span=(clamp[2] - clamp[0]) / (logic_clamp[2] - logic_clamp[0]) - 1,
-                    icp_window=icp / current_at(currents, result.trim, clamp[1]) - 1,
-                    icp_ratio=current_at(currents, result.trim, clamp[1])
-                    / (design.TRIM_RATIOS[result.trim] * design.SIZED.icp) - 1))
+                    icp_window=icp / icp_mid - 1,
+                    icp_drawn_ratio=icp_mid / (design.TRIM_RATIOS[result.trim] * design.SIZED.icp) - 1),
+                icp_parts=dict(
+                    reset=reset_mid / design.SIZED.icp - 1,
+                    law=icp_mid / (design.TRIM_RATIOS[result.trim] * reset_mid) - 1))
     return list(found.values())
 
 
 def lockpoint_estimate(c_lo, c_hi, n, fref, clamp):
     return float(calibration.kvco_estimate(c_lo, c_hi, n, fref, clamp))
+
+
+def composed_error(terms):
+    """Loop gain error that the nominal terms give together. Counts, curvature and clamp span act through the
+    logic's KVCO estimate, so they divide."""
+    gain = (1 + terms["trim_step_half"]) * (1 + terms["icp_window"]) * (1 + terms["icp_drawn_ratio"])
+    estimate = (1 + terms["count_quantisation"]) * (1 + terms["curvature_residual"]) * (1 + terms["clamp_span"])
+    return gain / estimate - 1
 
 
 def seed_errors(points, seeded, product):
@@ -170,18 +179,6 @@ def lock_time(point, parts, curves, clamp, fref):
     acquisition = max(model.acquisition_cycles(loop, vmid, phase=phase, window=LOCK_WINDOW)
                       for phase in START_PHASES)
     return point["cycles"] + acquisition, acquisition
-
-
-def figure_corners(figure, limits=LIMITS):
-    """Corners at which some row of the limits file judges figure; a row without corners holds at every one."""
-    with open(limits, "rb") as handle:
-        table = tomllib.load(handle)
-    every = [corner["name"] for corner in table.get("corner", [])]
-    found = set()
-    for row in table.get("spec", []):
-        if row.get("figure") == figure:
-            found.update(row.get("corners", every))
-    return found
 
 
 def cpu_by_group(cpu, groups=RUN_GROUPS):
@@ -240,15 +237,6 @@ def main():
     corner = session.corner
     fref = corner["fref"]
     log(f"model bench at {corner.name}, wire_scale {corner['wire_scale']:g}")
-    try:
-        jitter_corners = figure_corners(JITTER_FIGURE)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        log(f"model bench failed: the limits file cannot be read ({error})")
-        return 1
-    with_jitter = corner.name in jitter_corners
-    if not with_jitter:
-        log(f"jitter estimate not run at {corner.name}: the rows on {JITTER_FIGURE} are at "
-            f"{', '.join(sorted(jitter_corners)) or 'no corner'} only, so no jitter figure is printed")
 
     # the jitter estimate needs only the block runs, so it goes beside the seeds and the model
     with ThreadPoolExecutor(1) as beside:
@@ -258,21 +246,21 @@ def main():
             currents, clamp, frequencies, header = block_runs(session, points)
             curves = lockpoint.RingCurves(frequencies=frequencies, points=points)
             log(f"block runs: {cpu_seconds() - start:.0f} s CPU; clamp {clamp[0]:.4f} {clamp[1]:.4f} {clamp[2]:.4f} V")
-            noise = beside.submit(jitter_estimate, session, curves, currents, clamp, fref) if with_jitter else None
+            noise = beside.submit(jitter_estimate, session, curves, currents, clamp, fref)
         except FAILURES as error:
             log(f"model bench failed: {error}")
             return 1
         status = model_rows(session, points, currents, clamp, curves, header)
         try:
-            figures = noise.result() if noise else {}
+            figures = noise.result()
         except FAILURES + (jitter.JitterError,) as error:
             log(f"model bench failed in the jitter estimate: {error}")
             return 1
     total = log_cpu(session)
     if status:
         return status
-    if figures:
-        log("jitter_rms_ps is an estimate from .noise and the ring's impulse sensitivity function, not a measurement")
+    log("jitter_rms_ps and its sources (ring, R2 and R3 as resistors, pump) are an estimate from .noise and the "
+        "ring's impulse sensitivity function, not a measurement")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {total:.0f}")
@@ -322,7 +310,13 @@ def model_rows(session, points, currents, clamp, curves, header):
         f"{worst['worst_error'] * 100:+.2f}% at N = {worst['n']}, band {worst['band']}, trim {worst['trim']}, "
         f"vtune {worst['vlock']:.4f} V, |KVCO| {worst['kvco'] / 1e9:.3f} GHz/V")
     log("the terms below are at that lock point; trim_step_half is what the chosen code leaves on the logic's "
+        "estimate, count_quantisation, curvature_residual and clamp_span divide since they act through that "
         "estimate, and the seed terms are the largest shift of the up and of the dn current")
+    log(f"nominal terms together {composed_error(worst['terms']) * 100:+.3f}% against the nominal error "
+        f"{worst['error'] * 100:+.3f}%")
+    log(f"icp_drawn_ratio is Icp at vmid against the drawn ratio times the sized {design.SIZED.icp * 1e6:.2f} uA; "
+        f"icp_reset_pct (code {design.RESET_TRIM} against the sized current) and icp_trim_law_pct (Icp against the "
+        "drawn ratio times the corner's own reset current) split it")
     worst_n = max(times, key=lambda n: times[n][0])
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
@@ -330,6 +324,8 @@ def model_rows(session, points, currents, clamp, curves, header):
     print(f"loop_gain_error_pct = {abs(worst['worst_error']) * 100:.2f}")
     for name, value in worst["terms"].items():
         print(f"loop_gain_{name}_pct = {value * 100:+.3f}")
+    print(f"icp_reset_pct = {worst['icp_parts']['reset'] * 100:+.3f}")
+    print(f"icp_trim_law_pct = {worst['icp_parts']['law'] * 100:+.3f}")
     print(f"lock_time_us = {times[worst_n][0] / fref * 1e6:.3f}")
     print(f"lock_time_n16_us = {times[16][0] / fref * 1e6:.3f}")
     print(f"lock_time_worst_n = {worst_n}")
