@@ -1022,6 +1022,11 @@ Jitter estimate at every corner
    (model bench standalone, one core, wire scale 1). The clamp voltage run's maximum step went from 1 ns
    to 4 ns, which gave vlo, vmid and vhi equal to seven digits at every corner and both wire scales
    (clamp deck alone at 1, 2 and 4 ns).
+   The estimate now runs at every corner again, so that jitter by source is printed at each, at the cost
+   above (about 350 s at tt and at ff). At ss it gave 2.701 ps in all, with the ring at 1.162 ps (18.5% of
+   the variance), R2 and R3 at 2.425 ps (80.6%) and the pump at 0.251 ps (0.9%), in 219 s of the bench's
+   771 s of CPU (``JONSPAN_CORNER=ss python3 -m benches.model`` at commit bb7e2e8, one deck at a time,
+   wire scale 1, estimate). The estimate was not run at tt or ff with this change.
 
 Transient check of the jitter estimate
    ``python3 -m benches.jitter --check`` at ss (300 cycles, one seeded draw, transistors) gave a variance
@@ -1917,6 +1922,66 @@ One count at each clamp
    does not hold (pump currents against their design ratios, mismatch seeds). For loop_gain_trim the
    model bench treats the four counts as independent, so its count quantisation term (-0.05% at the worst
    lock point at ss) already assumes the looser sum. The count is unchanged.
+
+Loop gain budget
+----------------
+
+Terms of the loop gain after trim
+   loop_gain_error_pct is Icp·\|KVCO\|/N against the sized product, the worst over bands, N, count roundings
+   and pump seeds. The model bench prints the terms that make it up at that lock point as design figures
+   beside it. Icp against its drawn ratio was computed there but was missing from the budget's list. It is
+   Icp at vmid at the chosen code against the drawn ratio times the sized 39.99 uA, and the bench splits it
+   into the reset code's current against the sized current (icp_reset_pct) and Icp against the drawn ratio
+   times the corner's own reset current (icp_trim_law_pct). Count quantisation, curvature residual and
+   clamp span act through the logic's KVCO estimate, so they divide, and the nominal terms compose to the
+   nominal error exactly (the bench logs both).
+
+.. list-table:: Loop gain terms at the worst lock point, ss (``JONSPAN_CORNER=ss python3 -m benches.model`` at commit bb7e2e8, one deck at a time, wire scale 1, model with transistor pump currents and ring curves)
+   :header-rows: 1
+
+   * - Term
+     - Figure
+     - ss (%)
+   * - Half a trim step
+     - loop_gain_trim_step_half_pct
+     - -2.044
+   * - Count quantisation
+     - loop_gain_count_quantisation_pct
+     - +0.292
+   * - Curvature residual
+     - loop_gain_curvature_residual_pct
+     - +4.297
+   * - Clamp span
+     - loop_gain_clamp_span_pct
+     - -0.877
+   * - Icp over the window
+     - loop_gain_icp_window_pct
+     - -0.002
+   * - Icp against its drawn ratio
+     - loop_gain_icp_drawn_ratio_pct
+     - -1.020
+   * - Reset current against the sized current
+     - icp_reset_pct
+     - -0.911
+   * - Icp against the drawn ratio times the reset current
+     - icp_trim_law_pct
+     - -0.110
+   * - Worst seed, up and dn
+     - loop_gain_seed_up_pct, loop_gain_seed_down_pct
+     - -0.776, -0.555
+   * - Nominal error, and with the worst seed
+     - loop_gain_error_pct
+     - -6.49, -7.22 (the row reads 7.22)
+
+The worst lock point is N = 15, band 2, trim 4, at 0.3128 V with \|KVCO\| of 5.150 GHz/V. Most of Icp
+against its drawn ratio is the reset current itself (39.62 uA at ss against the 39.99 uA that the filter was
+sized for at tt), and the trim law at code 4 adds only -0.11%. Nine count roundings reach that lock point with
+the same error. Across them half a step runs from -1.58 to -2.51% and count quantisation from -0.19 to
++0.77%, with the curvature residual at +4.27 to +4.30%, and the bench prints the first. Over all 63 lock
+points the curvature residual runs from -2.60 to +4.51% and Icp against its drawn ratio from -1.09 to
+-0.91% (the same run's logs read again through the bench's model). An earlier model bench run on the second
+pump gave -2.48% and +3.83% for half a step and the curvature residual at the same lock point, with the same
+product and error. We have not traced which change moved that split. Only ss at wire scale 1 was run.
 
 Random jitter estimate
 ----------------------

@@ -88,6 +88,46 @@ def test_pump_current_off_by_ten_percent_moves_the_error_by_ten_percent():
             assert abs(point["icp_parts"]["law"]) < 1e-9
 
 
+def test_icp_against_its_drawn_ratio_splits_into_reset_current_and_trim_law():
+    curves = RingCurves(frequencies=ladder())
+    # the reset code 2% low, every other code 3% above its drawn ratio to that reset current
+    currents = {key: (value * 0.98 * (1 if key[0] == design.RESET_TRIM else 1.03),) * 2
+                for key, (value, _) in flat_currents().items()}
+    found = lock_points(curves, currents, CLAMP, FREF)
+    assert any(point["trim"] != design.RESET_TRIM for point in found)
+    for point in found:
+        law = 0.0 if point["trim"] == design.RESET_TRIM else 0.03
+        assert point["icp_parts"]["reset"] == pytest.approx(-0.02, abs=1e-9)
+        assert point["icp_parts"]["law"] == pytest.approx(law, abs=1e-9)
+        assert point["terms"]["icp_drawn_ratio"] == pytest.approx(0.98 * (1 + law) - 1, abs=1e-9)
+
+
+def test_nominal_terms_compose_to_the_nominal_error():
+    # curved rings, a tilted pump and a narrow measured clamp, so that every term is away from zero
+    curves = RingCurves(frequencies=ladder(curvature=2.0e10))
+    found = lock_points(curves, flat_currents(scale=0.97, tilt=0.2), (0.23, 0.30, 0.37), FREF)
+    for point in found:
+        assert abs(point["terms"]["curvature_residual"]) > 1e-4
+        assert abs(point["terms"]["icp_window"]) > 1e-4
+        assert composed_error(point["terms"]) == pytest.approx(point["error"], abs=1e-9)
+
+
+def test_composed_error_of_known_terms():
+    zero = dict(trim_step_half=0.0, count_quantisation=0.0, curvature_residual=0.0, clamp_span=0.0, icp_window=0.0,
+                icp_drawn_ratio=0.0, seed_up=0.5, seed_down=0.5)
+    assert composed_error(zero) == 0.0
+    assert composed_error(dict(zero, trim_step_half=-0.025, icp_drawn_ratio=-0.01)) == pytest.approx(
+        0.975 * 0.99 - 1)
+    # a KVCO overestimate makes the trim pick too little current
+    assert composed_error(dict(zero, curvature_residual=0.04)) == pytest.approx(1 / 1.04 - 1)
+    assert composed_error(dict(zero, clamp_span=-0.01, count_quantisation=0.003)) == pytest.approx(
+        1 / (0.99 * 1.003) - 1)
+    missing = dict(zero)
+    del missing["icp_drawn_ratio"]
+    with pytest.raises(KeyError):
+        composed_error(missing)
+
+
 def test_a_narrow_clamp_shows_in_its_term():
     curves = RingCurves(frequencies=ladder())
     found = lock_points(curves, flat_currents(), (0.23, 0.30, 0.37), FREF)
