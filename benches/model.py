@@ -4,6 +4,7 @@ import itertools
 import math
 import numbers
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -12,7 +13,7 @@ from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, s
 from jonspan.cputime import cpu_seconds, run_seconds, total_seconds
 from jonspan.filter import crossover
 from jonspan.measure import MeasurementError
-from jonspan.spice import Session, SimulationError
+from jonspan.spice import LIMITS, Session, SimulationError
 
 CELLS = ["charge_pump", "bias", "tune_clamp", "ring_vco", "lane_buffer", "loop_filter", "pfd"]
 DIVIDERS = range(10, 17)
@@ -30,6 +31,8 @@ SIDE_BY_SIDE = 4
 # Filter capacitors taken as thin-oxide MOS capacitors: the kit has no capacitor device, so the area
 # uses a gate capacitance of about 10 fF/um2 at 0.7 V.
 CAPACITOR_DENSITY = 10e-15
+
+JITTER_FIGURE = "model.jitter_rms_ps"
 
 # Groups of runs for the CPU report, by the start of a run's name; the first group that matches takes the run
 RUN_GROUPS = (
@@ -181,6 +184,18 @@ def lock_time(point, parts, curves, clamp, fref):
     return point["cycles"] + acquisition, acquisition
 
 
+def figure_corners(figure, limits=LIMITS):
+    """Corners at which some row of the limits file judges figure; a row without corners holds at every one."""
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    every = [corner["name"] for corner in table.get("corner", [])]
+    found = set()
+    for row in table.get("spec", []):
+        if row.get("figure") == figure:
+            found.update(row.get("corners", every))
+    return found
+
+
 def cpu_by_group(cpu, groups=RUN_GROUPS):
     """CPU seconds of each run by group, {group: {run: seconds}}; a run of no group is a group of its own."""
     found = {}
@@ -237,6 +252,15 @@ def main():
     corner = session.corner
     fref = corner["fref"]
     log(f"model bench at {corner.name}, wire_scale {corner['wire_scale']:g}")
+    try:
+        jitter_corners = figure_corners(JITTER_FIGURE)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        log(f"model bench failed: the limits file cannot be read ({error})")
+        return 1
+    with_jitter = corner.name in jitter_corners
+    if not with_jitter:
+        log(f"jitter estimate not run at {corner.name}: the rows on {JITTER_FIGURE} are at "
+            f"{', '.join(sorted(jitter_corners)) or 'no corner'} only, so no jitter figure is printed")
 
     # the jitter estimate needs only the block runs, so it goes beside the seeds and the model
     with ThreadPoolExecutor(1) as beside:
@@ -246,21 +270,22 @@ def main():
             currents, clamp, frequencies, header = block_runs(session, points)
             curves = lockpoint.RingCurves(frequencies=frequencies, points=points)
             log(f"block runs: {cpu_seconds() - start:.0f} s CPU; clamp {clamp[0]:.4f} {clamp[1]:.4f} {clamp[2]:.4f} V")
-            noise = beside.submit(jitter_estimate, session, curves, currents, clamp, fref)
+            noise = beside.submit(jitter_estimate, session, curves, currents, clamp, fref) if with_jitter else None
         except FAILURES as error:
             log(f"model bench failed: {error}")
             return 1
         status = model_rows(session, points, currents, clamp, curves, header)
         try:
-            figures = noise.result()
+            figures = noise.result() if noise else {}
         except FAILURES + (jitter.JitterError,) as error:
             log(f"model bench failed in the jitter estimate: {error}")
             return 1
     total = log_cpu(session)
     if status:
         return status
-    log("jitter_rms_ps and its sources (ring, R2 and R3 as resistors, pump) are an estimate from .noise and the "
-        "ring's impulse sensitivity function, not a measurement")
+    if figures:
+        log("jitter_rms_ps and its sources (ring, R2 and R3 as resistors, pump) are an estimate from .noise and the "
+            "ring's impulse sensitivity function, not a measurement")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {total:.0f}")

@@ -1022,11 +1022,10 @@ Jitter estimate at every corner
    (model bench standalone, one core, wire scale 1). The clamp voltage run's maximum step went from 1 ns
    to 4 ns, which gave vlo, vmid and vhi equal to seven digits at every corner and both wire scales
    (clamp deck alone at 1, 2 and 4 ns).
-   The estimate now runs at every corner again, so that jitter by source is printed at each, at the cost
-   above (about 350 s at tt and at ff). At ss it gave 2.701 ps in all, with the ring at 1.162 ps (18.5% of
-   the variance), R2 and R3 at 2.425 ps (80.6%) and the pump at 0.251 ps (0.9%), in 219 s of the bench's
-   771 s of CPU (``JONSPAN_CORNER=ss python3 -m benches.model`` at commit bb7e2e8, one deck at a time,
-   wire scale 1, estimate). The estimate was not run at tt or ff with this change.
+   At ss, where the jitter row is, the estimate prints jitter by source beside the total: 2.701 ps in all,
+   with the ring at 1.162 ps (18.5% of the variance), R2 and R3 at 2.425 ps (80.6%) and the pump at
+   0.251 ps (0.9%), in 219 s of the bench's 771 s of CPU (``JONSPAN_CORNER=ss python3 -m benches.model`` at
+   commit bb7e2e8, one deck at a time, wire scale 1, estimate).
 
 Transient check of the jitter estimate
    ``python3 -m benches.jitter --check`` at ss (300 cycles, one seeded draw, transistors) gave a variance

@@ -1,11 +1,13 @@
 import math
+import tomllib
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 import benches.model as bench
-from benches.model import (LOCK_WINDOW, bracket_counts, composed_error, cpu_by_group, current_at, lock_points,
+from benches.model import (LOCK_WINDOW, bracket_counts, composed_error, cpu_by_group, current_at,
+                           figure_corners, lock_points,
                            lock_time, roundings, seed_errors)
 from jonspan import calibration, design, jitter
 from jonspan.filter import Loop as Targets, design as filter_design
@@ -165,7 +167,53 @@ def test_unreachable_target_fails():
         lock_points(curves, flat_currents(), CLAMP, FREF)
 
 
-# CPU by run
+# Rows by corner and CPU by run
+
+LIMITS_TEXT = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss"
+[[corner]]
+name = "ff"
+
+[[spec]]
+name = "jitter"
+figure = "model.jitter_rms_ps"
+corners = ["ss"]
+
+[[spec]]
+name = "jitter_wire2"
+figure = "model.jitter_rms_ps"
+corners = ["ff"]
+at = {wire_scale = 2}
+
+[[spec]]
+name = "bandwidth_low"
+figure = "model.bandwidth_min_mhz"
+"""
+
+
+def test_figure_corners_of_the_locked_rows():
+    assert figure_corners("model.jitter_rms_ps") == {"ss"}
+    assert figure_corners("model.loop_gain_error_pct") == {"tt", "ss", "ff"}
+
+
+def test_figure_corners_join_rows_and_take_every_corner_without_a_list(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    assert figure_corners("model.jitter_rms_ps", limits) == {"ss", "ff"}
+    assert figure_corners("model.bandwidth_min_mhz", limits) == {"tt", "ss", "ff"}
+    assert figure_corners("model.lock_time_us", limits) == set()
+
+
+def test_figure_corners_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(OSError):
+        figure_corners("model.jitter_rms_ps", tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(LIMITS_TEXT.replace('corners = ["ss"]', 'corners = ["ss"'))
+    with pytest.raises(tomllib.TOMLDecodeError):
+        figure_corners("model.jitter_rms_ps", garbled)
 
 
 def test_cpu_by_group_sums_each_group_and_keeps_strays():
@@ -186,8 +234,8 @@ def test_cpu_by_group_refuses_a_garbled_time(bad):
         cpu_by_group({"band00": 3.0, "band01": bad})
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_jitter_by_source_is_printed_at_every_corner(monkeypatch, capsys, corner):
+@pytest.mark.parametrize("corner, estimated", [("tt", False), ("ss", True), ("ff", False)])
+def test_jitter_by_source_is_printed_only_where_its_rows_are(monkeypatch, capsys, corner, estimated):
     calls = []
     session = SimpleNamespace(corner=Corner(corner, corner, 0.7, 25, {"fref": FREF, "wire_scale": 1}), cpu={})
     figures = {"jitter_rms_ps": 3.25, "jitter_ring_ps": 1.5, "jitter_resistors_ps": 2.5, "jitter_pump_ps": 0.5}
@@ -196,14 +244,15 @@ def test_jitter_by_source_is_printed_at_every_corner(monkeypatch, capsys, corner
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
     monkeypatch.setattr(bench, "jitter_estimate", lambda *args: calls.append(args) or figures)
     assert bench.main() == 0
-    output = capsys.readouterr().out
-    assert len(calls) == 1
+    output = capsys.readouterr()
+    assert len(calls) == int(estimated)
     for line in ("jitter_rms_ps = 3.25", "jitter_ring_ps = 1.5", "jitter_resistors_ps = 2.5", "jitter_pump_ps = 0.5"):
-        assert line in output
+        assert (line in output.out) == estimated
+    assert ("jitter estimate not run at " + corner in output.err) != estimated
 
 
 def test_a_failed_jitter_estimate_fails_the_bench(monkeypatch, capsys):
-    session = SimpleNamespace(corner=Corner("tt", "tt", 0.7, 25, {"fref": FREF, "wire_scale": 1}), cpu={})
+    session = SimpleNamespace(corner=Corner("ss", "ss", 0.7, 25, {"fref": FREF, "wire_scale": 1}), cpu={})
     monkeypatch.setattr(bench, "Session", lambda *args: session)
     monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
