@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 import benches.model as bench
-from benches.model import (LOCK_WINDOW, bracket_counts, cpu_by_group, current_at, figure_corners, lock_points,
+from benches.model import (LOCK_WINDOW, bracket_counts, composed_error, cpu_by_group, current_at,
+                           figure_corners, lock_points,
                            lock_time, roundings, seed_errors)
-from jonspan import calibration, design
+from jonspan import calibration, design, jitter
 from jonspan.filter import Loop as Targets, design as filter_design
 from jonspan.lockpoint import RingCurves
 from jonspan.measure import MeasurementError
@@ -84,7 +85,49 @@ def test_pump_current_off_by_ten_percent_moves_the_error_by_ten_percent():
         key = (point["n"], point["band"], point["trim"])
         if key in nominal:
             assert 1 + point["error"] == pytest.approx(0.9 * (1 + nominal[key]), rel=1e-9)
-            assert point["terms"]["icp_ratio"] == pytest.approx(-0.1, abs=1e-9)
+            assert point["terms"]["icp_drawn_ratio"] == pytest.approx(-0.1, abs=1e-9)
+            assert point["icp_parts"]["reset"] == pytest.approx(-0.1, abs=1e-9)
+            assert abs(point["icp_parts"]["law"]) < 1e-9
+
+
+def test_icp_against_its_drawn_ratio_splits_into_reset_current_and_trim_law():
+    curves = RingCurves(frequencies=ladder())
+    # the reset code 2% low, every other code 3% above its drawn ratio to that reset current
+    currents = {key: (value * 0.98 * (1 if key[0] == design.RESET_TRIM else 1.03),) * 2
+                for key, (value, _) in flat_currents().items()}
+    found = lock_points(curves, currents, CLAMP, FREF)
+    assert any(point["trim"] != design.RESET_TRIM for point in found)
+    for point in found:
+        law = 0.0 if point["trim"] == design.RESET_TRIM else 0.03
+        assert point["icp_parts"]["reset"] == pytest.approx(-0.02, abs=1e-9)
+        assert point["icp_parts"]["law"] == pytest.approx(law, abs=1e-9)
+        assert point["terms"]["icp_drawn_ratio"] == pytest.approx(0.98 * (1 + law) - 1, abs=1e-9)
+
+
+def test_nominal_terms_compose_to_the_nominal_error():
+    # curved rings, a tilted pump and a narrow measured clamp, so that every term is away from zero
+    curves = RingCurves(frequencies=ladder(curvature=2.0e10))
+    found = lock_points(curves, flat_currents(scale=0.97, tilt=0.2), (0.23, 0.30, 0.37), FREF)
+    for point in found:
+        assert abs(point["terms"]["curvature_residual"]) > 1e-4
+        assert abs(point["terms"]["icp_window"]) > 1e-4
+        assert composed_error(point["terms"]) == pytest.approx(point["error"], abs=1e-9)
+
+
+def test_composed_error_of_known_terms():
+    zero = dict(trim_step_half=0.0, count_quantisation=0.0, curvature_residual=0.0, clamp_span=0.0, icp_window=0.0,
+                icp_drawn_ratio=0.0, seed_up=0.5, seed_down=0.5)
+    assert composed_error(zero) == 0.0
+    assert composed_error(dict(zero, trim_step_half=-0.025, icp_drawn_ratio=-0.01)) == pytest.approx(
+        0.975 * 0.99 - 1)
+    # a KVCO overestimate makes the trim pick too little current
+    assert composed_error(dict(zero, curvature_residual=0.04)) == pytest.approx(1 / 1.04 - 1)
+    assert composed_error(dict(zero, clamp_span=-0.01, count_quantisation=0.003)) == pytest.approx(
+        1 / (0.99 * 1.003) - 1)
+    missing = dict(zero)
+    del missing["icp_drawn_ratio"]
+    with pytest.raises(KeyError):
+        composed_error(missing)
 
 
 def test_a_narrow_clamp_shows_in_its_term():
@@ -192,18 +235,36 @@ def test_cpu_by_group_refuses_a_garbled_time(bad):
 
 
 @pytest.mark.parametrize("corner, estimated", [("tt", False), ("ss", True), ("ff", False)])
-def test_jitter_estimate_runs_only_where_its_rows_are(monkeypatch, capsys, corner, estimated):
+def test_jitter_by_source_is_printed_only_where_its_rows_are(monkeypatch, capsys, corner, estimated):
     calls = []
     session = SimpleNamespace(corner=Corner(corner, corner, 0.7, 25, {"fref": FREF, "wire_scale": 1}), cpu={})
+    figures = {"jitter_rms_ps": 3.25, "jitter_ring_ps": 1.5, "jitter_resistors_ps": 2.5, "jitter_pump_ps": 0.5}
     monkeypatch.setattr(bench, "Session", lambda *args: session)
     monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
-    monkeypatch.setattr(bench, "jitter_estimate", lambda *args: calls.append(args) or {"jitter_rms_ps": 3.25})
+    monkeypatch.setattr(bench, "jitter_estimate", lambda *args: calls.append(args) or figures)
     assert bench.main() == 0
     output = capsys.readouterr()
     assert len(calls) == int(estimated)
-    assert ("jitter_rms_ps = 3.25" in output.out) == estimated
+    for line in ("jitter_rms_ps = 3.25", "jitter_ring_ps = 1.5", "jitter_resistors_ps = 2.5", "jitter_pump_ps = 0.5"):
+        assert (line in output.out) == estimated
     assert ("jitter estimate not run at " + corner in output.err) != estimated
+
+
+def test_a_failed_jitter_estimate_fails_the_bench(monkeypatch, capsys):
+    session = SimpleNamespace(corner=Corner("ss", "ss", 0.7, 25, {"fref": FREF, "wire_scale": 1}), cpu={})
+    monkeypatch.setattr(bench, "Session", lambda *args: session)
+    monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
+    monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
+
+    def broken(*args):
+        raise jitter.JitterError("no ring edges")
+
+    monkeypatch.setattr(bench, "jitter_estimate", broken)
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert "jitter_" not in output.out
+    assert "no ring edges" in output.err
 
 
 def test_cpu_log_puts_the_dearest_group_first(monkeypatch, capsys):
