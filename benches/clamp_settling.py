@@ -3,12 +3,13 @@
 import math
 import sys
 
-from jonspan import design, pump, spur
+from jonspan import design, pump, ring, spur
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError, read_table
 from jonspan.cputime import total_seconds
 
-CELLS = ["bias", "tune_clamp", "loop_filter"]
+# the ring and buffers only for the header gate capacitance on vtune
+CELLS = ["bias", "tune_clamp", "loop_filter", "ring_vco", "lane_buffer"]
 FIRST_STEP = 20e-9
 HOLD = 8e-6
 STEPS = (("vlo", 1), ("vhi", 3), ("vmid", 2))
@@ -20,21 +21,10 @@ TOLERANCE = 1e-3
 FLAT = 20e-6
 EDGE = 18e-12
 HOLD_CYCLES_LIMIT = 1500
-FALLBACK_HEADER_FARADS = 2e-15
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def header_capacitance():
-    try:
-        from jonspan.ring import HEADER_GATE_CAPACITANCE
-    except ImportError:
-        print(f"clamp_settling: no HEADER_GATE_CAPACITANCE in jonspan.ring, using {FALLBACK_HEADER_FARADS:g} F",
-              file=sys.stderr)
-        return FALLBACK_HEADER_FARADS
-    return float(HEADER_GATE_CAPACITANCE)
 
 
 def code_sources(vdd):
@@ -79,6 +69,9 @@ def main():
     vdd = session.corner.vdd
     period = 1.0 / session.corner["fref"]
     stop = FIRST_STEP + len(STEPS) * HOLD
+    header = ring.header_gate_capacitance(session, design.RESET_BAND, design.VMID)
+    progress.write(f"header gate capacitance on vtune {header * 1e15:.2f} fF at band {design.RESET_BAND}, "
+                   f"vtune {design.VMID} V\n")
 
     # no .ic: the operating point with code 10 is the settled vmid state
     body = [
@@ -87,7 +80,7 @@ def main():
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
         "Xfilter vcp vtune 0 loop_filter",
-        f"Cheader vtune 0 {header_capacitance():g}",
+        f"Cheader vtune 0 {header:g}",
         *code_sources(vdd),
         ".control",
         # Gear, because trap stops with a too-small step on the code edges at ff (node vref). chgtol well

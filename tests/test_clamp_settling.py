@@ -128,11 +128,13 @@ class Session:
 def test_bench_figures_on_known_waves(tmp_path, monkeypatch, capsys):
     Session.runs = []
     monkeypatch.setattr(bench, "Session", lambda name, cells: Session(name, cells, tmp_path))
+    monkeypatch.setattr(bench.ring, "header_gate_capacitance", lambda *args: 14.4e-15)
     bench.main()
     (name, body, stop), = Session.runs
     assert name == "clamp_steps" and stop == pytest.approx(bench.FIRST_STEP + 3 * bench.HOLD)
     assert re.search(r"^option method=gear chgtol=1e-17$", body, re.M)
     assert ".ic" not in body
+    assert "Cheader vtune 0 1.44e-14" in body
     figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
     vtune_settle = 20e-9 * math.log(0.16 / 1e-3)
     assert float(figures["clamp_settle_vhi_ns"]) == pytest.approx(vtune_settle * 1e9, rel=1e-3)
