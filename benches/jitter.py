@@ -5,12 +5,13 @@ import sys
 
 import numpy as np
 
-from jonspan import design, jitter, plots, pump, ring, sizing
+from jonspan import design, jitter, lockpoint, plots, ring, sizing
+from jonspan.calibration import CalibrationError
 from jonspan.cputime import total_seconds
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError
 
-CELLS = ["ring_vco", "lane_buffer", "charge_pump", "bias", "loop_filter", "pfd"]
+CELLS = ["ring_vco", "lane_buffer", "charge_pump", "bias", "tune_clamp", "loop_filter", "pfd"]
 
 # Wide enough for the scatter of a slope from a few hundred cycles, narrow enough to fail a lost factor of 2
 CHECK_RATIO = (0.7, 1.4)
@@ -20,49 +21,18 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def lock_band(session):
-    """The band whose curve crosses 4.0 GHz nearest vmid, its vtune and local KVCO, by bisection on the band
-    (band 0 is the fastest) and then a look at both neighbours."""
-    curves = {}
-
-    def crossing(band):
-        if band not in curves:
-            curves[band] = ring.ring_frequency(session, band, design.VTUNE_POINTS)
-            log(f"band {band:2d}: " + " ".join(f"{value / 1e9:.3f}" for value in curves[band]) + " GHz")
-        try:
-            slope, vtune = ring.kvco_at(design.VTUNE_POINTS, curves[band], design.LOCK_HZ)
-            return vtune, slope
-        except ring.RingError:
-            return None
-
-    low, high = min(ring.BANDS), max(ring.BANDS)
-    found = None
-    while low <= high and found is None:
-        band = (low + high) // 2
-        if crossing(band) is not None:
-            found = band
-        elif min(curves[band]) > design.LOCK_HZ:
-            low = band + 1
-        else:
-            high = band - 1
-    if found is None:
-        raise ring.RingError("no band crosses 4.0 GHz")
-    candidates = {band: crossing(band) for band in (found - 1, found, found + 1) if band in ring.BANDS}
-    candidates = {band: value for band, value in candidates.items() if value is not None}
-    band = min(candidates, key=lambda b: abs(candidates[b][0] - design.VMID))
-    return band, *candidates[band]
-
-
 def lock_point(session):
+    """The shared lock point at the corner, with the pump held at the reset trim code."""
     corner = session.corner
-    band, vtune, slope = lock_band(session)
-    currents = pump.pump_currents(session, [design.RESET_TRIM], [round(vtune, 4)])
-    icp = 0.5 * sum(next(iter(currents.values())))
-    header = ring.header_gate_capacitance(session, band, vtune)
-    parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"], header)
-    log(f"lock point at {corner.name}: band {band}, vtune {vtune:.4f} V, KVCO {slope / 1e9:.3f} GHz/V, "
-        f"Icp {icp * 1e6:.2f} uA at trim {design.RESET_TRIM}, header gate {header * 1e15:.3f} fF (transistors)")
-    return jitter.Lock(band=band, vtune=vtune, n=design.LOCK_N, parts=parts, icp=icp, kvco=slope)
+    point = lockpoint.measure(session, codes=(design.RESET_TRIM,))
+    icp = point.icp[design.RESET_TRIM]
+    parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"],
+                                       point.header)
+    log(f"lock point at {corner.name}: band {point.band}, vtune {point.vlock:.4f} V, "
+        f"KVCO {point.kvco / 1e9:.3f} GHz/V, Icp {icp * 1e6:.2f} uA at trim {design.RESET_TRIM} "
+        f"(calibration picks {point.trim}), header gate {point.header * 1e15:.3f} fF (transistors)")
+    return jitter.Lock(band=point.band, vtune=float(point.vlock), n=point.n, parts=parts, icp=float(icp),
+                       kvco=float(point.kvco), trim=design.RESET_TRIM)
 
 
 def main(argv=None):
@@ -85,7 +55,8 @@ def main(argv=None):
                 print(f"{name} = {value:.4g}")
             return 0 if CHECK_RATIO[0] <= result["check_ratio"] <= CHECK_RATIO[1] else 1
         figures = jitter.estimate(session, lock, log)
-    except (SimulationError, MeasurementError, ring.RingError, jitter.JitterError) as error:
+    except (SimulationError, MeasurementError, ring.RingError, lockpoint.LockPointError, jitter.JitterError,
+            CalibrationError) as error:
         log(f"jitter bench failed: {error}")
         return 1
     if args.wire_scale:

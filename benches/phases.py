@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from jonspan import mismatch, phases, ring
-from jonspan.design import LOCK_HZ
+from jonspan import lockpoint, mismatch, phases, ring
+from jonspan.design import LOCK_HZ, LOCK_N
 from jonspan.measure import MeasurementError, crossings
 from jonspan.spice import Session, SimulationError, read_table
 from jonspan.cputime import total_seconds
@@ -156,6 +156,21 @@ def cpu_shares(cpu):
     return shares
 
 
+def lock_point(session, progress):
+    """Band and vtune of the seed-free ring at 4.0 GHz, from calibration on the design clamp since the bench
+    holds no clamp. Every band that the search runs goes to progress."""
+    curves = lockpoint.RingCurves(session)
+    try:
+        found = lockpoint.find(curves, LOCK_N, session.corner["fref"], lockpoint.design_clamp())
+    except lockpoint.LockPointError as error:
+        raise SimulationError(f"no 4.0 GHz point: {error}") from error
+    finally:
+        for band, values in sorted(curves.measured.items()):
+            progress.write(f"band {band}: " + " ".join(f"{value / 1e9:.4f}" for value in values) + " GHz\n")
+    progress.write(f"4.0 GHz in band {found.band} at vtune {found.vlock:.4f} V (KVCO {found.kvco / 1e9:.3f} GHz/V)\n")
+    return found.band, found.vlock
+
+
 def main(split):
     session = Session("phases", CELLS)
     progress = open(session.path("figures.log"), "w")
@@ -167,13 +182,8 @@ def main(split):
         progress.write(left_out + "\n")
         print(f"phases: {left_out}", file=sys.stderr)
 
-    # 4.0 GHz point of the seed-free ring
-    try:
-        band, slope, vtune = ring.lock_band(session, LOCK_HZ, progress)
-    except ring.RingError as error:
-        raise SimulationError(f"no 4.0 GHz point: {error}") from error
+    band, vtune = lock_point(session, progress)
     frequency = LOCK_HZ
-    progress.write(f"4.0 GHz in band {band} at vtune {vtune:.4f} V (KVCO {slope / 1e9:.3f} GHz/V)\n")
     ring_text, buffer_text = ring_cells(base)
 
     def write_netlist(name, *texts):

@@ -2,8 +2,8 @@
 
 import sys
 
-from jonspan import ring
-from jonspan.design import LOCK_HZ, VMID
+from jonspan import lockpoint, ring
+from jonspan.design import LOCK_HZ, LOCK_N, VMID
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError
 from jonspan.cputime import total_seconds
@@ -13,22 +13,11 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def lock_point(curves, currents):
-    """The band whose tuning curve crosses 4.0 GHz nearest vmid, with its vtune, KVCO and the current at
-    the nearest vtune point."""
-    best = None
-    for band, curve in enumerate(curves):
-        try:
-            slope, vtune = ring.kvco_at(ring.VTUNE_POINTS, curve, LOCK_HZ)
-        except ring.RingError:
-            continue
-        if best is None or abs(vtune - VMID) < abs(best[1] - VMID):
-            best = (band, vtune, slope)
-    if best is None:
-        return None
-    band, vtune, slope = best
-    nearest = min(range(len(ring.VTUNE_POINTS)), key=lambda k: abs(ring.VTUNE_POINTS[k] - vtune))
-    return band, vtune, slope, currents[band][nearest]
+def lock_point(curves, fref):
+    """Calibration's band on the measured curves, with the design clamp since the bench holds no clamp, and
+    the lock voltage and signed KVCO of its fitted curve at 4.0 GHz."""
+    fits = lockpoint.RingCurves(frequencies=dict(enumerate(curves)), points=ring.VTUNE_POINTS)
+    return lockpoint.find(fits, LOCK_N, fref, lockpoint.design_clamp())
 
 
 def write_curves(path, curves):
@@ -59,12 +48,11 @@ def main():
         figures["startup_ok"] = int(all(value is not None for value in started.values()))
 
         # every band across the window, each run sized from the band before
-        curves, currents, duties = [], [], []
+        curves, duties = [], []
         periods = None
         for band in ring.BANDS:
             points = ring.band_points(session, band, ring.VTUNE_POINTS, periods)
             curves.append([frequency for frequency, _, _ in points])
-            currents.append([current for _, current, _ in points])
             duties += [duty for _, _, pair in points for duty in pair]
             periods = (1 / max(curves[-1]), ring.BAND_RATIO ** 2 / min(curves[-1]))
             slopes = ring.local_kvco(ring.VTUNE_POINTS, curves[-1])
@@ -84,19 +72,20 @@ def main():
         log(f"largest band step {step:.2f}%, smallest fine range over it {figures['fine_range_min_pct'] / step:.3f}")
 
         # lock point, ring power and supply pushing
-        lock = lock_point(curves, currents)
-        if lock is None:
-            log("no band crosses 4.0 GHz")
-        else:
-            band, vtune, slope, _ = lock
-            frequency, current, push = ring.lock_figures(session, band, vtune, LOCK_HZ)
-            figures["lock_band"] = band
-            figures["lock_vtune_v"] = vtune
-            figures["lock_kvco_ghz_per_v"] = slope / 1e9
+        try:
+            found = lock_point(curves, session.corner["fref"])
+        except lockpoint.LockPointError as error:
+            found = None
+            log(f"no 4.0 GHz lock point: {error}")
+        if found is not None:
+            frequency, current, push = ring.lock_figures(session, found.band, found.vlock, LOCK_HZ)
+            figures["lock_band"] = found.band
+            figures["lock_vtune_v"] = found.vlock
+            figures["lock_kvco_ghz_per_v"] = found.kvco / 1e9
             figures["ring_power_mw"] = current * session.corner.vdd * 1e3
             figures["supply_pushing_ghz_per_v"] = push / 1e9
-            log(f"4.0 GHz: band {band} at vtune {vtune:.4f} V (runs at {frequency / 1e9:.4f} GHz there), "
-                f"KVCO {slope / 1e9:.2f} GHz/V, ring alone {current * 1e3:.3f} mA")
+            log(f"4.0 GHz: band {found.band} at vtune {found.vlock:.4f} V (runs at {frequency / 1e9:.4f} GHz "
+                f"there), KVCO {found.kvco / 1e9:.2f} GHz/V, ring alone {current * 1e3:.3f} mA")
         log(f"header gate capacitance on vtune: {ring.header_gate_capacitance(session) * 1e15:.1f} fF "
             f"(band {ring.START_BAND}, vmid)")
     except (SimulationError, MeasurementError, ring.RingError) as error:

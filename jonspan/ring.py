@@ -10,7 +10,7 @@ from jonspan.spice import SimulationError, read_table
 
 BANDS = range(16)
 
-# Bank design ratio between adjacent bands, used only to pick the next band to try in a search
+# Bank design ratio between adjacent bands, used only to size runs
 BAND_RATIO = 4.2 ** (1 / 15)
 START_BAND = RESET_BAND
 
@@ -101,18 +101,6 @@ def kvco_ratio(vtune, frequencies):
     if slopes.min() <= 0:
         raise RingError("the band does not tune over part of the window")
     return float(slopes.max() / slopes.min())
-
-
-def kvco_at(vtune, frequencies, target):
-    """Local KVCO (Hz/V, with its sign) and vtune where a band crosses target, by linear interpolation."""
-    vtune = np.asarray(vtune, dtype=float)
-    values = _curve(frequencies)
-    for k in range(values.size - 1):
-        low, high = sorted((values[k], values[k + 1]))
-        if low <= target <= high:
-            slope = (values[k + 1] - values[k]) / (vtune[k + 1] - vtune[k])
-            return slope, vtune[k] + (target - values[k]) / slope
-    raise RingError(f"the band does not reach {target:.4g} Hz")
 
 
 def pushing(supplies, frequencies):
@@ -370,27 +358,6 @@ def lock_figures(session, band, vtune, frequency):
         frequencies.append(measured)
         currents.append(mean)
     return frequencies[1], currents[1], pushing((supplies[0], supplies[2]), (frequencies[0], frequencies[2]))
-
-
-def lock_band(session, target, progress=None):
-    """Band, KVCO (Hz/V) and vtune where the ring crosses target, searched from START_BAND by jumps of
-    the measured distance over the bank's design ratio."""
-    band = START_BAND
-    tried = set()
-    for _ in range(4):
-        tried.add(band)
-        frequencies = ring_frequency(session, band)
-        if progress is not None:
-            progress.write(f"band {band}: " + " ".join(f"{value / 1e9:.4f}" for value in frequencies) + " GHz\n")
-        if min(frequencies) <= target <= max(frequencies):
-            slope, vtune = kvco_at(VTUNE_POINTS, frequencies, target)
-            return band, slope, vtune
-        centre = np.sqrt(min(frequencies) * max(frequencies))
-        jump = max(1, round(abs(np.log(target / centre)) / np.log(BAND_RATIO)))
-        band = min(15, max(0, band - jump if centre < target else band + jump))
-        if band in tried:
-            break
-    raise RingError(f"no band of {sorted(tried)} reaches {target / 1e9:g} GHz")
 
 
 # Start-up and the header's gate load

@@ -314,3 +314,46 @@ def test_phase_noise_plot_needs_its_table(tmp_path):
     empty.write_text("frequency_hz,free_running,ring,resistors,pump,total\n")
     with pytest.raises(ValueError):
         plots.phase_noise(empty, "Phase noise estimate")
+
+
+# the bench's lock point
+
+def lock_point_session(tmp_path):
+    from types import SimpleNamespace
+
+    corner = type("Corner", (dict,), {"name": "tt"})(res_scale=1.0, cap_scale=1.0, wire_scale=1)
+    corner.params = dict(corner)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    return SimpleNamespace(corner=corner, netlist=netlist, path=lambda name: tmp_path / name, cpu={})
+
+
+def test_jitter_bench_takes_the_shared_lock_point_with_the_pump_at_reset_trim(monkeypatch, tmp_path):
+    from benches import jitter as bench
+    from jonspan import design, lockpoint, sizing
+
+    point = lockpoint.LockPoint(n=16, fref=250e6, band=6, trim=design.RESET_TRIM + 2, clamp=(0.22, 0.30, 0.38),
+                                vlock=0.31, kvco=-4.8e9, fit=(0.0, -4.8e9, 4.0e9), header=2e-15,
+                                currents={design.RESET_TRIM: (40e-6, 42e-6), design.RESET_TRIM + 2: (50e-6, 52e-6)},
+                                calibration=None)
+    asked, headers = [], []
+    monkeypatch.setattr(lockpoint, "measure", lambda session, codes: asked.append(codes) or point)
+    monkeypatch.setattr(sizing, "filter_from_netlist", lambda text, res, cap, header: headers.append(header) or PARTS)
+    lock = bench.lock_point(lock_point_session(tmp_path))
+    assert asked == [(design.RESET_TRIM,)]
+    assert headers == [2e-15]
+    assert (lock.band, lock.vtune, lock.n, lock.trim) == (6, 0.31, 16, design.RESET_TRIM)
+    assert lock.icp == pytest.approx(41e-6)
+    assert lock.kvco == pytest.approx(4.8e9)
+
+
+def test_jitter_bench_fails_without_a_lock_point(monkeypatch, tmp_path):
+    from benches import jitter as bench
+    from jonspan import lockpoint
+
+    def missing(session, codes):
+        raise lockpoint.LockPointError("no band brackets 4.000 GHz")
+
+    monkeypatch.setattr(bench, "Session", lambda *args, **kwargs: lock_point_session(tmp_path))
+    monkeypatch.setattr(lockpoint, "measure", missing)
+    assert bench.main([]) == 1

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.phases import ring_cells, spacing_deck, spacing_run, with_buffer_copies
+from benches.phases import lock_point, ring_cells, spacing_deck, spacing_run, with_buffer_copies
 from jonspan import mismatch, phases, ring
 from jonspan.spice import SimulationError, cell_netlist
 
@@ -96,3 +96,36 @@ def test_spacing_run_reads_every_lane(tmp_path, worst):
 def test_spacing_run_refuses_a_table_of_one_lane(tmp_path):
     with pytest.raises(SimulationError):
         spacing_run(WaveSession(tmp_path, {}, columns=16), "run", 3, 0.3, FREQUENCY)
+
+
+# 4.0 GHz point
+
+def straight_bands(monkeypatch, top):
+    """Each band run gives a straight curve, 10% a band and 16% over the window, and is recorded."""
+    runs = []
+
+    def frequencies(session, band, points):
+        runs.append(band)
+        return [top / 1.1 ** band * (1 - (v - 0.22)) for v in points]
+
+    monkeypatch.setattr(ring, "ring_frequency", frequencies)
+    return runs
+
+
+def test_lock_point_is_calibration_band_and_lists_every_band_run(monkeypatch, tmp_path):
+    runs = straight_bands(monkeypatch, 8e9)
+    progress = tmp_path / "figures.log"
+    with open(progress, "w") as log:
+        band, vtune = lock_point(SimpleNamespace(corner={"fref": 250e6}), log)
+    assert band == 6
+    assert vtune == pytest.approx(1.22 - 4.0e9 / (8e9 / 1.1 ** 6))
+    assert sorted(runs) == [4, 6, 7, 8]
+    text = progress.read_text()
+    assert [int(found) for found in re.findall(r"^band (\d+):", text, re.M)] == [4, 6, 7, 8]
+    assert "4.0 GHz in band 6 at vtune 0.3342 V" in text
+
+
+def test_lock_point_fails_on_a_slow_ring(monkeypatch, tmp_path):
+    straight_bands(monkeypatch, 2e9)
+    with open(tmp_path / "figures.log", "w") as log, pytest.raises(SimulationError, match="no 4.0 GHz point"):
+        lock_point(SimpleNamespace(corner={"fref": 250e6}), log)

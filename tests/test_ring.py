@@ -87,17 +87,6 @@ def test_kvco_rejects_bad_points():
         ring.kvco_ratio([0.15, 0.25, 0.35], [4e9, 4e9, 3.8e9])
 
 
-def test_kvco_at_target_keeps_the_sign():
-    slope, vtune = ring.kvco_at(VTUNE, [4.4e9, 4.2e9, 4.0e9, 3.8e9, 3.6e9], 4.1e9)
-    assert slope == pytest.approx(-5e9)
-    assert vtune == pytest.approx(0.28)
-    slope, vtune = ring.kvco_at(VTUNE, [3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9], 4.1e9)
-    assert slope == pytest.approx(5e9)
-    assert vtune == pytest.approx(0.32)
-    with pytest.raises(ring.RingError):
-        ring.kvco_at(VTUNE, [3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9], 5e9)
-
-
 # ring waveform
 
 def ring_wave(frequency, stop, high=0.5, step=1e-12):
@@ -282,19 +271,38 @@ def test_band_step_picks_the_largest_in_either_place():
         ring.band_step_max_pct(even[::-1])
 
 
-def test_lock_point_takes_the_crossing_nearest_vmid_in_either_order():
+# lock point
+
+def ladder(vtune, top=8e9, band_ratio=1.1, sign=-1):
+    """16 straight bands, 10% apart and 16% over the window: band 6 crosses 4.0 GHz at 0.3342 V."""
+    return [[top / band_ratio ** band * (1 + sign * (v - 0.22)) for v in vtune] for band in range(16)]
+
+
+def test_lock_point_of_the_ring_bench_is_calibration_band_on_the_fitted_curve():
     from benches.ring import lock_point
 
-    near = [4.4e9, 4.2e9, 4.0e9, 3.8e9, 3.6e9]          # 4.0 GHz at 0.30 V
-    far = [4.2e9, 4.0e9, 3.8e9, 3.6e9, 3.4e9]           # 4.0 GHz at 0.26 V
-    slow = [3.0e9, 2.9e9, 2.8e9, 2.7e9, 2.6e9]
-    currents = [[1e-3, 2e-3, 3e-3, 4e-3, 5e-3]] * 3
-    band, vtune, slope, current = lock_point([far, near, slow], currents)
-    assert (band, vtune, current) == (1, pytest.approx(0.30), 3e-3)
-    assert slope == pytest.approx(-5e9)
-    band, vtune, _, _ = lock_point([near, far, slow], currents)
-    assert (band, vtune) == (0, pytest.approx(0.30))
-    assert lock_point([slow, slow], currents) is None
+    found = lock_point(ladder(VTUNE), 250e6)
+    slope = -8e9 / 1.1 ** 6
+    assert found.band == 6
+    assert found.vlock == pytest.approx(1.22 - 4.0e9 / -slope, rel=1e-6)
+    assert found.kvco == pytest.approx(slope, rel=1e-6)
+    assert found.fit[2] == pytest.approx(4.0e9, rel=1e-9)
+
+
+def test_lock_point_of_the_ring_bench_fails_on_a_bad_ring():
+    from benches.ring import lock_point
+    from jonspan.lockpoint import LockPointError
+
+    with pytest.raises(LockPointError):
+        lock_point(ladder(VTUNE, top=3e9), 250e6)
+    with pytest.raises(LockPointError):
+        lock_point(ladder(VTUNE, sign=+1), 250e6)
+    garbled = ladder(VTUNE)
+    garbled[6][2] = float("nan")
+    with pytest.raises(LockPointError):
+        lock_point(garbled, 250e6)
+    with pytest.raises(LockPointError):
+        lock_point([curve[:-1] for curve in ladder(VTUNE)], 250e6)
 
 
 class CurveSession(WaveSession):
@@ -316,20 +324,24 @@ class CurveSession(WaveSession):
         return super().run(name, body, stop_time)
 
 
-def test_lock_band_jumps_to_the_band_that_holds_the_target(tmp_path):
-    # 10% a band and 20% over the window: band 6 spans 4.52 to 3.8 GHz, band 5 4.97 to 4.18 GHz
+def test_lock_point_on_a_session_runs_only_the_bands_that_calibration_counts(tmp_path):
+    from jonspan.lockpoint import RingCurves, design_clamp, find
+
     def curve(band, vtune):
-        return 8e9 / 1.1 ** band * (1 - 1.0 * (vtune - 0.22))
+        return 8e9 / 1.1 ** band * (1 - (vtune - 0.22))
 
     session = CurveSession(tmp_path, curve)
-    band, slope, vtune = ring.lock_band(session, 4.0e9)
-    assert band == 6
-    assert slope < 0
-    assert curve(6, vtune) == pytest.approx(4.0e9, rel=0.01)
-    assert session.bands[0] == ring.START_BAND
+    found = find(RingCurves(session), 16, 250e6, design_clamp())
+    assert found.band == 6
+    assert found.vlock == pytest.approx(1.22 - 4.0e9 / (8e9 / 1.1 ** 6), rel=1e-3)
+    assert found.kvco == pytest.approx(-8e9 / 1.1 ** 6, rel=1e-3)
+    # the search at vmid goes 8, 4, 6, 7 and the bracket stays in band 6
+    assert set(session.bands) == {8, 4, 6, 7}
 
 
-def test_lock_band_fails_when_no_band_reaches(tmp_path):
+def test_lock_point_on_a_session_fails_when_no_band_reaches(tmp_path):
+    from jonspan.lockpoint import LockPointError, RingCurves, design_clamp, find
+
     session = CurveSession(tmp_path, lambda band, vtune: 1e9 / 1.1 ** band * (1 - (vtune - 0.22)))
-    with pytest.raises(ring.RingError):
-        ring.lock_band(session, 4.0e9)
+    with pytest.raises(LockPointError):
+        find(RingCurves(session), 16, 250e6, design_clamp())
