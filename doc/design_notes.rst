@@ -1037,6 +1037,70 @@ Spur bench at the locked IP's point
    spur from -82.69, -87.95 and -76.85 dBc to -83.83, -87.76 and -78.96 dBc at tt, ss and ff, at band 4,
    trim 7 (tt), band 1, trim 10 (ss) and band 9, trim 6 (ff) (spur bench standalone, 2 ps, transistors).
 
+Ring, phases and jitter benches at the locked IP's point
+   The ring, phases and jitter benches each searched for the 4.0 GHz band themselves and kept the band
+   whose curve crosses 4.0 GHz nearest vmid, with the vtune and KVCO of a straight line between two
+   tuning points. They now take the lock point from the search that the loop, spur and model benches use,
+   which is the logic's calibration on the ring's curves and the lock voltage and KVCO of the chosen band's
+   fitted parabola. The ring and phases benches hold no clamp, so their calibration uses the design taps
+   (0.22, 0.30 and 0.38 V). The jitter bench measures the clamp as the loop bench does and keeps the pump
+   at the reset trim 3. Calibration keeps the slowest band that still runs above 4.0 GHz at vmid, so the
+   lock voltage lies above vmid. At tt the point moved from band 5 at 0.2856 V to band 4 at 0.3444 V,
+   the band that the loop bench held at tt in the sign-off run at be5c052. The figures moved as in the
+   table (each bench standalone with ``JONSPAN_CORNER=tt``, wire scale 1, transistors, at fa20e5b before
+   and a93968c after). The ring bench's other figures did not move, and ss and ff were not run again.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Figure
+        - Before
+        - After
+      * - ring
+        - lock_band
+        - 5
+        - 4
+      * - ring
+        - lock_vtune_v
+        - 0.2856 V
+        - 0.3444 V
+      * - ring
+        - lock_kvco_ghz_per_v
+        - -6.425 GHz/V
+        - -6.716 GHz/V
+      * - ring
+        - ring_power_mw
+        - 1.333 mW
+        - 1.128 mW
+      * - ring
+        - supply_pushing_ghz_per_v
+        - 10.63 GHz/V
+        - 11.44 GHz/V
+      * - phases
+        - spacing_error_ps
+        - 1.423 ps
+        - 1.539 ps
+      * - phases
+        - spacing_sigma_ps
+        - 0.557 ps
+        - 0.585 ps
+      * - phases
+        - spacing_error_nominal_ps
+        - 0.115 ps
+        - 0.153 ps
+      * - phases
+        - lane duty cycle
+        - 48.74 to 50.15%
+        - 48.70 to 50.20%
+      * - jitter
+        - jitter_rms_ps (estimate)
+        - 2.393 ps
+        - 2.481 ps
+
+   The phases bench's search now runs four bands instead of two, and its lock point took 60 s of CPU
+   against 41 s (294 s against 319 s for the whole bench, on a shared machine).
+
 Spur decks' step
    The spur decks run at a 2 ps maximum step. A halving study with 1, 2 and 4 ps (spur bench --study,
    standalone at tt, ss and ff, transistors, wire scale 1, with the cycle counts given below) gave the spur
