@@ -20,12 +20,12 @@ SETTLE_TAU_NS = 30.0
 # within 1 mV of vlo after the step from vmid, of vhi after the step from vlo and of vmid after the step from
 # vhi. Each tap's first-order time constant reproduces its 1 mV time at the ring's corner and wire scale, and
 # a band switch settles with the time constant of the tap held.
-CLAMP_SETTLE_NS = {"ss": {1: 109.4, 3: 185.0, 2: 51.1},
-                   "ss_wire_scale_2": {1: 109.4, 3: 185.0, 2: 51.1},
-                   "tt": {1: 28.6, 3: 93.5, 2: 27.5},
-                   "tt_wire_scale_2": {1: 28.6, 3: 93.5, 2: 27.5},
-                   "ff": {1: 14.4, 3: 38.1, 2: 14.7},
-                   "ff_wire_scale_2": {1: 14.4, 3: 38.2, 2: 14.7}}
+CLAMP_SETTLE_NS = {"ss": {1: 109.6, 3: 185.2, 2: 51.4},
+                   "ss_wire_scale_2": {1: 109.6, 3: 185.2, 2: 51.4},
+                   "tt": {1: 28.9, 3: 93.7, 2: 27.7},
+                   "tt_wire_scale_2": {1: 28.9, 3: 93.7, 2: 27.7},
+                   "ff": {1: 14.7, 3: 38.4, 2: 15.0},
+                   "ff_wire_scale_2": {1: 14.7, 3: 38.4, 2: 15.0}}
 CLAMP_STEP_FROM = {1: 2, 3: 1, 2: 3}
 SETTLE_TOLERANCE_V = 1e-3
 CLAMP_TAU_NS = {setting: {tap: settled / math.log(abs(TAPS[tap] - TAPS[CLAMP_STEP_FROM[tap]]) / SETTLE_TOLERANCE_V)
