@@ -331,7 +331,8 @@ voltages are taps of vref, so an error in either passes into Icp·KVCO/N after t
 iref moves the pump current by 1%, and 1% of vref moves the span over which the gain is measured by 1%.
 This follows from the circuit's structure and was not run as a sweep. The bias diode holds iref at 0.24
 to 0.30 V, so the iref source's own resistance takes part of iref: between a 1 MΩ and a 100 MΩ source Icp
-moves by 2.45% at ss, 2.66% at tt, 2.76% at ff and 3.05% at ss and -40 °C (pump bench, transistors). Icp
+moves by 2.45% at ss, 2.66% at tt, 2.76% at ff and 3.05% at ss and -40 °C (pump bench on the second pump,
+transistors, in the design notes' table of that run). Icp
 stays within 1% of its value from an ideal source when the source has at least 2.4, 2.6, 2.7 and 3.0 MΩ
 there, hence the 3 MΩ above. The benches feed iref through 1 MΩ, so their pump currents are about 2.5%
 below those of an ideal source. The benches drive ref from a source with 20 ps edges through a pair of
@@ -689,9 +690,8 @@ Limitations
   which took over 30 minutes of CPU a corner, is a longer sweep outside CI. Its last record, the sign-off
   run at b108006, missed the model's agreement at ff with doubled wire loads (23.16% against 20%).
 - Not met: the pump's dummy node sits 7.6 to 15.6 mV from vcp at the first reference edge after the
-  detector's enable in the whole IP (3 mV planned), Icp within 1% between iref sources of 1 MOhm and
-  100 MOhm (2.45% to 3.05%, so the iref source must be at least 3 MOhm), and lock from reset (7.86 µs
-  against the 6 µs stretch aim).
+  detector's enable in the whole IP (3 mV planned), and lock from reset (7.86 µs against the 6 µs stretch
+  aim).
 - Not yet built: pll_ctrl's place and route and its timing at the slow and fast corners, so its area,
   cell count and power are not given here.
 - Every open item, with its reason, is listed in signoff/pending.

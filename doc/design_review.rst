@@ -309,7 +309,7 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        1%, because 1 MΩ takes V(iref)/R from 10 µA (pump bench standalone, transistors). Three diodes and
        an amplifier-regulated input are recorded in the design notes. The regulated input met the 1% but
        left the stack out of saturation, which raised Icp by 11% to 48%. The datasheet asks for a source
-       of at least 3 MΩ. Pending (signoff/pending, iref_source).
+       of at least 3 MΩ. Closed with R38, where the plan's 1% was withdrawn.
    * - R27
      - serious
      - The trim spans 0.61 to 1.55 of its reset current, while the measured rings need 0.815 to 1.29 and a
@@ -439,8 +439,11 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        0.25 V diode cannot give, gm/Id of 10 to 12, which the sources' compliance at code 15 excludes, and a
        diode that the built bias does not hold.
      - The datasheet states Icp's dependence on the source resistance, and the plan gives the built chain.
-     - Open (signoff/pending, iref_source and pump_inversion), with the pump bench's and pump mismatch
-       run's figures recorded there.
+     - Closed. The plan withdraws the 1% and gives the built chain, its density set by the compliance at
+       code 15 and its spread held by area within 0.75% σ. The datasheet gives Icp's move with the source
+       resistance, 2.45% (ss) to 3.05% (ss and -40 °C) between 1 MΩ and 100 MΩ, and the 3 MΩ at which Icp
+       stays within 1% of an ideal source (pump bench on the second pump, transistors). The pump mismatch
+       run gives 0.59% (up) and 0.67% (dn) σ at ff, the worst corner (16 seeds, transistors).
    * - R39
      - serious
      - The whole transistor loop took 3183 to 4157 s of CPU a configuration at its 2 ps step, 22341 s of the
@@ -475,7 +478,9 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
      - moderate
      - R2 and R3 give 2.43 ps of the 2.71 ps jitter estimate at ss, against the plan's 1.5 ps.
      - The plan's jitter budget holds the measured shares.
-     - Open (signoff/pending, jitter_resistor_share). The model bench prints the shares at ss.
+     - Closed. The plan's jitter budget holds the measured shares, which the model bench prints at ss: ring
+       1.162 ps, R2 and R3 2.425 ps, pump 0.251 ps, 2.701 ps in all (estimate from .noise and the ring's ISF,
+       sign-off run at be5c052).
    * - R43
      - moderate
      - The sign-off starts its runs in the order of the limits file's rows, and the loop rows came after
@@ -490,8 +495,10 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
      - The loop-gain budget no longer bounds its row: the curvature residual is +3.83% at ss against 1%, and
        Icp against its drawn ratio (-1.02%) has no term.
      - The budget holds the measured terms, and the row's margin is the model bench's worst.
-     - Open for the budget's terms. Rows loop_gain_trim and loop_gain_trim_wire2 are met (model bench,
-       model).
+     - Closed. The plan's loop-gain budget holds the measured terms, Icp against its drawn ratio among them,
+       and the model bench prints that term beside the others (icp_reset_pct, icp_trim_law_pct and
+       loop_gain_icp_drawn_ratio_pct, tests/test_model_bench.py). Rows loop_gain_trim and loop_gain_trim_wire2 are
+       met (model bench, model).
    * - R45
      - serious
      - A settling run that starts its pump from a DC operating point never shows the dummy node's kick at the
