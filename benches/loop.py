@@ -202,16 +202,6 @@ def correction_signs(time, up, down, vtune, vdd, halves, kvco_sign):
     return results
 
 
-def offsets_at(edges, time, first, second):
-    """first less second at each edge time."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size == 0:
-        raise MeasurementError("no edge to read the offset at")
-    if edges[0] < time[0] or edges[-1] > time[-1]:
-        raise MeasurementError("an edge lies outside the run")
-    return np.interp(edges, time, first) - np.interp(edges, time, second)
-
-
 def write_phase_errors(path, ref_edges, measured, predicted):
     with open(path, "w") as handle:
         handle.write("cycle,ref_edge_s,run_ps,model_ps\n")
@@ -284,7 +274,7 @@ def settling_run(session, point, loop, cycles, operating_point, step=SETTLING_ST
     errors = errors_by_cycle(ref_edges, fb_edges, ref_edges, period)
     predicted = model.phase_step(loop, point.vlock, PHASE_STEP, cycles)
     error_pct = model_error_pct(errors, predicted)
-    dummy_offsets = offsets_at(ref_edges, time, dummy, vcp)
+    dummy_offsets = pump.offsets_at(ref_edges, time, dummy, vcp)
     write_phase_errors(session.path(f"{name}_phase_errors.csv"), ref_edges, errors, predicted)
     return dict(verdict=verdict, errors=errors, predicted=predicted, model_error=error_pct,
                 dummy_offsets=dummy_offsets, cpu=session.cpu[name], step=step)
@@ -503,7 +493,7 @@ def transistor_figures(run, point, vdd):
     halves = [(ref_edges[0] - 0.25 * period, run["shift_time"], True), (run["shift_time"], run["end"], False)]
     signs = correction_signs(time, run["up"], run["down"], run["vtune"], vdd, halves, int(np.sign(point.kvco)))
     power = mean_power(time, run["supply"], vdd, time[-1] - POWER_CYCLES * period, time[-1])
-    offsets = offsets_at(ref_edges, time, run["dummy"], run["vcp"])
+    offsets = pump.offsets_at(ref_edges, time, run["dummy"], run["vcp"])
     _, errors = phase_errors(ref_edges, fb_edges[fb_edges > run["en_time"]])
     return dict(counts=counts, counts_ok=lock.every_count(counts, N) and counts.size >= TRANSISTOR_CYCLES - 1,
                 signs=signs, power=power, dummy_offsets=offsets, errors=errors)
@@ -657,7 +647,7 @@ def main(argv=None):
         print(f"power_mw = {transistor['power'] * 1e3:.4f}")
         print(f"transistor_ok = {int(transistor_ok)}")
         print(f"dummy_offset_first_mv = {offsets[0]:.3f}")
-        print(f"dummy_offset_max_mv = {offsets[np.argmax(np.abs(offsets))]:.3f}")
+        print(f"dummy_offset_max_mv = {pump.largest_magnitude(offsets):.3f}")
         print(f"transistor_step_ps = {args.transistor_step:g}")
     if args.only is None:
         print(f"locked = {int(locked)}")

@@ -13,6 +13,8 @@ CELLS = ["pfd", "charge_pump", "bias", "tune_clamp"]
 WINDOW = [round(design.VTUNE_WINDOW[0] + 0.02 * step, 3) for step in range(9)]
 CENTER = design.VMID
 NOMINAL_CODE = design.RESET_TRIM
+# the loop bench's step of fb against ref
+ENABLE_OFFSET = 20e-12
 
 
 def figure(name, value):
@@ -93,6 +95,19 @@ def main():
     progress.write(f"vcp change ref leading {changes[0] * 1e3:.3f} mV, fb leading {changes[1] * 1e3:.3f} mV, "
                    f"expected {expected * 1e3:.3f} mV\n")
     figure("pump_sign_ok", pump.sign_check(changes, expected))
+
+    # dummy node at each ref edge after the enable, with fb on time, 20 ps late and 20 ps early as in the loop
+    first, every = [], []
+    for vcp in (design.VTUNE_WINDOW[0], design.VMID, design.VTUNE_WINDOW[1]):
+        label = f"enable_{vcp * 1000:.0f}mv"
+        detector = pump.detector_run(session, cycles=1, offset=ENABLE_OFFSET, vcp=vcp, step=2e-12, name=label)
+        offsets = pump.dummy_offsets(detector)
+        first.append(offsets[0])
+        every.extend(offsets)
+        progress.write(f"{label}: dummy less vcp at each ref edge " + " ".join(f"{value * 1e3:+.3f}" for value in offsets)
+                       + " mV\n")
+    figure("dummy_offset_first_mv", pump.largest_magnitude(first) * 1e3)
+    figure("dummy_offset_max_mv", pump.largest_magnitude(every) * 1e3)
 
     supply = pump.pump_supply_current(session)
     figure("pump_supply_ua", supply * 1e6)

@@ -46,15 +46,23 @@ Nup_off dummy upb xu vss nmos_slvt nfin=48
 Ndn_on xd dn vcp vss nmos_slvt nfin=48
 Ndn_off xd dnb dummy vss nmos_slvt nfin=48
 
-* dummy buffer, p-input pair with a mirror load in unity gain
-Ntail1 tail pgate mt1 vdd pmos_lvt nfin=210 $ short stack on the p diode, about twice Icp at every code, so the buffer can take a whole steered current
+* dummy buffer, a two-stage amplifier in unity gain
+* Both first-stage drains sit at one nmos vgs, so the pair carries no systematic offset, and the second
+* stage's gain holds dummy within 2 mV of vcp over the vtune window at every code.
+Ntail1 tail pgate mt1 vdd pmos_lvt nfin=210 $ short stack on the p diode, about twice Icp at every code
 Ntail2 mt1 pgate mt2 vdd pmos_lvt nfin=210
 Ntail3 mt2 pgate vdd vdd pmos_lvt nfin=210
-Nin_p o1 vcp tail vdd pmos_slvt nfin=64 $ wide for a low vsg at vcp = 0.38 V
-Nin_n dummy dummy tail vdd pmos_slvt nfin=64
-Nload_d o1 o1 vss vss nmos_lvt nfin=32 $ mirror load, saturated at dummy = 0.22 V
-Nload_o dummy o1 vss vss nmos_lvt nfin=32
-Cdummy dummy vss {50f*cap_scale} $ holds the dummy node over the steering edges
+Nin_f o1 dummy tail vdd pmos_slvt nfin=64 $ wide for a low vsg at vcp = 0.38 V
+Nin_r x vcp tail vdd pmos_slvt nfin=64
+Nload_d o1 o1 vss vss nmos_lvt nfin=32 $ mirror load
+Nload_o x o1 vss vss nmos_lvt nfin=32
+Nsource1 dummy pgate ms1 vdd pmos_lvt nfin=420 $ twice the tail, so the output can source a whole steered current
+Nsource2 ms1 pgate ms2 vdd pmos_lvt nfin=420
+Nsource3 ms2 pgate vdd vdd pmos_lvt nfin=420
+Nsink dummy x vss vss nmos_lvt nfin=128 $ four times the load at four times its current, so x sits at o1
+Ccomp dummy zc {100f*cap_scale} $ Miller compensation, about 1.6 GHz of unity gain against 4 mS into the dummy node
+Rzero zc x {250*res_scale} $ about 1/gm of Nsink, which cancels the right-half-plane zero
+Cdummy dummy vss {500f*cap_scale} $ holds dummy within 2 mV while fb leads ref by 20 ps, faster than the buffer
 
 Cibias ibias vss {wire_cap*wire_scale}
 Cpgate pgate vss {wire_cap*wire_scale}
@@ -76,6 +84,10 @@ Ctail tail vss {wire_cap*wire_scale}
 Cmt1 mt1 vss {wire_cap*wire_scale}
 Cmt2 mt2 vss {wire_cap*wire_scale}
 Co1 o1 vss {wire_cap*wire_scale}
+Cx x vss {wire_cap*wire_scale}
+Czc zc vss {wire_cap*wire_scale}
+Cms1 ms1 vss {wire_cap*wire_scale}
+Cms2 ms2 vss {wire_cap*wire_scale}
 Cvcp vcp vss {wire_cap*wire_scale}
 .ends charge_pump
 

@@ -57,15 +57,17 @@ Csset sset vss {wire_cap*wire_scale}
 .ends pfd_cell
 
 * out follows q through two inverters, outb through a pass gate and one inverter
+* With equal output stages the steering pairs overlapped at the end of each pulse, and the pump moved
+* 0.48 fC into vcp a cycle at coincident edges (12 ps of Icp at ff with doubled wire loads).
 .subckt pfd_driver q out outb vdd vss
 Ni1_p m q vdd vdd pmos_lvt nfin=2 $ first stage of the true path
 Ni1_n m q vss vss nmos_lvt nfin=2
-Ni2_p out m vdd vdd pmos_lvt nfin=6 $ both output stages drive 16-fin steering gates
-Ni2_n out m vss vss nmos_lvt nfin=6
+Ni2_p out m vdd vdd pmos_lvt nfin=2 $ both output stages fall fast and rise slowly, so each steering pair breaks before it makes
+Ni2_n out m vss vss nmos_lvt nfin=10
 Ntg_n p vdd q vss nmos_lvt nfin=2 $ always-on pass gate, delay of one inverter
 Ntg_p p vss q vdd pmos_lvt nfin=2
-Ni3_p outb p vdd vdd pmos_lvt nfin=6
-Ni3_n outb p vss vss nmos_lvt nfin=6
+Ni3_p outb p vdd vdd pmos_lvt nfin=2
+Ni3_n outb p vss vss nmos_lvt nfin=10
 Cm m vss {wire_cap*wire_scale}
 Cp p vss {wire_cap*wire_scale}
 .ends pfd_driver

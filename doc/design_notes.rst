@@ -1555,6 +1555,48 @@ The dummy node at the enable
    own kick, while the transistor run's pump has settled for only 12 ns since the supply's ramp. Both stay
    open beside the plan's 3 mV (signoff/pending, dummy_offset).
 
+Dummy buffer offset
+   The single-stage buffer, a five-transistor follower, held the dummy node off vcp by its pair's drain
+   mismatch over a gain of about 20: +2.5 to -5.6 mV across the vtune window at tt and +3.3 to -9.3 mV at
+   ss (DC sweeps of the pump at code 3, transistors). In the transistor run its weak output also let the
+   dummy node drift to -41 mV at tt between 17 and 21 ns, while the bias stacks were still settling from
+   the supply ramp. The buffer is now a two-stage amplifier in unity gain. Both drains of its p pair sit
+   at one nmos vgs, so the pair carries no systematic offset, and an n output stage with 100 fF of Miller
+   compensation and a 250 Ω zero resistor gives the gain. Its DC offset is at most 0.4 mV over the window
+   (1.6 mV at ss and code 15). Cdummy grew from 50 to 500 fF, because the buffer cannot follow a 20 ps lead
+   of fb. With vcp held by a source at ff with doubled wire loads, the dummy node sat -4.22 mV off at the
+   lagging edge with 200 fF and -1.91 mV with 500 fF (a study deck of the detector, bias and pump, not kept).
+   A 2 mV step on vcp settles within about 1 ns at ss with doubled wire loads and 500 fF, with 0.2 mV of
+   overshoot (same kind of study deck).
+
+   At the first ref edge after the enable the pump bench now gives 0.40 mV at ss, and the loop bench's
+   transistor run +0.34 mV at tt, +1.42 mV at ss and +0.22 mV at ff with doubled wire loads (loop bench
+   standalone at each of the three, transistors). Later edges still exceed 3 mV: -3.05 mV at tt and
+   -4.83 mV at ff with doubled wire loads at the first edge where fb leads, and +5.25 mV at ss with doubled
+   wire loads on the second edge. At the fb-early edges the pump's pulse has already started at ref's pin,
+   and vcp has jumped by 1.8 mV through the filter's C1 while the dummy node has fallen by 3 mV under the
+   steered sink current. At ss the dummy node rose by 6 mV over the 500 ps before the second edge with no
+   pump pulse, and its cause is not known (signoff/pending, dummy_offset).
+
+Charge at coincident edges
+   With the exact buffer, the settling run at ff with doubled wire loads gave a static phase error of
+   8.10 ps and a model error of 19.33%, against 2.07 ps and 15.55% with the old buffer. The run starts 40 ps
+   from zero, not from its own static offset, so an offset of 8 ps shrinks the step that the run settles
+   and counts against the model. A study deck of the detector, bias and pump with vcp held at 0.324 V and
+   coincident ref and fb edges (ff, wire scale 2, code 3) found the pump moving 0.48 fC into vcp a cycle,
+   12 ps of Icp, while the static up and dn currents there differ by 0.2 uA. The old buffer's offset had
+   hidden part of it through the switch nodes' capacitance (0.19 fC with the old buffer and 50 fF). The
+   charge came from the detector's drivers. With equal output stages each steering pair overlapped for
+   4.6 ps at the end of the pulse, upb rising before up fell. Faster rising stages (3 n and 9 p fins) raised
+   the charge to 0.60 fC. Stages that fall fast and rise slowly make each pair break before it makes at both
+   ends: with 9 n and 3 p fins the charge was 0.10 fC at ff and ss and 0.07 fC at tt, and with 10 n and 2 p
+   fins, which the detector now holds, it was -0.055 fC at ff and -0.019 fC at ss (vcp 0.30 V). Near
+   coincidence the charge now moves with the phase error like 51 uA at ss and 49 uA at ff over ±5 ps,
+   against 42.7 uA with equal stages and Icp of 40 uA, so the small-signal gain within a few ps of lock is
+   about 20% above Icp. The model does not hold that. The settling run gives 2.76 ps and 10.24% at ff and
+   3.82 ps and 13.36% at ss with doubled wire loads, and 2.89 ps and 9.30% at tt (loop bench standalone,
+   transistor PFD, pump, bias, clamp and filter).
+
 Crossings
 ---------
 

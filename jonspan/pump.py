@@ -293,14 +293,16 @@ def idle_preset(session, code, vcp, name="detector_preset"):
     return [".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
 
 
-def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, start=2e-9):
+def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, start=2e-9, vcp=0.25, step=1e-12,
+                 name="detector"):
     """PFD driving the pump and a 5 pF load: cycles with coincident edges, then ref leading, then fb leading,
-    from the bias's and pump's operating point.
+    from the bias's and pump's operating point with the detector in reset. The enable rises a nanosecond
+    before the first ref edge.
 
     Returns the waveforms and the times that bound each phase.
     """
     vdd = session.corner.vdd
-    preset = idle_preset(session, code, 0.25)
+    preset = idle_preset(session, code, vcp, name=f"{name}_preset")
     period = 1.0 / session.corner["fref"]
     high = period / 2
     ref_rises, fb_rises = [], []
@@ -325,26 +327,51 @@ def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, star
         "Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump",
         *[f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(trim_levels(code, vdd))],
         f"Cload vcp 0 {{{FILTER_LOAD_FARADS:g}*cap_scale}}",
-        ".ic v(vcp)=0.25",
+        f".ic v(vcp)={vcp:g}",
         *preset,
         "",
         ".control",
         "option method=trap",
-        f"tran 1p {stop:g} 0 1p",
-        "wrdata detector.txt v(up) v(dn) v(vcp) i(vdd) v(upb) v(dnb)",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"wrdata {name}.txt v(up) v(dn) v(vcp) i(vdd) v(upb) v(dnb) v(xpump.dummy) v(ref)",
         "let stop_reached = time[length(time)-1]",
         "print stop_reached",
         ".endc",
     ]
-    session.run("detector", "\n".join(body), includes=(CLOCK_DRIVER,), stop_time=stop)
-    table = read_table(session.path("detector.txt"))
-    names = ["up", "dn", "vcp", "supply", "upb", "dnb"]
+    session.run(name, "\n".join(body), includes=(CLOCK_DRIVER,), stop_time=stop)
+    table = read_table(session.path(f"{name}.txt"))
+    names = ["up", "dn", "vcp", "supply", "upb", "dnb", "dummy", "ref"]
     waves = {name: table[index] for index, name in enumerate(names)}
     bounds = [start + phase * cycles * period for phase in range(4)]
     return {"waves": waves, "bounds": bounds, "period": period, "offset": offset, "vdd": vdd}
 
 
 # Measurements
+
+def offsets_at(edges, time, first, second):
+    """first less second at each edge time."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasurementError("no edge to read the offset at")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("an edge lies outside the run")
+    return np.interp(edges, time, first) - np.interp(edges, time, second)
+
+
+def dummy_offsets(run):
+    """The dummy node less vcp at each rising ref edge of a detector run."""
+    time, ref = run["waves"]["ref"]
+    edges = crossings(time, ref, run["vdd"] / 2, "rise")
+    return offsets_at(edges, time, run["waves"]["dummy"][1], run["waves"]["vcp"][1])
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite value to pick the largest from")
+    return float(values[np.argmax(np.abs(values))])
+
 
 def pulse_widths(time, value, level):
     """Widths of the high pulses of a waveform: each rising crossing to the next falling one."""

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.loop import (SETTLING_STEP, TRANSISTOR_STEP, bench_name, check_ref_edges, correction_signs, cycles_to_lock, errors_by_cycle,
-                          high_time, mean_power, model_error_pct, next_fb_edge, offsets_at, reference_pwl, ring_period,
+                          high_time, mean_power, model_error_pct, next_fb_edge, reference_pwl, ring_period,
                           write_phase_errors)
 from jonspan.measure import MeasurementError
 from jonspan.model import ModelError
@@ -165,18 +165,6 @@ def test_correction_signs_of_a_late_and_an_early_fb():
     # a positive KVCO wants the opposite pulses
     time, up, down, vtune = correction_run(20e-12, 60e-12, 1e4)
     assert correction_signs(time, up, down, vtune, VDD, [(1e-9, 39e-9, True)], 1)[0]["ok"]
-
-
-def test_offsets_at_edges():
-    time = np.linspace(0, 10e-9, 1001)
-    first = 0.3 + 1e6 * time
-    second = np.full(time.size, 0.3)
-    assert offsets_at([2e-9, 5e-9], time, first, second) == pytest.approx([2e-3, 5e-3])
-    assert offsets_at([2e-9], time, second, first) == pytest.approx([-2e-3])
-    with pytest.raises(MeasurementError):
-        offsets_at([], time, first, second)
-    with pytest.raises(MeasurementError):
-        offsets_at([12e-9], time, first, second)
 
 
 def ring_run(period_before, period_after, change, stop, fb_delay=35e-12):

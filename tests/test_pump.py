@@ -14,6 +14,46 @@ def square(time, rises, width, level=0.7, edge=1e-12):
 
 # pulse widths
 
+def test_offsets_at_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    first = 0.3 + 1e6 * time
+    second = np.full(time.size, 0.3)
+    assert pump.offsets_at([2e-9, 5e-9], time, first, second) == pytest.approx([2e-3, 5e-3])
+    assert pump.offsets_at([2e-9], time, second, first) == pytest.approx([-2e-3])
+    with pytest.raises(MeasurementError):
+        pump.offsets_at([], time, first, second)
+    with pytest.raises(MeasurementError):
+        pump.offsets_at([12e-9], time, first, second)
+
+
+def detector_waves(ref_edges, dummy_less_vcp):
+    time = np.linspace(0, 12e-9, 12001)
+    ref = np.where(np.any([(time >= edge) & (time < edge + 2e-9) for edge in ref_edges], axis=0), 0.7, 0.0)
+    vcp = np.full(time.size, 0.3)
+    dummy = vcp + np.interp(time, [0, 12e-9], dummy_less_vcp)
+    return {"waves": {"ref": (time, ref), "dummy": (time, dummy), "vcp": (time, vcp)}, "vdd": 0.7}
+
+
+def test_dummy_offsets_read_at_each_rising_ref_edge():
+    # dummy ramps from -6 mV to +6 mV over 12 ns, so -4 mV at 2 ns, 0 at 6 ns and +4 mV at 10 ns
+    offsets = pump.dummy_offsets(detector_waves([2e-9, 6e-9, 10e-9], [-6e-3, 6e-3]))
+    assert offsets == pytest.approx([-4e-3, 0.0, 4e-3], abs=0.02e-3)
+
+
+def test_dummy_offsets_without_a_ref_edge_fail():
+    with pytest.raises(MeasurementError):
+        pump.dummy_offsets(detector_waves([], [-6e-3, 6e-3]))
+
+
+def test_largest_magnitude_keeps_its_sign_in_either_order():
+    assert pump.largest_magnitude([1e-3, -3e-3, 2e-3]) == -3e-3
+    assert pump.largest_magnitude([-1e-3, 3e-3, -2e-3]) == 3e-3
+    with pytest.raises(MeasurementError):
+        pump.largest_magnitude([])
+    with pytest.raises(MeasurementError):
+        pump.largest_magnitude([1e-3, float("nan")])
+
+
 def test_pulse_widths_of_known_pulses():
     time = np.linspace(0, 10e-9, 100001)
     value = square(time, [1e-9, 5e-9], 30e-12)
