@@ -235,6 +235,136 @@ Buffer mismatch
    plan sets, and the pooled RMS with the seed-free error left in gives 0.755 ps. The definition was
    changed after that run was seen. The row itself (worst spacing error of 16 seeds) is 1.91 ps at ss.
 
+Buffer mismatch at ss with doubled wire loads
+   The sizing above gave a spacing sigma of 0.585 ps at tt (phases bench at the shared lock point,
+   transistors), and another seed set at ss with doubled wire loads gave 0.76 ps with a worst spacing of
+   2.96 ps against the 3 ps row. A 72-fin pair and mirror, a 36-fin tail, a 54-fin restoring inverter and
+   28-fin drivers brought the phases bench to 0.587 ps at ss and 0.579 ps at ss with doubled wire loads,
+   still above the 0.57 ps we aim at. At ff the bench's band probes then stopped with a time step too small
+   at xring.vring (bands 5 to 15, both wire scales), so it gave no figures there. The stops
+   followed the 28-fin drivers, and with 16-fin drivers every band's probe ran (ring probe decks, ff, wire
+   scale 2, transistors).
+
+   A 10 mV threshold shift on one device of one buffer moved its lanes' edges by 0.55 and 0.61 ps for the
+   pair devices, 0.19 to 0.51 ps for the mirror (the upper device of each stack most), 0.42 ps for the
+   inverter's nmos, 0.13 ps for the tail and 0.20 ps for a lane's own driver pmos (seed-free spacing deck
+   at ss with doubled wire loads, 72-fin sizing, transistors, run outside the benches). Weighted by each
+   device's threshold sigma, the pair and mirror hold three quarters of the buffer's variance. A wider
+   mirror does not help much, because it sits near weak inversion. With 144 fins its edge moved 18% more
+   per millivolt, which nearly cancels its smaller sigma.
+
+   The pair and the mirror stack are now 96 fins, the tail 48, the restoring inverter 72 and the drivers
+   16. The sigma is at most 0.553 ps at every corner and wire scale (phases bench, 16 seeds,
+   transistors). The pair's gates slow the ring by about 2.6% against the 72-fin sizing (band 4 at tt,
+   4.70 to 4.58 GHz at the bottom of the window in the phases bench's lock search), so at ss with doubled wire loads 4.0 GHz moved from
+   band 1 at 0.3118 V to band 0 at 0.3594 V. The eight buffers draw 5.70 mA (3.99 mW) at 4.0 GHz at tt
+   against 2.54 mA (1.78 mW) for the 48-fin sizing (seed-free ring and buffer deck at tt, band 4,
+   vtune = 0.3099 V, transistors, run outside the benches), with their lane and divider loads.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wire scale
+        - Sigma, 48-fin pair
+        - Sigma, 72-fin pair
+        - Sigma, 96-fin pair
+        - Worst spacing, 96-fin pair
+      * - tt
+        - 1
+        - 0.585 ps
+        - 0.494 ps
+        - 0.457 ps
+        - 1.156 ps
+      * - tt
+        - 2
+        - not run
+        - 0.489 ps
+        - 0.452 ps
+        - 1.146 ps
+      * - ss
+        - 1
+        - not run
+        - 0.587 ps
+        - 0.524 ps
+        - 1.574 ps
+      * - ss
+        - 2
+        - 0.76 ps (other seed set)
+        - 0.579 ps
+        - 0.553 ps
+        - 1.764 ps
+      * - ff
+        - 1
+        - not run
+        - stopped
+        - 0.408 ps
+        - 0.975 ps
+      * - ff
+        - 2
+        - not run
+        - stopped
+        - 0.428 ps
+        - 1.043 ps
+
+   The ring rows hold with the 96-fin sizing at every corner and wire scale (ring bench, transistors).
+   The tuning curves moved with the load, so the curvature fit and the tuning-curve plot must be taken
+   again from these runs. At ff the divider bench counts 8 and every N from 10 to 16 without error at
+   both wire scales, with the ring-clocked run at 8.39 and 8.24 GHz (divider bench, transistors).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wire scale
+        - fmin_ghz
+        - fmax_ghz
+        - overlap_min_pct
+        - fine_range_min_pct
+        - 4.0 GHz lock point
+      * - tt
+        - 1
+        - 1.259
+        - 6.487
+        - 15.35
+        - 23.78
+        - 4 at 0.3099 V
+      * - tt
+        - 2
+        - 1.259
+        - 6.355
+        - 15.59
+        - 23.86
+        - 4 at 0.3014 V
+      * - ss
+        - 1
+        - 0.779
+        - 4.904
+        - 10.47
+        - 20.77
+        - 1 at 0.3015 V
+      * - ss
+        - 2
+        - 0.779
+        - 4.791
+        - 10.76
+        - 20.87
+        - 0 at 0.3594 V
+      * - ff
+        - 1
+        - 2.118
+        - 8.386
+        - 17.42
+        - 24.13
+        - 9 at 0.3032 V
+      * - ff
+        - 2
+        - 2.117
+        - 8.241
+        - 17.65
+        - 24.21
+        - 8 at 0.3450 V
+
 Pump, detector, bias and clamp
 ------------------------------
 
