@@ -254,8 +254,8 @@ Buffer mismatch at ss with doubled wire loads
    per millivolt, which nearly cancels its smaller sigma.
 
    The pair and the mirror stack are now 96 fins, the tail 48, the restoring inverter 72 and the drivers
-   16. The sigma is at most 0.553 ps at every corner and wire scale (phases bench, 16 seeds,
-   transistors). The pair's gates slow the ring by about 2.6% against the 72-fin sizing (band 4 at tt,
+   16. The sigma is at most 0.553 ps at every corner and wire scale (phases bench standalone at
+   9d0352c, 16 seeds, transistors). The pair's gates slow the ring by about 2.6% against the 72-fin sizing (band 4 at tt,
    4.70 to 4.58 GHz at the bottom of the window in the phases bench's lock search), so at ss with doubled wire loads 4.0 GHz moved from
    band 1 at 0.3118 V to band 0 at 0.3594 V. The eight buffers draw 5.70 mA (3.99 mW) at 4.0 GHz at tt
    against 2.54 mA (1.78 mW) for the 48-fin sizing (seed-free ring and buffer deck at tt, band 4,

@@ -317,9 +317,9 @@ def bench_module():
     return cocotb_logic
 
 
-CLAMP_RUN_NS = {"ss": (109.4, 185.0, 51.1), "ss_wire_scale_2": (109.4, 185.0, 51.1),
-                "tt": (28.6, 93.5, 27.5), "tt_wire_scale_2": (28.6, 93.5, 27.5),
-                "ff": (14.4, 38.1, 14.7), "ff_wire_scale_2": (14.4, 38.2, 14.7)}
+CLAMP_RUN_NS = {"ss": (109.6, 185.2, 51.4), "ss_wire_scale_2": (109.6, 185.2, 51.4),
+                "tt": (28.9, 93.7, 27.7), "tt_wire_scale_2": (28.9, 93.7, 27.7),
+                "ff": (14.7, 38.4, 15.0), "ff_wire_scale_2": (14.7, 38.4, 15.0)}
 
 
 def test_clamp_time_constants_give_the_settling_run_times():
@@ -331,19 +331,22 @@ def test_clamp_time_constants_give_the_settling_run_times():
             remaining = abs(bench.TAPS[tap] - start) * np.exp(-settled / bench.CLAMP_TAU_NS[setting][tap])
             assert remaining == pytest.approx(1e-3, rel=1e-9)
     # vhi after the step from vlo at ss is the slowest, about 36 ns
-    assert bench.CLAMP_TAU_NS["ss"][3] == pytest.approx(185.0 / np.log(160), rel=1e-9)
+    assert bench.CLAMP_TAU_NS["ss"][3] == pytest.approx(185.2 / np.log(160), rel=1e-9)
     assert bench.CLAMP_TAU_NS["ss"][3] == max(tau for taus in bench.CLAMP_TAU_NS.values() for tau in taus.values())
 
 
-def test_every_ring_takes_the_clamp_settling_of_its_own_setting():
+def test_every_ring_takes_the_clamp_settling_of_its_own_setting(monkeypatch):
     bench = bench_module()
     assert sorted(bench.CLAMP_TAU_NS) == sorted(setting.name for setting in curvature.load())
+    # the runs give ff the same times at both wire scales, so the wire-2 entry is made unequal here
+    times = dict(bench.CLAMP_TAU_NS, ff_wire_scale_2={**bench.CLAMP_TAU_NS["ff_wire_scale_2"], 3: 99.0})
+    monkeypatch.setattr(bench, "CLAMP_TAU_NS", times)
     model = object.__new__(bench.Bench)
     model.dut = types.SimpleNamespace(band=types.SimpleNamespace(value=4), clamp=types.SimpleNamespace(value=3))
     model.ring = types.SimpleNamespace(setting=curvature.Setting("ff", 2.0))
     band, target, tau = model.controls()
     assert (band, target) == (4, curvature.design_clamp()[2])
-    assert tau == bench.CLAMP_TAU_NS["ff_wire_scale_2"][3] != bench.CLAMP_TAU_NS["ff"][3]
+    assert tau == 99.0 != bench.CLAMP_TAU_NS["ff"][3]
     model.ring = types.SimpleNamespace(setting=curvature.Setting("ss", 1.0))
     assert model.controls()[2] == bench.CLAMP_TAU_NS["ss"][3]
     model.ring = types.SimpleNamespace(setting=curvature.Setting("sf", 2.0))
