@@ -4,13 +4,13 @@
 # Curves: ff, ff_wire_scale_2, ss, ss_wire_scale_2, tt, tt_wire_scale_2 (transistors, ring bench).
 # Each band is also fitted stretched to fine ranges of 13% to 26%.
 
-# k = sum of coefficient * term over 1, p, p^2, r, p r, p^2 r, largest residual 7.85%
-CURVATURE = (0.914191, 0.512039, -0.506018, -0.028298, 0.096435, -0.067713)
-CURVATURE_FX = (3745, 2097, -2073, -116, 395, -277)
-RESIDUAL = 0.07846
+# k = sum of coefficient * term over 1, p, p^2, r, p r, p^2 r, largest residual 6.93%
+CURVATURE = (0.917929, 0.502040, -0.502130, -0.030905, 0.106149, -0.074611)
+CURVATURE_FX = (3760, 2056, -2057, -127, 435, -306)
+RESIDUAL = 0.06934
 
 # Smallest reach from vmid to vlo (up) and to vhi (down), and the same less the 1% margin at 2^-12
-HALF_UP = 0.10070
-HALF_DOWN = 0.10079
-HALF_UP_FX = 371
-HALF_DOWN_FX = 371
+HALF_UP = 0.10407
+HALF_DOWN = 0.10370
+HALF_UP_FX = 385
+HALF_DOWN_FX = 383

@@ -19,10 +19,10 @@ package pll_ctrl_pkg;
   // limits, below which c_lo needs a faster band and above which c_hi needs a slower one
   localparam int unsigned StepWidth = 11;
   localparam logic [32*StepWidth-1:0] StepThreshold = {
-    11'd1090, 11'd1055, 11'd1020, 11'd985, 11'd950, 11'd914, 11'd879, 11'd844,
-    11'd809, 11'd774, 11'd738, 11'd703, 11'd668, 11'd633, 11'd598, 11'd562,
-    11'd527, 11'd492, 11'd457, 11'd422, 11'd387, 11'd351, 11'd316, 11'd281,
-    11'd246, 11'd211, 11'd175, 11'd140, 11'd105, 11'd70, 11'd35, 11'd0
+    11'd1094, 11'd1059, 11'd1023, 11'd988, 11'd953, 11'd917, 11'd882, 11'd847,
+    11'd811, 11'd776, 11'd741, 11'd706, 11'd670, 11'd635, 11'd600, 11'd564,
+    11'd529, 11'd494, 11'd458, 11'd423, 11'd388, 11'd353, 11'd317, 11'd282,
+    11'd247, 11'd211, 11'd176, 11'd141, 11'd105, 11'd70, 11'd35, 11'd0
   };
   localparam int unsigned LimitWidth = 12;
   localparam logic [32*LimitWidth-1:0] BracketLow = {
@@ -41,7 +41,7 @@ package pll_ctrl_pkg;
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
   localparam int unsigned CoefficientWidth = 13;
   localparam logic [6*CoefficientWidth-1:0] Curvature = {
-    -13'sd277, 13'sd395, -13'sd116, -13'sd2073, 13'sd2097, 13'sd3745
+    -13'sd306, 13'sd435, -13'sd127, -13'sd2057, 13'sd2056, 13'sd3760
   };
 
   // Sums of neighbouring trim ratios at 2^-12 (codes 14 and 15 first), where the trim moves up a code
