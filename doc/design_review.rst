@@ -536,4 +536,9 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
      - The phase-spacing row is met on the sign-off's seeds with 34% of margin, but another seed set gave
        2.96 ps at ss with doubled wire loads, 1.5% from the limit.
      - σ of one spacing at most 0.6 ps at every corner and wire scale, mostly by the lane buffers' matching.
-     - Open (signoff/pending, phase_spacing_sigma).
+     - Closed. The buffers' pair and mirror are 96 fins, the tail 48, the restoring inverter 72 and the
+       drivers 16, and σ of one spacing is 0.408 to 0.553 ps over tt, ss and ff at both wire scales, the
+       largest at ss with doubled wire loads (phases bench standalone at 9d0352c, 16 seeds, transistors).
+       The ring's range, overlap and fine-tuning rows and the divider at ff hold in those standalone runs,
+       and the curvature fit was taken again from the moved curves (design notes, Buffer mismatch at ss
+       with doubled wire loads).
