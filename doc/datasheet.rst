@@ -664,13 +664,13 @@ Plots
 
 .. figure:: plots/tuning_curves.png
 
-   Ring tuning curves over the 16 bands at tt (ring bench, transistors, sign-off run at b108006).
+   Ring tuning curves over the 16 bands at tt (ring bench standalone at 5fddf6e, transistors).
 
 .. figure:: plots/lock_transient.png
 
    Phase error and vtune after a 40 ps step at tt: the loop bench's settling run (transistor detector, pump,
    bias, clamp and filter, behavioural ring and dividers) against the event-driven model (loop bench
-   standalone at be5c052, the same figures as its sign-off run).
+   standalone at 5fddf6e).
 
 .. figure:: plots/phase_noise.png
 
