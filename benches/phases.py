@@ -91,15 +91,19 @@ def spacing_run(session, name, band, vtune, frequency):
             phases.lane_deviations(lane_edges, settle, MEASURE_CYCLES), duties, measured)
 
 
-def startup_deck(mode, band, vtune, step, stop, waves, from_zero=False):
-    """'rest': every node at 0 V and vdd switched on within 10 ps; 'latched0' or 'latched1': a latched state."""
+def startup_deck(mode, band, vtune, step, stop, waves):
+    """'rest': every node at 0 V and vdd switched on within 10 ps; 'latched0' or 'latched1': the ring's nodes
+    in a latched state and every other node at 0 V, with vdd on."""
     if mode == "rest":
-        supply, start, from_zero = "Vsupply vdd 0 pwl(0 0 10p {vdd})", "", True
+        supply, start = "Vsupply vdd 0 pwl(0 0 10p {vdd})", ""
     else:
         supply, start = "Vsupply vdd 0 {vdd}", ring.latched_state(int(mode[-1]))
+    # A latched start from the operating point failed on its first time point at the buffers' mirror node
+    # for three of the sign-off's 96 draws (tt seed 10 at both wire scales, ff seed 9 with doubled wire
+    # loads), so every start runs from uic.
     return "\n".join([supply, f"Vtune vtune 0 {vtune:.5f}", ring.band_sources(band),
                       with_buffer_copies(ring.ring_with_buffers()), start,
-                      ".options method=trap", ".control", f"tran {step:.4g} {stop:.4g}" + (" uic" if from_zero else ""),
+                      ".options method=trap", ".control", f"tran {step:.4g} {stop:.4g} uic",
                       f"wrdata {waves} v(ph0) v(ph4)",
                       "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
 
@@ -109,13 +113,7 @@ def starts(session, name, mode, band, vtune, frequency):
     step, _, _ = ring.run_plan(0.8 / frequency, 1.2 / frequency)
     stop = STARTUP_WINDOW + (ring.MEASURE_CYCLES + 1) * 1.2 / frequency
     waves = f"{name}.txt"
-    try:
-        session.run(name, startup_deck(mode, band, vtune, step, stop, waves), stop_time=stop)
-    except SimulationError as error:
-        # A mismatched ring held in its latched state can have no operating point (ff, seed 3), so that
-        # run starts from the latched nodes with every other node at 0 V instead.
-        print(f"phases: {name}: no operating point ({error}); started with uic", file=sys.stderr)
-        session.run(name, startup_deck(mode, band, vtune, step, stop, waves, from_zero=True), stop_time=stop)
+    session.run(name, startup_deck(mode, band, vtune, step, stop, waves), stop_time=stop)
     (time, phase0), _ = read_table(session.path(waves))
     try:
         ring.cycle_figures(time, phase0, STARTUP_WINDOW)

@@ -858,6 +858,13 @@ No operating point in a latched start under mismatch
    ring's own supply node), so the phases bench had no value at ff. With the larger ring every seed at ff
    has an operating point and none needs the uic start (phases bench, ff, 16 seeds).
 
+Latched starts with the 96-fin buffers
+   With the 96-fin buffers, the latched start from the operating point failed on its first time point at a
+   buffer's mirror node for three of the sign-off's 96 draws (tt seed 10 at both wire scales and ff seed 9
+   with doubled wire loads, sign-off run at cba20c1), and the bench's fallback to uic printed ngspice's
+   error, which voided those runs. Every start-up run now starts from uic: the ring's nodes in the latched
+   state, vdd on and every other node at 0 V.
+
 Trim range too small for ss
    At ss the band that holds 4.0 GHz is band 0 at vtune = 0.174 V, where \|KVCO\| is 3.35 GHz/V against
    5.69 GHz/V at tt, so Icp·KVCO/N needs 1.7 times the current and the trim's top code gives 1.21 (loop

@@ -431,8 +431,13 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        off the 40 ps step where the model takes 7.2 ps (23.16% against 20% at ff with doubled wire loads).
      - The dummy node sits within 3 mV of vcp at every reference edge, the first after the enable included,
        mended in the pump or the detector.
-     - Open. Both loop runs print the offset (design notes, The dummy node at the enable), and it exceeds
-       3 mV at the first edge after the enable at every corner (signoff/pending, dummy_offset).
+     - Closed for the first edge after the enable, open for later edges. The dummy buffer is a two-stage
+       amplifier with 500 fF on its node, and the detector's drivers break before they make (design notes,
+       Dummy buffer offset and Charge at coincident edges). At the first edge after the enable the pump
+       bench gives 0.17 to 0.40 mV at tt, ss and ff with either wire scale (pump bench standalone at
+       5fddf6e, transistors), and the loop bench's runs stay within 3 mV at every configuration
+       (sign-off run at cba20c1). Later edges of the transistor run still exceed 3 mV where fb leads
+       (signoff/pending, dummy_offset). Model agreement is met at every configuration in the sign-off.
    * - R38
      - moderate
      - The plan asked for Icp within 1% between 1 MΩ and 100 MΩ iref sources, which the plain mirror's
@@ -471,9 +476,11 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        loop.
      - The whole loop is run as a make target at every corner and both wire scales after a change to a
        circuit, and its figures stand beside the two runs' in the design notes.
-     - Open. The design notes set the whole loop's record at b108006 beside the two runs (The loop bench's
-       two runs). The whole loop has not been run on this loop bench's circuits, which are those of
-       b108006, since (signoff/pending, whole_loop_record).
+     - Recorded, and open while it misses. The whole loop ran at tt, ss and ff with both wire scales and at
+       the calibrated trim at ss and ff on the mended pump and buffers (standalone at 1ba6335,
+       transistors), and the design notes set it beside the two runs of the sign-off at cba20c1 (Whole
+       loop after the pump and buffer mends). Every configuration locked, and model agreement misses at ss
+       (signoff/pending, whole_loop_record).
    * - R42
      - moderate
      - R2 and R3 give 2.43 ps of the 2.71 ps jitter estimate at ss, against the plan's 1.5 ps.
@@ -506,9 +513,9 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
      - The settling run starts the pump as at Close, and the transistor run prints the dummy offset at every
        reference edge. A pending line stays while it exceeds 3 mV or the whole loop misses 20% anywhere.
      - The settling run holds the detector in reset from its operating point and enables it half a period
-       before the first ref edge, and both runs print the dummy offset. Open while the offset exceeds 3 mV
-       and the whole loop's record misses 20% at ff with doubled wire loads (signoff/pending, dummy_offset
-       and whole_loop_record).
+       before the first ref edge, and both runs print the dummy offset at every ref edge. Open while a later
+       edge exceeds 3 mV and the whole loop misses 20% at ss (signoff/pending, dummy_offset and
+       whole_loop_record).
    * - R46
      - serious
      - The two runs at 900 s a configuration are out of reach from the measured rates, since the transistor
