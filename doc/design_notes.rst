@@ -1658,6 +1658,144 @@ while the whole loop's reached 23.16% at ff with doubled wire loads, which the p
 the enable explains (signoff/pending, whole_loop_record and dummy_offset). The settling run takes 36 to
 46 cycles to lock where the whole loop took 28 to 35.
 
+Whole loop after the pump and buffer mends
+   The whole transistor loop ran again at tt, ss and ff with both wire scales at the reset trim 3
+   (``make -j3 loop-corners``, with ``WHOLE_AT=wire_scale=2``), and at the trim that calibration picks at
+   ss and ff (``make loop-calibrated``), all eight side by side, standalone at 1ba6335 (transistors). The
+   two runs come from the loop bench in the sign-off run of the clean-clone CI at 9ef8b18, on the same
+   circuits, and the loop bench holds only the reset trim. Their static phase error, model error and
+   cycles to lock come from the settling run and their power from the transistor run, and the CPU is the
+   loop bench's in all. The whole loop's CPU includes its lock point (86 to 123 s) and its free runs (559
+   to 929 s).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Static phase error
+        - Model error
+        - Power
+        - Cycles to lock
+        - CPU
+        - Whole loop: static phase error
+        - Model error
+        - Power
+        - Cycles to lock
+        - Trim
+        - CPU
+      * - tt
+        - 2.711 ps
+        - 8.74%
+        - 5.739 mW
+        - 32
+        - 964 s
+        - 1.451 ps
+        - 18.47%
+        - 5.694 mW
+        - 31
+        - 3
+        - 3652 s
+      * - ss
+        - 2.744 ps
+        - 10.90%
+        - 4.210 mW
+        - 35
+        - 933 s
+        - 2.673 ps
+        - 25.68% (missed)
+        - 4.155 mW
+        - 24
+        - 3
+        - 3610 s
+      * - ff
+        - 3.310 ps
+        - 10.26%
+        - 8.408 mW
+        - 30
+        - 912 s
+        - 3.774 ps
+        - 9.49%
+        - 8.360 mW
+        - 29
+        - 3
+        - 2936 s
+      * - tt, wire 2
+        - 2.358 ps
+        - 9.31%
+        - 5.767 mW
+        - 34
+        - 956 s
+        - 0.372 ps
+        - 14.61%
+        - 5.722 mW
+        - 33
+        - 3
+        - 3624 s
+      * - ss, wire 2
+        - 5.122 ps
+        - 15.73%
+        - 4.208 mW
+        - 36
+        - 952 s
+        - 5.232 ps
+        - 22.24% (missed)
+        - 4.154 mW
+        - 41
+        - 3
+        - 3448 s
+      * - ff, wire 2
+        - 2.856 ps
+        - 10.18%
+        - 8.349 mW
+        - 29
+        - 893 s
+        - 2.721 ps
+        - 8.10%
+        - 8.300 mW
+        - 31
+        - 3
+        - 2908 s
+      * - ss, calibrated
+        - not run
+        - 
+        - 
+        - 
+        - 
+        - 2.621 ps
+        - 34.83% (missed)
+        - 4.233 mW
+        - 21
+        - 5
+        - 3505 s
+      * - ff, calibrated
+        - not run
+        - 
+        - 
+        - 
+        - 
+        - 3.930 ps
+        - 10.11%
+        - 8.338 mW
+        - 30
+        - 2
+        - 2968 s
+
+   Every configuration locked. The whole loop misses model agreement at ss with either wire scale and at
+   the calibrated trim there, where the settling run of the same pump and filter is within 16%. Its phase
+   error falls faster than the model's: at ss it reads 23.7, 11.4 and 0.6 ps in cycles 2 to 4 where the
+   model gives 28.2, 19.9 and 12.4 ps, and it then undershoots to -11.9 ps. So in the transistor ring the
+   loop gain over the first cycles is well above the model's, which takes KVCO at the lock point from ring
+   runs that carry the same buffers. The lock point at ss moved from 0.352 V to 0.301 V with the 96-fin
+   buffers (band 1), and at b108006 the whole loop at ss agreed within 8.22%. Two copies of the whole loop
+   at ss tell the changes apart (standalone at 4c089b2 with one file swapped back, transistors). With the
+   earlier buffers and the new drivers it gave 31.57% (static phase error 4.249 ps, 22 cycles to lock,
+   3695 s of CPU), and with the new buffers and the earlier equal-stage drivers 18.31% (5.657 ps, 28
+   cycles, 3837 s). The drivers that break before they make, which raise the pump's small-signal gain near
+   lock by about 20% (Charge at coincident edges), account for most of the miss, and the rest of the rise
+   from 8.22% is not yet explained. A next attempt cancels the charge at coincident edges without that gain
+   step. The whole loop's power at ff (8.3 mW) and tt (5.7 mW) rose with the buffers, against
+   4.9 and 3.3 mW before. The power row is stated at tt (15 mW).
+
 Settling run stopped at iref
    The first settling run, at a 10 ps maximum step from the DC operating point, stopped with a time step
    too small at iref 55 ps into the first reference edge at tt (settling deck alone, transistors, to 8 ns).

@@ -436,7 +436,7 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        Dummy buffer offset and Charge at coincident edges). At the first edge after the enable the pump
        bench gives 0.17 to 0.40 mV at tt, ss and ff with either wire scale (pump bench standalone at
        5fddf6e, transistors), and the loop bench's runs stay within 3 mV at every configuration
-       (sign-off run at cba20c1). Later edges of the transistor run still exceed 3 mV where fb leads
+       (sign-off run at 9ef8b18). Later edges of the transistor run still exceed 3 mV where fb leads
        (signoff/pending, dummy_offset). Model agreement is met at every configuration in the sign-off.
    * - R38
      - moderate
@@ -478,7 +478,7 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        circuit, and its figures stand beside the two runs' in the design notes.
      - Recorded, and open while it misses. The whole loop ran at tt, ss and ff with both wire scales and at
        the calibrated trim at ss and ff on the mended pump and buffers (standalone at 1ba6335,
-       transistors), and the design notes set it beside the two runs of the sign-off at cba20c1 (Whole
+       transistors), and the design notes set it beside the two runs of the sign-off at 9ef8b18 (Whole
        loop after the pump and buffer mends). Every configuration locked, and model agreement misses at ss
        (signoff/pending, whole_loop_record).
    * - R42
@@ -534,10 +534,11 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        after the main batch.
      - A bench-by-bench budget of about 22000 s with the flow and the faults, CI within 60 minutes on 8 cores,
        then 40 minutes and 16000 s.
-     - Closed for 60 minutes and 22000 s, and for the plan's next step of 40 minutes and 16000 s. At
-       be5c052 the main run's benches took 12202 s and the fault reruns 1749 s of CPU, 13951 s in all,
-       and ``bash .ci/run`` took 33 minutes on 8 cores, every bench within its budget (design notes,
-       Sign-off CPU by bench). The specification's 30 minutes is not reached (signoff/pending, ci_time).
+     - Closed for 60 minutes and 22000 s. At be5c052 the main run's benches took 12202 s and the fault
+       reruns 1749 s of CPU, 13951 s in all, and ``bash .ci/run`` took 33 minutes on 8 cores (design notes,
+       Sign-off CPU by bench). At 9ef8b18, with the 96-fin lane buffers in the whole IP, they took about
+       18900 s and 2542 s and CI 51 minutes, so the plan's next 40 minutes and 16000 s and the
+       specification's 30 minutes are open again (signoff/pending, ci_time and signoff_cpu).
    * - R48
      - serious
      - The phase-spacing row is met on the sign-off's seeds with 34% of margin, but another seed set gave
