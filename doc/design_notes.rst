@@ -1688,7 +1688,7 @@ Whole loop after the pump and buffer mends
         - 8.74%
         - 5.739 mW
         - 32
-        - 964 s
+        - 933 s
         - 1.451 ps
         - 18.47%
         - 5.694 mW
@@ -1700,7 +1700,7 @@ Whole loop after the pump and buffer mends
         - 10.90%
         - 4.210 mW
         - 35
-        - 933 s
+        - 889 s
         - 2.673 ps
         - 25.68% (missed)
         - 4.155 mW
@@ -1712,7 +1712,7 @@ Whole loop after the pump and buffer mends
         - 10.26%
         - 8.408 mW
         - 30
-        - 912 s
+        - 885 s
         - 3.774 ps
         - 9.49%
         - 8.360 mW
@@ -1724,7 +1724,7 @@ Whole loop after the pump and buffer mends
         - 9.31%
         - 5.767 mW
         - 34
-        - 956 s
+        - 931 s
         - 0.372 ps
         - 14.61%
         - 5.722 mW
@@ -1736,7 +1736,7 @@ Whole loop after the pump and buffer mends
         - 15.73%
         - 4.208 mW
         - 36
-        - 952 s
+        - 902 s
         - 5.232 ps
         - 22.24% (missed)
         - 4.154 mW
@@ -1748,7 +1748,7 @@ Whole loop after the pump and buffer mends
         - 10.18%
         - 8.349 mW
         - 29
-        - 893 s
+        - 853 s
         - 2.721 ps
         - 8.10%
         - 8.300 mW
