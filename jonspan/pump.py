@@ -341,7 +341,7 @@ def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, star
     session.run(name, "\n".join(body), includes=(CLOCK_DRIVER,), stop_time=stop)
     table = read_table(session.path(f"{name}.txt"))
     names = ["up", "dn", "vcp", "supply", "upb", "dnb", "dummy", "ref"]
-    waves = {name: table[index] for index, name in enumerate(names)}
+    waves = {label: table[index] for index, label in enumerate(names)}
     bounds = [start + phase * cycles * period for phase in range(4)]
     return {"waves": waves, "bounds": bounds, "period": period, "offset": offset, "vdd": vdd}
 
