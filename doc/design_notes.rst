@@ -1541,6 +1541,68 @@ Sign-off CPU by bench
    run, the block benches filled the cores beside them, and the main run kept 7.7 of 8 cores busy on
    average.
 
+Sign-off CPU at 9ef8b18
+   The same figures in the sign-off run of the clean-clone CI at 9ef8b18, with the 96-fin lane buffers and the
+   mended pump, in seconds (logic 86 s, once). The loop, divider and logic benches stay within the plan's
+   budget a configuration. The ring at ss (440 s against 350), the phases bench (362 to 408 s against 350),
+   the spur bench (626 to 798 s against 400, over it at b62058a too) and the model at ss (924 s against
+   800) exceed theirs. The main run took 2469 s of wall time, the fault reruns 2542 s of
+   CPU and 465 s of wall time, and `bash .ci/run` 3082 s (51 minutes) on 8 cores, its first 27 minutes beside
+   two whole-loop runs on two cores.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss
+        - ff
+        - tt, wire 2
+        - ss, wire 2
+        - ff, wire 2
+      * - ring
+        - 351
+        - 440
+        - 351
+        - 365
+        - 438
+        - 341
+      * - spur (summed from its runs' printed CPU)
+        - 626
+        - 708
+        - 694
+        - 698
+        - 798
+        - 678
+      * - phases
+        - 362
+        - 390
+        - 395
+        - 374
+        - 373
+        - 408
+      * - divider
+        - 169
+        - 170
+        - 161
+        - 163
+        - 166
+        - 165
+      * - model
+        - 494
+        - 924
+        - 500
+        - 476
+        - 804
+        - 428
+      * - loop
+        - 933
+        - 889
+        - 885
+        - 931
+        - 902
+        - 853
+
 The loop bench's two runs
 -------------------------
 
@@ -1666,7 +1728,8 @@ Whole loop after the pump and buffer mends
    circuits, and the loop bench holds only the reset trim. Their static phase error, model error and
    cycles to lock come from the settling run and their power from the transistor run, and the CPU is the
    loop bench's in all. The whole loop's CPU includes its lock point (86 to 123 s) and its free runs (559
-   to 929 s).
+   to 929 s). Both take the band that calibration picks from transistor counts: band 4 at tt, 1 at ss and
+   9 at ff, and band 0 at ss and 8 at ff with doubled wire loads.
 
    .. list-table::
       :header-rows: 1

@@ -195,7 +195,7 @@ took 51 minutes (3082 s) on 8 cores in that clean clone, its first 27 minutes be
 that held two of the cores; the sign-off's main run took 41 minutes (2469 s) and the fault reruns 8. That
 is within the plan's 60 minutes and 22000 s, and over the 40 minutes and 16000 s that the plan sets next
 and the 30 minutes that the specification aims at (signoff/pending, ci_time and signoff_cpu). The design
-notes give each bench's CPU by configuration for the run at b62058a.
+notes give each bench's CPU by configuration for this run and for the one at b62058a.
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
