@@ -1984,6 +1984,11 @@ Dummy buffer offset
    steered sink current. At ss the dummy node rose by 6 mV over the 500 ps before the second edge with no
    pump pulse, and its cause is not known (signoff/pending, dummy_offset).
 
+   The pump bench's enable runs take a 2 ps step. Against 1 ps at vmid the first edge's offset moved by
+   0.0005 mV at tt and ff and the largest offset by 0.01 mV at tt and 0.09 mV at ff (-1.64 against
+   -1.74 mV), for 41 to 49 s of CPU a run against 66 to 68 s (detector runs standalone at 802276f,
+   transistors).
+
 Charge at coincident edges
    With the exact buffer, the settling run at ff with doubled wire loads gave a static phase error of
    8.10 ps and a model error of 19.33%, against 2.07 ps and 15.55% with the old buffer. The run starts 40 ps
