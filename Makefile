@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package netlist pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots test unit signoff clean
 
 all: install blocks filter loop plots
 
@@ -57,6 +57,25 @@ logic-package:
 
 netlist:
 	$(PYTHON) -m benches.netlist | tee build/netlist.txt
+# pll_ctrl through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) to a routed block,
+# the registers' activity over one calibration, and flow/report.tcl's figures for the flow bench. The stock
+# flow runs in a make of its own, so that no variable given here (CORNER among them) reaches it.
+FLOW_WORK ?= build/flow
+FLOW_CORES ?= 2
+ORFS = env -u MAKEFLAGS -u MAKEOVERRIDES -u MAKELEVEL -u CORNER make --no-print-directory -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)
+flow:
+	test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile"
+	$(ORFS)
+	$(PYTHON) -m benches.activity $(abspath $(FLOW_WORK))/activity \
+	  --netlist $(abspath $(FLOW_WORK))/results/asap7/pll_ctrl/base/6_final.v
+	FLOW_REPORT=$(abspath $(FLOW_WORK))/flow_report.txt FLOW_ACTIVITY=$(abspath $(FLOW_WORK))/activity/activity.tcl \
+	  $(ORFS) run RUN_SCRIPT=$(CURDIR)/flow/report.tcl RUN_LOG_NAME_STEM=flow_report
+
+# doc/plots/layout.png from the routed GDS that `make flow` leaves
+layout-plot:
+	$(PYTHON_EXE) flow/layout_plot.py $(FLOW_WORK)/results/asap7/pll_ctrl/base/6_final.gds doc/plots/layout.png
+
 # The pump bench at every corner and both wire scales, one run at a time, then the logic bench's pump
 # currents from their figures.log files
 PUMP_SETTINGS ?= tt tt:wire_scale=2 ss ss:wire_scale=2 ff ff:wire_scale=2

@@ -30,6 +30,7 @@ SOURCES = {
     "model": "model bench, model",
     "loop": "loop bench, transistor run (the whole IP)",
     "logic": "logic bench, RTL",
+    "flow": "flow bench, routed pll_ctrl with extracted wires",
 }
 FIGURE_SOURCES = {
     "model.jitter_rms_ps": "model bench, estimate from .noise and the ring's ISF",
@@ -166,8 +167,6 @@ def margins(limits, values):
     table = []
     for spec in sorted(limits, key=lambda spec: specification_rank(spec["figure"])):
         if spec.get("stretch") or spec["name"].endswith("_wire2") or ("min" not in spec and "max" not in spec):
-            continue
-        if spec["figure"].startswith("flow."):
             continue
         low, high = spec.get("min"), spec.get("max")
         if spec["name"] not in by_row:
@@ -334,8 +333,51 @@ def power_rst(run, label):
     rest = [values["power_mw"][k] - values["ring_power_mw"][k] - values["divider_power_uw"][k] for k in (0, 1)]
     rows.insert(2, ["Lane buffers, pump, bias, clamp and PFD, by difference", *(_cell(v, 3) for v in rest), "mW",
                     "difference of the rows above and below"])
+    # The logic has no wire-scale twin, and the flow times no tt corner: its larger corner stands in both columns
+    logic = logic_power_mw(run)
+    rows.append([LOGIC_POWER, _cell(logic, 3), _cell(logic, 3), "mW", SOURCES["flow"] + ", the larger of its corners"])
+    rows.append(["Whole IP with pll_ctrl", *(_cell(value + logic, 3) for value in values["power_mw"]), "mW",
+                 "sum of the two rows above"])
     header = ["Block", "tt", "tt, wire x2", "Unit", "Run, source"]
     return generated(label) + rst_table(header, rows, f"From the {label}")
+
+
+LOGIC_POWER = "pll_ctrl at the activity of one calibration"
+
+
+def flow_figures(run):
+    found = corner_figures(run, "flow")
+    if "tt" not in found:
+        raise DatasheetError(f"{Path(run) / 'flow'} holds no run")
+    return found["tt"]
+
+
+def logic_power_mw(run):
+    figures = flow_figures(run)
+    try:
+        return max(figures["power_slow_uw"], figures["power_fast_uw"]) * 1e-3
+    except KeyError as error:
+        raise DatasheetError(f"the flow bench printed no {error.args[0]}") from error
+
+
+def logic_rst(run, label):
+    figures = flow_figures(run)
+    rows = []
+    for name, figure, digits, unit in LOGIC:
+        if figure not in figures:
+            raise DatasheetError(f"the flow bench printed no {figure}")
+        rows.append([name, _cell(figures[figure], digits), unit])
+    return generated(label) + rst_table(["Parameter", "Value", "Unit"], rows, f"From the {label}, flow bench")
+
+
+# name, figure, digits, unit
+LOGIC = [
+    ("Standard cells, without fill and taps", "cell_count", 5, ""),
+    ("Standard-cell area", "cell_area_um2", 4, "µm²"),
+    ("Die area", "die_area_um2", 4, "µm²"),
+    ("Power at the SS Liberty corner, 4.0 GHz, one calibration's activity", "power_slow_uw", 3, "µW"),
+    ("Power at the FF Liberty corner, 4.0 GHz, one calibration's activity", "power_fast_uw", 3, "µW"),
+]
 
 
 # Writing
@@ -369,6 +411,7 @@ def main(argv=None):
         text = sheet.read_text()
         text = replace_between(text, ".. begin characteristics table", ".. end characteristics table", characteristics_rst(args.run, label))
         text = replace_between(text, ".. begin power table", ".. end power table", power_rst(args.run, label))
+        text = replace_between(text, ".. begin logic table", ".. end logic table", logic_rst(args.run, label))
         sheet.write_text(text)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -87,12 +87,14 @@ LIMITS = [
 VALUES = [("range_high", "tt", 7.0, "GHz"), ("range_high", "ss", 5.29, "GHz"), ("range_high", "ff", 9.06, "GHz"),
           ("range_high_wire2", "tt wire_scale=2", 6.85, "GHz"), ("range_high_wire2", "ss wire_scale=2", 5.16, "GHz"),
           ("power", "tt", 3.14, "mW"), ("power_wire2", "tt wire_scale=2", 3.18, "mW"),
-          ("lock", "tt", 1.0, ""), ("lock_time", "tt", 7.65, "us")]
+          ("lock", "tt", 1.0, ""), ("lock_time", "tt", 7.65, "us"), ("route_clean", "tt", 0.0, "")]
 
 
-def test_margins_take_the_worse_wire_scale_and_skip_stretch_and_flow_rows():
+def test_margins_take_the_worse_wire_scale_and_skip_stretch_rows():
     table = {entry["name"]: entry for entry in datasheet.margins(LIMITS, VALUES)}
-    assert set(table) == {"range_high", "power", "lock"}
+    assert set(table) == {"range_high", "power", "lock", "route_clean"}
+    # no violations against at most 0: a zero limit, no margin in percent, and no wire-scale twin
+    assert table["route_clean"]["wire1"] == ("tt", 0.0) and table["route_clean"]["margin"] is None
     # 5.16 GHz at ss with doubled wire loads against at least 4: 29%
     assert table["range_high"]["wire1"] == ("ss", 5.29)
     assert table["range_high"]["wire2"] == ("ss wire_scale=2", 5.16)
@@ -183,3 +185,21 @@ def test_margins_follow_the_specification_order_whatever_the_limits_file_order()
         assert [entry["name"] for entry in datasheet.margins(order, values)] == ["range_low", "spur", "power"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.margins([dict(name="odd", figure="nobench.x", max=1, about="Odd")], [("odd", "tt", 0.5, "")])
+
+
+def test_logic_power_is_the_larger_corner_in_either_order(tmp_path):
+    write(tmp_path / "a" / "flow" / "tt" / "command.log", "power_slow_uw = 300.0\npower_fast_uw = 920.0\n")
+    write(tmp_path / "b" / "flow" / "tt" / "command.log", "power_slow_uw = 920.0\npower_fast_uw = 300.0\n")
+    # 920 uW is 0.92 mW
+    assert datasheet.logic_power_mw(tmp_path / "a") == pytest.approx(0.92)
+    assert datasheet.logic_power_mw(tmp_path / "b") == pytest.approx(0.92)
+
+
+def test_logic_table_fails_without_the_flow_or_a_figure(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.logic_rst(tmp_path, "run")
+    write(tmp_path / "flow" / "tt" / "command.log", "cell_count = 2500\npower_fast_uw = 920.0\n")
+    with pytest.raises(DatasheetError, match="cell_area_um2"):
+        datasheet.logic_rst(tmp_path, "run")
+    with pytest.raises(DatasheetError, match="power_slow_uw"):
+        datasheet.logic_power_mw(tmp_path)
