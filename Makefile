@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic logic-package netlist pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic activity logic-package netlist pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots test unit signoff clean
 
 all: install blocks filter loop plots
 
@@ -50,6 +50,11 @@ jitter:
 
 logic:
 	$(PYTHON) -m benches.logic | tee build/logic.txt
+
+# The flops' switching activity over one calibration, as OpenSTA commands for the routed block's power
+ACTIVITY_NETLIST ?= build/flow/results/asap7/pll_ctrl/base/6_final.v
+activity:
+	$(PYTHON) -m benches.activity build/flow_activity --netlist $(ACTIVITY_NETLIST) | tee build/activity.txt
 
 # After a change of TRIM_RATIOS, the sized loop or a sequencer constant
 logic-package:
