@@ -66,7 +66,7 @@ netlist:
 # the registers' activity over one calibration, and flow/report.tcl's figures for the flow bench. The stock
 # flow runs in a make of its own, so that no variable given here (CORNER among them) reaches it.
 FLOW_WORK ?= build/flow
-FLOW_CORES ?= 2
+FLOW_CORES ?= 4
 ORFS = env -u MAKEFLAGS -u MAKEOVERRIDES -u MAKELEVEL -u CORNER make --no-print-directory -f $(FLOW_HOME)/Makefile \
   DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)
 flow:

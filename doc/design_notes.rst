@@ -2449,6 +2449,43 @@ One count at each clamp
    model bench treats the four counts as independent, so its count quantisation term (-0.05% at the worst
    lock point at ss) already assumes the looser sum. The count is unchanged.
 
+pll_ctrl through the stock flow
+-------------------------------
+
+``make flow`` runs OpenROAD-flow-scripts' own Makefile on flow/config.mk (platform asap7, slang, CORNER =
+WC for synthesis, CORNERS = slow fast on the kit's SS and FF Liberty) to a routed block in build/flow, then
+``benches.activity`` and flow/report.tcl on the result. The flow bench reads the report and the router's
+own DRC report and log. The SDC (flow/constraint.sdc) gives each exception its reason beside it. We
+constrain clk_div8 at 882 ps, 9.07 GHz at ff over 8, and time both of its edges. The routed block's
+figures and its power are in the README's results table and the datasheet's logic table.
+
+Reset false path that matched nothing
+   The first SDC named the synchroniser's output flop as ``rst_sync_q\[1\]*``. OpenSTA here takes the
+   brackets of a flat name literally, so the pattern found no cell and the false path to clk_div8 was
+   dropped with only a warning. The reset paths into the div8 flops were then timed as a crossing between
+   two clocks without a common period, at -2786 ps after floorplan, and repair_timing worked on them. The
+   pattern is now ``rst_sync_q[1]*``, which a query on the synthesised block matched once.
+
+Gray top bit outside the crossing's bound
+   The max delay of the crossing first ran from the Gray flops by name. Synthesis merges each word's top
+   bit with the binary count's, because the two are equal, so bit 13 launched from ``fall_bin_q[13]``,
+   outside the exception, and was timed at -176 ps against clk_ref's period. The exception now runs from
+   clock clk_div8 to the sampling flops, which covers whatever flop synthesis keeps. No other path runs
+   from clk_div8 into the reference domain.
+
+Report script crash on a stale path end
+   report.tcl kept the path ends of its derate check in a list and read them after later path searches,
+   and openroad crashed in PathExpanded::expand. A path end lives only until the next search, so the
+   script keeps each path's start and end pins and searches again.
+
+Flow run time
+   The stock flow took 10 min 40 s of wall time and 18 min 23 s of CPU on two threads for the routed block
+   (make flow, standalone on the loaded machine, before the activity step). Detailed routing took most of
+   it, from 1137 violations after its first pass to none. The run with the crossing-unit fault took 9 min
+   18 s and ended with -140.44 ps of setup slack at the slow corner and -61.98 ps at the fast one, on the
+   crossing's bit 13 (flow and report script on a patched copy, standalone). The bench now gives the
+   flow four threads.
+
 Loop gain budget
 ----------------
 
