@@ -1989,6 +1989,23 @@ Dummy buffer offset
    -1.74 mV), for 41 to 49 s of CPU a run against 66 to 68 s (detector runs standalone at 802276f,
    transistors).
 
+   A third attempt put 1 pF (Cbridge) between the dummy node and vcp, about twice C1 and twice Cdummy, so
+   that a pulse on one side parts the two nodes a fifth as far before the buffer acts. In a study deck of
+   the detector, pump and bias with the loop filter (ff, wire scale 1, vcp 0.22 V, fb 20 ps early,
+   transistors, not kept) the offset at the ref edge fell from -2.27 to -0.34 mV and at the pulse's peak
+   from -10.3 to -2.2 mV. The pump bench kept Icp at codes 0, 3 and 15 to the digit and gave a largest
+   offset of 0.40 mV at ss, -0.49 mV at ff and +0.20 mV at tt (standalone, transistors), but that bench
+   already met 3 mV, because its 5 pF load hides vcp's half of the split. The capacitor does not touch the
+   ss rise, which comes in the cycle after the first edge with up, dn, ref and fb at their rails and
+   vcp still, and which a study deck of the detector, pump, bias and filter with the whole IP's timing
+   did not show. So it comes from the rest of the IP or from a node the transistor run does not save
+   (a dip on upb or dnb, whose output stages switch well below mid-supply, is suspected and not shown).
+   The capacitor also raised the pump's slope near lock from 65.3 to 66.1 µA at ss and from 55.0 to
+   55.9 µA at ff (study deck, ±5 ps at vcp 0.30 V, one cycle), which adds to the gain step behind the
+   whole loop's miss at ss. It was not taken into the design, and the row stays pending after three
+   attempts. Finding the ss rise needs a whole-IP run that saves upb, dnb and the buffer's inner nodes
+   (about 3600 s of CPU).
+
 Charge at coincident edges
    With the exact buffer, the settling run at ff with doubled wire loads gave a static phase error of
    8.10 ps and a model error of 19.33%, against 2.07 ps and 15.55% with the old buffer. The run starts 40 ps

@@ -218,6 +218,10 @@ runs the block benches side by side, each in its own folder under build/. `make 
 `make jitter` the jitter estimate alone, `make curves` the ring bench at every corner and both wire scales
 followed by the curvature fit and the logic's constants that it generates, and `make crossings` each block's
 shortest bench at the crossings of the specification's ranges (outside CI, recorded in doc/design_notes.rst).
+`make flow` takes pll_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow (flow/config.mk
+and flow/constraint.sdc, about 7 minutes on four threads), takes its flops' activity over one calibration
+(`make activity` alone) and writes flow/report.tcl's slack, area and power, which the flow bench reads; `make
+layout-plot` then draws doc/plots/layout.png from its GDS with the klayout module of `$PYTHON_EXE`.
 `make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
 `make -j3 loop-corners` runs the whole transistor loop at tt, ss and ff side by side (`WHOLE_AT=wire_scale=2`
 doubles the wire loads), and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks
@@ -240,7 +244,8 @@ blocks and faults of the specification not yet built, each with its reason. CI p
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and `jonspan_core.sp` above them |
 | rtl/ | pll_ctrl and its modules in SystemVerilog, and the constants package generated from the model |
-| benches/ | the command benches (ring, pump, divider, spur, phases, model, loop, logic, jitter), the whole transistor loop, the clamp settling and pump mismatch runs, the bench's clock driver and the settling run's behavioural ring and dividers, and the Yosys netlist check of pll_ctrl |
+| flow/ | pll_ctrl's configuration and SDC for the kit's stock OpenROAD flow, the report script that the flow bench reads, and the layout plot |
+| benches/ | the command benches (ring, pump, divider, spur, phases, model, loop, logic, flow, jitter), the calibration's switching activity for the flow's power run, the whole transistor loop, the clamp settling and pump mismatch runs, the bench's clock driver and the settling run's behavioural ring and dividers, and the Yosys netlist check of pll_ctrl |
 | jonspan/ | the model package: filter sizing, calibration as the logic does it, the curvature fit, measurements, the jitter estimate, the event-driven loop model, and the script that writes the margins and datasheet tables |
 | signoff/ | the sign-off configuration, the locked limits (a copy) and the pending list |
 | tests/ | unit tests of the model and the measurements, and their cases |
