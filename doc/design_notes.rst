@@ -2503,6 +2503,13 @@ Flow run time
    crossing's bit 13 (flow and report script on a patched copy, standalone). The bench now gives the
    flow four threads.
 
+   In the release sign-off at 12c05b7 the flow bench took 1229 s of CPU on four threads beside the other
+   benches, 887 s of it in detailed routing, and its fault rerun 1007 s. A core utilisation of 40% in
+   place of 50% cut the flow to 964 s of CPU and 6 min 33 s on four threads (stock flow alone, standalone
+   beside nothing else), with 1070 violations after the router's first pass against 1137. The saving,
+   about 100 s, does not justify moving the routed block after the release run, so the utilisation stays
+   at 50%.
+
 Loop gain budget
 ----------------
 

@@ -276,8 +276,9 @@ finding and its result on the rebuilt parts.
      - The div8 domain was planned at 650 MHz, but band 0 at its lowest vtune reaches about 9.5 GHz at ff
        (estimate), or 1.2 GHz after div8.
      - The flow constrains clk_div8 at the ring's highest frequency at ff divided by 8.
-     - Pending: the flow that constrains clk_div8 is not written. The ring's highest frequency at ff is
-       9.06 GHz (divider bench), 1.13 GHz after div8.
+     - flow/constraint.sdc constrains clk_div8_i at 882 ps (9.07 GHz at ff, divider bench, over 8) on both
+       edges. Rows setup_slow and setup_fast are met: 31.04 and 476.32 ps (flow bench, release run at
+       12c05b7).
 
 After the corners and doubled wire loads
 ----------------------------------------
@@ -380,14 +381,15 @@ its trim, and on where the sign-off's CPU goes. Each finding below changed the p
        and its parallel multipliers, used once a calibration, are 11,697 of pll_ctrl's 14,559 generic cells.
      - Serial arithmetic over as many reference cycles as its words need, with narrower words, and pll_ctrl
        within 4,000 generic cells.
-     - tests/test_netlist.py's cell count (3636), and the flow rows setup_slow and setup_fast, pending with
-       the flow script (signoff/pending, flow).
+     - tests/test_netlist.py's cell count (3636), and the flow rows setup_slow and setup_fast, met at 31.04
+       and 476.32 ps with a 5% derate (flow bench, release run at 12c05b7).
    * - R34
      - moderate
      - Reset release is not synchronised in either domain.
      - A two-flop synchroniser on clk_ref, and the div8 domain's reset written down for the flow.
-     - The reset test in Icarus (row reset_known); the flow's recovery and removal checks are pending with
-       the flow script (signoff/pending, flow).
+     - The reset test in Icarus (row reset_known); the flow's report times recovery and removal with setup
+       and hold, and the synchroniser's paths to the div8 flops are false in the SDC (rows setup_slow to
+       hold_fast, flow bench, release run at 12c05b7).
    * - R35
      - moderate
      - The logic bench moves the clamp and the band at once, so its settle waits cannot fail, and its trim
