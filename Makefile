@@ -166,8 +166,14 @@ test: install unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The sign-off, then each bench's CPU as it printed it, main run and fault reruns
+SIGNOFF_DIR ?= build/signoff/jonspan
 signoff:
-	signoff run signoff/jonspan.toml
+	signoff run signoff/jonspan.toml; status=$$?; \
+	echo "Bench CPU in seconds, as each bench printed it (spur_cpu_s for the spur bench):"; \
+	grep -H '^cpu_s = \|^spur_cpu_s = ' $(SIGNOFF_DIR)/spec/*/*/command.log $(SIGNOFF_DIR)/faults/*/run/spec/*/*/command.log \
+	  | sed 's|^$(SIGNOFF_DIR)/||; s|/command.log:| |' || echo "no bench printed its CPU"; \
+	exit $$status
 
 clean:
 	rm -rf build
