@@ -217,11 +217,11 @@ In the release run of the results table the loop bench took 663 to 728 s of CPU 
 The main run took 35 minutes (2102 s) and the four fault reruns 8 minutes (489 s), the flow's own rerun
 (1007 s of CPU) the longest of them. The whole `signoff run` took 43 minutes and 17888 s of CPU (user and
 system time of the run, faults included), with a 2-core study beside its first 13 minutes. CI on a clean
-clone at 5fd1de5 was green in 52 minutes (3148 s) on 8 cores: unit tests 110 s, the sign-off's main run 41
-minutes and its fault reruns 10. That is within the plan's 60 minutes, and over the 40 minutes that it sets
-next and the 30 minutes that the specification aims at. The benches there printed about 20700 s of CPU,
-the flow 1596 s and its fault rerun 1183 s among them, against the plan's next 16000 s (signoff/pending,
-ci_time and signoff_cpu). The design notes give each bench's CPU by configuration for earlier runs.
+clone at 9309fb1 was green in 51 minutes (3031 s) on 8 cores, with SIGNOFF PASS: unit tests 103 s, the
+sign-off's main run 39 minutes and its fault reruns 10. That is within the plan's 60 minutes, and over the
+40 minutes that it sets next and the 30 minutes that the specification aims at. The benches there printed
+21883 s of CPU, which the CI log lists bench by bench, the flow 1331 s and its fault rerun 1229 s among them,
+against the plan's next 16000 s (signoff/pending, ci_time and signoff_cpu). The design notes give each bench's CPU by configuration for earlier runs.
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
@@ -251,7 +251,7 @@ layout-plot` then draws doc/plots/layout.png from its GDS with the klayout modul
 `make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
 `make -j3 loop-corners` runs the whole transistor loop at tt, ss and ff side by side (`WHOLE_AT=wire_scale=2`
 doubles the wire loads), and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks
-(outside CI, recorded in doc/design_notes.rst). `make test` takes about the 52 minutes of CI on 8 cores, and
+(outside CI, recorded in doc/design_notes.rst). `make test` takes about the 51 minutes of CI on 8 cores, and
 prints each bench's CPU after the sign-off.
 `make` runs its benches one after another. At tt they took 1951 s of CPU in that run (ring 270 s, spur 229 s,
 phases 275 s, divider 123 s, model 383 s and loop 671 s, with the pump bench, which no row holds, besides),
