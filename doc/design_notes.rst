@@ -2001,7 +2001,8 @@ Dummy buffer offset
    did not show. So it comes from the rest of the IP or from a node the transistor run does not save
    (a dip on upb or dnb, whose output stages switch well below mid-supply, is suspected and not shown).
    The capacitor also raised the pump's slope near lock from 65.3 to 66.1 µA at ss and from 55.0 to
-   55.9 µA at ff (study deck, ±5 ps at vcp 0.30 V, one cycle), which adds to the gain step behind the
+   55.9 µA at ff (study deck at trim code 3, ±5 ps at vcp 0.30 V, one cycle; the trim code of the fb-early
+   deck above was not kept), which adds to the gain step behind the
    whole loop's miss at ss. It was not taken into the design, and the row stays pending after three
    attempts. Finding the ss rise needs a whole-IP run that saves upb, dnb and the buffer's inner nodes
    (about 3600 s of CPU).
@@ -2497,11 +2498,11 @@ Report script crash on a stale path end
 
 Flow run time
    The stock flow took 10 min 40 s of wall time and 18 min 23 s of CPU on two threads for the routed block
-   (make flow, standalone on the loaded machine, before the activity step). Detailed routing took most of
-   it, from 1137 violations after its first pass to none. The run with the crossing-unit fault took 9 min
-   18 s and ended with -140.44 ps of setup slack at the slow corner and -61.98 ps at the fast one, on the
-   crossing's bit 13 (flow and report script on a patched copy, standalone). The bench now gives the
-   flow four threads.
+   (make flow on the flow files of 9ee9f69, standalone on the loaded machine, before the activity step).
+   Detailed routing took most of it, from 1137 violations after its first pass to none. The run with the
+   crossing-unit fault took 9 min 18 s and ended with -140.44 ps of setup slack at the slow corner and
+   -61.98 ps at the fast one, on the crossing's bit 13 (flow and report script on a patched copy of 9ee9f69,
+   standalone, static timing of the routed netlist). The bench now gives the flow four threads.
 
    In the release sign-off at 12c05b7 the flow bench took 1229 s of CPU on four threads beside the other
    benches, 887 s of it in detailed routing, and its fault rerun 1007 s. A core utilisation of 40% in

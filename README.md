@@ -165,13 +165,15 @@ bench); the pump's trim0 and trim1 pins swapped, which must fail loop_gain_trim 
 loop gain error after trim is 8.61% in the run above and 12.71% on the patched copy, model); the lock
 monitor's loss threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench); and the Gray
 crossing's max delay written in nanoseconds in the picosecond SDC, which must fail setup_slow (flow bench;
--140.44 ps at the slow corner and -61.98 ps at the fast one on a patched copy, standalone). All four were
+-140.44 ps at the slow corner and -61.98 ps at the fast one on a patched copy of the flow files of 9ee9f69,
+standalone, static timing of the routed netlist). All four were
 caught in the release run (faults, 4 of 4, 489 s of wall time).
 
 pll_ctrl goes through the kit's stock OpenROAD flow (flow/, `make flow`) to a routed block of 4973 cells
 (597.5 µm² of cells on a 1374 µm² die) with no routing violation. With a 5% derate on every delay, its
 worst setup slack is 31.04 ps at the SS corner, on the 14-bit div8 counters at 882 ps, and its worst hold
-slack 17.65 ps at the FF corner (flow bench in the release run). At the switching of one calibration to
+slack 17.65 ps at the FF corner (flow bench in the release run, OpenSTA on the routed netlist with its extracted
+wires). At the switching of one calibration to
 lock at N = 16 and div8 at 500 MHz it takes 293 µW at SS and 462 µW at FF (same run). The datasheet adds
 the larger to the IP's power at 4.0 GHz, for 6.2 mW at tt.
 
