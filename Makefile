@@ -161,15 +161,19 @@ datasheet:
 plots:
 	$(PYTHON) -m jonspan.plots
 
-test: install unit signoff
+# The unit tests run beside the sign-off, whose benches keep every core busy, so that they add their CPU to
+# its run rather than their two minutes to CI; each prints its output when it ends
+test: install
+	$(MAKE) --no-print-directory --output-sync=target -j2 unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The sign-off, then each bench's CPU as it printed it, main run and fault reruns
+# The sign-off, then each bench's CPU as it printed it, main run and fault reruns. make's own flags stay
+# out of the sign-off, so that no bench's make joins this one's jobs or holds back its output.
 SIGNOFF_DIR ?= build/signoff/jonspan
 signoff:
-	signoff run signoff/jonspan.toml; status=$$?; \
+	env -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES -u MAKELEVEL signoff run signoff/jonspan.toml; status=$$?; \
 	echo "Bench CPU in seconds, as each bench printed it (spur_cpu_s for the spur bench):"; \
 	grep -H '^cpu_s = \|^spur_cpu_s = ' $(SIGNOFF_DIR)/spec/*/*/command.log $(SIGNOFF_DIR)/faults/*/run/spec/*/*/command.log \
 	  | sed 's|^$(SIGNOFF_DIR)/||; s|/command.log:| |' || echo "no bench printed its CPU"; \

@@ -1603,6 +1603,33 @@ Sign-off CPU at 9ef8b18
         - 902
         - 853
 
+CI run time
+   The plan's next budget for `bash .ci/run` is 40 minutes on 8 cores (signoff/pending, ci_time). Three
+   attempts are recorded:
+
+   1. The loop bench's two runs in place of the whole transistor loop, their steps set by halving studies
+      (The loop bench's two runs, below): CI from 117 to 33 minutes at be5c052, before the flow bench and
+      its fault were added.
+   2. A core utilisation of 40% for the flow: about 100 s of the flow's CPU less, not taken (Flow run
+      time).
+   3. The flow on eight threads in place of four, and the unit tests beside the sign-off. On eight threads
+      detailed routing took 4 min 3 s of wall time against 4 min 47 s, for 1344 s of CPU against 972 s, and
+      the whole flow 485 s against 504 s, with the same routed database to the byte (make flow at eac6430
+      with FLOW_CORES 4, then 8, one after the other on the quiet machine). Nineteen seconds of wall time
+      for a third more CPU, on cores that the sign-off already keeps busy, is a loss, so the flow keeps
+      four threads. The unit tests took 102 s on one core, 78 s of it in the test that runs the logic
+      bench on a planted copy, so a parallel test runner would save about 25 s; ``make test`` runs them
+      beside the sign-off instead, where they add their CPU to a run that fills the cores.
+
+   The spur bench's first search deck at tt (ngspice alone, transistors, at eac6430) took 28.7 s of user
+   time alone and 29.0 to 36.6 s, 14% more on average, as eight copies at once, so the sign-off's benches
+   read more CPU than they do alone. The sign-off is
+   bound by CPU on its 8 cores: its benches printed 21883 s in the clean-clone CI at 9309fb1, against
+   2400 s of wall time on 8 cores for 40 minutes, so the budget needs about a fifth of the benches' CPU
+   cut. ngspice's KLU solver made that deck slower (41.2 s against 28.7 s), and routing takes 926 s
+   of the flow's 1234 s of user time. The remaining cuts each move figures (steps, cycle counts, the
+   routed block) and need halving studies of their own at every corner.
+
 The loop bench's two runs
 -------------------------
 

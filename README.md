@@ -239,7 +239,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench's two runs at tt, and writes the plots into doc/plots/ |
-| `make test` | installs the Python packages, runs the unit tests, then `signoff run signoff/jonspan.toml` |
+| `make test` | installs the Python packages, then runs the unit tests beside `signoff run signoff/jonspan.toml` |
 
 `make CORNER=ss loop` runs one bench at another corner, and `make -j6 ring pump divider spur phases model`
 runs the block benches side by side, each in its own folder under build/. `make logic` runs the logic bench,
