@@ -1630,6 +1630,90 @@ CI run time
    of the flow's 1234 s of user time. The remaining cuts each move figures (steps, cycle counts, the
    routed block) and need halving studies of their own at every corner.
 
+   The third attempt's CI, on a clean clone at 4139bf3, was green in 3094 s (52 minutes) with SIGNOFF
+   PASS: the unit tests took 194 s beside the sign-off, its main run 2500 s and its fault reruns 588 s.
+   The clean-clone CI at 9309fb1, with the unit tests first, took 3031 s (103 s, 2323 s and 600 s) and
+   the one at 5fd1de5 3148 s. Taking the unit tests out of the path saved their 103 s, and the main run took
+   177 s longer, with 4% more bench CPU (22795 s against 21883 s). The three runs lie within 3031 to
+   3148 s, and the attempt gave no gain that they can show; it stays, since it costs nothing. The benches'
+   CPU at 4139bf3, in seconds as each printed it (flow and logic once; fault reruns in the last column):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss
+        - ff
+        - tt, wire 2
+        - ss, wire 2
+        - ff, wire 2
+        - Fault reruns
+      * - loop
+        - 973
+        - 916
+        - 922
+        - 941
+        - 930
+        - 893
+        - not rerun
+      * - model
+        - 558
+        - 949
+        - 466
+        - 457
+        - 871
+        - 451
+        - ff 454, ss 905, tt 518
+      * - phases
+        - 379
+        - 470
+        - 420
+        - 457
+        - 462
+        - 468
+        - not rerun
+      * - ring
+        - 365
+        - 499
+        - 385
+        - 403
+        - 492
+        - 370
+        - not rerun
+      * - spur (spur_cpu_s)
+        - 291
+        - 313
+        - 305
+        - 288
+        - 338
+        - 302
+        - not rerun
+      * - divider
+        - 178
+        - 157
+        - 204
+        - 194
+        - 186
+        - 202
+        - ff 187, ss 190, tt 207
+      * - flow
+        - 1442
+        -
+        -
+        -
+        -
+        -
+        - tt 1257
+      * - logic
+        - 90
+        -
+        -
+        -
+        -
+        -
+        - tt 91
+
 The loop bench's two runs
 -------------------------
 

@@ -71,8 +71,9 @@ same arithmetic in Python, and the logic bench checks that the two agree bit for
 ## Results
 
 The figures below come from one `signoff run signoff/jonspan.toml --release` in a clean clone of this tree
-(commit 12c05b7; later commits change only documents and signoff/pending), with the corners of the
-specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%). Each
+(commit 12c05b7; later commits change only documents, signoff/pending and how `make test` orders its
+two steps, and the sign-off in the clean-clone CI at 4139bf3 gave the same tables to the digit), with the
+corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%). Each
 row was run with the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale
 2), which stands in for a layout on this kit. "Transistors" means the schematic netlists in ngspice; "model"
 means the Python phase-domain model fed by block simulations at the same corner. doc/datasheet.rst gives the
@@ -219,11 +220,12 @@ In the release run of the results table the loop bench took 663 to 728 s of CPU 
 The main run took 35 minutes (2102 s) and the four fault reruns 8 minutes (489 s), the flow's own rerun
 (1007 s of CPU) the longest of them. The whole `signoff run` took 43 minutes and 17888 s of CPU (user and
 system time of the run, faults included), with a 2-core study beside its first 13 minutes. CI on a clean
-clone at 9309fb1 was green in 51 minutes (3031 s) on 8 cores, with SIGNOFF PASS: unit tests 103 s, the
-sign-off's main run 39 minutes and its fault reruns 10. That is within the plan's 60 minutes, and over the
-40 minutes that it sets next and the 30 minutes that the specification aims at. The benches there printed
-21883 s of CPU, which the CI log lists bench by bench, the flow 1331 s and its fault rerun 1229 s among them,
-against the plan's next 16000 s (signoff/pending, ci_time and signoff_cpu). The design notes give each bench's CPU by configuration for earlier runs.
+clone at 4139bf3 was green in 52 minutes (3094 s) on 8 cores, with SIGNOFF PASS: the sign-off's main run
+42 minutes (2500 s) with the unit tests beside it (194 s), and its fault reruns 10 (588 s). That is within
+the plan's 60 minutes, and over the 40 minutes that it sets next and the 30 minutes that the specification
+aims at. The benches there printed 22795 s of CPU, which the CI log lists bench by bench (the flow 1442 s and
+its fault rerun 1257 s among them), against the plan's next 16000 s (signoff/pending, ci_time and
+signoff_cpu; design notes, CI run time, with each bench's CPU by configuration).
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
@@ -253,7 +255,7 @@ layout-plot` then draws doc/plots/layout.png from its GDS with the klayout modul
 `make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
 `make -j3 loop-corners` runs the whole transistor loop at tt, ss and ff side by side (`WHOLE_AT=wire_scale=2`
 doubles the wire loads), and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks
-(outside CI, recorded in doc/design_notes.rst). `make test` takes about the 51 minutes of CI on 8 cores, and
+(outside CI, recorded in doc/design_notes.rst). `make test` takes about the 52 minutes of CI on 8 cores, and
 prints each bench's CPU after the sign-off.
 `make` runs its benches one after another. At tt they took 1951 s of CPU in that run (ring 270 s, spur 229 s,
 phases 275 s, divider 123 s, model 383 s and loop 671 s, with the pump bench, which no row holds, besides),
