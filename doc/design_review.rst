@@ -540,7 +540,10 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        reruns 1749 s of CPU, 13951 s in all, and ``bash .ci/run`` took 33 minutes on 8 cores (design notes,
        Sign-off CPU by bench). At 9ef8b18, with the 96-fin lane buffers in the whole IP, they took about
        18900 s and 2542 s and CI 51 minutes, so the plan's next 40 minutes and 16000 s and the
-       specification's 30 minutes are open again (signoff/pending, ci_time and signoff_cpu).
+       specification's 30 minutes are open again (signoff/pending, ci_time and signoff_cpu). At 4139bf3,
+       with the flow and its fault, the benches printed 18986 s in the main run and 3809 s in the fault
+       reruns, 22795 s in all, about the 22000 s, and CI took 52 minutes after three recorded attempts at its
+       time (design notes, CI run time).
    * - R48
      - serious
      - The phase-spacing row is met on the sign-off's seeds with 34% of margin, but another seed set gave
