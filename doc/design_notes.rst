@@ -1604,7 +1604,7 @@ Sign-off CPU at 9ef8b18
         - 853
 
 CI run time
-   The plan's next budget for `bash .ci/run` is 40 minutes on 8 cores (signoff/pending, ci_time). Three
+   The plan's next budget for ``bash .ci/run`` is 40 minutes on 8 cores (signoff/pending, ci_time). Three
    attempts are recorded:
 
    1. The loop bench's two runs in place of the whole transistor loop, their steps set by halving studies
@@ -1623,11 +1623,11 @@ CI run time
 
    The spur bench's first search deck at tt (ngspice alone, transistors, at eac6430) took 28.7 s of user
    time alone and 29.0 to 36.6 s, 14% more on average, as eight copies at once, so the sign-off's benches
-   read more CPU than they do alone. The sign-off is
-   bound by CPU on its 8 cores: its benches printed 21883 s in the clean-clone CI at 9309fb1, against
-   2400 s of wall time on 8 cores for 40 minutes, so the budget needs about a fifth of the benches' CPU
-   cut. ngspice's KLU solver made that deck slower (41.2 s against 28.7 s), and routing takes 926 s
-   of the flow's 1234 s of user time. The remaining cuts each move figures (steps, cycle counts, the
+   read more CPU than they do alone. The sign-off is bound by CPU on its 8 cores: its benches printed
+   21883 s in the clean-clone CI at 9309fb1, against 2400 s of wall time on 8 cores for 40 minutes, so the
+   budget needs about a fifth of the benches' CPU cut. ngspice's KLU solver made that deck slower (41.2 s
+   against 28.7 s), and routing takes 926 s of the flow's 1234 s of user time (make flow at eac6430, four
+   threads). The remaining cuts each move figures (steps, cycle counts, the
    routed block) and need halving studies of their own at every corner.
 
    The third attempt's CI, on a clean clone at 4139bf3, was green in 3094 s (52 minutes) with SIGNOFF
