@@ -55,14 +55,14 @@ def log(message):
 
 def roundings(n, curves, fref, clamp):
     """Rounding functions for calibrate: floor or ceiling of every search count, and every choice of floor or
-    ceiling for each of the four counts of the band that the floors bracket."""
+    ceiling for each of the two counts of the band that the floors bracket."""
     base = calibration.calibrate(curves, n, fref, clamp)
     final = [index for index, entry in enumerate(base.counts) if entry[0] == "bracket" and entry[1] == base.band]
     first_bracket = next((index for index, entry in enumerate(base.counts) if entry[0] == "bracket"), len(base.counts))
     variants = []
     for search_up in (False, True):
-        for choice in itertools.product((False, True), repeat=len(final[-4:])):
-            up = {index for index, flag in zip(final[-4:], choice) if flag}
+        for choice in itertools.product((False, True), repeat=len(final[-2:])):
+            up = {index for index, flag in zip(final[-2:], choice) if flag}
 
             def rounding(index, exact, up=up, search_up=search_up):
                 if index in up or (search_up and index < first_bracket):
@@ -74,14 +74,14 @@ def roundings(n, curves, fref, clamp):
 
 
 def bracket_counts(result):
-    """Summed 256-cycle counts at vlo and vhi of the chosen band, the last taken."""
+    """Doubled 256-cycle counts at vlo and vhi of the chosen band, the last taken."""
     lows = [value for step, band, name, _, value in result.counts if step == "bracket" and band == result.band
             and name == "vlo"]
     highs = [value for step, band, name, _, value in result.counts if step == "bracket" and band == result.band
              and name == "vhi"]
-    if len(lows) < 2 or len(highs) < 2:
-        raise calibration.CalibrationError(f"band {result.band} has no pair of bracket counts")
-    return sum(lows[-2:]), sum(highs[-2:])
+    if not lows or not highs:
+        raise calibration.CalibrationError(f"band {result.band} has no bracket counts")
+    return 2 * lows[-1], 2 * highs[-1]
 
 
 def current_at(currents, code, vtune, side=None):

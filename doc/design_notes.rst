@@ -2576,7 +2576,25 @@ One count at each clamp
    shape, and grows from 8.36 to 9.00% on the ff band 0 shape, which leaves 1% for everything the twin
    does not hold (pump currents against their design ratios, mismatch seeds). For loop_gain_trim the
    model bench treats the four counts as independent, so its count quantisation term (-0.05% at the worst
-   lock point at ss) already assumes the looser sum. The count is unchanged.
+   lock point at ss) already assumes the looser sum. The count was then kept.
+
+   On the present rings and curvature fit (``make trim-law`` at eac6430, twin, model ring, design ratios)
+   the trade no longer costs loop gain: with two counts and with one the worst error was +4.79% on the
+   measured rings (ff, N = 11), -5.50% on the tt shape and +8.19% on the ff band 0 shape (15%, N = 10),
+   the same to the digit, while the chord quantisation grew from 0.50 to 1.12%, 0.96 to 2.16% and 1.16 to
+   2.16%. The code nearest the goal is set by the trim's 7.5% step and the curvature residual at these
+   points, and the count's extra edge moves no code there. The bracket now takes one 256-cycle count at
+   each clamp, doubled, in the RTL (sequencer.sv) and the twin alike. With floors, as the twin counts by
+   default, the doubled count equals the earlier pair's sum (2 floor(x) either way), so every band and trim
+   that the benches' lock points take is unchanged. The model bench's roundings of the two counts give a
+   subset of the sums that its four independent roundings gave, so its loop gain error cannot grow.
+
+   After the change (standalone at the working tree after 6ad2fbf, with the change only): the logic bench
+   gave no failed check, loop_gain_error_pct 7.23% (7.12% in the results table's run) and its longest
+   lock from a write of N 2134 cycles, at a stretched ring whose bracket moved the band (RTL in Icarus,
+   model ring); the model bench at ss gave lock_time_us 5.812 (1453 cycles, 128 of them after the
+   release) and loop gain error 7.21% (model on transistor block runs); ``make trim-law`` gave the
+   one-count figures above; Yosys's generic cell count fell from 3636 to 3438.
 
 pll_ctrl through the stock flow
 -------------------------------

@@ -259,7 +259,8 @@ finding and its result on the rebuilt parts.
      - A band step decided from the search's vmid count, before the bracket counts.
      - Stretch row lock_time from the model's cold start through the logic's sequence: 7.65 µs at every
        corner against 6 µs (model bench, model), because two counts at each clamp take 1024 cycles.
-       Listed in signoff/pending.
+       Listed in signoff/pending until the bracket took one count at each clamp, doubled (design notes,
+       One count at each clamp): 5.81 µs at ss (model bench standalone, model).
    * - R24
      - moderate
      - The CPU estimate came from a device count and not from a measurement, and the checks added in this

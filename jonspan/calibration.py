@@ -99,7 +99,7 @@ def clamp_span():
 def slope_target_fx(fref=design.FREF):
     """ratio * D * k at 2^(2 FRACTION_BITS) that meets the target product, per unit of N.
 
-    A summed pair of 256-cycle counts is 128 f / fref, so D k counts stand for D k fref / (128 span) Hz/V
+    A 256-cycle count doubled is 128 f / fref, so D k counts stand for D k fref / (128 span) Hz/V
     and the target is ratio * D * k = 8 |KVCO_ref| span / fref * N.
     """
     return int(round(8 * reference_kvco() * clamp_span() / fref * ONE * ONE))
@@ -160,7 +160,7 @@ class Slope:
 
 
 def corrected_slope(c_lo, c_hi, n):
-    """Chord D = c_lo - c_hi times the curvature correction, at FRACTION_BITS, from the summed counts."""
+    """Chord D = c_lo - c_hi times the curvature correction, at FRACTION_BITS, from the doubled counts."""
     target = BRACKET_WINDOW // 2 * n
     chord = c_lo - c_hi
     if chord <= 0 or not c_hi <= target <= c_lo:
@@ -184,7 +184,7 @@ def trim_from_slope(slope, n):
 
 
 def trim_from_counts(c_lo, c_hi, n):
-    """Trim code from the summed 256-cycle counts at vlo and vhi."""
+    """Trim code from the doubled 256-cycle counts at vlo and vhi."""
     return trim_from_slope(corrected_slope(c_lo, c_hi, n).slope, n)
 
 
@@ -244,9 +244,10 @@ def calibrate(frequency, n, fref, clamp, rounding=None):
     failed = False
     while True:
         visited.add(band)
-        c_lo = measure("bracket", band, "vlo", BRACKET_WINDOW) + measure("bracket", band, "vlo", BRACKET_WINDOW)
-        c_hi = measure("bracket", band, "vhi", BRACKET_WINDOW) + measure("bracket", band, "vhi", BRACKET_WINDOW)
-        cycles += 2 * (CLAMP_SETTLE_CYCLES + SYNC_LATENCY + 2 * BRACKET_WINDOW) + DECIDE_CYCLES
+        # one count at each clamp, doubled to the scale of two back-to-back counts (within two edges)
+        c_lo = 2 * measure("bracket", band, "vlo", BRACKET_WINDOW)
+        c_hi = 2 * measure("bracket", band, "vhi", BRACKET_WINDOW)
+        cycles += 2 * (CLAMP_SETTLE_CYCLES + SYNC_LATENCY + BRACKET_WINDOW) + DECIDE_CYCLES
         if c_lo < low_limit:
             step = -1
         elif c_hi > high_limit:

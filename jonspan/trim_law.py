@@ -1,4 +1,4 @@
-"""Sweep of the trim law (step and reset code) over the calibration twin, and the count trade at the clamps."""
+"""Sweep of the trim law (step and reset code) over the calibration twin, and the worst over the bracket's count roundings."""
 
 import argparse
 import itertools
@@ -67,39 +67,19 @@ def law(step, reset):
     return tuple(step ** (code - reset) for code in range(calibration.BANDS))
 
 
-def paired(firsts, high, single):
-    """A rounding of the bracket counts whose pairs begin at firsts, each pair's sum at its low or its high
-    integer value (the pairs in high).
-
-    The two counts of a pair are taken back to back, so their sum is one count over both windows and sits
-    within one edge of the exact sum. With a single count at each clamp, standing for one 256-cycle count
-    doubled, the pair repeats its first count and the sum sits within two edges.
-    """
-    taken = {}
-
-    def rounding(index, exact):
-        if index in taken:
-            return taken.pop(index)
-        if index not in firsts:
-            return math.floor(exact)
-        up = index in high
-        if single:
-            value = math.ceil(exact) if up else math.floor(exact)
-            taken[index + 1] = value
-            return value
-        total = math.ceil(2 * exact) if up else math.floor(2 * exact)
-        taken[index + 1] = total - math.floor(exact)
-        return math.floor(exact)
-    return rounding
-
-
-def count_roundings(case, single=False):
-    """Low or high value of the pair sum at vlo and at vhi of the final band, with floors elsewhere."""
+def count_roundings(case):
+    """Low or high value of the one count at vlo and at vhi of the final band, with floors elsewhere; the
+    twin doubles each, so a sum sits within two edges of the exact one."""
     base = calibration.calibrate(case.ring, case.n, FREF, CLAMP)
-    final = [index for index, entry in enumerate(base.counts) if entry[0] == "bracket" and entry[1] == base.band][-4:]
-    firsts = set(final[::2])
-    return [paired(firsts, {index for index, flag in zip(final[::2], flags) if flag}, single)
-            for flags in itertools.product((False, True), repeat=2)]
+    final = [index for index, entry in enumerate(base.counts) if entry[0] == "bracket" and entry[1] == base.band][-2:]
+    variants = []
+    for flags in itertools.product((False, True), repeat=len(final)):
+        up = {index for index, flag in zip(final, flags) if flag}
+
+        def rounding(index, exact, up=up):
+            return math.ceil(exact) if index in up else math.floor(exact)
+        variants.append(rounding)
+    return variants
 
 
 @dataclass
@@ -118,9 +98,9 @@ def lock_point(case, rounding=None):
     result = calibration.calibrate(case.ring, case.n, FREF, CLAMP, rounding=rounding)
     if result.failed:
         return None
-    lows = [entry[4] for entry in result.counts if entry[:3] == ("bracket", result.band, "vlo")][-2:]
-    highs = [entry[4] for entry in result.counts if entry[:3] == ("bracket", result.band, "vhi")][-2:]
-    c_lo, c_hi = sum(lows), sum(highs)
+    lows = [entry[4] for entry in result.counts if entry[:3] == ("bracket", result.band, "vlo")]
+    highs = [entry[4] for entry in result.counts if entry[:3] == ("bracket", result.band, "vhi")]
+    c_lo, c_hi = 2 * lows[-1], 2 * highs[-1]
     vlock = case.ring.lock_voltage(result.band, case.n * FREF)
     kvco = abs(case.ring.slope(result.band, vlock))
     need = design.target_product() / (design.SIZED.icp * kvco / case.n)
@@ -174,30 +154,29 @@ def estimates(points, out=sys.stdout):
 
 
 def trade(selected, ratios, out=sys.stdout):
-    """Worst error over the count roundings with two 256-cycle counts at each clamp and with one, and the
-    largest count quantisation of the chord."""
-    for single in (False, True):
-        label = "one count" if single else "two counts"
-        for group in GROUPS:
-            worst_value, worst_name, quantisation = 0.0, "", 0.0
-            for case in (case for case in selected if case.group == group):
-                for rounding in count_roundings(case, single):
-                    point = lock_point(case, rounding)
-                    if point is None:
-                        continue
-                    value = error(point, ratios)
-                    quantisation = max(quantisation, abs(point.chord / point.exact_chord - 1))
-                    if abs(value) > abs(worst_value):
-                        worst_value, worst_name = value, case.name
-            print(f"{label} at each clamp, {group}: worst {worst_value * 100:+.2f}% at {worst_name}, chord "
-                  f"quantisation up to {quantisation * 100:.2f}%", file=out)
+    """Worst error over the roundings of the bracket's counts, one at each clamp, and the largest count
+    quantisation of the chord."""
+    for group in GROUPS:
+        worst_value, worst_name, quantisation = 0.0, "", 0.0
+        for case in (case for case in selected if case.group == group):
+            for rounding in count_roundings(case):
+                point = lock_point(case, rounding)
+                if point is None:
+                    continue
+                value = error(point, ratios)
+                quantisation = max(quantisation, abs(point.chord / point.exact_chord - 1))
+                if abs(value) > abs(worst_value):
+                    worst_value, worst_name = value, case.name
+        print(f"one count at each clamp, {group}: worst {worst_value * 100:+.2f}% at {worst_name}, chord "
+              f"quantisation up to {quantisation * 100:.2f}%", file=out)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", type=float, default=1.075, help="trim step of the law that --trade uses")
     parser.add_argument("--reset", type=int, default=3, help="reset code of the law that --trade uses")
-    parser.add_argument("--trade", action="store_true", help="also compare one count at each clamp with two")
+    parser.add_argument("--trade", action="store_true",
+                        help="also give the worst over the roundings of the bracket's counts")
     args = parser.parse_args(argv)
     selected = cases()
     points = [point for point in map(lock_point, selected) if point is not None]

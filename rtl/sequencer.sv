@@ -2,8 +2,9 @@
 //
 // Every step lasts a fixed number of reference cycles, counted by one timer, and a count is the
 // difference of the free-running edge count at the start and at the end of its window. The band
-// search takes four vmid counts, the bracket two 256-cycle counts at vlo and two at vhi after the
-// clamp has settled, and the trim runs once the band brackets the target. The loop is then closed
+// search takes four vmid counts, the bracket one 256-cycle count at vlo and one at vhi after the
+// clamp has settled, each doubled to the scale of a 512-cycle sum, and the trim runs once the band
+// brackets the target. The loop is then closed
 // and the lock monitor enabled, also after a failed calibration, which keeps its last band.
 module sequencer
   import pll_ctrl_pkg::*;
@@ -32,8 +33,8 @@ module sequencer
 );
 
   typedef enum logic [3:0] {
-    Reset, SearchSettle, SearchCount, Step, LowSettle, LowCountA, LowCountB,
-    HighSettle, HighCountA, HighCountB, Bracket, Trim, Run
+    Reset, SearchSettle, SearchCount, Step, LowSettle, LowCount, HighSettle, HighCount, Bracket,
+    Trim, Run
   } state_e;
 
   localparam logic [1:0] ClampOff  = 2'd0;
@@ -49,7 +50,6 @@ module sequencer
   state_e state_q, state_d;
   logic [9:0]            timer_q, timer_d;
   logic [CountWidth-1:0] start_q, start_d;
-  logic [CountWidth:0]   sum_q, sum_d;
   logic [CountWidth:0]   c_lo_q, c_lo_d, c_hi_q, c_hi_d;
   logic                  fail_q, fail_d;
 
@@ -67,7 +67,6 @@ module sequencer
     timer_d       = expired ? timer_q : timer_q - 1'b1;
     start_d       = start_q;
     count_d       = count_q;
-    sum_d         = sum_q;
     c_lo_d        = c_lo_q;
     c_hi_d        = c_hi_q;
     window_done_d = 1'b0;
@@ -114,44 +113,31 @@ module sequencer
 
       LowSettle, HighSettle: begin
         if (expired) begin
-          state_d = HighCountA;
+          state_d = HighCount;
           if (state_q == LowSettle) begin
-            state_d = LowCountA;
+            state_d = LowCount;
           end
           timer_d = BracketWindowLast;
           start_d = edges_i;
         end
       end
 
-      LowCountA, HighCountA: begin
-        if (expired) begin
-          state_d       = HighCountB;
-          if (state_q == LowCountA) begin
-            state_d = LowCountB;
-          end
-          timer_d       = BracketWindowLast;
-          start_d       = edges_i;
-          count_d       = window;
-          sum_d         = (CountWidth+1)'(window);
-          window_done_d = 1'b1;
-        end
-      end
-
-      LowCountB: begin
+      // One count a clamp, doubled: the sum that two back-to-back counts would give, within two edges
+      LowCount: begin
         if (expired) begin
           state_d       = HighSettle;
           timer_d       = ClampSettleLast;
           count_d       = window;
-          c_lo_d        = sum_q + (CountWidth+1)'(window);
+          c_lo_d        = {window, 1'b0};
           window_done_d = 1'b1;
         end
       end
 
-      HighCountB: begin
+      HighCount: begin
         if (expired) begin
           state_d       = Bracket;
           count_d       = window;
-          c_hi_d        = sum_q + (CountWidth+1)'(window);
+          c_hi_d        = {window, 1'b0};
           window_done_d = 1'b1;
         end
       end
@@ -193,7 +179,6 @@ module sequencer
       timer_q       <= '0;
       start_q       <= '0;
       count_q       <= '0;
-      sum_q         <= '0;
       c_lo_q        <= '0;
       c_hi_q        <= '0;
       window_done_q <= 1'b0;
@@ -203,7 +188,6 @@ module sequencer
       timer_q       <= timer_d;
       start_q       <= start_d;
       count_q       <= count_d;
-      sum_q         <= sum_d;
       c_lo_q        <= c_lo_d;
       c_hi_q        <= c_hi_d;
       window_done_q <= window_done_d;
@@ -214,10 +198,10 @@ module sequencer
   // Clamp and PFD enable of the next state, for the output flops in pll_ctrl
   always_comb begin
     unique case (state_d)
-      LowSettle, LowCountA, LowCountB:              clamp_next_o = ClampLow;
-      HighSettle, HighCountA, HighCountB, Bracket:  clamp_next_o = ClampHigh;
-      Run:                                          clamp_next_o = ClampOff;
-      default:                                      clamp_next_o = ClampMid;
+      LowSettle, LowCount:                clamp_next_o = ClampLow;
+      HighSettle, HighCount, Bracket:     clamp_next_o = ClampHigh;
+      Run:                                clamp_next_o = ClampOff;
+      default:                            clamp_next_o = ClampMid;
     endcase
   end
 

@@ -25,7 +25,7 @@ def count(frequency, window, fref):
 
 def one_bracket_cycles():
     return (calibration.RESET_CYCLES + 4 * (calibration.SEARCH_SETTLE_CYCLES + calibration.SEARCH_WINDOW)
-            + calibration.STEP_CYCLES + 2 * (calibration.CLAMP_SETTLE_CYCLES + calibration.SYNC_LATENCY + 512)
+            + calibration.STEP_CYCLES + 2 * (calibration.CLAMP_SETTLE_CYCLES + calibration.SYNC_LATENCY + 256)
             + calibration.DECIDE_CYCLES)
 
 
@@ -53,9 +53,10 @@ def test_sequence_of_counts_and_cycles():
     steps = [(step, clamp, window) for step, _, clamp, window, _ in result.counts]
     assert steps[:4] == [("search", "vmid", 128)] * 4
     assert [band for _, band, _, _, _ in result.counts[:1]] == [8]
-    assert steps[4:] == [("bracket", "vlo", 256)] * 2 + [("bracket", "vhi", 256)] * 2
+    assert steps[4:] == [("bracket", "vlo", 256), ("bracket", "vhi", 256)]
     assert result.cycles == one_bracket_cycles() + calibration.trim_cycles()
-    assert result.cycles == 1837  # four search waits of 11 cycles, 118 trim cycles with 14-bit ratios
+    # 1 + 4 (11 + 128) + 1 + 2 (65 + 3 + 256) + 1, and 118 trim cycles with 14-bit ratios
+    assert result.cycles == 1325
 
 
 def test_search_is_msb_first_and_keeps_fast_bits():
@@ -89,7 +90,7 @@ def test_vmid_step_saves_a_bracket(monkeypatch):
     def brackets():
         results = [calibrate(frequency, n, FREF, CLAMP) for n in range(10, 17)]
         assert not any(result.failed for result in results)
-        return [(len(result.counts) - 4) // 4 for result in results]
+        return [(len(result.counts) - 4) // 2 for result in results]
     assert brackets() == [1] * 7
     # A reach down that no band has, so the band never steps before the bracket
     monkeypatch.setattr(calibration, "HALF_DOWN_FX", calibration.ONE - 1)
@@ -103,9 +104,9 @@ def test_band_moves_when_the_vmid_step_is_not_enough():
     assert all(not result.failed for result in moved)
     cycles = {len(result.counts): result.cycles for result in moved}
     for length, cycles_taken in cycles.items():
-        brackets = (length - 4) // 4
+        brackets = (length - 4) // 2
         assert cycles_taken == one_bracket_cycles() + (brackets - 1) * (
-            2 * (calibration.CLAMP_SETTLE_CYCLES + calibration.SYNC_LATENCY + 512) + 1) + calibration.trim_cycles()
+            2 * (calibration.CLAMP_SETTLE_CYCLES + calibration.SYNC_LATENCY + 256) + 1) + calibration.trim_cycles()
 
 
 def test_rounding_is_called_for_every_count():
@@ -229,7 +230,7 @@ def test_trim_cycles_follow_the_ratio_width(monkeypatch):
 def test_kvco_estimate_of_a_line(monkeypatch):
     one = calibration.ONE
     monkeypatch.setattr(calibration, "CURVATURE_FX", (one, 0, 0, 0, 0, 0))
-    # 4.0 GHz at 0.30 V falling 3 GHz/V; summed 256-cycle counts are 128 f / fref
+    # 4.0 GHz at 0.30 V falling 3 GHz/V; doubled 256-cycle counts are 128 f / fref
     c_lo = count(4.0e9 + 0.24e9, 512, FREF)
     c_hi = count(4.0e9 - 0.24e9, 512, FREF)
     assert kvco_estimate(c_lo, c_hi, 16, FREF, CLAMP) == pytest.approx(3.0e9, rel=0.005)

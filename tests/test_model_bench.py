@@ -34,19 +34,20 @@ def flat_currents(scale=1.0, tilt=0.0):
 def test_roundings_cover_floor_and_ceiling_of_the_final_counts():
     curves = RingCurves(frequencies=ladder())
     variants = roundings(16, curves, FREF, CLAMP)
-    assert len(variants) == 32
+    # search floors or ceilings, times floor or ceiling of the count at vlo and at vhi
+    assert len(variants) == 8
     values = {tuple(rounding(index, 10.5) for index in range(30)) for rounding in variants}
     assert all(set(entry) <= {10, 11} for entry in values)
     assert (10,) * 30 in values
 
 
-def test_bracket_counts_are_the_summed_pairs_of_the_chosen_band():
-    result = calibration.Calibration(3, 8, False, [("search", 8, "vmid", 128, 400), ("bracket", 3, "vlo", 256, 520),
-                                                   ("bracket", 3, "vlo", 256, 521), ("bracket", 3, "vhi", 256, 500),
+def test_bracket_counts_are_the_chosen_bands_last_counts_doubled():
+    result = calibration.Calibration(3, 8, False, [("search", 8, "vmid", 128, 400), ("bracket", 4, "vlo", 256, 530),
+                                                   ("bracket", 4, "vhi", 256, 480), ("bracket", 3, "vlo", 256, 520),
                                                    ("bracket", 3, "vhi", 256, 499)], 100)
-    assert bracket_counts(result) == (1041, 999)
+    assert bracket_counts(result) == (1040, 998)
     with pytest.raises(calibration.CalibrationError):
-        bracket_counts(calibration.Calibration(3, 8, False, result.counts[:2], 100))
+        bracket_counts(calibration.Calibration(3, 8, False, result.counts[:4], 100))
 
 
 def test_current_interpolates_each_side():

@@ -59,31 +59,18 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
     assert trim_law.worst([high, low], ratios)[0] == pytest.approx(-0.2)
 
 
-def test_pairs_sum_within_one_edge_and_a_single_count_within_two():
-    two = trim_law.paired({4}, {4}, single=False)
-    assert (two(4, 10.7), two(5, 10.7)) == (10, 12)
-    two = trim_law.paired({4}, set(), single=False)
-    assert (two(4, 10.7), two(5, 10.7)) == (10, 11)
-    one = trim_law.paired({4}, {4}, single=True)
-    assert (one(4, 10.7), one(5, 10.9)) == (11, 11)
-    one = trim_law.paired({4}, set(), single=True)
-    assert (one(4, 10.7), one(5, 10.9)) == (10, 10)
-    # Counts outside the pairs take the floor
-    assert trim_law.paired({4}, {4}, single=True)(2, 7.9) == 7
-
-
-def test_one_count_a_clamp_doubles_the_quantisation():
+def test_one_count_a_clamp_doubled_sits_within_four_edges_of_the_exact_chord():
     ring = curvature.Scaled(straight())
     case = trim_law.Case("straight N=12", "corners", ring, 12)
-    spreads = []
-    for single in (False, True):
-        variants = trim_law.count_roundings(case, single)
-        assert len(variants) == 4
-        points = [trim_law.lock_point(case, rounding) for rounding in variants]
-        chords = [point.chord for point in points]
-        assert all(abs(point.chord - point.exact_chord) < (4 if single else 2) for point in points)
-        spreads.append(max(chords) - min(chords))
-    assert spreads == [2, 4]
+    variants = trim_law.count_roundings(case)
+    # floor or ceiling of the count at vlo and at vhi
+    assert len(variants) == 4
+    points = [trim_law.lock_point(case, rounding) for rounding in variants]
+    chords = [point.chord for point in points]
+    # each count moves its doubled sum by two edges, so the chord spans 2 + 2 edges
+    assert all(abs(point.chord - point.exact_chord) < 4 for point in points)
+    assert max(chords) - min(chords) == 4
+    assert all(chord % 2 == 0 for chord in chords)
 
 
 def test_cases_cover_the_corners_and_both_stretched_shapes():

@@ -54,9 +54,9 @@ After reset the logic holds the detector in reset, clamps vtune at vmid and sets
 is asserted asynchronously and released through two flops on the reference, so a register write in the two
 cycles after rst_ni rises is ignored. The logic finds the band by a binary search on 128-cycle counts of div8
 (both edges, so 32N at lock), steps the band once more when the final vmid count shows that the fine range
-cannot reach the target, and then brackets the target with two 256-cycle counts at vlo and two at vhi (128N
-between them, with 1% of margin). If no band brackets the target, cal_fail is set. The difference of the
-two sums gives the ring's gain, corrected for the curvature of the tuning curve by a fixed function of where
+cannot reach the target, and then brackets the target with one 256-cycle count at vlo and one at vhi, each
+doubled (128N between them, with 1% of margin). If no band brackets the target, cal_fail is set. The
+difference of the two doubled counts gives the ring's gain, corrected for the curvature of the tuning curve by a fixed function of where
 the target lies between the counts and of the measured fine range (jonspan/curvature_fit.py, fitted by
 `make curves` to the ring bench at every corner and both wire scales). The logic then picks the trim code
 whose drawn pump current brings Icp·KVCO/N nearest the value the filter was sized for. It does this
@@ -66,7 +66,7 @@ renewed every 32 cycles, flags loss of lock beyond 2%, and lol is also raised wh
 cycles after Close. Band, trim, clamp and the detector enable leave the logic from flops placed after the
 register override. Any write to N starts the sequence again from reset. jonspan/calibration.py does the
 same arithmetic in Python, and the logic bench checks that the two agree bit for bit.
-`python3 -m benches.netlist` synthesises pll_ctrl with Yosys and prints its generic cell count (3636).
+`python3 -m benches.netlist` synthesises pll_ctrl with Yosys and prints its generic cell count (3438).
 
 ## Results
 
