@@ -93,7 +93,7 @@ pump-currents:
 	  corner=$${setting%%:*}; [ "$$setting" = "$$corner" ] && echo build/pump/$$corner/figures.log \
 	  || echo build/pump/$${corner}_wire_scale_$${setting##*=}.0/figures.log; done)
 
-# The calibration twin over trim steps and reset codes, and one count at each clamp against two
+# The calibration twin over trim steps and reset codes, and the worst over the bracket counts' roundings
 trim-law:
 	$(PYTHON) -m jonspan.trim_law --trade | tee build/trim_law.txt
 

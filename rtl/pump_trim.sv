@@ -1,4 +1,4 @@
-// Pump trim from the summed bracket counts at vlo and vhi, one shift and add a cycle.
+// Pump trim from the doubled bracket counts at vlo and vhi, one shift and add a cycle.
 //
 // The chord D = c_lo - c_hi is corrected for curvature by k(p, r), a polynomial in the target's
 // position p = (c_lo - T)/D and the fractional fine range r = D/T. A wide shift register with one adder
