@@ -2625,6 +2625,13 @@ Report script crash on a stale path end
    and openroad crashed in PathExpanded::expand. A path end lives only until the next search, so the
    script keeps each path's start and end pins and searches again.
 
+Derate read at three decimals
+   The clean-clone CI at 86820b4, with the bracket's one count, failed flow_derate at 4.999%. The hold
+   path was 36.826 ps long, and report.tcl printed its delays at three decimals, so 34.985 / 36.826 lost
+   the last digit of an exact 0.95 derate. OpenSTA gives each arrival to six decimals, and the script now
+   prints them so: 34.984649 / 36.825974 reads 5.000% (report script on the standalone flow of the same
+   tree, static timing of the routed netlist). The derate in the SDC is unchanged.
+
 Flow run time
    The stock flow took 10 min 40 s of wall time and 18 min 23 s of CPU on two threads for the routed block
    (make flow on the flow files of 9ee9f69, standalone on the loaded machine, before the activity step).

@@ -51,7 +51,7 @@ section $report "derate"
 foreach {min_max from to delay} $derated {
   set plain_end [lindex [find_timing_paths -path_delay $min_max -scenes slow -from $from -to $to] 0]
   set check [expr {$min_max == "max" ? "setup" : "hold"}]
-  puts $report "$check derated_ps [format %.3f $delay] plain_ps [format %.3f [path_delay $plain_end]]"
+  puts $report "$check derated_ps [format %.6f $delay] plain_ps [format %.6f [path_delay $plain_end]]"
 }
 
 # Cells and area, without fill, taps and end caps

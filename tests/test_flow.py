@@ -35,6 +35,14 @@ def test_derate_takes_the_smaller_side_in_either_order():
     assert derate_pct(early_small) == pytest.approx(3.0)
 
 
+def test_derate_of_a_short_hold_path_needs_the_delays_to_six_decimals():
+    # A 36.826 ps hold path derated by exactly 0.95 (the routed block's, flow at 86820b4): at three
+    # decimals 34.985 / 36.826 reads a 4.999% derate, at six 34.984649 / 36.825974 reads 5.000%
+    setup = "setup derated_ps 694.762818 plain_ps 661.679199"
+    assert derate_pct([setup, "hold derated_ps 34.985 plain_ps 36.826"]) == pytest.approx(4.9992, abs=1e-4)
+    assert round(derate_pct([setup, "hold derated_ps 34.984649 plain_ps 36.825974"]), 3) == 5.0
+
+
 def test_derate_the_wrong_way_round_reads_negative():
     # a late derate that shortens the setup path: 400/420 - 1 = -4.76%
     swapped = ["setup derated_ps 400.000 plain_ps 420.000", "hold derated_ps 38.000 plain_ps 40.000"]
