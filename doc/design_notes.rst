@@ -1636,7 +1636,9 @@ CI run time
    the one at 5fd1de5 3148 s. Taking the unit tests out of the path saved their 103 s, and the main run took
    177 s longer, with 4% more bench CPU (22795 s against 21883 s). The three runs lie within 3031 to
    3148 s, and the attempt gave no gain that they can show; it stays, since it costs nothing. The benches'
-   CPU at 4139bf3, in seconds as each printed it (flow and logic once; fault reruns in the last column):
+   CPU at 4139bf3, in seconds as each printed it (flow and logic once; fault reruns in the last column).
+   The clean-clone CI at cf9aab3, with the bracket's one count, took 3218 s (unit tests 169 s beside the
+   sign-off, main run 2600 s, fault reruns 612 s) for 24069 s of bench CPU.
 
    .. list-table::
       :header-rows: 1
