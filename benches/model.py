@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, sizing
+from jonspan.calibration import bracket_counts
 from jonspan.cputime import cpu_seconds, run_seconds, total_seconds
 from jonspan.filter import crossover
 from jonspan.measure import MeasurementError
@@ -71,17 +72,6 @@ def roundings(n, curves, fref, clamp):
 
             variants.append(rounding)
     return variants
-
-
-def bracket_counts(result):
-    """Doubled 256-cycle counts at vlo and vhi of the chosen band, the last taken."""
-    lows = [value for step, band, name, _, value in result.counts if step == "bracket" and band == result.band
-            and name == "vlo"]
-    highs = [value for step, band, name, _, value in result.counts if step == "bracket" and band == result.band
-             and name == "vhi"]
-    if not lows or not highs:
-        raise calibration.CalibrationError(f"band {result.band} has no bracket counts")
-    return 2 * lows[-1], 2 * highs[-1]
 
 
 def current_at(currents, code, vtune, side=None):

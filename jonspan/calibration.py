@@ -269,6 +269,17 @@ def calibrate(frequency, n, fref, clamp, rounding=None):
 
 # Three-count slope and trim on measured currents, which benches/model.py still uses
 
+def bracket_counts(result):
+    """Doubled 256-cycle counts at vlo and vhi of the chosen band, the last taken."""
+    lows = [value for step, band, name, _, value in result.counts if step == "bracket" and band == result.band
+            and name == "vlo"]
+    highs = [value for step, band, name, _, value in result.counts if step == "bracket" and band == result.band
+             and name == "vhi"]
+    if not lows or not highs:
+        raise CalibrationError(f"band {result.band} has no bracket counts")
+    return 2 * lows[-1], 2 * highs[-1]
+
+
 def local_kvco(voltages, counts, n, fref, window=BRACKET_WINDOW):
     """Slope, in Hz/V, of the parabola through three counts where it crosses the lock count W N / 4."""
     voltages = np.asarray(voltages, dtype=float)

@@ -98,9 +98,7 @@ def lock_point(case, rounding=None):
     result = calibration.calibrate(case.ring, case.n, FREF, CLAMP, rounding=rounding)
     if result.failed:
         return None
-    lows = [entry[4] for entry in result.counts if entry[:3] == ("bracket", result.band, "vlo")]
-    highs = [entry[4] for entry in result.counts if entry[:3] == ("bracket", result.band, "vhi")]
-    c_lo, c_hi = 2 * lows[-1], 2 * highs[-1]
+    c_lo, c_hi = calibration.bracket_counts(result)
     vlock = case.ring.lock_voltage(result.band, case.n * FREF)
     kvco = abs(case.ring.slope(result.band, vlock))
     need = design.target_product() / (design.SIZED.icp * kvco / case.n)

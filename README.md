@@ -71,7 +71,8 @@ same arithmetic in Python, and the logic bench checks that the two agree bit for
 ## Results
 
 The figures below come from the `signoff run signoff/jonspan.toml` of the clean-clone CI at cf9aab3 (later
-commits change only documents and signoff/pending), with the corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%). Each
+commits change only documents, signoff/pending and where one helper of the model bench and the trim law
+lives), with the corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%). Each
 row was run with the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale
 2), which stands in for a layout on this kit. "Transistors" means the schematic netlists in ngspice; "model"
 means the Python phase-domain model fed by block simulations at the same corner. doc/datasheet.rst gives the
