@@ -264,7 +264,7 @@ def clock_edges(rise_times, period, high, edge=EDGE_SECONDS):
 
 
 def pwl(points, vdd):
-    return "PWL(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")"
+    return "PWL(" + " ".join(f"{time:.9e} {level * vdd:g}" for time, level in points) + ")"
 
 
 _PRESET = re.compile(r"^\s*((?:iref|ibias)|(?:xpump|xbias)\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -293,30 +293,22 @@ def idle_preset(session, code, vcp, name="detector_preset"):
     return [".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
 
 
-def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, start=2e-9, vcp=0.25, step=1e-12,
-                 name="detector"):
-    """PFD driving the pump and a 5 pF load: cycles with coincident edges, then ref leading, then fb leading,
-    from the bias's and pump's operating point with the detector in reset. The enable rises a nanosecond
-    before the first ref edge.
-
-    Returns the waveforms and the times that bound each phase.
-    """
+def _detector_deck(session, fb_offsets, code, vcp, step, name, start):
+    """Run the PFD, bias and pump into the 5 pF load with one ref cycle for each fb offset (fb later than ref
+    by that much), from the pump's idle operating point with the detector in reset. The enable rises a
+    nanosecond before the first ref edge. Returns the waveforms and the ref edges as placed."""
     vdd = session.corner.vdd
     preset = idle_preset(session, code, vcp, name=f"{name}_preset")
     period = 1.0 / session.corner["fref"]
     high = period / 2
-    ref_rises, fb_rises = [], []
-    for index in range(3 * cycles):
-        rise = start + index * period
-        ref_rises.append(rise)
-        phase = index // cycles
-        fb_rises.append(rise + (0.0, offset, -offset)[phase])
-    stop = start + 3 * cycles * period
+    ref_rises = [start + index * period for index in range(len(fb_offsets))]
+    fb_rises = [rise + offset for rise, offset in zip(ref_rises, fb_offsets)]
+    stop = start + len(fb_offsets) * period
     body = [
         reference_sources(),
         "Vdd vdd 0 {vdd}",
         "Vdrive vdrive 0 {vdd}",
-        "Ven en_source 0 PWL(0 0 1n 0 1.018n {vdd})",
+        f"Ven en_source 0 PWL(0 0 {start - 1e-9:.6e} 0 {start - 1e-9 + EDGE_SECONDS:.6e} {vdd})",
         f"Vref_source ref_source 0 {pwl(clock_edges(ref_rises, period, high), vdd)}",
         f"Vfb_source fb_source 0 {pwl(clock_edges(fb_rises, period, high), vdd)}",
         "Xref_drive ref_source ref vdrive 0 bench_driver",
@@ -342,8 +334,98 @@ def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, star
     table = read_table(session.path(f"{name}.txt"))
     names = ["up", "dn", "vcp", "supply", "upb", "dnb", "dummy", "ref"]
     waves = {label: table[index] for index, label in enumerate(names)}
+    return {"waves": waves, "ref_rises": ref_rises, "period": period, "vdd": vdd}
+
+
+def detector_run(session, cycles=2, offset=150e-12, code=design.RESET_TRIM, start=2e-9, vcp=0.25, step=1e-12,
+                 name="detector"):
+    """PFD driving the pump and a 5 pF load: cycles with coincident edges, then ref leading, then fb leading,
+    from the bias's and pump's operating point with the detector in reset.
+
+    Returns the waveforms and the times that bound each phase.
+    """
+    fb_offsets = [(0.0, offset, -offset)[index // cycles] for index in range(3 * cycles)]
+    run = _detector_deck(session, fb_offsets, code, vcp, step, name, start)
+    period = run["period"]
     bounds = [start + phase * cycles * period for phase in range(4)]
-    return {"waves": waves, "bounds": bounds, "period": period, "offset": offset, "vdd": vdd}
+    return {"waves": run["waves"], "bounds": bounds, "period": period, "offset": offset, "vdd": run["vdd"]}
+
+
+# The detector and pump's transfer about lock
+TRANSFER_OFFSETS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
+# Offsets of the first pass, which finds where the net charge a cycle is zero
+ZERO_SEARCH_OFFSETS = (-6e-12, 0.0, 6e-12)
+# Cycles at the first offset after the enable, before any charge is read
+TRANSFER_LEAD_CYCLES = 2
+
+
+def charge_per_cycle(run, capacitance):
+    """Charge in C that the pump takes out of vcp in each ref cycle of a detector run, from vcp a quarter
+    period before each ref edge and before the edge after it."""
+    time, vcp = run["waves"]["vcp"]
+    period = run["period"]
+    samples = [rise - 0.25 * period for rise in run["ref_rises"]] + [run["ref_rises"][-1] + 0.75 * period]
+    levels = np.array([value_at(time, vcp, when) for when in samples])
+    return -capacitance * np.diff(levels)
+
+
+def offset_charges(session, offsets, code, vcp, step, name, start=2e-9):
+    """Charge out of vcp a cycle at each fb offset (fb later than ref), in one run that holds the first
+    offset for the lead cycles and then one cycle at each offset."""
+    offsets = [float(offset) for offset in offsets]
+    if not offsets:
+        raise ValueError("no offset to run")
+    sequence = [offsets[0]] * TRANSFER_LEAD_CYCLES + offsets
+    run = _detector_deck(session, sequence, code, vcp, step, name, start)
+    charges = charge_per_cycle(run, FILTER_LOAD_FARADS * session.corner["cap_scale"])
+    return charges[TRANSFER_LEAD_CYCLES:]
+
+
+def transfer(session, code, vcp, step=1e-12, name="transfer", offsets=TRANSFER_OFFSETS):
+    """The detector and pump's charge out of vcp a cycle at each of +-offsets about the fb offset where
+    the net charge is zero, at one trim code and vcp.
+
+    A first run brackets the zero-charge offset and a second reads the charges about it. Returns
+    {"zero": offset in s, "offsets": offsets about zero in s, "charges": C at each}.
+    """
+    first = offset_charges(session, ZERO_SEARCH_OFFSETS, code, vcp, step, f"{name}_zero")
+    zero = zero_charge_offset(ZERO_SEARCH_OFFSETS, first)
+    about = sorted([-offset for offset in offsets] + list(offsets))
+    charges = offset_charges(session, [zero + offset for offset in about], code, vcp, step, name)
+    return {"zero": zero, "offsets": np.array(about), "charges": charges}
+
+
+def zero_charge_offset(offsets, charges):
+    """The offset where the charge a cycle crosses zero, by linear interpolation between the two points
+    that bracket it, from charges that rise with the offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 2 or not np.all(np.isfinite(charges)):
+        raise MeasurementError("the zero search needs two or more finite charges, one an offset")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(charges) <= 0):
+        raise MeasurementError("the charge a cycle does not rise with the fb offset")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise MeasurementError(f"no zero charge between offsets {offsets[0] * 1e12:g} and {offsets[-1] * 1e12:g} ps")
+    return float(np.interp(0.0, charges, offsets))
+
+
+def transfer_slope(offsets, charges, offset):
+    """(Q(+offset) - Q(-offset)) / (2 offset) in A, from charges read at offsets about the zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offset <= 0:
+        raise MeasurementError("the slope's offset must be positive")
+    found = []
+    for side in (offset, -offset):
+        match = np.flatnonzero(np.isclose(offsets, side, rtol=0, atol=1e-15))
+        if match.size != 1:
+            raise MeasurementError(f"no single charge at {side * 1e12:+g} ps")
+        found.append(charges[match[0]])
+    if not np.all(np.isfinite(found)):
+        raise MeasurementError("a charge is not finite")
+    return float((found[0] - found[1]) / (2 * offset))
 
 
 # Measurements
