@@ -10,9 +10,10 @@ Nand_p1 both qu vdd vdd pmos_lvt nfin=2 $ kit-style two-input nand
 Nand_p2 both qd vdd vdd pmos_lvt nfin=2
 Nand_n1 both qu sboth vss nmos_lvt nfin=2
 Nand_n2 sboth qd vss vss nmos_lvt nfin=2
-Nrst_p1 rst both vdd vdd pmos_lvt nfin=2 $ nand of both and en, the loop through it sets the reset delay
+Xdelay both bothd vdd vss pfd_delay $ holds both currents on until the steering pairs have settled
+Nrst_p1 rst bothd vdd vdd pmos_lvt nfin=2 $ nand of the delayed both and en
 Nrst_p2 rst en vdd vdd pmos_lvt nfin=2
-Nrst_n1 rst both srst vss nmos_lvt nfin=2
+Nrst_n1 rst bothd srst vss nmos_lvt nfin=2
 Nrst_n2 srst en vss vss nmos_lvt nfin=2
 
 * complementary outputs, the pass gate matches the inverter delay
@@ -25,6 +26,7 @@ Cqu qu vss {wire_cap*wire_scale}
 Cqd qd vss {wire_cap*wire_scale}
 Crst rst vss {wire_cap*wire_scale}
 Cboth both vss {wire_cap*wire_scale}
+Cbothd bothd vss {wire_cap*wire_scale}
 Csboth sboth vss {wire_cap*wire_scale}
 Csrst srst vss {wire_cap*wire_scale}
 Cup up vss {wire_cap*wire_scale}
@@ -71,3 +73,24 @@ Ni3_n outb p vss vss nmos_lvt nfin=10
 Cm m vss {wire_cap*wire_scale}
 Cp p vss {wire_cap*wire_scale}
 .ends pfd_driver
+
+* reset delay: four inverters, each loaded by a gate
+* The reset used to end 18 to 41 ps after the later edge, while the steering pairs were still switching, so
+* the charge a cycle rose with the phase error at 1.5 to 1.7 times Icp within 2 ps of lock. The chain makes
+* the pulse 45 (ff) to 74 ps (ss). Plain inverters, because two-high stacks left nodes between two off
+* devices that stopped the operating point at ff and -40 C.
+.subckt pfd_delay in out vdd vss
+Xs1 in d1 vdd vss pfd_delay_stage
+Xs2 d1 d2 vdd vss pfd_delay_stage
+Xs3 d2 d3 vdd vss pfd_delay_stage
+Xs4 d3 out vdd vss pfd_delay_stage
+Cd1 d1 vss {wire_cap*wire_scale}
+Cd2 d2 vss {wire_cap*wire_scale}
+Cd3 d3 vss {wire_cap*wire_scale}
+.ends pfd_delay
+
+.subckt pfd_delay_stage in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=1 $ smallest inverter, slow into its load
+Nn out in vss vss nmos_lvt nfin=1
+Nload vss out vss vss nmos_lvt nfin=4 $ gate as load capacitor, about 12 ps a stage at ss
+.ends pfd_delay_stage
