@@ -1,6 +1,9 @@
-"""Detector, pump, bias and clamp bench: pump currents, trim, clamp voltages, reset pulse and loop sign."""
+"""Detector, pump, bias and clamp bench: pump currents, trim, clamp voltages, reset pulse, loop sign and the
+detector and pump's transfer about lock."""
 
+import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,6 +18,12 @@ CENTER = design.VMID
 NOMINAL_CODE = design.RESET_TRIM
 # the loop bench's step of fb against ref
 ENABLE_OFFSET = 20e-12
+
+# Transfer about lock: codes at both ends and the reset code, at the window's ends and middle
+TRANSFER_CODES = (0, NOMINAL_CODE, 15)
+TRANSFER_VCP = (design.VTUNE_WINDOW[0], design.VMID, design.VTUNE_WINDOW[1])
+TRANSFER_STEP = 1e-12
+TRANSFER_SIDE_BY_SIDE = 3
 
 
 def figure(name, value):
@@ -108,6 +117,35 @@ def main():
                        + " mV\n")
     figure("dummy_offset_first_mv", pump.largest_magnitude(first) * 1e3)
     figure("dummy_offset_max_mv", pump.largest_magnitude(every) * 1e3)
+
+    # charge a cycle about the zero-charge offset, and its slopes over Icp
+    conditions = [(code, vcp) for code in TRANSFER_CODES for vcp in TRANSFER_VCP]
+    with ThreadPoolExecutor(TRANSFER_SIDE_BY_SIDE) as pool:
+        jobs = {(code, vcp): pool.submit(pump.transfer, session, code, vcp, TRANSFER_STEP,
+                                         f"transfer_{code}_{vcp * 1000:.0f}mv")
+                for code, vcp in conditions}
+        transfers = {condition: job.result() for condition, job in jobs.items()}
+    near, far = pump.TRANSFER_OFFSETS[0], pump.TRANSFER_OFFSETS[-1]
+    ratios = {}
+    with open(session.path("transfer.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vcp_v", "icp_a", "zero_offset_s", "offset_s", "charge_c"])
+        for (code, vcp), result in transfers.items():
+            icp = 0.5 * sum(currents[(code, vcp)])
+            for offset, charge in zip(result["offsets"], result["charges"]):
+                writer.writerow([code, vcp, f"{icp:.6e}", f"{result['zero']:.6e}", f"{offset:.3e}", f"{charge:.6e}"])
+            ratios[(code, vcp)] = [pump.transfer_slope(result["offsets"], result["charges"], offset) / icp
+                                   for offset in (near, far)]
+            progress.write(f"transfer code {code} vcp {vcp:.3f}: zero at {result['zero'] * 1e12:+.2f} ps, slope over Icp "
+                           f"{ratios[(code, vcp)][0]:.4f} at +-{near * 1e12:g} ps, {ratios[(code, vcp)][1]:.4f} "
+                           f"at +-{far * 1e12:g} ps\n")
+    for index, span in enumerate((near, far)):
+        worst = max(ratios, key=lambda condition: abs(ratios[condition][index] - 1))
+        figure(f"kpd_over_icp_{span * 1e12:g}ps_worst", ratios[worst][index])
+        figure(f"kpd_over_icp_{span * 1e12:g}ps_worst_code", worst[0])
+        figure(f"kpd_over_icp_{span * 1e12:g}ps_worst_vcp", worst[1])
+    figure("kpd_over_icp_2ps", ratios[(NOMINAL_CODE, CENTER)][0])
+    figure("zero_charge_offset_ps", transfers[(NOMINAL_CODE, CENTER)]["zero"] * 1e12)
 
     supply = pump.pump_supply_current(session)
     figure("pump_supply_ua", supply * 1e6)

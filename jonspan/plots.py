@@ -70,6 +70,41 @@ def lock_transient(corner="tt"):
     plt.close(figure)
 
 
+def pump_transfer(corners=("tt", "ss", "ff"), run="pump bench"):
+    """Slope of the charge a cycle over Icp, between +-x about the zero-charge offset, at the reset code and
+    vmid, from the pump bench's transfer.csv at each corner."""
+    from jonspan import design, pump
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for corner in corners:
+        source = ROOT / "build" / "pump" / corner / "transfer.csv"
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing; run make pump CORNER={corner} first")
+        with open(source) as handle:
+            rows = [row for row in csv.DictReader(handle)
+                    if int(row["code"]) == design.RESET_TRIM and abs(float(row["vcp_v"]) - design.VMID) < 1e-6]
+        if not rows:
+            raise ValueError(f"{source} holds no transfer at code {design.RESET_TRIM} and {design.VMID} V")
+        offsets = np.array([float(row["offset_s"]) for row in rows])
+        charges = np.array([float(row["charge_c"]) for row in rows])
+        icp = float(rows[0]["icp_a"])
+        spans = sorted(offset for offset in offsets if offset > 0)
+        ratios = [pump.transfer_slope(offsets, charges, span) / icp for span in spans]
+        axes.plot(np.array(spans) * 1e12, ratios, marker="o", label=f"{corner} (Icp {icp * 1e6:.1f} uA)")
+    axes.axhspan(0.95, 1.05, color="0.9", zorder=0)
+    axes.set_xscale("log")
+    axes.set_xlabel("x, offset from zero charge (ps)")
+    axes.set_ylabel("(Q(+x) - Q(-x)) / 2x / Icp")
+    axes.set_title(f"Detector and pump gain about lock, trim 3, vcp {design.VMID:.2f} V\n({run}, transistors)",
+                   fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    OUT.mkdir(parents=True, exist_ok=True)
+    figure.savefig(OUT / "pump_transfer.png")
+    plt.close(figure)
+
+
 def phase_noise(source, title):
     """Output phase noise by source and in total, from the jitter estimate's spectrum table."""
     source = ROOT / source

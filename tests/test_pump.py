@@ -401,3 +401,74 @@ def test_idle_preset_without_a_pump_node_fails():
 
     with pytest.raises(SimulationError):
         pump.idle_preset(PresetSession("iref = 0.26\n"), 3, 0.25)
+
+
+# transfer about lock
+
+def vcp_steps(rises, period, charges, capacitance, start=0.3):
+    """vcp that steps down by each cycle's charge (out of vcp) 100 ps after each ref edge."""
+    time = np.linspace(0, rises[-1] + period, 40001)
+    vcp = np.full(time.size, start)
+    for rise, charge in zip(rises, charges):
+        vcp -= charge / capacitance * (time >= rise + 100e-12)
+    return {"waves": {"vcp": (time, vcp)}, "ref_rises": list(rises), "period": period}
+
+
+def test_charge_per_cycle_reads_each_cycle_out_of_vcp():
+    # 5 pF: 1.6 fC out of vcp is a 0.32 mV fall, 0.8 fC into it a 0.16 mV rise
+    rises = [2e-9, 6e-9, 10e-9]
+    run = vcp_steps(rises, 4e-9, [1.6e-15, -0.8e-15, 0.4e-15], 5e-12)
+    assert pump.charge_per_cycle(run, 5e-12) == pytest.approx([1.6e-15, -0.8e-15, 0.4e-15], rel=1e-6)
+    assert pump.charge_per_cycle(run, 10e-12) == pytest.approx([3.2e-15, -1.6e-15, 0.8e-15], rel=1e-6)
+
+
+def test_charge_per_cycle_past_the_run_fails():
+    run = vcp_steps([2e-9, 6e-9], 4e-9, [1e-15, 1e-15], 5e-12)
+    run["ref_rises"].append(12e-9)
+    with pytest.raises(MeasurementError):
+        pump.charge_per_cycle(run, 5e-12)
+
+
+def test_zero_charge_offset_between_the_bracketing_points():
+    # 40 uA with 0.08 fC at zero offset: the charge crosses zero at -2 ps
+    offsets = [-6e-12, 0.0, 6e-12]
+    charges = [40e-6 * offset + 0.08e-15 for offset in offsets]
+    assert pump.zero_charge_offset(offsets, charges) == pytest.approx(-2e-12, abs=1e-16)
+    assert pump.zero_charge_offset(offsets[::-1], charges[::-1]) == pytest.approx(-2e-12, abs=1e-16)
+    charges = [40e-6 * offset - 0.08e-15 for offset in offsets]
+    assert pump.zero_charge_offset(offsets, charges) == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_zero_charge_offset_outside_the_points_or_with_a_falling_charge_fails():
+    offsets = [-6e-12, 0.0, 6e-12]
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, [1e-16, 2e-16, 3e-16])
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, [1e-16, 0.0, -1e-16])
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, [-1e-16, float("nan"), 1e-16])
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, [-1e-16, 1e-16])
+
+
+def test_transfer_slope_of_a_bent_transfer():
+    # 60 uA within +-2 ps and 40 uA beyond: the +-2 ps slope is 60 uA, the +-40 ps slope 41 uA
+    def charge(offset):
+        inner = np.clip(offset, -2e-12, 2e-12)
+        return 60e-6 * inner + 40e-6 * (offset - inner)
+
+    offsets = [-40e-12, -2e-12, 2e-12, 40e-12]
+    charges = [charge(offset) for offset in offsets]
+    assert pump.transfer_slope(offsets, charges, 2e-12) == pytest.approx(60e-6, rel=1e-9)
+    assert pump.transfer_slope(offsets, charges, 40e-12) == pytest.approx(41e-6, rel=1e-9)
+    # a pump of the wrong sign gives a negative slope
+    assert pump.transfer_slope(offsets, [-q for q in charges], 2e-12) == pytest.approx(-60e-6, rel=1e-9)
+
+
+def test_transfer_slope_without_both_sides_fails():
+    with pytest.raises(MeasurementError):
+        pump.transfer_slope([-2e-12, 2e-12], [-1e-16, 1e-16], 5e-12)
+    with pytest.raises(MeasurementError):
+        pump.transfer_slope([2e-12, 2e-12, -2e-12], [1e-16, 1e-16, -1e-16], 2e-12)
+    with pytest.raises(MeasurementError):
+        pump.transfer_slope([-2e-12, 2e-12], [-1e-16, 1e-16], 0.0)
