@@ -158,8 +158,10 @@ SIGNOFF_RUN ?= build/signoff/jonspan/spec
 datasheet:
 	$(PYTHON) -m jonspan.datasheet $(SIGNOFF_RUN)
 
+# Plots in doc/plots/: the ring and loop benches' runs at CORNER, and the phase noise from the model bench at ss
+# of the sign-off run in SIGNOFF_RUN (SIGNOFF_LABEL names it in the title, the folder otherwise)
 plots:
-	$(PYTHON) -m jonspan.plots
+	$(PYTHON) -m jonspan.plots $(SIGNOFF_RUN) --corner $(CORNER) $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)")
 
 # The unit tests run beside the sign-off, whose benches keep every core busy, so that they add their CPU to
 # its run rather than their two minutes to CI; each prints its output when it ends

@@ -1,7 +1,9 @@
-"""Plots for the README from the tt runs of make: tuning curves and the lock transient."""
+"""Plots for the README: tuning curves and the lock transient from make's runs, phase noise from a sign-off run."""
 
+import argparse
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -9,9 +11,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from jonspan.datasheet import DatasheetError, read_figures  # noqa: E402
+from jonspan.design import LOCK_HZ  # noqa: E402
+from jonspan.jitter import JitterError, integrated_jitter  # noqa: E402
 from jonspan.spice import ROOT, read_table  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
+
+# The limits judge model.jitter_rms_ps at ss only, so the sign-off's model bench writes its spectrum there
+JITTER_CORNER = "ss"
+JITTER_FIGURE = "jitter_rms_ps"
+SPECTRUM_COLUMNS = ("frequency_hz", "free_running", "ring", "resistors", "pump", "total")
+
+# The table has six digits and the figure four, so a larger gap means they come from different runs
+AGREEMENT = 1e-3
 
 
 def tuning_curves(corner="tt"):
@@ -70,39 +83,111 @@ def lock_transient(corner="tt"):
     plt.close(figure)
 
 
-def phase_noise(source, title):
-    """Output phase noise by source and in total, from the jitter estimate's spectrum table."""
-    source = ROOT / source
+def read_spectrum(source):
+    """Frequencies and each column of the jitter estimate's spectrum table (rad^2/Hz, one-sided)."""
+    source = Path(source)
     if not source.exists():
         raise FileNotFoundError(f"{source} is missing; run the jitter or model bench first")
-    with open(source) as handle:
-        rows = list(csv.DictReader(handle))
+    with open(source, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in SPECTRUM_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ValueError(f"{source} has no column {', '.join(missing)}")
+        rows = list(reader)
     if not rows:
         raise ValueError(f"{source} holds no spectrum")
-    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+    try:
+        columns = {name: np.array([float(row[name]) for row in rows]) for name in SPECTRUM_COLUMNS}
+    except (TypeError, ValueError):
+        raise ValueError(f"{source} holds a value that is not a number") from None
+    if not all(np.all(np.isfinite(values)) for values in columns.values()):
+        raise ValueError(f"{source} holds a value that is not finite")
+    return columns
+
+
+def phase_noise(source, title, out=OUT):
+    """Output phase noise by source and in total, from the jitter estimate's spectrum table."""
+    return draw_phase_noise(read_spectrum(ROOT / source), title, out)
+
+
+def draw_phase_noise(columns, title, out):
+    frequency = columns["frequency_hz"]
     figure, axes = plt.subplots(figsize=(5.5, 4.0), dpi=100)
     for name, label, style in (("free_running", "ring, free-running", ":"), ("ring", "ring in the loop", "-"),
                                ("resistors", "R2 and R3", "-"), ("pump", "pump", "-"), ("total", "total", "-")):
-        density = np.array([float(row[name]) for row in rows])
         # one-sided phase density to single-sideband L(f)
-        axes.semilogx(frequency, 10 * np.log10(np.maximum(density, 1e-30) / 2), style, label=label,
+        axes.semilogx(frequency, 10 * np.log10(np.maximum(columns[name], 1e-30) / 2), style, label=label,
                       linewidth=1.6 if name == "total" else 1.0, color="k" if name == "total" else None)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8 if title.count("\n") > 1 else 9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
-    OUT.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUT / "phase_noise.png")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    # the title goes into the PNG's text as well, so that the file names its run on its own
+    figure.savefig(out / "phase_noise.png", metadata={"Title": title})
     plt.close(figure)
+    return out / "phase_noise.png"
 
 
-def main():
+def signoff_phase_noise(run, label=None, out=OUT, corner=JITTER_CORNER):
+    """The phase noise plot from the model bench of a sign-off run (its spec folder), titled with the run and
+    the jitter figure that the bench printed there. Returns the figure in ps."""
+    folder = ROOT / run / "model" / corner
+    table, log = folder / "phase_noise.csv", folder / "command.log"
+    for source in (table, log):
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing: the phase noise plot needs the model bench's spectrum "
+                                    f"and figures at {corner} from a sign-off run (SIGNOFF_RUN=folder, the run's "
+                                    f"spec folder)")
+    try:
+        figures = read_figures(log)
+    except DatasheetError as error:
+        raise ValueError(str(error)) from None
+    if JITTER_FIGURE not in figures:
+        raise ValueError(f"{log} holds no {JITTER_FIGURE}: the model bench printed no jitter estimate at {corner}")
+    printed = figures[JITTER_FIGURE]
+
+    # the table's total over the band must give the printed figure back
+    columns = read_spectrum(table)
+    try:
+        integrated = integrated_jitter(columns["frequency_hz"], columns["total"], LOCK_HZ) * 1e12
+    except JitterError as error:
+        raise ValueError(f"{table}: {error}") from None
+    if not abs(integrated / printed - 1) <= AGREEMENT:
+        raise ValueError(f"{table} integrates to {integrated:.4g} ps but {log} gives {JITTER_FIGURE} = "
+                         f"{printed:g} ps: the two are not from the same run")
+
+    label = label or str(run)
+    title = (f"Output phase noise by source at {corner}, an estimate from the model bench\n"
+             "(transistor .noise and ring ISF through the loop model)\n"
+             f"sign-off run {label}\n"
+             f"random jitter estimate {printed:g} ps rms, 10 kHz to 100 MHz at {LOCK_HZ / 1e9:.1f} GHz")
+    draw_phase_noise(columns, title, out)
+    return printed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jonspan.plots", description=__doc__)
+    parser.add_argument("run", help="a sign-off run's spec folder (build/signoff/jonspan/spec), for the phase noise")
+    parser.add_argument("--label", help="how the phase noise plot names the run (default: the folder as given)")
+    parser.add_argument("--corner", default="tt", help="corner of the ring and loop benches' runs (default tt)")
+    args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
-    return 0
+
+    # every plot is tried, so that one missing input does not hold back the others
+    failed = False
+    for name, draw in (("tuning curves", lambda: tuning_curves(args.corner)),
+                       ("lock transient", lambda: lock_transient(args.corner)),
+                       ("phase noise", lambda: signoff_phase_noise(args.run, args.label))):
+        try:
+            draw()
+        except (OSError, ValueError) as error:
+            print(f"plots: no {name} plot: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
