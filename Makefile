@@ -159,9 +159,20 @@ datasheet:
 	$(PYTHON) -m jonspan.datasheet $(SIGNOFF_RUN)
 
 # Plots in doc/plots/: the ring and loop benches' runs at CORNER, and the phase noise from the model bench at ss
-# of the sign-off run in SIGNOFF_RUN (SIGNOFF_LABEL names it in the title, the folder otherwise)
-plots:
+# of the sign-off run in SIGNOFF_RUN (SIGNOFF_LABEL names it in the title, the folder otherwise). When this make
+# runs those benches too (make all, blocks, ring or loop), plots waits for them. Called alone it needs only
+# their files, and runs a bench only if its files are missing.
+PLOT_GOALS := $(or $(MAKECMDGOALS),all)
+PLOT_RING := $(if $(filter all blocks ring,$(PLOT_GOALS)),ring,build/ring/$(CORNER)/curves.csv)
+PLOT_LOOP := $(if $(filter all loop,$(PLOT_GOALS)),loop,$(addprefix build/loop/$(CORNER)/,settling.txt settling_phase_errors.csv))
+plots: $(PLOT_RING) $(PLOT_LOOP)
 	$(PYTHON) -m jonspan.plots $(SIGNOFF_RUN) --corner $(CORNER) $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)")
+
+build/ring/%/curves.csv:
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.ring | tee build/ring.$*.txt
+
+build/loop/%/settling.txt build/loop/%/settling_phase_errors.csv:
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop | tee build/loop.$*.txt
 
 # The unit tests run beside the sign-off, whose benches keep every core busy, so that they add their CPU to
 # its run rather than their two minutes to CI; each prints its output when it ends
