@@ -77,9 +77,12 @@ flow:
 	FLOW_REPORT=$(abspath $(FLOW_WORK))/flow_report.txt FLOW_ACTIVITY=$(abspath $(FLOW_WORK))/activity/activity.tcl \
 	  $(ORFS) run RUN_SCRIPT=$(CURDIR)/flow/report.tcl RUN_LOG_NAME_STEM=flow_report
 
-# doc/plots/layout.png from the routed GDS that `make flow` leaves
+# doc/plots/layout.png from the routed GDS that `make flow` leaves: KLayout draws it with the klayout module of
+# $PYTHON_EXE, which has no matplotlib, and python3 adds the axes, the legend and the title
+LAYOUT_IMAGE ?= build/layout/render.png
 layout-plot:
-	$(PYTHON_EXE) flow/layout_plot.py $(FLOW_WORK)/results/asap7/pll_ctrl/base/6_final.gds doc/plots/layout.png
+	$(PYTHON_EXE) flow/layout_plot.py render $(FLOW_WORK)/results/asap7/pll_ctrl/base/6_final.gds $(LAYOUT_IMAGE)
+	$(PYTHON) flow/layout_plot.py compose $(LAYOUT_IMAGE) doc/plots/layout.png
 
 # The pump bench at every corner and both wire scales, one run at a time, then the logic bench's pump
 # currents from their figures.log files
