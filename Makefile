@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic activity logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic activity logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots signoff-plots transfer-plot test unit signoff clean
 
 all: install blocks filter loop plots
 
@@ -77,9 +77,12 @@ flow:
 	FLOW_REPORT=$(abspath $(FLOW_WORK))/flow_report.txt FLOW_ACTIVITY=$(abspath $(FLOW_WORK))/activity/activity.tcl \
 	  $(ORFS) run RUN_SCRIPT=$(CURDIR)/flow/report.tcl RUN_LOG_NAME_STEM=flow_report
 
-# doc/plots/layout.png from the routed GDS that `make flow` leaves
+# doc/plots/layout.png from the routed GDS that `make flow` leaves: KLayout draws it with the klayout module of
+# $PYTHON_EXE, which has no matplotlib, and python3 adds the axes, the legend and the title
+LAYOUT_IMAGE ?= build/layout/render.png
 layout-plot:
-	$(PYTHON_EXE) flow/layout_plot.py $(FLOW_WORK)/results/asap7/pll_ctrl/base/6_final.gds doc/plots/layout.png
+	$(PYTHON_EXE) flow/layout_plot.py render $(FLOW_WORK)/results/asap7/pll_ctrl/base/6_final.gds $(LAYOUT_IMAGE)
+	$(PYTHON) flow/layout_plot.py compose $(LAYOUT_IMAGE) doc/plots/layout.png
 
 # The pump bench at every corner and both wire scales, one run at a time, then the logic bench's pump
 # currents from their figures.log files
@@ -158,8 +161,33 @@ SIGNOFF_RUN ?= build/signoff/jonspan/spec
 datasheet:
 	$(PYTHON) -m jonspan.datasheet $(SIGNOFF_RUN)
 
-plots:
-	$(PYTHON) -m jonspan.plots
+# Plots in doc/plots/ from the ring and loop benches' runs at CORNER. When this make runs those benches too
+# (make all, blocks, ring or loop), plots waits for them. Called alone it needs only their files, and runs a
+# bench only if its files are missing.
+PLOT_GOALS := $(or $(MAKECMDGOALS),all)
+PLOT_RING := $(if $(filter all blocks ring,$(PLOT_GOALS)),ring,build/ring/$(CORNER)/curves.csv)
+PLOT_LOOP := $(if $(filter all loop,$(PLOT_GOALS)),loop,$(addprefix build/loop/$(CORNER)/,settling.txt settling_phase_errors.csv))
+plots: $(PLOT_RING) $(PLOT_LOOP)
+	$(PYTHON) -m jonspan.plots --corner $(CORNER)
+
+# The phase noise from the model bench at ss of the sign-off run in SIGNOFF_RUN (SIGNOFF_LABEL names it in the
+# title, the folder otherwise)
+signoff-plots:
+	$(PYTHON) -m jonspan.plots --signoff $(SIGNOFF_RUN) $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)")
+
+# The pump's transfer about lock from the pump bench at tt, ss and ff (make pump CORNER=...), and its table
+# for the datasheet
+TRANSFER_CORNERS ?= tt ss ff
+transfer-plot: $(foreach corner,$(TRANSFER_CORNERS),build/pump/$(corner)/transfer.csv)
+	$(PYTHON) -m jonspan.plots --transfer
+	$(PYTHON) -m jonspan.transfer_table $(foreach corner,$(TRANSFER_CORNERS),$(corner)=build/pump/$(corner)/transfer.csv) \
+	  | tee build/transfer_table.rst
+
+build/ring/%/curves.csv:
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.ring | tee build/ring.$*.txt
+
+build/loop/%/settling.txt build/loop/%/settling_phase_errors.csv:
+	JONSPAN_CORNER=$* $(PYTHON) -m benches.loop | tee build/loop.$*.txt
 
 # The unit tests run beside the sign-off, whose benches keep every core busy, so that they add their CPU to
 # its run rather than their two minutes to CI; each prints its output when it ends

@@ -65,7 +65,8 @@ def main(argv=None):
         try:
             plots.phase_noise(session.path("phase_noise.csv"),
                               f"Phase noise estimate, jitter bench at {session.corner.name} (transistors)\n"
-                              f"random jitter estimate {figures['jitter_rms_ps']:.2f} ps rms, 10 kHz to 100 MHz")
+                              f"random jitter estimate {figures['jitter_rms_ps']:.2f} ps rms, 10 kHz to 100 MHz",
+                              out=session.folder)
         except (OSError, ValueError) as error:
             log(f"phase noise plot failed: {error}")
             return 1
