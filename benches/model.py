@@ -35,6 +35,16 @@ CAPACITOR_DENSITY = 10e-15
 
 JITTER_FIGURE = "model.jitter_rms_ps"
 
+# Detector and pump's gain in lock
+KPD_OFFSET = 2e-12
+# Steps by halving at the 4.0 GHz lock point (trim 2 at both corners, band 4 at 0.3097 V at tt, band 9 at
+# 0.3031 V at ff). Kpd read 53.00, 58.00 and 58.59 uA at 2, 1 and 0.5 ps at tt (8.6%, then 1.0%) and 52.12
+# and 52.50 uA at 2 and 1 ps at ff. The zero-charge search only places the two offsets. Its zero moved 0.014 ps
+# (tt) and 0.154 ps (ff) from 1 to 2 ps, and the 1 ps charges about the 2 ps zero gave Kpd 57.89 (tt) and
+# 52.61 uA (ff), within 0.2%, with the search at 85 s of CPU against 155 s.
+KPD_STEP = 1e-12
+KPD_SEARCH_STEP = 2e-12
+
 # Groups of runs for the CPU report, by the start of a run's name; the first group that matches takes the run
 RUN_GROUPS = (
     ("pump currents", ("pump_currents",)),
@@ -44,6 +54,7 @@ RUN_GROUPS = (
     ("ring bands", ("band",)),
     ("jitter estimate", ("jitter_", "header_cap_lock")),
     ("header capacitance", ("header_cap",)),
+    ("detector gain", ("kpd",)),
 )
 
 FAILURES = (SimulationError, MeasurementError, ring.RingError, calibration.CalibrationError, model.ModelError,
@@ -161,14 +172,61 @@ def seed_errors(points, seeded, product):
         point["worst_error"] = max((point["error"], worst["seed_up_error"], worst["seed_down_error"]), key=abs)
 
 
-def lock_time(point, parts, curves, clamp, fref):
-    """Reference cycles from reset to a 128-cycle count within 1% after the clamp's release at vmid."""
+def gain_ratio(kpd_over_icp):
+    """Kpd over Icp as a float, when it is a positive finite number."""
+    value = kpd_over_icp
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not (math.isfinite(value) and value > 0):
+        raise MeasurementError(f"Kpd over Icp is {value!r}, not a positive finite number")
+    return float(value)
+
+
+def gain_in_lock(transfer, icp, offset=KPD_OFFSET):
+    """Kpd (A), the slope of the charge a cycle between -offset and +offset about the zero-charge offset, from
+    a pump.transfer result, with the pump's DC current icp there and their ratio."""
+    if not transfer or any(key not in transfer for key in ("zero", "offsets", "charges")):
+        raise MeasurementError("no detector transfer to read Kpd from")
+    kpd = pump.transfer_slope(transfer["offsets"], transfer["charges"], offset)
+    if not kpd > 0:
+        raise MeasurementError(f"Kpd {kpd * 1e6:.3f} uA is not positive")
+    if isinstance(icp, bool) or not isinstance(icp, numbers.Real) or not (math.isfinite(icp) and icp > 0):
+        raise MeasurementError(f"Icp {icp!r} at the Kpd point is not a positive current")
+    return dict(kpd=kpd, icp=float(icp), kpd_over_icp=gain_ratio(kpd / icp), zero=float(transfer["zero"]))
+
+
+def detector_gain(session, found, currents):
+    """Kpd at a lock point's vtune and trim, against the pump's DC current there: pump.transfer at +-KPD_OFFSET,
+    with the zero-charge search at the coarser step since it only places the two offsets."""
+    code, vcp = found.trim, float(found.vlock)
+    search = pump.offset_charges(session, pump.ZERO_SEARCH_OFFSETS, code, vcp, KPD_SEARCH_STEP, "kpd_zero")
+    zero = pump.zero_charge_offset(pump.ZERO_SEARCH_OFFSETS, search)
+    about = np.array([-KPD_OFFSET, KPD_OFFSET])
+    charges = pump.offset_charges(session, zero + about, code, vcp, KPD_STEP, "kpd")
+    return gain_in_lock({"zero": zero, "offsets": about, "charges": charges}, current_at(currents, code, vcp))
+
+
+def loop_bandwidths(loops, parts, fref, kpd_over_icp):
+    """Crossover (Hz) and phase margin (degrees) with the up and with the dn current of every lock point, each
+    taken to the gain in lock by kpd_over_icp."""
+    ratio = gain_ratio(kpd_over_icp)
+    bandwidths, margins = [], []
+    for point in loops:
+        for icp in (point["up"], point["down"]):
+            fc, margin = crossover(parts, icp * ratio, point["kvco"], point["n"], delay=0.5 / fref)
+            bandwidths.append(fc)
+            margins.append(margin)
+    return bandwidths, margins
+
+
+def lock_time(point, parts, curves, clamp, fref, kpd_over_icp):
+    """Reference cycles from reset to a 128-cycle count within 1% after the clamp's release at vmid, with the
+    pump's pulses taken to the gain in lock by kpd_over_icp."""
     vmid = clamp[1]
     vlock = point["vlock"]
     f_mid, f_lock = curves(point["band"], vmid), curves(point["band"], vlock)
     # the ring is taken as the chord from vmid to the lock point, which is exact at both ends
     slope = (f_lock - f_mid) / (vlock - vmid) if abs(vlock - vmid) > 1e-4 else curves.slope(point["band"], vlock)
-    loop = model.PhaseLoop(parts, point["up"], point["down"], slope, f_mid, vmid, point["n"], fref)
+    loop = model.PhaseLoop(parts, point["up"], point["down"], slope, f_mid, vmid, point["n"], fref,
+                           kpd_over_icp=gain_ratio(kpd_over_icp))
     acquisition = max(model.acquisition_cycles(loop, vmid, phase=phase, window=LOCK_WINDOW)
                       for phase in START_PHASES)
     return point["cycles"] + acquisition, acquisition
@@ -225,15 +283,16 @@ def block_runs(session, points):
             {band: job.result() for band, job in bands.items()}, header.result())
 
 
-def jitter_estimate(session, curves, currents, clamp, fref):
-    """Jitter estimate at the 4.0 GHz lock point, with the trim that calibration picks there."""
+def jitter_estimate(session, found, currents, gain):
+    """Jitter estimate at the 4.0 GHz lock point found, with the trim that calibration picks there, once the
+    detector's gain in lock (a future of detector_gain) is in."""
     corner = session.corner
-    found = lockpoint.find(curves, design.LOCK_N, fref, clamp)
     lock_header = ring.header_gate_capacitance(session, found.band, found.vlock, name="header_cap_lock")
     lock_parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"],
                                             lock_header)
     lock = jitter.Lock(band=found.band, vtune=float(found.vlock), n=design.LOCK_N, parts=lock_parts,
-                       icp=current_at(currents, found.trim, found.vlock), kvco=float(found.kvco), trim=found.trim)
+                       icp=current_at(currents, found.trim, found.vlock), kvco=float(found.kvco), trim=found.trim,
+                       kpd_over_icp=gain.result()["kpd_over_icp"])
     return jitter.estimate(session, lock, log)
 
 
@@ -252,19 +311,21 @@ def main():
         log(f"jitter estimate not run at {corner.name}: the rows on {JITTER_FIGURE} are at "
             f"{', '.join(sorted(jitter_corners)) or 'no corner'} only, so no jitter figure is printed")
 
-    # the jitter estimate needs only the block runs, so it goes beside the seeds and the model
-    with ThreadPoolExecutor(1) as beside:
+    # Kpd and the jitter estimate need only the block runs, so they go beside the seeds and the model
+    with ThreadPoolExecutor(2) as beside:
         try:
             start = cpu_seconds()
             points = sorted({round(v, 4) for v in design.VTUNE_POINTS})
             currents, clamp, frequencies, header = block_runs(session, points)
             curves = lockpoint.RingCurves(frequencies=frequencies, points=points)
             log(f"block runs: {cpu_seconds() - start:.0f} s CPU; clamp {clamp[0]:.4f} {clamp[1]:.4f} {clamp[2]:.4f} V")
-            noise = beside.submit(jitter_estimate, session, curves, currents, clamp, fref) if with_jitter else None
+            found = lockpoint.find(curves, design.LOCK_N, fref, clamp)
+            gain = beside.submit(detector_gain, session, found, currents)
+            noise = beside.submit(jitter_estimate, session, found, currents, gain) if with_jitter else None
         except FAILURES as error:
             log(f"model bench failed: {error}")
             return 1
-        status = model_rows(session, points, currents, clamp, curves, header)
+        status = model_rows(session, points, currents, clamp, curves, header, gain)
         try:
             figures = noise.result() if noise else {}
         except FAILURES + (jitter.JitterError,) as error:
@@ -282,8 +343,9 @@ def main():
     return 0
 
 
-def model_rows(session, points, currents, clamp, curves, header):
-    """Calibration at every N and count rounding, the pump's seeds, and the loop after trim; prints the rows."""
+def model_rows(session, points, currents, clamp, curves, header, gain):
+    """Calibration at every N and count rounding, the pump's seeds, and the loop after trim; prints the rows.
+    gain is a future of detector_gain's result, which runs beside the seeds."""
     corner = session.corner
     fref = corner["fref"]
     try:
@@ -302,17 +364,24 @@ def model_rows(session, points, currents, clamp, curves, header):
         product = design.target_product()
         seed_errors(loops, seeded, product)
 
+        # Kpd is measured once, at the 4.0 GHz lock point's vtune and trim, and its ratio to Icp there takes
+        # every lock point's up and dn currents, at every band and N, to the loop's gain in lock. A detector
+        # run at each of the tens of lock points would cost many times the rest of the bench.
+        measured = gain.result()
+        kpd_over_icp = measured["kpd_over_icp"]
+        log(f"Kpd {measured['kpd'] * 1e6:.3f} uA between +-{KPD_OFFSET * 1e12:g} ps about the zero-charge offset "
+            f"{measured['zero'] * 1e12:+.3f} ps, against Icp {measured['icp'] * 1e6:.3f} uA, at the "
+            f"{design.LOCK_N * fref / 1e9:.2f} GHz lock point ({KPD_STEP * 1e12:g} ps step, search at "
+            f"{KPD_SEARCH_STEP * 1e12:g} ps, "
+            f"{run_seconds(session, 'kpd'):.0f} s CPU); bandwidth, margin, jitter and lock time take "
+            f"{kpd_over_icp:.4f} times Icp, the loop gain row Icp")
+
         parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"], header)
-        bandwidths, margins = [], []
-        for point in loops:
-            for icp in (point["up"], point["down"]):
-                fc, margin = crossover(parts, icp, point["kvco"], point["n"], delay=0.5 / fref)
-                bandwidths.append(fc)
-                margins.append(margin)
+        bandwidths, margins = loop_bandwidths(loops, parts, fref, kpd_over_icp)
 
         times = {}
         for n in DIVIDERS:
-            entries = [lock_time(point, parts, curves, clamp, fref) for point in loops if point["n"] == n]
+            entries = [lock_time(point, parts, curves, clamp, fref, kpd_over_icp) for point in loops if point["n"] == n]
             times[n] = max(entries)
             log(f"lock time at N = {n}: {times[n][0]} cycles ({times[n][1]} of them after the release), "
                 f"{times[n][0] / fref * 1e6:.2f} us")
@@ -336,6 +405,9 @@ def model_rows(session, points, currents, clamp, curves, header):
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
     print(f"phase_margin_min_deg = {min(margins):.2f}")
+    print(f"kpd_ua = {measured['kpd'] * 1e6:.3f}")
+    print(f"icp_at_kpd_ua = {measured['icp'] * 1e6:.3f}")
+    print(f"kpd_over_icp = {kpd_over_icp:.4f}")
     print(f"loop_gain_error_pct = {abs(worst['worst_error']) * 100:.2f}")
     for name, value in worst["terms"].items():
         print(f"loop_gain_{name}_pct = {value * 100:+.3f}")

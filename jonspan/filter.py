@@ -160,13 +160,14 @@ def rounded(parts, series=E24):
 
 
 def open_loop(parts, icp, kvco, n, frequency, delay=0.0):
-    """G(j2pi f) = Icp Kvco Z / (N s), with an optional sampling delay (Kvco in Hz/V, so no 2pi appears)."""
+    """G(j2pi f) = Kpd Kvco Z / (N s), with an optional sampling delay (Kvco in Hz/V, so no 2pi appears).
+    icp is the detector and pump's gain in lock, Kpd in A, which is the pump current for an ideal detector."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     return icp * kvco * parts.impedance(s) / (n * s) * np.exp(-s * delay)
 
 
 def crossover(parts, icp, kvco, n, delay=0.0, low=1.0, high=1e12):
-    """Crossover frequency (Hz) and phase margin (degrees) of the actual parts."""
+    """Crossover frequency (Hz) and phase margin (degrees) of the actual parts, with icp the gain in lock (Kpd)."""
     for name, value in (("icp", icp), ("kvco", kvco), ("n", n)):
         if not _real(value, name) > 0:
             raise ValueError(f"{name} must be positive, not {value}")

@@ -1,6 +1,7 @@
 """Random jitter estimate from the ring's impulse sensitivity function, .noise at frozen bias points and the loop."""
 
 import math
+import numbers
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -219,12 +220,13 @@ def filter_transfers(parts, frequency):
     return z21, z21 / branch, (z22 - z21) / parts.r3
 
 
-def loop_spectra(frequency, free_running, parts, icp, kvco, n, delay, pump_density, temperature):
-    """One-sided output phase noise (rad^2/Hz) of each source: ring, resistors (R2 and R3), pump."""
+def loop_spectra(frequency, free_running, parts, kpd, kvco, n, delay, pump_density, temperature):
+    """One-sided output phase noise (rad^2/Hz) of each source: ring, resistors (R2 and R3), pump. kpd is the
+    detector and pump's gain in lock (A), and the pump's noise is a current into vcp."""
     frequency = np.asarray(frequency, dtype=float)
-    if icp <= 0 or kvco <= 0 or n <= 0:
-        raise JitterError("Icp, |KVCO| and N must be positive")
-    gain = open_loop(parts, icp, kvco, n, frequency, delay)
+    if not (math.isfinite(kpd) and math.isfinite(kvco)) or kpd <= 0 or kvco <= 0 or n <= 0:
+        raise JitterError("Kpd, |KVCO| and N must be positive")
+    gain = open_loop(parts, kpd, kvco, n, frequency, delay)
     closed = 1 / (1 + gain)
     to_phase = 2 * math.pi * kvco / (2j * math.pi * frequency) * closed
     pump_z, r2_z, r3_z = filter_transfers(parts, frequency)
@@ -282,7 +284,8 @@ def shared_nodes(netlist_text):
 @dataclass
 class Lock:
     """The lock point at the corner: ring band and vtune, divider, filter at the corner (C3 with the header's
-    gate), Icp (A) and |KVCO| (Hz/V) there, the pump's trim code and, if measured, its reset pulse (s)."""
+    gate), Icp (A) and |KVCO| (Hz/V) there, the pump's trim code and, if measured, its reset pulse (s).
+    kpd_over_icp is the detector and pump's gain in lock over Icp, 1 for an ideal detector."""
     band: int
     vtune: float
     n: int
@@ -292,11 +295,20 @@ class Lock:
     trim: int = design.RESET_TRIM
     reset_pulse: float | None = None
     frequency: float = design.LOCK_HZ
+    kpd_over_icp: float = 1.0
 
     def __post_init__(self):
         if not (0 <= self.band <= 15 and self.n > 0 and self.icp > 0 and self.kvco != 0):
             raise JitterError("a lock point needs a band of 0 to 15, N, Icp and KVCO")
+        ratio = self.kpd_over_icp
+        if isinstance(ratio, bool) or not isinstance(ratio, numbers.Real) or not (math.isfinite(ratio) and ratio > 0):
+            raise JitterError(f"Kpd over Icp must be a positive number, not {self.kpd_over_icp!r}")
         self.kvco = abs(self.kvco)
+
+    @property
+    def kpd(self):
+        """The detector and pump's gain in lock (A)."""
+        return self.kpd_over_icp * self.icp
 
     @classmethod
     def from_lock_point(cls, point, parts, reset_pulse=None):
@@ -748,7 +760,7 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
     frequency = frequency_grid()
     # wideband pump noise is gated, so its mean density scales with the duty; slow flicker follows the mean current
     pump_density = duty * pump_white + duty ** 2 * pump_flicker / frequency
-    spectra = loop_spectra(frequency, free.density(frequency), lock.parts, lock.icp, lock.kvco, lock.n,
+    spectra = loop_spectra(frequency, free.density(frequency), lock.parts, lock.kpd, lock.kvco, lock.n,
                            0.5 / fref, pump_density, temperature)
     jitter = {name: integrated_jitter(frequency, value, lock.frequency) for name, value in spectra.items()}
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
@@ -766,6 +778,8 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
             f"1/f^3 corner {free.flicker / max(free.white, 1e-300) / 1e3:.0f} kHz")
         log(f"pump: {math.sqrt(pump_white) * 1e12:.2f} pA/rtHz white with both sources on, reset pulse "
             f"{pulse * 1e12:.1f} ps, duty {duty * 100:.2f}%; reference taken as clean")
+        log(f"loop gain in lock Kpd {lock.kpd * 1e6:.3f} uA, {lock.kpd_over_icp:.4f} times Icp "
+            f"{lock.icp * 1e6:.3f} uA")
         log(f"random jitter estimate {total * 1e12:.3f} ps rms, 10 kHz to 100 MHz at "
             f"{lock.frequency / 1e9:.2f} GHz; CPU {cpu:.0f} s")
     figures = {"jitter_rms_ps": total * 1e12}

@@ -1,6 +1,7 @@
 """Event-driven phase-domain loop: a tri-state detector, pump pulses into the third-order filter, a linear ring
 and the divider."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -17,7 +18,11 @@ class ModelError(ValueError):
 @dataclass
 class PhaseLoop:
     """Parts of the filter (C3 with the header's gate), pump currents in A, the ring's slope in Hz/V
-    (negative for the header), its frequency f0 at v0, the divider N and the reference."""
+    (negative for the header), its frequency f0 at v0, the divider N and the reference.
+
+    kpd_over_icp is the detector and pump's gain in lock over the pump's DC current, 1 for an ideal
+    detector. A pulse of width t moves Kpd t, so each side's pulse current is its Icp times that ratio.
+    """
     parts: Filter
     icp_up: float
     icp_down: float
@@ -26,15 +31,30 @@ class PhaseLoop:
     v0: float
     n: int
     fref: float
+    kpd_over_icp: float = 1.0
 
     def __post_init__(self):
         if not self.parts.third_order:
             raise ModelError("the loop model needs the third-order filter")
-        values = (self.icp_up, self.icp_down, self.kvco, self.f0, self.v0, self.n, self.fref)
-        if not all(np.isfinite(value) for value in values):
-            raise ModelError("a loop parameter is not finite")
+        values = (self.icp_up, self.icp_down, self.kvco, self.f0, self.v0, self.n, self.fref, self.kpd_over_icp)
+        try:
+            finite = all(math.isfinite(value) for value in values)
+        except TypeError:
+            finite = False
+        if not finite:
+            raise ModelError("a loop parameter is missing or not finite")
         if self.icp_up <= 0 or self.icp_down <= 0 or self.kvco == 0 or self.n <= 0 or self.fref <= 0:
             raise ModelError("pump currents, N and the reference must be positive and KVCO non-zero")
+        if self.kpd_over_icp <= 0:
+            raise ModelError(f"Kpd over Icp must be positive, not {self.kpd_over_icp}")
+
+    @property
+    def kpd_up(self):
+        return self.kpd_over_icp * self.icp_up
+
+    @property
+    def kpd_down(self):
+        return self.kpd_over_icp * self.icp_down
 
     def matrix(self, current):
         """d/dt of (vcp, v_c2, vtune, fb phase in cycles, 1) with current into vcp."""
@@ -60,8 +80,8 @@ class PhaseLoop:
         return self.v0 + (self.n * self.fref - self.f0) / self.kvco
 
     def current(self, detector):
-        """Pump current into vcp for detector state +1 (up: sinks), -1 (dn: sources) or 0."""
-        return {1: -self.icp_up, -1: self.icp_down, 0: 0.0}[detector]
+        """Pulse current into vcp for detector state +1 (up: sinks), -1 (dn: sources) or 0."""
+        return {1: -self.kpd_up, -1: self.kpd_down, 0: 0.0}[detector]
 
 
 def start_state(vtune, phase=0.0, vcp=None, v_c2=None):

@@ -47,6 +47,18 @@ def test_first_correction_of_a_late_fb_matches_the_filter():
     assert 40e-12 - errors[1] > 3e-12
 
 
+def test_first_correction_takes_the_gain_in_lock():
+    # Kpd 1.5 times Icp: the 40 ps pulse moves the charge of 60 uA, not of 40 uA
+    model = PhaseLoop(PARTS, 40e-6, 25e-6, -2.1e9, 4.0e9, 0.25, 16, FREF, kpd_over_icp=1.5)
+    errors = phase_step(model, 0.25, 40e-12, 3)
+    start = first_edge(model)
+    integral = filter_integral(-60e-6, start, start + 40e-12, start + PERIOD + 40e-12)
+    expected = 40e-12 - (-2.1e9 / 16) * integral * PERIOD
+    assert errors[1] == pytest.approx(expected, abs=0.02 * (40e-12 - expected))
+    ideal = phase_step(loop(up=40e-6, down=25e-6), 0.25, 40e-12, 3)
+    assert (40e-12 - errors[1]) / (40e-12 - ideal[1]) == pytest.approx(1.5, rel=0.03)
+
+
 def test_first_correction_of_an_early_fb_uses_the_down_current():
     model = loop(up=40e-6, down=25e-6)
     errors = phase_step(model, 0.25, -40e-12, 3)

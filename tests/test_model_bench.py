@@ -156,7 +156,7 @@ def test_lock_time_adds_the_acquisition_to_the_calibration():
     curves = RingCurves(frequencies=ladder())
     found = [p for p in lock_points(curves, flat_currents(), CLAMP, FREF) if p["n"] == 16][:1]
     parts = filter_design(Targets(icp=40e-6, kvco=4e9, n=16, fc=10e6, phase_margin=60, t31=0.4))
-    total, acquisition = lock_time(found[0], parts, curves, CLAMP, FREF)
+    total, acquisition = lock_time(found[0], parts, curves, CLAMP, FREF, kpd_over_icp=1.0)
     assert acquisition >= LOCK_WINDOW
     assert total == found[0]["cycles"] + acquisition
     assert math.isfinite(total / FREF)
@@ -243,6 +243,7 @@ def test_jitter_by_source_is_printed_only_where_its_rows_are(monkeypatch, capsys
     monkeypatch.setattr(bench, "Session", lambda *args: session)
     monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
+    monkeypatch.setattr(bench, "detector_gain", lambda *args: {"kpd_over_icp": 1.5})
     monkeypatch.setattr(bench, "jitter_estimate", lambda *args: calls.append(args) or figures)
     assert bench.main() == 0
     output = capsys.readouterr()
@@ -257,6 +258,7 @@ def test_a_failed_jitter_estimate_fails_the_bench(monkeypatch, capsys):
     monkeypatch.setattr(bench, "Session", lambda *args: session)
     monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
+    monkeypatch.setattr(bench, "detector_gain", lambda *args: {"kpd_over_icp": 1.5})
 
     def broken(*args):
         raise jitter.JitterError("no ring edges")
