@@ -197,11 +197,8 @@ def detector_gain(session, found, currents):
     """Kpd at a lock point's vtune and trim, against the pump's DC current there: pump.transfer at +-KPD_OFFSET,
     with the zero-charge search at the coarser step since it only places the two offsets."""
     code, vcp = found.trim, float(found.vlock)
-    search = pump.offset_charges(session, pump.ZERO_SEARCH_OFFSETS, code, vcp, KPD_SEARCH_STEP, "kpd_zero")
-    zero = pump.zero_charge_offset(pump.ZERO_SEARCH_OFFSETS, search)
-    about = np.array([-KPD_OFFSET, KPD_OFFSET])
-    charges = pump.offset_charges(session, zero + about, code, vcp, KPD_STEP, "kpd")
-    return gain_in_lock({"zero": zero, "offsets": about, "charges": charges}, current_at(currents, code, vcp))
+    measured = pump.transfer(session, code, vcp, KPD_STEP, "kpd", offsets=(KPD_OFFSET,), search_step=KPD_SEARCH_STEP)
+    return gain_in_lock(measured, current_at(currents, code, vcp))
 
 
 def loop_bandwidths(loops, parts, fref, kpd_over_icp):

@@ -2781,3 +2781,43 @@ Ring step of 5 ps and the spur search at ff
    change was taken back out of the sign-off until the second pump and bias came in. With the plain bias
    mirror, whose diode holds iref at one voltage, the same lock point search and spur decks ran through at
    ff: band 9, trim 1, -76.07 dBc in 750 s of CPU (spur bench standalone, ff, 2 ps, transistors).
+
+Detector and pump about lock
+----------------------------
+
+The loop's gain in lock is the slope of the charge that the detector and pump move in one reference cycle
+against the phase error, within a few picoseconds of the offset at which the net charge is zero. The pump
+bench reads it with ``pump.transfer``: one run finds that offset between -6, 0 and +6 ps, and a second
+holds one reference cycle at each of ±2, ±5, ±10, ±20 and ±40 ps about it, after two lead cycles, into
+5 pF at a fixed vcp (1 ps step, transistor PFD, bias and pump). The charge of each cycle is read from vcp's
+step.
+
+Reset pulse shorter than the steering
+   With the reset delay set by the NAND loop alone, the pulse at coincident edges was 18 (ff) to 41 ps (ss),
+   and it ended while the steering pairs, whose drivers break each pair before they make it, were still
+   switching. The slope between ±2 ps came to 61.2 µA at tt against an Icp of 39.4 µA (1.55 times), and
+   43.3 µA between ±40 ps (pump.transfer at code 3 and vcp = 0.30 V, standalone at 80639cb, transistors),
+   which puts the loop at ss near 17 MHz and 35° where the model and the trim took Icp. Four inverters of
+   one fin, each loaded by a four-fin gate, now sit between the both-set NAND and the reset NAND. The pulse
+   is 45.2 ps at ff, 56.8 ps at tt and 74 ps at ss (pump bench, standalone at f1e8da5 and the PFD of
+   f990070), and the slopes at code 3 and vcp = 0.30 V are 1.021 (tt), 1.027 (ss) and 1.031 (ff) times Icp
+   between ±2 ps and 0.975, 0.987 and 0.963 times between ±40 ps. The datasheet's table (Detector and pump
+   gain about lock) gives every corner, code and vcp.
+
+Stacked delay stages at ff
+   The first delay chain used inverters of two-high stacks. At ff and -40 °C the detector run's operating
+   point then failed with NaN at every node ("timestep too small" at iref), with or without gmin stepping,
+   source stepping alone, more iterations or a nodeset of the detector's reset state. A stack's middle node
+   sits between two off devices whenever its input is at a rail, and only leakage defines it at -40 °C.
+   Plain inverters with a gate as the load converge at every corner.
+
+Slope between ±2 ps at code 0 and vlo
+   One point misses the aim of 5%: code 0 at vlo (0.22 V) at tt, where the slope between ±2 ps is 1.053
+   times Icp (pump bench, tt, standalone at f1e8da5). Every other corner, code and vcp lies within 1.046
+   (±2 ps) and 0.961 (±40 ps). A chain of six inverters brought that point only to 1.041 and left code 0
+   at vmid at ff at 1.039, against 1.040 with four (pump.transfer study decks, 1 ps, transistors), so the
+   excess within ±2 ps is not the tail of the steering transient that the longer pulse removed, and the six
+   stages were not taken. The slope between ±40 ps stays 2 to 4% under Icp at tt and ff with either chain,
+   so the pulse current also sits a little under the DC current that the pump bench reads. The model
+   bench measures Kpd at the lock point and calibrated trim at every corner, so the loop's figures carry
+   whichever slope the detector has there. The miss is listed in signoff/pending (kpd_linearity).

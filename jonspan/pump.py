@@ -381,18 +381,35 @@ def offset_charges(session, offsets, code, vcp, step, name, start=2e-9):
     return charges[TRANSFER_LEAD_CYCLES:]
 
 
-def transfer(session, code, vcp, step=1e-12, name="transfer", offsets=TRANSFER_OFFSETS):
+def find_zero_offset(session, code, vcp, step=1e-12, name="zero"):
+    """The fb offset (s) at which the charge a cycle is zero, at one trim code and vcp.
+
+    A first run holds ZERO_SEARCH_OFFSETS. Where the zero lies outside them, the straight line through their
+    charges places it, and a second run brackets it within ZERO_SEARCH_OFFSETS of that place.
+    """
+    charges = offset_charges(session, ZERO_SEARCH_OFFSETS, code, vcp, step, name)
+    if np.all(charges > 0) or np.all(charges < 0):
+        slope, intercept = np.polyfit(ZERO_SEARCH_OFFSETS, charges, 1)
+        if not slope > 0:
+            raise MeasurementError(f"{name}: the charge a cycle does not rise with the fb offset")
+        centre = -intercept / slope
+        offsets = [centre + offset for offset in ZERO_SEARCH_OFFSETS]
+        return zero_charge_offset(offsets, offset_charges(session, offsets, code, vcp, step, f"{name}_wide"))
+    return zero_charge_offset(ZERO_SEARCH_OFFSETS, charges)
+
+
+def transfer(session, code, vcp, step=1e-12, name="transfer", offsets=TRANSFER_OFFSETS, search_step=None):
     """The detector and pump's charge out of vcp a cycle at each of +-offsets about the fb offset where
     the net charge is zero, at one trim code and vcp.
 
-    A first run brackets the zero-charge offset and a second reads the charges about it. Returns
-    {"zero": offset in s, "offsets": offsets about zero in s, "charges": C at each}.
+    The search (at search_step, the step unless given) finds the zero-charge offset and a last run reads
+    the charges about it. Returns {"zero": offset in s, "offsets": offsets about zero in s, "charges": C at
+    each}.
     """
-    first = offset_charges(session, ZERO_SEARCH_OFFSETS, code, vcp, step, f"{name}_zero")
-    zero = zero_charge_offset(ZERO_SEARCH_OFFSETS, first)
-    about = sorted([-offset for offset in offsets] + list(offsets))
-    charges = offset_charges(session, [zero + offset for offset in about], code, vcp, step, name)
-    return {"zero": zero, "offsets": np.array(about), "charges": charges}
+    zero = find_zero_offset(session, code, vcp, search_step or step, f"{name}_zero")
+    about = np.array(sorted([-offset for offset in offsets] + list(offsets)))
+    charges = offset_charges(session, zero + about, code, vcp, step, name)
+    return {"zero": zero, "offsets": about, "charges": charges}
 
 
 def zero_charge_offset(offsets, charges):

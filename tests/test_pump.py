@@ -472,3 +472,28 @@ def test_transfer_slope_without_both_sides_fails():
         pump.transfer_slope([2e-12, 2e-12, -2e-12], [1e-16, 1e-16, -1e-16], 2e-12)
     with pytest.raises(MeasurementError):
         pump.transfer_slope([-2e-12, 2e-12], [-1e-16, 1e-16], 0.0)
+
+
+def test_find_zero_offset_follows_a_zero_outside_the_first_offsets(monkeypatch):
+    # 40 uA with the zero at -9 ps: the first run's charges are all positive, the line through them places
+    # the zero, and the second run brackets it
+    runs = []
+
+    def charges(session, offsets, code, vcp, step, name):
+        runs.append((name, list(offsets)))
+        return np.array([40e-6 * (offset + 9e-12) for offset in offsets])
+
+    monkeypatch.setattr(pump, "offset_charges", charges)
+    assert pump.find_zero_offset(None, 15, 0.38) == pytest.approx(-9e-12, abs=1e-16)
+    assert [name for name, _ in runs] == ["zero", "zero_wide"]
+    runs.clear()
+    monkeypatch.setattr(pump, "offset_charges",
+                        lambda session, offsets, code, vcp, step, name: np.array([40e-6 * (o - 2e-12) for o in offsets]))
+    assert pump.find_zero_offset(None, 3, 0.30) == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_find_zero_offset_with_a_falling_charge_fails(monkeypatch):
+    monkeypatch.setattr(pump, "offset_charges",
+                        lambda session, offsets, code, vcp, step, name: np.array([-40e-6 * o + 1e-15 for o in offsets]))
+    with pytest.raises(MeasurementError):
+        pump.find_zero_offset(None, 3, 0.30)
