@@ -17,6 +17,7 @@ from jonspan.design import RESET_TRIM
 from jonspan.spice import ROOT
 
 LIMITS = ROOT / "signoff" / "jonspan.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "jonspan.toml"
 CORNERS = ("tt", "ss", "ff")
 WIRE2 = "_wire_scale_2"
 GENERATOR = "python3 -m jonspan.datasheet"
@@ -89,6 +90,12 @@ def read_figures(path):
 def read_limits(path=LIMITS):
     with open(path, "rb") as handle:
         return tomllib.load(handle)["spec"]
+
+
+def read_own_rows(path=CONFIGURATION):
+    """The project's own rows, which the sign-off's configuration holds beside the included limits."""
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
 
 
 def _number(text, where):
@@ -405,8 +412,11 @@ def main(argv=None):
     try:
         table = margins(read_limits(), read_values(Path(args.run) / "values.csv"))
         readme = ROOT / "README.md"
-        readme.write_text(replace_between(readme.read_text(), "<!-- margins -->", "<!-- end margins -->",
-                                          margins_markdown(table, label)))
+        own = margins(read_own_rows(), read_values(Path(args.run) / "values.csv"))
+        text = replace_between(readme.read_text(), "<!-- margins -->", "<!-- end margins -->",
+                               margins_markdown(table, label))
+        readme.write_text(replace_between(text, "<!-- own rows -->", "<!-- end own rows -->",
+                                          margins_markdown(own, label)))
         sheet = ROOT / "doc" / "datasheet.rst"
         text = sheet.read_text()
         text = replace_between(text, ".. begin characteristics table", ".. end characteristics table", characteristics_rst(args.run, label))

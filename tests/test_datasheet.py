@@ -203,3 +203,19 @@ def test_logic_table_fails_without_the_flow_or_a_figure(tmp_path):
         datasheet.logic_rst(tmp_path, "run")
     with pytest.raises(DatasheetError, match="power_slow_uw"):
         datasheet.logic_power_mw(tmp_path)
+
+
+def test_own_rows_come_from_the_configuration_and_take_a_window_margin(tmp_path):
+    path = tmp_path / "jonspan.toml"
+    path.write_text('include = "x.toml"\n[[spec]]\nname = "kpd_lock"\nfigure = "model.kpd_over_icp"\nmin = 0.95\n'
+                    'max = 1.05\n[[spec]]\nname = "kpd_lock_wire2"\nfigure = "model.kpd_over_icp"\nmin = 0.95\n'
+                    'max = 1.05\nat = {wire_scale = 2}\n')
+    rows = datasheet.read_own_rows(path)
+    values = [("kpd_lock", "tt", 1.02, True), ("kpd_lock", "ss", 0.97, True),
+              ("kpd_lock_wire2", "ss wire_scale=2", 1.04, True)]
+    table = datasheet.margins(rows, values)
+    # the nearer edge is 1.04 against 1.05: 0.01 of a 0.05 half width, 20%
+    assert table[0]["wire1"] == ("ss", 0.97) and table[0]["wire2"] == ("ss wire_scale=2", 1.04)
+    assert table[0]["margin"] == pytest.approx(20.0)
+    with pytest.raises(OSError):
+        datasheet.read_own_rows(tmp_path / "none.toml")

@@ -25,8 +25,10 @@ diode stack that sits at one voltage whatever the trim code, and its gate drives
 A 4-bit geometric trim scales both pump currents in steps of 7.5%, from 32 µA at code 0 through 40 µA at the
 reset code 3 to 95 µA at code 15. The two high bits add units to the coarse mirror and the two low bits take
 units out of the pump's p diode, so the two factors multiply. Every mirror is a single long stack, and the
-up sink is three mirror stages from iref and the dn source two. The filter is Banerjee's third-order
-network, sized once at tt by `python3 -m jonspan.sizing --measure --write`.
+up sink is three mirror stages from iref and the dn source two. The PFD's reset passes four gate-loaded
+inverters, so that its pulse (45 ps at ff to 74 ps at ss) outlasts the steering pairs' switching and the
+charge that the pump moves in one reference cycle follows the phase error near lock at close to Icp. The
+filter is Banerjee's third-order network, sized once at tt by `python3 -m jonspan.sizing --measure --write`.
 
 ## Ports of jonspan_core
 
@@ -132,6 +134,13 @@ trim (5.6%, model bench at ff) and the phase margin at ss (14%).
 | Hold slack at the fast corner | at least 0 ps | 16.79 ps (tt) | no wire loads | zero limit | flow bench, routed pll_ctrl with extracted wires |
 <!-- end margins -->
 
+The project's own rows, beyond the specification, in signoff/jonspan.toml: the detector and pump's gain
+about lock (Kpd, the slope of the charge a cycle between ±2 ps about the zero-charge offset) over the
+pump's DC current at the 4.0 GHz lock point and the trim that calibration picks there.
+
+<!-- own rows -->
+<!-- end own rows -->
+
 Design figures that no row of the specification holds, from the same run:
 
 | Figure (design aim) | tt | ss | ff | Run, source |
@@ -235,6 +244,8 @@ time, with each bench's CPU by configuration at 4139bf3).
 
 ![Phase noise by source at ss, an estimate](doc/plots/phase_noise.png)
 
+![Detector and pump gain about lock over Icp at tt, ss and ff, trim 3 and vcp 0.30 V (pump bench, transistors)](doc/plots/pump_transfer.png)
+
 
 ## Use
 
@@ -254,6 +265,10 @@ shortest bench at the crossings of the specification's ranges (outside CI, recor
 and flow/constraint.sdc, about 7 minutes on four threads), takes its flops' activity over one calibration
 (`make activity` alone) and writes flow/report.tcl's slack, area and power, which the flow bench reads; `make
 layout-plot` then draws doc/plots/layout.png from its GDS with the klayout module of `$PYTHON_EXE`.
+`make pump CORNER=ss` gives the detector and pump's transfer about lock at codes 0, 3 and 15 and at vlo,
+vmid and vhi (about 80 minutes of CPU a corner, three runs at once), and `make transfer-plot` draws it at
+tt, ss and ff and writes the datasheet's table from those runs. `make signoff-plots SIGNOFF_RUN=folder`
+draws the phase noise from the model bench at ss of a sign-off run, and fails until one exists.
 `make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
 `make -j3 loop-corners` runs the whole transistor loop at tt, ss and ff side by side (`WHOLE_AT=wire_scale=2`
 doubles the wire loads), and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks
