@@ -2,9 +2,11 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -32,7 +34,9 @@ SETTLING_MARGIN = 1.1
 # error by at most 0.7 points (ff). At 20 and 40 ps the step jumped fb's behavioural edge where it fell just before
 # a ref breakpoint (a 29 ps error in one cycle at ff). The default charge tolerance (1e-14 C) lies above a
 # wire load's charge, so the step never shrank across the detector's and drivers' edges, and 10 ps then
-# stopped there on a time step too small at iref.
+# stopped there on a time step too small at iref. With the block fitted to the whole IP's free run, 10 ps against
+# 5 ps at ss moved the static phase error by 0.02 ps and the model error by 0.02 points (2.732 and 2.751 ps,
+# 13.50 and 13.48%).
 SETTLING_STEP = 10e-12
 SETTLING_OPTIONS = "chgtol=1e-17"
 FIRST_REF = 3e-9
@@ -52,6 +56,12 @@ FREE_TOLERANCE = 1e-4
 FREE_ATTEMPTS = 4
 HOLD_OHMS = 10
 OPEN_OHMS = 1e12
+# The whole IP's own gain is read with the hold this far above the free-running lock point and back, a
+# reference period each, so that the release still stops in a low half of ref.
+GAIN_STEP = 4e-3
+# The ring still drifts from its supply ramp there, by 1.2e-4 over the two periods at ss, 2% of the step's move
+GAIN_DRIFT = 0.05
+GAIN_SPAN = (0.5, 2.0)
 HELD_NODES = ("xcore.vcp", "xcore.vtune", "xcore.xfilter.mid")
 
 FAILURES = (SimulationError, MeasurementError, CalibrationError, model.ModelError, lockpoint.LockPointError)
@@ -115,6 +125,53 @@ def loop_cycles(loop, point, margin=SETTLING_MARGIN):
     log(f"the model settles to {SETTLED_FRACTION * PHASE_STEP * 1e12:.1f} ps in {settled} cycles, "
         f"so the loop runs {cycles} reference cycles")
     return cycles
+
+
+# Behavioural ring and dividers
+
+@dataclass(frozen=True)
+class RingBlock:
+    """The settling run's behavioural ring and dividers: f0 + k1 (v - v0) + k2 (v - v0)^2 with f0 = N fref,
+    and the header's gate on vtune."""
+    k2: float
+    k1: float
+    v0: float
+    ctune: float
+
+
+def ring_gain(step, period_before, period_stepped, period_after, drift=GAIN_DRIFT):
+    """The ring's slope (Hz/V) from its periods before, while and after vtune stands step volts away.
+
+    The mean of the two unmoved readings takes out a drift that runs straight over the three, and a drift of
+    more than the given share of the step's move fails.
+    """
+    values = np.array([step, period_before, period_stepped, period_after], dtype=float)
+    if not np.all(np.isfinite(values)) or step == 0 or np.any(values[1:] <= 0):
+        raise MeasurementError("a gain reading needs a non-zero step and three positive periods")
+    unmoved = 0.5 * (1 / period_before + 1 / period_after)
+    moved = 1 / period_stepped - unmoved
+    if abs(1 / period_after - 1 / period_before) > drift * abs(moved):
+        raise MeasurementError(f"the ring drifted {abs(period_after / period_before - 1):.1e} across the gain "
+                               f"reading, against {abs(moved) / unmoved:.1e} for the step")
+    return moved / step
+
+
+def fitted_block(point, hold_vtune, free_error, gain, span=GAIN_SPAN):
+    """The block at the whole IP's own lock point: the vtune where its fb runs at fref, from the hold's last
+    vtune and the fb period's error there, and its own gain. The curvature and the header's gate stay the ring
+    bench's."""
+    values = (hold_vtune, free_error, gain)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasurementError("the whole IP's lock point and gain must be finite")
+    ratio = gain / point.kvco
+    if not span[0] <= ratio <= span[1]:
+        raise MeasurementError(f"the whole IP's gain {gain / 1e9:+.3f} GHz/V is {ratio:.2f} times the ring bench's "
+                               f"{point.kvco / 1e9:+.3f} GHz/V")
+    v0 = hold_vtune + free_error * N * point.fref / gain
+    low, high = point.clamp[0], point.clamp[-1]
+    if not low <= v0 <= high:
+        raise MeasurementError(f"the whole IP locks at {v0:.4f} V, outside {low:.3f} to {high:.3f} V")
+    return RingBlock(point.fit[0], gain, v0, point.header)
 
 
 # Measurements
@@ -183,6 +240,17 @@ def high_time(time, value, level, start, stop):
     return float(np.sum(np.diff(time)[inside] * (value[:-1][inside] > level)))
 
 
+def rise_time(time, value, vdd, after, low=0.2, high=0.8):
+    """Median 20 to 80% rise time of a clock's rising edges after a time."""
+    starts = crossings(time, value, low * vdd, "rise")
+    ends = crossings(time, value, high * vdd, "rise")
+    starts = starts[starts > after]
+    rises = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if not rises:
+        raise MeasurementError(f"no whole rising edge after {after * 1e9:.2f} ns")
+    return float(np.median(rises))
+
+
 def correction_signs(time, up, down, vtune, vdd, halves, kvco_sign):
     """For each half (start, stop, fb_lags): the pump's net pulse time (up less dn) and vtune's change over it,
     and whether both move the ring the way that corrects the error.
@@ -211,7 +279,7 @@ def write_phase_errors(path, ref_edges, measured, predicted):
 
 # Settling run
 
-def settling_deck(point, cycles, step, name, preset, trim=RESET_TRIM):
+def settling_deck(point, block, cycles, step, name, preset, trim=RESET_TRIM):
     """PFD, pump, bias, clamp and filter as transistors with the fitted behavioural ring and dividers.
 
     The run starts from the DC operating point with the detector held in reset and the pump's, bias's and
@@ -224,7 +292,6 @@ def settling_deck(point, cycles, step, name, preset, trim=RESET_TRIM):
     stop = rises[-1] + 0.75 * period
     en_time = FIRST_REF - 0.5 * period
     phase0 = 1 - (FIRST_REF + EDGE / 2 + PHASE_STEP) * point.fref
-    k2, k1, f0 = point.fit
     codes = code_sources({**bits("trim", trim, 4), "clamp0": 0, "clamp1": 0})
     body = f"""
 .include {ROOT / pump.CLOCK_DRIVER}
@@ -240,11 +307,11 @@ Xpfd ref fb en up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump
 Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp
 Xfilter vcp vtune 0 loop_filter
-Xring vtune fb_raw vdd 0 behavioural_ring_divider fref={point.fref:.8e} n={N} f0={f0:.8e} k1={k1:.8e} k2={k2:.8e}
-+ v0={point.vlock:.6f} ctune={point.header:.4e} phase0={phase0:.8f}
+Xring vtune fb_raw vdd 0 behavioural_ring_divider fref={point.fref:.8e} n={N} f0={N * point.fref:.8e}
++ k1={block.k1:.8e} k2={block.k2:.8e} v0={block.v0:.7f} ctune={block.ctune:.4e} phase0={phase0:.8f}
 X_fb_driver fb_raw fb vdd 0 bench_driver
 C_fb fb 0 {{wire_cap*wire_scale}}
-.ic v(vcp)={point.vlock:.6f} v(vtune)={point.vlock:.6f} v(xfilter.mid)={point.vlock:.6f} v(xring.deviation)=0
+.ic v(vcp)={block.v0:.7f} v(vtune)={block.v0:.7f} v(xfilter.mid)={block.v0:.7f} v(xring.deviation)=0
 {preset}
 .save v(ref) v(fb) v(vtune) v(vcp) v(xpump.dummy)
 .option {SETTLING_OPTIONS}
@@ -259,9 +326,9 @@ print stop_reached
     return body, stop, rises
 
 
-def settling_run(session, point, loop, cycles, operating_point, step=SETTLING_STEP, name="settling",
+def settling_run(session, point, block, loop, cycles, operating_point, step=SETTLING_STEP, name="settling",
                  trim=RESET_TRIM):
-    body, stop, rises = settling_deck(point, cycles, step, name, preset_lines(operating_point, ""), trim)
+    body, stop, rises = settling_deck(point, block, cycles, step, name, preset_lines(operating_point, ""), trim)
     session.run(name, body, stop_time=stop)
     (time, ref), (_, fb), (_, vtune), (_, vcp), (_, dummy) = read_table(session.path(f"{name}.txt"))
     vdd = session.corner.vdd
@@ -277,7 +344,8 @@ def settling_run(session, point, loop, cycles, operating_point, step=SETTLING_ST
     dummy_offsets = pump.offsets_at(ref_edges, time, dummy, vcp)
     write_phase_errors(session.path(f"{name}_phase_errors.csv"), ref_edges, errors, predicted)
     return dict(verdict=verdict, errors=errors, predicted=predicted, model_error=error_pct,
-                dummy_offsets=dummy_offsets, cpu=session.cpu[name], step=step)
+                dummy_offsets=dummy_offsets, fb_rise=rise_time(time, fb, vdd, ref_edges[0]), cpu=session.cpu[name],
+                step=step)
 
 
 # Transistor run
@@ -401,11 +469,23 @@ def ref_timing(period, vdd):
     return values
 
 
-def transistor_run(session, point, preset, step=TRANSISTOR_STEP, name="transistor", trim=RESET_TRIM):
+def process_seconds(pid):
+    """CPU seconds that a running process has used so far, from /proc."""
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+    except OSError as error:
+        raise SimulationError(f"no CPU time for process {pid}: {error}") from None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def transistor_run(session, point, preset, step=TRANSISTOR_STEP, name="transistor", trim=RESET_TRIM, cycles=True):
     """The whole transistor IP in one transient: free-running with the filter held, stopped while the hold
-    source moves vtune to the free-running lock point within FREE_TOLERANCE, then released, ref aligned 20 ps
-    ahead of fb, the detector enabled half a period before ref's first edge, and ref moved 40 ps later after
-    SHIFT_AFTER cycles. Every stop falls in a low half of ref, so that the re-timed ref never jumps."""
+    source moves vtune to the free-running lock point within FREE_TOLERANCE, the hold GAIN_STEP above it for a
+    period and back for the whole IP's own gain, then released, ref aligned 20 ps ahead of fb, the detector
+    enabled half a period before ref's first edge, and ref moved 40 ps later after SHIFT_AFTER cycles. Every
+    stop falls in a low half of ref, so that the re-timed ref never jumps. Without cycles the run ends after
+    the gain."""
     period = 1 / point.fref
     vdd = session.corner.vdd
     limit = REF_START + (FREE_ATTEMPTS + 6 + TRANSISTOR_CYCLES) * 2 * period
@@ -435,33 +515,54 @@ def transistor_run(session, point, preset, step=TRANSISTOR_STEP, name="transisto
             changed = now
             now += period
 
-        # release, then ref 20 ps ahead of an fb edge at least half a period and a margin away
-        fb_edges = crossings(free["time"], free["fb"], vdd / 2, "rise")
-        ref_edges = crossings(free["time"], free["ref"], vdd / 2, "rise")
-        if fb_edges.size < 2 or ref_edges.size < 2:
-            raise MeasurementError(f"the free run gave {fb_edges.size} fb and {ref_edges.size} ref edges")
-        driver_delay = float(np.mean(ref_edges - (REF_START + EDGE / 2 + period * np.arange(ref_edges.size))))
-        earliest = now + 0.5 * period + TRANSISTOR_OFFSET + 4 * EDGE
-        first_fb = next_fb_edge(free, vdd, fb_edges[-1], measured / N, earliest)
-        first_ref = first_fb - TRANSISTOR_OFFSET
-        timing = ref_timing(period, vdd)
-        for k in range(len(HELD_NODES)):
-            run.command(f"alter R_hold{k} = {OPEN_OHMS:g}")
-        run.command(f"alter @V_ref[pulse] = {timing(first_ref - driver_delay)}")
-        en_time = run.advance(first_ref - 0.5 * period)
-        run.command(f"alter V_en dc = {vdd}")
+        # the whole IP's gain about its lock point
+        before = measured / N
+        gain_start = process_seconds(run.process.pid)
+        periods = []
+        for level in (vtune + GAIN_STEP, vtune):
+            run.command(f"alter V_hold dc = {level:.7f}")
+            start, now = now, run.advance(now + period)
+            run.command(f"wrdata {name}.txt {vectors}")
+            free = read_transistor(session, name)
+            periods.append(ring_period(free, vdd, start + HOLD_SETTLE, now))
+        gain_cpu = process_seconds(run.process.pid) - gain_start
+        gain = ring_gain(GAIN_STEP, before, *periods)
+        measured = N * periods[-1]
+        log(f"{name}: whole IP's gain {gain / 1e9:+.4f} GHz/V from fb periods {before * N * 1e9:.6f}, "
+            f"{periods[0] * N * 1e9:.6f} and {periods[1] * N * 1e9:.6f} ns at {vtune:.6f}, "
+            f"{vtune + GAIN_STEP:.6f} and {vtune:.6f} V, {gain_cpu:.0f} s CPU")
+        figures = dict(hold_vtune=vtune, free_error=error, gain=gain, gain_cpu=gain_cpu,
+                       fb_rise=rise_time(free["time"], free["fb"], vdd, changed + HOLD_SETTLE))
+        if cycles:
+            # release, then ref 20 ps ahead of an fb edge at least half a period and a margin away
+            fb_edges = crossings(free["time"], free["fb"], vdd / 2, "rise")
+            ref_edges = crossings(free["time"], free["ref"], vdd / 2, "rise")
+            if fb_edges.size < 2 or ref_edges.size < 2:
+                raise MeasurementError(f"the free run gave {fb_edges.size} fb and {ref_edges.size} ref edges")
+            driver_delay = float(np.mean(ref_edges - (REF_START + EDGE / 2 + period * np.arange(ref_edges.size))))
+            earliest = now + 0.5 * period + TRANSISTOR_OFFSET + 4 * EDGE
+            first_fb = next_fb_edge(free, vdd, fb_edges[-1], measured / N, earliest)
+            first_ref = first_fb - TRANSISTOR_OFFSET
+            timing = ref_timing(period, vdd)
+            for k in range(len(HELD_NODES)):
+                run.command(f"alter R_hold{k} = {OPEN_OHMS:g}")
+            run.command(f"alter @V_ref[pulse] = {timing(first_ref - driver_delay)}")
+            en_time = run.advance(first_ref - 0.5 * period)
+            run.command(f"alter V_en dc = {vdd}")
 
-        # ten cycles, ref 40 ps later after the fifth
-        shift_time = run.advance(first_ref + (SHIFT_AFTER - 0.25) * period)
-        run.command(f"alter @V_ref[pulse] = {timing(first_ref - driver_delay + 2 * TRANSISTOR_OFFSET)}")
-        end = run.advance(first_ref + 2 * TRANSISTOR_OFFSET + (TRANSISTOR_CYCLES - 0.25) * period)
-        run.command(f"wrdata {name}.txt {vectors}")
+            # ten cycles, ref 40 ps later after the fifth
+            shift_time = run.advance(first_ref + (SHIFT_AFTER - 0.25) * period)
+            run.command(f"alter @V_ref[pulse] = {timing(first_ref - driver_delay + 2 * TRANSISTOR_OFFSET)}")
+            end = run.advance(first_ref + 2 * TRANSISTOR_OFFSET + (TRANSISTOR_CYCLES - 0.25) * period)
+            run.command(f"wrdata {name}.txt {vectors}")
     finally:
         run.close(check=False)
     if run.process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {run.process.returncode}")
-    result = dict(read_transistor(session, name), en_time=en_time, shift_time=shift_time, end=end, hold_vtune=vtune,
-                  free_error=error, driver_delay=driver_delay, cpu=session.cpu[name], step=step)
+    if not cycles:
+        return dict(figures, cpu=session.cpu[name], step=step)
+    result = dict(read_transistor(session, name), **figures, en_time=en_time, shift_time=shift_time, end=end,
+                  driver_delay=driver_delay, cpu=session.cpu[name], step=step)
     planned = first_ref + period * np.arange(TRANSISTOR_CYCLES) + 2 * TRANSISTOR_OFFSET * (
         np.arange(TRANSISTOR_CYCLES) >= SHIFT_AFTER)
     check_ref_edges(result, vdd, planned)
@@ -528,15 +629,18 @@ def halving(settling_step, transistor_step):
         preset = preset_lines(operating_point, "xcore.")
         settling, transistor = {}, {}
         with ThreadPoolExecutor(2) as pool:
-            for step in (settling_step, settling_step / 2):
-                settling[step] = pool.submit(settling_run, session, point, loop, cycles, operating_point, step,
-                                             f"settling_{step * 1e12:g}ps")
-            settling = {step: future.result() for step, future in settling.items()}
             for step in (transistor_step, transistor_step / 2):
                 transistor[step] = pool.submit(transistor_run, session, point, preset, step,
                                                f"transistor_{step * 1e12:g}ps")
-            transistor = {step: transistor_figures(future.result(), point, vdd) | {"cpu": future.result()["cpu"]}
-                          for step, future in transistor.items()}
+            runs = {step: future.result() for step, future in transistor.items()}
+            transistor = {step: transistor_figures(run, point, vdd) | {key: run[key] for key in ("cpu", "gain")}
+                          for step, run in runs.items()}
+            full = runs[transistor_step]
+            block = fitted_block(point, full["hold_vtune"], full["free_error"], full["gain"])
+            for step in (settling_step, settling_step / 2):
+                settling[step] = pool.submit(settling_run, session, point, block, loop, cycles, operating_point,
+                                             step, f"settling_{step * 1e12:g}ps")
+            settling = {step: future.result() for step, future in settling.items()}
     except FAILURES as error:
         log(f"loop halving failed: {error}")
         return 1
@@ -560,6 +664,7 @@ def halving(settling_step, transistor_step):
         print(f"transistor_{step * 1e12:g}ps_signs = {' '.join(str(int(entry['ok'])) for entry in result['signs'])}")
         print(f"transistor_{step * 1e12:g}ps_power_mw = {result['power'] * 1e3:.4f}")
         print(f"transistor_{step * 1e12:g}ps_dummy_offset_first_mv = {result['dummy_offsets'][0] * 1e3:.3f}")
+        print(f"transistor_{step * 1e12:g}ps_ring_gain_ghz_per_v = {result['gain'] / 1e9:.4f}")
         print(f"transistor_{step * 1e12:g}ps_cpu_s = {result['cpu']:.1f}")
     full, half = (transistor[step] for step in (transistor_step, transistor_step / 2))
     power_move = abs(full["power"] / half["power"] - 1)
@@ -601,15 +706,26 @@ def main(argv=None):
         settling = transistor = None
         operating_point = bias_operating_point(session, point)
         cpu["bias_preset"] = session.cpu["bias_preset"]
+
+        # the transistor run's free run gives the block its lock point and gain, so it runs first
+        preset = preset_lines(operating_point, "xcore.")
+        if args.only == "settling":
+            run = transistor_run(session, point, preset, transistor_step, name="ring_fit", cycles=False)
+            cpu["ring_fit"] = run["cpu"]
+        else:
+            run = transistor_run(session, point, preset, transistor_step)
+            transistor = transistor_figures(run, point, vdd)
+            cpu["transistor_run"] = run["cpu"]
+        cpu["ring_gain"] = run["gain_cpu"]
+        block = fitted_block(point, run["hold_vtune"], run["free_error"], run["gain"])
+        log(f"behavioural ring and dividers: {block.k1 / 1e9:+.4f} GHz/V (the ring bench's {point.kvco / 1e9:+.4f}, "
+            f"{block.k1 / point.kvco:.3f} times), 4 GHz at {block.v0:.5f} V ({(block.v0 - point.vlock) * 1e3:+.3f} mV "
+            f"from the ring bench's), from the whole IP's free run")
         if args.only != "transistor":
             loop = phase_loop(session, point)
             cycles = loop_cycles(loop, point)
-            settling = settling_run(session, point, loop, cycles, operating_point, settling_step)
+            settling = settling_run(session, point, block, loop, cycles, operating_point, settling_step)
             cpu["settling_run"] = settling["cpu"]
-        if args.only != "settling":
-            run = transistor_run(session, point, preset_lines(operating_point, "xcore."), transistor_step)
-            transistor = transistor_figures(run, point, vdd)
-            cpu["transistor_run"] = run["cpu"]
     except FAILURES as error:
         log(f"loop bench failed: {error}; {total_seconds():.0f} s CPU")
         return 1
@@ -624,6 +740,10 @@ def main(argv=None):
             f"{verdict.fb_period * 1e9:.5f} ns, spread {verdict.phase_spread * 1e12:.2f} ps, vtune "
             f"{verdict.vtune:.4f} V at the end, dummy less vcp at the first ref edge "
             f"{settling['dummy_offsets'][0] * 1e3:+.2f} mV, {settling['cpu']:.0f} s CPU")
+        log(f"settling run: phase errors {' '.join(f'{e * 1e12:.1f}' for e in settling['errors'][:8])} ps in "
+            f"cycles 0 to 7, the model's {' '.join(f'{e * 1e12:.1f}' for e in settling['predicted'][:8])} ps")
+        log(f"fb's 20 to 80% rise at the detector: {settling['fb_rise'] * 1e12:.2f} ps in the settling run, "
+            f"{run['fb_rise'] * 1e12:.2f} ps in the whole IP's free run")
         locked = locked and verdict.locked
         print(f"static_phase_error_ps = {verdict.static_phase_error * 1e12:.3f}")
         print(f"model_error_pct = {settling['model_error']:.2f}")
@@ -653,9 +773,13 @@ def main(argv=None):
         print(f"locked = {int(locked)}")
     log("static_phase_error_ps, model_error_pct and settling_* come from the settling run (transistor PFD, pump, "
         "bias, clamp and filter, behavioural ring and dividers); power_mw, transistor_ok and dummy_offset_* from "
-        "the transistor run (the whole IP); locked needs both")
+        "the transistor run (the whole IP); ring_* from the whole IP's free run, which fits the behavioural block; "
+        "locked needs both runs")
     print(f"band = {point.band}")
     print(f"trim = {RESET_TRIM}")
+    print(f"ring_gain_ghz_per_v = {block.k1 / 1e9:.4f}")
+    print(f"ring_gain_ratio = {block.k1 / point.kvco:.4f}")
+    print(f"ring_lock_offset_mv = {(block.v0 - point.vlock) * 1e3:.3f}")
     for key, seconds in cpu.items():
         print(f"{key}_cpu_s = {seconds:.1f}")
     print(f"cpu_s = {total_seconds():.1f}")

@@ -1,4 +1,5 @@
 * Behavioural ring and feedback divider of the loop bench's settling run
+* k1 and v0 come from the whole IP's free run in the transistor run, k2 and ctune from the ring bench
 .subckt behavioural_ring_divider vtune fb vdd vss fref=250e6 n=16 f0=4e9 k1=-6e9 k2=0 v0=0.3 ctune=1e-14 phase0=0 sharpness=40
 
 * header gate on vtune
