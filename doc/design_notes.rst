@@ -2781,3 +2781,106 @@ Ring step of 5 ps and the spur search at ff
    change was taken back out of the sign-off until the second pump and bias came in. With the plain bias
    mirror, whose diode holds iref at one voltage, the same lock point search and spur decks ran through at
    ff: band 9, trim 1, -76.07 dBc in 750 s of CPU (spur bench standalone, ff, 2 ps, transistors).
+
+Settling run against the whole loop
+-----------------------------------
+
+At ss the whole transistor loop fell faster than the settling run after the 40 ps step and missed the
+model by 25.68%, where the settling run met it at 10.90% (design review R50, Whole loop after the pump and
+buffer mends). We swapped one thing at a time between the two at ss, band 1, reset trim 3, lock point
+0.3014 V and -5.378 GHz/V from the ring bench. Most of the difference is the whole loop's start, not its
+ring and dividers. The whole loop enables the detector 22 to 26 ns after its supply ramp, when the pump's
+bias has not yet settled and the up sink carries 18% more than at its operating point. The rest is the
+ring's own gain in the whole IP, 4.6% above the ring bench's curve. The settling run now takes that gain
+from the whole IP's free run, and the whole loop's start is left for its own bench.
+
+The table gives the settling deck with one change at a time (study decks beside 80639cb, build/study_openloop,
+build/study_wstart_a and build/study_wstart_b, transistor PFD, pump, bias, clamp and filter, behavioural ring
+and dividers) and the whole loop of R50 (standalone at 1ba6335, transistors). The whole loop's start is a
+supply ramp over 1 ns from uic with the pump's, bias's and clamp's nodes preset, vtune preset so that the fb
+period before the first ref edge is 4 ns (to 1.6e-4), and ref 40 ps ahead of fb at the detector at 24 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ring gain
+     - Start
+     - Phase error, cycles 2 to 4
+     - Undershoot
+     - Model error
+   * - Settling run
+     - ring bench
+     - operating point
+     - 27.4, 17.0, 7.3 ps
+     - -10.2 ps
+     - 10.90%
+   * - Settling run
+     - 1.045 times
+     - operating point
+     - 26.8, 15.9, 6.1 ps
+     - -10.5 ps
+     - 13.62%
+   * - Settling run
+     - ring bench
+     - whole loop's
+     - 23.6, 12.1, 1.8 ps
+     - -11.6 ps
+     - 22.19%
+   * - Settling run
+     - 1.045 times
+     - whole loop's
+     - 23.1, 10.9, 0.5 ps
+     - -11.5 ps
+     - 24.63%
+   * - Whole loop
+     - transistors
+     - its own
+     - 23.7, 11.4, 0.6 ps
+     - -11.9 ps
+     - 25.68%
+
+The settling run started as the whole loop starts meets the whole loop within 1.1 points of model error,
+and within 0.6 ps in cycles 2 to 4 and at the undershoot. The whole loop, had it started from a settled bias, would have stood near the second row.
+
+Ring and dividers open loop
+   The whole IP's ring, lane buffers, dummy loads and dividers (transistors, wired as in jonspan_core without
+   the detector, pump, bias and clamp, 2 ps) were driven through the filter's R3 and C3 by the settling run's
+   own vcp after 26 ns of free running, and a second run held vcp constant, so that the ring's drift from its
+   start falls out of their difference. Against the behavioural block on the same vcp, the ring's phase moved
+   0.91 times as far 1 ns after the first pump pulse, as far 3.5 ns after it, 1.036 times 17 ns after it and
+   1.045 times from 45 ns on (427 and 403 s of CPU). The lag behind vtune is therefore under 0.1 ns and costs 0.05 ps, vtune
+   stayed within 15 µV of the block's, so the header's gate on vtune is held, and fb's edges moved with the
+   ring's to 0.1 ps, so the dividers' delay does not move with vtune. fb's 20 to 80% rise at the detector is
+   4.85 ps in the whole IP and 4.64 ps in the settling run (loop bench at dcbc051). Two free runs of the whole
+   IP with the detector in reset (62 ns, 2 ps, transistors, 513 and 522 s of CPU) gave fb periods of 3999.42
+   and 4021.95 ps at 40 ns with vtune at 0.300904 and 0.304892 V, which is -5.62 GHz/V. A 5 mV step of vcp in
+   the open-loop deck read -5.77 GHz/V against a line fitted before the step, because the ring's frequency
+   still falls by about 1e-4 over 30 ns, and the -5.73 GHz/V of R50 came from free runs read while it drifted.
+
+Whole loop's start
+   ngspice takes no .ic on BSIM-CMG's internal nodes ("IC on non-existent node n.xbias.xdiode.nn1#di,
+   ignored"), so a start from uic is not the preset operating point. The first time point moves ibias from
+   0.2438 to 0.334 V, with the supply ramped or present from the start, and ibias then relaxes through the iref diode and its 1 MΩ
+   source over about 50 ns. The pump, bias and clamp alone from that start (ss, code 3, vcp 0.3014 V,
+   transistors) sink 47.05 µA at 24 ns, 45.39 µA at 48 ns, 41.60 µA at 96 ns and 39.94 µA at 192 ns, against
+   39.72 µA from the operating point, so the whole loop's first pulses carry 15 to 18% more charge. Holding
+   iref, ibias and the pump's pgate and ngate at the operating point through 10 Ω switches until 3 ns gives
+   39.72 µA from 24 ns on. A hold of iref and ibias alone leaves pgate and ngate to settle over 40 ns (25.2 µA
+   at 24 ns). With the four-node hold the settling deck started as the whole loop starts gave 9.81% and
+   15.97%, with the fb period before the first ref edge 3e-4 long and 3e-4 short, about the second row's
+   13.62%. The whole loop's tolerance of 1e-4 on that period is worth about a point of model error. The
+   loop bench's transistor run starts the same way, and was left as it is.
+
+The fix
+   The transistor run's hold, once it has found the whole IP's lock point, stands 4 mV above it for a
+   reference period and back for another, and the whole IP's gain is the ring's move over those periods with
+   the mean of the two unmoved readings taking out the drift. The block takes that gain and the vtune where
+   the whole IP's fb runs at 4 ns, with the ring bench's curvature and header gate, and the transistor run
+   now runs before the settling run (``--only settling`` runs the free run alone). At ss the loop bench at
+   dcbc051 (build/loop/ss) read -5.624 GHz/V (1.046 times the ring bench's) from fb periods of 4.000225,
+   4.023098 and 4.000713 ns, and 4 GHz 0.185 mV below the ring bench's lock point. The settling run locked
+   with a static phase error of 2.732 ps and a model error of 13.50%, with phase errors of 26.7, 15.9 and
+   6.1 ps in cycles 2 to 4 (was 27.4, 17.0 and 7.3 ps). The loop bench took 992 s of CPU, 91 s of it for the
+   gain. At 5 ps the settling run gave 2.751 ps and 13.48%. The settling run now stands within 5 points of a
+   whole loop that starts from a settled bias, and 12.2 points from R50's whole loop as it starts today.
