@@ -404,6 +404,29 @@ def preset_lines(found, prefix):
     return "\n".join(".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8))
 
 
+# ngspice takes no .ic on the devices' internal nodes, so a start from uic throws ibias from its preset and the
+# bias relaxes through the 1 MOhm iref source over about 50 ns, with the sink 18% high at 24 ns (ss). Holding
+# these four nodes at the operating point through the supply ramp gives the preset current from the start.
+HELD_BIAS_NODES = ("iref", "ibias", "xpump.pgate", "xpump.ngate")
+BIAS_HOLD_TIME = 3e-9
+
+
+def bias_hold_lines(found, prefix):
+    """Sources and switches that hold the bias's and pump's gate nodes at the operating point found until
+    BIAS_HOLD_TIME, then open to 1e12 Ohm."""
+    missing = [node for node in HELD_BIAS_NODES if node not in found]
+    if missing:
+        raise SimulationError(f"the operating point holds no {', '.join(missing)}")
+    lines = []
+    for index, node in enumerate(HELD_BIAS_NODES):
+        net = node if node == "iref" else prefix + node
+        lines += [f"V_bias_hold{index} bias_hold{index} 0 {found[node]:.6f}",
+                  f"S_bias_hold{index} {net} bias_hold{index} bias_hold_control 0 bias_hold_switch"]
+    lines += [f"V_bias_hold_control bias_hold_control 0 pwl(0 1 {BIAS_HOLD_TIME:.3e} 1 {BIAS_HOLD_TIME + EDGE:.3e} 0)",
+              f".model bias_hold_switch sw vt=0.5 vh=0.1 ron={HOLD_OHMS} roff={OPEN_OHMS:g}"]
+    return "\n".join(lines)
+
+
 TRANSISTOR_VECTORS = ("v(ref)", "v(fb)", "v(lane0_ph0)", "v(xcore.vtune)", "v(xcore.vcp)", "v(xcore.xpump.dummy)",
                       "v(xcore.up)", "v(xcore.dn)", "i(v_vdd)")
 TRANSISTOR_NAMES = ("ref", "fb", "ring", "vtune", "vcp", "dummy", "up", "down", "supply")

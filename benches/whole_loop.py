@@ -8,8 +8,9 @@ import sys
 import numpy as np
 
 from benches.loop import (CELLS, EDGE, FAILURES, N, PHASE_STEP, POWER_CYCLES, POWER_UP, RESET_TRIM, SETTLED_FRACTION,
-                          bias_operating_point, core_instance, cycles_to_lock, errors_by_cycle, log, loop_cycles, mean_power,
-                          model_error_pct, phase_loop, preset_lines, reference_clock, write_phase_errors)
+                          bias_hold_lines, bias_operating_point, core_instance, cycles_to_lock, errors_by_cycle, log,
+                          loop_cycles, mean_power, model_error_pct, phase_loop, preset_lines, reference_clock,
+                          write_phase_errors)
 from jonspan import lock, lockpoint, model, pump
 from jonspan.cputime import cpu_seconds, total_seconds
 from jonspan.measure import MeasurementError, crossings
@@ -141,7 +142,8 @@ def whole_loop(session, step, calibrated):
     trim = point.trim if calibrated else RESET_TRIM
     loop = phase_loop(session, point, trim)
     cycles = loop_cycles(loop, point)
-    preset = preset_lines(bias_operating_point(session, point, trim), "xcore.")
+    found = bias_operating_point(session, point, trim)
+    preset = preset_lines(found, "xcore.") + "\n" + bias_hold_lines(found, "xcore.")
     cpu = {"lock_point": cpu_seconds() - start}
     log(f"lock point: band {point.band}, calibration picks trim {point.trim}, the run holds trim {trim}, "
         f"{cpu['lock_point']:.0f} s CPU")

@@ -556,3 +556,28 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        The ring's range, overlap and fine-tuning rows and the divider at ff hold in those standalone runs,
        and the curvature fit was taken again from the moved curves (design notes, Buffer mismatch at ss
        with doubled wire loads).
+
+After the specification stood
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R49
+     - serious
+     - The charge a reference cycle moved with the phase error at 1.47 (ff) to 1.70 (ss) times Icp between
+       ±2 ps about the zero-charge offset, because the reset pulse (18 to 41 ps) ended while the steering
+       pairs were still switching. In lock the loop's gain was therefore well above the one that the model,
+       the trim and the filter's sizing take.
+     - A reset delay of four gate-loaded inverters (pulse 45 to 74 ps), and the model bench takes the
+       measured Kpd at the lock point for bandwidth, margin, jitter and lock time.
+     - The pump bench's transfer at codes 0, 3 and 15 and at vlo, vmid and vhi at tt, ss and ff (design
+       notes, Detector and pump about lock; datasheet, Detector and pump gain about lock), rows kpd_lock and
+       kpd_lock_wire2 on the model bench. Open for one point: code 0 at vlo at tt reads 1.053 times Icp
+       between ±2 ps (signoff/pending, kpd_linearity).

@@ -65,3 +65,18 @@ def test_runs_at_other_steps_and_trims_keep_their_own_folders():
              bench_name(MAX_STEP / 2, True)}
     assert len(names) == 4
     assert bench_name(MAX_STEP, False) == "whole_loop"
+
+
+def test_bias_hold_holds_the_four_gate_nodes_at_their_operating_point_until_three_ns():
+    from benches.loop import bias_hold_lines
+    from jonspan.spice import SimulationError
+
+    found = {"iref": 0.2401, "ibias": 0.2438, "xpump.pgate": 0.4112, "xpump.ngate": 0.3105, "vlo": 0.22}
+    text = bias_hold_lines(found, "xcore.")
+    assert "V_bias_hold1 bias_hold1 0 0.243800" in text
+    assert "S_bias_hold0 iref bias_hold0" in text and "S_bias_hold3 xcore.xpump.ngate bias_hold3" in text
+    assert "pwl(0 1 3.000e-09 1 3.020e-09 0)" in text and "ron=10 roff=1e+12" in text
+    assert "vlo" not in text
+    del found["xpump.ngate"]
+    with pytest.raises(SimulationError):
+        bias_hold_lines(found, "xcore.")

@@ -266,7 +266,7 @@ and flow/constraint.sdc, about 7 minutes on four threads), takes its flops' acti
 (`make activity` alone) and writes flow/report.tcl's slack, area and power, which the flow bench reads; `make
 layout-plot` then draws doc/plots/layout.png from its GDS with the klayout module of `$PYTHON_EXE`.
 `make pump CORNER=ss` gives the detector and pump's transfer about lock at codes 0, 3 and 15 and at vlo,
-vmid and vhi (about 80 minutes of CPU a corner, three runs at once), and `make transfer-plot` draws it at
+vmid and vhi (about 67 minutes of CPU a corner at tt and ff, three runs at once), and `make transfer-plot` draws it at
 tt, ss and ff and writes the datasheet's table from those runs. `make signoff-plots SIGNOFF_RUN=folder`
 draws the phase noise from the model bench at ss of a sign-off run, and fails until one exists.
 `make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
