@@ -35,6 +35,8 @@ Features
 - Integer N from 10 to 16 at a 250 MHz reference, 2.5 to 4.0 GHz out.
 - Eight phases to each of four lanes, each lane buffer deciding between a phase and its complement.
 - Four-stage pseudo-differential ring with 16 switched-capacitor bands and a PMOS header for fine tuning.
+- Tri-state PFD whose reset outlasts the pump's switching, so that the detector and pump's gain about lock
+  stays near Icp.
 - Current-steering charge pump with a dummy branch held at vcp, and a 4-bit geometric trim in 7.5% steps
   from 31.7 to 93.3 µA at tt, 39.4 µA at the reset code 3 (pump bench, tt, transistors).
 - Third-order passive loop filter, sized once at tt.
@@ -573,6 +575,21 @@ column names the bench; the corner of each value is in that bench's log of the s
      - model bench, model
 .. end characteristics table
 
+Detector and pump gain about lock
+---------------------------------
+
+In lock the phase error stays within a few picoseconds, so the loop's gain is the slope of the charge that
+the detector and pump move in one reference cycle against the phase error there (Kpd), not the pump's DC
+current. The PFD's reset is delayed until both steering pairs have settled, which holds Kpd near Icp. The
+table gives the slope between ±2 ps and between ±40 ps about the offset at which the net charge is zero,
+over Icp at the same code and vcp, and that offset (fb later than ref), at each corner (pump bench
+standalone at f1e8da5 for tt and ff and at eeee410 for ss, transistors, wire scale 1). The model bench
+measures Kpd again at the 4.0 GHz lock point and the trim that calibration picks there, and takes it for
+the bandwidth, phase margin, jitter and lock time (rows kpd_lock and kpd_lock_wire2 in the README).
+
+.. begin transfer table
+.. end transfer table
+
 Power
 -----
 
@@ -721,6 +738,11 @@ Plots
    Phase error and vtune after a 40 ps step at tt: the loop bench's settling run (transistor detector, pump,
    bias, clamp and filter, behavioural ring and dividers) against the event-driven model (loop bench
    standalone at 5fddf6e).
+
+.. figure:: plots/pump_transfer.png
+
+   The detector and pump's gain about lock over Icp at trim 3 and vcp = 0.30 V, between ±x about the
+   zero-charge offset (pump bench at tt, ss and ff, ``make transfer-plot``, transistors).
 
 .. figure:: plots/phase_noise.png
 

@@ -2768,6 +2768,11 @@ T31 = 1 accepted by the filter design
    on Banerjee's chapter 39 example, filter unit test). T31 must now lie in [0, 1), numpy numbers are
    accepted, and NaN, negative or zero parts are refused except C3 and R3 both 0.
 
+PWL times cut to seven digits
+   pump.pwl wrote each time as %.6e, seven significant digits, so an edge 18 ps after 9.020 µs became
+   9.020018e-06 but one after 12.34 µs lost its picoseconds, and the clamp code's third edge in the clamp
+   settling decks came out 20 ps long. The times are now written to ten digits.
+
 pytest.approx hid errors in pF and ps
    pytest.approx keeps an absolute tolerance of 1e-12 even when rel is given, so a planted swap of
    res_scale and cap_scale on C1 (1.2 pF against 0.8 pF) passed. The filter, measure and spice tests now
