@@ -2769,9 +2769,9 @@ T31 = 1 accepted by the filter design
    accepted, and NaN, negative or zero parts are refused except C3 and R3 both 0.
 
 PWL times cut to seven digits
-   pump.pwl wrote each time as %.6e, seven significant digits, so an edge 18 ps after 9.020 µs became
-   9.020018e-06 but one after 12.34 µs lost its picoseconds, and the clamp code's third edge in the clamp
-   settling decks came out 20 ps long. The times are now written to ten digits.
+   pump.pwl wrote each time as %.6e, seven significant digits, so past 10 µs an edge kept only 10 ps of
+   resolution. The clamp settling decks' third code edge, 18 ps long from 16.02 µs, came out 20 ps long.
+   The times are now written to ten digits.
 
 pytest.approx hid errors in pF and ps
    pytest.approx keeps an absolute tolerance of 1e-12 even when rel is given, so a planted swap of
