@@ -2816,16 +2816,20 @@ Stacked delay stages at ff
    sits between two off devices whenever its input is at a rail, and only leakage defines it at -40 °C.
    Plain inverters with a gate as the load converge at every corner.
 
-Slope between ±2 ps at code 0 and vlo
-   One point misses the aim of 5%: code 0 at vlo (0.22 V) at tt, where the slope between ±2 ps is 1.053
-   times Icp (pump bench, tt, standalone at f1e8da5). Every other corner, code and vcp lies within 1.046
-   (±2 ps) and 0.961 (±40 ps). A chain of six inverters brought that point only to 1.041 and left code 0
-   at vmid at ff at 1.039, against 1.040 with four (pump.transfer study decks, 1 ps, transistors), so the
-   excess within ±2 ps is not the tail of the steering transient that the longer pulse removed, and the six
-   stages were not taken. The slope between ±40 ps stays 2 to 4% under Icp at tt and ff with either chain,
-   so the pulse current also sits a little under the DC current that the pump bench reads. The model
-   bench measures Kpd at the lock point and calibrated trim at every corner, so the loop's figures carry
-   whichever slope the detector has there. The miss is listed in signoff/pending (kpd_linearity).
+Points beyond 5% of Icp
+   Two of the pump bench's 27 points miss the aim of 5%. At ss, code 15 and vhi (0.38 V), the zero-charge
+   offset lies at -13.1 ps and the slope is 1.120 times Icp between ±2 ps and 1.067 between ±40 ps (pump
+   bench standalone at eeee410, transistors). The zero's distance from the others (at most 5.5 ps) says that
+   the up and dn currents differ during the pulse there while their DC values agree within 1%, but this was
+   not analysed further. At tt, code 0 and vlo (0.22 V), the slope between ±2 ps is 1.053 times Icp (pump
+   bench standalone at f1e8da5). Every other corner, code and vcp lies within 0.983 to 1.046 (±2 ps) and
+   0.961 to 1.003 (±40 ps). A chain of six inverters brought the tt point only to 1.041 and left code 0 at
+   vmid at ff at 1.039, against 1.040 with four (pump.transfer study decks, 1 ps, transistors), so the excess
+   within ±2 ps is not the tail of the steering transient that the longer pulse removed, and the six stages
+   were not taken. The slope between ±40 ps stays 2 to 4% under Icp at tt and ff with either chain, so the
+   pulse current also sits a little under the DC current that the pump bench reads. The model bench measures
+   Kpd at the lock point and calibrated trim at every corner, so the loop's figures carry whichever slope
+   the detector has there. Both points are listed in signoff/pending (kpd_linearity).
 
 Settling run against the whole loop
 -----------------------------------
