@@ -179,7 +179,7 @@ signoff-plots:
 # for the datasheet
 TRANSFER_CORNERS ?= tt ss ff
 transfer-plot: $(foreach corner,$(TRANSFER_CORNERS),build/pump/$(corner)/transfer.csv)
-	$(PYTHON) -m jonspan.plots --transfer
+	$(PYTHON) -m jonspan.plots --transfer $(if $(TRANSFER_LABEL),--run-label "$(TRANSFER_LABEL)")
 	$(PYTHON) -m jonspan.transfer_table $(foreach corner,$(TRANSFER_CORNERS),$(corner)=build/pump/$(corner)/transfer.csv) \
 	  | tee build/transfer_table.rst
 

@@ -579,5 +579,5 @@ After the specification stood
        measured Kpd at the lock point for bandwidth, margin, jitter and lock time.
      - The pump bench's transfer at codes 0, 3 and 15 and at vlo, vmid and vhi at tt, ss and ff (design
        notes, Detector and pump about lock; datasheet, Detector and pump gain about lock), rows kpd_lock and
-       kpd_lock_wire2 on the model bench. Open for one point: code 0 at vlo at tt reads 1.053 times Icp
-       between ±2 ps (signoff/pending, kpd_linearity).
+       kpd_lock_wire2 on the model bench. Open for two of 27 points: code 15 at vhi at ss (1.120 and 1.067
+       times Icp) and code 0 at vlo at tt (1.053 between ±2 ps) (signoff/pending, kpd_linearity).

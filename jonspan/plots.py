@@ -84,7 +84,7 @@ def lock_transient(corner="tt"):
     plt.close(figure)
 
 
-def pump_transfer(corners=("tt", "ss", "ff"), run="pump bench"):
+def pump_transfer(corners=("tt", "ss", "ff"), run="pump bench at each corner"):
     """Slope of the charge a cycle over Icp, between +-x about the zero-charge offset, at the reset code and
     vmid, from the pump bench's transfer.csv at each corner."""
     from jonspan import design, pump
@@ -107,6 +107,8 @@ def pump_transfer(corners=("tt", "ss", "ff"), run="pump bench"):
         axes.plot(np.array(spans) * 1e12, ratios, marker="o", label=f"{corner} (Icp {icp * 1e6:.1f} uA)")
     axes.axhspan(0.95, 1.05, color="0.9", zorder=0)
     axes.set_xscale("log")
+    axes.set_xticks([span * 1e12 for span in pump.TRANSFER_OFFSETS], [f"{span * 1e12:g}" for span in pump.TRANSFER_OFFSETS])
+    axes.minorticks_off()
     axes.set_xlabel("x, offset from zero charge (ps)")
     axes.set_ylabel("(Q(+x) - Q(-x)) / 2x / Icp")
     axes.set_title(f"Detector and pump gain about lock, trim 3, vcp {design.VMID:.2f} V\n({run}, transistors)",
@@ -211,6 +213,7 @@ def main(argv=None):
     parser.add_argument("--signoff", metavar="RUN",
                         help="draw only the phase noise, from this sign-off run's spec folder")
     parser.add_argument("--label", help="how the phase noise plot names the run (default: the folder as given)")
+    parser.add_argument("--run-label", help="how the transfer plot names its runs")
     parser.add_argument("--transfer", action="store_true",
                         help="draw only the pump's transfer, from the pump bench's runs at tt, ss and ff")
     args = parser.parse_args(argv)
@@ -218,7 +221,7 @@ def main(argv=None):
     if args.signoff:
         plots = [("phase noise", lambda: signoff_phase_noise(args.signoff, args.label))]
     elif args.transfer:
-        plots = [("pump transfer", pump_transfer)]
+        plots = [("pump transfer", lambda: pump_transfer(run=args.run_label or "pump bench at each corner"))]
     else:
         plots = [("tuning curves", lambda: tuning_curves(args.corner)),
                  ("lock transient", lambda: lock_transient(args.corner))]
