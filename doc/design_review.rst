@@ -581,3 +581,14 @@ After the specification stood
        notes, Detector and pump about lock; datasheet, Detector and pump gain about lock), rows kpd_lock and
        kpd_lock_wire2 on the model bench. Open for two of 27 points: code 15 at vhi at ss (1.120 and 1.067
        times Icp) and code 0 at vlo at tt (1.053 between ±2 ps) (signoff/pending, kpd_linearity).
+   * - R50
+     - serious
+     - At ss the whole loop fell faster than the settling run after the step and missed the model by 25.7%,
+       where the settling run met it at 10.9%, so the sign-off's model row was met by a run that did not
+       stand for the loop.
+     - Runs that swap one thing at a time found two causes: the whole loop's start from uic leaves the
+       pump's bias 18% high when the detector is enabled, and the whole IP's ring is 4.6% steeper than the
+       ring bench's curve. The whole loop holds the bias's and pump's gate nodes through the supply ramp,
+       and the settling run takes the gain and 4.0 GHz point of the whole IP's own free run.
+     - Design notes, Settling run against the whole loop (the swaps) and Whole loop after the detector mend
+       (each configuration beside the settling run). Status in signoff/pending, whole_loop_record.

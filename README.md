@@ -196,9 +196,13 @@ runs take the band that the logic's calibration picks from transistor counts and
 (the static phase error row is before trim): band 4 at tt, band 1 at ss and band 9 at ff, and band 0 at ss and
 band 8 at ff with doubled wire loads.
 
+The transistor run comes first, and its free run of the whole IP fits the settling run's ring and dividers.
 The settling run holds the detector, pump, bias, clamp and filter as transistors, and the ring and dividers as
-one behavioural block fitted at the corner by the same bench (the band's tuning curve from transistor ring
-runs, the header's gate capacitance on vtune, fb from the integral of the ring's offset from 4.0 GHz). It
+one behavioural block fitted at the corner by the same bench: the gain and 4.0 GHz point of the whole IP's
+own ring (read with vtune held 4 mV above the free-running point for one reference period and back), the
+curvature of the band's tuning curve from the ring bench, the header's gate capacitance on vtune, and fb from
+the integral of the ring's offset from 4.0 GHz. The whole IP's ring runs 4 to 5% steeper than the ring
+bench's curve, which the settling run used before (design notes, Settling run against the whole loop). It
 starts from the operating point with the detector in reset, and the enable rises half a reference period
 before the first ref edge, as the logic's Close does, with fb 40 ps late. It runs for the model's settling
 count (to 2% of the step) times 1.1 plus the 10-cycle lock window, at a 10 ps maximum step. Over its last 10
