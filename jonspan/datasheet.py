@@ -38,6 +38,7 @@ FIGURE_SOURCES = {
     "loop.model_error_pct": "loop bench, settling run against the model",
     "loop.static_phase_error_ps": "loop bench, settling run",
     "loop.locked": "loop bench, settling run and transistor run",
+    "model.kpd_over_icp": "model bench, detector and pump runs on transistors",
 }
 
 # The results table keeps the specification's order of benches, while the limits file lists the longest first
