@@ -1639,7 +1639,7 @@ CI run time
    CPU at 4139bf3, in seconds as each printed it (flow and logic once; fault reruns in the last column).
    The clean-clone CI at cf9aab3, with the bracket's one count, took 3218 s (unit tests 169 s beside the
    sign-off, main run 2600 s, fault reruns 612 s) for 24069 s of bench CPU. The clean-clone CI at 4eed588, with the
-   model bench's Kpd runs (about 130 s a configuration) and the loop bench's reading of the whole IP's gain
+   model bench's Kpd runs (146 to 182 s a configuration) and the loop bench's reading of the whole IP's gain
    (87 to 91 s), took 3164 s (unit tests 132 s, main run 2472 s, fault reruns 687 s) for 22793 s of bench
    CPU (main run 18674 s, fault reruns 4119 s), with eight whole-loop runs beside it at nice 19. The model
    bench printed 561 to 1066 s a configuration and the loop bench 929 to 1032 s.
