@@ -966,14 +966,15 @@ Limitations
 - Random jitter and phase noise are estimates from ngspice .noise and the ring's impulse sensitivity
   function. ngspice has no periodic noise analysis, and its devices are silent in a transient run.
 - The loop bench's lock, static phase error and model agreement come from the settling run, whose ring
-  and dividers are a behavioural block fitted to their transistor benches, and its lock and power from
+  and dividers are a behavioural block fitted to the whole IP's free run and the ring bench's curve, and its lock and power from
   ten reference cycles of the whole transistor IP, both at the reset trim. The whole transistor loop,
   which took over 45 minutes of CPU a configuration, is a longer sweep outside CI. Its last record,
-  standalone at 1ba6335, locked at every configuration and missed the model's agreement at ss (25.68%,
-  22.24% with doubled wire loads and 34.83% at the calibrated trim, against 20%).
-- Not met: the pump's dummy node sits within 3 mV of vcp at the first reference edge after the detector's
-  enable, but up to 6.2 mV from it at later edges of the whole IP where fb leads (3 mV planned), the whole
-  transistor loop's agreement with the model at ss (22 to 35% against 20%).
+  standalone at 2888541, locked at every configuration with a model error of 2.56 to 10.40%, within 4.1
+  points of the settling run.
+- Not met: the pump's dummy node sits within 3 mV of vcp at every reference edge at tt and ss, but up to
+  7.2 mV from it at later edges of the whole IP at ff where fb leads (3 mV planned). The detector and
+  pump's gain about lock lies within 5% of Icp at 25 of the pump bench's 27 points, and reaches 1.12 times
+  Icp at code 15 and vhi at ss and 1.053 times at code 0 and vlo at tt.
 - pll_ctrl is routed but not checked by a DRC deck beyond the router's own, nor by LVS, which the flow
   does not run as installed. Its power is at the kit's SS and FF Liberty corners, which the flow times, and
   not at 0.7 V and tt.

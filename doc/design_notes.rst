@@ -2937,3 +2937,142 @@ The fix
    6.1 ps in cycles 2 to 4 (was 27.4, 17.0 and 7.3 ps). The loop bench took 992 s of CPU, 91 s of it for the
    gain. At 5 ps the settling run gave 2.751 ps and 13.48%. The settling run now stands within 5 points of a
    whole loop that starts from a settled bias, and 12.2 points from R50's whole loop as it starts today.
+
+Whole loop after the detector mend
+----------------------------------
+
+The whole transistor loop ran at tt, ss and ff with both wire scales at the reset trim 3 (``make -j3
+loop-corners``, with ``WHOLE_AT=wire_scale=2``) and at the trim that calibration picks at ss and ff (``make
+loop-calibrated``), all eight side by side, standalone at 2888541 (transistors), with the PFD's reset delay
+and the bias hold through the supply ramp. The two runs come from the loop bench in the sign-off of the
+clean-clone CI at 4eed588, on the same circuits, and the loop bench holds only the reset trim. Their static
+phase error, model error and cycles to lock come from the settling run and their power from the transistor
+run. The difference is the whole loop's model error less the settling run's. Both take the band that
+calibration picks from transistor counts: band 4 at tt, 1 at ss and 9 at ff, and band 0 at ss and 8 at ff
+with doubled wire loads.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Static phase error
+        - Model error
+        - Power
+        - Cycles to lock
+        - CPU
+        - Whole loop: static phase error
+        - Model error
+        - Power
+        - Cycles to lock
+        - Trim
+        - CPU
+        - Difference in model error
+      * - tt
+        - 1.160 ps
+        - 5.77%
+        - 5.731 mW
+        - 35
+        - 1032 s
+        - 1.649 ps
+        - 5.75%
+        - 5.694 mW
+        - 37
+        - 3
+        - 3167 s
+        - -0.02 points
+      * - ss
+        - 1.063 ps
+        - 5.98%
+        - 4.200 mW
+        - 43
+        - 1000 s
+        - 0.589 ps
+        - 2.94%
+        - 4.154 mW
+        - 31
+        - 3
+        - 3498 s
+        - -3.04 points
+      * - ff
+        - 1.020 ps
+        - 6.30%
+        - 8.397 mW
+        - 34
+        - 975 s
+        - 1.295 ps
+        - 9.12%
+        - 8.360 mW
+        - 31
+        - 3
+        - 2873 s
+        - +2.82 points
+      * - tt, wire 2
+        - 1.079 ps
+        - 6.87%
+        - 5.758 mW
+        - 39
+        - 998 s
+        - 1.751 ps
+        - 5.15%
+        - 5.722 mW
+        - 36
+        - 3
+        - 3491 s
+        - -1.72 points
+      * - ss, wire 2
+        - 3.072 ps
+        - 11.88%
+        - 4.199 mW
+        - 42
+        - 994 s
+        - 3.278 ps
+        - 9.36%
+        - 4.154 mW
+        - 46
+        - 3
+        - 3382 s
+        - -2.52 points
+      * - ff, wire 2
+        - 1.382 ps
+        - 8.36%
+        - 8.339 mW
+        - 33
+        - 929 s
+        - 1.705 ps
+        - 8.79%
+        - 8.300 mW
+        - 31
+        - 3
+        - 2808 s
+        - +0.43 points
+      * - ss, calibrated trim
+        - 1.063 ps
+        - 5.98%
+        - 4.200 mW
+        - 43
+        - 1000 s
+        - 0.611 ps
+        - 2.56%
+        - 4.233 mW
+        - 28
+        - 5
+        - 3437 s
+        - -3.42 points
+      * - ff, calibrated trim
+        - 1.020 ps
+        - 6.30%
+        - 8.397 mW
+        - 34
+        - 975 s
+        - 1.202 ps
+        - 10.40%
+        - 8.338 mW
+        - 32
+        - 2
+        - 2894 s
+        - +4.10 points
+
+Every configuration locked, the model error lies within 20% everywhere (2.56 to 10.40%), and the settling
+run stands within 5 points of the whole loop everywhere, the largest difference at ff at the calibrated
+trim 2 (+4.10 points), where the settling run holds trim 3. At ss the whole loop's model error fell from
+25.68% (R50) to 2.94%, and at the calibrated trim from 34.83% to 2.56%.

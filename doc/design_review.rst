@@ -590,5 +590,7 @@ After the specification stood
        pump's bias 18% high when the detector is enabled, and the whole IP's ring is 4.6% steeper than the
        ring bench's curve. The whole loop holds the bias's and pump's gate nodes through the supply ramp,
        and the settling run takes the gain and 4.0 GHz point of the whole IP's own free run.
-     - Design notes, Settling run against the whole loop (the swaps) and Whole loop after the detector mend
-       (each configuration beside the settling run). Status in signoff/pending, whole_loop_record.
+     - Closed. Design notes, Settling run against the whole loop (the swaps) and Whole loop after the
+       detector mend: at all eight configurations the whole loop locked with a model error of 2.56 to
+       10.40%, within 4.10 points of the settling run (make loop-corners and loop-calibrated standalone at
+       2888541, loop bench in the sign-off of the clean-clone CI at 4eed588, transistors).

@@ -229,13 +229,14 @@ runs hold, the static phase error and the model error come from the settling run
 transistor run.
 
 The whole transistor loop, from fb 40 ps late until the lock window has held, is a longer sweep outside CI
-(`make -j3 loop-corners`, and `make loop-calibrated CORNER=ss` at the trim that calibration picks). Its
-latest record, standalone at 1ba6335 on the circuits of the results table, locked at every configuration
-at the reset trim with a static phase error of at most 5.23 ps and 5.69 mW at tt, and at the calibrated trim
-at ss (trim 5) and ff (trim 2). Its model error is 8.10 to 18.47% at tt and ff, and it misses 20% at ss:
-25.68%, 22.24% with doubled wire loads and 34.83% at the calibrated trim (whole loop, transistors), where the
-whole loop settles faster than the model. The design notes set each configuration beside the two runs
-(Whole loop after the pump and buffer mends), and the miss is listed in signoff/pending.
+(`make -j3 loop-corners`, and `make loop-calibrated CORNER=ss` at the trim that calibration picks). It holds
+the bias's and pump's gate nodes at their operating point through the supply ramp, since ngspice presets no
+device's internal nodes and the pump's first pulses otherwise carried 18% more current. Its latest record,
+standalone at 2888541 on the circuits of the results table, locked at every configuration, at the reset
+trim and at the calibrated trim at ss (trim 5) and ff (trim 2), with a static phase error of at most
+3.28 ps, 5.69 mW at tt and a model error of 2.56 to 10.40% (whole loop, transistors), within 4.1 points of
+the settling run at every configuration. The design notes set each configuration beside the two runs
+(Whole loop after the detector mend).
 
 In the release run at 12c05b7 the loop bench took 663 to 728 s of CPU a configuration (lock point 71 to
 94 s, settling run 126 to 178 s, transistor run 428 to 475 s) and the flow bench 1229 s on four threads.
