@@ -479,11 +479,11 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        loop.
      - The whole loop is run as a make target at every corner and both wire scales after a change to a
        circuit, and its figures stand beside the two runs' in the design notes.
-     - Recorded, and open while it misses. The whole loop ran at tt, ss and ff with both wire scales and at
-       the calibrated trim at ss and ff on the mended pump and buffers (standalone at 1ba6335,
-       transistors), and the design notes set it beside the two runs of the sign-off at 9ef8b18 (Whole
-       loop after the pump and buffer mends). Every configuration locked, and model agreement misses at ss
-       (signoff/pending, whole_loop_record).
+     - Closed. The whole loop ran at tt, ss and ff with both wire scales and at the calibrated trim at ss and
+       ff on the mended detector (standalone at 2888541, transistors), and the design notes set it beside
+       the two runs of the sign-off of the clean-clone CI at 4eed588 (Whole loop after the detector mend).
+       Every configuration locked with a model error of 2.56 to 10.40%. The earlier record at 1ba6335
+       missed 20% at ss (Whole loop after the pump and buffer mends).
    * - R42
      - moderate
      - R2 and R3 give 2.43 ps of the 2.71 ps jitter estimate at ss, against the plan's 1.5 ps.
@@ -517,8 +517,8 @@ wire scales, on its cost, on where the loop and its model part, and on the phase
        reference edge. A pending line stays while it exceeds 3 mV or the whole loop misses 20% anywhere.
      - The settling run holds the detector in reset from its operating point and enables it half a period
        before the first ref edge, and both runs print the dummy offset at every ref edge. Open while a later
-       edge exceeds 3 mV and the whole loop misses 20% at ss (signoff/pending, dummy_offset and
-       whole_loop_record).
+       edge exceeds 3 mV, at ff since the detector mend (signoff/pending, dummy_offset). The whole loop
+       meets 20% at every configuration (standalone at 2888541).
    * - R46
      - serious
      - The two runs at 900 s a configuration are out of reach from the measured rates, since the transistor

@@ -85,7 +85,7 @@ logic's OpenROAD flow among them and the project's own two, and 4 of 4 planted f
 rows, 4 of 4 faults, 43 minutes); it came before the bracket's one count at each clamp and the flow report's
 six-decimal derate, and was not repeated. The release bars judge the specification's rows and faults, and
 not the project's own list in signoff/pending, which still holds items that stand in the way of a
-release: the whole transistor loop's record against the settling run, the pump's dummy-node offset at later
+release: the pump's dummy-node offset at later
 reference edges of the whole IP at ff, two points of the detector and pump's transfer beyond 5% of Icp, and
 CI's wall time and the sign-off's CPU against the plan's next budget. Each is stated below and in
 signoff/pending with its best figure.
