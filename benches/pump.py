@@ -22,6 +22,8 @@ ENABLE_OFFSET = 20e-12
 # Transfer about lock: codes at both ends and the reset code, at the window's ends and middle
 TRANSFER_CODES = (0, NOMINAL_CODE, 15)
 TRANSFER_VCP = (design.VTUNE_WINDOW[0], design.VMID, design.VTUNE_WINDOW[1])
+# The model bench's halving study of the same runs (its KPD_STEP) read the +-2 ps slope 8.6% low at 2 ps and
+# 1.0% low at 1 ps against 0.5 ps at tt, so the transfer keeps 1 ps
 TRANSFER_STEP = 1e-12
 TRANSFER_SIDE_BY_SIDE = 3
 
