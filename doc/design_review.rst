@@ -594,3 +594,33 @@ After the specification stood
        detector mend: at all eight configurations the whole loop locked with a model error of 2.56 to
        10.40%, within 4.10 points of the settling run (make loop-corners and loop-calibrated standalone at
        2888541, loop bench in the sign-off of the clean-clone CI at 4eed588, transistors).
+   * - R51
+     - serious
+     - The logic never sees Kpd over Icp, so the trim's 10% and Kpd's 5% multiply, and at ss passives the
+       gain in lock can be 1.155 times its target, which gives 45.1° with the committed filter.
+     - The filter is to be sized again at tt with more margin before the sampling delay, for at least 50.4°
+       over every band, N, corner and wire scale with Kpd.
+     - Pending. The smallest phase margin with Kpd is 47.72° at ss (sign-off of the clean-clone CI at
+       4eed588, model bench, model).
+   * - R52
+     - serious
+     - A monitor reading the lane buffers' out4 taps would not see the lane drivers' own mismatch.
+     - The phase-spacing monitor reads the lane outputs through a selector that loads all 32 equally.
+     - Pending: the phase-spacing monitor is not built yet.
+   * - R53
+     - serious
+     - A gate for each pair leaves each gate's own skew in its reading.
+     - One gate, filter and comparator behind the selector, and the mean of a lane's eight readings taken
+       as the eighth of the period.
+     - Pending: the phase-spacing monitor is not built yet.
+   * - R54
+     - serious
+     - A 6-bit threshold cannot both cover a comparator's offset and resolve 0.5 ps.
+     - Auto-zero before each search, then at least 7 bits over ±10 ps from a ladder across vdd.
+     - Pending: the phase-spacing monitor is not built yet.
+   * - R55
+     - serious
+     - A bench that settles the monitor's filter in every seed deck would cost more CPU than the sign-off.
+     - The phases bench carries only the selector and gate, and a short deck judges the filter, comparator
+       and ladder.
+     - Pending: the phase-spacing monitor is not built yet.
