@@ -3076,3 +3076,133 @@ Every configuration locked, the model error lies within 20% everywhere (2.56 to 
 run stands within 5 points of the whole loop everywhere, the largest difference at ff at the calibrated
 trim 2 (+4.10 points), where the settling run holds trim 3. At ss the whole loop's model error fell from
 25.68% (R50) to 2.94%, and at the calibrated trim from 34.83% to 2.56%.
+
+Runs and their cost
+-------------------
+
+The margins, the project's own rows and the datasheet's tables come from the sign-off of the clean-clone CI
+at 4eed588. The entries below keep that run's record beside the release run before it, the runs outside the
+sign-off that the results quote, and what the loop bench and ``make`` cost.
+
+Clean-clone CI at 4eed588
+   ``bash .ci/run`` in a clean clone at 4eed588 was green in 53 minutes on 8 cores and ended SIGNOFF PASS.
+   53 of 53 rows passed, the specification's 51 with the six rows of the logic's OpenROAD flow among them
+   and the project's own two, and 4 of 4 planted faults were caught. Later commits change only documents,
+   plots, signoff/pending and the whole loop's bench outside CI. The sign-off's main run took 41 minutes
+   and its fault reruns 11. The seconds of each part, the benches' CPU and the eight whole-loop runs
+   (``make loop-corners`` and ``make loop-calibrated``) that ran beside it at the lowest priority are under
+   CI run time. Beyond those, the flow bench printed 1111 s of CPU and its fault rerun 1131 s, and the CI
+   log lists every bench's CPU. The 53 minutes are within the plan's 60 minutes and over the 40 minutes
+   that it sets next and the 30 minutes that the specification aims at, and the benches' 22793 s of CPU
+   are over the plan's next 16000 s (signoff/pending, ci_time and signoff_cpu).
+
+Release run at 12c05b7
+   The one ``signoff run signoff/jonspan.toml --release``, in a clean clone at 12c05b7, also ended SIGNOFF
+   PASS, with 51 of 51 rows and 4 of 4 faults in 43 minutes. It came before the bracket's one count at
+   each clamp (One count at each clamp) and the flow report's six-decimal derate (Derate read at three
+   decimals), and was not repeated. The release bars judge the specification's rows and faults, and not
+   the project's own list in signoff/pending. The main run took 35 minutes (2102 s) and the four fault
+   reruns 8 minutes (489 s), the flow's own rerun (1007 s of CPU) the longest of them. The whole run took
+   17888 s of CPU (user and system time of the run, faults included), with a 2-core study beside its
+   first 13 minutes. The loop bench took 663 to 728 s of CPU a configuration (lock point 71 to 94 s,
+   settling run 126 to 178 s, transistor run 428 to 475 s). The flow bench's 1229 s on four threads is
+   under Flow run time.
+
+Planted faults
+   The sign-off plants four faults, each a slip that a designer could make, in a copy of the project
+   (patches under tests/faults/). Each must fail one row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fault
+        - Slip
+        - Row that must fail
+        - Bench
+      * - counter_n_pins
+        - the feedback counter's n0 and n1 pins swapped
+        - feedback_count
+        - divider
+      * - pump_trim_pins
+        - the pump's trim0 and trim1 pins swapped
+        - loop_gain_trim
+        - model
+      * - logic_loss_threshold
+        - the lock monitor's loss threshold at 1% instead of 2%
+        - monitor_quiet
+        - logic
+      * - flow_crossing_unit
+        - the Gray crossing's max delay written in nanoseconds in the picosecond SDC
+        - setup_slow
+        - flow
+
+   At tt the loop gain error after trim is 8.61% in the sign-off at 4eed588 and 12.71% on the patched copy
+   (model bench, model). The crossing fault's slack on a patched copy of the flow files is under Flow run
+   time. All four were caught in the sign-off at 4eed588 (fault reruns, 687 s of wall time), as in the
+   release run at 12c05b7 (489 s).
+
+Flow in the sign-off at 4eed588
+   pll_ctrl came out of the kit's stock OpenROAD flow as a routed block of 4868 cells (586.4 µm² of cells
+   on a 1352 µm² die) with no routing violation. With a 5% derate on every delay, its worst setup slack is
+   32.90 ps at the SS corner, on the 14-bit div8 counters at 882 ps, and its worst hold slack 16.79 ps at
+   the FF corner (flow bench, OpenSTA on the routed netlist with its extracted wires). At the switching of
+   one calibration to lock at N = 16 and div8 at 500 MHz it takes 301 µW at SS and 474 µW at FF (same
+   run). The datasheet adds the larger to the IP's power at 4.0 GHz, for 6.2 mW at tt.
+
+Logic bench in the sign-off at 4eed588
+   The logic bench (RTL in Icarus under cocotb around the event model, one run) reported no failed check,
+   cal_fail raised for an unreachable reference, loss of lock flagged within 120 reference cycles for ±3%
+   and never for ±1%, and no unknown output after reset. For an error of ±5% present from Close and for a
+   stopped div8 it raised lol 1024 cycles after Close at N = 10 and 16, with locked never set (Acquisition
+   time). Its worst loop gain after the trim is 7.23%, on the tt shape stretched to a 15% fine range at
+   N = 10 (band 9, trim 9), over the fitted curves of every corner and the rings stretched from the
+   specification's 13% fine range up.
+
+Pump bench outside the sign-off
+   The pump bench, which the sign-off does not run, gives the dummy node 0.196, 0.398 and 0.166 mV from vcp
+   at the first ref edge after the enable at tt, ss and ff (pump bench standalone at f1e8da5 for tt and ff
+   and eeee410 for ss, with the PFD's reset delay, transistors). It also gives the detector and pump's
+   transfer about lock (Detector and pump about lock), which the datasheet tabulates (Detector and pump
+   gain about lock).
+
+The loop bench's two runs at 4eed588
+   The loop bench holds the specification's two runs at N = 16 (4.0 GHz) in place of the whole transistor
+   loop, for the reason given under The loop bench's two runs. Both runs take the band that the logic's
+   calibration picks from transistor counts and the trim at its reset code 3, so the static phase error
+   row is before trim. That is band 4 at tt, band 1 at ss and band 9 at ff, and band 0 at ss and band 8 at
+   ff with doubled wire loads.
+
+   The transistor run comes first, and its free run of the whole IP fits the settling run's ring and
+   dividers (The fix, under Settling run against the whole loop). The behavioural block takes the gain and
+   4.0 GHz point of the whole IP's own ring, read with vtune held 4 mV above the free-running point for one
+   reference period and back. It takes the curvature of the band's tuning curve from the ring bench, the
+   header's gate capacitance on vtune, and fb from the integral of the ring's offset from 4.0 GHz. The
+   whole IP's ring runs 4 to 5% steeper than the ring bench's curve, which the settling run used before.
+
+   The settling run starts from the operating point with the detector in reset, and the enable rises half
+   a reference period before the first ref edge, as the logic's Close does, with fb 40 ps late. It runs for
+   the model's settling count (to 2% of the step) times 1.1 plus the 10-cycle lock window, at a 10 ps
+   maximum step. Over its last 10 reference cycles the fb period must be 4 ns within 0.1%, the phase error
+   within 5 ps of its mean and vtune inside its window. The static phase error is the magnitude of that
+   mean. The model error is the largest difference between the run's phase error and the event model's
+   after the step, each less its own settled value, over the run's peak deviation.
+
+   The transistor run holds the whole IP with the lanes loaded and runs as The loop bench's two runs
+   describes it, at a 2 ps maximum step. Its power is the supply's mean over its last four reference
+   cycles. ``locked`` is 1 only when both runs hold. The static phase error and the model error come from
+   the settling run, and the power from the transistor run.
+
+Whole loop outside CI
+   The whole transistor loop, from fb 40 ps late until the lock window has held, is a longer sweep outside
+   CI (``make -j3 loop-corners``, and ``make loop-calibrated CORNER=ss`` at the trim that calibration
+   picks). It holds the bias's and pump's gate nodes at their operating point through the supply ramp,
+   since ngspice presets no device's internal nodes and the pump's first pulses otherwise carried 18% more
+   current (Whole loop's start). Its latest record, standalone at 2888541 on the circuits of the sign-off
+   at 4eed588, is under Whole loop after the detector mend.
+
+Run time of make
+   ``make`` runs its benches one after another. At tt they took 1951 s of CPU in the sign-off of the
+   clean-clone CI at be5c052 (ring 270 s, spur 229 s, phases 275 s, divider 123 s, model 383 s and loop
+   671 s, with the pump bench, which no row holds, besides), so ``make`` takes somewhat over half an hour
+   on a quiet machine. That is an estimate, because ``make`` itself was not timed. Each of these benches
+   printed more CPU at tt in the later sign-off at 4139bf3 (CI run time).

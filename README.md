@@ -72,23 +72,16 @@ same arithmetic in Python, and the logic bench checks that the two agree bit for
 
 ## Results
 
-The figures below come from the `signoff run signoff/jonspan.toml` of the clean-clone CI at 4eed588 (later
-commits change only documents, plots, signoff/pending and the whole loop's bench outside CI), with the corners of the specification (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, R and C +20%; ff: 0.735 V, -40 °C, R and C -20%). Each
-row was run with the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale
-2), which stands in for a layout on this kit. "Transistors" means the schematic netlists in ngspice; "model"
-means the Python phase-domain model fed by block simulations at the same corner. doc/datasheet.rst gives the
-least, typical and greatest value of each figure.
+The tables below come from the `signoff run signoff/jonspan.toml` of the clean-clone CI at 4eed588, which ended
+SIGNOFF PASS with 53 of 53 rows (the specification's 51 and the project's own two) and 4 of 4 planted faults
+caught. Later commits change only documents, plots, signoff/pending and the whole loop's bench outside CI. That
+run's cost and the runs before it are recorded in the design notes (Runs and their cost).
 
-That run ended SIGNOFF PASS: 53 of 53 rows passed, the specification's 51 with the six rows of the
-logic's OpenROAD flow among them and the project's own two, and 4 of 4 planted faults were caught. Only SIGNOFF PASS is signed off. The one
-`signoff run signoff/jonspan.toml --release`, in a clean clone at 12c05b7, also ended SIGNOFF PASS (51 of 51
-rows, 4 of 4 faults, 43 minutes); it came before the bracket's one count at each clamp and the flow report's
-six-decimal derate, and was not repeated. The release bars judge the specification's rows and faults, and
-not the project's own list in signoff/pending, which still holds items that stand in the way of a
-release: the pump's dummy-node offset at later
-reference edges of the whole IP at ff, two points of the detector and pump's transfer beyond 5% of Icp, and
-CI's wall time and the sign-off's CPU against the plan's next budget. Each is stated below and in
-signoff/pending with its best figure.
+Every row ran at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C
+-20%), with the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale 2),
+which stands in for a layout on this kit. "Transistors" means the schematic netlists in ngspice, and "model"
+means the Python phase-domain model fed by block simulations at the same corner. The datasheet gives the
+least, typical and greatest value of each figure.
 
 The margin is the distance from the worse of the two worst values to the limit, in percent of the limit
 (of the half width for a window). A pass or fail row and a count held to zero have none. The rows with the
@@ -166,91 +159,25 @@ Design figures that no row of the specification holds, from the same run:
 | The dummy node at any ref edge of the whole IP, largest (within 3 mV) | -2.982 mV | -1.192 mV | -7.237 mV | loop bench, transistor run (missed at ff) |
 | The same with doubled wire loads (within 3 mV) | -2.304 mV | -1.285 mV | -5.989 mV | loop bench, transistor run (missed at ff) |
 
-The pump bench, which the sign-off does not run, gives the dummy node 0.196, 0.398 and 0.166 mV from vcp
-at the first ref edge after the enable at tt, ss and ff (pump bench standalone at f1e8da5 for tt and ff and
-eeee410 for ss, with the PFD's reset delay, transistors). It also gives the detector and pump's transfer about
-lock, in the datasheet (Detector and pump gain about lock) and the plot below.
+The loop bench holds the specification's two runs, a settling run with the ring and dividers as a fitted
+block and a transistor run of the whole IP, because the whole transistor loop takes over 30 minutes of CPU a
+corner (design notes, Runs and their cost). The whole loop runs outside CI, and its latest record (standalone
+at 2888541, transistors) locked at every configuration with a static phase error of at most 3.28 ps, 5.69 mW
+at tt and a model error of 2.56 to 10.40%, within 4.1 points of the settling run (design notes, Whole loop
+after the detector mend).
 
-The logic bench (RTL in Icarus under cocotb around the event model, one run) reports no failed check,
-cal_fail raised for an unreachable reference, loss of lock flagged within 120 reference cycles for ±3% and
-never for ±1%, and no unknown output after reset. For an error of ±5% present from Close and for a stopped
-div8 it raised lol 1024 cycles after Close at N = 10 and 16, with locked never set. Its worst loop gain
-after the trim is 7.23%, on the tt shape stretched to a 15% fine range at N = 10 (band 9, trim 9), over the
-fitted curves of every corner and the rings stretched from the specification's 13% fine range up.
+The sign-off also plants four faults in a copy of the project, each a slip that a designer could make (two
+pairs of swapped pins, a wrong loss-of-lock threshold and an SDC delay in the wrong unit), and all four were
+caught. pll_ctrl goes through the kit's stock OpenROAD flow to a routed block with no routing violation. Its
+slack is in the table above, and its cell count, area and power are in the datasheet.
 
-The sign-off plants four faults, each a slip that a designer could make, in a copy of the project (patches
-under tests/faults/): the feedback counter's n0 and n1 pins swapped, which must fail feedback_count (divider
-bench); the pump's trim0 and trim1 pins swapped, which must fail loop_gain_trim (model bench; at tt the
-loop gain error after trim is 8.61% in the run above and 12.71% on the patched copy, model); the lock
-monitor's loss threshold at 1% instead of 2%, which must fail monitor_quiet (logic bench); and the Gray
-crossing's max delay written in nanoseconds in the picosecond SDC, which must fail setup_slow (flow bench;
--140.44 ps at the slow corner and -61.98 ps at the fast one on a patched copy of the flow files of 9ee9f69,
-standalone, static timing of the routed netlist). All four were
-caught in the run above (faults, 4 of 4, 687 s of wall time), as in the release run (489 s).
-
-pll_ctrl goes through the kit's stock OpenROAD flow (flow/, `make flow`) to a routed block of 4868 cells
-(586.4 µm² of cells on a 1352 µm² die) with no routing violation. With a 5% derate on every delay, its
-worst setup slack is 32.90 ps at the SS corner, on the 14-bit div8 counters at 882 ps, and its worst hold
-slack 16.79 ps at the FF corner (flow bench in the run above, OpenSTA on the routed netlist with its
-extracted wires). At the switching of one calibration to lock at N = 16 and div8 at 500 MHz it takes
-301 µW at SS and 474 µW at FF (same run). The datasheet adds the larger to the IP's power at 4.0 GHz, for
-6.2 mW at tt.
-
-![The routed pll_ctrl, metals M1 to M7, axes in µm (make layout-plot on the GDS of make flow)](doc/plots/layout.png)
-
-The loop bench holds the specification's two runs at N = 16 (4.0 GHz), because the whole transistor loop
-takes over 30 minutes of CPU a corner (3183 to 4157 s a configuration in the sign-off run at b108006). Both
-runs take the band that the logic's calibration picks from transistor counts and the trim at its reset code 3
-(the static phase error row is before trim): band 4 at tt, band 1 at ss and band 9 at ff, and band 0 at ss and
-band 8 at ff with doubled wire loads.
-
-The transistor run comes first, and its free run of the whole IP fits the settling run's ring and dividers.
-The settling run holds the detector, pump, bias, clamp and filter as transistors, and the ring and dividers as
-one behavioural block fitted at the corner by the same bench: the gain and 4.0 GHz point of the whole IP's
-own ring (read with vtune held 4 mV above the free-running point for one reference period and back), the
-curvature of the band's tuning curve from the ring bench, the header's gate capacitance on vtune, and fb from
-the integral of the ring's offset from 4.0 GHz. The whole IP's ring runs 4 to 5% steeper than the ring
-bench's curve, which the settling run used before (design notes, Settling run against the whole loop). It
-starts from the operating point with the detector in reset, and the enable rises half a reference period
-before the first ref edge, as the logic's Close does, with fb 40 ps late. It runs for the model's settling
-count (to 2% of the step) times 1.1 plus the 10-cycle lock window, at a 10 ps maximum step. Over its last 10
-reference cycles the fb period must be 4 ns within 0.1%, the phase error within 5 ps of its mean and vtune
-inside its window. The static phase error is the magnitude of that mean, and the model error is the largest
-difference between the run's phase error and the event model's after the step, each less its own settled
-value, over the run's peak deviation.
-
-The transistor run holds the whole IP with the lanes loaded, in one ngspice transient that stops and
-resumes. It runs free with the filter held by a bench source until the fb period is 4 ns within 1e-4, then
-releases the filter, aligns ref 20 ps ahead of fb, enables the detector half a period before ref's first
-edge, and moves ref 40 ps later after five reference cycles, at a 2 ps maximum step. It must show 16 ring
-cycles in every fb period and, in each half, up and dn pulses and vtune moving the way that corrects the
-error. The power is the supply's mean over its last four reference cycles. `locked` is 1 only when both
-runs hold, the static phase error and the model error come from the settling run, and the power from the
-transistor run.
-
-The whole transistor loop, from fb 40 ps late until the lock window has held, is a longer sweep outside CI
-(`make -j3 loop-corners`, and `make loop-calibrated CORNER=ss` at the trim that calibration picks). It holds
-the bias's and pump's gate nodes at their operating point through the supply ramp, since ngspice presets no
-device's internal nodes and the pump's first pulses otherwise carried 18% more current. Its latest record,
-standalone at 2888541 on the circuits of the results table, locked at every configuration, at the reset
-trim and at the calibrated trim at ss (trim 5) and ff (trim 2), with a static phase error of at most
-3.28 ps, 5.69 mW at tt and a model error of 2.56 to 10.40% (whole loop, transistors), within 4.1 points of
-the settling run at every configuration. The design notes set each configuration beside the two runs
-(Whole loop after the detector mend).
-
-In the release run at 12c05b7 the loop bench took 663 to 728 s of CPU a configuration (lock point 71 to
-94 s, settling run 126 to 178 s, transistor run 428 to 475 s) and the flow bench 1229 s on four threads.
-Its main run took 35 minutes (2102 s) and the four fault reruns 8 minutes (489 s), the flow's own rerun
-(1007 s of CPU) the longest of them. The whole `signoff run` took 43 minutes and 17888 s of CPU (user and
-system time of the run, faults included), with a 2-core study beside its first 13 minutes. The clean-clone
-CI at 4eed588, whose sign-off the tables above come from, was green in 53 minutes (3164 s) on 8 cores, with
-SIGNOFF PASS: the sign-off's main run 41 minutes (2472 s) with the unit tests beside it (132 s), and its
-fault reruns 11 (687 s). Eight whole-loop runs (make loop-corners and loop-calibrated) ran beside it at the
-lowest priority (nice 19). That is within the plan's 60 minutes, and over the 40 minutes that it sets next
-and the 30 minutes that the specification aims at. The benches there printed 22793 s of CPU (main run
-18674 s, fault reruns 4119 s; the loop 929 to 1032 s a configuration, the flow 1111 s and its fault rerun
-1131 s), which the CI log lists bench by bench, against the plan's next 16000 s (signoff/pending, ci_time
-and signoff_cpu; design notes, CI run time, with each bench's CPU by configuration at 4139bf3).
+The release bars judge the specification's rows and faults, and not the project's own list in
+signoff/pending, which still holds items that stand in the way of a release. The pump's dummy node strays
+beyond 3 mV of vcp at later reference edges of the whole IP at ff (the last two rows above). Two of the 27
+points of the detector and pump's transfer lie beyond 5% of Icp, code 15 at vhi at ss and code 0 at vlo at tt
+(design notes, Detector and pump about lock). The clean-clone CI at 4eed588 took 53 minutes and its sign-off's
+benches 22793 s of CPU, against the plan's next 40 minutes and 16000 s. signoff/pending gives each item with its
+best figure.
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
 
@@ -260,45 +187,45 @@ and signoff_cpu; design notes, CI run time, with each bench's CPU by configurati
 
 ![Detector and pump gain about lock over Icp at tt, ss and ff, trim 3 and vcp 0.30 V (pump bench, transistors)](doc/plots/pump_transfer.png)
 
+![The routed pll_ctrl, metals M1 to M7, axes in µm (make layout-plot on the GDS of make flow)](doc/plots/layout.png)
 
 ## Use
 
 Two commands do everything on a fresh machine, from the project's root:
 
-| Command | What it does |
-|---|---|
-| `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench's two runs at tt, and writes the plots into doc/plots/ |
-| `make test` | installs the Python packages, then runs the unit tests beside `signoff run signoff/jonspan.toml` |
-
-`make CORNER=ss loop` runs one bench at another corner, and `make -j6 ring pump divider spur phases model`
-runs the block benches side by side, each in its own folder under build/. `make logic` runs the logic bench,
-`make jitter` the jitter estimate alone, `make curves` the ring bench at every corner and both wire scales
-followed by the curvature fit and the logic's constants that it generates, and `make crossings` each block's
-shortest bench at the crossings of the specification's ranges (outside CI, recorded in doc/design_notes.rst).
-`make flow` takes pll_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow (flow/config.mk
-and flow/constraint.sdc, about 7 minutes on four threads), takes its flops' activity over one calibration
-(`make activity` alone) and writes flow/report.tcl's slack, area and power, which the flow bench reads; `make
-layout-plot` then draws doc/plots/layout.png from its GDS with the klayout module of `$PYTHON_EXE`.
-`make pump CORNER=ss` gives the detector and pump's transfer about lock at codes 0, 3 and 15 and at vlo,
-vmid and vhi (about 67 minutes of CPU a corner at tt and ff, three runs at once), and `make transfer-plot` draws it at
-tt, ss and ff and writes the datasheet's table from those runs. `make signoff-plots SIGNOFF_RUN=folder`
-draws the phase noise from the model bench at ss of a sign-off run, and fails until one exists.
-`make -j3 loop-halving` runs the loop bench's two runs at their steps and at half of them at each corner.
-`make -j3 loop-corners` runs the whole transistor loop at tt, ss and ff side by side (`WHOLE_AT=wire_scale=2`
-doubles the wire loads), and `make loop-calibrated CORNER=ss` runs it at the trim that calibration picks
-(outside CI, recorded in doc/design_notes.rst). `make test` takes about the 54 minutes of CI on 8 cores, and
-prints each bench's CPU after the sign-off.
-`make` runs its benches one after another. At tt they took 1951 s of CPU in that run (ring 270 s, spur 229 s,
-phases 275 s, divider 123 s, model 383 s and loop 671 s, with the pump bench, which no row holds, besides),
-so it takes somewhat over half an hour on a quiet machine (an estimate from those figures, since `make`
-itself was not timed). `make phases-split` adds the buffer-alone seed runs to the phases bench. `make
-datasheet SIGNOFF_RUN=folder` writes the margins table above and the datasheet's tables from a sign-off run's spec
-folder. `bash .ci/run` is what CI runs: it installs what the project uses and calls `make test`.
+| Command | What it does | Time |
+|---|---|---|
+| `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench's two runs at tt, and writes the plots into doc/plots/ | somewhat over half an hour, an estimate from its benches' CPU (design notes, Runs and their cost) |
+| `make test` | installs the Python packages, then runs the unit tests beside `signoff run signoff/jonspan.toml` and prints each bench's CPU after the sign-off | about the 54 minutes of CI on 8 cores |
 
 The project needs `signoff`, the sign-off command installed on these machines, along with ngspice 45 with
 OSDI and the ASAP7 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every check that failed is listed in `signoff/pending`, the one list of figures not yet met and of rows,
 blocks and faults of the specification not yet built, each with its reason. CI prints that list.
+
+The other targets run from the project's root too, at tt unless `CORNER` says otherwise:
+
+| Target | What it does |
+|---|---|
+| `make CORNER=ss loop` | one bench (here the loop bench) at another corner |
+| `make -j6 ring pump divider spur phases model` | the block benches side by side, each in its own folder under build/ |
+| `make unit` | the unit tests alone |
+| `make logic` | the logic bench |
+| `make jitter` | the jitter estimate alone |
+| `make phases-split` | the phases bench with the buffer-alone seed runs added |
+| `make curves` | the ring bench at every corner and both wire scales, then the curvature fit and the logic's constants that it generates |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (design notes, Crossings) |
+| `make flow` | pll_ctrl through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) to a routed block in build/flow, its flops' activity over one calibration and flow/report.tcl's slack, area and power for the flow bench, in about 7 minutes on four threads |
+| `make activity` | the flops' activity over one calibration alone |
+| `make layout-plot` | doc/plots/layout.png from the GDS of `make flow`, drawn with the klayout module of `$PYTHON_EXE` |
+| `make pump CORNER=ss` | the detector and pump's transfer about lock at codes 0, 3 and 15 and at vlo, vmid and vhi, in about 67 minutes of CPU a corner at tt and ff (three runs at once) |
+| `make transfer-plot` | that transfer drawn at tt, ss and ff, and the datasheet's table from those runs |
+| `make -j3 loop-halving` | the loop bench's two runs at their steps and at half of them, one corner a job |
+| `make -j3 loop-corners` | the whole transistor loop at tt, ss and ff side by side, outside CI (`WHOLE_AT=wire_scale=2` doubles the wire loads) |
+| `make loop-calibrated CORNER=ss` | the whole loop at the trim that calibration picks, outside CI (design notes, Whole loop after the detector mend) |
+| `make datasheet SIGNOFF_RUN=folder` | the margins tables above and the datasheet's tables from a sign-off run's spec folder |
+| `make signoff-plots SIGNOFF_RUN=folder` | the phase noise from the model bench at ss of a sign-off run, and fails until one exists |
+| `bash .ci/run` | what CI runs: it installs what the project uses and calls `make test` |
 
 ## Files
 
