@@ -21,9 +21,11 @@ def log(message):
 
 
 class RingCurves:
-    """Each band's tuning curve as a parabola about vmid through its points at VTUNE_POINTS.
+    """Each band's tuning curve as a cubic about vmid through its points at VTUNE_POINTS.
 
-    With a session, a band is simulated the first time it is asked for; with frequencies, every band is given.
+    The curve is S-shaped, steepest near vmid, so a parabola through the five points misreads the slope by up
+    to 4% (design notes, Ring slope from five points). With a session, a band is simulated the first time it
+    is asked for; with frequencies, every band is given.
     """
 
     def __init__(self, session=None, frequencies=None, points=design.VTUNE_POINTS, center=design.VMID):
@@ -42,7 +44,7 @@ class RingCurves:
         if values.shape != self.points.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise LockPointError(f"band {band} needs {self.points.size} positive frequencies")
         self.measured[band] = values
-        self.fits[band] = np.polyfit(self.points - self.center, values, 2)
+        self.fits[band] = np.polyfit(self.points - self.center, values, min(3, values.size - 1))
 
     def fit(self, band):
         if band not in self.fits:
@@ -60,17 +62,19 @@ class RingCurves:
     def lock_voltage(self, band, target, reach=0.02):
         """The vtune inside the measured points (or within reach of them) where the band runs at target."""
         low, high = self.points.min() - reach, self.points.max() + reach
-        roots = np.roots(self.fit(band) - np.array([0.0, 0.0, target]))
+        shifted = np.array(self.fit(band), dtype=float)
+        shifted[-1] -= target
+        roots = np.roots(shifted)
         inside = sorted((r.real + self.center for r in roots
                          if abs(r.imag) < 1e-9 and low <= r.real + self.center <= high),
                         key=lambda v: abs(v - self.center))
         return inside[0] if inside else None
 
     def coefficients(self, band, about):
-        """(k2, k1, f0) of the curve written about the voltage about."""
-        k2, k1, k0 = self.fit(band)
+        """(k2, k1, f0) of the curve's second-order expansion about the voltage about."""
+        fit = np.poly1d(self.fit(band))
         shift = about - self.center
-        return k2, k1 + 2 * k2 * shift, k0 + k1 * shift + k2 * shift ** 2
+        return float(fit.deriv(2)(shift)) / 2, float(fit.deriv(1)(shift)), float(fit(shift))
 
 
 def design_clamp():

@@ -53,3 +53,18 @@ def test_curves_reject_garbled_input():
         RingCurves()
     with pytest.raises(LockPointError):
         RingCurves(frequencies={0: ladder()[0]}).fit(1)
+
+
+def test_an_s_shaped_curve_keeps_its_slope():
+    # f = f0 + k1 u + k3 u^3 with u = v - 0.30 is steepest at vmid; with k3 = 40e9 Hz/V^3 the slope at 0.30 is
+    # k1 = -6.5 GHz/V and at 0.36 it is k1 + 3 k3 0.06^2 = -6.068 GHz/V, which a parabola through the five
+    # points reads about 3% off at both
+    frequencies = {band: [4.0e9 / 1.09 ** band - 6.5e9 * (v - 0.30) + 40e9 * (v - 0.30) ** 3 for v in POINTS]
+                   for band in range(16)}
+    curves = RingCurves(frequencies=frequencies)
+    assert curves.slope(2, 0.30) == pytest.approx(-6.5e9, rel=1e-9)
+    assert curves.slope(2, 0.36) == pytest.approx(-6.068e9, rel=1e-9)
+    k2, k1, _ = curves.coefficients(2, 0.36)
+    assert k2 == pytest.approx(3 * 40e9 * 0.06, rel=1e-9)
+    target = curves(2, 0.27)
+    assert curves.lock_voltage(2, target) == pytest.approx(0.27, abs=1e-9)
