@@ -56,8 +56,8 @@ class SizingPoint:
 
 # The lock point of the committed filter, typed in from `python3 -m jonspan.sizing --measure`. The logic's
 # trim target follows from it, so calibration reads it here rather than from the sizing script.
-SIZED = SizingPoint(icp=39.98531e-6, kvco=-6.250283e9, header_gate=14.41858e-15,
-                    source="tt ring bench band 5 and pump bench, transistors")
+SIZED = SizingPoint(icp=39.35128e-6, kvco=-6.696268e9, header_gate=13.86980e-15,
+                    source="tt ring bench band 4 and pump bench, transistors")
 
 
 def target_product(point=SIZED):

@@ -12,7 +12,7 @@ from jonspan.spice import ROOT, Session
 
 N = LOCK_N
 BANDWIDTH = 10e6
-PHASE_MARGIN = 60.0
+PHASE_MARGIN = 66.0
 GAMMA = 1.0
 T31 = 0.4
 

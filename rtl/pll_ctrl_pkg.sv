@@ -41,7 +41,7 @@ package pll_ctrl_pkg;
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
   localparam int unsigned CoefficientWidth = 13;
   localparam logic [6*CoefficientWidth-1:0] Curvature = {
-    -13'sd306, 13'sd435, -13'sd127, -13'sd2057, 13'sd2056, 13'sd3760
+    -13'sd80, 13'sd15, -13'sd1, -13'sd2513, 13'sd2708, 13'sd3598
   };
 
   // Sums of neighbouring trim ratios at 2^-12 (codes 14 and 15 first), where the trim moves up a code
@@ -53,6 +53,6 @@ package pll_ctrl_pkg;
 
   // ratio * D * k per unit of N at the target product, at 2^-24
   localparam int unsigned SlopeTargetWidth = 30;
-  localparam logic [SlopeTargetWidth-1:0] SlopeTarget = 30'd536895222;
+  localparam logic [SlopeTargetWidth-1:0] SlopeTarget = 30'd575205041;
 
 endpackage

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from benches import logic
-from jonspan import curvature, design
+from jonspan import curvature, design, trim_law
 from jonspan.spice import ROOT
 
 
@@ -110,10 +110,15 @@ def synthetic(tmp_path, name, shape):
     return path
 
 
+def lock_cases(ring):
+    return [trim_law.Case(f"{ring.setting.name} N={n}", "corners", curvature.Scaled(ring), n) for n in range(10, 17)]
+
+
 def test_fit_of_straight_curves_is_one(tmp_path):
     path = synthetic(tmp_path, "tt", lambda band, v: 4e9 / 1.1 ** band * (1 - 1.0 * (v - 0.30)))
     ring = curvature.RingCurves(curvature.setting_of(path), curvature.read_bench_curves(path))
-    coefficients, residual = curvature.fit([ring])
+    coefficients, lock_residual, residual = curvature.fit([ring], lock_cases(ring))
+    assert lock_residual < 1e-6
     assert residual < 1e-6
     # Every band has the same r at a given p, so evaluate on that line: r = 0.16 / (1.08 - 0.16 p)
     assert curvature.terms(0.4, 0.16 / (1.08 - 0.064)) @ coefficients == pytest.approx(1.0, abs=1e-6)
@@ -125,18 +130,24 @@ def test_fit_of_straight_curves_is_one(tmp_path):
 def test_fit_of_curved_curves(tmp_path):
     # Slope grows toward vhi: k is below 1 near vlo (p = 0) and above it near vhi
     path = synthetic(tmp_path, "ss_wire_scale_2",
-                     lambda band, v: 3e9 / 1.1 ** band * (1 - 1.0 * (v - 0.30) - 3.0 * (v - 0.30) ** 2))
+                     lambda band, v: 4.5e9 / 1.1 ** band * (1 - 1.0 * (v - 0.30) - 3.0 * (v - 0.30) ** 2))
     setting = curvature.setting_of(path)
     assert (setting.corner, setting.wire_scale) == ("ss", 2.0)
     ring = curvature.RingCurves(setting, curvature.read_bench_curves(path))
-    coefficients, residual = curvature.fit([ring])
-    assert residual < 0.03
+    cases = lock_cases(ring)
+    coefficients, lock_residual, residual = curvature.fit([ring], cases)
+    # The lock points come first, within 0.1% of their own best: the seven here (N = 10 to 16, one of them
+    # in two bands by its counts' rounding) take 0.10%, and every band measured and stretched 4.2%
+    assert len(curvature.lock_point_samples(cases)) == 7
+    assert lock_residual < 0.002
+    assert lock_residual < residual < 0.05
     low, high = (curvature.terms(p, 0.16) @ coefficients for p in (0.05, 0.95))
     assert low < 1 < high
-    # Stretched copies keep the shape while r moves, so r must not stand in for the curvature
+    # Stretched copies keep the shape while r moves, so r must not stand in for the curvature. The lock
+    # points all sit near one r, so r moves k by about 5% here, a tenth of what p does (0.64 to 1.42)
     for position in (0.2, 0.5, 0.8):
         narrow, wide = (curvature.terms(position, r) @ coefficients for r in (0.13, 0.26))
-        assert narrow == pytest.approx(wide, rel=0.02)
+        assert abs(narrow - wide) < 0.1 * (high - low)
 
 
 def test_stretched_ring_keeps_its_shape():
