@@ -8,7 +8,7 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic activity logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots signoff-plots transfer-plot test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic activity logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots signoff-plots transfer-plot supply supply-table test unit signoff clean
 
 all: install blocks filter loop plots
 
@@ -182,6 +182,19 @@ transfer-plot: $(foreach corner,$(TRANSFER_CORNERS),build/pump/$(corner)/transfe
 	$(PYTHON) -m jonspan.plots --transfer $(if $(TRANSFER_LABEL),--run-label "$(TRANSFER_LABEL)")
 	$(PYTHON) -m jonspan.transfer_table $(foreach corner,$(TRANSFER_CORNERS),$(corner)=build/pump/$(corner)/transfer.csv) \
 	  | tee build/transfer_table.rst
+
+# A 100 MHz tone on the ring's and lane buffers' supplies at the 4.0 GHz lock point against the model's open-loop
+# figure, outside the sign-off (python3 -m benches.supply --halve sizes its run)
+supply:
+	$(PYTHON) -m benches.supply | tee build/supply.$(CORNER).txt
+
+# The datasheet's supply ripple tables from the model bench's supply.csv at tt, ss and ff of the sign-off run in
+# SIGNOFF_RUN and the supply bench's run in SUPPLY_CHECK (SIGNOFF_LABEL and SUPPLY_LABEL name them, the folders
+# otherwise)
+SUPPLY_CHECK ?= build/supply/tt
+supply-table:
+	$(PYTHON) -m jonspan.supply_table $(SIGNOFF_RUN) --check $(SUPPLY_CHECK) \
+	  $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)") $(if $(SUPPLY_LABEL),--check-label "$(SUPPLY_LABEL)")
 
 build/ring/%/curves.csv:
 	JONSPAN_CORNER=$* $(PYTHON) -m benches.ring | tee build/ring.$*.txt

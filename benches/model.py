@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, sizing
+from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, sizing, supply
 from jonspan.calibration import bracket_counts
 from jonspan.cputime import cpu_seconds, run_seconds, total_seconds
 from jonspan.filter import crossover
@@ -45,6 +45,13 @@ KPD_OFFSET = 2e-12
 KPD_STEP = 1e-12
 KPD_SEARCH_STEP = 2e-12
 
+# Supply tones for the deterministic jitter, 1 mV each
+SUPPLY_TONES = {"1mhz": 1e6, "10mhz": 10e6, "100mhz": 100e6, "1ghz": 1e9}
+SUPPLY_AMPLITUDE = 1e-3
+SUPPLY_COLUMNS = ("corner", "tone_hz", "amplitude_v", "output_hz", "pushing_hz_per_v", "kpd_a", "kvco_hz_per_v", "n",
+                  "fref_hz", "band", "trim", "vlock_v", "c1_f", "c2_f", "r2_ohm", "c3_f", "r3_ohm", "dj_closed_pp_s",
+                  "dj_open_pp_s")
+
 # Groups of runs for the CPU report, by the start of a run's name; the first group that matches takes the run
 RUN_GROUPS = (
     ("pump currents", ("pump_currents",)),
@@ -55,6 +62,7 @@ RUN_GROUPS = (
     ("jitter estimate", ("jitter_", "header_cap_lock")),
     ("header capacitance", ("header_cap",)),
     ("detector gain", ("kpd",)),
+    ("supply pushing", ("lock",)),
 )
 
 FAILURES = (SimulationError, MeasurementError, ring.RingError, calibration.CalibrationError, model.ModelError,
@@ -293,6 +301,34 @@ def jitter_estimate(session, found, currents, gain):
     return jitter.estimate(session, lock, log)
 
 
+def supply_figures(session, found, gain, pushing, header):
+    """Deterministic jitter at the lanes for 1 mV at each supply tone, closed and open loop, at the 4.0 GHz lock
+    point with its Kpd and trim and the corner's filter parts; written to supply.csv. gain and pushing are futures
+    of detector_gain and ring.lock_figures."""
+    corner = session.corner
+    fref = corner["fref"]
+    parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"], header)
+    kpd = gain.result()["kpd"]
+    push = pushing.result()[2]
+    loop = supply.Loop(parts=parts, kpd=kpd, kvco=found.kvco, n=design.LOCK_N, fref=fref)
+    output = design.LOCK_N * fref
+    table = supply.jitter_table(push, SUPPLY_AMPLITUDE, SUPPLY_TONES.values(), output, loop)
+    with open(session.path("supply.csv"), "w") as handle:
+        handle.write(",".join(SUPPLY_COLUMNS) + "\n")
+        for tone, (closed, open_) in table.items():
+            values = [tone, SUPPLY_AMPLITUDE, output, push, kpd, found.kvco, design.LOCK_N, fref, found.band,
+                      found.trim, found.vlock, parts.c1, parts.c2, parts.r2, parts.c3, parts.r3, closed, open_]
+            handle.write(corner.name + "," + ",".join(f"{value:.6g}" for value in values) + "\n")
+    log(f"supply: pushing {push / 1e9:.3f} GHz/V at band {found.band}, vtune {found.vlock:.4f} V, trim {found.trim} "
+        f"with Kpd {kpd * 1e6:.3f} uA ({run_seconds(session, 'lock'):.0f} s CPU); 1 mV gives "
+        + ", ".join(f"{closed * 1e12:.3f} ps ({open_ * 1e12:.3f} open loop) at {tone / 1e6:g} MHz"
+                    for tone, (closed, open_) in table.items())
+        + " peak to peak, deterministic jitter from the model")
+    figures = {"supply_pushing_ghz_per_v": push / 1e9}
+    figures.update({f"supply_dj_{name}_ps": table[tone][0] * 1e12 for name, tone in SUPPLY_TONES.items()})
+    return figures
+
+
 def main():
     session = Session("model", CELLS)
     corner = session.corner
@@ -319,6 +355,7 @@ def main():
             found = lockpoint.find(curves, design.LOCK_N, fref, clamp)
             gain = beside.submit(detector_gain, session, found, currents)
             noise = beside.submit(jitter_estimate, session, found, currents, gain) if with_jitter else None
+            pushing = beside.submit(ring.lock_figures, session, found.band, found.vlock, design.LOCK_HZ)
         except FAILURES as error:
             log(f"model bench failed: {error}")
             return 1
@@ -328,6 +365,11 @@ def main():
         except FAILURES + (jitter.JitterError,) as error:
             log(f"model bench failed in the jitter estimate: {error}")
             return 1
+        try:
+            ripple = supply_figures(session, found, gain, pushing, header)
+        except FAILURES as error:
+            log(f"model bench failed in the supply figures: {error}")
+            return 1
     total = log_cpu(session)
     if status:
         return status
@@ -335,6 +377,8 @@ def main():
         log("jitter_rms_ps and its sources (ring, R2 and R3 as resistors, pump) are an estimate from .noise and the "
             "ring's impulse sensitivity function, not a measurement")
     for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in ripple.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {total:.0f}")
     return 0

@@ -244,6 +244,8 @@ def test_jitter_by_source_is_printed_only_where_its_rows_are(monkeypatch, capsys
     monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
     monkeypatch.setattr(bench, "detector_gain", lambda *args: {"kpd_over_icp": 1.5})
+    monkeypatch.setattr(bench.ring, "lock_figures", lambda *args: (4.0e9, 1.8e-3, 11e9))
+    monkeypatch.setattr(bench, "supply_figures", lambda *args: {})
     monkeypatch.setattr(bench, "jitter_estimate", lambda *args: calls.append(args) or figures)
     assert bench.main() == 0
     output = capsys.readouterr()
@@ -259,6 +261,8 @@ def test_a_failed_jitter_estimate_fails_the_bench(monkeypatch, capsys):
     monkeypatch.setattr(bench, "block_runs", lambda *args: (flat_currents(), CLAMP, ladder(), 14e-15))
     monkeypatch.setattr(bench, "model_rows", lambda *args: 0)
     monkeypatch.setattr(bench, "detector_gain", lambda *args: {"kpd_over_icp": 1.5})
+    monkeypatch.setattr(bench.ring, "lock_figures", lambda *args: (4.0e9, 1.8e-3, 11e9))
+    monkeypatch.setattr(bench, "supply_figures", lambda *args: {})
 
     def broken(*args):
         raise jitter.JitterError("no ring edges")

@@ -1,0 +1,96 @@
+"""Output phase and deterministic jitter from a tone on the supply, through the ring's pushing and the loop."""
+
+import math
+import numbers
+from dataclasses import dataclass
+
+from jonspan.filter import Filter, open_loop
+
+
+class SupplyError(ValueError):
+    pass
+
+
+def _real(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise SupplyError(f"{name} must be a real number, not {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise SupplyError(f"{name} must be finite, not {value}")
+    return value
+
+
+def _positive(value, name):
+    value = _real(value, name)
+    if not value > 0:
+        raise SupplyError(f"{name} must be positive, not {value}")
+    return value
+
+
+@dataclass(frozen=True)
+class Loop:
+    """The loop at its lock point: filter parts, the gain in lock Kpd (A), KVCO (Hz/V, either sign), N and fref (Hz)."""
+    parts: Filter
+    kpd: float
+    kvco: float
+    n: float
+    fref: float
+
+    def __post_init__(self):
+        if not isinstance(self.parts, Filter):
+            raise SupplyError(f"the loop needs filter parts, not {self.parts!r}")
+        for name in ("kpd", "n", "fref"):
+            _positive(getattr(self, name), name)
+        if _real(self.kvco, "kvco") == 0:
+            raise SupplyError("kvco must not be zero")
+
+    def gain(self, frequency):
+        """G(j2pi f) with the sampling delay of half a reference period, as crossover takes it."""
+        return complex(open_loop(self.parts, self.kpd, abs(self.kvco), self.n, frequency, delay=0.5 / self.fref))
+
+    def error_transfer(self, frequency):
+        return 1 / (1 + self.gain(frequency))
+
+
+def output_phase(pushing, amplitude, frequency, loop=None):
+    """Output phase (rad) as a phasor for a supply of vdd + A sin(2pi fm t), so that theta(t) = Re(theta e^(j2pi fm t)).
+
+    theta(s) = 2pi Kvdd A / s, times 1 / (1 + G(s)) in the loop, or alone with loop None (open loop).
+    """
+    pushing = _real(pushing, "pushing")
+    amplitude = _positive(amplitude, "amplitude")
+    frequency = _positive(frequency, "tone frequency")
+    if loop is not None and not isinstance(loop, Loop):
+        raise SupplyError(f"loop must be a supply.Loop or None, not {loop!r}")
+
+    s = 2j * math.pi * frequency
+    # A sin(wt) is the phasor -jA
+    theta = 2 * math.pi * pushing * (-1j * amplitude) / s
+    if loop is not None:
+        theta *= loop.error_transfer(frequency)
+    return complex(theta)
+
+
+def edge_shift(pushing, amplitude, frequency, output_frequency, loop=None):
+    """Time displacement of the output's edges (s) as a phasor, positive where the edges come late.
+
+    A phase lead moves an edge earlier, so the shift is -theta / (2pi f_out).
+    """
+    output_frequency = _positive(output_frequency, "output frequency")
+    return -output_phase(pushing, amplitude, frequency, loop) / (2 * math.pi * output_frequency)
+
+
+def jitter_pp(pushing, amplitude, frequency, output_frequency, loop=None):
+    """Deterministic jitter peak to peak at the lanes (s): 2 |theta| / (2pi f_out)."""
+    return 2 * abs(edge_shift(pushing, amplitude, frequency, output_frequency, loop))
+
+
+def jitter_table(pushing, amplitude, frequencies, output_frequency, loop):
+    """{fm: (closed loop, open loop)} deterministic jitter peak to peak (s) at each tone frequency."""
+    frequencies = list(frequencies)
+    if not frequencies:
+        raise SupplyError("no tone frequency")
+    return {fm: (jitter_pp(pushing, amplitude, fm, output_frequency, loop),
+                 jitter_pp(pushing, amplitude, fm, output_frequency))
+            for fm in frequencies}
+
