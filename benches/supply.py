@@ -23,12 +23,12 @@ AMPLITUDE = 1e-3
 LARGER_AMPLITUDE = 4e-3
 RESIDUAL_SHARE = 0.1
 
-# Run sizing from a halving check at tt (python3 -m benches.supply --halve and two runs beside it). At 5 ns of
-# settling and three tone periods, 1 mV read 8.828, 8.833 and 8.833 ps peak to peak at 2, 1 and 0.5 ps steps.
-# The length matters more than the step: twice the settling and twice the periods read 8.686 ps, because the
-# band bank's floating switch nodes still move the ring by about 1e-4 over tens of nanoseconds. A twin run
-# without the tone, subtracted edge for edge, gave 8.733 ps at both lengths and 8.733 ps per mV at 4 mV, so
-# the run below reads about 1% high at 1 mV.
+# Run sizing from a halving check at tt (python3 -m benches.supply --halve). At 5 ns of settling and three tone
+# periods, 1 mV read 8.828 and 8.833 ps peak to peak at 2 and 1 ps steps, and 8.833 ps at 0.5 ps in a run beside
+# it. The length matters more than the step: twice the settling and twice the periods read 8.680 ps, because the
+# band bank's floating switch nodes still move the ring by about 1e-4 over tens of nanoseconds. A twin run without
+# the tone, subtracted edge for edge, gave 8.733 ps at 2 ps and 8.736 ps at the double length, and 8.733 ps per mV
+# at 4 mV, so the run below reads about 1% high at 1 mV.
 STEP = 2e-12
 SETTLE = 5e-9
 TONE_PERIODS = 3
@@ -66,7 +66,7 @@ class Modulation:
 
 def edge_modulation(time, value, level, tone, start, tone_periods=1):
     """Rising crossings of value at level after start, fitted together with a straight line in the edge count and
-    a cosine and sine at tone (Hz) of time zero.
+    a cosine and sine at tone (Hz) about time zero.
 
     The line and the tone are fitted together, so that a window of a part tone period does not leak the
     line into the tone. Fewer than tone_periods tone periods of edges, or a missed or doubled edge, raise.

@@ -804,18 +804,18 @@ parts and the sampling delay of half a reference period, as for the bandwidth ro
 2·|θ|/(2π·fout) peak to peak. This is deterministic jitter at the tone's frequency, not random jitter, and it
 adds to the random jitter row linearly rather than in quadrature. For example, a pushing of 11 GHz/V and 1 mV at
 100 MHz give 8.75 ps peak to peak at 4.0 GHz without the loop, and far above the bandwidth the loop hardly
-changes that. Well below the bandwidth the loop removes most of the tone, and between 10 and 100 MHz its error
-transfer 1/(1 + G) rises above one, so a tone there gives more than the open-loop figure.
+changes that. Well below the bandwidth the loop removes most of the tone. From about the bandwidth to a few times
+it the error transfer 1/(1 + G) rises above one, so a tone there gives more than the open-loop figure.
 
 The model bench measures the pushing at its own lock point, from runs of the ring and lane buffers at vdd ±10 mV,
 and writes the figures at each tone to supply.csv beside Kpd, the trim and the filter parts. The supply bench
 (``make supply``) checks the open-loop figure on transistors at tt. It holds vtune with a bench source at the lock
-voltage, puts a 100 MHz tone on vdd, the ring's supply and the band inputs that are high, and fits lane 0's ph0
-crossing times after 5 ns with a straight line and a sine and cosine at 100 MHz. Its line gives that peak to peak
-against the model's open-loop figure from the pushing that the bench measures at the same point, and the angle of
-the measured modulation from the model's, which would be near 180° for a wrong sign. Because vtune is held, the
-check leaves out any ripple that reaches vtune through the header's gate and the filter, and the detector, pump
-and dividers see no tone.
+voltage, puts a 100 MHz tone on vdd, the ring's supply and the band inputs that are high, and fits the crossing
+times of lane0_ph0 after 5 ns with a straight line and a sine and cosine at 100 MHz. Its line gives the measured
+peak to peak per mV against the model's open-loop figure from the pushing that the bench measures at the same
+point, their ratio, and the angle of the measured modulation from the model's, which would be near 180° for a
+wrong sign. Because vtune is held, the check, like the model, leaves out any ripple that reaches vtune through the
+header's gate and the filter, and the detector, pump and dividers see no tone.
 
 .. begin supply table
 The tables are written by ``make supply-table SIGNOFF_RUN=folder`` from the model bench's supply.csv at tt, ss and

@@ -306,6 +306,8 @@ def test_main_measures_kpd_at_the_lock_point_and_hands_it_on(monkeypatch):
     monkeypatch.setattr(bench, "model_rows", lambda *args: seen.setdefault("rows", args[-1].result()) and 0)
     monkeypatch.setattr(bench, "jitter_estimate", lambda session, found, currents, gain:
                         seen.setdefault("jitter", (found, gain.result())) and {"jitter_rms_ps": 3.0})
+    monkeypatch.setattr(bench.ring, "lock_figures", lambda *args: (4.0e9, 1.8e-3, 11e9))
+    monkeypatch.setattr(bench, "supply_figures", lambda *args: {})
     assert bench.main() == 0
     curves = RingCurves(frequencies=ladder(), points=sorted({round(v, 4) for v in design.VTUNE_POINTS}))
     expected = bench.lockpoint.find(curves, design.LOCK_N, FREF, CLAMP)

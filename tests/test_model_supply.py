@@ -117,3 +117,9 @@ def test_a_failed_pushing_run_fails_the_bench(monkeypatch, capsys, tmp_path):
     captured = capsys.readouterr()
     assert "supply_" not in captured.out
     assert "a run stopped early" in captured.err
+
+
+def test_the_pushing_run_has_a_cpu_group_of_its_own():
+    groups = bench.cpu_by_group({"lock": 7.0, "header_cap_lock": 0.25, "kpd": 90.0})
+    assert groups["supply pushing"] == {"lock": 7.0}
+    assert groups["jitter estimate"] == {"header_cap_lock": 0.25}
