@@ -48,7 +48,7 @@ KPD_SEARCH_STEP = 2e-12
 # Supply tones for the deterministic jitter, 1 mV each
 SUPPLY_TONES = {"1mhz": 1e6, "10mhz": 10e6, "100mhz": 100e6, "1ghz": 1e9}
 SUPPLY_AMPLITUDE = 1e-3
-SUPPLY_COLUMNS = ("corner", "tone_hz", "amplitude_v", "output_hz", "pushing_hz_per_v", "kpd_a", "kvco_hz_per_v", "n",
+SUPPLY_COLUMNS = ("corner", "kind", "tone_hz", "amplitude_v", "output_hz", "pushing_hz_per_v", "kpd_a", "kvco_hz_per_v", "n",
                   "fref_hz", "band", "trim", "vlock_v", "c1_f", "c2_f", "r2_ohm", "c3_f", "r3_ohm", "dj_closed_pp_s",
                   "dj_open_pp_s")
 
@@ -313,19 +313,24 @@ def supply_figures(session, found, gain, pushing, header):
     loop = supply.Loop(parts=parts, kpd=kpd, kvco=found.kvco, n=design.LOCK_N, fref=fref)
     output = design.LOCK_N * fref
     table = supply.jitter_table(push, SUPPLY_AMPLITUDE, SUPPLY_TONES.values(), output, loop)
+    worst_tone, worst = supply.worst_tone(push, SUPPLY_AMPLITUDE, output, loop)
+    rows = [("tone", tone, closed, open_) for tone, (closed, open_) in table.items()]
+    rows.append(("worst", worst_tone, worst, supply.jitter_pp(push, SUPPLY_AMPLITUDE, worst_tone, output)))
     with open(session.path("supply.csv"), "w") as handle:
         handle.write(",".join(SUPPLY_COLUMNS) + "\n")
-        for tone, (closed, open_) in table.items():
+        for kind, tone, closed, open_ in rows:
             values = [tone, SUPPLY_AMPLITUDE, output, push, kpd, found.kvco, design.LOCK_N, fref, found.band,
                       found.trim, found.vlock, parts.c1, parts.c2, parts.r2, parts.c3, parts.r3, closed, open_]
-            handle.write(corner.name + "," + ",".join(f"{value:.6g}" for value in values) + "\n")
+            handle.write(f"{corner.name},{kind}," + ",".join(f"{value:.6g}" for value in values) + "\n")
     log(f"supply: pushing {push / 1e9:.3f} GHz/V at band {found.band}, vtune {found.vlock:.4f} V, trim {found.trim} "
         f"with Kpd {kpd * 1e6:.3f} uA ({run_seconds(session, 'lock'):.0f} s CPU); 1 mV gives "
         + ", ".join(f"{closed * 1e12:.3f} ps ({open_ * 1e12:.3f} open loop) at {tone / 1e6:g} MHz"
                     for tone, (closed, open_) in table.items())
-        + " peak to peak, deterministic jitter from the model")
+        + f" peak to peak, and at most {worst * 1e12:.3f} ps at {worst_tone / 1e6:.2f} MHz, deterministic jitter "
+        "from the model")
     figures = {"supply_pushing_ghz_per_v": push / 1e9}
     figures.update({f"supply_dj_{name}_ps": table[tone][0] * 1e12 for name, tone in SUPPLY_TONES.items()})
+    figures.update(supply_dj_worst_ps=worst * 1e12, supply_dj_worst_tone_mhz=worst_tone / 1e6)
     return figures
 
 

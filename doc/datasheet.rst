@@ -805,7 +805,9 @@ parts and the sampling delay of half a reference period, as for the bandwidth ro
 adds to the random jitter row linearly rather than in quadrature. For example, a pushing of 11 GHz/V and 1 mV at
 100 MHz give 8.75 ps peak to peak at 4.0 GHz without the loop, and far above the bandwidth the loop hardly
 changes that. Well below the bandwidth the loop removes most of the tone. From about the bandwidth to a few times
-it the error transfer 1/(1 + G) rises above one, so a tone there gives more than the open-loop figure.
+it the error transfer 1/(1 + G) rises above one, so a tone there gives more than the open-loop figure. The
+table's last row gives the tone between 1 MHz and 1 GHz that moves the lanes most, which lies a little below
+the loop's bandwidth, where the open-loop figure is already large and the loop takes out little of it.
 
 The model bench measures the pushing at its own lock point, from runs of the ring and lane buffers at vdd ±10 mV,
 and writes the figures at each tone to supply.csv beside Kpd, the trim and the filter parts. The supply bench

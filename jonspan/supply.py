@@ -4,6 +4,9 @@ import math
 import numbers
 from dataclasses import dataclass
 
+import numpy as np
+from scipy.optimize import minimize_scalar
+
 from jonspan.filter import Filter, open_loop
 
 
@@ -94,3 +97,28 @@ def jitter_table(pushing, amplitude, frequencies, output_frequency, loop):
                  jitter_pp(pushing, amplitude, fm, output_frequency))
             for fm in frequencies}
 
+
+
+def worst_tone(pushing, amplitude, output_frequency, loop, low=1e6, high=1e9, points=301):
+    """(fm, jitter peak to peak) of the tone between low and high that moves the lanes most in the loop.
+
+    Near the loop's bandwidth the error transfer peaks above one, so the worst tone lies there rather than at
+    the table's decades. A log sweep finds the peak, and a bounded search about it refines it.
+    """
+    low, high = _positive(low, "low"), _positive(high, "high")
+    if not low < high or points < 3:
+        raise SupplyError("the sweep needs low < high and at least three points")
+    if not isinstance(loop, Loop):
+        raise SupplyError(f"the worst tone needs a supply.Loop, not {loop!r}")
+
+    def pp(log_f):
+        return jitter_pp(pushing, amplitude, math.exp(log_f), output_frequency, loop)
+
+    grid = np.linspace(math.log(low), math.log(high), points)
+    values = [pp(value) for value in grid]
+    peak = int(np.argmax(values))
+    left, right = grid[max(peak - 1, 0)], grid[min(peak + 1, points - 1)]
+    found = minimize_scalar(lambda value: -pp(value), bounds=(left, right), method="bounded",
+                            options=dict(xatol=1e-6))
+    best = found.x if -found.fun >= values[peak] else grid[peak]
+    return math.exp(best), pp(best)

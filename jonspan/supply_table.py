@@ -22,7 +22,8 @@ SHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN, END = ".. begin supply table", ".. end supply table"
 GENERATOR = "python3 -m jonspan.supply_table"
 
-MODEL_COLUMNS = ("corner", "tone_hz", "amplitude_v", "dj_closed_pp_s")
+MODEL_COLUMNS = ("corner", "kind", "tone_hz", "amplitude_v", "dj_closed_pp_s")
+WORST = "worst"
 CHECK_COLUMNS = ("corner", "band", "vtune_v", "frequency_hz", "pushing_hz_per_v", "tone_hz", "amplitude_v",
                  "measured_pp_s", "model_open_pp_s", "ratio", "phase_deg")
 
@@ -64,19 +65,26 @@ def _positive(row, name, path):
 
 
 def read_model(path, corner):
-    """{tone (Hz): closed-loop deterministic jitter peak to peak for 1 mV (s)} from one corner's supply.csv."""
+    """{tone (Hz): closed-loop deterministic jitter peak to peak for 1 mV (s)} from one corner's supply.csv, with
+    WORST: (tone, jitter) for the tone that moves the lanes most."""
     found = {}
     for row in _rows(path, MODEL_COLUMNS):
         if row["corner"] != corner:
             raise SupplyTableError(f"{path} holds a row of corner {row['corner']!r}, not {corner}")
+        if row["kind"] not in ("tone", WORST):
+            raise SupplyTableError(f"{path} holds a row of kind {row['kind']!r}")
         tone = _positive(row, "tone_hz", path)
         per_millivolt = _positive(row, "dj_closed_pp_s", path) / (_positive(row, "amplitude_v", path) / MILLIVOLT)
-        if tone in found:
-            raise SupplyTableError(f"{path} holds {tone:g} Hz twice")
-        found[tone] = per_millivolt
-    missing = [label for tone, label in TONES if tone not in found]
+        key = WORST if row["kind"] == WORST else tone
+        if key in found:
+            raise SupplyTableError(f"{path} holds {'the worst tone' if key == WORST else f'{tone:g} Hz'} twice")
+        found[key] = (tone, per_millivolt) if key == WORST else per_millivolt
+    missing = [label for tone, label in TONES if tone not in found] + ([] if WORST in found else ["the worst tone"])
     if missing:
         raise SupplyTableError(f"{path} has no row at {', '.join(missing)}")
+    worst = found[WORST][1]
+    if any(found[tone] > worst * (1 + 1e-6) for tone, _ in TONES):
+        raise SupplyTableError(f"{path}: a tone of the table gives more than the worst tone")
     return found
 
 
@@ -109,11 +117,13 @@ def _digits(value):
 
 
 def _frequency(hertz):
-    return f"{hertz / 1e9:g} GHz" if hertz >= 1e9 else f"{hertz / 1e6:g} MHz"
+    return f"{hertz / 1e9:.3g} GHz" if hertz >= 1e9 else f"{hertz / 1e6:.3g} MHz"
 
 
 def model_rst(figures, label):
     rows = [[name] + [_digits(figures[corner][tone] * 1e12) for corner in CORNERS] for tone, name in TONES]
+    rows.append(["Worst tone"] + [f"{_digits(figures[corner][WORST][1] * 1e12)} at {_frequency(figures[corner][WORST][0])}"
+                                  for corner in CORNERS])
     title = (f"Deterministic jitter at the lanes in ps peak to peak for 1 mV of supply ripple, closed loop, at "
              f"4.0 GHz (from the {label}, model bench, model)")
     return rst_table(["Tone on vdd"] + list(CORNERS), rows, title)

@@ -46,7 +46,9 @@ def test_supply_figures_at_a_known_pushing(tmp_path):
                                    14e-15)
     assert figures["supply_pushing_ghz_per_v"] == pytest.approx(11.0)
     assert set(figures) == {"supply_pushing_ghz_per_v", "supply_dj_1mhz_ps", "supply_dj_10mhz_ps",
-                            "supply_dj_100mhz_ps", "supply_dj_1ghz_ps"}
+                            "supply_dj_100mhz_ps", "supply_dj_1ghz_ps", "supply_dj_worst_ps",
+                            "supply_dj_worst_tone_mhz"}
+    assert figures["supply_dj_worst_ps"] >= max(figures[f"supply_dj_{name}_ps"] for name in ("1mhz", "10mhz"))
 
     # far above the loop's bandwidth the closed loop gives the open-loop 11 GHz/V * 1 mV / (pi fm 4 GHz)
     assert figures["supply_dj_1ghz_ps"] == pytest.approx(0.87535, rel=0.02)
@@ -54,7 +56,9 @@ def test_supply_figures_at_a_known_pushing(tmp_path):
     assert figures["supply_dj_1mhz_ps"] < 0.1 * 875.35
 
     rows = list(csv.DictReader(open(tmp_path / "supply.csv")))
-    assert [float(row["tone_hz"]) for row in rows] == [1e6, 10e6, 100e6, 1e9]
+    assert [float(row["tone_hz"]) for row in rows[:-1]] == [1e6, 10e6, 100e6, 1e9]
+    assert [row["kind"] for row in rows] == ["tone"] * 4 + ["worst"]
+    assert float(rows[-1]["tone_hz"]) == pytest.approx(figures["supply_dj_worst_tone_mhz"] * 1e6, rel=1e-5)
     assert list(rows[0]) == list(bench.SUPPLY_COLUMNS)
     parts = filter_from_netlist(NETLIST.read_text(), 1.0, 1.0, 14e-15)
     loop = supply.Loop(parts=parts, kpd=58e-6, kvco=-6.4e9, n=16, fref=FREF)

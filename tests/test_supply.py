@@ -105,3 +105,23 @@ def test_bad_loops_raise(change):
 def test_a_loop_of_the_wrong_kind_raises():
     with pytest.raises(supply.SupplyError):
         supply.jitter_pp(11e9, 1e-3, 100e6, 4e9, loop=PARTS)
+
+
+def test_the_worst_tone_lies_near_the_bandwidth_and_beats_a_dense_sweep():
+    fc, _ = crossover(PARTS, 40e-6, 6.25e9, 16, delay=2e-9)
+    tone, worst = supply.worst_tone(11e9, 1e-3, 4e9, LOOP)
+    dense = max(supply.jitter_pp(11e9, 1e-3, 1e6 * 1000 ** (k / 3000), 4e9, LOOP) for k in range(3001))
+    assert worst >= dense * (1 - 1e-9)
+    assert worst == pytest.approx(supply.jitter_pp(11e9, 1e-3, tone, 4e9, LOOP), rel=1e-12)
+    # the open-loop figure falls as 1/fm and the error transfer rises to about one at fc, so the peak lies
+    # a little below the bandwidth
+    assert fc / 4 < tone < fc
+    for other in (1e6, 10e6, 100e6, 1e9):
+        assert supply.jitter_pp(11e9, 1e-3, other, 4e9, LOOP) <= worst
+
+
+def test_the_worst_tone_needs_a_loop_and_a_range():
+    with pytest.raises(supply.SupplyError):
+        supply.worst_tone(11e9, 1e-3, 4e9, None)
+    with pytest.raises(supply.SupplyError):
+        supply.worst_tone(11e9, 1e-3, 4e9, LOOP, low=1e9, high=1e6)

@@ -47,6 +47,7 @@ def test_model_table_from_the_case_run():
     # ss ran at 2 mV, so its figures are halved to 1 mV
     assert cells(text, "100 MHz") == ["8.80", "7.75", "8.70"]
     assert cells(text, "1 GHz") == ["0.875", "0.765", "0.867"]
+    assert cells(text, "Worst tone") == ["92.1 at 6.2 MHz", "93.8 at 6.2 MHz", "86.2 at 6.2 MHz"]
     assert "sign-off run X, model bench, model" in text
     assert "Deterministic jitter" in text and "closed loop" in text and "random" not in text
 
@@ -104,8 +105,9 @@ def test_a_missing_check_fails(tmp_path, capsys):
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("8.8e-12", "8.8x-12"), "is not a number"),
     (lambda text: text.replace("8.8e-12", "nan"), "is not finite"),
-    (lambda text: text.replace("tt,1e+09", "ss,1e+09"), "not tt"),
-    (lambda text: text.replace("tt,1e+09", "tt,1e+08"), "twice"),
+    (lambda text: text.replace("tt,tone,1e+09", "ss,tone,1e+09"), "not tt"),
+    (lambda text: text.replace("tt,tone,1e+09", "tt,tone,1e+08"), "twice"),
+    (lambda text: text.replace("tt,tone,1e+09", "tt,peak,1e+09"), "of kind"),
     (lambda text: "\n".join(line for line in text.splitlines() if ",1e+07," not in line) + "\n", "no row at 10 MHz"),
     (lambda text: text.replace("dj_closed_pp_s", "dj_closed"), "has no column dj_closed_pp_s"),
     (lambda text: text.splitlines()[0] + "\n", "holds no rows"),
@@ -162,3 +164,18 @@ def test_the_benches_files_read_back(tmp_path):
     assert entry["measured"] == pytest.approx(check.measured.peak_to_peak / 4, rel=1e-5)
     assert entry["model"] == pytest.approx(2 * 17.4e-12 / 4, rel=1e-5)
     assert entry["phase"] == pytest.approx(check.phase_deg, abs=1e-3)
+
+
+def test_a_worst_tone_below_a_table_tone_or_missing_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    path = run / "model" / "tt" / "supply.csv"
+    lines = path.read_text().splitlines()
+    worst = lines[-1].split(",")
+    worst[-2] = "1e-11"
+    path.write_text("\n".join(lines[:-1] + [",".join(worst)]) + "\n")
+    with pytest.raises(supply_table.SupplyTableError, match="more than the worst"):
+        supply_table.read_run(run)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(supply_table.SupplyTableError, match="worst tone"):
+        supply_table.read_run(run)
