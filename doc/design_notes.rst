@@ -3206,3 +3206,123 @@ Run time of make
    671 s, with the pump bench, which no row holds, besides), so ``make`` takes somewhat over half an hour
    on a quiet machine. That is an estimate, because ``make`` itself was not timed. Each of these benches
    printed more CPU at tt in the later sign-off at 4139bf3 (CI run time).
+
+Ring slope from five points
+---------------------------
+
+The lock point took each band's tuning curve as a least-squares parabola through its five points (0.22 to
+0.38 V in 40 mV steps), and its slope at the lock voltage was the loop's KVCO for the filter's sizing, the
+model bench and the loop bench. The curve is S-shaped: it is steepest near vmid and flattens toward both
+ends of the window, and a parabola has no inflection. Study runs of the ring bench's band deck at 17 points
+(10 mV apart, transistors, on the circuits of cb6faad) gave the slope of a spline through all 17 as the
+reference. Against it the parabola through the five read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and bands
+     - Parabola at 0.24 V
+     - at 0.30 V
+     - at 0.36 V
+     - Cubic through the five, largest
+   * - tt, bands 4, 8 and 9
+     - +3.9%
+     - -3.8%
+     - +3.9 to +4.0%
+     - 0.1%
+   * - ff, bands 9 and 14
+     - +4.3 to +4.5%
+     - -3.9%
+     - +4.0 to +4.1%
+     - 0.2%
+   * - ss, bands 1 and 5
+     - +3.0 to +3.1%
+     - -1.6 to -2.5%
+     - +2.7 to +3.0%
+     - 1.2% (band 1 at 0.30 V, where the curve is flat over 60 mV)
+
+Most lock points sit near vmid, where the parabola reads the ring about 4% too shallow. Three figures
+carried that error:
+
+- The filter's sizing point read 6.462 GHz/V at band 4, 0.3097 V, where the ring's slope is 6.696 GHz/V.
+- The model bench's loop gain row took the parabola's slope as the truth, so its curvature residual term
+  held the parabola's own error as well as the logic's (+4.22% at tt, N = 11, band 8 in the sign-off of
+  the clean-clone CI at 4eed588). The logic's correction is fitted to the ring bench's cubic curves, which
+  read the ring within 0.2% at tt.
+- Most of R50's "whole IP 4 to 5% steeper than the ring bench" was the parabola. The loop bench's
+  ring_gain_ratio in that sign-off was 1.040 to 1.047 where the lock sits near vmid and 0.989 and 0.992 at
+  ss and ff with doubled wire loads, whose lock points (0.359 and 0.344 V) lie where the parabola reads
+  steep.
+
+The lock point now fits a cubic through the five points, as the ring bench's curves for the logic always
+did (jonspan/lockpoint.py), and its second-order expansion about the lock voltage gives the settling run's
+curvature. The filter was sized again on it (Filter for 66 degrees).
+
+Loop gain trim at the lock points
+---------------------------------
+
+With the lock point's slope mended, the terms of the loop gain row move. The offline study ran the model
+bench's own lock-point code on the ring bench's curves (benches/logic/ring_curves.csv, cubic), the pump
+bench's currents (benches/logic/pump_currents.csv) and the clamp voltages of the sign-off at 4eed588,
+without the seeds. With the old correction and the new sizing point the worst was +6.51% at ff (N = 10,
+band 14: half a step +3.18%, and the estimate 1.76% low, which adds, with the clamp's span 0.69% short).
+The logic bench's stretched shapes were worse: the twin, worst over the roundings of the two final counts,
+gave +8.34% on the ff band 0 shape stretched to 15% at N = 10, because the estimate was 5.5% low there
+(curvature 4.3%, counts 1.3%) and the target sat past the boundary between trim 10 and 11.
+
+The correction used to be a least-squares fit over every band at every position, measured and stretched
+from 13% to 26%, most of which the loop never locks on (the bands that run below 2.0 GHz at ss and above 4.5 GHz at
+ff). It is now fitted where the trim acts: first the smallest largest residual of k at the lock points
+that the twin's calibration reaches, on every corner's curves at N = 10 to 16 and on the logic bench's
+stretched shapes at N = 10 and 16, over both roundings of each final count (102 points); then, among the
+coefficients within 0.1% of that, the smallest largest residual over every band as before
+(jonspan/curvature.py, ``make curves`` or ``python3 -m jonspan.curvature --refit``). The same twin cases
+are those that the logic bench runs, so its trim_window row is not an independent check of the fit. The
+RTL is unchanged and only the package's constants moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - Largest residual at the lock points
+     - Over every band
+     - Worst loop gain, model bench's code offline
+     - Worst loop gain, twin on the logic bench's cases
+   * - Least squares over every band (before)
+     - 4.70%
+     - 6.93%
+     - +6.51% (ff)
+     - +8.34% (ff band 0 shape, 15%)
+   * - At the lock points first (taken)
+     - 2.76%
+     - 7.20%
+     - +5.24% (ff)
+     - 7.64% (ff band 0 shape, 13%)
+
+Three other forms were tried offline and not taken. Terms in the band (b, p b, p² b) left 5.18% over the
+lock range, worse than without them, because a band locks at tt and at ff with different curvature. Terms
+in the ring's speed (N fref over the tt band's vmid frequency) left 2.80%, but the logic bench's ff band 0
+shape scaled to 2.5 GHz reads as slower than ss and would take the wrong curvature. Cubic terms in p left
+4.42%. A minimax over the lock points alone reached 2.66% with a residual of 14.2% over the other bands,
+which would not hold on a ring the twin did not see.
+
+The model bench standalone at ff on 63052b7 (model) gave a worst loop gain of 6.27% at N = 11, band 13,
+trim 2: half a step +3.42%, counts -0.64%, curvature residual -0.34%, clamp span -0.67%, Icp against the
+drawn ratio +0.11% and the worst seeds -1.14% (up) and -0.92% (dn). The logic bench standalone on the same
+commit (RTL) gave 6.08% on the tt shape stretched to 13% at N = 10 (band 9, trim 12); the RTL's own counts
+missed the twin's worst rounding. The other corners are in the README's results table.
+
+Filter for 66 degrees
+---------------------
+
+The trim's 10% and Kpd's 5% multiply, and the logic never sees Kpd (R51). The filter is Banerjee's
+third-order network sized at tt for 10 MHz, and with 60° before the sampling delay it gave 45.1° and
+12.9 MHz at ss passives with the gain in lock 1.155 times its target. It is now sized for 66° before the
+delay (52.8° becomes 58.8° with the delay at 10 MHz), on the sizing point of the cubic lock point: 39.35 µA
+and 6.696 GHz/V at band 4 and 0.3094 V (``python3 -m jonspan.sizing --measure --write``, tt, transistors).
+In the R51 case it gives 51.6° and 13.2 MHz, and 7.4 MHz with ff passives at 0.855 times the gain.
+
+The product Icp·|KVCO| of the sizing point is 5.4% above the old one (39.99 µA, 6.250 GHz/V), because the
+parabola read the slope low and the pump's code 3 had moved 1.6% since the first sizing. The trim's target
+follows it through the generated package. The capacitance grew from 15.08 pF to 19.89 pF, of which the
+margin's share is about a quarter and the larger product the rest.

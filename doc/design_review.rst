@@ -593,7 +593,9 @@ After the specification stood
      - Closed. Design notes, Settling run against the whole loop (the swaps) and Whole loop after the
        detector mend: at all eight configurations the whole loop locked with a model error of 2.56 to
        10.40%, within 4.10 points of the settling run (make loop-corners and loop-calibrated standalone at
-       2888541, loop bench in the sign-off of the clean-clone CI at 4eed588, transistors).
+       2888541, loop bench in the sign-off of the clean-clone CI at 4eed588, transistors). Most of the 4.6%
+       was the lock point's parabola, which read the ring's slope about 4% low near vmid; the lock point
+       now fits a cubic (design notes, Ring slope from five points).
    * - R51
      - serious
      - The logic never sees Kpd over Icp, so the trim's 10% and Kpd's 5% multiply, and at ss passives the

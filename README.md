@@ -58,9 +58,11 @@ cycles after rst_ni rises is ignored. The logic finds the band by a binary searc
 (both edges, so 32N at lock), steps the band once more when the final vmid count shows that the fine range
 cannot reach the target, and then brackets the target with one 256-cycle count at vlo and one at vhi, each
 doubled (128N between them, with 1% of margin). If no band brackets the target, cal_fail is set. The
-difference of the two doubled counts gives the ring's gain, corrected for the curvature of the tuning curve by a fixed function of where
-the target lies between the counts and of the measured fine range (jonspan/curvature_fit.py, fitted by
-`make curves` to the ring bench at every corner and both wire scales). The logic then picks the trim code
+difference of the two doubled counts gives the ring's gain, corrected for the curvature of the tuning curve
+by a fixed function of where the target lies between the counts and of the measured fine range
+(jonspan/curvature_fit.py). `make curves` fits it first at the lock points that calibration reaches on the
+ring bench's curves at every corner and both wire scales and on rings stretched from a 13% fine range, then
+over every band (design notes, Loop gain trim at the lock points). The logic then picks the trim code
 whose drawn pump current brings Icp·KVCO/N nearest the value the filter was sized for. It does this
 arithmetic serially, one shift and add a reference cycle, in 118 cycles. It then releases the clamp, enables
 the detector, and sets locked when a 128-cycle count lies within 1% of 32N. A sliding 128-cycle count,
