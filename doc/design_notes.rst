@@ -3081,14 +3081,23 @@ Runs and their cost
 -------------------
 
 The margins, the project's own rows and the datasheet's tables come from the sign-off of the clean-clone CI
-at 4eed588. The entries below keep that run's record beside the release run before it, the runs outside the
+at 9cf12c0. The entries below keep that run's record beside the runs before it, the runs outside the
 sign-off that the results quote, and what the loop bench and ``make`` cost.
+
+Clean-clone CI at 9cf12c0
+   ``CI=true HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 9cf12c0 was green in 52.5 minutes
+   (3150 s) on 8 cores and ended SIGNOFF PASS, 53 of 53 rows and 4 of 4 faults. The sign-off's main run
+   took 2513 s with the unit tests beside it (762 passed, 199 s) and its four fault reruns 633 s. Three
+   whole-loop runs (Whole loop on the 66-degree filter) ran beside it at the lowest priority (nice 19). The
+   benches printed 23079 s of CPU (main run 19220 s, fault reruns 3859 s): the model bench 592 to 1043 s a
+   configuration, the loop bench 935 to 1005 s, the flow 1235 s and its fault rerun 1083 s. The model
+   bench's supply pushing run took 7 to 11 s of it. Later commits change only documents, plots and signoff/pending.
 
 Clean-clone CI at 4eed588
    ``bash .ci/run`` in a clean clone at 4eed588 was green in 53 minutes on 8 cores and ended SIGNOFF PASS.
    53 of 53 rows passed, the specification's 51 with the six rows of the logic's OpenROAD flow among them
-   and the project's own two, and 4 of 4 planted faults were caught. Later commits change only documents,
-   plots, signoff/pending and the whole loop's bench outside CI. The sign-off's main run took 41 minutes
+   and the project's own two, and 4 of 4 planted faults were caught. The commits after it up to cb6faad
+   changed only documents, plots, signoff/pending and the whole loop's bench outside CI. The sign-off's main run took 41 minutes
    and its fault reruns 11. The seconds of each part, the benches' CPU and the eight whole-loop runs
    (``make loop-corners`` and ``make loop-calibrated``) that ran beside it at the lowest priority are under
    CI run time. Beyond those, the flow bench printed 1111 s of CPU and its fault rerun 1131 s, and the CI
@@ -3322,7 +3331,114 @@ delay (52.8° becomes 58.8° with the delay at 10 MHz), on the sizing point of t
 and 6.696 GHz/V at band 4 and 0.3094 V (``python3 -m jonspan.sizing --measure --write``, tt, transistors).
 In the R51 case it gives 51.6° and 13.2 MHz, and 7.4 MHz with ff passives at 0.855 times the gain.
 
-The product Icp·|KVCO| of the sizing point is 5.4% above the old one (39.99 µA, 6.250 GHz/V), because the
+The product Icp·\|KVCO\| of the sizing point is 5.4% above the old one (39.99 µA, 6.250 GHz/V), because the
 parabola read the slope low and the pump's code 3 had moved 1.6% since the first sizing. The trim's target
 follows it through the generated package. The capacitance grew from 15.08 pF to 19.89 pF, of which the
 margin's share is about a quarter and the larger product the rest.
+
+The sign-off of the clean-clone CI at 9cf12c0 ran the new filter, lock point and correction at every corner
+and wire scale. Its figures against the sign-off at 4eed588, on the old filter (model unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 60° filter (4eed588)
+     - 66° filter (9cf12c0)
+   * - Smallest phase margin with Kpd
+     - 47.72° (ss)
+     - 53.77° (ss)
+   * - Loop bandwidth over bands, N, corners and wire scales
+     - 8.376 to 11.89 MHz
+     - 8.522 to 12.27 MHz
+   * - Largest loop gain error after trim, model bench
+     - 9.44% (ff)
+     - 6.27% (ff)
+   * - The same, logic bench (RTL)
+     - 7.23%
+     - 6.08%
+   * - Filter capacitance as area (stretch row)
+     - 1506 µm²
+     - 1988 µm²
+   * - Reference spur, worst (spur bench, transistors)
+     - -67.16 dBc (ff)
+     - -64.80 dBc (ff, wire scale 2)
+   * - Jitter at ss, 10 kHz to 100 MHz (estimate)
+     - 2.600 ps, 2.726 ps with doubled wire loads
+     - 2.525 ps, 2.528 ps
+   * - Lock from reset (stretch row)
+     - 5.812 µs
+     - 5.812 µs
+   * - Model against transistors, settling run (loop bench)
+     - 5.77 to 11.88%
+     - 6.21 to 12.25%
+   * - Whole IP's gain over the lock point's KVCO (loop bench)
+     - 0.989 to 1.047
+     - 1.003 to 1.016
+
+The phase margin has 28% of margin and the bandwidth 31% at its low end and 18% at its high end, against
+the aim of 20% and 12%. The spur rises by 2 to 4 dB with the smaller C1 and C3 and the steeper ring at the
+lock point, and keeps 32.8 dB of margin. The jitter falls a little with the smaller R2. Lock time is set by
+the calibration's counts and does not move. The settling run's model error rose by 0.2 to 2.3 points; it
+was not analysed further.
+
+Whole loop on the 66-degree filter
+----------------------------------
+
+The whole transistor loop ran again at ss and ff at the reset trim 3 (``make -j2 whole-loop-ss
+whole-loop-ff``) and at the trim that calibration picks (``make loop-calibrated``), four runs side by side,
+standalone at 63052b7 (transistors), on the circuits, filter and constants of the sign-off at 9cf12c0. The
+settling run's figures come from the loop bench in that sign-off, which holds only the reset trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Settling run: static phase error
+     - Model error
+     - Whole loop: static phase error
+     - Model error
+     - Power
+     - Cycles to lock
+     - CPU
+     - Difference in model error
+   * - ss, trim 3
+     - 1.305 ps
+     - 6.21%
+     - 0.728 ps
+     - 4.21%
+     - 4.155 mW
+     - 28
+     - 3632 s
+     - -2.00 points
+   * - ss, trim 5 (calibrated)
+     -
+     -
+     - 0.705 ps
+     - 3.59%
+     - 4.233 mW
+     - 24
+     - 3254 s
+     - -2.62 points against trim 3
+   * - ff, trim 3
+     - 1.765 ps
+     - 8.56%
+     - 1.882 ps
+     - 10.15%
+     - 8.360 mW
+     - 37
+     - 2960 s
+     - +1.59 points
+   * - ff, trim 2 (calibrated)
+     -
+     -
+     - 1.835 ps
+     - 11.18%
+     - 8.338 mW
+     - 39
+     - 2866 s
+     - +2.62 points against trim 3
+
+Every run locked. On the 60° filter the same runs gave 2.94% (ss), 9.12% (ff), 2.56% (ss, trim 5) and
+10.40% (ff, trim 2), so the whole loop stays within 2.7 points of the settling run. tt and the doubled
+wire loads were not run again on this filter.

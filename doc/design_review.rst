@@ -600,10 +600,13 @@ After the specification stood
      - serious
      - The logic never sees Kpd over Icp, so the trim's 10% and Kpd's 5% multiply, and at ss passives the
        gain in lock can be 1.155 times its target, which gives 45.1° with the committed filter.
-     - The filter is to be sized again at tt with more margin before the sampling delay, for at least 50.4°
-       over every band, N, corner and wire scale with Kpd.
-     - Pending. The smallest phase margin with Kpd is 47.72° at ss (sign-off of the clean-clone CI at
-       4eed588, model bench, model).
+     - The filter is sized again at tt for 10 MHz with 66° before the sampling delay, on the lock point's
+       cubic KVCO, and the curvature correction is fitted at the lock points first, so that the trim's
+       error shrinks too.
+     - Closed. Smallest phase margin with Kpd 53.77° at ss (47.72° before), bandwidth 8.52 to 12.27 MHz,
+       loop gain error after trim at most 6.27% (ff, 9.44% before) and 6.08% in the logic bench, filter
+       area 1988 µm² (1506 before), in the sign-off of the clean-clone CI at 9cf12c0 (model bench, model;
+       design notes, Filter for 66 degrees and Loop gain trim at the lock points).
    * - R52
      - serious
      - A monitor reading the lane buffers' out4 taps would not see the lane drivers' own mismatch.
