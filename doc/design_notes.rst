@@ -3388,7 +3388,8 @@ Whole loop on the 66-degree filter
 The whole transistor loop ran again at ss and ff at the reset trim 3 (``make -j2 whole-loop-ss
 whole-loop-ff``) and at the trim that calibration picks (``make loop-calibrated``), four runs side by side,
 standalone at 63052b7 (transistors), on the circuits, filter and constants of the sign-off at 9cf12c0. The
-settling run's figures come from the loop bench in that sign-off, which holds only the reset trim.
+settling run's figures come from the loop bench in that sign-off, which holds only the reset trim. Both
+take the band that calibration picks from transistor counts, band 1 at ss and band 9 at ff.
 
 .. list-table::
    :header-rows: 1

@@ -167,7 +167,8 @@ Design figures that no row of the specification holds, from the same run:
 The loop bench holds the specification's two runs, a settling run with the ring and dividers as a fitted
 block and a transistor run of the whole IP, because the whole transistor loop takes over 30 minutes of CPU a
 corner (design notes, Runs and their cost). The whole loop runs outside CI. On the present filter it ran at
-ss and ff at the reset and the calibrated trim (standalone at 63052b7, transistors) and locked in all four,
+ss (band 1, trims 3 and 5) and ff (band 9, trims 3 and 2), at the reset and the calibrated trim (standalone
+at 63052b7, transistors), and locked in all four,
 with a static phase error of at most 1.88 ps and a model error of 3.59 to 11.18%, within 2.7 points of the
 settling run (design notes, Whole loop on the 66-degree filter). Its record at every configuration on the
 filter before is under Whole loop after the detector mend.
