@@ -1,13 +1,13 @@
 """Output phase and deterministic jitter from a tone on the supply, through the ring's pushing and the loop."""
 
 import math
-import numbers
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import minimize_scalar
 
 from jonspan.filter import Filter, open_loop
+from jonspan.filter import _real as real
 
 
 class SupplyError(ValueError):
@@ -15,12 +15,10 @@ class SupplyError(ValueError):
 
 
 def _real(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise SupplyError(f"{name} must be a real number, not {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise SupplyError(f"{name} must be finite, not {value}")
-    return value
+    try:
+        return real(value, name)
+    except ValueError as error:
+        raise SupplyError(str(error)) from None
 
 
 def _positive(value, name):
