@@ -17,7 +17,7 @@ from jonspan.measure import MeasurementError, crossings, phase_errors
 from jonspan.spice import ROOT, Interactive, Session, SimulationError, read_table
 
 CELLS = ["pfd", "charge_pump", "loop_filter", "tune_clamp", "ring_vco", "lane_buffer",
-         "prescaler", "feedback_counter", "div8", "bias"]
+         "prescaler", "feedback_counter", "div8", "bias", "spacing_monitor"]
 N = design.LOCK_N
 RESET_TRIM = design.RESET_TRIM
 EDGE = 20e-12
@@ -350,9 +350,15 @@ def settling_run(session, point, block, loop, cycles, operating_point, step=SETT
 
 # Transistor run
 
+# the monitor's controls, all low: the monitor is off, as in normal running
+MONITOR_OFF = ["mon_lane0", "mon_lane1", "mon_sel0", "mon_sel1", "mon_sel2"] + [f"mon_code{bit}" for bit in range(7)] + [
+    "mon_zero", "mon_en", "mon_sample"]
+
+
 def core_instance(point, en_line, trim=RESET_TRIM):
     lanes = " ".join(f"lane{l}_ph{p}" for l in range(4) for p in range(8))
-    codes = {**bits("band", point.band, 4), **bits("trim", trim, 4), **bits("n", N, 5), "clamp0": 0, "clamp1": 0}
+    codes = {**bits("band", point.band, 4), **bits("trim", trim, 4), **bits("n", N, 5), "clamp0": 0, "clamp1": 0,
+             **{name: 0 for name in MONITOR_OFF}}
     loads = "\n".join(f"C_{name} {name} 0 {{lane_load}}" for name in lanes.split())
     band = " ".join(f"band{k}" for k in range(4))
     trims = " ".join(f"trim{k}" for k in range(4))
@@ -364,10 +370,11 @@ V_vdd vdd 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})
 {tied_codes(codes)}
 {en_line}
 R_en en_source en 1k
-Xcore ref iref vref en {band} {trims} {ndiv} clamp0 clamp1 {lanes} fb div8 vdd 0 jonspan_core
+Xcore ref iref vref en {band} {trims} {ndiv} clamp0 clamp1 {lanes} fb div8 {" ".join(MONITOR_OFF)} mon_out vdd 0 jonspan_core
 {loads}
 C_fb fb 0 {{wire_cap*wire_scale}}
 C_div8 div8 0 {{wire_cap*wire_scale}}
+C_mon_out mon_out 0 {{wire_cap*wire_scale}}
 """
 
 

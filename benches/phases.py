@@ -5,13 +5,13 @@ import sys
 
 import numpy as np
 
-from jonspan import lockpoint, mismatch, phases, ring
+from jonspan import lockpoint, mismatch, phases, readings, ring
 from jonspan.design import LOCK_HZ, LOCK_N
 from jonspan.measure import MeasurementError, crossings
 from jonspan.spice import Session, SimulationError, read_table
 from jonspan.cputime import total_seconds
 
-CELLS = ["ring_vco", "lane_buffer"]
+CELLS = ["ring_vco", "lane_buffer", "spacing_monitor"]
 # The spacings are still settling by about 0.1 ps a cycle after the first cycle (the ring supply's
 # decoupling), which is small against the figure, so one cycle of settling is kept to stay in budget.
 SETTLE_CYCLES = 1.0
@@ -24,6 +24,12 @@ STARTUP_WINDOW = 1e-9
 # Ring draws are taken from their own stream, so that the lane buffers see the same draws with and
 # without ring mismatch.
 RING_SEED_OFFSET = 1000
+MONITOR_SEED_OFFSET = 2000
+# A load on one lane output delays its edge, so the spacing before it grows and the one after shrinks. 4 fF
+# moved them by 1.87 and -1.83 ps at ff, where the lane driver is strongest, 2.86 and -2.63 ps at tt and 4.52 and
+# -3.67 ps at ss, so 6.5 fF gives at least 3 ps at every corner.
+PLANTED_OUTPUT = (2, 3)
+PLANTED_LOAD = 6.5e-15
 STARTUP_MODES = ("rest", "latched0", "latched1")
 
 
@@ -47,26 +53,31 @@ def with_buffer_copies(body):
     return phases.point_instances(body, "lane_buffer", names)
 
 
-def spacing_deck(band, vtune, stop, waves):
+def spacing_deck(band, vtune, stop, waves, monitor, extra=""):
+    """monitor holds the deck lines of the monitor's reading paths and their gate nodes by (lane, pair)."""
     nodes = [f"v(ph{phase})" for phase in range(phases.PHASES)]
     lanes = [f"v(lane{lane}_ph{phase})" for lane in range(phases.LANES) for phase in range(phases.PHASES)]
+    lines, gates = monitor
+    pulses = [f"v({gates[key]})" for key in sorted(gates)]
     return "\n".join(["Vsupply vdd 0 {vdd}", f"Vtune vtune 0 {vtune:.5f}", ring.band_sources(band),
-                      with_buffer_copies(ring.ring_with_buffers()), ring.running_state(),
+                      with_buffer_copies(ring.ring_with_buffers()), lines, extra, ring.running_state(),
                       ".options method=trap", ".control", f"tran {STEP:.3g} {stop:.4g}",
-                      f"wrdata {waves} {' '.join(nodes + lanes)}",
+                      f"wrdata {waves} {' '.join(nodes + lanes + pulses)}",
                       "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
 
 
-def spacing_run(session, name, band, vtune, frequency):
+def spacing_run(session, name, band, vtune, frequency, monitor, extra=""):
     """Spacing deviations (s) at the ring nodes (eight) and at every lane output (eight a lane), the
-    duty cycles (%) of every lane output and the measured frequency (Hz)."""
+    duty cycles (%) of every lane output, the measured frequency (Hz) and the monitor's reading deviations
+    (s, eight a lane) from its gate means over the measured cycles."""
     # half a cycle more for the lane buffers' delay after the last ph0 edge of the ring
     settle = SETTLE_CYCLES / frequency
     stop = settle + (MEASURE_CYCLES + 1.5) / frequency
     waves = f"{name}.txt"
-    session.run(name, spacing_deck(band, vtune, stop, waves), stop_time=stop)
+    session.run(name, spacing_deck(band, vtune, stop, waves, monitor, extra), stop_time=stop)
     table = read_table(session.path(waves))
-    expected = (1 + phases.LANES) * phases.PHASES
+    read = sorted({lane for lane, _ in monitor[1]})
+    expected = (1 + phases.LANES + len(read)) * phases.PHASES
     if len(table) != expected:
         raise SimulationError(f"{name}: {len(table)} waveforms, {expected} expected")
     time = table[0][0]
@@ -74,6 +85,9 @@ def spacing_run(session, name, band, vtune, frequency):
     nodes = [value for _, value in table[:phases.PHASES]]
     lanes = [[value for _, value in table[phases.PHASES * (lane + 1):phases.PHASES * (lane + 2)]]
              for lane in range(phases.LANES)]
+    first = phases.PHASES * (1 + phases.LANES)
+    pulses = {lane: [value for _, value in table[first + phases.PHASES * index:first + phases.PHASES * (index + 1)]]
+              for index, lane in enumerate(read)}
 
     # ring nodes cross at the middle of the ring's own swing, lanes at half the supply
     high = max(value[late].max() for value in nodes)
@@ -87,8 +101,12 @@ def spacing_run(session, name, band, vtune, frequency):
 
     anchors = node_edges[0][node_edges[0] >= settle]
     measured = (anchors.size - 1) / (anchors[-1] - anchors[0]) if anchors.size > 1 else float("nan")
+    reading = {}
+    for lane, values in pulses.items():
+        means, spacing, period = readings.pair_means(time, values, lane_edges[lane], settle, MEASURE_CYCLES)
+        reading[lane] = (readings.reading_deviations(means, period, session.corner.vdd), spacing)
     return (phases.spacing_deviations(node_edges, settle, MEASURE_CYCLES),
-            phases.lane_deviations(lane_edges, settle, MEASURE_CYCLES), duties, measured)
+            phases.lane_deviations(lane_edges, settle, MEASURE_CYCLES), duties, measured, reading)
 
 
 def startup_deck(mode, band, vtune, step, stop, waves):
@@ -122,18 +140,30 @@ def starts(session, name, mode, band, vtune, frequency):
     return True
 
 
+def errors_of(reading):
+    """Read error (s) of each lane read: its readings less the lane's own spacing deviations over the same
+    cycles."""
+    lanes = sorted(reading)
+    table = readings.read_errors([reading[lane][0] for lane in lanes], [reading[lane][1] for lane in lanes])
+    return dict(zip(lanes, table))
+
+
 def lane_text(deviations):
     lane, value = phases.worst_lane(deviations)
     return f"{value * 1e12:.3f} ps (lane {lane})"
 
 
-def write_deviations(path, full, ring_only, buffer_only):
+def write_deviations(path, full, ring_only, buffer_only, monitor):
+    """Spacing deviations by seed and output; the monitor rows hold each lane's readings less their mean."""
     with open(path, "w") as table:
         table.write("seed,mismatch,output," + ",".join(f"spacing{k}_s" for k in range(phases.PHASES)) + "\n")
-        for name, deviations in (("all", full), ("ring", ring_only), ("buffers", buffer_only)):
+        for name, deviations in (("all", full), ("ring", ring_only), ("buffers", buffer_only), ("monitor", monitor)):
             for seed, rows in deviations.items():
-                rows = np.atleast_2d(rows)
-                outputs = ["ring"] if name == "ring" else [f"lane{lane}" for lane in range(len(rows))]
+                if isinstance(rows, dict):
+                    outputs, rows = [f"lane{lane}" for lane in sorted(rows)], [rows[lane] for lane in sorted(rows)]
+                else:
+                    rows = np.atleast_2d(rows)
+                    outputs = ["ring"] if name == "ring" else [f"lane{lane}" for lane in range(len(rows))]
                 for output, row in zip(outputs, rows):
                     table.write(f"{seed},{name},{output}," + ",".join(f"{value:.6e}" for value in row) + "\n")
 
@@ -146,7 +176,7 @@ def cpu_shares(cpu):
             kind = "start-up"
         elif name.endswith("_buffers"):
             kind = "buffers alone"
-        elif name == "nominal" or name.startswith("seed"):
+        elif name in ("nominal", "planted") or name.startswith("seed"):
             kind = "spacing"
         else:
             kind = "lock point"
@@ -188,34 +218,58 @@ def main(split):
         session.netlist = session.path(f"cells_{name}.spice")
         session.netlist.write_text("\n".join(texts))
 
-    # seed-free
-    write_netlist("nominal", ring_text, buffer_text)
-    node_deviations, lane_deviations, duties, measured = spacing_run(session, "nominal", band, vtune, frequency)
+    # seed-free, then with the planted load
+    # Seed-free, the four lanes are one circuit, so lane 0 is read; with the load, its own lane.
+    free_text, *seed_free = readings.reading_paths(base, lanes_read=[0])
+    write_netlist("nominal", ring_text, buffer_text, free_text)
+    node_deviations, lane_deviations, duties, measured, nominal_reading = spacing_run(
+        session, "nominal", band, vtune, frequency, seed_free)
+    nominal_errors = errors_of(nominal_reading)
     progress.write(f"seed-free: {measured / 1e9:.4f} GHz, ring {np.abs(node_deviations).max() * 1e12:.3f} ps, "
-                   f"lanes {lane_text(lane_deviations)}, duty {min(duties):.1f} to {max(duties):.1f}%\n")
+                   f"lanes {lane_text(lane_deviations)}, duty {min(duties):.1f} to {max(duties):.1f}%, "
+                   f"monitor {max(np.abs(row).max() for row in nominal_errors.values()) * 1e12:.3f} ps\n")
     nominal = phases.worst_lane(lane_deviations)[1]
 
+    lane, output = PLANTED_OUTPUT
+    _, *planted_paths = readings.reading_paths(base, lanes_read=[lane])
+    _, _, _, _, planted_reading = spacing_run(
+        session, "planted", band, vtune, frequency, planted_paths,
+        f"Cplanted lane{lane}_ph{output} 0 {PLANTED_LOAD:.4g}")
+    planted_reading, planted_own = planted_reading[lane]
+    before, after = (output - 1) % phases.PHASES, output
+    for pair in (before, after):
+        progress.write(f"planted lane {lane} pair {pair}: spacing {planted_own[pair] * 1e12:+.3f} ps, "
+                       f"monitor {planted_reading[pair] * 1e12:+.3f} ps\n")
+
     # one netlist a seed with mismatch everywhere, and with it on the buffers alone when split
-    full, ring_only, buffer_only, started, lane_duties = {}, {}, {}, {}, []
+    full, ring_only, buffer_only, started, lane_duties, monitor, errors = {}, {}, {}, {}, [], {}, {}
     for seed in seeds:
         buffers = mismatch.apply(buffer_text, seed, vth_sigma)
-        write_netlist(f"seed{seed:02d}", mismatch.apply(ring_text, RING_SEED_OFFSET + seed, vth_sigma), buffers)
-        ring_only[seed], full[seed], duties, measured = spacing_run(session, f"seed{seed:02d}", band, vtune, frequency)
+        monitor_text, *paths = readings.reading_paths(base, MONITOR_SEED_OFFSET + seed, vth_sigma,
+                                                      lanes_read=[(seed - 1) % phases.LANES])
+        write_netlist(f"seed{seed:02d}", mismatch.apply(ring_text, RING_SEED_OFFSET + seed, vth_sigma), buffers,
+                      monitor_text)
+        ring_only[seed], full[seed], duties, measured, monitor[seed] = spacing_run(
+            session, f"seed{seed:02d}", band, vtune, frequency, paths)
+        errors[seed] = errors_of(monitor[seed])
         lane_duties += duties
         started[seed] = all(starts(session, f"startup_seed{seed:02d}_{mode}", mode, band, vtune, measured)
                             for mode in STARTUP_MODES)
         line = (f"seed {seed:2d}: {measured / 1e9:.4f} GHz, lanes {lane_text(full[seed])}, "
-                f"ring {np.abs(ring_only[seed]).max() * 1e12:.3f} ps, ")
+                f"ring {np.abs(ring_only[seed]).max() * 1e12:.3f} ps, "
+                f"monitor lane {(seed - 1) % phases.LANES} {max(np.abs(row).max() for row in errors[seed].values()) * 1e12:.3f} ps, ")
 
         if split:
-            write_netlist(f"seed{seed:02d}_buffers", ring_text, buffers)
-            _, buffer_only[seed], _, _ = spacing_run(session, f"seed{seed:02d}_buffers", band, vtune, frequency)
+            write_netlist(f"seed{seed:02d}_buffers", ring_text, buffers, free_text)
+            _, buffer_only[seed], _, _, _ = spacing_run(session, f"seed{seed:02d}_buffers", band, vtune, frequency,
+                                                        seed_free)
             line += f"buffers alone {lane_text(buffer_only[seed])}, "
         progress.write(line + f"duty {min(duties):.1f} to {max(duties):.1f}%, "
                        f"{'starts' if started[seed] else 'does not start'}\n")
         progress.flush()
 
-    write_deviations(session.path("deviations.csv"), full, ring_only, buffer_only)
+    write_deviations(session.path("deviations.csv"), full, ring_only, buffer_only,
+                     {seed: {lane: values[0] for lane, values in table.items()} for seed, table in monitor.items()})
 
     groups = [("", full), ("_ring", ring_only)] + ([("_buffer", buffer_only)] if split else [])
     for key, deviations in groups:
@@ -226,6 +280,20 @@ def main(split):
         figure(f"spacing_sigma{key}_ps", phases.spacing_sigma(list(deviations.values())) * 1e12)
         figure(f"spacing_rms{key}_ps", phases.spacing_rms(list(deviations.values())) * 1e12)
     figure("spacing_error_nominal_ps", nominal * 1e12)
+
+    seed, row, pair, value = readings.worst_error({seed: np.array(list(table.values())) for seed, table in errors.items()})
+    lane = sorted(errors[seed])[row]
+    progress.write(f"worst monitor: seed {seed}, lane {lane}, pair {pair}, {value * 1e12:+.3f} ps "
+                   f"(reading {monitor[seed][lane][0][pair] * 1e12:+.3f} ps, "
+                   f"spacing {monitor[seed][lane][1][pair] * 1e12:+.3f} ps)\n")
+    figure("monitor_error_ps", abs(value) * 1e12)
+    figure("monitor_error_nominal_ps", max(np.abs(row).max() for row in nominal_errors.values()) * 1e12)
+    figure("monitor_error_rms_ps", np.sqrt(np.mean([row ** 2 for table in errors.values() for row in table.values()])) * 1e12)
+    lane, output = PLANTED_OUTPUT
+    figure("planted_plus_ps", planted_own[(output - 1) % phases.PHASES] * 1e12)
+    figure("planted_minus_ps", planted_own[output] * 1e12)
+    figure("monitor_planted_plus_ps", planted_reading[(output - 1) % phases.PHASES] * 1e12)
+    figure("monitor_planted_minus_ps", planted_reading[output] * 1e12)
     figure("lane_duty_min_pct", min(lane_duties))
     figure("lane_duty_max_pct", max(lane_duties))
     figure("startup_mismatch_ok", int(all(started.values())))

@@ -1,7 +1,8 @@
 * Jonspan core: the PLL's blocks wired together
 .subckt jonspan_core ref iref vref en band0 band1 band2 band3 trim0 trim1 trim2 trim3 n0 n1 n2 n3 n4 clamp0 clamp1
 + lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane0_ph4 lane0_ph5 lane0_ph6 lane0_ph7 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane1_ph4 lane1_ph5 lane1_ph6 lane1_ph7 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane2_ph4 lane2_ph5 lane2_ph6 lane2_ph7 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3 lane3_ph4 lane3_ph5 lane3_ph6 lane3_ph7
-+ fb div8 vdd vss
++ fb div8 mon_lane0 mon_lane1 mon_sel0 mon_sel1 mon_sel2 mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5
++ mon_code6 mon_zero mon_en mon_sample mon_out vdd vss
 
 * references and detector
 Xbias iref vref ibias vlo vmid vhi vdd vss bias
@@ -31,6 +32,11 @@ Xdummy4 dummy4 vdd vss jonspan_core_divider_load
 Xdummy5 dummy5 vdd vss jonspan_core_divider_load
 Xdummy6 dummy6 vdd vss jonspan_core_divider_load
 Xdummy7 dummy7 vdd vss jonspan_core_divider_load
+
+* phase-spacing monitor on the lane outputs, static while mon_en is low
+Xmonitor lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane0_ph4 lane0_ph5 lane0_ph6 lane0_ph7 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane1_ph4 lane1_ph5 lane1_ph6 lane1_ph7 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane2_ph4 lane2_ph5 lane2_ph6 lane2_ph7 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3 lane3_ph4 lane3_ph5 lane3_ph6 lane3_ph7
++ mon_lane0 mon_lane1 mon_sel0 mon_sel1 mon_sel2 mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_code6
++ mon_zero mon_en mon_sample mon_out vdd vss spacing_monitor
 
 * dividers
 Xprescaler divclk mc prescaled vdd vss prescaler

@@ -102,14 +102,14 @@ Xback pulse code0 code1 code2 code3 code4 code5 code6 zero sample mon_en out vdd
 
 * Tap on one lane output: a tristate inverter onto its lane's bus
 * Each lane output sees two of these and nothing else of the monitor, and a tap's delay offset reads as the
-* output's own. Only the falling bus edge is timed, through Nx and Nen. Nx's threshold sigma against the lane
-* edge sets most of it (about 0.08 ps at tt and 0.12 ps at ss), and more fins slow the lane edge about as much
-* as they cut the sigma. The enables sit at the bus, so an idle tap shows the bus two static drains.
+* output's own. Only the falling bus edge is timed. Nx's threshold against the slow lane edge sets most of
+* its sigma, and more fins slow the lane edge about as much as they cut the sigma, so Nx stays at 32. The
+* enables sit at the bus, so an idle tap shows the bus only static drains whatever its lane output does.
 .subckt spacing_monitor_tap x e eb bus vdd vss
-Nen bus e mid vss nmos_lvt nfin=16  $ half of Nx, whose share of the delay sigma stays under a fifth
+Nen bus e mid vss nmos_slvt nfin=24  $ 16 lvt fins gave a third of the tap's sigma at ss
 Nx mid x vss vss nmos_slvt nfin=32  $ slvt for overdrive on the lane edge
-Npen bus eb up vdd pmos_lvt nfin=4  $ restores the bus in the half cycle, not timed
-Npx up x vdd vdd pmos_lvt nfin=4
+Npen bus eb up vdd pmos_lvt nfin=8  $ restore, at 4 fins Npx held a fifth of the tap's sigma at ss and at 2 the bus did not restore
+Npx up x vdd vdd pmos_lvt nfin=8
 Cmid mid vss {wire_cap*wire_scale}
 Cup up vss {wire_cap*wire_scale}
 .ends spacing_monitor_tap
@@ -131,16 +131,23 @@ Cy y vss {wire_cap*wire_scale}
 .ends spacing_monitor_merge
 
 * Pulse gate: high from ra rising (ph k) to rb rising (ph k+1)
-* Every reading passes these devices, so their skew and rise against fall are common and cancel in a lane's
-* mean. They are sized for edges well inside the 31 ps pulse at ss.
+* Every reading passes these devices, so their skew is common and cancels in a lane's mean. The pulse still
+* reads its spacing within 0.6 ps seed-free at every corner, which keeps the code range for the lane's own
+* spread: b's two inverters match a's inverter and the NOR's slower rise, and Nan is weak to trim the rest.
 .subckt spacing_monitor_gate ra rb pulse vdd vss
-Nan ran ra vss vss nmos_lvt nfin=8
+Nan ran ra vss vss nmos_lvt nfin=3  $ from -3.5 ps at 8 fins without b's inverters, +2.5 ps with them (tt)
 Nap ran ra vdd vdd pmos_lvt nfin=8
-Np0 p ran vdd vdd pmos_lvt nfin=16
-Np1 pulse rb p vdd pmos_lvt nfin=16
+Nbn1 rbn rb vss vss nmos_lvt nfin=8
+Nbp1 rbn rb vdd vdd pmos_lvt nfin=8
+Nbn2 rbd rbn vss vss nmos_lvt nfin=8
+Nbp2 rbd rbn vdd vdd pmos_lvt nfin=8
+Np0 p ran vdd vdd pmos_lvt nfin=16  $ edges well inside the 31 ps pulse at ss
+Np1 pulse rbd p vdd pmos_lvt nfin=16
 Nn0 pulse ran vss vss nmos_lvt nfin=8
-Nn1 pulse rb vss vss nmos_lvt nfin=8
+Nn1 pulse rbd vss vss nmos_lvt nfin=8
 Cran ran vss {wire_cap*wire_scale}
+Crbn rbn vss {wire_cap*wire_scale}
+Crbd rbd vss {wire_cap*wire_scale}
 Cp p vss {wire_cap*wire_scale}
 Cpulse pulse vss {wire_cap*wire_scale}
 .ends spacing_monitor_gate
