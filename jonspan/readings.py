@@ -45,54 +45,36 @@ def _ports(netlist, cell):
     return [port.lower() for port in header[2:] if "=" not in port]
 
 
+BUS = "spacing_monitor_bus"
+
+
 def _bus_load(netlist, tap, count, stub, prefix):
     """The bench's stand-in for count idle taps on one bus: every tap device with a terminal on the bus,
-    turned off (gate at its idle enable level) with count times its fins, and count wire loads.
+    turned off (its select at 0) with count times its fins, and count wire loads.
 
-    An idle tap's enables are static, so its load on the bus is its bus-side drains and their wire, whatever
-    its lane output does."""
+    An idle tap's select is static, so its load on the bus is its bus-side drain and that drain's wire,
+    whatever its lane output does."""
     if count < 1:
         return []
     ports = _ports(netlist, tap)
-    if ports[:6] != ["x", "e", "eb", "bus", "vdd", "vss"]:
-        raise ReadingError(f"{tap} has ports {' '.join(ports)}, not x e eb bus vdd vss")
-    idle = {"e": "0", "eb": "vdd", "vdd": "vdd", "vss": "0", "bus": stub}
+    if ports != ["x", "s", "bus", "vss"]:
+        raise ReadingError(f"{tap} has ports {' '.join(ports)}, not x s bus vss")
+    idle = {"s": "0", "vss": "0", "bus": stub}
     lines = []
     for line in subcircuit(netlist, tap)[1:-1]:
-        code = line.partition("$")[0]
-        words = code.split()
+        words = line.partition("$")[0].split()
         if not words or words[0][:1].upper() != "N" or "bus" not in [word.lower() for word in words[1:5]]:
             continue
         nodes = [word.lower() for word in words[1:5]]
         body = idle.get(nodes[3], nodes[3])
         mapped = [idle.get(node, body) for node in nodes]
-        settings = {word.split("=")[0].lower(): word.split("=")[1] for word in words[6:] if "=" in word}
+        settings = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         if "nfin" not in settings:
             raise ReadingError(f"tap device without nfin: {line.strip()}")
-        fins = float(settings["nfin"]) * count
-        lines.append(f"N{prefix}_{words[0][1:]} {' '.join(mapped)} {words[5]} nfin={fins:g}")
+        lines.append(f"N{prefix}_{words[0][1:]} {' '.join(mapped)} {words[5]} nfin={float(settings['nfin']) * count:g}")
     if not lines:
         raise ReadingError(f"no device of {tap} touches its bus")
     lines.append(f"C{prefix}_wire {stub} 0 {{{count}*wire_cap*wire_scale}}")
-    return lines
-
-
-def _top_bus_load(block, bus, stub, lane_enable, prefix, selected=True):
-    """Devices and capacitors of the top that sit on one lane bus (the idle-bus hold and the bus wire), with
-    the lane selected or not."""
-    lines = []
-    for line in block[1:-1]:
-        code = line.partition("$")[0]
-        words = code.split()
-        if not words or words[0][:1].upper() not in "NC" or bus not in [word.lower() for word in words[1:5]]:
-            continue
-        count = 4 if words[0][:1].upper() == "N" else 2
-        nodes = [word.lower() for word in words[1:1 + count]]
-        levels = {bus: stub, "vdd": "vdd", "vss": "0", lane_enable: "vdd" if selected else "0"}
-        mapped = [levels.get(node) for node in nodes]
-        if None in mapped:
-            raise ReadingError(f"bus device with a node the bench does not know: {line.strip()}")
-        lines.append(f"{words[0][:1]}{prefix}_{words[0][1:]} {' '.join(mapped)} {' '.join(words[1 + count:])}")
     return lines
 
 
@@ -102,10 +84,11 @@ def reading_paths(netlist, seed=None, vth_sigma=0.0, lanes_read=range(LANES)):
 
     The monitor has one bus pair a lane and one merge and gate for all, so a reading passes ph k's tap on
     bus a and ph k+1's tap on bus b, and the rest is common. Each reading here gets those two taps as the
-    monitor places them (each its own draw), a bus of its own with the load of the bus's idle taps and
-    hold, and copies of the merges and gate that carry the monitor's one draw. Every lane output then sees
-    its two taps, as in the monitor. The taps of a lane not read sit idle on their own lane's buses, as the
-    monitor's do while another lane is read. With seed None nothing is drawn."""
+    monitor places them (each its own draw), a bus of its own with the load of the bus's idle taps and its
+    lane's bus driver, and copies of the merges, gate and filter that carry the monitor's one draw, so the
+    gate sees the filter as its load. Every lane output then sees its two taps, as in the monitor. The taps
+    of a lane not read sit unselected on their own lane's buses, held low, as the monitor's do while
+    another lane is read. With seed None nothing is drawn."""
     lanes_read = sorted(set(lanes_read))
     if not lanes_read or not set(lanes_read) <= set(range(LANES)):
         raise ReadingError(f"lanes to read {lanes_read} are not a choice of 0 to {LANES - 1}")
@@ -117,40 +100,41 @@ def reading_paths(netlist, seed=None, vth_sigma=0.0, lanes_read=range(LANES)):
         text = mismatch.apply(text, seed, vth_sigma)
     top = subcircuit(text, TOP)
     ports = _ports(text, TOP)
-    lanes = [[f"lane{lane}_ph{phase}" for phase in range(PHASES)] for lane in range(LANES)]
-    missing = [name for row in lanes for name in row if name not in ports]
+    outputs = [[f"lane{lane}_ph{phase}" for phase in range(PHASES)] for lane in range(LANES)]
+    missing = [name for row in outputs for name in row if name not in ports]
     if missing:
         raise ReadingError(f"{TOP} lacks ports {' '.join(missing[:4])}")
 
-    taps, merges, gates = {}, {}, []
+    taps, merges, gates, drivers = {}, {}, [], {}
     for name, nodes, target in _instances(top):
         kind = _base(target)
         if kind == TAP:
-            taps.setdefault(nodes[3], []).append((name, nodes, target))
+            taps.setdefault(nodes[2], []).append((name, nodes, target))
         elif kind == MERGE:
             merges[nodes[4]] = (nodes, target)
         elif kind == GATE:
             gates.append((nodes, target))
+        elif kind == BUS:
+            drivers[nodes[1]] = (nodes, target)
     if len(gates) != 1 or len(merges) != 2:
         raise ReadingError(f"{TOP} places {len(gates)} gates and {len(merges)} merges, 1 and 2 expected")
     (gate_nodes, gate_label), = gates
-    merge_of = merges
-    if gate_nodes[0] not in merge_of or gate_nodes[1] not in merge_of:
+    if gate_nodes[0] not in merges or gate_nodes[1] not in merges:
         raise ReadingError(f"{TOP}'s gate is not fed by its two merges")
-    merge_a, merge_b = merge_of[gate_nodes[0]], merge_of[gate_nodes[1]]
+    merge_a, merge_b = merges[gate_nodes[0]], merges[gate_nodes[1]]
 
     def tap_on(merge, lane, output):
         bus = merge[0][lane]
-        found = [(name, target) for name, nodes, target in taps.get(bus, []) if nodes[0] == output]
+        found = [target for _, nodes, target in taps.get(bus, []) if nodes[0] == output]
         if len(found) != 1:
             raise ReadingError(f"{len(found)} taps take {output} onto bus {bus}, 1 expected")
-        return bus, found[0][1], len(taps[bus]) - 1
+        return bus, found[0], len(taps[bus]) - 1
 
-    enables = {}
-    for line in top[1:-1]:
-        words = line.partition("$")[0].split()
-        if words and words[0].lower().startswith("nhold"):
-            enables[words[1].lower()] = words[2].lower()
+    def driver(bus, stub, read, prefix):
+        if bus not in drivers:
+            raise ReadingError(f"bus {bus} has no driver")
+        nodes, label = drivers[bus]
+        return f"X{prefix} {'0' if read else 'vdd'} {stub} vdd 0 {label}"
 
     lines, gates_out = [], {}
     for lane in sorted(set(range(LANES)) - set(lanes_read)):
@@ -158,25 +142,30 @@ def reading_paths(netlist, seed=None, vth_sigma=0.0, lanes_read=range(LANES)):
             bus = merge[0][lane]
             stub = f"mon_idle_{bus}"
             for name, nodes, target in taps.get(bus, []):
-                lines.append(f"Xmon_{name[1:]} {nodes[0]} 0 vdd {stub} vdd 0 {target}")
-            lines += _top_bus_load(top, bus, stub, enables.get(bus, ""), f"mon_{bus}", selected=False)
+                lines.append(f"Xmon_{name[1:]} {nodes[0]} 0 {stub} 0 {target}")
+            lines.append(driver(bus, stub, False, f"mon_bus_{bus}"))
     for lane in lanes_read:
         for pair in range(PHASES):
             tag = f"{lane}_{pair}"
             legs = {}
-            for leg, merge, output in (("a", merge_a, lanes[lane][pair]), ("b", merge_b, lanes[lane][(pair + 1) % PHASES])):
+            for leg, merge, output in (("a", merge_a, outputs[lane][pair]),
+                                       ("b", merge_b, outputs[lane][(pair + 1) % PHASES])):
                 bus, label, idle = tap_on(merge, lane, output)
                 stub = f"mon_{leg}{tag}"
-                lines.append(f"Xmon_tap{leg}{tag} {output} vdd 0 {stub} vdd 0 {label}")
+                lines.append(f"Xmon_tap{leg}{tag} {output} vdd {stub} 0 {label}")
                 lines += _bus_load(text, _base(label), idle, stub, f"mon_idle{leg}{tag}")
-                lines += _top_bus_load(top, bus, stub, enables.get(bus, ""), f"mon_bus{leg}{tag}")
-                inputs = [stub if position == lane else "vdd" for position in range(4)]
+                lines.append(driver(bus, stub, True, f"mon_bus{leg}{tag}"))
+                inputs = [stub if position == lane else "0" for position in range(4)]
                 legs[leg] = f"mon_r{leg}{tag}"
                 lines.append(f"Xmon_merge{leg}{tag} {' '.join(inputs)} {legs[leg]} vdd 0 {merge[1]}")
             node = f"mon_pulse{tag}"
             lines.append(f"Xmon_gate{tag} {legs['a']} {legs['b']} {node} vdd 0 {gate_label}")
             if FILTER in subcircuit_names(text):
-                lines.append(f"Xmon_filter{tag} {node} mon_level{tag} vdd 0 {FILTER}")
+                nets = {"pulse": node, "level": f"mon_level{tag}", "vdd": "vdd", "vss": "0"}
+                ports = _ports(text, FILTER)
+                if not set(ports) <= set(nets):
+                    raise ReadingError(f"{FILTER} has ports {' '.join(ports)}, not pulse, level and supplies")
+                lines.append(f"Xmon_filter{tag} {' '.join(nets[port] for port in ports)} {FILTER}")
             gates_out[(lane, pair)] = node
     return text, "\n".join(lines), gates_out
 

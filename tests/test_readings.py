@@ -27,9 +27,11 @@ def test_each_pair_reads_ph_k_on_bus_a_and_ph_k1_on_bus_b():
     for pair in range(8):
         tap_a, = placed(lines, f"Xmon_tapa2_{pair} ")
         tap_b, = placed(lines, f"Xmon_tapb2_{pair} ")
-        # x, e, eb: enabled on the lane output of ph k and ph k+1
-        assert tap_a[1:4] == [f"lane2_ph{pair}", "vdd", "0"]
-        assert tap_b[1:4] == [f"lane2_ph{(pair + 1) % 8}", "vdd", "0"]
+        # x and s: selected, on the lane output of ph k and ph k+1
+        assert tap_a[1:3] == [f"lane2_ph{pair}", "vdd"]
+        assert tap_b[1:3] == [f"lane2_ph{(pair + 1) % 8}", "vdd"]
+        driver, = placed(lines, f"Xmon_busa2_{pair} ")
+        assert driver[1:3] == ["0", f"mon_a2_{pair}"]
         gate, = placed(lines, f"Xmon_gate2_{pair} ")
         assert gate[1:4] == [f"mon_ra2_{pair}", f"mon_rb2_{pair}", gates[(2, pair)]]
 
@@ -42,32 +44,34 @@ def test_every_lane_output_drives_two_taps_as_in_the_monitor():
     assert sorted(inputs) == sorted(outputs * 2)
 
 
-def test_lanes_not_read_sit_idle_on_their_own_buses():
+def test_lanes_not_read_sit_idle_on_their_own_buses_held_low():
     _, lines, _ = readings.reading_paths(monitor_netlist(), lanes_read=[1])
     idle = [words for words in placed(lines, "Xmon_tap") if words[1].startswith("lane0_")]
     assert len(idle) == 16
-    assert all(words[2:4] == ["0", "vdd"] for words in idle)
-    assert {words[4] for words in idle} == {"mon_idle_a0", "mon_idle_b0"}
-    holds = [line for line in lines.splitlines() if "hold" in line and "mon_idle_a0" in line]
-    assert len(holds) == 1 and holds[0].split()[2] == "0"
+    assert all(words[2] == "0" for words in idle)
+    assert {words[3] for words in idle} == {"mon_idle_a0", "mon_idle_b0"}
+    driver, = placed(lines, "Xmon_bus_a0 ")
+    assert driver[1:3] == ["vdd", "mon_idle_a0"]
 
 
 def test_a_read_bus_carries_seven_idle_taps_of_load():
     _, lines, _ = readings.reading_paths(monitor_netlist(), lanes_read=[0])
     tap = readings.subcircuit(monitor_netlist(), "spacing_monitor_tap")
     fins = {line.split()[0]: float(re.search(r"nfin=(\S+)", line).group(1)) for line in tap if line.startswith("N")}
-    idle_n, = placed(lines, "Nmon_idlea0_3_en ")
-    idle_p, = placed(lines, "Nmon_idlea0_3_pen ")
-    assert idle_n[1:5] == ["mon_a0_3", "0", "0", "0"]
-    assert float(idle_n[-1].split("=")[1]) == 7 * fins["Nen"]
-    assert idle_p[1:5] == ["mon_a0_3", "vdd", "vdd", "vdd"]
-    assert float(idle_p[-1].split("=")[1]) == 7 * fins["Npen"]
+    idle, = placed(lines, "Nmon_idlea0_3_s ")
+    assert idle[1:5] == ["mon_a0_3", "0", "0", "0"]
+    assert float(idle[-1].split("=")[1]) == 7 * fins["Ns"]
+    assert not placed(lines, "Nmon_idlea0_3_x ")
 
 
 def test_seed_draws_every_tap_and_shares_the_monitors_one_merge_and_gate():
     text, lines, _ = readings.reading_paths(monitor_netlist(), seed=5, vth_sigma=0.015)
     taps = {words[-1] for words in placed(lines, "Xmon_tap")}
     assert len(taps) == 64
+    # a lane's eight readings share its bus driver, and each bus has its own
+    drivers = {words[-1] for words in placed(lines, "Xmon_busa1_")}
+    assert len(drivers) == 1
+    assert len({words[-1] for words in placed(lines, "Xmon_busa")}) == 4
     gates = {words[-1] for words in placed(lines, "Xmon_gate")}
     merges_a = {words[-1] for words in placed(lines, "Xmon_mergea")}
     merges_b = {words[-1] for words in placed(lines, "Xmon_mergeb")}
