@@ -216,3 +216,212 @@ Cm2 m2 vss {wire_cap*wire_scale}
 Cm3 m3 vss {wire_cap*wire_scale}
 Cy y vss {wire_cap*wire_scale}
 .ends spacing_monitor_nand4
+
+.subckt spacing_monitor_back pulse code0 code1 code2 code3 code4 code5 code6 zero sample mon_en out vdd vss
+
+* enable
+Xen mon_en mon_enb vdd vss spacing_monitor_inv
+
+* pulse mean
+Xfilter pulse level vss spacing_monitor_filter
+
+* threshold
+Xthreshold code0 code1 code2 code3 code4 code5 code6 mon_enb tap vb vl vdd vss spacing_monitor_threshold
+
+* decision
+Xcomparator level tap vb vl zero sample mon_en out vdd vss spacing_monitor_comparator
+
+Cmon_enb mon_enb vss {wire_cap*wire_scale}
+Clevel level vss {wire_cap*wire_scale}
+Ctap tap vss {wire_cap*wire_scale}
+Cvb vb vss {wire_cap*wire_scale}
+Cvl vl vss {wire_cap*wire_scale}
+.ends spacing_monitor_back
+
+* Pulse mean, two poles
+.subckt spacing_monitor_filter pulse level vss
+R1 pulse f1 {400k*res_scale}  $ 1.5 uA at most out of the gate's 2 kOhm, under 0.5% droop of the pulse
+C1 f1 vss {50f*cap_scale}  $ 20 ns: about 1 mV of 4 GHz sawtooth at f1
+R2 f1 level {200k*res_scale}
+C2 level vss {50f*cap_scale}  $ 10 ns: takes the sawtooth down about 250 times, and holds the zero's charge sharing small
+Cf1 f1 vss {wire_cap*wire_scale}
+.ends spacing_monitor_filter
+
+* Threshold: an R-2R ladder across the switched supply, scaled into vdd*(136 + code)/1600
+* A code is vdd/1600, so the scale follows the supply. The R-2R's legs swing between the header and vss,
+* so the sum network needs no reference of its own. 2R is 400 kOhm against about 0.5 kOhm of driver, so the
+* largest bit is within 0.05 of a code. vb (0.3 vdd) and vl (vdd/2) are the reset levels of the comparator.
+.subckt spacing_monitor_threshold c0 c1 c2 c3 c4 c5 c6 enb tap vb vl vdd vss
+
+* switched supply, off with the monitor
+Nheader top enb vdd vdd pmos_lvt nfin=16  $ about 3 uA in all, so its drop is a few uV
+
+* bit drivers on the switched supply
+Xb0 c0 top l0 vdd vss spacing_monitor_leg
+Xb1 c1 top l1 vdd vss spacing_monitor_leg
+Xb2 c2 top l2 vdd vss spacing_monitor_leg
+Xb3 c3 top l3 vdd vss spacing_monitor_leg
+Xb4 c4 top l4 vdd vss spacing_monitor_leg
+Xb5 c5 top l5 vdd vss spacing_monitor_leg
+Xb6 c6 top l6 vdd vss spacing_monitor_leg
+
+* R-2R, code/128 of the switched supply at n6 behind 200 kOhm
+Rterm n0 vss {400k*res_scale}
+R2r0 l0 n0 {400k*res_scale}
+Rr1 n0 n1 {200k*res_scale}
+R2r1 l1 n1 {400k*res_scale}
+Rr2 n1 n2 {200k*res_scale}
+R2r2 l2 n2 {400k*res_scale}
+Rr3 n2 n3 {200k*res_scale}
+R2r3 l3 n3 {400k*res_scale}
+Rr4 n3 n4 {200k*res_scale}
+R2r4 l4 n4 {400k*res_scale}
+Rr5 n4 n5 {200k*res_scale}
+R2r5 l5 n5 {400k*res_scale}
+Rr6 n5 n6 {200k*res_scale}
+R2r6 l6 n6 {400k*res_scale}
+
+* sum into tap: 0.08 of the ladder, 0.085 of the supply, behind 50 kOhm
+Rdac n6 tap {425k*res_scale}  $ with the ladder's own 200 kOhm, 1/0.08 of 50 kOhm
+Roffset top tap {588.2k*res_scale}  $ 1/0.085 of 50 kOhm
+Rground tap vss {59.88k*res_scale}
+
+* comparator reset levels
+Rvl top vl {250k*res_scale}
+Rvb vl vb {100k*res_scale}
+Rvss vb vss {150k*res_scale}
+
+Ctop top vss {wire_cap*wire_scale}
+Cn0 n0 vss {wire_cap*wire_scale}
+Cn1 n1 vss {wire_cap*wire_scale}
+Cn2 n2 vss {wire_cap*wire_scale}
+Cn3 n3 vss {wire_cap*wire_scale}
+Cn4 n4 vss {wire_cap*wire_scale}
+Cn5 n5 vss {wire_cap*wire_scale}
+Cn6 n6 vss {wire_cap*wire_scale}
+.ends spacing_monitor_threshold
+
+* One R-2R leg: the code bit, buffered onto the switched supply
+.subckt spacing_monitor_leg c top leg vdd vss
+Nn1 cb c vss vss nmos_lvt nfin=2
+Np1 cb c vdd vdd pmos_lvt nfin=2
+Nn2 leg cb vss vss nmos_lvt nfin=8  $ about 0.5 kOhm against the 400 kOhm leg
+Np2 leg cb top vdd pmos_lvt nfin=8
+Ccb cb vss {wire_cap*wire_scale}
+Cleg leg vss {wire_cap*wire_scale}
+.ends spacing_monitor_leg
+
+* Auto-zeroed comparator: out high when inp lies above the tap at the rising edge of sample
+* While zero is high, inn sits on inp and every floating node behind a coupling capacitor sits on vb (vl at the
+* latch), so each capacitor takes up its stage's output offset. The input mux follows zero two gates late, so the floating
+* nodes are cut off before inn leaves the filter.
+.subckt spacing_monitor_comparator inp tap vb vl zero sample mon_en out vdd vss
+
+* latch clock, gated by mon_en
+Xclock sample mon_en clockb vdd vss spacing_monitor_nand2
+
+* zero, and the input mux two gates behind it
+Xz1 zero zb vdd vss spacing_monitor_inv
+Xz2 zb zd vdd vss spacing_monitor_inv
+Xz3 zd zdb vdd vss spacing_monitor_inv
+Nzero inn zd inp vss nmos_lvt nfin=2  $ n alone, since a p switch does not conduct near 85 mV
+Ncompare inn zdb tap vss nmos_lvt nfin=2
+
+* tails on while mon_en is high
+Xen mon_en enb vdd vss spacing_monitor_inv
+
+* preamplifiers and their offset stores
+Xstage1 inp inn o1p o1n enb vdd vss spacing_monitor_stage nfin=16 rtail=195k rload=100k
+Ca1p o1p i2p {10f*cap_scale}
+Ca1n o1n i2n {10f*cap_scale}
+Nr2p i2p zero vb vss nmos_lvt nfin=2  $ held near vb afterwards, so it leaks little
+Nr2n i2n zero vb vss nmos_lvt nfin=2
+Xstage2 i2p i2n o2p o2n enb vdd vss spacing_monitor_stage nfin=8 rtail=132k rload=150k
+Ca2p o2p i3p {10f*cap_scale}
+Ca2n o2n i3n {10f*cap_scale}
+Nr3p i3p zero vb vss nmos_lvt nfin=2
+Nr3n i3n zero vb vss nmos_lvt nfin=2
+Xstage3 i3p i3n o3p o3n enb vdd vss spacing_monitor_stage nfin=8 rtail=132k rload=150k
+Ca3p o3p i4p {10f*cap_scale}
+Ca3n o3n i4n {10f*cap_scale}
+Nr4p i4p zero vl vss nmos_lvt nfin=2  $ the latch's inputs sit at vdd/2, so n and p switches
+Nr4n i4n zero vl vss nmos_lvt nfin=2
+Nr4p_p i4p zb vl vdd pmos_lvt nfin=2
+Nr4n_p i4n zb vl vdd pmos_lvt nfin=2
+
+* decision
+Xlatch i4p i4n clockb out vdd vss spacing_monitor_latch
+
+Cclockb clockb vss {wire_cap*wire_scale}
+Czb zb vss {wire_cap*wire_scale}
+Czd zd vss {wire_cap*wire_scale}
+Czdb zdb vss {wire_cap*wire_scale}
+Cinn inn vss {wire_cap*wire_scale}
+Cenb enb vss {wire_cap*wire_scale}
+Co1p o1p vss {wire_cap*wire_scale}
+Co1n o1n vss {wire_cap*wire_scale}
+Ci2p i2p vss {wire_cap*wire_scale}
+Ci2n i2n vss {wire_cap*wire_scale}
+Co2p o2p vss {wire_cap*wire_scale}
+Co2n o2n vss {wire_cap*wire_scale}
+Ci3p i3p vss {wire_cap*wire_scale}
+Ci3n i3n vss {wire_cap*wire_scale}
+Co3p o3p vss {wire_cap*wire_scale}
+Co3n o3n vss {wire_cap*wire_scale}
+Ci4p i4p vss {wire_cap*wire_scale}
+Ci4n i4n vss {wire_cap*wire_scale}
+.ends spacing_monitor_comparator
+
+* Preamplifier: p pair on resistors, outp rising with inp
+* Its inputs sit low (85 mV for the first, vb for the others), so rvt devices give the drains room. The
+* tail is a resistor, because a mirror at a microampere runs in weak inversion, where a tail threshold's
+* mismatch moved a stage's current and gain by half. The gain is 3.5 to 5 a stage, small enough that a
+* 3 sigma offset does not saturate the next.
+.subckt spacing_monitor_stage inp inn outp outn enb vdd vss nfin=8 rtail=150k rload=150k
+Nen top enb vdd vdd pmos_lvt nfin=4  $ a few kOhm in series with the tail
+Rtail top tail {rtail*res_scale}  $ 2 uA at tt
+Nip outn inp tail vdd pmos_rvt nfin={nfin}
+Nin outp inn tail vdd pmos_rvt nfin={nfin}
+Rp outp vss {rload*res_scale}
+Rn outn vss {rload*res_scale}
+Ctop top vss {wire_cap*wire_scale}
+Ctail tail vss {wire_cap*wire_scale}
+.ends spacing_monitor_stage
+
+* Latch: sense amplifier evaluating while clockb is low, and an SR hold
+.subckt spacing_monitor_latch inp inn clockb out vdd vss
+Xclock clockb clock vdd vss spacing_monitor_inv
+Ntail tail clock vss vss nmos_lvt nfin=8
+Nip x1 inp tail vss nmos_lvt nfin=8  $ offset divided by the preamplifiers' gain, so moderate devices
+Nin x2 inn tail vss nmos_lvt nfin=8
+Nnn on op x1 vss nmos_lvt nfin=4
+Nnp op on x2 vss nmos_lvt nfin=4
+Npn on op vdd vdd pmos_lvt nfin=4
+Npp op on vdd vdd pmos_lvt nfin=4
+Nrx1 x1 clock vdd vdd pmos_lvt nfin=2
+Nrx2 x2 clock vdd vdd pmos_lvt nfin=2
+Nron on clock vdd vdd pmos_lvt nfin=2
+Nrop op clock vdd vdd pmos_lvt nfin=2
+
+* hold until the next decision
+Xset on qb q vdd vss spacing_monitor_nand2
+Xreset op q qb vdd vss spacing_monitor_nand2
+Nbn out qb vss vss nmos_lvt nfin=4
+Nbp out qb vdd vdd pmos_lvt nfin=4
+Ctail tail vss {wire_cap*wire_scale}
+Cx1 x1 vss {wire_cap*wire_scale}
+Cx2 x2 vss {wire_cap*wire_scale}
+Con on vss {wire_cap*wire_scale}
+Cop op vss {wire_cap*wire_scale}
+Cq q vss {wire_cap*wire_scale}
+Cqb qb vss {wire_cap*wire_scale}
+.ends spacing_monitor_latch
+
+.subckt spacing_monitor_nand2 a b y vdd vss
+Nna y a m vss nmos_lvt nfin=2
+Nnb m b vss vss nmos_lvt nfin=2
+Npa y a vdd vdd pmos_lvt nfin=2
+Npb y b vdd vdd pmos_lvt nfin=2
+Cm m vss {wire_cap*wire_scale}
+Cy y vss {wire_cap*wire_scale}
+.ends spacing_monitor_nand2
