@@ -102,8 +102,11 @@ def sample_source(first_rise):
             f"{SAMPLE_PERIOD / 2 - EDGE:.4e} {SAMPLE_PERIOD:.4e})")
 
 
-def control(step, stop, waves, vectors, tmax=None, options=None):
-    analysis = f"tran {step:.4g} {stop:.6g}" + (f" 0 {tmax:.4g}" if tmax else "")
+def control(step, stop, waves, vectors, tmax=None, options=None, start_from_rest=False):
+    """A transient from the operating point, or from rest (uic) where the operating point does not converge:
+    with the monitor off its taps' stack nodes float on leakage alone, and at ff (-40 C) the off run's
+    operating point failed."""
+    analysis = f"tran {step:.4g} {stop:.6g}" + (f" 0 {tmax:.4g}" if tmax else "") + (" uic" if start_from_rest else "")
     return [options or OPTIONS, ".control", analysis, f"wrdata {waves} {' '.join(vectors)}",
             "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"]
 
@@ -298,7 +301,8 @@ def power_deck(enabled, step, waves):
     else:
         start, stop = OFF_SETTLE - OFF_WINDOW, OFF_SETTLE
         lines += ["Vzero zero 0 {vdd}", "Vsample sample 0 0", "Ven mon_en 0 0"]
-    body = "\n".join(lines + control(step, stop, waves, ["i(Vsupply)"], tmax=step, options=POWER_OPTIONS))
+    body = "\n".join(lines + control(step, stop, waves, ["i(Vsupply)"], tmax=step, options=POWER_OPTIONS,
+                                      start_from_rest=not enabled))
     return body, (start, stop)
 
 

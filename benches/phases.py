@@ -27,7 +27,7 @@ RING_SEED_OFFSET = 1000
 MONITOR_SEED_OFFSET = 2000
 # A load on one lane output delays its edge, so the spacing before it grows and the one after shrinks. 4 fF
 # moved them by 1.87 and -1.83 ps at ff, where the lane driver is strongest, 2.86 and -2.63 ps at tt and 4.52 and
-# -3.67 ps at ss, so 6.5 fF gives at least 3 ps at every corner.
+# -3.67 ps at ss, so 6.5 fF is used, which gives about 3 ps at ff and more at tt and ss.
 PLANTED_OUTPUT = (2, 3)
 PLANTED_LOAD = 6.5e-15
 STARTUP_MODES = ("rest", "latched0", "latched1")

@@ -103,6 +103,34 @@ jonspan_core
      - output
      - VCO / 8
      - ring divided by 8, to clk_div8_i of pll_ctrl
+   * - mon_lane0, mon_lane1
+     - input
+     - static
+     - phase-spacing monitor: lane read
+   * - mon_sel0 to mon_sel2
+     - input
+     - static
+     - phase-spacing monitor: pair k read, from ph k's rising edge to ph k+1's
+   * - mon_code0 to mon_code6
+     - input
+     - static
+     - phase-spacing monitor: threshold code, vdd·(136 + code)/1600
+   * - mon_zero
+     - input
+     - static
+     - phase-spacing monitor: auto-zero while high, once before each search
+   * - mon_en
+     - input
+     - static
+     - phase-spacing monitor enable; low leaves the monitor static with no current but leakage
+   * - mon_sample
+     - input
+     - clock
+     - phase-spacing monitor: the comparator decides on its rising edge
+   * - mon_out
+     - output
+     - static
+     - phase-spacing monitor: high while the pair's mean lies above the threshold
    * - vdd, vss
      - supply
      -

@@ -3443,3 +3443,111 @@ take the band that calibration picks from transistor counts, band 1 at ss and ba
 Every run locked. On the 60° filter the same runs gave 2.94% (ss), 9.12% (ff), 2.56% (ss, trim 5) and
 10.40% (ff, trim 2), so the whole loop stays within 2.7 points of the settling run. tt and the doubled
 wire loads were not run again on this filter.
+
+Phase-spacing monitor
+---------------------
+
+The monitor reads one pair of one lane at a time. Two taps sit on every lane output, one onto the lane's
+bus a and one onto its bus b. Choosing pair k turns on the taps of ph k on bus a and of ph k+1 on bus b, the
+lane's bus drivers restore its buses, the other lanes' buses are held low, two NOR4 merges pass the chosen
+lane, and one gate makes a pulse from ph k's rising edge to ph k+1's. Its mean goes through a two-pole RC
+filter to a comparator with three auto-zeroed preamplifiers and a latch, against an R-2R threshold scaled
+into vdd·(136 + code)/1600. Everything behind the taps is common to a lane's eight readings, so only the
+taps' own offsets stay in a reading once the lane's mean is taken as the eighth of the period.
+
+The phases bench cannot place the monitor as it is, since one gate reads one pair at a time. It reads one
+lane in each seed deck (lane seed−1 mod 4, so each lane in four of the sixteen seeds) and wires each of that
+lane's eight pairs on its own: the two taps that the monitor uses for the pair, each with its own draw, a bus
+of its own carrying the seven idle taps' drains and its lane's bus driver, and copies of the merges, gate
+and filter that all carry the monitor's one draw (jonspan/readings.py). The other lanes' taps sit unselected
+on their own buses, held low. Reading all four lanes in every seed deck took 40 s a deck at tt against 16 s
+for one (standalone runs with the first selector), which the sign-off's hour could not carry.
+
+Reading windows. The first reading took each gate's mean over whole periods of the ring's ph0. Seed-free at
+ss that read 0.594 ps off the lane's own spacing, where tt read 0.055 ps: at ss the lane's spacings still
+move by about 0.2 ps a cycle in the measured cycles (pair 0 from -0.29 to -0.07 ps), and pair 7's pulse in
+that window came from an earlier cycle than the lane's own reading. Each pair is now integrated from a
+quarter period before its ph k edge in the lane's first measured cycle to a quarter period after the ph k+1
+edge that ends its last pulse, where the gate output is quiet, and divided by the cycles' length, and the
+lane's spacing for the comparison is taken over the same cycles. Seed-free the reading is then within
+0.002 ps (tt) to 0.035 ps (ss with doubled wire loads) of the lane.
+
+Pulse gate offset. With one inverter on ra and none on rb, the pulse read 3.45 ps short at tt (4.51 at ss,
+2.72 at ff), because a's edge passes an extra stage and the NOR's slower series rise. Two inverters on rb
+overshot to +2.48 ps at tt, and a 3-fin pull-down in a's inverter brings it to -0.61, -0.50 and -0.53 ps at
+tt, ss and ff (study decks on ideal 16-fin lane drivers, transistors). With the present selector the pulse
+reads -1.06, -1.27 and -0.90 ps short, a common offset of about seven codes at 4.0 GHz.
+
+Tap sizing. A tap's delay offset cannot be told from its lane output's own timing, so the read error is set
+by the taps. The x device's threshold against the slow lane edge gives most of it, and more fins slow the
+lane edge about as much as they cut the sigma (32 slvt fins and two taps put about 3.8 fF on an output that
+carries 3 fF of lane load). Study decks of 64 readings at ss (four lanes of two seeds, ideal lane drivers,
+mismatch on the monitor only) gave the read error's rms as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Selector
+     - ss
+     - ss, doubled wire loads
+   * - Tristate taps (x 32 slvt, enable 16 lvt, restore 4 and 4 lvt) on 8-tap buses
+     - 0.194 ps
+     - 0.254 ps
+   * - The same with x alone drawn, the enable alone, the restore's x device alone
+     - 0.143, 0.079, 0.048 ps
+     -
+   * - Enable 24 slvt, restore 8 and 8
+     - about 0.17 ps
+     - 0.172 ps
+   * - Pull-down taps (select 24 slvt, x 32 slvt), restore per lane bus
+     - 0.129 ps
+     - 0.136 ps
+
+Restore devices of 2 fins in every tap left a bus short of vdd at ss (rms 0.40 to 0.89 ps). The phases bench
+(standalone, 16 seeds, transistors) gave the largest read error below. The first two rows are the recorded
+attempts on the tristate taps; the third is the selector built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Selector, run
+     - tt
+     - ss
+     - ff
+     - ss, doubled wire loads
+   * - Tristate taps, first sizes (after 393a42f)
+     - 0.292 ps
+     - 0.429 ps
+     - not run
+     - 0.550 ps
+   * - Tristate taps, enable 24 slvt and restore 8 (897a7b0)
+     - not run
+     - 0.397 ps
+     - not run
+     - 0.435 ps
+   * - Pull-down taps (ab8fd71)
+     - 0.256 ps
+     - 0.375 ps
+     - 0.195 ps
+     - 0.417 ps
+
+The pull-down taps also took the per-pair decode out: the pair select now goes to every lane's taps, and the
+lane is chosen by its bus driver and the merge. The first selector's decode had 298 devices and the whole
+monitor about 670, which made the whole IP's free runs in the loop bench take 136 s of CPU at tt against
+73 s in the sign-off of the clean-clone CI at 9cf12c0.
+
+Threshold. The first threshold was a 1600-unit resistor string with a binary tree of 254 n switches on its
+taps (268 devices). An R-2R ladder with its legs on a switched supply, summed with a divider into vdd·(136 +
+code)/1600 behind 50 kΩ, does the same with 29 devices and about 5 µA. Its operating points over all 128
+codes (transistors) step within ±0.21 of a code at ss, ±0.17 at tt and ±0.14 at ff, and lie 0.2 to 1.3 codes
+below the formula, a common offset. Its 2R of 400 kΩ against about 0.5 kΩ of driver keeps the largest bit
+within 0.05 of a code.
+
+Auto-zero. While zero is high both comparator inputs sit on the filter's output and every node behind a
+coupling capacitor is held at vb (vl at the latch), so each capacitor stores its stage's output offset;
+zero's fall opens those switches first and moves the minus input to the threshold two gates later. The
+charge of the zero switch moves the filter's level by about 0.46 mV (0.16 ps) at ss, which recovers to
+within 0.1 ps in 7 to 26 ns, so the logic waits that long after zero before its first comparison. At ss with
+the worst seed the stored offsets moved by under 0.002 mV between 1 and 3 µs after zero (a study run, not in
+the bench). Current-mirror tails at about 1 µA ran in weak inversion, where a tail's threshold mismatch
+moved a stage's gain by half and tripled the residual's spread, so the tails are resistors.

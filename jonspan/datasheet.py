@@ -32,6 +32,7 @@ SOURCES = {
     "loop": "loop bench, transistor run (the whole IP)",
     "logic": "logic bench, RTL",
     "flow": "flow bench, routed pll_ctrl with extracted wires",
+    "monitor": "monitor bench, transistors",
 }
 FIGURE_SOURCES = {
     "model.jitter_rms_ps": "model bench, estimate from .noise and the ring's ISF",
@@ -39,6 +40,9 @@ FIGURE_SOURCES = {
     "loop.static_phase_error_ps": "loop bench, settling run",
     "loop.locked": "loop bench, settling run and transistor run",
     "model.kpd_over_icp": "model bench, detector and pump runs on transistors",
+    "phases.monitor_error_ps": "phases bench, the monitor's pair paths in the seed decks (transistors)",
+    "phases.monitor_planted_plus_ps": "phases bench, the monitor's pair paths with a planted load (transistors)",
+    "phases.monitor_planted_minus_ps": "phases bench, the monitor's pair paths with a planted load (transistors)",
 }
 
 # The results table keeps the specification's order of benches, while the limits file lists the longest first

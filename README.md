@@ -14,6 +14,7 @@ hand-written transistor netlist in `circuits/`, the calibration logic is synthes
          └────────────────────────────────────────── fb ─────────────────────────────────────────────────────────────────────┘
  bias: iref (10 uA) into a diode whose gate drives the pump; resistor ladder across vref (0.40 V) ─► buffered clamp taps
  logic (pll_ctrl, reference domain): sequencer, band search, trim, lock monitor, registers ─► band, trim, clamp, en, N
+ spacing monitor: 32 lane outputs ─► taps (lane, pair) ─► pulse gate ph k to ph k+1 ─► filter ─► comparator ◄─ ladder (code)
 ```
 
 The ring is four pseudo-differential stages with cross-coupled inverters on about 1.3 mW, tuned coarsely by
@@ -45,6 +46,10 @@ filter is Banerjee's third-order network, sized once at tt by `python3 -m jonspa
 | lane0_ph0 to lane3_ph7 | output | eight phases to each of the four lanes, 3 fF each |
 | fb | output | feedback divider output, to the PFD |
 | div8 | output | ring divided by 8, to the logic's frequency counter |
+| mon_lane0, mon_lane1, mon_sel0 to mon_sel2 | input | phase-spacing monitor: lane and pair k read (ph k's rising edge to ph k+1's) |
+| mon_code0 to mon_code6 | input | phase-spacing monitor: threshold code, vdd·(136 + code)/1600 |
+| mon_zero, mon_en, mon_sample | input | phase-spacing monitor: auto-zero, enable (low: static, leakage only), comparator clock |
+| mon_out | output | phase-spacing monitor: high while the pair's mean lies above the threshold |
 | vdd, vss | supply | 0.7 V supply and ground |
 
 Lane buffer k takes ph(k) and its complement ph(k+4 mod 8). The codes are static inputs driven by pll_ctrl
