@@ -1035,6 +1035,87 @@ and a stopped div8. The
 logic bench flags a frequency error of 3% within 120 reference cycles and never flags one within 1%
 (logic bench, RTL). The loop itself is not disturbed by a flag; the receiver decides whether to restart.
 
+Phase-spacing monitor
+=====================
+
+The monitor tells the receiver how far each of the eight spacings at a lane lies from an eighth of the
+period. mon_lane and mon_sel pick lane l and pair k, and one gate makes a pulse from ph k's rising edge at
+that lane to ph k+1's, whose mean is vdd·s·f for a spacing s at the output frequency f. A two-pole filter
+(400 kΩ and 50 fF, then 200 kΩ and 50 fF) takes the mean to a clocked comparator, which compares it with a
+threshold of vdd·(136 + code)/1600 on each rising edge of mon_sample and holds the decision on mon_out. Code 64
+is an exact eighth of the period at any frequency, and one code is vdd/1600, which is 0.156 ps at 4.0 GHz and
+0.25 ps at 2.5 GHz. The scale follows the supply, since the pulse and the threshold both come from vdd.
+
+A reading follows these steps:
+
+1. Set mon_en, mon_lane and mon_sel, and wait for the filter (the settling after a change of pair below).
+2. Pulse mon_zero high for at least 1 ns. The comparator stores its offset with both inputs on the filter.
+3. Wait for the level to recover from zero (below), then step mon_code, one comparison for each rising edge
+   of mon_sample after the search step's settling, for seven comparisons of a binary search.
+4. Take the code at which mon_out changes as the pair's reading. The eight readings of a lane add up to the
+   period, so their mean stands for an eighth of the period, and each reading less that mean, times vdd/1600
+   divided by vdd·f, is the pair's spacing error. The gate's and comparator's own offsets are common to the
+   eight readings and drop out.
+
+Only the two taps that a pair's reading passes differ between readings, so their mismatch sets the accuracy.
+With mon_en low the monitor holds every node static, the lane outputs see only its taps' gates, and it draws
+leakage alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run, source
+   * - Read error, a reading against the lane's own spacing, largest over 16 seeds, one lane a seed
+     - 0.256 ps
+     - 0.375 ps (0.417 ps with doubled wire loads)
+     - 0.195 ps
+     - phases bench standalone at ab8fd71, transistors
+   * - Reading of a planted late lane output (lane 2, ph3, 6.5 fF), the spacings before and after it
+     - +4.54 and -4.31 ps, against +4.52 and -4.30 ps
+     - +6.70 and -5.85 ps, against +7.03 and -6.19 ps
+     - +2.96 and -2.98 ps, against +3.00 and -2.95 ps
+     - same runs
+   * - Residual after auto-zero, worst of 16 seeds, as spacing at 4.0 GHz
+     - 0.176 ps
+     - 0.336 ps
+     - 0.113 ps
+     - monitor bench standalone at be4772d (ss) and 18e3667 (tt, ff), transistors
+   * - Settling of a search step, 32 codes
+     - 0.49 ns
+     - 0.54 ns
+     - 0.43 ns
+     - same runs
+   * - Settling after a change of pair, 10 ps to within 0.1 ps
+     - 217 ns
+     - 311 ns
+     - 139 ns
+     - same runs
+   * - Level back within 0.1 ps after zero, worst seed
+     - 18.8 ns
+     - 11.2 ns
+     - 28.0 ns
+     - same runs
+   * - Power at 4.0 GHz with mon_en high
+     - 160 µW
+     - 111 µW
+     - 241 µW
+     - same runs
+   * - Supply current with mon_en low
+     - 116 nA
+     - 974 nA
+     - 68 nA
+     - same runs (ss from the operating point, tt and ff after 1 ns from rest)
+
+The sign-off's own rows (README) hold the read error at 0.5 ps, the planted readings beyond ±2 ps, the residual
+at 1 ps, the power at 300 µW and the current with mon_en low at 2 µA, at every corner and both wire scales.
+Reading all eight pairs of a lane takes about eight times the pair's settling and seven search steps; the
+logic that runs the search is not built yet.
+
 Plots
 =====
 

@@ -611,21 +611,35 @@ After the specification stood
      - serious
      - A monitor reading the lane buffers' out4 taps would not see the lane drivers' own mismatch.
      - The phase-spacing monitor reads the lane outputs through a selector that loads all 32 equally.
-     - Pending: the phase-spacing monitor is not built yet.
+     - Closed. Two taps on every lane output (circuits/spacing_monitor.sp). The phases bench's seed decks carry
+       them on all 32 outputs, read each gate mean against the lane's own spacing and plant a 6.5 fF load on
+       lane 2's ph3: the worst spacing with the load 1.179 ps (tt), 1.627 ps (ss), 1.002 ps (ff) and 1.812 ps
+       (ss, doubled wire loads), against 1.156, 1.574, 0.978 and 1.76 ps without it in the sign-off at
+       9cf12c0, and the planted readings within 0.35 ps of the lane's own +3.0 to +7.0 ps and -3.0 to -6.2 ps
+       (phases bench standalone at ab8fd71, transistors; datasheet, Phase-spacing monitor).
    * - R53
      - serious
      - A gate for each pair leaves each gate's own skew in its reading.
      - One gate, filter and comparator behind the selector, and the mean of a lane's eight readings taken
        as the eighth of the period.
-     - Pending: the phase-spacing monitor is not built yet.
+     - Closed. The bench wires each pair's two taps on its own, each with its own draw, and the merges,
+       gate and filter behind them with the monitor's one draw. Worst read error over 16 seeds 0.256 ps (tt),
+       0.375 ps (ss), 0.195 ps (ff) and 0.417 ps (ss, doubled wire loads) (phases bench standalone at
+       ab8fd71, transistors). The taps' threshold against the lane edge sets it (design notes,
+       Phase-spacing monitor).
    * - R54
      - serious
      - A 6-bit threshold cannot both cover a comparator's offset and resolve 0.5 ps.
      - Auto-zero before each search, then at least 7 bits over ±10 ps from a ladder across vdd.
-     - Pending: the phase-spacing monitor is not built yet.
+     - Closed. 7 bits of vdd/1600 (0.156 ps at 4.0 GHz) from an R-2R ladder on the switched supply. The
+       monitor bench's residual after auto-zero, worst of its own 16 seeds, is 0.176 ps (tt), 0.336 ps (ss at
+       0.665 V) and 0.113 ps (ff at 0.735 V) (monitor bench standalone at be4772d and 18e3667,
+       transistors). The corners' own supplies stand for 0.665 and 0.735 V; tt was not run at either.
    * - R55
      - serious
      - A bench that settles the monitor's filter in every seed deck would cost more CPU than the sign-off.
      - The phases bench carries only the selector and gate, and a short deck judges the filter, comparator
        and ladder.
-     - Pending: the phase-spacing monitor is not built yet.
+     - Open until the clean-clone CI. The phases bench reads one lane a seed deck, which took 16 s a deck at tt
+       where four lanes took 40 s; standalone the bench took 456 to 517 s a corner and the monitor bench 121
+       to 128 s, and the monitor in the core makes the loop bench's whole-IP runs about half as long again.
