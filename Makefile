@@ -8,14 +8,14 @@ export JONSPAN_CORNER := $(CORNER)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split model jitter logic activity logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots signoff-plots transfer-plot supply supply-table test unit signoff clean
+.PHONY: all install blocks ring pump pump-mismatch clamp-settling divider spur phases phases-split monitor model jitter logic activity logic-package netlist flow layout-plot pump-currents trim-law curves filter loop loop-halving loop-corners loop-calibrated crossings datasheet plots signoff-plots transfer-plot supply supply-table test unit signoff clean
 
 all: install blocks filter loop plots
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-blocks: ring pump divider spur phases model
+blocks: ring pump divider spur phases monitor model
 
 ring:
 	$(PYTHON) -m benches.ring | tee build/ring.$(CORNER).txt
@@ -31,6 +31,9 @@ spur:
 
 phases:
 	$(PYTHON) -m benches.phases | tee build/phases.$(CORNER).txt
+
+monitor:
+	$(PYTHON) -m benches.monitor | tee build/monitor.$(CORNER).txt
 
 # The phases bench with buffer-alone seed runs as well, outside the sign-off
 phases-split:
