@@ -78,6 +78,23 @@ def _bus_load(netlist, tap, count, stub, prefix):
     return lines
 
 
+def _settled_filter(netlist, instance, level):
+    """An .ic holding a filter copy's nodes at an eighth of vdd, where its mean settles.
+
+    A run of a few cycles cannot settle the filter (tens of ns), and from the operating point its first
+    capacitor would sit at 0 or vdd as the gate happened to be, which moves the gate's output levels through
+    the filter's input resistor by up to 1 ps of reading at ss."""
+    block = subcircuit(netlist, FILTER)
+    ports = set(_ports(netlist, FILTER))
+    nodes = []
+    for line in block[1:-1]:
+        words = line.partition("$")[0].split()
+        if words and words[0][:1].upper() in "RC":
+            nodes += [word.lower() for word in words[1:3] if word.lower() not in ports and word != "0"]
+    inside = sorted(set(nodes))
+    return ".ic " + " ".join([f"v({level})={{vdd/8}}"] + [f"v({instance}.{node})={{vdd/8}}" for node in inside])
+
+
 def reading_paths(netlist, seed=None, vth_sigma=0.0, lanes_read=range(LANES)):
     """Subcircuits and deck lines that give every pair of the lanes read its own gate output, and the gate
     nodes by (lane, pair).
@@ -166,6 +183,7 @@ def reading_paths(netlist, seed=None, vth_sigma=0.0, lanes_read=range(LANES)):
                 if not set(ports) <= set(nets):
                     raise ReadingError(f"{FILTER} has ports {' '.join(ports)}, not pulse, level and supplies")
                 lines.append(f"Xmon_filter{tag} {' '.join(nets[port] for port in ports)} {FILTER}")
+                lines.append(_settled_filter(text, f"xmon_filter{tag}", nets["level"]))
             gates_out[(lane, pair)] = node
     return text, "\n".join(lines), gates_out
 

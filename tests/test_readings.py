@@ -204,3 +204,12 @@ def test_pair_means_refuse_a_run_too_short_for_the_cycles():
         readings.pair_means(time, pulses, edges, 100e-12, 3)
     with pytest.raises(ReadingError):
         readings.pair_means(time, pulses[:7], edges, 100e-12, 1)
+
+
+def test_every_filter_copy_starts_at_its_settled_level():
+    _, lines, gates = readings.reading_paths(monitor_netlist(), lanes_read=[3])
+    starts = [line for line in lines.splitlines() if line.startswith(".ic")]
+    assert len(starts) == 8
+    first = starts[0].split()[1:]
+    # the level port and the filter's one inner node, both at an eighth of vdd
+    assert first == ["v(mon_level3_0)={vdd/8}", "v(xmon_filter3_0.f1)={vdd/8}"]
