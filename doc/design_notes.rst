@@ -3472,6 +3472,16 @@ edge that ends its last pulse, where the gate output is quiet, and divided by th
 lane's spacing for the comparison is taken over the same cycles. Seed-free the reading is then within
 0.002 ps (tt) to 0.035 ps (ss with doubled wire loads) of the lane.
 
+Filter copies in the seed decks. The clean-clone CI at 9924291 missed the read error row at ss (0.583 ps, and
+0.580 ps with doubled wire loads) although the phases bench standalone at ab8fd71 had read 0.375 and 0.417 ps.
+The runs at ab8fd71 came before the monitor's filter existed, and at 9924291 each gate drove a copy of it. A
+seed deck lasts a nanosecond and the filter settles in tens, so from the operating point each copy's first
+capacitor sat at 0 or vdd as its gate happened to be, and the current through the 400 kΩ input moved that
+gate's output levels by up to 1 ps of reading (seed-free at ss the reading lay 0.410 ps off the lane, against
+0.014 ps without the filter). In the monitor the filter sits at the pair's mean while it reads, so each copy
+now starts with its nodes at vdd/8, and seed-free at ss the reading is again within 0.014 ps (phases bench
+standalone at f167aa7, transistors).
+
 Pulse gate offset. With one inverter on ra and none on rb, the pulse read 3.45 ps short at tt (4.51 at ss,
 2.72 at ff), because a's edge passes an extra stage and the NOR's slower series rise. Two inverters on rb
 overshot to +2.48 ps at tt, and a 3-fin pull-down in a's inverter brings it to -0.61, -0.50 and -0.53 ps at
