@@ -3081,8 +3081,24 @@ Runs and their cost
 -------------------
 
 The margins, the project's own rows and the datasheet's tables come from the sign-off of the clean-clone CI
-at 9cf12c0. The entries below keep that run's record beside the runs before it, the runs outside the
+at 0f27079. The entries below keep that run's record beside the runs before it, the runs outside the
 sign-off that the results quote, and what the loop bench and ``make`` cost.
+
+Clean-clone CI at 0f27079
+   ``HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 0f27079, the phase-spacing monitor's circuit in the
+   core and its benches in the sign-off, was green in 61.2 minutes (3674 s) on 8 cores and ended SIGNOFF PASS,
+   65 of 65 rows (the specification's 51 and the project's own 14) and 4 of 4 faults. The sign-off's main run
+   took 3063 s with the unit tests beside it (814 passed, 193 s) and its four fault reruns 595 s. The benches
+   printed 27673 s of CPU (main run 23898 s, fault reruns 3775 s): the loop bench 1370 to 1441 s a
+   configuration, of which its transistor run of the whole IP took 1107 s at tt, the model bench 628 to
+   1081 s, the phases bench 563 to 665 s, the monitor bench 119 to 147 s, the flow 1296 s and its fault rerun
+   1141 s, the logic bench 67 s. That is 61.2 minutes against the plan's 60 and 27673 s against its 22000 s.
+   The loop bench's transistor run is the growth: 10 ns of its deck at tt took 188.8 s of CPU with the
+   monitor in the core and 116.0 s with the monitor's instance taken out, over the same 5046 time points and
+   18710 against 18192 iterations (a study run of two decks side by side on the quiet machine), so the
+   monitor's devices make each iteration 63% dearer while they never move the time step. The clean-clone CI
+   at 9924291, with the same benches but for the .ic on the phases bench's filter copies, took 57.7 minutes (main run
+   2722 s, fault reruns 626 s) and missed the read error row.
 
 Clean-clone CI at 9cf12c0
    ``CI=true HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 9cf12c0 was green in 52.5 minutes

@@ -623,10 +623,10 @@ After the specification stood
      - One gate, filter and comparator behind the selector, and the mean of a lane's eight readings taken
        as the eighth of the period.
      - Closed. The bench wires each pair's two taps on its own, each with its own draw, and the merges,
-       gate and filter behind them with the monitor's one draw. Worst read error over 16 seeds 0.256 ps (tt),
-       0.375 ps (ss), 0.195 ps (ff) and 0.417 ps (ss, doubled wire loads) (phases bench standalone at
-       ab8fd71, transistors). The taps' threshold against the lane edge sets it (design notes,
-       Phase-spacing monitor).
+       gate and filter behind them with the monitor's one draw. Worst read error over 16 seeds 0.255 ps (tt),
+       0.374 ps (ss), 0.195 ps (ff) and 0.415 ps (ss, doubled wire loads) (phases bench in the sign-off of
+       the clean-clone CI at 0f27079, transistors). The taps' threshold against the lane edge sets it
+       (design notes, Phase-spacing monitor).
    * - R54
      - serious
      - A 6-bit threshold cannot both cover a comparator's offset and resolve 0.5 ps.
@@ -640,6 +640,9 @@ After the specification stood
      - A bench that settles the monitor's filter in every seed deck would cost more CPU than the sign-off.
      - The phases bench carries only the selector and gate, and a short deck judges the filter, comparator
        and ladder.
-     - Open until the clean-clone CI. The phases bench reads one lane a seed deck, which took 16 s a deck at tt
-       where four lanes took 40 s; standalone the bench took 456 to 517 s a corner and the monitor bench 121
-       to 128 s, and the monitor in the core makes the loop bench's whole-IP runs about half as long again.
+     - Open, missed. The phases bench reads one lane a seed deck, which took 16 s a deck at tt where four
+       lanes took 40 s. In the sign-off of the clean-clone CI at 0f27079 the phases bench took 563 to 665 s
+       a configuration and the monitor bench 119 to 147 s, but the sign-off's benches took 27673 s of CPU
+       and the CI 61.2 minutes, over 22000 s and 60 minutes: the monitor's devices in the core make each
+       iteration of the loop bench's transistor run 63% dearer (design notes, Runs and their cost).
+       signoff/pending holds it.

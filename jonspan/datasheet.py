@@ -46,7 +46,7 @@ FIGURE_SOURCES = {
 }
 
 # The results table keeps the specification's order of benches, while the limits file lists the longest first
-SPECIFICATION_ORDER = ("ring", "spur", "phases", "divider", "model", "loop", "logic", "flow")
+SPECIFICATION_ORDER = ("ring", "spur", "phases", "monitor", "divider", "model", "loop", "logic", "flow")
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 

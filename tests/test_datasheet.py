@@ -219,3 +219,15 @@ def test_own_rows_come_from_the_configuration_and_take_a_window_margin(tmp_path)
     assert table[0]["margin"] == pytest.approx(20.0)
     with pytest.raises(OSError):
         datasheet.read_own_rows(tmp_path / "none.toml")
+
+
+def test_every_bench_of_the_configuration_has_a_place_in_the_results():
+    import tomllib
+    configuration = tomllib.loads(datasheet.CONFIGURATION.read_text())
+    benches = [bench["name"] for bench in configuration["bench"]]
+    assert "monitor" in benches
+    for name in benches:
+        assert name in datasheet.SPECIFICATION_ORDER
+        assert name in datasheet.SOURCES
+    with pytest.raises(DatasheetError):
+        datasheet.specification_rank("nobench.figure")
