@@ -9,14 +9,19 @@ import time
 from pathlib import Path
 
 from jonspan.cputime import total_seconds
+from jonspan.design import FREF
 from jonspan.spice import ROOT
 
 RTL = ROOT / "rtl"
 HERE = ROOT / "benches" / "logic"
 SOURCES = ["pll_ctrl_pkg.sv", "freq_counter.sv", "lock_monitor.sv", "band_search.sv", "pump_trim.sv",
-           "sequencer.sv", "regs.sv", "pll_ctrl.sv"]
+           "sequencer.sv", "regs.sv", "spacing_monitor_ctrl.sv", "pll_ctrl.sv"]
 EXPECTED = ["corners", "reference_sweep", "unreachable", "restart", "monitor", "kvco_sweep", "registers",
-            "acquisition_fast", "acquisition_slow", "acquisition_stopped"]
+            "acquisition_fast", "acquisition_slow", "acquisition_stopped", "spacing_read", "spacing_held_off"]
+# Reads of the phase-spacing monitor: two of all four lanes, each with a planted +3 ps and -3 ps error, and
+# one of the lane with the -3 ps error after a restart
+SPACING_READS = 3
+SPACING_LANES = 4
 
 
 class BenchError(RuntimeError):
@@ -37,8 +42,8 @@ def sources(rtl=RTL):
     return [rtl / name for name in SOURCES]
 
 
-def run_cocotb(folder, rtl=RTL):
-    """Build and run the cocotb testbench; returns the results it wrote."""
+def run_cocotb(folder, rtl=RTL, cases=None):
+    """Build and run the cocotb testbench, or only some of its cases; returns the results it wrote."""
     from cocotb_tools.runner import get_results, get_runner
 
     results = folder / "logic_results.json"
@@ -50,14 +55,15 @@ def run_cocotb(folder, rtl=RTL):
     xml = runner.test(test_module="cocotb_logic", hdl_toplevel="logic_tb", test_dir=HERE,
                       build_dir=folder / "sim", extra_env={"LOGIC_RESULTS": str(results),
                                                            "PYTHONPATH": f"{HERE}:{ROOT}"},
-                      log_file=folder / "cocotb.log", seed=1, results_xml=str(folder / "results.xml"))
+                      log_file=folder / "cocotb.log", seed=1, results_xml=str(folder / "results.xml"),
+                      testcase=list(cases) + ["report"] if cases else None)
     tests, failed = get_results(xml)
     if failed:
         raise BenchError(f"{failed} of {tests} cocotb tests did not run to the end (see {folder / 'cocotb.log'})")
     if not results.exists():
         raise BenchError("the cocotb testbench wrote no results")
     data = json.loads(results.read_text())
-    missing = [name for name in EXPECTED if name not in data["done"]]
+    missing = [name for name in (cases or EXPECTED) if name not in data["done"]]
     if missing:
         raise BenchError(f"cocotb cases did not finish: {', '.join(missing)}")
     return data
@@ -93,6 +99,12 @@ def figures(data, unknown):
     if not data.get("settle"):
         raise BenchError("no bracket count was checked for the clamp's settling")
     worst_name, worst = max(loop_gain, key=lambda item: abs(item[1]))
+    spacing = data.get("spacing", [])
+    if len(spacing) != SPACING_READS:
+        raise BenchError(f"{len(spacing)} reads of the phase-spacing monitor were checked, not {SPACING_READS}")
+    whole = [read for read in spacing if read.get("lanes") == SPACING_LANES]
+    if not whole:
+        raise BenchError("no read of all four lanes of the phase-spacing monitor was checked")
     return {
         "failures": data["failures"],
         "unreachable_reported": int(bool(data["unreachable"]) and all(data["unreachable"])),
@@ -100,6 +112,9 @@ def figures(data, unknown):
         "monitor_detect_cycles": max(detect),
         "monitor_false_flags": data["false_flags"],
         "reset_unknown_outputs": unknown,
+        "spacing_false_flags": sum(read["false_flags"] for read in spacing),
+        "spacing_planted_flagged": min(read["planted_flagged"] for read in whole),
+        "spacing_read_us": round(max(read["cycles"] for read in whole) * 1e6 / FREF, 3),
     }, worst_name
 
 
@@ -128,6 +143,11 @@ def main():
     name, index, offset = max(data["settle"], key=lambda item: item[2])
     log(f"largest vtune offset at the start of a bracket count {offset * 1e3:.3f} mV, count {index} at {name} "
         f"(model ring, settling fitted to the clamp settling runs at its corner)")
+    for read in data["spacing"]:
+        log(f"{read['name']}: {read['lanes']} lane(s) in {read['cycles']} reference cycles, "
+            f"{read['cycles'] * 1e6 / FREF:.2f} us; errors within {read['worst_ps']:.3f} ps of the model's "
+            f"spacings; {read['planted_flagged']} planted errors flagged, {read['false_flags']} false flags "
+            f"(RTL, model monitor)")
     if data.get("lock"):
         name, close, locked = max(data["lock"], key=lambda item: item[2])
         log(f"longest lock from a write of N: Close after {close} and locked after {locked} reference cycles "

@@ -12,7 +12,8 @@ from jonspan.spice import ROOT
 RTL = ROOT / "rtl"
 YOSYS = "yosys"
 TOP = "pll_ctrl"
-CONTROLS = {"band_o": 4, "trim_o": 4, "clamp_o": 2, "pfd_en_o": 1}
+CONTROLS = {"band_o": 4, "trim_o": 4, "clamp_o": 2, "pfd_en_o": 1, "mon_en_o": 1, "mon_lane_o": 2,
+            "mon_sel_o": 3, "mon_code_o": 7, "mon_zero_o": 1, "mon_sample_o": 1}
 CELL_LIMIT = 4000
 
 

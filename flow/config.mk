@@ -17,7 +17,7 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 # ps: hold repaired with a margin, so that routing's small detours leave it met
 export HOLD_SLACK_MARGIN = 20
 
-# A small block (4179 cells from synthesis, then 517 tie cells and 266 hold buffers): a square core at 50% and
+# A small block (4574 cells from synthesis, then 621 tie cells and 338 hold buffers): a square core at 50% and
 # room for the router
 export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1

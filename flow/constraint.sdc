@@ -46,8 +46,14 @@ set_output_delay -clock clk_ref -min 0.0 [get_ports {rdata_o*}]
 # Analog controls and status: each leaves a flop on clk_ref. The switches they drive settle for many
 # reference cycles after a change, but every bit of a code must arrive within half a reference period,
 # so that a code never spans two cycles at the pump, the ring or the clamp.
-set analog_outputs [get_ports {band_o* trim_o* clamp_o* pfd_en_o ndiv_o* locked_o lol_o cal_done_o cal_fail_o}]
+set analog_outputs [get_ports {band_o* trim_o* clamp_o* pfd_en_o ndiv_o* locked_o lol_o cal_done_o cal_fail_o
+  mon_en_o mon_lane_o* mon_sel_o* mon_code_o* mon_zero_o mon_sample_o}]
 set_output_delay -clock clk_ref [expr {0.5 * $ref_period}] $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs
+# The phase-spacing monitor's decision follows mon_sample's rise within a nanosecond, but its latch may
+# resolve late near its threshold, so it enters through two flops and the port is not timed.
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports mon_out_i]
+set_false_path -from [get_ports mon_out_i]
+
 # A switch gate and its wire to the analog blocks; the register port's flops at the far side alike
 set_load 4.0 [all_outputs]

@@ -76,8 +76,8 @@ puts $report "die_area_um2 [format %.3f [expr {double([$die dx]) * [$die dy] / $
 create_clock -name clk_div8 -period 2000.0 -waveform {0.0 1000.0} [get_ports clk_div8_i]
 set_propagated_clock [all_clocks]
 source $::env(FLOW_ACTIVITY)
-# No register access and no reset during a calibration
-set_power_activity -input_ports [get_ports {addr_i* wdata_i* we_i rst_ni}] -density 0.0 -duty 0.0
+# No register access, no reset and no monitor read during a calibration
+set_power_activity -input_ports [get_ports {addr_i* wdata_i* we_i rst_ni mon_out_i}] -density 0.0 -duty 0.0
 foreach scene {slow fast} {
   section $report "power $scene"
   puts $report "total_w [lindex [sta::design_power [sta::find_scene $scene]] 3]"

@@ -347,8 +347,10 @@ def vector(values, width, signed=False):
 
 
 def package_text():
-    """SystemVerilog package of the constants that pll_ctrl shares with jonspan/calibration.py."""
+    """SystemVerilog package of the constants that pll_ctrl shares with jonspan/calibration.py and
+    jonspan/monitor_logic.py."""
     from jonspan import calibration as cal
+    from jonspan import monitor_logic as mon
 
     coefficient_width = signed_width(cal.CURVATURE_FX)
     ratio_width = cal.ratio_width()
@@ -404,6 +406,14 @@ package pll_ctrl_pkg;
   // ratio * D * k per unit of N at the target product, at 2^-24
   localparam int unsigned SlopeTargetWidth = {target_width};
   localparam logic [SlopeTargetWidth-1:0] SlopeTarget = {target_width}'d{cal.SLOPE_TARGET_FX};
+
+  // Phase-spacing monitor: reference cycles of the filter's wait after mon_en rises and after a change of
+  // pair, of zero and of the level's recovery after it, each covering the monitor bench's worst corner
+  localparam int unsigned MonitorFirstSettleCycles = {mon.first_settle_cycles()};
+  localparam int unsigned MonitorPairSettleCycles = {mon.pair_settle_cycles()};
+  localparam int unsigned MonitorZeroCycles = {mon.ZERO_CYCLES};
+  localparam int unsigned MonitorRecoveryCycles = {mon.recovery_cycles()};
+  localparam logic [7:0] MonitorResetThreshold = 8'd{mon.RESET_THRESHOLD};
 
 endpackage
 """

@@ -27,22 +27,25 @@ module lock_monitor
 
   logic [CountWidth-1:0] window;
   logic [CountWidth-1:0] target;
+  logic [CountWidth:0]   difference;
   logic [CountWidth-1:0] deviation;
-  logic [23:0]           scaled_lock, scaled_loss, scaled_target;
+  logic [3:0]            lock_limit;
+  logic [4:0]            loss_limit;
   logic                  sample, near, far, expired;
 
   assign sample    = tick_q == 5'd31;
   assign expired   = waited_q == ($clog2(AcquisitionSamples))'(AcquisitionSamples - 1);
   assign window    = edges_i - history_q[3];
   assign target    = CountWidth'({ndiv_i, 5'b0});
-  assign deviation = (window > target) ? window - target : target - window;
+  assign difference = {1'b0, window} - {1'b0, target};
+  assign deviation  = difference[CountWidth] ? CountWidth'(-difference) : difference[CountWidth-1:0];
 
-  // 1% and 2% of 32N as 100 |d| <= 32N and 50 |d| > 32N
-  assign scaled_target = 24'(target);
-  assign scaled_lock   = 24'(deviation) * 24'd100;
-  assign scaled_loss   = 24'(deviation) * 24'd50;
-  assign near          = scaled_lock <= scaled_target;
-  assign far           = scaled_loss > scaled_target;
+  // 1% and 2% of 32N as 100 |d| <= 32N and 50 |d| > 32N, that is |d| against 32N/100 and 32N/50
+  // rounded down: two tables of N in place of two multiplies and 24-bit compares
+  assign lock_limit = 4'((32 * 32'(ndiv_i)) / 100);
+  assign loss_limit = 5'((32 * 32'(ndiv_i)) / 50);
+  assign near       = deviation <= CountWidth'(lock_limit);
+  assign far        = deviation > CountWidth'(loss_limit);
 
   always_ff @(posedge clk_ref_i or negedge rst_ni) begin
     if (!rst_ni) begin

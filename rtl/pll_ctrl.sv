@@ -5,6 +5,8 @@
 // The lock monitor then flags lock, loss of lock and a lock that never came from a sliding count of
 // div8 edges. The register port can override the codes, the clamp and the PFD enable, and every analog
 // control leaves from a flop after that override, so that no state change can glitch a switch.
+// The phase-spacing monitor reads the lanes' spacings on a register write, only while the loop is
+// closed, and its controls leave flops too.
 module pll_ctrl
   import pll_ctrl_pkg::*;
 (
@@ -23,7 +25,14 @@ module pll_ctrl
   input  logic [3:0] addr_i,
   input  logic [7:0] wdata_i,
   input  logic       we_i,
-  output logic [7:0] rdata_o
+  output logic [7:0] rdata_o,
+  output logic       mon_en_o,
+  output logic [1:0] mon_lane_o,
+  output logic [2:0] mon_sel_o,
+  output logic [6:0] mon_code_o,
+  output logic       mon_zero_o,
+  output logic       mon_sample_o,
+  input  logic       mon_out_i
 );
 
   localparam logic [1:0] ClampMid = 2'd2;
@@ -43,6 +52,11 @@ module pll_ctrl
   logic                  ndiv_written, override, override_pfd_en;
   logic [1:0]            override_clamp;
   logic [3:0]            override_band, override_trim;
+  logic                  mon_start, mon_busy;
+  logic [1:0]            mon_lane;
+  logic [3:0]            mon_lane_flags;
+  logic [7:0]            mon_threshold, mon_spacing;
+  logic [2:0]            mon_pair;
 
   // Reset release on clk_ref. rst_n also clears the div8 domain in freq_counter, where its release is
   // asynchronous to clk_div8. That is safe because the first div8 edge after it moves bit 0 of each
@@ -148,7 +162,35 @@ module pll_ctrl
     .override_pfd_en_o (override_pfd_en),
     .override_clamp_o  (override_clamp),
     .override_band_o   (override_band),
-    .override_trim_o   (override_trim)
+    .override_trim_o   (override_trim),
+    .mon_busy_i        (mon_busy),
+    .mon_lane_flags_i  (mon_lane_flags),
+    .mon_spacing_i     (mon_spacing),
+    .mon_start_o       (mon_start),
+    .mon_lane_o        (mon_lane),
+    .mon_threshold_o   (mon_threshold),
+    .mon_pair_o        (mon_pair)
+  );
+
+  // The monitor runs only once the sequence has closed the loop, and stops on a restart
+  spacing_monitor_ctrl u_spacing_monitor_ctrl (
+    .clk_ref_i,
+    .rst_ni         (rst_n),
+    .allow_i        (cal_done && !ndiv_written),
+    .start_i        (mon_start),
+    .lane_i         (mon_lane),
+    .threshold_i    (mon_threshold),
+    .pair_i         (mon_pair),
+    .mon_out_i,
+    .mon_en_o,
+    .mon_lane_o,
+    .mon_sel_o,
+    .mon_code_o,
+    .mon_zero_o,
+    .mon_sample_o,
+    .busy_o         (mon_busy),
+    .lane_flags_o   (mon_lane_flags),
+    .spacing_o      (mon_spacing)
   );
 
   // Analog controls from flops, after the manual override

@@ -55,4 +55,12 @@ package pll_ctrl_pkg;
   localparam int unsigned SlopeTargetWidth = 30;
   localparam logic [SlopeTargetWidth-1:0] SlopeTarget = 30'd575205041;
 
+  // Phase-spacing monitor: reference cycles of the filter's wait after mon_en rises and after a change of
+  // pair, of zero and of the level's recovery after it, each covering the monitor bench's worst corner
+  localparam int unsigned MonitorFirstSettleCycles = 234;
+  localparam int unsigned MonitorPairSettleCycles = 117;
+  localparam int unsigned MonitorZeroCycles = 1;
+  localparam int unsigned MonitorRecoveryCycles = 11;
+  localparam logic [7:0] MonitorResetThreshold = 8'd51;
+
 endpackage

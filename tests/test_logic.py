@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -56,23 +57,52 @@ def test_parse_reset():
         logic.parse_reset("")
 
 
+def spacing_read(lanes, cycles, planted, false_flags=0):
+    return {"name": f"read of {lanes}", "n": 16, "lanes": lanes, "cycles": cycles, "false_flags": false_flags,
+            "planted_flagged": planted, "worst_ps": 0.1}
+
+
 def results(**changes):
     data = {"failures": 0, "messages": [], "false_flags": 0, "unreachable": [True, True],
             "detect": [96, 120, 101], "loop_gain": [("a", 0.02), ("b", -0.07), ("c", 0.05)],
-            "settle": [("a", 5, 2e-4), ("b", 7, 4e-4)], "done": []}
+            "settle": [("a", 5, 2e-4), ("b", 7, 4e-4)], "done": [],
+            "spacing": [spacing_read(4, 5496, 2), spacing_read(4, 5500, 2), spacing_read(1, 1374, 1)]}
     data.update(changes)
     return data
 
 
 def test_figures_pick_the_worst():
     values, name = logic.figures(results(), 0)
+    # 5500 cycles at 250 MHz is 22 us; the one-lane read's single planted error is no miss
     assert values == {"failures": 0, "unreachable_reported": 1, "loop_gain_error_pct": 7.0,
-                      "monitor_detect_cycles": 120, "monitor_false_flags": 0, "reset_unknown_outputs": 0}
+                      "monitor_detect_cycles": 120, "monitor_false_flags": 0, "reset_unknown_outputs": 0,
+                      "spacing_false_flags": 0, "spacing_planted_flagged": 2, "spacing_read_us": 22.0}
     assert name == "b"
     values, name = logic.figures(results(loop_gain=[("c", 0.05), ("b", -0.07), ("a", 0.02)],
                                          detect=[120, 96]), 3)
     assert (values["loop_gain_error_pct"], values["monitor_detect_cycles"], name) == (7.0, 120, "b")
     assert values["reset_unknown_outputs"] == 3
+
+
+def test_spacing_figures_take_the_worst_read_in_either_order():
+    reads = [spacing_read(4, 6000, 1, false_flags=2), spacing_read(4, 5496, 2, false_flags=1),
+             spacing_read(1, 1374, 0)]
+    for order in (reads, reads[::-1]):
+        values, _ = logic.figures(results(spacing=order), 0)
+        assert values["spacing_false_flags"] == 3
+        assert values["spacing_planted_flagged"] == 1
+        assert values["spacing_read_us"] == 24.0
+
+
+def test_spacing_figures_of_missing_reads():
+    with pytest.raises(logic.BenchError):
+        logic.figures(results(spacing=[]), 0)
+    with pytest.raises(logic.BenchError):
+        logic.figures(results(spacing=[spacing_read(1, 1374, 1)] * 3), 0)
+    data = results()
+    del data["spacing"]
+    with pytest.raises(logic.BenchError):
+        logic.figures(data, 0)
 
 
 def test_figures_of_a_missed_case():
@@ -378,16 +408,23 @@ def test_ring_state_decays_toward_its_heading():
 CLAMP_WAIT_BUG = ROOT / "tests" / "cases" / "clamp_wait_short.patch"
 
 
-def test_short_clamp_wait_fails_the_logic_bench(tmp_path):
-    assert CLAMP_WAIT_BUG.read_text().startswith("Deliberate test bug")
+def patched_tree(tmp_path, patch):
+    """A copy of the RTL, the package and the benches with a deliberate test bug applied, and the
+    environment that runs it."""
+    assert patch.read_text().startswith("Deliberate test bug")
     tree = tmp_path / "tree"
     for part in ("rtl", "jonspan", "benches"):
         shutil.copytree(ROOT / part, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["git", "apply", str(CLAMP_WAIT_BUG)], cwd=tree, capture_output=True, text=True)
+    applied = subprocess.run(["git", "apply", str(patch)], cwd=tree, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
-    assert "CLAMP_SETTLE_CYCLES = 40" in (tree / "jonspan" / "calibration.py").read_text()
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["PYTHONPATH"] = str(tree)
+    return tree, env
+
+
+def test_short_clamp_wait_fails_the_logic_bench(tmp_path):
+    tree, env = patched_tree(tmp_path, CLAMP_WAIT_BUG)
+    assert "CLAMP_SETTLE_CYCLES = 40" in (tree / "jonspan" / "calibration.py").read_text()
     run = subprocess.run([sys.executable, "-m", "benches.logic"], cwd=tree, env=env, capture_output=True,
                          text=True, timeout=1800)
     assert run.returncode == 0, run.stderr[-2000:]
@@ -396,3 +433,23 @@ def test_short_clamp_wait_fails_the_logic_bench(tmp_path):
     assert re.search(r"count \d+ at vhi started \d+\.\d+ mV from the tap", run.stderr)
     # The twin still agrees with the RTL, so only the settling finds the fault
     assert "in the RTL and" not in run.stderr and "the ring gave" not in run.stderr
+
+
+MONITOR_WAIT_BUG = ROOT / "tests" / "cases" / "monitor_wait_short.patch"
+
+
+def test_short_monitor_wait_fails_the_spacing_read(tmp_path):
+    tree, env = patched_tree(tmp_path, MONITOR_WAIT_BUG)
+    assert "MonitorPairSettleCycles = 19;" in (tree / "rtl" / "pll_ctrl_pkg.sv").read_text()
+    script = ("import json, sys; from pathlib import Path; from benches import logic; "
+              "data = logic.run_cocotb(Path(sys.argv[1]), cases=['spacing_read']); "
+              "print(json.dumps({'failures': data['failures'], 'messages': data['messages']}))")
+    run = subprocess.run([sys.executable, "-P", "-c", script, str(tmp_path / "sim")], cwd=tree, env=env,
+                         capture_output=True, text=True, timeout=1800)
+    assert run.returncode == 0, run.stderr[-2000:]
+    data = json.loads(run.stdout.strip().splitlines()[-1])
+    assert data["failures"] > 0
+    assert any("ps from its level" in message for message in data["messages"])
+    # The twin's read takes as long as the RTL's, so the settling check is what finds the fault; the errors
+    # then follow the unsettled levels, not the twin's reading of the settled ones
+    assert not any("the twin counts" in message for message in data["messages"])

@@ -6,10 +6,10 @@ import math
 import os
 
 import cocotb
-from cocotb.triggers import Event, First, RisingEdge, Timer, ValueChange
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from jonspan import calibration, curvature, design, pump_table, trim_law
+from jonspan import calibration, curvature, design, monitor_logic, pump_table, trim_law
 
 FREF = design.FREF
 CLAMP = curvature.design_clamp()
@@ -35,7 +35,7 @@ LOCK_WAIT_CYCLES = 600
 DETECT_WAIT_CYCLES = 1024
 QUIET_CYCLES = 1024
 RESULTS = {"failures": 0, "messages": [], "loop_gain": [], "detect": [], "false_flags": 0,
-           "unreachable": [], "lock": [], "acquisition": [], "settle": [], "done": []}
+           "unreachable": [], "lock": [], "acquisition": [], "settle": [], "spacing": [], "done": []}
 PUMP = pump_table.load()
 
 
@@ -497,7 +497,9 @@ async def registers(dut):
     state = tuple(int(getattr(dut, name).value) for name in ("band", "trim", "clamp", "pfd_en", "locked", "cal_done"))
     if state != (design.RESET_BAND, design.RESET_TRIM, 2, 0, 0, 0):
         fail(f"registers: band, trim, clamp, pfd_en, locked, cal_done are {state} in Reset")
-    expected = {0: design.LOCK_N, 1: 0, 2: design.RESET_TRIM << 4 | design.RESET_BAND}
+    # The monitor idle with no flag, its threshold at 2 ps at the reset N, an empty spacing
+    expected = {0: design.LOCK_N, 1: 0, 2: design.RESET_TRIM << 4 | design.RESET_BAND, 5: 0,
+                6: monitor_logic.RESET_THRESHOLD, 7: 0}
     for address, value in expected.items():
         got = await bench.read(address)
         if got != value:
@@ -576,6 +578,288 @@ async def acquisition_stopped(dut):
     for n in (10, 16):
         await check_acquisition(bench, ring, n, f"acquisition N={n} div8 stopped", stop=True)
     RESULTS["done"].append("acquisition_stopped")
+
+
+# Phase-spacing monitor
+
+# Each lane's eight spacings less an eighth of the period (ps), as the lane outputs give them. The quiet
+# pattern reaches 1 ps at pairs 0 and 3; the planted lanes add +3 ps at pair 5 of lane 1 and -3 ps at pair 2
+# of lane 2, where their own pattern is zero, and share the opposite among the other seven pairs, since
+# the eight spacings add up to the period.
+QUIET_PS = (1.0, -0.4, 0.3, -1.0, 0.6, -0.2, -0.5, 0.2)
+LOW_PS = (0.5, -0.3, 0.0, 0.4, -0.6, 0.0, 0.2, -0.2)
+PLANTED = ((1, 5, 3.0), (2, 2, -3.0))
+# What each pair's reading adds of its own (its two taps' mismatch, within the read error row's 0.5 ps),
+# and what all readings share (the gate's skew and the comparator's residual after zero), in ps
+TAP_PS = (0.12, -0.25, 0.05, 0.2, -0.1, 0.08, -0.15, 0.25)
+COMMON_PS = -0.26
+# The settled level that a sample needs, as the monitor bench measures the filter to (ps)
+LEVEL_TOLERANCE_PS = 0.1
+ZERO_MIN_NS = 1.0  # zero's width in the monitor bench's residual runs
+DECISION_NS = 0.5  # mon_out follows sample's rise
+
+
+def lane_spacings():
+    """The eight deviations of each lane (ps)."""
+    lanes = [list(QUIET_PS), list(LOW_PS), list(LOW_PS), list(reversed(QUIET_PS))]
+    for lane, pair, error in PLANTED:
+        lanes[lane] = [value + (error if index == pair else -error / 7) for index, value in enumerate(lanes[lane])]
+    return lanes
+
+
+class SpacingMonitor:
+    """The phase-spacing monitor as the logic sees it: the filter follows the chosen pair's pulse mean with
+    the slow time constant that the monitor bench's settling at ss gives, and each rising edge of sample
+    compares the level with code's threshold. Every sample is checked against the monitor bench's settling:
+    the filter within 0.1 ps, a zero of 1 ns or more since the pair was chosen, its recovery, and the code
+    held for the search step's settling."""
+
+    def __init__(self, dut, bench, lanes):
+        self.dut, self.bench, self.lanes = dut, bench, lanes
+        self.tau_ns = monitor_logic.SETTLE_NS["ss"]["pair"] / math.log(10.0 / LEVEL_TOLERANCE_PS)
+        self.level = (0.0, 0.0, 0.0)  # time, level and target, ps of spacing
+        self.chosen = 0.0
+        self.zero_rise = self.zero_fall = None
+        self.code_time = 0.0
+        self.samples = []  # (lane, pair, code, out)
+        self.messages = 0
+        dut.mon_out.value = 0
+        # One task a signal: a task cancelled inside First() is reported as still running
+        self.tasks = [cocotb.start_soon(self.selection(signal)) for signal in (dut.mon_en, dut.mon_lane, dut.mon_sel)]
+        self.tasks += [cocotb.start_soon(self.zero()), cocotb.start_soon(self.code()), cocotb.start_soon(self.sample())]
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    def period_ps(self):
+        return 1e12 / (int(self.dut.ndiv.value) * self.bench.fref)
+
+    def reading_ps(self, lane, pair):
+        """What the pulse mean stands for: the spacing, the pair's own part and the common part."""
+        return self.period_ps() / 8 + self.lanes[lane][pair] + TAP_PS[pair] + COMMON_PS
+
+    def level_at(self, now):
+        start, level, target = self.level
+        return target + (level - target) * math.exp(-(now - start) / self.tau_ns)
+
+    def fail(self, message):
+        self.messages += 1
+        if self.messages <= 5:
+            fail(message)
+
+    async def selection(self, signal):
+        dut = self.dut
+        while True:
+            await ValueChange(signal)
+            now = get_sim_time(unit="ns")
+            target = self.reading_ps(int(dut.mon_lane.value), int(dut.mon_sel.value)) if int(dut.mon_en.value) else 0.0
+            self.level = (now, self.level_at(now), target)
+            self.chosen = now
+            self.zero_rise = self.zero_fall = None
+
+    async def zero(self):
+        dut = self.dut
+        while True:
+            await ValueChange(dut.mon_zero)
+            now = get_sim_time(unit="ns")
+            if int(dut.mon_zero.value):
+                self.zero_rise = now
+            elif self.zero_rise is not None:
+                self.zero_fall = now
+
+    async def code(self):
+        while True:
+            await ValueChange(self.dut.mon_code)
+            self.code_time = get_sim_time(unit="ns")
+
+    async def sample(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.mon_sample)
+            now = get_sim_time(unit="ns")
+            lane, pair, code = int(dut.mon_lane.value), int(dut.mon_sel.value), int(dut.mon_code.value)
+            label = f"spacing monitor lane {lane} pair {pair} code {code} at {now:.1f} ns"
+            if not int(dut.mon_en.value):
+                self.fail(f"{label}: sample with mon_en low")
+            _, _, target = self.level
+            if abs(self.level_at(now) - target) > LEVEL_TOLERANCE_PS:
+                self.fail(f"{label}: the filter is {self.level_at(now) - target:+.3f} ps from its level, "
+                          f"{now - self.chosen:.1f} ns after the pair was chosen")
+            if self.zero_fall is None:
+                self.fail(f"{label}: no zero since the pair was chosen")
+            else:
+                if self.zero_fall - self.zero_rise < ZERO_MIN_NS:
+                    self.fail(f"{label}: zero lasted {self.zero_fall - self.zero_rise:.2f} ns")
+                if now - self.zero_fall < monitor_logic.worst_settle_ns("zero"):
+                    self.fail(f"{label}: sample {now - self.zero_fall:.1f} ns after zero fell, the level needs "
+                              f"{monitor_logic.worst_settle_ns('zero'):.1f} ns")
+            if now - self.code_time < monitor_logic.worst_settle_ns("step"):
+                self.fail(f"{label}: sample {now - self.code_time:.2f} ns after the code moved")
+            out = self.above(lane, pair, code, self.level_at(now))
+            self.samples.append((lane, pair, code, out))
+            await Timer(DECISION_NS, unit="ns", round_mode="round")
+            dut.mon_out.value = int(out)
+
+    def above(self, lane, pair, code, level=None):
+        level = self.reading_ps(lane, pair) if level is None else level
+        return level / self.period_ps() > monitor_logic.threshold_ratio(code)
+
+    def expected_codes(self, lane):
+        return [monitor_logic.search(lambda code: self.above(lane, pair, code))[0] for pair in range(8)]
+
+
+async def watch_monitor_enable(dut):
+    """mon_en must stay low whenever the sequence holds the clamp or the PFD is off (band search, bracket)."""
+    while True:
+        await RisingEdge(dut.clk_ref)
+        if int(dut.mon_en.value) and (int(dut.clamp.value) or not int(dut.pfd_en.value)):
+            fail(f"mon_en high with clamp {int(dut.clamp.value)} and pfd_en {int(dut.pfd_en.value)} at "
+                 f"{get_sim_time(unit='ns'):.0f} ns")
+            return
+
+
+# Register addresses of the monitor: a write of a lane starts a read, which reads back busy and the lane
+# flags; the threshold; a write of a pair picks the spacing that reads back
+MONITOR, THRESHOLD, SPACING = 5, 6, 7
+# Cycles for the ring to turn a pair to its head
+TURN_CYCLES = 8
+
+
+async def read_spacing(bench, lane, label, write=True):
+    """Ask for a read of a lane, or wait for one asked for before, and wait for mon_en to drop; returns the
+    cycles from the write, or from now."""
+    dut = bench.dut
+    start = await bench.write(MONITOR, lane) if write else get_sim_time(unit="ns")
+    limit = 2 * monitor_logic.read_cycles()
+    if not int(dut.mon_en.value):
+        await First(RisingEdge(dut.mon_en), Timer(limit * bench.period_ns(), unit="ns", round_mode="round"))
+    await First(FallingEdge(dut.mon_en), Timer(limit * bench.period_ns(), unit="ns", round_mode="round"))
+    if int(dut.mon_en.value) or (await bench.read(MONITOR)) & 0x80:
+        fail(f"{label}: the read did not end within {limit} cycles")
+        return None
+    cycles = round((get_sim_time(unit="ns") - start) / bench.period_ns())
+    if cycles != monitor_logic.read_cycles():
+        fail(f"{label}: the read took {cycles} cycles, the twin counts {monitor_logic.read_cycles()}")
+    return cycles
+
+
+async def check_spacing(bench, model, n, lane, label, found):
+    """The lane's error registers against the twin on the codes that the model's comparisons give, and
+    against the spacings themselves; its flag against the threshold."""
+    dut = bench.dut
+    threshold = await bench.read(THRESHOLD)
+    unit = monitor_logic.unit_ps(n, bench.fref)
+    bound = monitor_logic.code_ps(n, bench.fref) + 0.5 * unit
+    planted = {(lane, pair): error for lane, pair, error in PLANTED}
+    registers = []
+    for pair in (3, 0, 7, 1, 6, 2, 5, 4):  # out of order, so that the ring turns both ways round
+        await bench.write(SPACING, pair)
+        await bench.cycles(TURN_CYCLES)
+        registers.append((pair, await bench.read(SPACING)))
+    errors = [monitor_logic.from_register(value) for _, value in sorted(registers)]
+    expected = monitor_logic.errors(model.expected_codes(lane))
+    if errors != expected:
+        fail(f"{label} lane {lane}: errors {errors} in the RTL and {expected} in the twin")
+    readings = [model.reading_ps(lane, pair) for pair in range(8)]
+    mean = sum(readings) / 8
+    for pair, value in enumerate(errors):
+        truth = readings[pair] - mean
+        found["worst_ps"] = max(found["worst_ps"], abs(value * unit - truth))
+        if abs(value * unit - truth) > bound:
+            fail(f"{label} lane {lane} pair {pair}: reads {value * unit:+.3f} ps against {truth:+.3f} ps")
+    pair_flags = monitor_logic.flags(errors, threshold)
+    lane_flag = (await bench.read(MONITOR)) >> lane & 1
+    if bool(lane_flag) != bool(pair_flags):
+        fail(f"{label} lane {lane}: lane flag {lane_flag} with pairs {pair_flags:08b} beyond the threshold")
+    for pair in range(8):
+        flagged = bool(lane_flag and pair_flags >> pair & 1)
+        if (lane, pair) in planted:
+            right = flagged and (errors[pair] > 0) == (planted[lane, pair] > 0)
+            found["planted_flagged"] += int(right)
+            if not right:
+                fail(f"{label}: planted {planted[lane, pair]:+.1f} ps at lane {lane} pair {pair} reads "
+                     f"{errors[pair] * unit:+.3f} ps, lane flag {lane_flag}")
+        elif flagged:
+            found["false_flags"] += 1
+            fail(f"{label}: lane {lane} pair {pair} flagged at {errors[pair] * unit:+.3f} ps")
+
+
+async def read_lanes(bench, model, n, lanes, label):
+    """Read each lane in turn at N with the threshold at 2 ps; the read time is the four reads' sum."""
+    await bench.write(THRESHOLD, monitor_logic.threshold_units(2.0, n, bench.fref))
+    found = {"name": label, "n": n, "lanes": len(lanes), "cycles": 0, "false_flags": 0, "planted_flagged": 0,
+             "worst_ps": 0.0}
+    for lane in lanes:
+        cycles = await read_spacing(bench, lane, f"{label} lane {lane}")
+        if cycles is None:
+            return
+        found["cycles"] += cycles
+        await check_spacing(bench, model, n, lane, label, found)
+    RESULTS["spacing"].append(found)
+
+
+@cocotb.test()
+async def spacing_read(dut):
+    """Four lanes read one after another at N = 16 and 10 around the model's spacings: the quiet lanes raise
+    no flag, and the planted +3 and -3 ps errors are flagged on their pairs with their signs."""
+    bench = Bench(dut)
+    ring = Scaled(next(c for s, c in curvature.load().items() if s.name == "tt"))
+    model = SpacingMonitor(dut, bench, lane_spacings())
+    watcher = cocotb.start_soon(watch_monitor_enable(dut))
+    await bench.reset(ring)
+    for n in (16, 10):
+        label = f"spacing read N={n}"
+        result = await check_calibration(bench, ring, n, label=label)
+        if result is None or result["failed"]:
+            fail(f"{label}: no lock to start from")
+            continue
+        await read_lanes(bench, model, n, (3, 1, 0, 2), label)
+    watcher.cancel()
+    model.stop()
+    RESULTS["done"].append("spacing_read")
+
+
+@cocotb.test()
+async def spacing_held_off(dut):
+    """A read asked for during the band search waits for Close, and a write of N during a read stops it,
+    drops mon_en until the loop is closed again and then reads the lane from its first pair."""
+    bench = Bench(dut)
+    ring = Scaled(next(c for s, c in curvature.load().items() if s.name == "tt"))
+    model = SpacingMonitor(dut, bench, lane_spacings())
+    watcher = cocotb.start_soon(watch_monitor_enable(dut))
+    await bench.reset(ring)
+    n = 16
+    label = "spacing held off"
+    bench.mark()
+    await bench.write(0, n)
+    await bench.cycles(100)
+    await bench.write(MONITOR, 2)
+    if int(dut.pfd_en.value):
+        fail(f"{label}: the calibration had already closed the loop")
+    await First(RisingEdge(dut.mon_en), Timer(20000 * bench.period_ns(), unit="ns", round_mode="round"))
+    if not int(dut.mon_en.value) or not int(dut.cal_done.value):
+        fail(f"{label}: mon_en {int(dut.mon_en.value)} with cal_done {int(dut.cal_done.value)}")
+    await bench.cycles(monitor_logic.read_cycles() // 3)
+    if not int(dut.mon_en.value):
+        fail(f"{label}: the read ended before the write of N")
+    bench.mark()
+    await bench.write(0, n)
+    await Timer(bench.period_ns() / 2, unit="ns", round_mode="round")
+    if int(dut.mon_en.value):
+        fail(f"{label}: mon_en still high after the write of N")
+    await First(RisingEdge(dut.pfd_en), Timer(20000 * bench.period_ns(), unit="ns", round_mode="round"))
+    # From Close the read takes as long as from a write with the loop closed
+    found = {"name": label, "n": n, "lanes": 1, "cycles": 0, "false_flags": 0, "planted_flagged": 0,
+             "worst_ps": 0.0}
+    cycles = await read_spacing(bench, 2, label, write=False)
+    if cycles is not None:
+        found["cycles"] = cycles
+        await check_spacing(bench, model, n, 2, label, found)
+        RESULTS["spacing"].append(found)
+    watcher.cancel()
+    model.stop()
+    RESULTS["done"].append("spacing_held_off")
 
 
 @cocotb.test()

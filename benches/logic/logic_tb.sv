@@ -18,6 +18,11 @@ module logic_tb;
   logic [4:0] ndiv;
   logic pfd_en, locked, lol, cal_done, cal_fail;
   logic [7:0] rdata;
+  logic mon_en, mon_zero, mon_sample;
+  logic mon_out = 1'b0;
+  logic [1:0] mon_lane;
+  logic [2:0] mon_sel;
+  logic [6:0] mon_code;
 
   initial #0.1 rst_n = 1'b0;
 
@@ -30,22 +35,29 @@ module logic_tb;
   end
 
   pll_ctrl u_pll (
-    .clk_ref_i  (clk_ref),
-    .rst_ni     (rst_n),
-    .clk_div8_i (clk_div8),
-    .band_o     (band),
-    .trim_o     (trim),
-    .clamp_o    (clamp),
-    .pfd_en_o   (pfd_en),
-    .ndiv_o     (ndiv),
-    .locked_o   (locked),
-    .lol_o      (lol),
-    .cal_done_o (cal_done),
-    .cal_fail_o (cal_fail),
-    .addr_i     (addr),
-    .wdata_i    (wdata),
-    .we_i       (we),
-    .rdata_o    (rdata)
+    .clk_ref_i    (clk_ref),
+    .rst_ni       (rst_n),
+    .clk_div8_i   (clk_div8),
+    .band_o       (band),
+    .trim_o       (trim),
+    .clamp_o      (clamp),
+    .pfd_en_o     (pfd_en),
+    .ndiv_o       (ndiv),
+    .locked_o     (locked),
+    .lol_o        (lol),
+    .cal_done_o   (cal_done),
+    .cal_fail_o   (cal_fail),
+    .addr_i       (addr),
+    .wdata_i      (wdata),
+    .we_i         (we),
+    .rdata_o      (rdata),
+    .mon_en_o     (mon_en),
+    .mon_lane_o   (mon_lane),
+    .mon_sel_o    (mon_sel),
+    .mon_code_o   (mon_code),
+    .mon_zero_o   (mon_zero),
+    .mon_sample_o (mon_sample),
+    .mon_out_i    (mon_out)
   );
 
 endmodule
