@@ -44,6 +44,8 @@ Features
   clamp voltages with a correction for the tuning curve's curvature, and the pump trim.
 - Lock and loss-of-lock flags from a sliding 128-cycle frequency count.
 - Register port for N, manual overrides of every analog control, and status.
+- Phase-spacing monitor that reads the eight spacings of a lane against an eighth of the period on a
+  register write, once the loop is closed, and flags a lane beyond a set threshold.
 
 Pins
 ====
@@ -210,6 +212,24 @@ pll_ctrl
      - output
      - reference
      - register read data, combinational from addr_i
+   * - mon_en_o, mon_lane_o[1:0], mon_sel_o[2:0]
+     - output
+     - reference
+     - phase-spacing monitor enable, lane and pair, to mon_en, mon_lane0 and mon_lane1, mon_sel0 to
+       mon_sel2; this and the next two outputs come from flops
+   * - mon_code_o[6:0]
+     - output
+     - reference
+     - phase-spacing monitor threshold code to mon_code0 to mon_code6
+   * - mon_zero_o, mon_sample_o
+     - output
+     - reference
+     - phase-spacing monitor auto-zero and comparator clock, each high for one reference cycle
+   * - mon_out_i
+     - input
+     - asynchronous
+     - mon_out of jonspan_core, sampled through two flops since the latch may resolve late near its
+       threshold
 
 Register map
 ------------
@@ -296,6 +316,48 @@ Register map
      - 3
      - RO
      - trim code that calibration chose
+   * - 0x5
+     - MONITOR
+     - [1:0]
+     - 0
+     - WO
+     - a write asks for a read of this lane's eight spacings
+   * -
+     -
+     - [3:0]
+     - 0
+     - RO
+     - lane flags: bit l is set when lane l's last read found a spacing beyond the threshold
+   * -
+     -
+     - [7]
+     - 0
+     - RO
+     - busy: a read is asked for or running
+   * - 0x6
+     - THRESHOLD
+     - [7:0]
+     - 51
+     - RW
+     - flag threshold in T/6400 (51 is 1.99 ps at N = 16)
+   * - 0x7
+     - SPACING
+     - [2:0]
+     - 0
+     - WO
+     - pair k whose error reads back, from ph k's rising edge to ph k+1's
+   * -
+     -
+     - [6:0]
+     - 0
+     - RO
+     - size of pair k's error in T/6400, saturating at 127
+   * -
+     -
+     - [7]
+     - 0
+     - RO
+     - sign: set when pair k is shorter than an eighth of the period
 
 Unused addresses read as zero and ignore writes.
 
@@ -1116,8 +1178,26 @@ wire loads in parentheses where it differs.
 
 The sign-off's own rows (README) hold the read error at 0.5 ps, the planted readings beyond ±2 ps, the residual
 at 1 ps, the power at 300 µW and the current with mon_en low at 2 µA, at every corner and both wire scales.
-Reading all eight pairs of a lane takes about eight times the pair's settling and seven search steps; the
-logic that runs the search is not built yet.
+
+Reading with pll_ctrl
+---------------------
+
+pll_ctrl runs these steps. A write of a lane to MONITOR asks for a read, and busy stays set until it ends.
+The read starts once calibration has closed the loop and stops when a write of N restarts it, and then
+starts again from its first pair once the loop is closed. It waits 117 reference cycles (468 ns) after each
+change of pair, twice that after mon_en rises, one cycle of mon_zero and 11 cycles (44 ns) after it, and a
+cycle between each code and the rise of mon_sample. Those cover the monitor bench's slowest settling over
+every corner and wire scale (311 ns after a change of pair, 28 ns after zero and 0.77 ns a search step, in
+the table above) with half again to spare. A lane takes 1374 reference cycles (5.50 µs) from the write to
+the fall of mon_en, and four lanes one after another take 21.98 µs (logic bench, RTL, in the README's
+results).
+
+Each pair's error is its code less the mean of the lane's eight codes, kept in T/6400 of the period T, which
+is 0.039 ps at 4.0 GHz and 0.0625 ps at 2.5 GHz, with a sign bit, saturating at 127 (4.96 ps at 4.0 GHz). A
+fraction of the period needs no division by N in the logic. To read pair k, write k to SPACING and read
+SPACING eight reference cycles later, once the results have turned to it. A lane is flagged when any of its
+errors exceeds THRESHOLD. The reset value of 51 is 1.99 ps at N = 16, and a threshold of x ps at N is
+1.6·N·x rounded down (32 for 2 ps at N = 10).
 
 Plots
 =====

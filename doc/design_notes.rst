@@ -3577,3 +3577,55 @@ within 0.1 ps in 7 to 26 ns, so the logic waits that long after zero before its 
 the worst seed the stored offsets moved by under 0.002 mV between 1 and 3 µs after zero (a study run, not in
 the bench). Current-mirror tails at about 1 µA ran in weak inversion, where a tail's threshold mismatch
 moved a stage's gain by half and tripled the residual's spread, so the tails are resistors.
+
+Phase-spacing monitor's logic
+-----------------------------
+
+pll_ctrl's spacing_monitor_ctrl runs one lane's read on a register write. One timer counts the waits and the
+four cycles of each comparison (sample high, two flops behind mon_out, the decision), the codes go into an
+eight-entry ring, and their sum into an accumulator. Each pair's error then goes back into the ring as its
+code leaves the head, so the ring ends up holding the lane's errors, pair 0 at the head. While idle the ring
+turns until the pair that the register port asks for is at its head, which takes at most seven cycles and
+needs no read multiplexer. The waits come from jonspan/monitor_logic.py, which takes the monitor bench's
+slowest settling over every corner and wire scale with half again to spare, and the package generator
+writes them into rtl/pll_ctrl_pkg.sv.
+
+Cell budget. The plan holds pll_ctrl within 4000 generic cells, and it had 3486 before the monitor (Yosys
+generic synthesis of the RTL as ``python3 -m benches.netlist`` runs it, standalone on each design in turn;
+the last is 62a6ebc). Three designs of the read were synthesised:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - Monitor
+     - pll_ctrl
+   * - Errors in eighths of a picosecond, 5 (8 c - sum c) / (2 N) by a serial division, all 32 errors and
+       flags in registers behind a 32-to-1 read multiplexer, a lane mask a request
+     - 1679
+     - 5277
+   * - The same arithmetic, the lane's codes and errors in one eight-entry ring, one lane a request, and
+       the lock monitor's limits as tables of N
+     - 688
+     - 4149
+   * - Errors in T/6400 with no division, one timer for waits and comparisons, the ring turned to the
+       pair read
+     - 501
+     - 3962
+
+A division by N stands in any picosecond unit, since one code is T/1600 at every N, and the division with
+its dividend 5 |E| + N made most of the 187 cells between the last two rows. A fraction of the period is the unit that the receiver's phases
+care about anyway, so the error and the threshold are kept in T/6400, and the threshold's reset value of 51
+is 2 ps at the reset N = 16 rounded down. The lock monitor compared 100 |d| and 50 |d| with 32 N in 24 bits;
+|d| against the tables 32 N / 100 and 32 N / 50 rounded down gives the same flags for every count and N (a
+Yosys SAT proof of the old and new comparisons as a miter, which found no difference) in 336 cells against
+434.
+
+Logic bench. The bench's monitor model follows the chosen pair's pulse mean with the filter's slow time
+constant at ss and checks every sample against the monitor bench's settling: the level within 0.1 ps, zero
+of at least 1 ns since the pair was chosen, the level's recovery after zero and the code's settling. It reads
+the four lanes at N = 16 and 10 with the threshold at 2 ps (51 and 32) and a lane of the planted -3 ps after
+a write of N during its read (results in the README). A copy of the RTL and twin with the wait after a change
+of pair cut to 19 cycles must fail on the filter's settling (tests/cases/monitor_wait_short.patch). The
+first run of the bench's model failed every case at its end: cocotb reports a task cancelled while it awaits
+First() as still running, so the model waits on each selection signal in a task of its own.
