@@ -210,8 +210,10 @@ build/loop/%/settling.txt build/loop/%/settling_phase_errors.csv:
 test: install
 	$(MAKE) --no-print-directory --output-sync=target -j2 unit signoff
 
+# The unit tests, then pll_ctrl's generic cell count, both beside the sign-off
 unit:
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m benches.netlist
 
 # The sign-off, then each bench's CPU as it printed it, main run and fault reruns. make's own flags stay
 # out of the sign-off, so that no bench's make joins this one's jobs or holds back its output.

@@ -233,7 +233,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | Command | What it does | Time |
 |---|---|---|
 | `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench's two runs at tt, and writes the plots into doc/plots/ | somewhat over half an hour, an estimate from its benches' CPU (design notes, Runs and their cost) |
-| `make test` | installs the Python packages, then runs the unit tests beside `signoff run signoff/jonspan.toml` and prints each bench's CPU after the sign-off | about the 61 minutes of CI on 8 cores |
+| `make test` | installs the Python packages, then runs the unit tests and prints pll_ctrl's generic cell count beside `signoff run signoff/jonspan.toml`, and prints each bench's CPU after the sign-off | about the 61 minutes of CI on 8 cores |
 
 The project needs `signoff`, the sign-off command installed on these machines, along with ngspice 45 with
 OSDI and the ASAP7 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means
