@@ -3629,3 +3629,9 @@ a write of N during its read (results in the README). A copy of the RTL and twin
 of pair cut to 19 cycles must fail on the filter's settling (tests/cases/monitor_wait_short.patch). The
 first run of the bench's model failed every case at its end: cocotb reports a task cancelled while it awaits
 First() as still running, so the model waits on each selection signal in a task of its own.
+
+Fault patch. The first clean-clone CI with the read, at ef0c8c9, passed all 68 rows but stopped with an
+error on the planted fault logic_loss_threshold, whose patch still named the lock monitor's old 100 |d| and
+50 |d| products and so no longer applied once the tables had replaced them. The patch now compares |d| with
+the lock limit where the loss limit belongs, the same slip (1% of 32 N for 2%) in the new form, which by the
+equivalence above flags exactly where the old one did.
