@@ -3081,8 +3081,21 @@ Runs and their cost
 -------------------
 
 The margins, the project's own rows and the datasheet's tables come from the sign-off of the clean-clone CI
-at 0f27079. The entries below keep that run's record beside the runs before it, the runs outside the
+at 045dfba. The entries below keep that run's record beside the runs before it, the runs outside the
 sign-off that the results quote, and what the loop bench and ``make`` cost.
+
+Clean-clone CI at 045dfba
+   ``HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 045dfba, with the phase-spacing monitor's logic, was
+   green in 54.1 minutes (3248 s) on 8 cores and ended SIGNOFF PASS, 68 of 68 rows (the specification's 51
+   and the project's own 17) and 4 of 4 faults. The sign-off's main run took 2696 s with the unit tests and
+   the generic cell count beside it (834 passed, 175 s) and its four fault reruns 547 s. The benches printed
+   24473 s of CPU (main run 20930 s, fault reruns 3543 s): the loop bench 1109 to 1177 s a configuration
+   (its transistor run 880 s at tt), the model bench 531 to 955 s, the phases bench 525 to 581 s, the
+   monitor bench 104 to 121 s, the flow 1236 s and its fault rerun 1148 s, the logic bench 71 s. The same
+   benches but for the logic took 3063 s and 23898 s of CPU in the main run at 0f27079, so the bench CPU
+   moves by about a tenth between runs on this machine. The CI at ef0c8c9 before it passed all 68 rows in
+   2805 s and stopped with an error on the fault whose patch no longer applied (Phase-spacing monitor's
+   logic).
 
 Clean-clone CI at 0f27079
    ``HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 0f27079, the phase-spacing monitor's circuit in the

@@ -640,9 +640,9 @@ After the specification stood
      - A bench that settles the monitor's filter in every seed deck would cost more CPU than the sign-off.
      - The phases bench carries only the selector and gate, and a short deck judges the filter, comparator
        and ladder.
-     - Open, missed. The phases bench reads one lane a seed deck, which took 16 s a deck at tt where four
-       lanes took 40 s. In the sign-off of the clean-clone CI at 0f27079 the phases bench took 563 to 665 s
-       a configuration and the monitor bench 119 to 147 s, but the sign-off's benches took 27673 s of CPU
-       and the CI 61.2 minutes, over 22000 s and 60 minutes: the monitor's devices in the core make each
-       iteration of the loop bench's transistor run 63% dearer (design notes, Runs and their cost).
-       signoff/pending holds it.
+     - Open, missed on the CPU. The phases bench reads one lane a seed deck, which took 16 s a deck at tt
+       where four lanes took 40 s. The clean-clone CI at 045dfba took 54.1 minutes, with the phases bench at
+       525 to 581 s a configuration and the monitor bench at 104 to 121 s, but the sign-off's benches took
+       24473 s of CPU, over 22000 s, and the CI at 0f27079 took 61.2 minutes: the monitor's devices in the
+       core make each iteration of the loop bench's transistor run 63% dearer (design notes, Runs and their
+       cost). signoff/pending holds it.
