@@ -3095,7 +3095,91 @@ Clean-clone CI at 045dfba
    benches but for the logic took 3063 s and 23898 s of CPU in the main run at 0f27079, so the bench CPU
    moves by about a tenth between runs on this machine. The CI at ef0c8c9 before it passed all 68 rows in
    2805 s and stopped with an error on the fault whose patch no longer applied (Phase-spacing monitor's
-   logic).
+   logic). The benches' CPU at 045dfba, in seconds as each printed it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss
+        - ff
+        - tt, wire 2
+        - ss, wire 2
+        - ff, wire 2
+        - Fault reruns
+      * - loop
+        - 1177
+        - 1176
+        - 1131
+        - 1150
+        - 1143
+        - 1109
+        -
+      * - model
+        - 544
+        - 886
+        - 531
+        - 575
+        - 955
+        - 570
+        - ff 491, ss 840, tt 535
+      * - phases
+        - 571
+        - 553
+        - 581
+        - 527
+        - 525
+        - 551
+        -
+      * - ring
+        - 332
+        - 401
+        - 314
+        - 328
+        - 389
+        - 304
+        -
+      * - spur
+        - 287
+        - 312
+        - 290
+        - 290
+        - 313
+        - 282
+        -
+      * - divider
+        - 152
+        - 144
+        - 142
+        - 139
+        - 136
+        - 134
+        - ff 150, ss 155, tt 159
+      * - monitor
+        - 115
+        - 104
+        - 120
+        - 114
+        - 105
+        - 121
+        -
+      * - flow
+        - 1236
+        -
+        -
+        -
+        -
+        -
+        - tt 1148
+      * - logic
+        - 71
+        -
+        -
+        -
+        -
+        -
+        - tt 65
 
 Clean-clone CI at 0f27079
    ``HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 0f27079, the phase-spacing monitor's circuit in the
@@ -3106,7 +3190,7 @@ Clean-clone CI at 0f27079
    configuration, of which its transistor run of the whole IP took 1107 s at tt, the model bench 628 to
    1081 s, the phases bench 563 to 665 s, the monitor bench 119 to 147 s, the flow 1296 s and its fault rerun
    1141 s, the logic bench 67 s. That is 61.2 minutes against the plan's 60 and 27673 s against its 22000 s.
-   The loop bench's transistor run is the growth: 10 ns of its deck at tt took 188.8 s of CPU with the
+   The loop bench's transistor run is the growth: 10 ns of its deck at tt (band 4, trim 3) took 188.8 s of CPU with the
    monitor in the core and 116.0 s with the monitor's instance taken out, over the same 5046 time points and
    18710 against 18192 iterations (a study run of two decks side by side on the quiet machine), so the
    monitor's devices make each iteration 63% dearer while they never move the time step. The clean-clone CI
@@ -3627,10 +3711,10 @@ the last is 62a6ebc). Three designs of the read were synthesised:
      - 3962
 
 A division by N stands in any picosecond unit, since one code is T/1600 at every N, and the division with
-its dividend 5 |E| + N made most of the 187 cells between the last two rows. A fraction of the period is the unit that the receiver's phases
+its dividend ``5 |E| + N`` made most of the 187 cells between the last two rows. A fraction of the period is the unit that the receiver's phases
 care about anyway, so the error and the threshold are kept in T/6400, and the threshold's reset value of 51
-is 2 ps at the reset N = 16 rounded down. The lock monitor compared 100 |d| and 50 |d| with 32 N in 24 bits;
-|d| against the tables 32 N / 100 and 32 N / 50 rounded down gives the same flags for every count and N (a
+is 2 ps at the reset N = 16 rounded down. The lock monitor compared ``100 |d|`` and ``50 |d|`` with 32 N in 24 bits;
+``|d|`` against the tables 32 N / 100 and 32 N / 50 rounded down gives the same flags for every count and N (a
 Yosys SAT proof of the old and new comparisons as a miter, which found no difference) in 336 cells against
 434.
 
@@ -3644,7 +3728,7 @@ first run of the bench's model failed every case at its end: cocotb reports a ta
 First() as still running, so the model waits on each selection signal in a task of its own.
 
 Fault patch. The first clean-clone CI with the read, at ef0c8c9, passed all 68 rows but stopped with an
-error on the planted fault logic_loss_threshold, whose patch still named the lock monitor's old 100 |d| and
-50 |d| products and so no longer applied once the tables had replaced them. The patch now compares |d| with
+error on the planted fault logic_loss_threshold, whose patch still named the lock monitor's old ``100 |d|``
+and ``50 |d|`` products and so no longer applied once the tables had replaced them. The patch now compares ``|d|`` with
 the lock limit where the loss limit belongs, the same slip (1% of 32 N for 2%) in the new form, which by the
 equivalence above flags exactly where the old one did.

@@ -203,7 +203,9 @@ ss (band 1, trims 3 and 5) and ff (band 9, trims 3 and 2), at the reset and the 
 at 63052b7, transistors), and locked in all four,
 with a static phase error of at most 1.88 ps and a model error of 3.59 to 11.18%, within 2.7 points of the
 settling run (design notes, Whole loop on the 66-degree filter). Its record at every configuration on the
-filter before is under Whole loop after the detector mend.
+filter before is under Whole loop after the detector mend. The whole loop has not run again since the
+phase-spacing monitor's taps went onto the lane outputs in the core; the loop bench's transistor run of the
+whole IP in the sign-off carries them.
 
 The sign-off also plants four faults in a copy of the project, each a slip that a designer could make (two
 pairs of swapped pins, a wrong loss-of-lock threshold and an SDC delay in the wrong unit), and all four were
