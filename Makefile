@@ -186,8 +186,8 @@ transfer-plot: $(foreach corner,$(TRANSFER_CORNERS),build/pump/$(corner)/transfe
 	$(PYTHON) -m jonspan.transfer_table $(foreach corner,$(TRANSFER_CORNERS),$(corner)=build/pump/$(corner)/transfer.csv) \
 	  | tee build/transfer_table.rst
 
-# A 100 MHz tone on the ring's and lane buffers' supplies at the 4.0 GHz lock point against the model's open-loop
-# figure, outside the sign-off (python3 -m benches.supply --halve sizes its run)
+# A tone at 100 MHz and at the loop's worst tone on the IP's one vdd with en low, at the 4.0 GHz lock point,
+# against the model's open-loop edge shift, outside the sign-off (python3 -m benches.supply --halve sizes its runs)
 supply:
 	$(PYTHON) -m benches.supply | tee build/supply.$(CORNER).txt
 

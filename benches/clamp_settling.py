@@ -3,6 +3,8 @@
 import math
 import sys
 
+import numpy as np
+
 from jonspan import design, pump, ring, spur
 from jonspan.measure import MeasurementError
 from jonspan.spice import Session, SimulationError, read_table
@@ -63,6 +65,58 @@ def step_figures(time_axis, value, step, tap, period, label):
     return final, settled, error, average
 
 
+# Power-up: vdd ramps from 0 with every node at rest, the clamp at vmid as the logic's reset holds it
+POWER_RAMP = 100e-9
+POWER_STOP = 4e-6
+HEADER_TOLERANCE = 1e-3
+
+
+def power_up_deck(stop=POWER_STOP):
+    """The clamp and the filter from rest, and the ring's header bias with the ring's phases held at 0 V, so
+    that the header draws its current without the ring running. The filter's capacitors return to vdd, so vcp
+    starts at vdd, and the fixed fingers' gate starts at vdd behind its RC."""
+    return "\n".join([
+        pump.reference_sources(),
+        f"Vdd vdd 0 pwl(0 0 {POWER_RAMP:g} {{vdd}})",
+        "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
+        "Xclamp 0 vdd vlo vmid vhi vcp vdd 0 tune_clamp",
+        "Xfilter vcp vtune vdd loop_filter",
+        "Xring vtune vhi 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco",
+        *[f"Vph{phase} ph{phase} 0 0" for phase in range(8)],
+        ".control",
+        "option method=gear chgtol=1e-17",
+        f"tran 1n {stop:g} 0 5n uic",
+        "wrdata power_up.txt v(vtune) v(vmid) v(xring.vfix) v(vdd)",
+        "let stop_reached = time[length(time)-1]",
+        "print stop_reached",
+        ".endc",
+    ])
+
+
+def settled_after(time_axis, value, final, tolerance):
+    """First time after which value stays within tolerance of final."""
+    outside = np.flatnonzero(np.abs(value - final) > tolerance)
+    if outside.size == 0:
+        return float(time_axis[0])
+    if outside[-1] == value.size - 1:
+        raise MeasurementError("the node never settles within tolerance")
+    return float(time_axis[outside[-1] + 1])
+
+
+def power_up(session, progress):
+    session.run("power_up", power_up_deck(), stop_time=POWER_STOP)
+    (time_axis, vtune), (_, vmid), (_, vfix), (_, supply) = read_table(session.path("power_up.txt"))
+    tap = float(vmid[-1])
+    clamp = settled_after(time_axis, vtune, tap, TOLERANCE) - POWER_RAMP
+    gate = supply - vfix
+    header = settled_after(time_axis, gate, float(gate[-1]), HEADER_TOLERANCE) - POWER_RAMP
+    progress.write(f"power-up: vtune from vdd within 1 mV of vmid ({tap:.4f} V) {clamp * 1e9:.0f} ns after the "
+                   f"ramp, the fixed fingers' gate within 1 mV of vdd - {gate[-1]:.4f} V after "
+                   f"{header * 1e9:.0f} ns\n")
+    figure("clamp_power_up_ns", clamp * 1e9)
+    figure("header_bias_power_up_ns", header * 1e9)
+
+
 def main():
     session = Session("clamp_settling", CELLS)
     progress = open(session.path("figures.log"), "w")
@@ -79,8 +133,8 @@ def main():
         "Vdd vdd 0 {vdd}",
         "Xbias iref vref ibias vlo vmid vhi vdd 0 bias",
         "Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp",
-        "Xfilter vcp vtune 0 loop_filter",
-        f"Cheader vtune 0 {header:g}",
+        "Xfilter vcp vtune vdd loop_filter",
+        f"Cheader vtune vdd {header:g}",
         *code_sources(vdd),
         ".control",
         # Gear, because trap stops with a too-small step on the code edges at ff (node vref). chgtol well
@@ -122,6 +176,7 @@ def main():
     figure("clamp_error_in_count_mv", max(abs(error) for error in in_count) * 1e3)
     figure("clamp_wait_needed_cycles", max(needed))
 
+    power_up(session, progress)
     progress.write(f"cpu {total_seconds():.1f} s, ngspice included\n")
     progress.close()
 

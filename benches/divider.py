@@ -146,6 +146,8 @@ SPARE_CYCLES = 3
 # frequency is what the probe is for.
 PROBE_PERIODS = 8
 PROBE_TRIES = 4
+# The fastest run's step is capped at the probe's: at ff the ring on its held header stopped with a time step
+# too small at 3.1 ps (a fiftieth of the period) and ran at 2 ps and at 1 ps.
 PROBE_STEP = 2e-12
 
 # out4 of ph0 clocks the prescaler and div8 as in the core. The out4 of ph1 to ph6 each clock one more
@@ -174,7 +176,7 @@ def fastest_plan(frequency):
     if not (np.isfinite(frequency) and frequency > 0):
         raise MeasurementError(f"ring frequency {frequency} is not a positive number")
     period = 1.0 / frequency
-    return period / STEPS_PER_CYCLE, fastest_cycles() * period
+    return min(period / STEPS_PER_CYCLE, PROBE_STEP), fastest_cycles() * period
 
 
 def ring_lines(loaded_phases):
@@ -183,7 +185,7 @@ def ring_lines(loaded_phases):
              "Vsupply vdd 0 {vdd}", "Vdiv vdd_div 0 {vdd}", "Vcode code_high 0 {vdd}",
              f"Vtune vtune 0 {FASTEST_VTUNE}", ring.band_sources(FASTEST_BAND), "",
              "* ring and lane buffers, lane loads as in the ring bench",
-             "Xring vtune band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco"]
+             ring.HEADER_BIAS, "Xring vtune vhdr band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco"]
     for phase in range(8):
         outs = " ".join(f"lane{lane}_ph{phase}" for lane in range(4))
         lines.append(f"Xbuffer{phase} ph{phase} ph{(phase + 4) % 8} {outs} clk{phase} vdd 0 lane_buffer")
@@ -195,17 +197,18 @@ def ring_lines(loaded_phases):
     return lines
 
 
-def probe_deck(table, stop):
-    """The ring and buffers with every out4 under divider stand-ins, for the ring's frequency."""
-    lines = ring_lines(range(8)) + [ring.running_state(), ".options method=trap"]
+def probe_deck(table, stop, header=""):
+    """The ring and buffers with every out4 under divider stand-ins, for the ring's frequency. header is an .ic
+    of the ring's header bias at its operating point, since the run starts from uic."""
+    lines = ring_lines(range(8)) + [ring.running_state(), header, ".options method=trap"]
     analysis = CONTROL % {"step": PROBE_STEP, "stop": stop, "table": table, "vectors": "v(clk0)"}
     return "\n".join(lines + [analysis])
 
 
-def fastest_deck(table, vdd, step, stop):
+def fastest_deck(table, vdd, step, stop, header=""):
     """The ring, its eight lane buffers and lane loads, and the dividers on the out4 outputs."""
     lines = ring_lines([DUMMY_PHASE]) + ["* one counter on each out4"]
-    start = [ring.running_state()]
+    start = [ring.running_state(), header]
     for modulus, phase in COUNTER_PHASES.items():
         bits = " ".join("code_high" if (modulus >> k) & 1 else "0" for k in range(5))
         lines += [f"Xpre{phase} clk{phase} mc{phase} prescaled{phase} vdd_div 0 prescaler",
@@ -227,12 +230,16 @@ def fastest_deck(table, vdd, step, stop):
     return "\n".join(lines + start + [".options method=trap", analysis])
 
 
-def run_probe(session, name="probe"):
+def header_start(session):
+    return ring.header_ic(ring.header_bias_point(session, FASTEST_BAND, FASTEST_VTUNE))
+
+
+def run_probe(session, name="probe", header=""):
     """The ring's frequency on out4 of ph0, from runs that double in length until enough periods are seen."""
     stop = (SETTLE_CYCLES + PROBE_PERIODS + 1) / NOMINAL_HZ
     level = 0.5 * session.corner.vdd
     for _ in range(PROBE_TRIES):
-        simulate(session, name, probe_deck(f"{name}.dat", stop), stop, PROBE_STEP)
+        simulate(session, name, probe_deck(f"{name}.dat", stop, header), stop, PROBE_STEP)
         ((time, clock),) = read_table(session.path(f"{name}.dat"))
         edges = crossings(time, clock, level)
         if edges.size > SETTLE_CYCLES + PROBE_PERIODS:
@@ -245,9 +252,10 @@ def run_probe(session, name="probe"):
 
 def run_fastest(session, name="fastest"):
     """Worst div8 count and largest N ratio error clocked by the ring, and the ring's frequency on out4 of ph0."""
-    step, stop = fastest_plan(run_probe(session))
+    header = header_start(session)
+    step, stop = fastest_plan(run_probe(session, header=header))
     for _ in range(LONGER_RUNS + 1):
-        simulate(session, name, fastest_deck(f"{name}.dat", session.corner.vdd, step, stop), stop, step)
+        simulate(session, name, fastest_deck(f"{name}.dat", session.corner.vdd, step, stop, header), stop, step)
         try:
             return fastest_figures(read_table(session.path(f"{name}.dat")), 0.5 * session.corner.vdd, name)
         except ShortRun as error:

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jonspan import design, lock, lockpoint, model, pump, sizing
+from jonspan import design, lock, lockpoint, model, pump, ring, sizing
 from jonspan.calibration import CalibrationError
 from jonspan.cputime import cpu_seconds, total_seconds
 from jonspan.measure import MeasurementError, crossings, phase_errors
@@ -306,7 +306,7 @@ Xbias iref vref ibias vlo vmid vhi vdd 0 bias
 Xpfd ref fb en up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd 0 charge_pump
 Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd 0 tune_clamp
-Xfilter vcp vtune 0 loop_filter
+Xfilter vcp vtune vdd loop_filter
 Xring vtune fb_raw vdd 0 behavioural_ring_divider fref={point.fref:.8e} n={N} f0={N * point.fref:.8e}
 + k1={block.k1:.8e} k2={block.k2:.8e} v0={block.v0:.7f} ctune={block.ctune:.4e} phase0={phase0:.8f}
 X_fb_driver fb_raw fb vdd 0 bench_driver
@@ -418,20 +418,32 @@ HELD_BIAS_NODES = ("iref", "ibias", "xpump.pgate", "xpump.ngate")
 BIAS_HOLD_TIME = 3e-9
 
 
-def bias_hold_lines(found, prefix):
-    """Sources and switches that hold the bias's and pump's gate nodes at the operating point found until
-    BIAS_HOLD_TIME, then open to 1e12 Ohm."""
-    missing = [node for node in HELD_BIAS_NODES if node not in found]
+def bias_hold_lines(found, prefix, nodes=HELD_BIAS_NODES, tag="bias"):
+    """Sources and switches that hold the given nodes (the bias's and pump's gate nodes unless told) at the
+    operating point found until BIAS_HOLD_TIME, then open to 1e12 Ohm."""
+    missing = [node for node in nodes if node not in found]
     if missing:
         raise SimulationError(f"the operating point holds no {', '.join(missing)}")
     lines = []
-    for index, node in enumerate(HELD_BIAS_NODES):
+    for index, node in enumerate(nodes):
         net = node if node == "iref" else prefix + node
-        lines += [f"V_bias_hold{index} bias_hold{index} 0 {found[node]:.6f}",
-                  f"S_bias_hold{index} {net} bias_hold{index} bias_hold_control 0 bias_hold_switch"]
-    lines += [f"V_bias_hold_control bias_hold_control 0 pwl(0 1 {BIAS_HOLD_TIME:.3e} 1 {BIAS_HOLD_TIME + EDGE:.3e} 0)",
-              f".model bias_hold_switch sw vt=0.5 vh=0.1 ron={HOLD_OHMS} roff={OPEN_OHMS:g}"]
+        lines += [f"V_{tag}_hold{index} {tag}_hold{index} 0 {found[node]:.6f}",
+                  f"S_{tag}_hold{index} {net} {tag}_hold{index} {tag}_hold_control 0 {tag}_hold_switch"]
+    lines += [f"V_{tag}_hold_control {tag}_hold_control 0 pwl(0 1 {BIAS_HOLD_TIME:.3e} 1 {BIAS_HOLD_TIME + EDGE:.3e} 0)",
+              f".model {tag}_hold_switch sw vt=0.5 vh=0.1 ron={HOLD_OHMS} roff={OPEN_OHMS:g}"]
     return "\n".join(lines)
+
+
+def header_hold_lines(session, point, operating_point, prefix="xcore."):
+    """Holds for the ring header's bias at its operating point through the supply ramp: its RC returns to vdd,
+    so from uic the fixed fingers' gate would start at vdd and take about a microsecond to come down. The
+    leg's gate takes the bias block's own vhi, which sits a little below 0.95 vref behind vref's source: with
+    the bench's ideal tap the whole IP's free run at ff still drifted 2e-4 after four moves of vtune."""
+    if "vhi" not in operating_point:
+        raise SimulationError("the operating point holds no vhi for the header's leg")
+    header = ring.header_bias_point(session, point.band, point.vlock, vhdr=operating_point["vhi"])
+    found = {f"xring.{node}": value for node, value in header.items()}
+    return bias_hold_lines(found, prefix, tuple(found), "header")
 
 
 TRANSISTOR_VECTORS = ("v(ref)", "v(fb)", "v(lane0_ph0)", "v(xcore.vtune)", "v(xcore.vcp)", "v(xcore.xpump.dummy)",
@@ -656,7 +668,7 @@ def halving(settling_step, transistor_step):
         loop = phase_loop(session, point)
         cycles = loop_cycles(loop, point)
         operating_point = bias_operating_point(session, point)
-        preset = preset_lines(operating_point, "xcore.")
+        preset = preset_lines(operating_point, "xcore.") + "\n" + header_hold_lines(session, point, operating_point)
         settling, transistor = {}, {}
         with ThreadPoolExecutor(2) as pool:
             for step in (transistor_step, transistor_step / 2):
@@ -738,7 +750,7 @@ def main(argv=None):
         cpu["bias_preset"] = session.cpu["bias_preset"]
 
         # the transistor run's free run gives the block its lock point and gain, so it runs first
-        preset = preset_lines(operating_point, "xcore.")
+        preset = preset_lines(operating_point, "xcore.") + "\n" + header_hold_lines(session, point, operating_point)
         if args.only == "settling":
             run = transistor_run(session, point, preset, transistor_step, name="ring_fit", cycles=False)
             cpu["ring_fit"] = run["cpu"]

@@ -9,14 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from jonspan import calibration, design, jitter, lockpoint, model, pump, ring, sizing, supply
+from jonspan import calibration, design, jitter, lockpoint, model, pump, pushing, ring, sizing, supply
 from jonspan.calibration import bracket_counts
 from jonspan.cputime import cpu_seconds, run_seconds, total_seconds
 from jonspan.filter import crossover
 from jonspan.measure import MeasurementError
 from jonspan.spice import LIMITS, Session, SimulationError
 
-CELLS = ["charge_pump", "bias", "tune_clamp", "ring_vco", "lane_buffer", "loop_filter", "pfd"]
+CELLS = ["charge_pump", "bias", "tune_clamp", "ring_vco", "lane_buffer", "loop_filter", "pfd", "spacing_monitor"]
 DIVIDERS = range(10, 17)
 CODES = range(16)
 START_PHASES = (0.0, 0.5)
@@ -37,20 +37,23 @@ JITTER_FIGURE = "model.jitter_rms_ps"
 
 # Detector and pump's gain in lock
 KPD_OFFSET = 2e-12
-# Steps by halving at the 4.0 GHz lock point (trim 2 at both corners, band 4 at 0.3097 V at tt, band 9 at
-# 0.3031 V at ff). Kpd read 53.00, 58.00 and 58.59 uA at 2, 1 and 0.5 ps at tt (8.6%, then 1.0%) and 52.12
-# and 52.50 uA at 2 and 1 ps at ff. The zero-charge search only places the two offsets. Its zero moved 0.014 ps
-# (tt) and 0.154 ps (ff) from 1 to 2 ps, and the 1 ps charges about the 2 ps zero gave Kpd 57.89 (tt) and
-# 52.61 uA (ff), within 0.2%, with the search at 85 s of CPU against 155 s.
+# Steps by halving at tt at the 4.0 GHz lock point, band 4 and trim 3 at 0.3094 V (pump.transfer's runs at
+# 8d62b87, transistors). With the search and the read at one step, Kpd read 39.85, 40.13 and 40.41 uA at 2, 1
+# and 0.5 ps (0.72%, then 0.71%), and a read at 0.25 ps about the 0.5 ps zero gave 40.47 uA (0.13%), so 1 ps
+# reads 0.8% low. The zero-charge search only places the two offsets. Its zero moved 0.019 ps from 1 to 2 ps,
+# and the 1 ps charges about the 2 ps zero gave Kpd 40.07 uA, within 0.2%, with the search at 58 s of CPU
+# against 105 s. The read takes 95 s at 1 ps and 178 s at 0.5 ps.
 KPD_STEP = 1e-12
 KPD_SEARCH_STEP = 2e-12
 
-# Supply tones for the deterministic jitter, 1 mV each
+# Supply tones for the deterministic jitter, 1 mV each, and the step of the supply's rows
 SUPPLY_TONES = {"1mhz": 1e6, "10mhz": 10e6, "100mhz": 100e6, "1ghz": 1e9}
 SUPPLY_AMPLITUDE = 1e-3
+SUPPLY_STEP = 10e-3
+SUPPLY_STEP_EDGE = 1e-9
 SUPPLY_COLUMNS = ("corner", "kind", "tone_hz", "amplitude_v", "output_hz", "pushing_hz_per_v", "kpd_a", "kvco_hz_per_v", "n",
                   "fref_hz", "band", "trim", "vlock_v", "c1_f", "c2_f", "r2_ohm", "c3_f", "r3_ohm", "dj_closed_pp_s",
-                  "dj_open_pp_s")
+                  "dj_open_pp_s", "delay_s_per_v")
 
 # Groups of runs for the CPU report, by the start of a run's name; the first group that matches takes the run
 RUN_GROUPS = (
@@ -62,7 +65,7 @@ RUN_GROUPS = (
     ("jitter estimate", ("jitter_", "header_cap_lock")),
     ("header capacitance", ("header_cap",)),
     ("detector gain", ("kpd",)),
-    ("supply pushing", ("lock",)),
+    ("supply pushing", ("supply_step",)),
 )
 
 FAILURES = (SimulationError, MeasurementError, ring.RingError, calibration.CalibrationError, model.ModelError,
@@ -301,36 +304,41 @@ def jitter_estimate(session, found, currents, gain):
     return jitter.estimate(session, lock, log)
 
 
-def supply_figures(session, found, gain, pushing, header):
-    """Deterministic jitter at the lanes for 1 mV at each supply tone, closed and open loop, at the 4.0 GHz lock
-    point with its Kpd and trim and the corner's filter parts; written to supply.csv. gain and pushing are futures
-    of detector_gain and ring.lock_figures."""
+def supply_figures(session, found, gain, paths, header):
+    """Deterministic jitter at the lanes for 1 mV at each supply tone, closed and open loop, and the lanes'
+    largest displacement after a 10 mV supply step with a 1 ns edge, at the 4.0 GHz lock point with its Kpd and
+    trim and the corner's filter parts; tones written to supply.csv. gain and paths are futures of
+    detector_gain and pushing.step_run."""
     corner = session.corner
     fref = corner["fref"]
     parts = sizing.filter_from_netlist(session.netlist.read_text(), corner["res_scale"], corner["cap_scale"], header)
     kpd = gain.result()["kpd"]
-    push = pushing.result()[2]
+    push, delay, _ = paths.result()
     loop = supply.Loop(parts=parts, kpd=kpd, kvco=found.kvco, n=design.LOCK_N, fref=fref)
     output = design.LOCK_N * fref
-    table = supply.jitter_table(push, SUPPLY_AMPLITUDE, SUPPLY_TONES.values(), output, loop)
-    worst_tone, worst = supply.worst_tone(push, SUPPLY_AMPLITUDE, output, loop)
+    table = supply.jitter_table(push, SUPPLY_AMPLITUDE, SUPPLY_TONES.values(), output, loop, delay)
+    worst_tone, worst = supply.worst_tone(push, SUPPLY_AMPLITUDE, output, loop, delay=delay)
+    step, step_time = supply.step_excursion(push, SUPPLY_STEP, SUPPLY_STEP_EDGE, output, loop, delay)
     rows = [("tone", tone, closed, open_) for tone, (closed, open_) in table.items()]
-    rows.append(("worst", worst_tone, worst, supply.jitter_pp(push, SUPPLY_AMPLITUDE, worst_tone, output)))
+    rows.append(("worst", worst_tone, worst, supply.jitter_pp(push, SUPPLY_AMPLITUDE, worst_tone, output, delay=delay)))
     with open(session.path("supply.csv"), "w") as handle:
         handle.write(",".join(SUPPLY_COLUMNS) + "\n")
         for kind, tone, closed, open_ in rows:
             values = [tone, SUPPLY_AMPLITUDE, output, push, kpd, found.kvco, design.LOCK_N, fref, found.band,
-                      found.trim, found.vlock, parts.c1, parts.c2, parts.r2, parts.c3, parts.r3, closed, open_]
+                      found.trim, found.vlock, parts.c1, parts.c2, parts.r2, parts.c3, parts.r3, closed, open_, delay]
             handle.write(f"{corner.name},{kind}," + ",".join(f"{value:.6g}" for value in values) + "\n")
-    log(f"supply: pushing {push / 1e9:.3f} GHz/V at band {found.band}, vtune {found.vlock:.4f} V, trim {found.trim} "
-        f"with Kpd {kpd * 1e6:.3f} uA ({run_seconds(session, 'lock'):.0f} s CPU); 1 mV gives "
-        + ", ".join(f"{closed * 1e12:.3f} ps ({open_ * 1e12:.3f} open loop) at {tone / 1e6:g} MHz"
-                    for tone, (closed, open_) in table.items())
-        + f" peak to peak, and at most {worst * 1e12:.3f} ps at {worst_tone / 1e6:.2f} MHz, deterministic jitter "
-        "from the model")
-    figures = {"supply_pushing_ghz_per_v": push / 1e9}
+    log(f"supply: pushing {push / 1e9:.4f} GHz/V and the lane buffers' delay {delay * 1e12:+.2f} ps/V at band "
+        f"{found.band}, vtune {found.vlock:.4f} V, trim {found.trim} with Kpd {kpd * 1e6:.3f} uA "
+        f"({run_seconds(session, 'supply_step') + run_seconds(session, 'supply_step_flat'):.0f} s CPU, transistors); "
+        "1 mV gives " + ", ".join(f"{closed * 1e12:.3f} ps ({open_ * 1e12:.3f} open loop) at {tone / 1e6:g} MHz"
+                                  for tone, (closed, open_) in table.items())
+        + f" peak to peak, and at most {worst * 1e12:.3f} ps at {worst_tone / 1e6:.2f} MHz; a 10 mV step with a 1 ns "
+        f"edge moves the lanes by at most {step * 1e12:.2f} ps, {step_time * 1e9:.1f} ns after it starts "
+        "(deterministic, from the model)")
+    figures = {"supply_pushing_ghz_per_v": push / 1e9, "supply_delay_ps_per_v": delay * 1e12}
     figures.update({f"supply_dj_{name}_ps": table[tone][0] * 1e12 for name, tone in SUPPLY_TONES.items()})
-    figures.update(supply_dj_worst_ps=worst * 1e12, supply_dj_worst_tone_mhz=worst_tone / 1e6)
+    figures.update(supply_dj_worst_ps=worst * 1e12, supply_dj_worst_tone_mhz=worst_tone / 1e6,
+                   supply_step_ps=step * 1e12)
     return figures
 
 
@@ -360,7 +368,7 @@ def main():
             found = lockpoint.find(curves, design.LOCK_N, fref, clamp)
             gain = beside.submit(detector_gain, session, found, currents)
             noise = beside.submit(jitter_estimate, session, found, currents, gain) if with_jitter else None
-            pushing = beside.submit(ring.lock_figures, session, found.band, found.vlock, design.LOCK_HZ)
+            paths = beside.submit(pushing.step_run, session, found.band, found.vlock)
         except FAILURES as error:
             log(f"model bench failed: {error}")
             return 1
@@ -371,7 +379,7 @@ def main():
             log(f"model bench failed in the jitter estimate: {error}")
             return 1
         try:
-            ripple = supply_figures(session, found, gain, pushing, header)
+            ripple = supply_figures(session, found, gain, paths, header)
         except FAILURES as error:
             log(f"model bench failed in the supply figures: {error}")
             return 1

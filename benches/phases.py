@@ -129,7 +129,8 @@ def startup_deck(mode, band, vtune, step, stop, waves):
 def starts(session, name, mode, band, vtune, frequency):
     """True when the ring runs over about four cycles after STARTUP_WINDOW from rest or a latched state."""
     step, _, _ = ring.run_plan(0.8 / frequency, 1.2 / frequency)
-    stop = STARTUP_WINDOW + (ring.MEASURE_CYCLES + 1) * 1.2 / frequency
+    # every start here runs from uic, which leaves the header's bias RC at vdd and the ring on its tuned fingers
+    stop = STARTUP_WINDOW + (ring.MEASURE_CYCLES + 1) * 1.2 * ring.COLD_SLOWDOWN / frequency
     waves = f"{name}.txt"
     session.run(name, startup_deck(mode, band, vtune, step, stop, waves), stop_time=stop)
     (time, phase0), _ = read_table(session.path(waves))

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from benches.loop import (CELLS, EDGE, FAILURES, N, PHASE_STEP, POWER_CYCLES, POWER_UP, RESET_TRIM, SETTLED_FRACTION,
-                          bias_hold_lines, bias_operating_point, core_instance, cycles_to_lock, errors_by_cycle, log,
+                          bias_hold_lines, bias_operating_point, core_instance, header_hold_lines, cycles_to_lock, errors_by_cycle, log,
                           loop_cycles, mean_power, model_error_pct, phase_loop, preset_lines, reference_clock,
                           write_phase_errors)
 from jonspan import lock, lockpoint, model, pump
@@ -143,7 +143,8 @@ def whole_loop(session, step, calibrated):
     loop = phase_loop(session, point, trim)
     cycles = loop_cycles(loop, point)
     found = bias_operating_point(session, point, trim)
-    preset = preset_lines(found, "xcore.") + "\n" + bias_hold_lines(found, "xcore.")
+    preset = (preset_lines(found, "xcore.") + "\n" + bias_hold_lines(found, "xcore.") + "\n"
+              + header_hold_lines(session, point, found))
     cpu = {"lock_point": cpu_seconds() - start}
     log(f"lock point: band {point.band}, calibration picks trim {point.trim}, the run holds trim {trim}, "
         f"{cpu['lock_point']:.0f} s CPU")

@@ -9,10 +9,10 @@ Xbias iref vref ibias vlo vmid vhi vdd vss bias
 Xpfd ref fb en up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vcp vdd vss charge_pump
 Xclamp clamp0 clamp1 vlo vmid vhi vcp vdd vss tune_clamp
-Xfilter vcp vtune vss loop_filter
+Xfilter vcp vtune vdd loop_filter
 
 * oscillator
-Xring vtune band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
+Xring vtune vhi band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
 
 * lane buffers, each comparing ph(k) with ph(k+4), out4 of ph0 clocks the dividers
 Xbuffer0 ph0 ph4 lane0_ph0 lane1_ph0 lane2_ph0 lane3_ph0 divclk vdd vss lane_buffer

@@ -3732,3 +3732,83 @@ error on the planted fault logic_loss_threshold, whose patch still named the loc
 and ``50 |d|`` products and so no longer applied once the tables had replaced them. The patch now compares ``|d|`` with
 the lock limit where the loss limit belongs, the same slip (1% of 32 N for 2%) in the new form, which by the
 equivalence above flags exactly where the old one did.
+
+Supply rejection
+----------------
+
+The ring followed vdd at 9.6 to 11 GHz/V at the 4.0 GHz lock point (ring bench in the sign-off of the
+clean-clone CI at 045dfba, transistors), which put 73.6 to 120 ps peak to peak on the lanes for 1 mV at the
+worst tone. The header's tuned fingers saw vdd - vtune with vtune held to vss by the filter, and the fixed
+fingers, gate at vss, saw all of vdd.
+
+Where the supply entered. Study runs of the ring bench's lock deck at tt, band 4 and 0.309 V, with vdd and
+the ring's supply at ±10 mV and one path at a time held (standalone, transistors, the design at 8d62b87):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Pushing
+   * - Everything on vdd, as built
+     - 10.95 GHz/V
+   * - The tuned fingers' gate-source voltage held (vtune on vdd)
+     - 4.24 GHz/V, so the tuned fingers gave 6.71 GHz/V
+   * - The fixed fingers' too (gate at vdd - 0.7 V)
+     - 1.73 GHz/V, so the fixed fingers gave 2.51 GHz/V
+   * - Of what remains: the ring's own supply alone, through the header's output conductance
+     - 2.17 GHz/V
+   * - The lane buffers' supply alone (their input capacitance on the ring)
+     - -0.34 GHz/V
+   * - The high band bits alone (the bank switches' resistance)
+     - -0.11 GHz/V
+
+The same split on the whole IP with en low, as the IP sees a 10 mV step on its one vdd, is in the entry
+Supply paths on the whole IP below.
+
+The header held against vdd. The filter's capacitors now return to vdd, so vtune rides on vdd. The fixed
+fingers are a three-high slvt stack of 576 fins at about 2 µA a fin, saturated on the 0.3 V that the ring
+leaves them at ss, whose gate comes from a three-high slvt diode through 160 kΩ and 1 pF returned to vdd.
+With both gates held, the ring's pushing at vdd ±10 mV fell to 0.16 (tt) to 0.58 GHz/V (ss with doubled
+wire loads) (ring bench standalone at every corner and wire scale, transistors). Stacks of two and single devices of the same current
+gave two to four times more at ss (0.74 and 1.6 GHz/V at 432 and 192 fins, study runs, transistors).
+
+The first bias failed the trim. The first build fed the diode 10 µA from the bias block's iref mirror, as the
+plan suggested. Its fixed current then stayed put at every corner while the tuned fingers' current followed
+the corner, so the ring's gain at the lock point spread from 4.43 GHz/V at ss to 10.7 GHz/V at ff (it had
+been 5.56 to 6.99) and the fine range from 16.5% to 35.8%. The calibration twin needed 0.697 to 2.721 of the
+reset current against the trim's 0.805 to 2.382, and the logic bench's trim_window read 15.62% at ff with
+doubled wire loads, N = 11, stopped at code 0 (logic bench standalone, RTL, model ring on those curves). A
+vdd-independent current cannot follow the corner as the old fixed fingers did (their gate at vss tracked it
+2.6:1 from ss to ff through the supply too), so the leg now takes its gate from the clamp ladder's top tap
+(0.95·vref) through 64 slvt devices in series. Its current follows the corner (0.82, 1 and 1.28 times
+12.6 µA at ss, tt and ff, op runs), which brings the gain at the lock point to 4.43 (ss) to 8.01 GHz/V (ff,
+doubled wire loads) and the fine range to 15.8 to 26.3% (ring bench standalone, transistors). The twin then
+needs 0.927 to 2.714 of the reset current with the loop sized at the reset code's current, a span of 2.93
+against the trim's 2.96, so the loop is now sized for code 4's drawn current (design.SIZING_TRIM): the twin
+needs 0.799 to 2.340 and its worst error is -6.35% (``make trim-law``), and the logic bench reads 6.27% at the
+ff band 0 shape stretched to 15% at N = 10 (logic bench standalone, RTL). The filter was sized again on the
+new lock point, 6.213 GHz/V at band 5 and 0.2892 V with 42.30 µA at code 4 (``python3 -m jonspan.sizing
+--measure``, tt, transistors), which gives nearly the parts it had.
+
+The leg's drain. A 32-high leg with the diode's node at 0.2 V moved by 1% for 10 mV of vdd (79 kΩ), which
+through the stack's gain of 96 is about 1.8 GHz/V of pushing. The diode is therefore slvt, which raises its
+node to 0.355 V at ss, and the leg 64 high, which moves by 0.1% for 10 mV there (op runs at each corner).
+
+Starts from rest. The RC returns to vdd, so from rest the fixed fingers' gate starts at vdd and the ring runs
+on its tuned fingers alone until the RC settles. The ring bench's cold starts did not show three cycles in
+their window at ss and ff (ring bench standalone), so a cold start's window now allows three settled periods
+a cycle (jonspan/ring.py, COLD_SLOWDOWN), and so do the phases bench's starts, which all run from uic. Decks
+that start from uic for other reasons (the divider bench, the loop bench's transistor run, the whole loop)
+take the header bias's operating point from a short run of the loaded ring: the divider bench as an .ic, and
+the whole-IP decks as held nodes released after 3 ns, because their supply ramps.
+
+Time steps. The divider bench's ring-clocked run at ff stopped with a time step too small at 3.1 ps (a
+fiftieth of the period), with the header as built and with the ring of 8d62b87 alike once the step moved
+from its old value, and ran at 2 ps and 1 ps, so its step is capped at the probe's 2 ps. The supply paths'
+deck found no operating point at ff with the whole phase-spacing monitor in it, since the monitor's floating
+stack nodes have none with mon_en low (the monitor bench starts its off run from rest for the same reason),
+so the deck carries the monitor's taps alone, with their buses held low as an idle lane's are.
+
+Power-up. With the clamp at vmid, vtune comes down from vdd to within 1 mV of vmid 31 ns after a 100 ns supply
+ramp, and the fixed fingers' gate settles within 1 mV 1.46 µs after it (clamp settling bench standalone at
+ss, transistors, first bias). rst_ni must therefore stay low for at least 2 µs after vdd settles.

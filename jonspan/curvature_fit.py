@@ -5,15 +5,15 @@
 # Fitted at the twin's lock points on these curves and on the stretched shapes of the logic bench, then over
 # each band as measured and stretched to fine ranges of 13% to 26%.
 
-# k = sum of coefficient * term over 1, p, p^2, r, p r, p^2 r, largest residual 2.76% at the
-# lock points and 7.20% over every band
-CURVATURE = (0.878450, 0.661033, -0.613411, -0.000126, 0.003549, -0.019561)
-CURVATURE_FX = (3598, 2708, -2513, -1, 15, -80)
-LOCK_RESIDUAL = 0.02758
-RESIDUAL = 0.07200
+# k = sum of coefficient * term over 1, p, p^2, r, p r, p^2 r, largest residual 2.84% at the
+# lock points and 5.85% over every band
+CURVATURE = (0.859319, 0.744460, -0.677799, 0.059098, -0.528981, 0.552037)
+CURVATURE_FX = (3520, 3049, -2776, 242, -2167, 2261)
+LOCK_RESIDUAL = 0.02836
+RESIDUAL = 0.05854
 
 # Smallest reach from vmid to vlo (up) and to vhi (down), and the same less the 1% margin at 2^-12
-HALF_UP = 0.10407
-HALF_DOWN = 0.10370
-HALF_UP_FX = 385
-HALF_DOWN_FX = 383
+HALF_UP = 0.07832
+HALF_DOWN = 0.07996
+HALF_UP_FX = 279
+HALF_DOWN_FX = 286

@@ -18,6 +18,10 @@ LOCK_N = 16
 RESET_BAND = 8
 RESET_TRIM = 3
 
+# The loop is sized for this code's drawn current rather than the reset code's, so that the trim's span
+# covers the rings' needs with room at both ends (make trim-law)
+SIZING_TRIM = 4
+
 # Pump trim: Icp at each code over Icp at the reset code, as drawn (trim_step 1.075 in the pump
 # netlist, and pump.drawn_trim_ratios recomputes them from it)
 TRIM_RATIOS = (
@@ -56,10 +60,15 @@ class SizingPoint:
 
 # The lock point of the committed filter, typed in from `python3 -m jonspan.sizing --measure`. The logic's
 # trim target follows from it, so calibration reads it here rather than from the sizing script.
-SIZED = SizingPoint(icp=39.35128e-6, kvco=-6.696268e9, header_gate=13.86980e-15,
-                    source="tt ring bench band 4 and pump bench, transistors")
+SIZED = SizingPoint(icp=39.35257e-6, kvco=-6.212969e9, header_gate=14.43556e-15,
+                    source="tt ring bench band 5 and pump bench, transistors")
 
 
 def target_product(point=SIZED):
     """Icp |KVCO| / N of the sized loop (A Hz / V), which the trim holds."""
-    return point.icp * abs(point.kvco) / LOCK_N
+    return sizing_current(point) * abs(point.kvco) / LOCK_N
+
+
+def sizing_current(point=SIZED):
+    """The pump current that the loop is sized for: the drawn ratio of SIZING_TRIM times Icp at the reset code."""
+    return point.icp * TRIM_RATIOS[SIZING_TRIM]

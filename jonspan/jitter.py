@@ -461,6 +461,8 @@ def freeze_points(waves, cycle_start, period, probes, points=BIAS_POINTS):
 
 
 HEADER = "header"
+QUIET_HEADER = "header_quiet"
+BIAS_CAPACITOR = "cfix"
 
 
 def noise_sources(nodes):
@@ -481,6 +483,11 @@ def noise_deck(lock, nodes, frozen, weights):
     netlist, found = re.subn(r"^(Xring\s.*)\svdd\s+0\s+ring_vco\s*$", r"\1 vdd_ring 0 ring_vco", netlist, flags=re.M)
     if found != 1:
         raise JitterError("the loaded ring's deck has no ring_vco instance on vdd")
+    # the header's bias leg from the bias block's ladder, so that the ladder's noise reaches it
+    if ring.HEADER_BIAS not in netlist:
+        raise JitterError("the loaded ring's deck no longer feeds the header bias where the estimate expects it")
+    netlist = netlist.replace(ring.HEADER_BIAS, "\n".join([
+        pump.reference_sources(), "Xbias iref vref ibias vlo vmid vhdr vdd_ring 0 bias"]))
     forced = {node: (node if node.startswith("ph") else supply_net(node)) for node in nodes}
     lines = ["Vsupply vdd 0 {vdd}", "Vring_supply vdd_ring 0 {vdd}", "Hsense_header sense_header 0 Vring_supply 1",
              f"Vtune vtune 0 {lock.vtune:.5f}", ring.band_sources(lock.band), netlist,
@@ -503,6 +510,16 @@ def noise_deck(lock, nodes, frozen, weights):
         for output, name in outputs:
             lines += [f"noise v({output}) Vac dec 1 {low:g} {high:g}",
                       "setplot previous", f"wrdata noise_{point}_{name}.txt onoise_spectrum", "destroy all"]
+
+    # The header once more with the fixed fingers' gate held to vdd by a huge Cfix: what the header loses is
+    # the bias chain's share (the ladder's tap, the leg, the diode and the RC).
+    if HEADER in noise_sources(nodes):
+        lines.append(f"alter @c.xring.{BIAS_CAPACITOR}[capacitance] = 1")
+        for point in range(points):
+            for node in nodes:
+                lines.append(f"alter Vforce_{node} dc = {frozen[node][point]:.6f}")
+            lines += [f"noise v(sense_{HEADER}) Vac dec 1 {low:g} {high:g}", "setplot previous",
+                      f"wrdata noise_{point}_{QUIET_HEADER}.txt onoise_spectrum", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -533,12 +550,31 @@ def freeze_noise(session, lock, nodes, frozen, weights):
     weighted = np.zeros(points)
     white = np.zeros((len(sources), points))
     flicker = np.zeros((len(sources), points))
+    quiet = None
     for point in range(points):
         weighted[point], _ = white_and_flicker(*read_density(session.path(f"noise_{point}_weighted.txt")))
         for row, name in enumerate(sources):
             white[row, point], flicker[row, point] = white_and_flicker(
                 *read_density(session.path(f"noise_{point}_{name}.txt")))
-    return weighted, white, flicker, capacitance
+    if HEADER in sources:
+        quiet = bias_spectra(session, points)
+    return weighted, white, flicker, capacitance, quiet
+
+
+def bias_spectra(session, points):
+    """The header's noise with its bias chain held quiet, fitted as white and flicker at each bias point, and
+    the bias chain's own share as a spectrum (frequencies, density [point][frequency] in A^2/Hz). Its RC shapes
+    that share, so it is kept as read rather than fitted as white and flicker."""
+    fitted = np.zeros((2, points))
+    shares = []
+    for point in range(points):
+        frequencies, full = read_density(session.path(f"noise_{point}_{HEADER}.txt"))
+        quiet_frequencies, quiet = read_density(session.path(f"noise_{point}_{QUIET_HEADER}.txt"))
+        if not np.array_equal(frequencies, quiet_frequencies):
+            raise JitterError(f"the header's two noise runs at bias point {point} differ in frequency")
+        fitted[:, point] = white_and_flicker(quiet_frequencies, quiet)
+        shares.append(np.clip(full - quiet, 0.0, None))
+    return fitted, (frequencies, np.array(shares))
 
 
 def pump_noise(session, lock):
@@ -610,10 +646,49 @@ class Ring:
     qmax: float
     linearity: float
     residual: float
+    bias: "BiasChain | None" = None
 
     def density(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
-        return self.white / frequency ** 2 + self.flicker / frequency ** 3
+        return self.white / frequency ** 2 + self.flicker / frequency ** 3 + self.bias_density(frequency)
+
+    def bias_density(self, frequency):
+        """The share of the free-running noise that the header's bias chain gives (rad^2/Hz)."""
+        frequency = np.asarray(frequency, dtype=float)
+        return np.zeros_like(frequency) if self.bias is None else self.bias.phase_density(frequency)
+
+
+@dataclass
+class BiasChain:
+    """The header bias chain's noise current into vring, read at frequencies (Hz) and at each bias point
+    (A^2/Hz), and the header's sensitivity at each point (rad/C)."""
+    frequencies: np.ndarray
+    density: np.ndarray
+    sensitivity: np.ndarray
+
+    def __post_init__(self):
+        self.frequencies = np.asarray(self.frequencies, dtype=float)
+        self.density = np.asarray(self.density, dtype=float)
+        self.sensitivity = np.asarray(self.sensitivity, dtype=float)
+        if (self.frequencies.ndim != 1 or self.frequencies.size < 2 or np.any(np.diff(self.frequencies) <= 0)
+                or np.any(self.frequencies <= 0)):
+            raise JitterError("the bias chain's frequencies must be positive and increase")
+        if self.density.shape != (self.sensitivity.size, self.frequencies.size):
+            raise JitterError("the bias chain needs a density at each bias point and frequency")
+        if not (np.all(np.isfinite(self.density)) and np.all(self.density >= 0)
+                and np.all(np.isfinite(self.sensitivity))):
+            raise JitterError("the bias chain's density must be non-negative and finite")
+
+    def phase_density(self, frequency):
+        """(mean over the cycle of h sqrt(S))^2 / (2 pi f)^2: the chain's noise is slow beside the ring, so it
+        sees the mean of the sensitivity. S is read between the .noise points on a log-log line."""
+        frequency = np.asarray(frequency, dtype=float)
+        points = np.atleast_1d(frequency)
+        logs = np.log(self.frequencies)
+        floor = 1e-60
+        spectra = np.exp(np.array([np.interp(np.log(points), logs, np.log(row + floor)) for row in self.density]))
+        current = np.mean(self.sensitivity[:, None] * np.sqrt(spectra), axis=0)
+        return (current ** 2 / (2 * math.pi * points) ** 2).reshape(frequency.shape)
 
 
 def ring_noise(session, lock, log=None):
@@ -652,11 +727,18 @@ def ring_noise(session, lock, log=None):
             h[row] = series["ph0"][0](phases - offsets[node])
         else:
             h[row] = series[node][0](phases)
-    weighted, noise_white, noise_flicker, capacitance = freeze_noise(session, lock, nodes, frozen, h)
+    weighted, noise_white, noise_flicker, capacitance, quiet = freeze_noise(session, lock, nodes, frozen, h)
 
-    # white noise from the weighted sum, flicker from each source with its own signed sensitivity
+    # white noise from the weighted sum, flicker from each source with its own signed sensitivity; the header's
+    # own devices as white and flicker, its bias chain as a spectrum of its own
     sources = noise_sources(nodes)
     h_sources = np.array([h[nodes.index(name)] if name in nodes else h[len(_phase_nodes())] for name in sources])
+    bias = None
+    if quiet is not None:
+        fitted, (bias_frequencies, bias_density) = quiet
+        row = sources.index(HEADER)
+        noise_white[row], noise_flicker[row] = fitted
+        bias = BiasChain(bias_frequencies, bias_density, h_sources[row])
     white = float(np.mean(weighted)) / (2 * math.pi) ** 2
     _, flicker = ring_coefficients(h_sources, np.zeros_like(noise_white), noise_flicker)
     independent, _ = ring_coefficients(h_sources, noise_white, noise_flicker)
@@ -675,8 +757,12 @@ def ring_noise(session, lock, log=None):
             log(f"{name}: white {np.mean(noise_white[row]):.3e} A^2/Hz over the cycle, flicker corner "
                 f"{np.mean(noise_flicker[row]) / max(np.mean(noise_white[row]), 1e-40) / 1e6:.2f} MHz")
         log(f"white part with correlations {white:.3e} rad^2 Hz, as independent sources {independent:.3e}")
+    if log and bias is not None:
+        log(f"header bias chain: {math.sqrt(np.mean(bias.density[:, 0])) * 1e12:.2f} pA/rtHz at "
+            f"{bias.frequencies[0] / 1e3:g} kHz and {math.sqrt(np.mean(bias.density[:, -1])) * 1e12:.3f} pA/rtHz at "
+            f"{bias.frequencies[-1] / 1e6:g} MHz into vring, over the cycle")
     return Ring(white, flicker, period, series, h_sources, noise_white, noise_flicker, sources, qmax, linearity,
-                residual)
+                residual, bias)
 
 
 def variance_growth(errors, max_lag):
@@ -774,7 +860,7 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
                         + f",{sum(values):.6e}\n")
     cpu = time.thread_time() - started + run_seconds(session, "jitter_") - earlier_runs
     if log:
-        log(f"free-running ring (estimate): {10 * math.log10(free.density(1e6) / 2):.1f} dBc/Hz at 1 MHz, "
+        log(f"free-running ring (estimate): {10 * math.log10(float(free.density(1e6)) / 2):.1f} dBc/Hz at 1 MHz, "
             f"1/f^3 corner {free.flicker / max(free.white, 1e-300) / 1e3:.0f} kHz")
         log(f"pump: {math.sqrt(pump_white) * 1e12:.2f} pA/rtHz white with both sources on, reset pulse "
             f"{pulse * 1e12:.1f} ps, duty {duty * 100:.2f}%; reference taken as clean")
@@ -786,6 +872,12 @@ def estimate(session, lock, log=None, spectrum_file="phase_noise.csv"):
     for name in ("ring", "resistors", "pump"):
         figures[f"jitter_{name}_ps"] = jitter[name] * 1e12
         figures[f"jitter_{name}_pct"] = 100 * jitter[name] ** 2 / total ** 2
+    # the header bias chain is part of the ring's share, named on its own
+    closed = 1 / (1 + open_loop(lock.parts, lock.kpd, lock.kvco, lock.n, frequency, 0.5 / fref))
+    bias_jitter = integrated_jitter(frequency, np.abs(closed) ** 2 * free.bias_density(frequency), lock.frequency)
+    figures["jitter_header_bias_ps"] = bias_jitter * 1e12
+    if log:
+        log(f"of the ring's share, the header bias chain gives {bias_jitter * 1e12:.3f} ps (estimate)")
     figures["jitter_ring_linearity_pct"] = free.linearity * 100
     figures["jitter_cpu_s"] = cpu
     return figures

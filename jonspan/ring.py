@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from jonspan import measure
-from jonspan.design import RESET_BAND, VMID, VTUNE_POINTS, VTUNE_WINDOW
+from jonspan.design import CLAMP_FRACTIONS, RESET_BAND, VMID, VTUNE_POINTS, VTUNE_WINDOW
 from jonspan.spice import SimulationError, read_table
 
 BANDS = range(16)
@@ -180,7 +180,10 @@ def ring_with_buffers(supply="vdd", ring_supply=None):
     clock the dividers. ring_supply, when given, feeds the ring alone so that its current can be read.
     """
     ring_supply = ring_supply or supply
-    lines = [f"Xring vtune band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {ring_supply} 0 ring_vco"]
+    # A tera-ohm from every node to ground: the header's fixed stack runs at low density, and one of sixteen
+    # mismatch draws at ss found no operating point without it (phases bench, seed 6)
+    lines = [SHUNT, HEADER_BIAS,
+             f"Xring vtune vhdr band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {ring_supply} 0 ring_vco"]
     for phase in range(8):
         outs = " ".join(f"lane{lane}_ph{phase}" for lane in range(4))
         lines.append(f"Xbuffer{phase} ph{phase} ph{(phase + 4) % 8} {outs} div_ph{phase} {supply} 0 lane_buffer")
@@ -199,6 +202,11 @@ def running_state(level="0.5"):
 
 
 SUPPLIES = "Vsupply vdd 0 {vdd}\nVring vdd_ring 0 {vdd}"
+
+SHUNT = ".options rshunt=1e12"
+
+# The header's bias leg takes its gate from the clamp ladder's top tap, 0.95 vref, as the core wires it
+HEADER_BIAS = f"Vhdr vhdr 0 {{{CLAMP_FRACTIONS[2]}*vref}}"
 
 
 def _ended(log, count):
@@ -329,9 +337,14 @@ def ring_frequency(session, band, vtune_points=VTUNE_POINTS, with_current=False)
     return [frequency for frequency, _, _ in points]
 
 
+def tune_on_supply(vtune, supply="vdd"):
+    """vtune held below the supply, as the filter's capacitors returned to vdd hold it when vdd moves."""
+    return f"Vtune {supply} vtune {{vdd-{vtune:.5f}}}"
+
+
 def lock_deck(band, vtune, supplies, step, stop, prefix):
     high_bits = [bit for bit in range(4) if (band >> bit) & 1]
-    lines = [SUPPLIES, f"Vtune vtune 0 {vtune:.5f}", band_sources(band), ring_with_buffers(ring_supply="vdd_ring"),
+    lines = [SUPPLIES, tune_on_supply(vtune), band_sources(band), ring_with_buffers(ring_supply="vdd_ring"),
              running_state(), ".options method=trap", ".control"]
     for index, supply in enumerate(supplies):
         sources = ["vsupply", "vring"] + [f"vband{bit}" for bit in high_bits]
@@ -360,6 +373,39 @@ def lock_figures(session, band, vtune, frequency):
     return frequencies[1], currents[1], pushing((supplies[0], supplies[2]), (frequencies[0], frequencies[2]))
 
 
+# The header's bias at its operating point
+
+# The fixed fingers' gate sits behind an RC of about 160 ns, returned to vdd, so a run from uic starts it at vdd
+# with the fixed fingers off. Runs from uic hold these nodes at the operating point instead.
+HEADER_BIAS_NODES = ("vfix", "ihdr", "diode1", "diode2")
+
+
+def header_bias_point(session, band, vtune, name="header_bias", vhdr=None):
+    """{node: voltage} of the header's bias inside ring_vco at the operating point of the loaded ring at band and
+    vtune, with vhdr at its own value (V) where given. The bias hangs on vdd and vhdr alone, so the ring's own
+    state does not move it."""
+    prints = " ".join(f"v(xring.{node})[0]" for node in HEADER_BIAS_NODES)
+    netlist = ring_with_buffers(ring_supply="vdd_ring")
+    if vhdr is not None:
+        netlist = netlist.replace(HEADER_BIAS, f"Vhdr vhdr 0 {vhdr:.6f}")
+    body = "\n".join([SUPPLIES, f"Vtune vtune 0 {vtune:.5f}", band_sources(band),
+                      netlist, running_state(), ".options method=trap", ".control",
+                      "tran 1p 2p", f"print {prints}", ".endc"])
+    log = session.run(name, body)
+    found = {}
+    for node in HEADER_BIAS_NODES:
+        match = re.search(rf"^\s*v\(xring\.{node}\)\[0\]\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise SimulationError(f"{name}: no operating point for {node} in the log")
+        found[node] = float(match.group(1))
+    return found
+
+
+def header_ic(point, instance="xring"):
+    """An .ic for the header's bias nodes inside instance at the operating point found."""
+    return ".ic " + " ".join(f"v({instance}.{node})={value:.6f}" for node, value in point.items())
+
+
 # Start-up and the header's gate load
 
 def latched_state(first, level="0.5"):
@@ -380,18 +426,25 @@ def latched_state(first, level="0.5"):
 # about 3.3 ns after release at ss, so the measured window opens at 5 ns.
 STARTUP_WINDOW = 5e-9
 STARTUP_MODES = ("rest", "ramp", "latched0", "latched1")
+COLD_MODES = ("rest", "ramp")
+
+# From rest the fixed fingers' gate starts at vdd, since its RC returns to vdd, and the ring runs on the
+# tuned fingers alone until the RC settles (about 1 us), so a cold start's window holds three settled periods
+# for each cycle measured.
+COLD_SLOWDOWN = 3.0
 
 
-def startup_plan(period):
+def startup_plan(period, mode="latched0"):
     """Step, start of the measured window and stop of a start-up run of a ring of period (s)."""
     step, _, _ = run_plan(period / 1.2, period)
-    return step, STARTUP_WINDOW, STARTUP_WINDOW + (MEASURE_CYCLES + 1) * period * 1.2
+    slow = period * (COLD_SLOWDOWN if mode in COLD_MODES else 1.0)
+    return step, STARTUP_WINDOW, STARTUP_WINDOW + (MEASURE_CYCLES + 1) * slow * 1.2
 
 
 def startup_deck(mode, period, band=START_BAND, vtune=VMID):
     """'rest': every node at 0 V and vdd switched on within 10 ps; 'ramp': vdd ramped over 1 ns from 0 V;
     'latched0' or 'latched1': a latched state at full supply."""
-    step, _, stop = startup_plan(period)
+    step, _, stop = startup_plan(period, mode)
     if mode in ("rest", "ramp"):
         rise = "10p" if mode == "rest" else "1n"
         supply = f"Vsupply vdd 0 pwl(0 0 {rise} {{vdd}})"
@@ -403,7 +456,7 @@ def startup_deck(mode, period, band=START_BAND, vtune=VMID):
         raise RingError(f"unknown start-up mode {mode!r}")
     # band bits tied to the ramped supply, so that nothing is driven before vdd is
     codes = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
-    netlist = ring_with_buffers().replace("Xring vtune band0 band1 band2 band3", f"Xring vtune {codes}")
+    netlist = ring_with_buffers().replace("Xring vtune vhdr band0 band1 band2 band3", f"Xring vtune vhdr {codes}")
     return "\n".join([supply, f"Vtune vtune 0 {vtune}", netlist, start, ".options method=trap", ".control",
                       analysis, f"wrdata startup_{mode}.txt v(ph0) v(ph4)",
                       "let stop_reached = time[length(time)-1]", "print stop_reached", ".endc"])
@@ -412,7 +465,7 @@ def startup_deck(mode, period, band=START_BAND, vtune=VMID):
 def startup_frequency(session, mode, period, band=START_BAND, vtune=VMID):
     """Frequency of ph0 over the cycles after STARTUP_WINDOW of a start-up run; raises MeasurementError
     if it does not run by then."""
-    _, window, stop = startup_plan(period)
+    _, window, stop = startup_plan(period, mode)
     session.run(f"startup_{mode}", startup_deck(mode, period, band, vtune), stop_time=stop)
     (time, phase0), _ = read_table(session.path(f"startup_{mode}.txt"))
     frequency, _ = cycle_figures(time, phase0, window)

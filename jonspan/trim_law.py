@@ -6,10 +6,10 @@ import math
 import sys
 from dataclasses import dataclass
 
-from jonspan import calibration, curvature, design
+from jonspan import calibration, design, ring_curves
 
 FREF = design.FREF
-CLAMP = curvature.design_clamp()
+CLAMP = ring_curves.design_clamp()
 DIVIDERS = range(10, 17)
 STEPS = (1.065, 1.07, 1.0725, 1.075, 1.0775, 1.08)
 RESET_CODES = (2, 3, 4)
@@ -38,20 +38,20 @@ def shape_band(ring, n, band=None):
 
 def cases(curves=None):
     """Every corner and wire scale at every N, then the stretched shapes at N = 10 and 16."""
-    curves = curves or curvature.load()
+    curves = curves or ring_curves.load()
     found = []
     for setting, ring in sorted(curves.items(), key=lambda item: item[0].name):
         for n in DIVIDERS:
-            found.append(Case(f"{setting.name} N={n}", "corners", curvature.Scaled(ring), n))
+            found.append(Case(f"{setting.name} N={n}", "corners", ring_curves.Scaled(ring), n))
     by_name = {setting.name: ring for setting, ring in curves.items()}
     for shape, corner, band in SHAPES:
         base = by_name[corner]
         for n in STRETCH_DIVIDERS:
-            chosen = shape_band(curvature.Scaled(base), n, band)
+            chosen = shape_band(ring_curves.Scaled(base), n, band)
             for fine in FINE_RANGES:
                 for place in PLACES:
                     name = f"{shape} {fine:.0%} N={n} place {place:+.2f}"
-                    ring = curvature.stretched(base, chosen, fine, n, place, FREF, name)
+                    ring = ring_curves.stretched(base, chosen, fine, n, place, FREF, name)
                     found.append(Case(name, shape, ring, n))
     return found
 

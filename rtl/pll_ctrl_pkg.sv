@@ -19,10 +19,10 @@ package pll_ctrl_pkg;
   // limits, below which c_lo needs a faster band and above which c_hi needs a slower one
   localparam int unsigned StepWidth = 11;
   localparam logic [32*StepWidth-1:0] StepThreshold = {
-    11'd1094, 11'd1059, 11'd1023, 11'd988, 11'd953, 11'd917, 11'd882, 11'd847,
-    11'd811, 11'd776, 11'd741, 11'd706, 11'd670, 11'd635, 11'd600, 11'd564,
-    11'd529, 11'd494, 11'd458, 11'd423, 11'd388, 11'd353, 11'd317, 11'd282,
-    11'd247, 11'd211, 11'd176, 11'd141, 11'd105, 11'd70, 11'd35, 11'd0
+    11'd1066, 11'd1032, 11'd997, 11'd963, 11'd928, 11'd894, 11'd860, 11'd825,
+    11'd791, 11'd756, 11'd722, 11'd688, 11'd653, 11'd619, 11'd584, 11'd550,
+    11'd516, 11'd481, 11'd447, 11'd412, 11'd378, 11'd344, 11'd309, 11'd275,
+    11'd240, 11'd206, 11'd172, 11'd137, 11'd103, 11'd68, 11'd34, 11'd0
   };
   localparam int unsigned LimitWidth = 12;
   localparam logic [32*LimitWidth-1:0] BracketLow = {
@@ -41,7 +41,7 @@ package pll_ctrl_pkg;
   // Curvature correction over 1, p, p^2, r, p r, p^2 r, at 2^-12, last term first
   localparam int unsigned CoefficientWidth = 13;
   localparam logic [6*CoefficientWidth-1:0] Curvature = {
-    -13'sd80, 13'sd15, -13'sd1, -13'sd2513, 13'sd2708, 13'sd3598
+    13'sd2261, -13'sd2167, 13'sd242, -13'sd2776, 13'sd3049, 13'sd3520
   };
 
   // Sums of neighbouring trim ratios at 2^-12 (codes 14 and 15 first), where the trim moves up a code
@@ -53,7 +53,7 @@ package pll_ctrl_pkg;
 
   // ratio * D * k per unit of N at the target product, at 2^-24
   localparam int unsigned SlopeTargetWidth = 30;
-  localparam logic [SlopeTargetWidth-1:0] SlopeTarget = 30'd575205041;
+  localparam logic [SlopeTargetWidth-1:0] SlopeTarget = 30'd573678829;
 
   // Phase-spacing monitor: reference cycles of the filter's wait after mon_en rises and after a change of
   // pair, of zero and of the level's recovery after it, each covering the monitor bench's worst corner

@@ -119,10 +119,25 @@ class Session:
 
     def run(self, name, body, stop_time=None):
         Session.runs.append((name, body, stop_time))
+        if name == "power_up":
+            np.savetxt(self.path("power_up.txt"), np.column_stack(power_up_waves()), fmt="%.12e")
+            return ""
         time = time_axis()
         columns = [time, wave(time, 20e-9), time, wave(time, 80e-9), time, wave(time, 20e-9)]
         np.savetxt(self.path("clamp_waves.txt"), np.column_stack(columns), fmt="%.12e")
         return ""
+
+
+def power_up_waves(clamp_tau=10e-9, header_tau=200e-9):
+    """vtune from vdd down to vmid and the fixed fingers' gate from vdd down to vdd - 0.45 V, each with one
+    time constant from the end of the supply's ramp."""
+    time = np.unique(np.concatenate([np.arange(0, bench.POWER_STOP, 1e-9), [bench.POWER_STOP]]))
+    supply = 0.7 * np.clip(time / bench.POWER_RAMP, 0, 1)
+    after = np.clip(time - bench.POWER_RAMP, 0, None)
+    vtune = TAPS["vmid"] + (supply - TAPS["vmid"]) * np.exp(-after / clamp_tau)
+    vfix = supply - 0.45 * (1 - np.exp(-after / header_tau))
+    vmid = np.full_like(time, TAPS["vmid"])
+    return [time, vtune, time, vmid, time, vfix, time, supply]
 
 
 def test_bench_figures_on_known_waves(tmp_path, monkeypatch, capsys):
@@ -130,11 +145,12 @@ def test_bench_figures_on_known_waves(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "Session", lambda name, cells: Session(name, cells, tmp_path))
     monkeypatch.setattr(bench.ring, "header_gate_capacitance", lambda *args: 14.4e-15)
     bench.main()
-    (name, body, stop), = Session.runs
+    (name, body, stop), (power_name, power_body, _) = Session.runs
     assert name == "clamp_steps" and stop == pytest.approx(bench.FIRST_STEP + 3 * bench.HOLD)
     assert re.search(r"^option method=gear chgtol=1e-17$", body, re.M)
     assert ".ic" not in body
-    assert "Cheader vtune 0 1.44e-14" in body
+    assert "Cheader vtune vdd 1.44e-14" in body
+    assert power_name == "power_up" and "uic" in power_body and "Xfilter vcp vtune vdd loop_filter" in power_body
     figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
     vtune_settle = 20e-9 * math.log(0.16 / 1e-3)
     assert float(figures["clamp_settle_vhi_ns"]) == pytest.approx(vtune_settle * 1e9, rel=1e-3)
@@ -147,3 +163,14 @@ def test_bench_figures_on_known_waves(tmp_path, monkeypatch, capsys):
         160 * math.exp(-bench.WAIT_CYCLES * PERIOD / 20e-9), rel=1e-3)
     assert int(figures["clamp_wait_needed_cycles"]) == 6
     assert "vhi step, mid: final 0.38000 V" in (tmp_path / "figures.log").read_text()
+
+
+def test_power_up_times_follow_the_time_constants():
+    # within 1 mV: vtune from 0.7 - 0.3 = 0.4 V with 10 ns gives 10 ns * ln(400) = 59.9 ns, the gate's 0.45 V
+    # with 200 ns gives 200 ns * ln(450) = 1222 ns
+    time, vtune, _, vmid, _, vfix, _, supply = power_up_waves()
+    assert bench.settled_after(time, vtune, float(vmid[-1]), 1e-3) - bench.POWER_RAMP == pytest.approx(59.9e-9, abs=1.5e-9)
+    gate = supply - vfix
+    assert bench.settled_after(time, gate, float(gate[-1]), 1e-3) - bench.POWER_RAMP == pytest.approx(1222e-9, abs=3e-9)
+    with pytest.raises(MeasurementError):
+        bench.settled_after(time, vtune, 0.1, 1e-3)

@@ -279,9 +279,10 @@ def test_run_length_follows_the_measured_ring():
     step, stop = fastest_plan(10e9)
     assert stop == pytest.approx(fastest_cycles() * 100e-12)
     assert step == pytest.approx(2e-12)
+    # a fiftieth of 200 ps is 4 ps, capped at the probe's 2 ps
     step, stop = fastest_plan(5e9)
     assert stop == pytest.approx(fastest_cycles() * 200e-12)
-    assert step == pytest.approx(4e-12)
+    assert step == pytest.approx(2e-12)
     step, _ = fastest_plan(40e9)
     assert step == pytest.approx(25e-12 / 50)
     for bad in (0.0, -5e9, np.nan, np.inf):
@@ -304,6 +305,9 @@ def test_driven_decks_take_a_hundred_steps_a_cycle():
 
 def test_ring_decks_take_their_planned_step():
     assert tran_step(probe_deck("probe.dat", 2e-9)) == PROBE_STEP
+    # runs from uic take the header bias's operating point as an .ic
+    header = ".ic v(xring.vfix)=0.31"
+    assert header in probe_deck("probe.dat", 2e-9, header) and header in fastest_deck("f.dat", 0.7, 2e-12, 1e-8, header)
     assert tran_step(fastest_deck("fastest.dat", 0.7, 2.2e-12, 10e-9)) == pytest.approx(2.2e-12)
 
 

@@ -357,3 +357,40 @@ def test_jitter_bench_fails_without_a_lock_point(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "Session", lambda *args, **kwargs: lock_point_session(tmp_path))
     monkeypatch.setattr(lockpoint, "measure", missing)
     assert bench.main([]) == 1
+
+
+def test_the_noise_deck_reads_the_header_again_with_its_bias_held():
+    from types import SimpleNamespace
+    nodes = ["ph0", "ph1", "vring"]
+    frozen = {node: [0.1, 0.2] for node in nodes}
+    deck = jitter.noise_deck(SimpleNamespace(vtune=0.3, band=3), nodes, frozen, np.ones((3, 2)))
+    # the bias block's ladder feeds the header's leg, and Cfix is shorted only after every normal read
+    assert "Xbias iref vref ibias vlo vmid vhdr vdd_ring 0 bias" in deck
+    assert "Vhdr" not in deck
+    alter = deck.index("alter @c.xring.cfix[capacitance] = 1")
+    assert deck.rindex("noise_1_header.txt") < alter < deck.index("noise_0_header_quiet.txt")
+    assert deck.count("header_quiet.txt") == 2
+
+
+def test_the_bias_chain_turns_its_current_into_phase_through_the_mean_sensitivity():
+    # h of 2e12 rad/C on 1e-22 A^2/Hz: (2e12 * 1e-11)^2 / (2 pi 1e6)^2 = 400 / 3.948e13 = 1.013e-11 at 1 MHz;
+    # a sensitivity that changes sign over the cycle averages out
+    chain = jitter.BiasChain([1e4, 1e6, 1e8], [[1e-20, 1e-22, 1e-22]] * 2, [2e12, 2e12])
+    assert chain.phase_density(1e6) == pytest.approx(1.0132e-11, rel=1e-3)
+    assert np.shape(chain.phase_density(1e6)) == ()
+    assert chain.phase_density(np.array([1e6, 1e6])) == pytest.approx([1.0132e-11] * 2, rel=1e-3)
+    # read between the points on a log-log line: 1e-21 at 100 kHz
+    assert chain.phase_density(1e5) == pytest.approx(400 * 10 / (2 * np.pi * 1e5) ** 2, rel=1e-3)
+    assert jitter.BiasChain([1e4, 1e6], [[1e-22, 1e-22]] * 2, [2e12, -2e12]).phase_density(1e5) == pytest.approx(0)
+    free = jitter.Ring(2.0, 3.0, 250e-12, {}, np.zeros((1, 1)), np.zeros((1, 1)), np.zeros((1, 1)), ["header"],
+                       1e-15, 0.0, 0.0, chain)
+    assert free.density(1e6) == pytest.approx(2e-12 + 3e-18 + 1.0132e-11, rel=1e-3)
+
+
+def test_a_garbled_bias_chain_fails():
+    with pytest.raises(jitter.JitterError):
+        jitter.BiasChain([1e6, 1e4], [[1e-22, 1e-22]], [1e12])
+    with pytest.raises(jitter.JitterError):
+        jitter.BiasChain([1e4, 1e6], [[1e-22, float("nan")]], [1e12])
+    with pytest.raises(jitter.JitterError):
+        jitter.BiasChain([1e4, 1e6], [[1e-22, 1e-22]], [1e12, 1e12])

@@ -231,7 +231,8 @@ def test_jitter_estimate_hands_kpd_to_the_loop(monkeypatch, tmp_path):
     original = jitter.loop_spectra
     monkeypatch.setattr(jitter, "loop_spectra", lambda *args: taken.append(args[3]) or original(*args))
     monkeypatch.setattr(jitter, "pump_noise", lambda session, lock: (1e-22, 1e-16))
-    free = SimpleNamespace(density=lambda f: 1e3 / np.asarray(f) ** 2, white=1e3, flicker=0.0, linearity=0.01)
+    free = SimpleNamespace(density=lambda f: 1e3 / np.asarray(f) ** 2, white=1e3, flicker=0.0, linearity=0.01,
+                           bias_density=lambda f: np.zeros_like(np.asarray(f, dtype=float)))
     monkeypatch.setattr(jitter, "ring_noise", lambda session, lock, log=None: free)
     session = SimpleNamespace(corner=Corner("ss", "ss", 0.7, 25, {}), cpu={}, path=lambda name: tmp_path / name)
     lock = jitter.Lock(band=6, vtune=0.27, n=16, parts=PARTS, icp=40e-6, kvco=-4.8e9, reset_pulse=30e-12,

@@ -345,3 +345,12 @@ def test_lock_point_on_a_session_fails_when_no_band_reaches(tmp_path):
     session = CurveSession(tmp_path, lambda band, vtune: 1e9 / 1.1 ** band * (1 - (vtune - 0.22)))
     with pytest.raises(LockPointError):
         find(RingCurves(session), 16, 250e6, design_clamp())
+
+
+def test_cold_start_window_allows_the_tuned_fingers_alone():
+    # a cold start runs on the tuned fingers until the fixed fingers' RC settles, so its window is three
+    # times as long as a latched start's: 5 ns + 4 cycles * 500 ps * 1.2 * 3 = 12.2 ns
+    _, _, latched = ring.startup_plan(500e-12, "latched1")
+    _, _, cold = ring.startup_plan(500e-12, "ramp")
+    assert cold - ring.STARTUP_WINDOW == pytest.approx(3 * (latched - ring.STARTUP_WINDOW))
+    assert cold == pytest.approx(12.2e-9)

@@ -27,7 +27,7 @@ def test_deck_starts_at_the_lock_voltage_with_the_calibrated_trim(tmp_path):
                      r"v\(vtune\)=0\.317200$", text, re.M)
     levels = dict(re.findall(r"^Vtrim(\d) trim\d 0 (\S+)$", text, re.M))
     assert levels == {"0": "0.63", "1": "0.0", "2": "0.63", "3": "0.0"}
-    assert "Cheader vtune 0 3.4e-15" in text
+    assert "Cheader vtune vdd 3.4e-15" in text
     assert re.search(r"^tran 1p 2\.65e-08 0 4e-12$", text, re.M)
     assert "wrdata search0_4ps.txt" in text
     assert period == 4e-9 and stop == 2e-9 + 6 * 4e-9 + 0.5e-9

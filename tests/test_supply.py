@@ -2,7 +2,10 @@ import math
 
 import pytest
 
-from jonspan import supply
+import numpy as np
+
+from jonspan import sizing, supply
+from jonspan.spice import ROOT
 from jonspan.filter import Filter, Loop as Targets, crossover, design
 
 PARTS = design(Targets(icp=40e-6, kvco=6.25e9, n=16, fc=10e6, phase_margin=60, t31=0.4))
@@ -125,3 +128,74 @@ def test_the_worst_tone_needs_a_loop_and_a_range():
         supply.worst_tone(11e9, 1e-3, 4e9, None)
     with pytest.raises(supply.SupplyError):
         supply.worst_tone(11e9, 1e-3, 4e9, LOOP, low=1e9, high=1e6)
+
+
+# Pushing from a stepped run against its twin
+
+def twin_edges(pushing, delay, amplitude=10e-3, start=2e-9, edge=1e-9, stop=11e-9, f0=4e9, buffer=25e-12):
+    """Ring and lane edges of a ring at f0 whose frequency moves by pushing * the supply, a ramp of amplitude
+    from start over edge, and whose buffers add delay * the supply to their own delay."""
+    time = np.linspace(0, stop, 200001)
+    supply_wave = amplitude * np.clip((time - start) / edge, 0, 1)
+    phase = np.cumsum(f0 + pushing * supply_wave) * (time[1] - time[0])
+    ring = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    lane = ring + buffer + delay * np.interp(ring, time, supply_wave)
+    return ring, lane
+
+
+def test_step_figures_read_a_known_pushing_and_delay():
+    # 0.4 GHz/V over 10 mV is 4 MHz, 0.1% of 4 GHz; the buffers speed up by 25 ps/V, 0.25 ps for 10 mV
+    stepped, flat = twin_edges(0.4e9, -25e-12), twin_edges(0.0, 0.0)
+    pushing, delay, frequency = supply.step_figures(stepped, flat, 2e-9, 1e-9, 10e-3, 3e-9)
+    assert pushing == pytest.approx(0.4e9, rel=0.02)
+    assert delay == pytest.approx(-25e-12, rel=0.02)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+
+
+def test_step_figures_keep_the_signs():
+    stepped, flat = twin_edges(-0.4e9, 25e-12), twin_edges(0.0, 0.0)
+    pushing, delay, _ = supply.step_figures(stepped, flat, 2e-9, 1e-9, 10e-3, 3e-9)
+    assert pushing == pytest.approx(-0.4e9, rel=0.02)
+    assert delay == pytest.approx(25e-12, rel=0.02)
+
+
+def test_step_figures_refuse_a_missed_edge_or_garbled_times():
+    stepped, flat = twin_edges(0.4e9, 0.0), twin_edges(0.0, 0.0)
+    ring, lane = stepped
+    with pytest.raises(supply.SupplyError):
+        supply.step_figures((np.delete(ring, 20), lane), flat, 2e-9, 1e-9, 10e-3, 3e-9)
+    with pytest.raises(supply.SupplyError):
+        supply.step_figures((np.where(ring > 5e-9, np.nan, ring), lane), flat, 2e-9, 1e-9, 10e-3, 3e-9)
+    with pytest.raises(supply.SupplyError):
+        supply.step_figures(stepped, flat, 2e-9, 1e-9, 0.0, 3e-9)
+    with pytest.raises(supply.SupplyError):
+        supply.step_figures((ring[ring < 3e-9], lane), flat, 2e-9, 1e-9, 10e-3, 3e-9)
+
+
+# The sampled loop's step
+
+def sized_loop():
+    parts = sizing.filter_from_netlist((ROOT / "circuits" / "loop_filter.sp").read_text(), 1.0, 1.0, 14e-15)
+    return supply.Loop(parts=parts, kpd=39e-6, kvco=-6.7e9, n=16, fref=250e6)
+
+
+def test_a_supply_step_pulls_the_edges_early_and_the_loop_brings_them_back():
+    times, shifts = supply.step_response(1e9, 10e-3, 1e-9, 4e9, sized_loop())
+    # open loop the edges lead by 1e9 * 10e-3 / 4e9 = 2.5 ps every ns once the 1 ns edge is over, so by
+    # 1.25 ps over the edge and 6.25 ps at 3 ns, where the loop has had two small corrections
+    early = (times > 2e-9) & (times < 3e-9)
+    assert np.all(np.diff(shifts[early]) < 0)
+    assert shifts[np.searchsorted(times, 3e-9)] == pytest.approx(-6.25e-12, rel=0.1)
+    assert abs(shifts[-1]) < 0.02 * np.max(np.abs(shifts))
+
+
+def test_the_step_excursion_scales_with_pushing_and_sign():
+    loop = sized_loop()
+    high, when = supply.step_excursion(1e9, 10e-3, 1e-9, 4e9, loop)
+    low, _ = supply.step_excursion(-0.5e9, 10e-3, 1e-9, 4e9, loop)
+    assert low == pytest.approx(high / 2, rel=1e-6)
+    assert 10e-9 < when < 100e-9
+    with pytest.raises(supply.SupplyError):
+        supply.step_excursion(1e9, 10e-3, 0.0, 4e9, loop)
+    with pytest.raises(supply.SupplyError):
+        supply.step_excursion(1e9, 10e-3, 1e-9, 4e9, None)

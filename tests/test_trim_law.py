@@ -3,14 +3,14 @@ import math
 
 import pytest
 
-from jonspan import calibration, curvature, design, trim_law
+from jonspan import calibration, design, ring_curves, trim_law
 
 
 def straight(setting="tt"):
     """Straight bands 10% apart with a 16% fine range, so that KVCO is the chord's slope everywhere."""
-    return curvature.RingCurves(curvature.Setting(setting, 1.0),
-                                {band: [(v, 4.4e9 / 1.1 ** band * (1 - (v - 0.30))) for v in design.VTUNE_POINTS]
-                                 for band in range(16)})
+    return ring_curves.RingCurves(ring_curves.Setting(setting, 1.0),
+                                  {band: [(v, 4.4e9 / 1.1 ** band * (1 - (v - 0.30))) for v in design.VTUNE_POINTS]
+                                   for band in range(16)})
 
 
 def test_law_is_geometric_about_the_reset_code():
@@ -29,7 +29,7 @@ def test_code_for_matches_the_twin():
 def test_error_of_a_straight_ring(monkeypatch):
     one = calibration.ONE
     monkeypatch.setattr(calibration, "CURVATURE_FX", (one, 0, 0, 0, 0, 0))
-    ring = curvature.Scaled(straight())
+    ring = ring_curves.Scaled(straight())
     case = trim_law.Case("straight N=16", "corners", ring, 16)
     point = trim_law.lock_point(case)
     vlock = ring.lock_voltage(point.band, 16 * design.FREF)
@@ -60,7 +60,7 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
 
 
 def test_one_count_a_clamp_doubled_sits_within_four_edges_of_the_exact_chord():
-    ring = curvature.Scaled(straight())
+    ring = ring_curves.Scaled(straight())
     case = trim_law.Case("straight N=12", "corners", ring, 12)
     variants = trim_law.count_roundings(case)
     # floor or ceiling of the count at vlo and at vhi

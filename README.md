@@ -1,95 +1,32 @@
 # Jonspan
 
-Jonspan is an integer-N receive clock PLL for a four-lane serial receiver on the ASAP7 predictive FinFET kit.
-It multiplies a 250 MHz reference by N = 10 to 16 and delivers eight phases from 2.5 to 4.0 GHz to every lane,
-from 0.7 V (0.665 to 0.735 V) over -40 to 125 °C. It is a pre-layout design: every analog block is a
-hand-written transistor netlist in `circuits/`, the calibration logic is synthesisable SystemVerilog in
-`rtl/`, and the phase-domain model and the benches are Python.
+Jonspan is an integer-N receive clock PLL for a four-lane serial receiver on the ASAP7 predictive FinFET kit. It
+multiplies a 250 MHz reference by N = 10 to 16 and delivers eight phases from 2.5 to 4.0 GHz to every lane, from 0.7 V
+(0.665 to 0.735 V) over -40 to 125 °C. It is a pre-layout design: every analog block is a hand-written transistor
+netlist in `circuits/`, the calibration logic is synthesisable SystemVerilog in `rtl/`, and the phase-domain model and
+the benches are Python.
 
 ```
  ref ─► PFD ─up/dn─► charge pump ─vcp─► loop filter ──vtune──► ring VCO ─ph0..ph7─► lane buffers ─► 4 lanes x 8 phases
-         ▲           (trim[3:0])    ▲   (R2 C1 C2 R3 C3)       (band[3:0])                │ out4 of ph0
+         ▲           (trim[3:0])    ▲   (R2 C1 C2 R3 C3 to vdd) (band[3:0])               │ out4 of ph0
          │                          │                                                      ├─► prescaler 2/3 ─► counter (N) ─┐
-         │                  tune clamp (vlo, vmid, vhi)                                    └─► div8 ─► logic's counter       │
+         │                  tune clamp (vlo, vmid, vhi) ◄─ ladder across vref (0.40 V)     └─► div8 ─► logic's counter       │
          └────────────────────────────────────────── fb ─────────────────────────────────────────────────────────────────────┘
- bias: iref (10 uA) into a diode whose gate drives the pump; resistor ladder across vref (0.40 V) ─► buffered clamp taps
+ bias: iref (10 uA) into a diode whose gate drives the pump and a 10 uA leg to the ring header's bias diode
  logic (pll_ctrl, reference domain): sequencer, band search, trim, lock monitor, spacing read, registers ─► band, trim, clamp, en, N, mon_*
  spacing monitor: 32 lane outputs ─► taps (lane, pair) ─► pulse gate ph k to ph k+1 ─► filter ─► comparator ◄─ ladder (code)
 ```
 
-The ring is four pseudo-differential stages with cross-coupled inverters on about 1.3 mW, tuned coarsely by
-a 4-bit switched-capacitor band and finely by a stacked PMOS header whose gate is vtune, so KVCO is negative
-and the pump's up output sinks current. Each lane buffer decides between a phase and its complement, so it
-switches at mid-swing whatever the ring's lowered supply. The pump steers each current between vcp and a
-dummy node held at vcp by a unity-gain buffer. The bias block is a plain mirror: iref flows into a long
-diode stack that sits at one voltage whatever the trim code, and its gate drives the pump's coarse mirror.
-A 4-bit geometric trim scales both pump currents in steps of 7.5%, from 32 µA at code 0 through 40 µA at the
-reset code 3 to 95 µA at code 15. The two high bits add units to the coarse mirror and the two low bits take
-units out of the pump's p diode, so the two factors multiply. Every mirror is a single long stack, and the
-up sink is three mirror stages from iref and the dn source two. The PFD's reset passes four gate-loaded
-inverters, so that its pulse (45 ps at ff to 74 ps at ss) outlasts the steering pairs' switching and the
-charge that the pump moves in one reference cycle follows the phase error near lock at close to Icp. The
-filter is Banerjee's third-order network, sized once at tt by `python3 -m jonspan.sizing --measure --write`.
-
-## Ports of jonspan_core
-
-| Port | Direction | Function |
-|---|---|---|
-| ref | input | 250 MHz reference clock, full swing |
-| iref | input | 10 µA reference current from the receiver, into the bias diode |
-| vref | input | 0.40 V reference voltage from the receiver, across the clamp ladder |
-| en | input | PFD enable (pfd_en_o of the logic); low holds the detector in reset |
-| band0 to band3 | input | ring band code, band 0 the fastest |
-| trim0 to trim3 | input | pump current trim code, reset value 3 (40 µA) |
-| n0 to n4 | input | feedback divider ratio N, 10 to 16 |
-| clamp0, clamp1 | input | tuning clamp: 00 free, 01 vlo, 10 vmid, 11 vhi |
-| lane0_ph0 to lane3_ph7 | output | eight phases to each of the four lanes, 3 fF each |
-| fb | output | feedback divider output, to the PFD |
-| div8 | output | ring divided by 8, to the logic's frequency counter |
-| mon_lane0, mon_lane1, mon_sel0 to mon_sel2 | input | phase-spacing monitor: lane and pair k read (ph k's rising edge to ph k+1's) |
-| mon_code0 to mon_code6 | input | phase-spacing monitor: threshold code, vdd·(136 + code)/1600 |
-| mon_zero, mon_en, mon_sample | input | phase-spacing monitor: auto-zero, enable (low: static, leakage only), comparator clock |
-| mon_out | output | phase-spacing monitor: high while the pair's mean lies above the threshold |
-| vdd, vss | supply | 0.7 V supply and ground |
-
-Lane buffer k takes ph(k) and its complement ph(k+4 mod 8). The codes are static inputs driven by pll_ctrl
-(rtl/pll_ctrl.sv), whose register block holds N, manual overrides, the calibration status and the
-phase-spacing monitor's request, threshold and results.
-
-## Calibration
-
-After reset the logic holds the detector in reset, clamps vtune at vmid and sets band 8 and trim 3. Reset
-is asserted asynchronously and released through two flops on the reference, so a register write in the two
-cycles after rst_ni rises is ignored. The logic finds the band by a binary search on 128-cycle counts of div8
-(both edges, so 32N at lock), steps the band once more when the final vmid count shows that the fine range
-cannot reach the target, and then brackets the target with one 256-cycle count at vlo and one at vhi, each
-doubled (128N between them, with 1% of margin). If no band brackets the target, cal_fail is set. The
-difference of the two doubled counts gives the ring's gain, corrected for the curvature of the tuning curve
-by a fixed function of where the target lies between the counts and of the measured fine range
-(jonspan/curvature_fit.py). `make curves` fits it first at the lock points that calibration reaches on the
-ring bench's curves at every corner and both wire scales and on rings stretched from a 13% fine range, then
-over every band (design notes, Loop gain trim at the lock points). The logic then picks the trim code
-whose drawn pump current brings Icp·KVCO/N nearest the value the filter was sized for. It does this
-arithmetic serially, one shift and add a reference cycle, in 118 cycles. It then releases the clamp, enables
-the detector, and sets locked when a 128-cycle count lies within 1% of 32N. A sliding 128-cycle count,
-renewed every 32 cycles, flags loss of lock beyond 2%, and lol is also raised when no lock has come 1024
-cycles after Close. Band, trim, clamp and the detector enable leave the logic from flops placed after the
-register override. Any write to N starts the sequence again from reset. jonspan/calibration.py does the
-same arithmetic in Python, and the logic bench checks that the two agree bit for bit.
-`python3 -m benches.netlist` synthesises pll_ctrl with Yosys and prints its generic cell count, which the
-plan holds within 4000 (3962 with the monitor's read, standalone at 62a6ebc).
-
-## Phase-spacing monitor
-
-A write of a lane to the monitor's register asks pll_ctrl for a read of that lane's eight spacings. Once
-calibration has closed the loop, it raises mon_en and, for each pair, waits for the filter, zeroes the
-comparator and searches the 7-bit code, taking each wait from the monitor bench's slowest corner with half
-again to spare. The mean of the lane's eight codes stands for an eighth of the period, so each pair's error
-is its code less that mean. The errors are kept in T/6400 (0.039 ps at 4.0 GHz) rather than picoseconds,
-which would need a division by N in every read, and a lane is flagged when one lies beyond the threshold
-register (51 after reset, 1.99 ps at N = 16). jonspan/monitor_logic.py does the same arithmetic, and the
-logic bench reads four lanes around the event model's spacings with a planted error of +3 and -3 ps. The
-datasheet gives the registers and the read's timing.
+The ring is four pseudo-differential stages with cross-coupled inverters, tuned coarsely by a 4-bit switched-capacitor
+band and finely by a stacked PMOS header whose gate is vtune, so KVCO is negative and the pump's up output sinks
+current. The header holds its gate-source voltage against vdd. The loop filter's capacitors return to vdd, so vtune
+rides on the supply, and the header's fixed fingers are a stack of three whose gate comes from a bias diode on vdd,
+fed with 10 µA by the bias block, through an RC (160 kΩ, 1 pF) returned to vdd with its pole near 1 MHz. Only the
+header's output conductance then passes the supply to the ring. Each lane buffer compares a phase with its complement,
+so it switches at mid-swing whatever the ring's lowered supply. The pump steers each current between vcp and a dummy
+node held at vcp by a unity-gain buffer, and its 4-bit geometric trim runs from 32 µA (code 0) through 40 µA (reset
+code 3) to 95 µA (code 15) in steps of 7.5%. The filter is Banerjee's third-order network, sized once at tt by
+`python3 -m jonspan.sizing --measure --write`.
 
 ## Results
 
@@ -97,18 +34,14 @@ The tables below come from the `signoff run signoff/jonspan.toml` of the clean-c
 SIGNOFF PASS with 68 of 68 rows (the specification's 51 and the project's own 17) and 4 of 4 planted faults
 caught. Later commits change only documents and signoff/pending. That run's cost and the runs before it are recorded in the design notes (Runs and their cost).
 
-Every row ran at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C
--20%), with the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale 2),
-which stands in for a layout on this kit. "Transistors" means the schematic netlists in ngspice, and "model"
-means the Python phase-domain model fed by block simulations at the same corner. The datasheet gives the
-least, typical and greatest value of each figure.
-
-The margin is the distance from the worse of the two worst values to the limit, in percent of the limit
-(of the half width for a window). A pass or fail row and a count held to zero have none. The rows with the
-least margin are the derate applied in the flow's timing (exactly the 5% asked for, 0%), the project's own
-row on the detector and pump's gain about lock (3.6%, 1.048 times Icp at ff with doubled wire loads) and
-the largest loop bandwidth (18%, model bench at ss). The phase margin keeps 28% and the loop gain after
-trim 37%.
+Every row ran at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%), with
+the estimated wire loads (wire scale 1) and again with every wire load doubled (wire scale 2), a stand-in for layout.
+"Transistors" means the schematic netlists in ngspice, and "model" the Python phase-domain model fed by block
+simulations at the same corner. The datasheet gives the least, typical and greatest value of each figure. The margin
+is the distance from the worse of the two worst values to the limit, in percent of the limit (of the half width for a
+window), and none is given for a pass or fail row or a count held to zero. The least margins are the timing derate
+(exactly the 5% asked for, 0%), the detector and pump's gain about lock (3.6%, 1.048 times Icp at ff with doubled wire
+loads) and the largest loop bandwidth (18%, model bench at ss).
 
 <!-- margins -->
 <!-- Generated by `python3 -m jonspan.datasheet` from the sign-off run (signoff run signoff/jonspan.toml) of the clean-clone CI at 045dfba; do not edit by hand. -->
@@ -149,13 +82,8 @@ trim 37%.
 | Hold slack at the fast corner | at least 0 ps | 17.98 ps (tt) | no wire loads | zero limit | flow bench, routed pll_ctrl with extracted wires |
 <!-- end margins -->
 
-The project's own rows, beyond the specification, in signoff/jonspan.toml: the detector and pump's gain
-about lock (Kpd, the slope of the charge a cycle between ±2 ps about the zero-charge offset) over the
-pump's DC current at the 4.0 GHz lock point and the trim that calibration picks there, and the phase-spacing
-monitor's read error against the lanes' own spacings, its readings of a planted late lane output, its
-comparator's residual after auto-zero, its power with mon_en high and its current with mon_en low (datasheet,
-Phase-spacing monitor), and pll_ctrl's read of it in the logic bench: flags on quiet pairs, the planted +3
-and -3 ps errors flagged on their pairs with their signs, and the time of a read of four lanes.
+The project's own rows in signoff/jonspan.toml go beyond the specification. The detector and pump's gain about lock is
+the slope of their charge a cycle between ±2 ps about the zero-charge offset, over Icp.
 
 <!-- own rows -->
 <!-- Generated by `python3 -m jonspan.datasheet` from the sign-off run (signoff run signoff/jonspan.toml) of the clean-clone CI at 045dfba; do not edit by hand. -->
@@ -174,8 +102,7 @@ and -3 ps errors flagged on their pairs with their signs, and the time of a read
 | Phase-spacing monitor's read of four lanes, longest, RTL | at most 50 us | 21.98 us (tt) | no wire loads | 56% | logic bench, RTL |
 <!-- end own rows -->
 
-Design figures that no row of the specification holds, from the sign-off of the clean-clone CI at 9cf12c0,
-before the phase-spacing monitor's taps loaded the lane outputs (the spacing rows above are with them):
+Design figures from the sign-off of the clean-clone CI at 9cf12c0, before the phase-spacing monitor's taps and before the header was held against vdd, until the next clean-clone CI's figures replace them:
 
 | Figure (design aim) | tt | ss | ff | Run, source |
 |---|---|---|---|---|
@@ -196,91 +123,96 @@ before the phase-spacing monitor's taps loaded the lane outputs (the spacing row
 | Deterministic jitter at the lanes for 1 mV of supply ripple at 100 MHz, peak to peak | 8.84 ps | 7.66 ps | 8.99 ps | model bench, model (datasheet, Supply ripple) |
 | The same at the worst tone between 1 MHz and 1 GHz | 95.3 ps at 6.1 MHz | 73.6 ps at 8.3 MHz | 120 ps at 5.9 MHz | model bench, model |
 
-The loop bench holds the specification's two runs, a settling run with the ring and dividers as a fitted
-block and a transistor run of the whole IP, because the whole transistor loop takes over 30 minutes of CPU a
-corner (design notes, Runs and their cost). The whole loop runs outside CI. On the present filter it ran at
-ss (band 1, trims 3 and 5) and ff (band 9, trims 3 and 2), at the reset and the calibrated trim (standalone
-at 63052b7, transistors), and locked in all four,
-with a static phase error of at most 1.88 ps and a model error of 3.59 to 11.18%, within 2.7 points of the
-settling run (design notes, Whole loop on the 66-degree filter). Its record at every configuration on the
-filter before is under Whole loop after the detector mend. The whole loop has not run again since the
-phase-spacing monitor's taps went onto the lane outputs in the core; the loop bench's transistor run of the
-whole IP in the sign-off carries them.
+The loop bench holds the specification's two runs, a settling run with the ring and dividers as a fitted block and a
+transistor run of the whole IP. The whole loop at other bands and trims runs outside CI, last at 63052b7, before the
+monitor's taps and the header change (design notes, Whole loop on the 66-degree filter).
 
-The sign-off also plants four faults in a copy of the project, each a slip that a designer could make (two
-pairs of swapped pins, a wrong loss-of-lock threshold and an SDC delay in the wrong unit), and all four were
-caught. pll_ctrl goes through the kit's stock OpenROAD flow to a routed block with no routing violation. Its
-slack is in the table above, and its cell count, area and power are in the datasheet.
-
-The release bars judge the specification's rows and faults, and not the project's own list in
-signoff/pending, which still holds items that stand in the way of a release. The pump's dummy node strays
-beyond 3 mV of vcp at later reference edges of the whole IP at ff (the dummy node's rows above). Two of the 27
-points of the detector and pump's transfer lie beyond 5% of Icp, code 15 at vhi at ss and code 0 at vlo at tt
-(design notes, Detector and pump about lock). The clean-clone CI at 045dfba took 54.1 minutes, within the
-plan's 60 and over its next 40, and its sign-off's benches 24473 s of CPU, over the plan's 22000 s, since the
-phase-spacing monitor in the core makes every iteration of the loop bench's transistor run 63% dearer (the
-CI at 0f27079, with the monitor's circuit and not yet its logic, took 61.2 minutes). signoff/pending gives
-each item with its best figure.
+The release bars judge the specification's rows and the four planted faults (two pairs of swapped pins, a wrong
+loss-of-lock threshold and an SDC delay in the wrong unit). signoff/pending still holds items that stand in the way of
+a release, each with its best figure. The pump's dummy node strays beyond 3 mV of vcp at later reference edges of the
+whole IP at ff, two of the 27 points of the detector and pump's transfer lie beyond 5% of Icp (design notes, Detector
+and pump about lock), and the clean-clone CI at 045dfba took 54.1 minutes and 24473 s of bench CPU, over the plan's
+next 40 minutes and its 22000 s (design notes, Runs and their cost).
 
 ![Ring tuning curves at tt](doc/plots/tuning_curves.png)
-
 ![Lock from a 40 ps phase error at tt, the loop bench's settling run against the model (loop bench in the sign-off of the clean-clone CI at 9cf12c0)](doc/plots/lock_transient.png)
-
 ![Phase noise by source at ss, an estimate (model bench in the sign-off of the clean-clone CI at 9cf12c0)](doc/plots/phase_noise.png)
-
 ![Detector and pump gain about lock over Icp at tt, ss and ff, trim 3 and vcp 0.30 V (pump bench, transistors)](doc/plots/pump_transfer.png)
-
 ![The routed pll_ctrl, metals M1 to M7, axes in µm (make layout-plot on the GDS of make flow)](doc/plots/layout.png)
+
+## Ports of jonspan_core
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | input | 250 MHz reference clock, full swing |
+| iref | input | 10 µA reference current from the receiver, into the bias diode |
+| vref | input | 0.40 V reference voltage from the receiver, across the clamp ladder |
+| en | input | PFD enable (pfd_en_o of the logic); low holds the detector in reset |
+| band0 to band3 | input | ring band code, band 0 the fastest |
+| trim0 to trim3 | input | pump current trim code, reset value 3 (40 µA) |
+| n0 to n4 | input | feedback divider ratio N, 10 to 16 |
+| clamp0, clamp1 | input | tuning clamp: 00 free, 01 vlo, 10 vmid, 11 vhi |
+| lane0_ph0 to lane3_ph7 | output | eight phases to each of the four lanes, 3 fF each, phase k buffered from ph(k) against ph(k+4 mod 8) |
+| fb | output | feedback divider output, to the PFD |
+| div8 | output | ring divided by 8, to the logic's frequency counter |
+| mon_lane0, mon_lane1, mon_sel0 to mon_sel2 | input | phase-spacing monitor: lane and pair k read (ph k's rising edge to ph k+1's) |
+| mon_code0 to mon_code6 | input | phase-spacing monitor: threshold code, vdd·(136 + code)/1600 |
+| mon_zero, mon_en, mon_sample | input | phase-spacing monitor: auto-zero, enable (low: static, leakage only), comparator clock |
+| mon_out | output | phase-spacing monitor: high while the pair's mean lies above the threshold |
+| vdd, vss | supply | 0.7 V supply and ground |
+
+## Calibration and the spacing read
+
+The codes are static inputs driven by pll_ctrl (rtl/pll_ctrl.sv), whose register block holds N, manual overrides, the
+calibration status and the phase-spacing monitor's request, threshold and results. After reset pll_ctrl holds the
+detector in reset, clamps vtune at vmid and sets band 8 and trim 3. Reset is released through two flops on the
+reference, so a register write in the two cycles after rst_ni rises is ignored. A binary search on 128-cycle counts of
+div8 finds the band, and doubled 256-cycle counts at vlo and vhi must then bracket the target, or cal_fail is set.
+From the two counts, corrected for the tuning curve's curvature by the fit that `make curves` makes, pll_ctrl sets the
+trim code whose pump current brings Icp·KVCO/N nearest the filter's design value. It then releases the clamp, enables
+the detector and flags lock and its loss from sliding counts (datasheet, Calibration). A write to N starts again from
+reset. jonspan/calibration.py does the same arithmetic, and the logic bench checks that they agree bit for bit.
+
+A lane written to the monitor's register has its eight spacings read after calibration (datasheet, Reading with
+pll_ctrl). For each pair pll_ctrl raises mon_en, waits for the filter, zeroes the comparator and searches the 7-bit
+code. Each pair's error is its code less the lane's mean code, in T/6400 (0.039 ps at 4.0 GHz), and a lane is flagged
+when one lies beyond the threshold register (51 after reset, 1.99 ps at N = 16). jonspan/monitor_logic.py does the
+same arithmetic.
 
 ## Use
 
-Two commands do everything on a fresh machine, from the project's root:
+The project needs `signoff`, the sign-off tool installed on these machines, and ngspice 45 with OSDI and the ASAP7 kit
+under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed check is listed
+in `signoff/pending`, the one list of figures not yet met and parts not yet built, each with its reason. The release
+run, `signoff run signoff/jonspan.toml --release`, judges the release bars with nothing open and has not been run,
+because signoff/pending still holds open items, so it cannot pass until they are closed. Every command below runs from
+the project's root, at tt unless `CORNER` says otherwise.
 
-| Command | What it does | Time |
-|---|---|---|
-| `make` | installs the Python packages, runs the block benches at tt (ring, pump, divider, spur, phases, model), the filter sizing, the loop bench's two runs at tt, and writes the plots into doc/plots/ | somewhat over half an hour, an estimate from its benches' CPU (design notes, Runs and their cost) |
-| `make test` | installs the Python packages, then runs the unit tests and prints pll_ctrl's generic cell count beside `signoff run signoff/jonspan.toml`, and prints each bench's CPU after the sign-off | about the 54 to 61 minutes of CI on 8 cores |
-
-The project needs `signoff`, the sign-off command installed on these machines, along with ngspice 45 with
-OSDI and the ASAP7 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every check that failed is listed in `signoff/pending`, the one list of figures not yet met and of rows,
-blocks and faults of the specification not yet built, each with its reason. CI prints that list.
-
-The other targets run from the project's root too, at tt unless `CORNER` says otherwise:
-
-| Target | What it does |
+| Command | What it does |
 |---|---|
+| `make` | on a fresh machine, installs the Python packages, runs the block benches, the filter sizing and the loop bench's two runs, and writes the plots into doc/plots/, in somewhat over half an hour (an estimate from its benches' CPU, design notes, Runs and their cost) |
+| `make test` | on a fresh machine, installs the Python packages, runs the unit tests and pll_ctrl's cell count beside `signoff run signoff/jonspan.toml`, then prints each bench's CPU (54.1 minutes in the clean-clone CI at 045dfba on 8 cores) |
+| `bash .ci/run` | what CI runs: it installs what the project uses and calls `make test` |
 | `make CORNER=ss loop` | one bench (here the loop bench) at another corner |
-| `make -j6 ring pump divider spur phases model` | the block benches side by side, each in its own folder under build/ |
-| `make unit` | the unit tests alone |
+| `make -j7 ring pump divider spur phases monitor model` | the block benches side by side, each in its own folder under build/ |
+| `make unit` | the unit tests, then `python3 -m benches.netlist`, which synthesises pll_ctrl with Yosys and prints its generic cell count (at most 4000 in the plan, 3962 standalone at 62a6ebc) |
 | `make logic` | the logic bench |
 | `make jitter` | the jitter estimate alone |
 | `make phases-split` | the phases bench with the buffer-alone seed runs added |
-| `make curves` | the ring bench at every corner and both wire scales, then the curvature fit and the logic's constants that it generates |
+| `make curves` | the ring bench at every corner and both wire scales, then the curvature fit and the logic's constants |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (design notes, Crossings) |
-| `make flow` | pll_ctrl through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) to a routed block in build/flow, its flops' activity over one calibration and flow/report.tcl's slack, area and power for the flow bench, in about 7 minutes on four threads |
+| `make flow` | pll_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow, with the flow bench's figures, in about 7 minutes on four threads |
 | `make activity` | the flops' activity over one calibration alone |
 | `make layout-plot` | doc/plots/layout.png from the GDS of `make flow`, drawn with the klayout module of `$PYTHON_EXE` |
-| `make pump CORNER=ss` | the detector and pump's transfer about lock at codes 0, 3 and 15 and at vlo, vmid and vhi, in about 67 minutes of CPU a corner at tt and ff (three runs at once) |
-| `make transfer-plot` | that transfer drawn at tt, ss and ff, and the datasheet's table from those runs |
+| `make pump CORNER=ss` | the detector and pump's transfer about lock at codes 0, 3 and 15 and at vlo, vmid and vhi, in about 67 minutes of CPU a corner at tt and ff |
+| `make transfer-plot` | that transfer drawn at tt, ss and ff, and its table for the datasheet |
 | `make -j3 loop-halving` | the loop bench's two runs at their steps and at half of them, one corner a job |
-| `make -j3 loop-corners` | the whole transistor loop at tt, ss and ff side by side, outside CI (`WHOLE_AT=wire_scale=2` doubles the wire loads) |
-| `make loop-calibrated CORNER=ss` | the whole loop at the trim that calibration picks, outside CI (design notes, Whole loop after the detector mend) |
-| `make supply` | a 100 MHz tone of 1 mV on the ring's and lane buffers' supplies at the 4.0 GHz lock point, on transistors, against the model's open-loop figure |
+| `make -j3 loop-corners` | the whole transistor loop at tt, ss and ff, outside CI (`WHOLE_AT=wire_scale=2` doubles the wire loads) |
+| `make loop-calibrated CORNER=ss` | the whole loop at the trim that calibration picks, outside CI |
+| `make supply` | a 1 mV tone at 100 MHz on the ring's and lane buffers' supplies at the 4.0 GHz lock point, on transistors, against the model |
 | `make supply-table SIGNOFF_RUN=folder` | the datasheet's supply ripple tables from a sign-off run and the supply bench's run |
 | `make datasheet SIGNOFF_RUN=folder` | the margins tables above and the datasheet's tables from a sign-off run's spec folder |
-| `make signoff-plots SIGNOFF_RUN=folder` | the phase noise from the model bench at ss of a sign-off run, and fails until one exists |
-| `bash .ci/run` | what CI runs: it installs what the project uses and calls `make test` |
+| `make signoff-plots SIGNOFF_RUN=folder` | the phase noise plot from the model bench at ss of a sign-off run |
 
-## Files
-
-| Folder | Contents |
-|---|---|
-| circuits/ | one SPICE subcircuit per block, and `jonspan_core.sp` above them |
-| rtl/ | pll_ctrl and its modules in SystemVerilog, and the constants package generated from the model |
-| flow/ | pll_ctrl's configuration and SDC for the kit's stock OpenROAD flow, the report script that the flow bench reads, and the layout plot |
-| benches/ | the command benches (ring, pump, divider, spur, phases, model, loop, logic, flow, jitter, supply), the calibration's switching activity for the flow's power run, the whole transistor loop, the clamp settling and pump mismatch runs, the bench's clock driver and the settling run's behavioural ring and dividers, and the Yosys netlist check of pll_ctrl |
-| jonspan/ | the model package: filter sizing, calibration as the logic does it, the curvature fit, measurements, the jitter estimate, the supply ripple's deterministic jitter, the event-driven loop model, and the script that writes the margins and datasheet tables |
-| signoff/ | the sign-off configuration, the locked limits (a copy) and the pending list |
-| tests/ | unit tests of the model and the measurements, and their cases |
-| doc/ | the datasheet, design notes, the design review and the plots |
+The folders hold the subcircuits (circuits/), pll_ctrl (rtl/) and its OpenROAD setup (flow/), the benches (benches/),
+the model (jonspan/), the sign-off setup (signoff/), the unit tests (tests/) and the documents (doc/).
