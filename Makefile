@@ -173,10 +173,10 @@ PLOT_LOOP := $(if $(filter all loop,$(PLOT_GOALS)),loop,$(addprefix build/loop/$
 plots: $(PLOT_RING) $(PLOT_LOOP)
 	$(PYTHON) -m jonspan.plots --corner $(CORNER)
 
-# The phase noise from the model bench at ss of the sign-off run in SIGNOFF_RUN (SIGNOFF_LABEL names it in the
-# title, the folder otherwise)
+# The phase noise from the model bench at ss, and the tuning curves and lock transient at CORNER, of the
+# sign-off run in SIGNOFF_RUN (SIGNOFF_LABEL names it in the titles, the folder otherwise)
 signoff-plots:
-	$(PYTHON) -m jonspan.plots --signoff $(SIGNOFF_RUN) $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)")
+	$(PYTHON) -m jonspan.plots --signoff $(SIGNOFF_RUN) --corner $(CORNER) $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)")
 
 # The pump's transfer about lock from the pump bench at tt, ss and ff (make pump CORNER=...), and its table
 # for the datasheet

@@ -22,15 +22,16 @@ AMPLITUDE = 1e-3
 RESIDUAL_SHARE = 0.1
 WORST_LOW, WORST_HIGH = 1e6, 1e9
 
-# Every tone run is fitted against a flat twin of the same deck, edge for edge, rather than rerun at 4 mV,
-# because the ring still drifts for nanoseconds after the deck's start. At tt (band 3 at 0.3432 V, python3 -m
-# benches.supply --halve) the 1 mV tone at 100 MHz fitted alone read 0.072 ps peak to peak, 161 deg off, with
-# 41 fs rms left by the fit. Against the twin it read 0.258 ps with 0.9 fs left. At 4 mV the drift would still
-# leave about a fifth of the tone's amplitude.
+# Every tone run is fitted against a flat twin of the same deck, edge for edge, rather than rerun at 4 mV. The
+# ring's period still creeps after the deck's start, and the creep leaks into the tone's terms of a one-period
+# fit. In the worst tone's twin at tt the lane's period grew by 0.46 ps from 5 ns to 180 ns, and the 6.14 MHz tone
+# fitted alone read 30 ps peak to peak against 3.6 ps with the twin. At 100 MHz (python3 -m benches.supply --halve)
+# the 1 mV tone fitted alone read 0.004 ps with 36 fs rms left, and against the twin 0.308 ps with 1.2 fs left.
+# At 4 mV the leak would still be about a quarter of the tone, while the fit would leave only 6% of its amplitude.
 #
-# The lane's edges are sharp against a 2 ps step. At 100 MHz the 2 ps step read 0.247 ps, 4.4 deg off the 1 ps
-# run, with 13.5 fs left, so the 100 MHz tone runs at 1 ps. The worst tone stays at 2 ps at half the CPU, since
-# an error of that size is under 0.5% of its shift, which is 20 times larger.
+# The lane's edges are sharp against a 2 ps step. At 100 MHz the 2 ps step read 0.303 ps, 1.8% low and 1.4 deg
+# off the 1 ps run, with 17 fs left, so the 100 MHz tone runs at 1 ps. The worst tone runs at 2 ps at half the
+# CPU, because its shift is 12 times larger and its fit takes about 650 edges.
 SETTLE = 5e-9
 TONE_PERIODS = 1
 STEP = 2e-12

@@ -65,9 +65,9 @@ AFTER_EDGES = 24
 EXCURSION = 10e-9
 BIN_WIDTH = 2e-9
 SPACING_TOLERANCE = 0.2
-# The header held against vdd leaves the ring about 0.16 GHz/V of pushing at tt (ring bench), 4e-4 of the lanes'
-# frequency at 10 mV, and the still run drifted by under 1e-5 with the header of 8d62b87 (tt).
-SMALLEST_MOVE = 1e-4
+# With the header held against vdd, the whole run moves the lanes by 1.5e-3 at 10 mV and the still run drifts by
+# 7e-5 (this bench at tt, transistors), so a smaller move than this lies too near the drift to split.
+SMALLEST_MOVE = 2.5e-4
 # Halving at tt (--halve) with the header of 8d62b87: 2 ps against 1 ps gave 11.073 and 11.078 GHz/V for the
 # whole pushing (0.05%) and excursions 0.02 ps apart, for 530 s of CPU against 960 s. The lanes' frequency
 # itself read 1 MHz higher at 1 ps, before and after the step alike.

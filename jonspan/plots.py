@@ -28,10 +28,11 @@ SPECTRUM_COLUMNS = ("frequency_hz", "free_running", "ring", "resistors", "pump",
 AGREEMENT = 1e-3
 
 
-def tuning_curves(corner="tt"):
-    source = ROOT / "build" / "ring" / corner / "curves.csv"
+def tuning_curves(corner="tt", run=None, label=None):
+    """The ring bench's curves at corner, from its own run under build/ or from a sign-off run's spec folder."""
+    source = (Path(run) / "ring" if run else ROOT / "build" / "ring") / corner / "curves.csv"
     if not source.exists():
-        raise FileNotFoundError(f"{source} is missing; run make ring first")
+        raise FileNotFoundError(f"{source} is missing; run make ring first, or name a sign-off run that holds it")
     with open(source) as handle:
         rows = [(int(row["band"]), float(row["vtune_v"]), float(row["frequency_hz"])) for row in csv.DictReader(handle)]
     figure, axes = plt.subplots(figsize=(5.5, 4.0), dpi=100)
@@ -41,7 +42,8 @@ def tuning_curves(corner="tt"):
     axes.axhspan(2.5, 4.0, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title(f"Ring tuning curves, ring bench at {corner} (transistors)", fontsize=9)
+    axes.set_title(f"Ring tuning curves, ring bench at {corner} (transistors)"
+                   + (f"\nsign-off run {label}" if label else ""), fontsize=9)
     axes.legend(title="band", fontsize=6, ncol=2, loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -49,9 +51,10 @@ def tuning_curves(corner="tt"):
     plt.close(figure)
 
 
-def lock_transient(corner="tt"):
-    """The loop bench's settling run from fb 40 ps late, with the event model from the same start."""
-    folder = ROOT / "build" / "loop" / corner
+def lock_transient(corner="tt", run=None, label=None):
+    """The loop bench's settling run from fb 40 ps late, with the event model from the same start, from its own
+    run under build/ or from a sign-off run's spec folder."""
+    folder = (Path(run) / "loop" if run else ROOT / "build" / "loop") / corner
     run, errors = folder / "settling.txt", folder / "settling_phase_errors.csv"
     for source in (run, errors):
         if not source.exists():
@@ -73,8 +76,8 @@ def lock_transient(corner="tt"):
     top.grid(alpha=0.3)
     top.legend(fontsize=7)
     top.set_title(f"Settling run at {corner} from a 40 ps phase error, N = 16 (loop bench: transistor\n"
-                  "detector, pump, bias, clamp and filter, ring and dividers fitted to their transistor benches)",
-                  fontsize=7)
+                  "detector, pump, bias, clamp and filter, ring and dividers fitted to their transistor benches)"
+                  + (f"\nsign-off run {label}" if label else ""), fontsize=7)
     bottom.plot(since[::step], vtune[window][::step] * 1e3, linewidth=0.8)
     bottom.set_ylabel("vtune (mV)")
     bottom.set_xlabel("time from the first reference edge (ns)")
@@ -211,7 +214,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jonspan.plots", description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner of the ring and loop benches' runs (default tt)")
     parser.add_argument("--signoff", metavar="RUN",
-                        help="draw only the phase noise, from this sign-off run's spec folder")
+                        help="draw the phase noise at ss and the tuning curves and lock transient at --corner from "
+                             "this sign-off run's spec folder")
     parser.add_argument("--label", help="how the phase noise plot names the run (default: the folder as given)")
     parser.add_argument("--run-label", help="how the transfer plot names its runs")
     parser.add_argument("--transfer", action="store_true",
@@ -219,7 +223,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
     if args.signoff:
-        plots = [("phase noise", lambda: signoff_phase_noise(args.signoff, args.label))]
+        label = args.label or args.signoff
+        plots = [("phase noise", lambda: signoff_phase_noise(args.signoff, args.label)),
+                 ("tuning curves", lambda: tuning_curves(args.corner, args.signoff, label)),
+                 ("lock transient", lambda: lock_transient(args.corner, args.signoff, label))]
     elif args.transfer:
         plots = [("pump transfer", lambda: pump_transfer(run=args.run_label or "pump bench at each corner"))]
     else:

@@ -94,7 +94,16 @@ def test_phase_noise_fails_on_a_table_short_of_the_band(tmp_path):
 
 
 def test_make_plots_reports_a_missing_signoff_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(plots, "tuning_curves", lambda corner: None)
-    monkeypatch.setattr(plots, "lock_transient", lambda corner: None)
+    monkeypatch.setattr(plots, "OUT", tmp_path)
     assert plots.main(["--signoff", str(tmp_path / "no_run")]) == 1
-    assert "no phase noise plot" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert "no phase noise plot" in err and "no tuning curves plot" in err and "no lock transient plot" in err
+
+
+def test_the_tuning_curves_come_from_a_signoff_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "OUT", tmp_path)
+    folder = tmp_path / "run" / "ring" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "curves.csv").write_text("band,vtune_v,frequency_hz\n0,0.22,5e9\n0,0.38,4e9\n1,0.22,4.5e9\n1,0.38,3.6e9\n")
+    plots.tuning_curves("tt", tmp_path / "run", "CI at 0123abc")
+    assert (tmp_path / "tuning_curves.png").stat().st_size > 1000
