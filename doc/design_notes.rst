@@ -3812,3 +3812,83 @@ so the deck carries the monitor's taps alone, with their buses held low as an id
 Power-up. With the clamp at vmid, vtune comes down from vdd to within 1 mV of vmid 31 ns after a 100 ns supply
 ramp, and the fixed fingers' gate settles within 1 mV 1.46 µs after it (clamp settling bench standalone at
 ss, transistors, first bias). rst_ni must therefore stay low for at least 2 µs after vdd settles.
+
+Supply paths on the whole IP. ``python3 -m benches.supply_paths`` runs the whole analog IP (every block on
+transistors, lanes loaded, the monitor static) at the 4.0 GHz lock point with en low, so that the detector is
+held in reset and the filter floats on its own capacitors, and steps the IP's one vdd by 10 mV with a 1 ns
+edge. Each split run gives one path a supply of its own that takes the step while the rest stays on a vdd
+that does not move (benches/supply_paths.py, its table of paths). On the header before the change, at tt,
+band 4, vtune 0.3113 V, trim 3 (standalone in a worktree at 8d62b87, transistors, 2 ps, whose halving to 1 ps
+moved the pushing by 0.05%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Pushing
+     - Share
+     - Lanes' displacement 10 ns after the step
+   * - Whole IP
+     - 11.07 GHz/V
+     - 100%
+     - -257.2 ps
+   * - Header, tuned fingers
+     - 7.168 GHz/V
+     - 64.7%
+     - -164.9 ps
+   * - Header, fixed fingers
+     - 4.315 GHz/V
+     - 39.0%
+     - -101.6 ps
+   * - Ring's own devices (PMOS bulks)
+     - -0.002 GHz/V
+     - 0.0%
+     - +0.1 ps
+   * - Lane buffers
+     - -0.332 GHz/V
+     - -3.0%
+     - +7.6 ps
+   * - Filter's return (vss then)
+     - -0.002 GHz/V
+     - 0.0%
+     - +0.1 ps
+   * - The rest (pump, bias, clamp, dividers, monitor)
+     - -0.003 GHz/V
+     - 0.0%
+     - +0.1 ps
+
+The shares add to 100.64% of the whole, the runs' own drift being about 0.08%; the two finger groups share
+vring, so their effects do not add exactly. The lane buffers slow the ring as their supply rises, through their
+input capacitance on the ring's nodes, and their displacement comes from that and hardly from their own delay.
+The band bits in these runs stay on a supply that does not move, where the ring bench's study moved them
+(-0.11 GHz/V).
+
+On the held header the same bench reads 0.586 GHz/V for the whole IP at tt, band 5 at 0.2875 V, and
+-15.28 ps 10 ns after the step (standalone at e30b107, transistors): the tuned fingers give +6.869 GHz/V and
+the filter's return -6.370 GHz/V, so the two nearly cancel as intended, the fixed fingers with their bias
+chain +0.378 and the lane buffers -0.337 GHz/V. The run's own drift grew to 7e-5 of the lanes' frequency
+(-0.29 MHz in a run with no step), which every split run carries, so the shares add to 82% of the whole as
+printed and to about 107% with the drift taken out of each by hand.
+
+The model's deck against the whole IP. The model bench's deck gives 0.4635 GHz/V at band 5 and 0.2892 V at
+tt (sign-off of the clean-clone CI at e30b107), 21% under the whole IP's 0.586 GHz/V at nearly the same
+point, where the two were to agree within 5%. The whole IP leaves 0.50 GHz/V between its tuned fingers and
+the filter's return, and the deck, which carries neither the pump nor the clamp on vcp, may not hold that.
+This is not analysed further, and signoff/pending holds it.
+
+The transistor tone check. The supply bench puts a 1 mV tone on the deck's one vdd at tt, band 4 and
+0.3458 V, and fits one tone period of lane0_ph0's edges against a flat twin (standalone at e30b107,
+transistors). At the worst tone, 6.137 MHz, it reads 3.634 ps per mV against the model's open-loop 3.733 ps
+(0.974, 5.3° apart). At 100 MHz it reads 0.3082 against 0.2342 ps (1.316, 8.6° apart), outside the 20% asked.
+The model takes its pushing and the buffers' delay from a step read 3 ns after its edge, so a path that acts
+faster than that would show only at the fast tone; this is not analysed.
+
+The bias chain's noise. The jitter estimate at ss gives 2.391 ps in all (2.374 ps with doubled wire loads),
+of which the ring's share is 1.568 ps, the resistors' 1.785 ps and the pump's 0.263 ps, and the header's bias
+chain alone 1.271 ps (model bench in the sign-off of the clean-clone CI at e30b107, estimate). The first run
+of the estimate fitted the header's noise as white and flicker and read 0.934 ps for the bias chain on the
+first bias: the RC shapes that noise, so its share is now read as a spectrum, the header's noise less the
+same with the RC's capacitor made huge. The bias chain is far over the plan's 0.3 ps, because the RC's pole
+near 1 MHz leaves the leg's and diode's noise, carried 96 times into vring, unfiltered up to the loop's
+bandwidth. A pole near 100 kHz would cut it by about 20 dB and lengthen the power-up wait tenfold. The total
+stays within the 2.525 ps that the sign-off at 045dfba gave.

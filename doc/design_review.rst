@@ -646,3 +646,50 @@ After the specification stood
        24473 s of CPU, over 22000 s, and the CI at 0f27079 took 61.2 minutes: the monitor's devices in the
        core make each iteration of the loop bench's transistor run 63% dearer (design notes, Runs and their
        cost). signoff/pending holds it.
+
+Supply rejection and loop noise
+-------------------------------
+
+The specification's rows and the project's own were met in the clean-clone CI at 8d62b87. The ring's supply
+pushing and the filter's noise were then set against what a receiver needs, and the revised plan was read
+once more for faults between its new parts. R57 and R59 to R63 belong to the loop noise, the behavioural
+view and the phase-spacing trim, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R56
+     - serious
+     - The ring follows vdd at 9.6 to 11 GHz/V at the lock point, because the header's tuned fingers see
+       vdd - vtune with vtune held to vss by the filter and its fixed fingers see all of vdd. 1 mV of ripple
+       moves the lanes by 73.6 to 120 ps peak to peak at the worst tone, and a 10 mV step with a 1 ns edge by
+       about 360 ps 30 ns later.
+     - The header's gate-source voltage is held against vdd: the filter returns to vdd and the fixed fingers'
+       gate is biased from vdd, leaving the header's output conductance, with long or stacked header devices.
+       Aims: at most 10 ps peak to peak per mV at the worst tone and at most 40 ps after a 10 mV step, at every
+       corner and wire scale.
+     - Built: the filter returns to vdd, and the fixed fingers are a three-high stack biased from a diode on
+       vdd whose leg follows the corner. The whole IP with en low at tt split its 11.07 GHz/V before the change
+       into 7.17 (tuned fingers), 4.32 (fixed fingers) and -0.33 GHz/V (lane buffers) (supply paths bench
+       standalone at 8d62b87, transistors). Rows supply_tone and supply_step in the model bench at every corner
+       and wire scale, from a stepped deck of every path on transistors; their figures are in the README. Open:
+       the supply bench's tone checks on the finished header, the deck against the whole IP at tt, and the
+       whole loop with a supply step at ss (signoff/pending).
+   * - R58
+     - serious
+     - A bias that follows vdd for the fixed fingers, a diode mirrored into about half the ring's current, puts
+       its noise straight into the ring's supply, about 1.0 ps at ss, and the jitter deck held vtune and the
+       ring's supplies with ideal sources, so the estimate would not show it.
+     - The bias reaches the gate through an RC returned to vdd with its pole near 1 MHz, settled inside
+       Reset, and the bias chain is a named source in the jitter estimate, at most 0.3 ps.
+     - Built: 160 kΩ and 1 pF returned to vdd. The jitter estimate reads the header's noise a second time with
+       the RC's capacitor made huge, and the difference, read as a spectrum rather than fitted as white and
+       flicker noise since the RC shapes it, is the figure jitter_header_bias_ps (model bench at ss); its value
+       is in the README. The RC settles within 1 mV 1.46 µs after the supply's ramp at ss (clamp settling bench
+       standalone, first bias), so rst_ni must stay low for 2 µs after power-up (datasheet).

@@ -12,7 +12,7 @@ the benches are Python.
          │                          │                                                      ├─► prescaler 2/3 ─► counter (N) ─┐
          │                  tune clamp (vlo, vmid, vhi) ◄─ ladder across vref (0.40 V)     └─► div8 ─► logic's counter       │
          └────────────────────────────────────────── fb ─────────────────────────────────────────────────────────────────────┘
- bias: iref (10 uA) into a diode whose gate drives the pump and a 10 uA leg to the ring header's bias diode
+ bias: iref (10 uA) into a diode whose gate drives the pump; vhi also sets the ring header's bias leg
  logic (pll_ctrl, reference domain): sequencer, band search, trim, lock monitor, spacing read, registers ─► band, trim, clamp, en, N, mon_*
  spacing monitor: 32 lane outputs ─► taps (lane, pair) ─► pulse gate ph k to ph k+1 ─► filter ─► comparator ◄─ ladder (code)
 ```
@@ -20,13 +20,15 @@ the benches are Python.
 The ring is four pseudo-differential stages with cross-coupled inverters, tuned coarsely by a 4-bit switched-capacitor
 band and finely by a stacked PMOS header whose gate is vtune, so KVCO is negative and the pump's up output sinks
 current. The header holds its gate-source voltage against vdd. The loop filter's capacitors return to vdd, so vtune
-rides on the supply, and the header's fixed fingers are a stack of three whose gate comes from a bias diode on vdd,
-fed with 10 µA by the bias block, through an RC (160 kΩ, 1 pF) returned to vdd with its pole near 1 MHz. Only the
-header's output conductance then passes the supply to the ring. Each lane buffer compares a phase with its complement,
+rides on the supply, and the header's fixed fingers are a stack of three whose gate comes from a bias diode on vdd
+through an RC (160 kΩ, 1 pF) returned to vdd with its pole near 1 MHz. The diode's current comes from a long leg
+whose gate sits at the clamp ladder's top tap, so that the fixed current follows the corner as the tuned fingers do.
+Only the header's output conductance then passes the supply to the ring. Each lane buffer compares a phase with its complement,
 so it switches at mid-swing whatever the ring's lowered supply. The pump steers each current between vcp and a dummy
 node held at vcp by a unity-gain buffer, and its 4-bit geometric trim runs from 32 µA (code 0) through 40 µA (reset
-code 3) to 95 µA (code 15) in steps of 7.5%. The filter is Banerjee's third-order network, sized once at tt by
-`python3 -m jonspan.sizing --measure --write`.
+code 3) to 95 µA (code 15) in steps of 7.5%. The filter is Banerjee's third-order network, sized once at tt for code
+4's current by `python3 -m jonspan.sizing --measure --write`, so that the trim's span covers every ring with room at
+both ends.
 
 ## Results
 
