@@ -1250,7 +1250,12 @@ Limitations
   ten reference cycles of the whole transistor IP, both at the reset trim. The whole transistor loop,
   which took over 45 minutes of CPU a configuration, is a longer sweep outside CI. Its last record,
   standalone at 2888541, locked at every configuration with a model error of 2.56 to 10.40%, within 4.1
-  points of the settling run.
+  points of the settling run. It has not run on the header held against vdd.
+- Not met on the header held against vdd: the detector and pump's gain about lock reads 1.097 times Icp at
+  ff, where calibration now picks trim 1 (model bench, 0.95 to 1.05 asked); the header's bias chain gives
+  1.27 ps of the random jitter at ss (estimate, 0.3 ps planned); the supply bench's transistor tone check reads
+  1.32 times the model at 100 MHz (within 20% asked, 0.97 at the worst tone); and the model's deck of the
+  supply's paths reads 21% under the whole IP at tt (within 5% asked).
 - Not met: the pump's dummy node sits within 3 mV of vcp at every reference edge at tt and ss, but up to
   7.2 mV from it at later edges of the whole IP at ff where fb leads (3 mV planned). The detector and
   pump's gain about lock lies within 5% of Icp at 25 of the pump bench's 27 points, and reaches 1.12 times

@@ -3892,3 +3892,14 @@ same with the RC's capacitor made huge. The bias chain is far over the plan's 0.
 near 1 MHz leaves the leg's and diode's noise, carried 96 times into vring, unfiltered up to the loop's
 bandwidth. A pole near 100 kHz would cut it by about 20 dB and lengthen the power-up wait tenfold. The total
 stays within the 2.525 ps that the sign-off at 045dfba gave.
+
+Starts from uic, unfinished. The divider bench's ring-clocked run at ff runs the ring at 6.350 GHz (sign-off of
+the clean-clone CI at e30b107), where the ring bench's band 0 at vlo gives 8.442 GHz. From uic every node
+without an .ic starts at 0 V, the supply node included, so the .ic that the bench gives vfix leaves Cfix with
+vfix less 0 V across it, and vfix rises to 1.116 V once the source takes the supply node to 0.735 V, which
+turns the fixed fingers off (a probe deck at ff, standalone). An .ic on the supply node too, and on the leg's
+63 stack nodes, brought the ring to 7.723 GHz in the bench standalone, and vfix still moved by 25 mV in the
+first 2.4 ns, for a reason not found. That change was not taken, so rows div8_fastest and feedback_fastest count
+at a slower ring than the one they name, and signoff/pending holds it. The whole loop's first free run at ss
+read a period 24.7% long (standalone at e30b107) and may suffer from the same start; the loop bench's own
+transistor runs at ss and ff reached their free-running point and passed.

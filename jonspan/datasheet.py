@@ -43,6 +43,8 @@ FIGURE_SOURCES = {
     "phases.monitor_error_ps": "phases bench, the monitor's pair paths in the seed decks (transistors)",
     "phases.monitor_planted_plus_ps": "phases bench, the monitor's pair paths with a planted load (transistors)",
     "phases.monitor_planted_minus_ps": "phases bench, the monitor's pair paths with a planted load (transistors)",
+    "model.supply_dj_worst_ps": "model bench, model fed by a stepped transistor deck of the supply's paths",
+    "model.supply_step_ps": "model bench, model fed by a stepped transistor deck of the supply's paths",
 }
 
 # The results table keeps the specification's order of benches, while the limits file lists the longest first
