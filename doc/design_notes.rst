@@ -3084,6 +3084,14 @@ The margins, the project's own rows and the datasheet's tables come from the sig
 at 045dfba. The entries below keep that run's record beside the runs before it, the runs outside the
 sign-off that the results quote, and what the loop bench and ``make`` cost.
 
+Clean-clone CIs at e30b107 and 1bc588d
+   The clean-clone CI at e30b107, the first with the header held against vdd, ended SIGNOFF FAIL because its six
+   loop bench runs were ended by a SIGTERM sent beside it, so every loop row gave no value; its other benches
+   ran to the end, with kpd_lock open at ff (signoff/pending), and its unit tests gave 868 passed. The same
+   design ran again at 1bc588d. Six whole-loop runs at nice 19 and the supply bench ran beside the first, and a
+   divider and a loop bench run beside the start of the second, so both took longer than the 54.1 minutes of
+   045dfba, and their figures for CPU are not comparable with it.
+
 Clean-clone CI at 045dfba
    ``HOME=$(mktemp -d) bash .ci/run`` in a clean clone at 045dfba, with the phase-spacing monitor's logic, was
    green in 54.1 minutes (3248 s) on 8 cores and ended SIGNOFF PASS, 68 of 68 rows (the specification's 51
