@@ -693,3 +693,33 @@ view and the phase-spacing trim, which are not built yet.
        flicker noise since the RC shapes it, is the figure jitter_header_bias_ps (model bench at ss); its value
        is in the README. The RC settles within 1 mV 1.46 µs after the supply's ramp at ss (clamp settling bench
        standalone, first bias), so rst_ni must stay low for 2 µs after power-up (datasheet).
+   * - R57
+     - serious
+     - The filter's resistors, not the ring, set the jitter at ss (R3 about 1.9 ps and R2 about 0.85 ps of 2.525 ps), so the figure of merit stays near -225.6 dB.
+     - A lower T31 and a larger pump current with R and C scaled, and the ring's flicker lowered.
+     - Pending: loop noise is not built (signoff/pending holds nothing of it yet, as its rows are not written).
+   * - R59
+     - moderate
+     - A lower T31 and twice the pump current alone leave 1.63 ps, over the 1.6 ps aim.
+     - A budget for each source: resistors 0.7 ps, pump 0.2 ps, bias chain 0.3 ps, ring 1.3 ps.
+     - Pending with the loop noise. The bias chain reads 1.27 ps on the held header (R58).
+   * - R60
+     - moderate
+     - A current-starved stage for the spacing trim adds about 0.6 ps of spacing sigma at ss.
+     - Switched MOS capacitor loads instead.
+     - Pending: the spacing trim is not built.
+   * - R61
+     - moderate
+     - 96 trim flops and their logic take pll_ctrl past its 4,000-cell budget.
+     - The budget restated near 4,500 cells, one serial adder, an indirect register pair.
+     - Pending: the spacing trim's logic is not built.
+   * - R62
+     - moderate
+     - A behavioural view's counts start at any phase, so they differ from the Python side's floored counts and can move the trim code.
+     - The check feeds the view's own counts to the Python calibration.
+     - Pending: the behavioural view is not built.
+   * - R63
+     - serious
+     - The monitor's read error reached 0.535 ps on a second seed set at ss with doubled wire loads (0.165 ps rms).
+     - The read error's sigma held at 0.12 ps.
+     - Pending: the spacing trim's circuit is not built; the phases bench reads 0.383 ps worst on its seeds (sign-off at e30b107).
