@@ -246,6 +246,10 @@ def narrow(table, least=10.0):
 
 # Characteristics
 
+# Calibration holds band and trim while the ring's gain moves with temperature, so the loop's figures stand
+# only at the temperature where it ran
+SAME_TEMPERATURE = "after trim at the same temperature, every band and N"
+
 # name, conditions, bench, figure, unit, scale, digits, source
 CHARACTERISTICS = [
     ("Lowest frequency, band 15", "vtune 0.38 V (vhi)", "ring", "fmin_ghz", "GHz", 1, 3, None),
@@ -259,9 +263,9 @@ CHARACTERISTICS = [
     ("Lane duty cycle, most", "4.0 GHz, 3 fF lane load", "phases", "lane_duty_max_pct", "%", 1, 3, None),
     ("Supply pushing", "4.0 GHz lock point", "ring", "supply_pushing_ghz_per_v", "GHz/V", 1, 3, None),
     ("Phase spacing error, worst seed", "4.0 GHz, 16 mismatch seeds", "phases", "spacing_error_ps", "ps", 1, 3, None),
-    ("Loop bandwidth, smallest", "after trim, every band and N", "model", "bandwidth_min_mhz", "MHz", 1, 3, None),
-    ("Loop bandwidth, largest", "after trim, every band and N", "model", "bandwidth_max_mhz", "MHz", 1, 3, None),
-    ("Phase margin, smallest", "after trim, every band and N", "model", "phase_margin_min_deg", "deg", 1, 3, None),
+    ("Loop bandwidth, smallest", SAME_TEMPERATURE, "model", "bandwidth_min_mhz", "MHz", 1, 3, None),
+    ("Loop bandwidth, largest", SAME_TEMPERATURE, "model", "bandwidth_max_mhz", "MHz", 1, 3, None),
+    ("Phase margin, smallest", SAME_TEMPERATURE, "model", "phase_margin_min_deg", "deg", 1, 3, None),
     ("Icp·KVCO/N after trim, largest deviation", "every band and N", "model", "loop_gain_error_pct", "%", 1, 3, None),
     ("Static phase error", "4.0 GHz, trim at reset", "loop", "static_phase_error_ps", "ps", 1, 3,
      FIGURE_SOURCES["loop.static_phase_error_ps"]),
