@@ -1247,12 +1247,12 @@ and a stopped div8. The
 logic bench flags a frequency error of 3% within 120 reference cycles and never flags one within 1%
 (logic bench, RTL). The loop itself is not disturbed by a flag; the receiver decides whether to restart.
 
-Band and trim stay as calibration set them until the next reset or write to NDIV. The bandwidth and phase
-margin in the characteristics table hold with band and trim calibrated at the operating temperature. The
-ring's gain in the held band moves with temperature, so a die that moves across the temperature range after
-calibration can leave them outside 6.5 to 15 MHz and 42°. The benches calibrate and run at one corner's
-temperature and give no figure for such a move. A write to NDIV, of the same N or another, calibrates again at
-the present temperature, with the detector held in reset until Close.
+Band and trim stay as calibration set them until the next reset or write to NDIV. The loop's bandwidth and
+phase margin hold with band and trim calibrated at the operating temperature. The ring's gain in the held
+band moves with temperature, so a die that moves across the temperature range after calibration can leave
+them outside 6.5 to 15 MHz and 42°. The benches calibrate and run at one corner's temperature and give no
+figure for such a move. A write to NDIV, of the same N or another, calibrates again at the present
+temperature, with the detector held in reset until Close.
 
 Phase-spacing monitor
 =====================
