@@ -3080,9 +3080,18 @@ trim 2 (+4.10 points), where the settling run holds trim 3. At ss the whole loop
 Runs and their cost
 -------------------
 
-The margins, the project's own rows and the datasheet's tables come from the sign-off of the clean-clone CI
-at 045dfba. The entries below keep that run's record beside the runs before it, the runs outside the
-sign-off that the results quote, and what the loop bench and ``make`` cost.
+The README's margins and the project's own rows come from the sign-off of the clean-clone CI at 045dfba, and
+the datasheet's characteristics, power and pll_ctrl tables and its supply ripple figures on the held header
+from that of 58bcc1c. The entries below keep those runs' records beside the runs before them, the runs
+outside the sign-off that the results quote, and what the loop bench and ``make`` cost.
+
+Clean-clone CI at 58bcc1c
+   ``HOME=$(mktemp -d) CI=true bash .ci/run`` in a clean clone at 58bcc1c, whose circuits, RTL and sign-off
+   benches are those of e30b107, was green in 64.6 minutes on 8 cores (from its start to the last line of its
+   log). 869 unit tests passed, pll_ctrl synthesised to 3924 generic cells, and the sign-off ended SIGNOFF
+   OPEN with 71 of 72 rows in 3220 s and 4 of 4 faults in 657 s. The one open row is kpd_lock at ff, 1.0973
+   (signoff/pending). The loop bench took 1177 to 1239 s of CPU a configuration, the model bench 685 to
+   1071 s and the phases bench 778 to 897 s.
 
 Clean-clone CIs at e30b107 and 1bc588d
    The clean-clone CI at e30b107, the first with the header held against vdd, ended SIGNOFF FAIL because its six
