@@ -3088,7 +3088,8 @@ outside the sign-off that the results quote, and what the loop bench and ``make`
 Clean-clone CI at 58bcc1c
    ``HOME=$(mktemp -d) CI=true bash .ci/run`` in a clean clone at 58bcc1c, whose circuits, RTL and sign-off
    benches are those of e30b107, was green in 64.6 minutes on 8 cores (from its start to the last line of its
-   log). 869 unit tests passed, pll_ctrl synthesised to 3924 generic cells, and the sign-off ended SIGNOFF
+   log). The clone had no shared folder beside it, so the sign-off printed N/A for the lock and compared no
+   locked limits. 869 unit tests passed, pll_ctrl synthesised to 3924 generic cells, and the sign-off ended SIGNOFF
    OPEN with 71 of 72 rows in 3220 s and 4 of 4 faults in 657 s. The one open row is kpd_lock at ff, 1.0973
    (signoff/pending). The loop bench took 1177 to 1239 s of CPU a configuration, the model bench 685 to
    1071 s and the phases bench 778 to 897 s.
