@@ -723,7 +723,22 @@ view and the phase-spacing trim, which are not built yet.
      - The monitor's read error reached 0.535 ps on a second seed set at ss with doubled wire loads (0.165 ps rms).
      - The read error's sigma held at 0.12 ps.
      - Pending: the spacing trim's circuit is not built; the phases bench reads 0.383 ps worst on its seeds (sign-off at e30b107).
-   * - R64
+
+Found on the built design
+-------------------------
+
+These findings came from the built design rather than from the plan, so their ids are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - B1
      - moderate
      - Calibration holds the bandwidth and phase margin only at its own temperature, since band and trim stay
        held as the die moves.
